@@ -1,0 +1,207 @@
+# ------------------------------------------------------------------------------
+# measure.tcl            edge times, lock offsets, wander and position
+# ------------------------------------------------------------------------------
+
+package require Tcl 8.6
+
+namespace eval measure {}
+
+# ---- waveform table ------------------------------------------------------------
+# Reads an ngspice wrdata file of scalar vectors: each line holds a time and a
+# value for every vector. Returns a dict of column name to list, the first
+# column being "time".
+proc measure::read_table {path names} {
+    if {![file exists $path]} {
+        error "measure: no waveform file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set columns [llength $names]
+    foreach name $names { set data($name) {} }
+    set times {}
+    set count 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 * $columns} {
+            error "measure: line [expr {$count + 1}] of $path has [llength $fields] fields, not [expr {2 * $columns}]"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "measure: line [expr {$count + 1}] of $path holds '$field', not a number"
+            }
+        }
+        set time [lindex $fields 0]
+        if {[llength $times] && $time < [lindex $times end]} {
+            error "measure: time runs backwards at line [expr {$count + 1}] of $path"
+        }
+        lappend times $time
+        set index 1
+        foreach name $names {
+            lappend data($name) [lindex $fields $index]
+            incr index 2
+        }
+        incr count
+    }
+    if {$count < 2} {
+        error "measure: $path holds $count samples"
+    }
+    set table [dict create time $times]
+    foreach name $names { dict set table $name $data($name) }
+    return $table
+}
+
+# ---- rising edges ----------------------------------------------------------------
+# Times at which a waveform rises through the threshold, linearly interpolated.
+# A crossing counts only once the waveform has been below the low hysteresis
+# level since the last edge, so slow or noisy edges give one time each.
+proc measure::rising_edges {times values threshold {hysteresis 0.1}} {
+    if {[llength $times] != [llength $values]} {
+        error "measure: times and values differ in length"
+    }
+    set low [expr {$threshold * (1.0 - $hysteresis)}]
+    set armed 0
+    set edges {}
+    set previous_time {}
+    set previous_value {}
+    foreach time $times value $values {
+        if {$value < $low} { set armed 1 }
+        if {$armed && $previous_value ne "" && $previous_value < $threshold && $value >= $threshold} {
+            set fraction [expr {($threshold - $previous_value) / double($value - $previous_value)}]
+            lappend edges [expr {$previous_time + $fraction * ($time - $previous_time)}]
+            set armed 0
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $edges
+}
+
+# ---- reference to Phi0 offsets ---------------------------------------------------
+# For each reference edge in [start, stop], the time since the last Phi0 edge.
+# Returns a list of {reference_time offset} pairs.
+proc measure::offsets {reference_edges phi0_edges start stop} {
+    set pairs {}
+    foreach reference $reference_edges {
+        if {$reference < $start || $reference > $stop} continue
+        set last {}
+        foreach edge $phi0_edges {
+            if {$edge > $reference} break
+            set last $edge
+        }
+        if {$last eq ""} continue
+        lappend pairs [list $reference [expr {$reference - $last}]]
+    }
+    return $pairs
+}
+
+# Peak-to-peak of the offsets, in the same unit as the times.
+proc measure::wander {pairs} {
+    if {[llength $pairs] < 2} {
+        error "measure: [llength $pairs] reference edges in the hold window, need two or more"
+    }
+    set values [lmap pair $pairs {lindex $pair 1}]
+    set sorted [lsort -real $values]
+    return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+}
+
+# ---- position against the code ---------------------------------------------------
+# Place of each reference edge between the Phi0 and Phi180 edges that enclose
+# it, in LSB of the 32-step circle: 0 at Phi0, 16 at Phi180. The reference is
+# taken at the input of the PFD whose edge bounds the interval on each side, so
+# the latency of the reference and divider paths cancels. Returns the mean error
+# against the code, wrapped into [-16, 16).
+proc measure::position_error {reference_p_edges reference_q_edges phi0_edges phi180_edges code start stop} {
+    set marks {}
+    foreach edge $phi0_edges { lappend marks [list $edge 0] }
+    foreach edge $phi180_edges { lappend marks [list $edge 16] }
+    set marks [lsort -real -index 0 $marks]
+
+    set errors {}
+    foreach reference_p $reference_p_edges {
+        if {$reference_p < $start || $reference_p > $stop} continue
+        set reference_q [nearest $reference_q_edges $reference_p]
+        if {$reference_q eq "" || abs($reference_q - $reference_p) > 1e-9} continue
+
+        set before {}
+        set after {}
+        foreach mark $marks {
+            if {[lindex $mark 0] <= $reference_p} {
+                set before $mark
+            } else {
+                set after $mark
+                break
+            }
+        }
+        if {$before eq "" || $after eq ""} continue
+        lassign $before time_before kind_before
+        lassign $after time_after kind_after
+        if {$kind_before == $kind_after} {
+            error "measure: two [expr {$kind_before ? "Phi180" : "Phi0"}] edges in a row near [format %.4g $reference_p] s"
+        }
+
+        # reference at the PFD of each bounding edge
+        set reference_before [expr {$kind_before == 0 ? $reference_p : $reference_q}]
+        set reference_after [expr {$kind_after == 0 ? $reference_p : $reference_q}]
+        set lead [expr {$reference_before - $time_before}]
+        set lag [expr {$time_after - $reference_after}]
+        set position [expr {$kind_before + 16.0 * $lead / ($lead + $lag)}]
+        lappend errors [wrap [expr {$position - $code}]]
+    }
+    if {![llength $errors]} {
+        error "measure: no reference edge between Phi0 and Phi180 edges in the hold window"
+    }
+    return [expr {[tcl::mathop::+ {*}$errors] / double([llength $errors])}]
+}
+
+proc measure::nearest {edges time} {
+    set best {}
+    foreach edge $edges {
+        if {$best eq "" || abs($edge - $time) < abs($best - $time)} { set best $edge }
+    }
+    return $best
+}
+
+proc measure::wrap {lsb} {
+    return [expr {$lsb - 32.0 * floor(($lsb + 16.0) / 32.0)}]
+}
+
+# ---- frequency and mean ------------------------------------------------------------
+# Mean frequency of a clock from its edges in [start, stop].
+proc measure::frequency {edges start stop} {
+    set inside {}
+    foreach edge $edges {
+        if {$edge >= $start && $edge <= $stop} { lappend inside $edge }
+    }
+    if {[llength $inside] < 2} {
+        error "measure: [llength $inside] edges between $start and $stop s, need two or more"
+    }
+    return [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]
+}
+
+# Time average of a waveform over [start, stop], trapezoidal.
+proc measure::average {times values start stop} {
+    set area 0.0
+    set span 0.0
+    set previous_time {}
+    foreach time $times value $values {
+        if {$previous_time ne "" && $time > $start && $previous_time < $stop} {
+            set left [expr {max($previous_time, $start)}]
+            set right [expr {min($time, $stop)}]
+            set slope [expr {($value - $previous_value) / ($time - $previous_time)}]
+            set value_left [expr {$previous_value + $slope * ($left - $previous_time)}]
+            set value_right [expr {$previous_value + $slope * ($right - $previous_time)}]
+            set area [expr {$area + 0.5 * ($value_left + $value_right) * ($right - $left)}]
+            set span [expr {$span + $right - $left}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    if {$span <= 0.5 * ($stop - $start)} {
+        error "measure: the waveform covers [format %.3g $span] s of the [format %.3g [expr {$stop - $start}]] s window"
+    }
+    return [expr {$area / $span}]
+}

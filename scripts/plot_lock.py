@@ -1,0 +1,45 @@
+# ------------------------------------------------------------------------------
+# plot_lock.py           lock transient plot from the lock bench
+# ------------------------------------------------------------------------------
+#
+# usage: python3 scripts/plot_lock.py RUN_FOLDER OUTPUT.png CORNER CODE
+
+import csv
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+
+def read(path):
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if len(rows) < 3:
+        raise SystemExit(f"plot_lock.py: {path} holds no data")
+    return [[float(value) for value in row] for row in rows[1:]]
+
+
+def main():
+    if len(sys.argv) != 5:
+        raise SystemExit("usage: python3 scripts/plot_lock.py RUN_FOLDER OUTPUT.png CORNER CODE")
+    folder, output, corner, code = sys.argv[1:]
+    offsets = read(f"{folder}/closed_offsets.csv")
+    vctrl = read(f"{folder}/closed_vctrl.csv")
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
+    upper.plot([row[0] for row in vctrl], [row[1] for row in vctrl], color="tab:blue")
+    upper.set_ylabel("vctrl (V)")
+    upper.set_title(f"Closed loop from code {code}, corner {corner}")
+    upper.grid(True, alpha=0.3)
+    lower.plot([row[0] for row in offsets], [row[1] for row in offsets], ".-", color="tab:red", markersize=3)
+    lower.set_ylabel("reference to Phi0,\nerror (ps)")
+    lower.set_xlabel("time (ns)")
+    lower.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,19 @@
+# ------------------------------------------------------------------------------
+# run.tcl                runs the Tcl unit tests
+# ------------------------------------------------------------------------------
+
+package require Tcl 8.6
+package require tcltest 2
+
+set here [file dirname [file normalize [info script]]]
+tcltest::configure -testdir $here -singleproc 1 -verbose e
+set passed 0
+set failed 0
+foreach file [lsort [glob -directory $here test_*.tcl]] {
+    array set tcltest::numTests {Total 0 Passed 0 Skipped 0 Failed 0}
+    source $file
+    incr passed $tcltest::numTests(Passed)
+    incr failed $tcltest::numTests(Failed)
+}
+puts "tcl: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
