@@ -4,8 +4,9 @@
 #
 # usage: tclsh scripts/cells.tcl OUTFILE NETLIST...
 #
-# xschem writes a top cell's .subckt and .ends as comments. They are turned
-# back into statements here, for the project's own decks.
+# xschem writes a top cell's .subckt line, its continuation lines and .ends as
+# comments. They are turned back into statements here, for the project's own
+# decks.
 
 package require Tcl 8.6
 
@@ -22,14 +23,20 @@ foreach netlist $netlists {
     set text [read $channel]
     close $channel
     set found 0
+    set header 0
     foreach line [split $text \n] {
         if {[regexp {^\*\*\.subckt\s} $line]} {
             set line [string range $line 2 end]
+            set header 1
             incr found
+        } elseif {$header && [regexp {^\*\+} $line]} {
+            set line [string range $line 1 end]
         } elseif {[regexp {^\*\*\.ends} $line]} {
             set line [string range $line 2 end]
         } elseif {[regexp -nocase {^\.end\s*$} $line]} {
             continue
+        } else {
+            set header 0
         }
         append body $line \n
     }
