@@ -16,11 +16,13 @@ set code          21
 set step_lsb      1
 set period        4e-9
 set lsb           125e-12
-set search_low    0.75
-set search_high   0.95
-set open_stop     40e-9
-set open_window   20e-9
-set enable_time   40e-9
+set search_centre 0.85
+set search_low    0.55
+set search_high   1.15
+set nominal_slope 15e6
+set open_stop     30e-9
+set open_window   15e-9
+set enable_time   30e-9
 set closed_span   400e-9
 set hold_span     100e-9
 set max_step      10p
@@ -28,7 +30,7 @@ set target_freq   250e6
 
 # Bands expected to hold 2.0 GHz near the window's centre. The search below
 # moves to a neighbour when the two open-loop points do not bracket it.
-set band_guess    {tt 4 slow 4 fast 4}
+set band_guess    {tt 4 slow 6 fast 1}
 
 # ---- options -------------------------------------------------------------------
 set behavioural 0
@@ -67,6 +69,7 @@ if {$corner eq ""} {
     if {$folder eq ""} {
         set folder [file join $root build work [expr {$behavioural ? "lock-behavioural" : "lock"}]-$corner]
     }
+    set folder [file normalize $folder]
     file mkdir $folder
     set header [file join $folder header.spice]
     if {[catch {exec tclsh [file join $root scripts corner.tcl] $corner $header} message]} {
@@ -173,7 +176,9 @@ proc run {name vinit band stop {enable ""} {reference_delay 0}} {
     while {![eof $pipe]} {
         set chunk [read $pipe 4096]
         puts -nonewline $log $chunk
-        if {$verbose && [regexp {.*Reference value :\s*([-+0-9.eE]+)} $chunk -> time]} {
+        set values [regexp -all -inline {Reference value :\s*([-+0-9.]+e[-+][0-9]+)\s} $chunk]
+        if {$verbose && [llength $values]} {
+            set time [lindex $values end]
             if {$time - $last_report >= 20e-9} {
                 puts stderr [format "  %s at %.0f ns of %.0f ns" $name [expr {$time * 1e9}] [expr {$stop * 1e9}]]
                 set last_report $time
@@ -210,43 +215,46 @@ proc open_frequency {table} {
 }
 
 # ---- lock voltage, open loop ---------------------------------------------------------
+# The first run sits at the window's centre. The second goes to the voltage
+# that the nominal oscillator gain predicts, and the slope between the two
+# refines the start voltage. A band whose prediction leaves the tuning window
+# is exchanged for its neighbour.
 set band [dict get $band_guess $corner]
 set tried {}
 while 1 {
     lappend tried $band
-    lassign [run open_low_b$band $search_low $band $open_stop] table
-    set frequency_low [open_frequency $table]
-    lassign [run open_high_b$band $search_high $band $open_stop] table
-    set frequency_high [open_frequency $table]
-    say [format "lock: band %d gives %.2f and %.2f MHz at Phi0" $band \
-             [expr {$frequency_low * 1e-6}] [expr {$frequency_high * 1e-6}]]
-
-    if {$frequency_high <= $frequency_low} {
-        puts stderr "lock.tcl: the oscillator does not rise with vctrl in band $band"
-        exit 1
-    }
-    if {$target_freq < $frequency_low && $band > 0 && [lsearch $tried [expr {$band - 1}]] < 0} {
+    lassign [run open_b${band}_centre $search_centre $band $open_stop] table
+    set frequency_centre [open_frequency $table]
+    set vguess [expr {$search_centre + ($target_freq - $frequency_centre) / $nominal_slope}]
+    say [format "lock: band %d gives %.3f MHz at Phi0, next %.4f V" $band \
+             [expr {$frequency_centre * 1e-6}] $vguess]
+    if {$vguess < $search_low && $band > 0 && [lsearch $tried [expr {$band - 1}]] < 0} {
         incr band -1
         continue
     }
-    if {$target_freq > $frequency_high && $band < 7 && [lsearch $tried [expr {$band + 1}]] < 0} {
+    if {$vguess > $search_high && $band < 7 && [lsearch $tried [expr {$band + 1}]] < 0} {
         incr band
         continue
     }
     break
 }
-set slope [expr {($frequency_high - $frequency_low) / ($search_high - $search_low)}]
-set vlock [expr {$search_low + ($target_freq - $frequency_low) / $slope}]
-if {$vlock < 0.45 || $vlock > 1.25} {
-    puts stderr [format "lock.tcl: lock voltage %.3f V lies outside the tuning window" $vlock]
+if {$vguess < 0.45 || $vguess > 1.25} {
+    puts stderr [format "lock.tcl: lock voltage %.3f V lies outside the tuning window" $vguess]
     exit 1
 }
-
-# third point at the estimate, refined once with the local slope
-lassign [run open_lock $vlock $band $open_stop] table
+lassign [run open_b${band}_lock $vguess $band $open_stop] table
 set frequency_lock [open_frequency $table]
-set vstart [expr {$vlock + ($target_freq - $frequency_lock) / $slope}]
-say [format "lock: %.2f MHz at %.4f V, start at %.4f V" [expr {$frequency_lock * 1e-6}] $vlock $vstart]
+if {abs($vguess - $search_centre) < 1e-3} {
+    set slope $nominal_slope
+} else {
+    set slope [expr {($frequency_lock - $frequency_centre) / ($vguess - $search_centre)}]
+}
+if {$slope <= 0} {
+    puts stderr "lock.tcl: the oscillator does not rise with vctrl in band $band"
+    exit 1
+}
+set vstart [expr {$vguess + ($target_freq - $frequency_lock) / $slope}]
+say [format "lock: %.3f MHz at %.4f V, start at %.4f V" [expr {$frequency_lock * 1e-6}] $vguess $vstart]
 
 # Phi0 phase at enable, from the same deck. The reference is placed one LSB
 # late against the lock position of the code.

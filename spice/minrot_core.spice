@@ -37,9 +37,9 @@ xdecode  q0 q1 q2 q3 coarse sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9
 * ---- pumps, bias and filter ----------------------------------------------------
 xpump    upp upbp dnp dnbp upq upbq dnq dnbq sel0 sel1 sel2 sel3 sel4 sel5 sel6
 +        sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cp vrep ibp ibn
-+        vdd vss                                                       pump
++        repmid vdd vss                                                pump
 xbias    icp_scale0 icp_scale1 icp_scale2 ibias ibp ibn vrep cp vmid
-+        preset_sel0 preset_sel1 vdd vss                               bias
++        preset_sel0 preset_sel1 repmid vdd vss                        bias
 xlpf     cp vctrl vmid preset vdd vss                                  lpf
 
 * ---- oscillator -----------------------------------------------------------------
