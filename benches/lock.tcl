@@ -27,6 +27,7 @@ set closed_span   400e-9
 set hold_span     100e-9
 set max_step      10p
 set target_freq   250e6
+set reference_mid 30e-12
 
 # Bands expected to hold 2.0 GHz near the window's centre. The search below
 # moves to a neighbour when the two open-loop points do not bracket it.
@@ -76,7 +77,9 @@ if {$corner eq ""} {
         puts stderr $message
         exit 1
     }
-    set netlist [file join $root build netlist cells.spice]
+    # snapshot, so that a netlist rebuilt during the run cannot mix versions
+    set netlist [file join $folder cells.spice]
+    file copy -force [file join $root build netlist cells.spice] $netlist
     set vdd {}
     set channel [open $header]
     regexp {\.param vdd=([0-9.]+)} [read $channel] -> vdd
@@ -261,7 +264,14 @@ say [format "lock: %.3f MHz at %.4f V, start at %.4f V" [expr {$frequency_lock *
 set phi0_edges [edges $table phi0]
 set phi0_last [lindex $phi0_edges end]
 set lock_position [expr {$code * $lsb}]
-set reference_delay [expr {fmod($phi0_last + $lock_position + $step_lsb * $lsb, $period)}]
+# The open-loop runs drive the reference with no delay, so its edges at the
+# PFD input give the reference path's latency, which is taken off.
+set source_edges {}
+foreach edge [edges $table ref_p] {
+    lappend source_edges [expr {$edge - $period * round(($edge - $reference_mid) / $period)}]
+}
+set latency [expr {[tcl::mathop::+ {*}$source_edges] / [llength $source_edges] - $reference_mid}]
+set reference_delay [expr {fmod($phi0_last + $lock_position + $step_lsb * $lsb - $latency - $reference_mid, $period)}]
 if {$reference_delay < 0} { set reference_delay [expr {$reference_delay + $period}] }
 
 # ---- closed loop ------------------------------------------------------------------------
@@ -298,13 +308,12 @@ foreach pair [measure::offsets $reference_p $phi0 $enable_time $stop] {
     puts $channel [format "%.4f,%.3f" [expr {$time * 1e9}] [expr {($offset - $lock_position) * 1e12}]]
 }
 close $channel
+# vctrl averaged over each reference cycle, so the ripple does not alias
 set channel [open [file join $folder closed_vctrl.csv] w]
 puts $channel "time_ns,vctrl_v"
-set next 0.0
-foreach time [dict get $table time] value [dict get $table vctrl] {
-    if {$time < $next} continue
-    puts $channel [format "%.4f,%.5f" [expr {$time * 1e9}] $value]
-    set next [expr {$time + 0.5e-9}]
+for {set start 0.0} {$start + $period <= $stop} {set start [expr {$start + $period}]} {
+    set mean [measure::average [dict get $table time] [dict get $table vctrl] $start [expr {$start + $period}]]
+    puts $channel [format "%.4f,%.5f" [expr {($start + 0.5 * $period) * 1e9}] $mean]
 }
 close $channel
 

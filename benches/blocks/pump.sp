@@ -4,11 +4,13 @@ pump bench: cell currents, matching, compliance and net charge
 * ------------------------------------------------------------------------------
 
 .param vcp=0.85 nq=0 sup=0 sdp=0 suq=0 sdq=0 tr=0
+.param overlap=200p
 .options method=trap
 
 * ---- supplies and bias -------------------------------------------------------
-vsup vdd 0 dc {vdd}
-vgnd vss 0 dc 0
+vsup     vdd   0  dc {vdd}
+vdrive   vdrv  0  dc {vdd}
+vgnd     vss   0  dc 0
 xb vss vss vdd ibias ibp ibn vrep cp vmid vdd vss repmid vdd vss bias
 * stand-in for the oscillator's diode-connected tail reference, estimated
 xload ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5
@@ -18,26 +20,57 @@ vcp cp 0 dc {vcp}
 xp upp upbp dnp dnbp upq upbq dnq dnbq s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 + cp vrep ibp ibn repmid vdd vss pump
 
-* ---- static levels for the current runs, pulses for the charge run -----------
-* Each switch gate is driven through 200 Ohm with 60 ps edges, like a PFD output.
-* With tr=1 the sources give the pulses of code 21 (PFD Q: DN 2.0 to 2.725 ns,
-* UP 2.625 to 2.725 ns; PFD P: UP 2.625 to 4.1 ns, DN 4.0 to 4.1 ns).
-vupp gupp 0 dc {sup*vdd} pulse({sup*vdd} {tr*vdd+(1-tr)*sup*vdd} 2.625n 60p 60p 1.415n 4n)
-vupbp gupbp 0 dc {(1-sup)*vdd} pulse({(1-sup)*vdd} {(1-tr)*(1-sup)*vdd} 2.625n 60p 60p 1.415n 4n)
-vdnp gdnp 0 dc {sdp*vdd} pulse({sdp*vdd} {tr*vdd+(1-tr)*sdp*vdd} 4n 60p 60p 40p 4n)
-vdnbp gdnbp 0 dc {(1-sdp)*vdd} pulse({(1-sdp)*vdd} {(1-tr)*(1-sdp)*vdd} 4n 60p 60p 40p 4n)
-vupq gupq 0 dc {suq*vdd} pulse({suq*vdd} {tr*vdd+(1-tr)*suq*vdd} 2.625n 60p 60p 40p 4n)
-vupbq gupbq 0 dc {(1-suq)*vdd} pulse({(1-suq)*vdd} {(1-tr)*(1-suq)*vdd} 2.625n 60p 60p 40p 4n)
-vdnq gdnq 0 dc {sdq*vdd} pulse({sdq*vdd} {tr*vdd+(1-tr)*sdq*vdd} 2n 60p 60p 665p 4n)
-vdnbq gdnbq 0 dc {(1-sdq)*vdd} pulse({(1-sdq)*vdd} {(1-tr)*(1-sdq)*vdd} 2n 60p 60p 665p 4n)
-rupp gupp upp 200
-rupbp gupbp upbp 200
-rdnp gdnp dnp 200
-rdnbp gdnbp dnbp 200
-rupq gupq upq 200
-rupbq gupbq upbq 200
-rdnq gdnq dnq 200
-rdnbq gdnbq dnbq 200
+* ---- PFD outputs -------------------------------------------------------------
+* Every control comes from a copy of the PFD's W=3/1.5 output inverter on its
+* own supply, so vsup carries the pump and bias alone. The sources drive the
+* inverter inputs, inverted: static levels for the current runs, and with tr=1
+* the pulses of code 21 (PFD Q: DN 2.0 to 2.825 ns, UP 2.625 to 2.825 ns;
+* PFD P: UP 2.625 to 4.2 ns, DN 4.0 to 4.2 ns). The reset overlap is set to
+* 200 ps, the PFD's minimum pulse at tt, because a shorter pulse is not
+* passed by any real gate chain.
+vupp     iupp   0  dc {(1-sup)*vdd} pulse({(1-sup)*vdd} {(1-tr)*(1-sup)*vdd}      2.625n 60p 60p {1315p+overlap} 4n)
+vupbp    iupbp  0  dc {sup*vdd}     pulse({sup*vdd}     {tr*vdd+(1-tr)*sup*vdd}   2.625n 60p 60p {1315p+overlap} 4n)
+vdnp     idnp   0  dc {(1-sdp)*vdd} pulse({(1-sdp)*vdd} {(1-tr)*(1-sdp)*vdd}      4n     60p 60p {overlap-60p} 4n)
+vdnbp    idnbp  0  dc {sdp*vdd}     pulse({sdp*vdd}     {tr*vdd+(1-tr)*sdp*vdd}   4n     60p 60p {overlap-60p} 4n)
+vupq     iupq   0  dc {(1-suq)*vdd} pulse({(1-suq)*vdd} {(1-tr)*(1-suq)*vdd}      2.625n 60p 60p {overlap-60p} 4n)
+vupbq    iupbq  0  dc {suq*vdd}     pulse({suq*vdd}     {tr*vdd+(1-tr)*suq*vdd}   2.625n 60p 60p {overlap-60p} 4n)
+vdnq     idnq   0  dc {(1-sdq)*vdd} pulse({(1-sdq)*vdd} {(1-tr)*(1-sdq)*vdd}      2n     60p 60p {565p+overlap} 4n)
+vdnbq    idnbq  0  dc {sdq*vdd}     pulse({sdq*vdd}     {tr*vdd+(1-tr)*sdq*vdd}   2n     60p 60p {565p+overlap} 4n)
+
+.subckt pfdout in out vdrv vss
+xmp out in vdrv vdrv sky130_fd_pr__pfet_01v8 W=3   L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xmn out in vss  vss  sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends pfdout
+
+xoupp    iupp   wupp   vdrv vss  pfdout
+xoupbp   iupbp  wupbp  vdrv vss  pfdout
+xodnp    idnp   wdnp   vdrv vss  pfdout
+xodnbp   idnbp  wdnbp  vdrv vss  pfdout
+xoupq    iupq   wupq   vdrv vss  pfdout
+xoupbq   iupbq  wupbq  vdrv vss  pfdout
+xodnq    idnq   wdnq   vdrv vss  pfdout
+xodnbq   idnbq  wdnbq  vdrv vss  pfdout
+
+* estimated wire loads, 40 um of met2 from each PFD to the pump
+cwupp    wupp   0  6f
+cwupbp   wupbp  0  6f
+cwdnp    wdnp   0  6f
+cwdnbp   wdnbp  0  6f
+cwupq    wupq   0  6f
+cwupbq   wupbq  0  6f
+cwdnq    wdnq   0  6f
+cwdnbq   wdnbq  0  6f
+
+* A zero-volt source at each pump input carries the AC probe of the
+* input capacitance run.
+vinupp   wupp   upp   dc 0 ac 0
+vinupbp  wupbp  upbp  dc 0 ac 0
+vindnp   wdnp   dnp   dc 0 ac 0
+vindnbp  wdnbp  dnbp  dc 0 ac 0
+vinupq   wupq   upq   dc 0 ac 0
+vinupbq  wupbq  upbq  dc 0 ac 0
+vindnq   wdnq   dnq   dc 0 ac 0
+vindnbq  wdnbq  dnbq  dc 0 ac 0
 
 * ---- cell selects, n_Q cells to pump Q ---------------------------------------
 vs0 s0 0 dc {nq>0 ? vdd : 0}
@@ -62,10 +95,37 @@ set num_threads=1
 
 * ---- quiescent power, both pumps dumping -------------------------------------
 op
+let supply = v(vdd)
+let low10 = 0.1*supply
+let high90 = 0.9*supply
+set supply = "$&supply"
+set low10 = "$&low10"
+set high90 = "$&high90"
 let pwr = -i(vsup)*vdd*1e3
 let ibias_load = @m.xload.msky130_fd_pr__nfet_01v8[id]*vdd*1e3
 echo "pump_bias_power_mw = $&pwr"
 echo "ibias_share_mw = $&ibias_load"
+
+* ---- input capacitance at 100 MHz, both pumps dumping and then on -------------
+foreach state 0 1
+  alterparam sup = $state
+  alterparam sdp = $state
+  alterparam suq = $state
+  alterparam sdq = $state
+  reset
+  foreach pin upp upbp dnp dnbp upq upbq dnq dnbq
+    alter @vin{$pin}[acmag] = 1
+    ac lin 1 100meg 100meg
+    let cin = imag(i(vin{$pin})/v({$pin}))/(2*pi*100e6)*1e15
+    let cin = real(cin[0])
+    if $state = 0
+      echo "cin_{$pin}_dump_ff = $&cin"
+    else
+      echo "cin_{$pin}_on_ff = $&cin"
+    end
+    alter @vin{$pin}[acmag] = 0
+  end
+end
 
 * ---- UP and DN of each pump, 16 and 8 cells, over the window -----------------
 * A current is read with its own UP or DN switch on cp and every other switch
@@ -144,6 +204,7 @@ alterparam sdp = 0
 alterparam suq = 0
 alterparam sdq = 0
 alterparam nq = 11
+set edge = 0
 foreach tag 065 085 105
   let vv = $tag/100
   alterparam vcp = $&vv
@@ -152,13 +213,32 @@ foreach tag 065 085 105
   meas tran qcyc integ i(vcp) from=36n to=40n
   meas tran vrep_min min v(vrep) from=36n to=40n
   meas tran vrep_max max v(vrep) from=36n to=40n
+  meas tran isup avg i(vsup) from=36n to=40n
+  meas tran idrive avg i(vdrive) from=36n to=40n
   let qfc = qcyc*1e15
   let vv2 = $tag/100
   let vrep_hi = (vrep_max - vv2)*1e3
   let vrep_lo = (vv2 - vrep_min)*1e3
+  let psup = -isup*$supply*1e3
+  let pdrive = -idrive*$supply*1e6
   echo "qnet_cp{$tag}_fc = $&qfc"
   echo "vrep_above_cp{$tag}_mv = $&vrep_hi"
   echo "vrep_below_cp{$tag}_mv = $&vrep_lo"
+  echo "pump_power_cp{$tag}_mw = $&psup"
+  echo "pfd_drive_power_cp{$tag}_uw = $&pdrive"
+  foreach gate upp upbp dnp dnbp upq upbq dnq dnbq
+    meas tran trise trig v(xp.{$gate}_gate) val=$low10 rise=1 td=32n targ v(xp.{$gate}_gate) val=$high90 rise=1 td=32n
+    meas tran tfall trig v(xp.{$gate}_gate) val=$high90 fall=1 td=32n targ v(xp.{$gate}_gate) val=$low10 fall=1 td=32n
+    if trise > $edge
+      set edge = "$&trise"
+    end
+    if tfall > $edge
+      set edge = "$&tfall"
+    end
+  end
 end
+let edge_ps = $edge*1e12
+echo "gate_edge_max_ps = $&edge_ps"
+
 .endc
 .end
