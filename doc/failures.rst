@@ -94,6 +94,11 @@ its fix, block by block. A failure whose fix is still open says so.
    arm is released 1.24 to 1.47 ns after the arming edge instead of 1 ns,
    which leaves 0.53 to 0.72 ns to the reference at codes 0 and 16 against the
    0.875 ns the plan requires. The closed-loop run at code 21 is not affected.
+   A variant that set arm through a latch from the strobe was simulated at
+   slow and fast and released at 1.24 and 1.17 ns, because the strobe itself
+   lags the div2 edge by 0.23 to 0.33 ns through the loaded clock net. It was
+   not kept. The next attempt must set arm from the div2 pin through one or
+   two lightly loaded gates.
 
 5. Pump, bias and filter
 ========================
@@ -124,6 +129,21 @@ its fix, block by block. A failure whose fix is still open says so.
    LVT switches bring cp to vmid in about 50 ns. C1 still takes 130 to 190 ns
    to come within 1 mV, mainly through the varactor's series resistance, so
    the lock bench starts C1 from its initial condition.
+
+5.7 PFD outputs loaded by the pump switches
+   The shared switches were driven straight from the PFD outputs, whose
+   inverters were sized for about 20 fF, while the switch gates presented 55
+   to 241 fF. The edges at the switches took several hundred picoseconds
+   against 200 ps minimum pulses, and a code-21 pulse pattern from a real PFD
+   output left -59 fC a cycle at tt. The pump now has its own two-inverter
+   driver on each of its eight controls and smaller switches, so each input is
+   about 10 fF, the switch edges are 39 to 58 ps and the same pattern leaves
+   -11 fC.
+
+5.8 Short UP pulses lose charge (open)
+   The 200 ps UP pulse of the lightly weighted pump still delivers about 15 fC
+   less than ideal, because the PMOS steering pair crosses near 0.7 V where
+   both halves are almost off. A make-before-break crossing would remove it.
 
 6. Netlists and benches
 =======================
