@@ -150,7 +150,10 @@ proc write_deck {name vinit band stop enable reference_delay} {
         lappend lines ".ic v(xcore.tankp)={vdd + 0.1} v(xcore.tankn)={vdd - 0.1}"
     }
 
-    lappend lines "" ".options method=trap"
+    # A shunt of 1e12 Ohm on every node (under 2 pA) gives the operating point a
+    # DC path at each node. Without it the operating point fails at the fast
+    # corner in HSPICE compatibility mode, at a node inside an xhigh_po resistor.
+    lappend lines "" ".options method=trap rshunt=1e12"
     lappend lines ".control"
     lappend lines "set num_threads=1"
     lappend lines "tran 1p $stop 0 $max_step"

@@ -148,7 +148,16 @@ its fix, block by block. A failure whose fix is still open says so.
 6. Netlists and benches
 =======================
 
-6.1 Long port lists cut short
+6.1 Operating point lost at the fast corner
+   Under the sign-off tool's start-up file (HSPICE compatibility for every
+   file) the lock deck's operating point failed at the fast corner with a
+   singular matrix at a node inside an xhigh_po resistor of the bias, and the
+   transient that followed ran for over 20 CPU minutes on 30 ns. The same
+   deck converges in ngspice's default mode. The lock bench now sets
+   ``rshunt=1e12``, under 2 pA at full supply, which gives every node a DC
+   path.
+
+6.2 Long port lists cut short
    xschem wraps a long .subckt line onto comment continuation lines, and the
    first netlist joiner left them commented, so decode and pump lost ports.
    scripts/cells.tcl now uncomments the continuation lines too.
