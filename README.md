@@ -20,7 +20,36 @@ minrot is a phase-rotating integer-N LC charge-pump PLL in SKY130 that clocks th
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematics (xschem netlists with junction areas and labelled wire-load estimates, no extracted layout), in the sign-off run of `make test` on commit 6b08215. The oscillator and retime rows are from their own benches, the lock rows from the closed loop on transistors at each corner. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
+
+| Row | Figure | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|---|
+| band_low | lowest frequency in the window (GHz) | at most 1.95 | 1.816 | 1.709 | 1.920 | schematic, bench vco |
+| band_high | highest frequency in the window (GHz) | at least 2.05 | 2.202 | 2.081 | 2.290 | schematic, bench vco |
+| band_overlap | smallest overlap of adjacent bands (MHz) | at least 10 | 38.1 | 20.6 | 44.2 | schematic, bench vco |
+| lock_typical, lock_corners | peak-to-peak reference-to-Phi0 offset, last 100 ns (ps) | at most 12 | 2.1 | 8.4 | 3.5 | schematic, bench lock |
+| lock_position_typical, lock_position_corners | reference place against code 21 (LSB) | at most 0.6 | +0.31 | +0.26 | +0.36 | schematic, bench lock |
+| power | supply power in lock (mW) | at most 36 | 17.6 | | | schematic, bench lock |
+| bandwidth, peaking, jitter, step rows, model agreement | | | pending | | | no model yet |
+| reference_spur, rotation_inl | | | pending | | | no drawn pump yet |
+| logic and flow rows | | | pending | | | no logic yet |
+
+The lock run starts at code 21 with the reference one LSB late and the filter preset to the voltage that two short open-loop runs on the same deck give. It then runs 400 ns closed-loop with trap and steps of at most 10 ps. The offsets are those of a noiseless transient, so they are settling and ripple, not random jitter. The oscillator bench also gives the following figures at the same run.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| band holding 2.0 GHz nearest the centre | 4 | 6 | 1 |
+| vctrl for 2.0 GHz in that band (V) | 0.798 | 0.936 | 0.972 |
+| Kvco at 0.65 and 1.05 V (MHz/V) | 111, 121 | 112, 93 | 84, 116 |
+| vctrl node capacitance (pF) | 1.76 | 1.21 | 1.91 |
+| tail current (mA) | 5.77 | 5.71 | 5.84 |
+| differential tank amplitude (V peak) | 0.67 | 0.49 | 0.89 |
+
+The project's own rows on the retime block (`retime_torn_codes`, `retime_glitches`) gave no torn code and no glitch at any corner over the steps 7 to 8, 23 to 24, 15 to 16 and 31 to 0 with the strobe 125 ps either side of the reference's falling edge.
+
+The closed-loop run is the longest job. Its CPU time was 57, 54 and 59 minutes at tt, slow and fast, and CI took 70 minutes of wall time on 8 cores, where the three corners run side by side. The plan aims at 30 minutes for CI and sets 60 as its limit, so CI time is over both.
+
+![Lock transient at the typical corner](doc/lock-tt.png)
 
 ## Running it
 
