@@ -78,6 +78,9 @@ assumptions.
 
 The PFDC releases the PFDs 1.24 to 1.47 ns after the arming edge instead of
 1 ns, so at codes 0 and 16 the release is 0.53 to 0.72 ns from the reference,
-short of the 0.875 ns the plan requires (design deck, not the loop run). The
-dump buffer misses cp by up to 85 mV at the ends of the tuning window while it
-carries 1.2 mA. Both are recorded in doc/failures.rst.
+short of the 0.875 ns the plan requires (schematic, design deck
+benches/blocks/pfdc.sp at tt, slow and fast). The dump buffer misses cp by up
+to 85 mV at the ends of the tuning window while it carries 1.2 mA (schematic,
+design deck benches/blocks/pump.sp at tt). Both are recorded in
+doc/failures.rst. The device counts above are read from the netlists that
+`make netlists` builds.
