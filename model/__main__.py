@@ -1,0 +1,201 @@
+# ------------------------------------------------------------------------------
+# __main__.py            command line of the phase-domain model
+# ------------------------------------------------------------------------------
+
+import argparse
+import sys
+import time
+
+import numpy as np
+
+from model import events, params
+
+SEED              = 20261220
+ICP_NOMINAL_A     = 1.2e-3
+KVCO_NOMINAL      = 120e6
+START_VCTRL_V     = 0.85
+
+
+class ModelFailure(Exception):
+    pass
+
+
+def say(name, value, form="{:.4f}"):
+    print(f"{name} = {form.format(value)}", flush=True)
+
+
+# ---- rows --------------------------------------------------------------------
+def command_rows(arguments):
+    from model import linear, logic, noise, oscillator, runs
+
+    started = time.process_time()
+    parameters = params.load(arguments.params)
+    curves = oscillator.Oscillator(parameters)
+    failures = []
+
+    # band search and loop-gain calibration
+    generator = np.random.default_rng(SEED)
+    start = logic.cold_start(curves, parameters, generator)
+    search, calibration = start.search, start.calibration
+    band = search.band
+    lock_v = curves.lock_vctrl(band)
+    say("lock_band_curve_mismatch_mhz", curves.table_mismatch() * 1e-6, "{:.3f}")
+    say("cold_start_band", band, "{:d}")
+    say("cold_start_count_error", search.count - logic.BAND_WINDOW_CYCLES, "{:d}")
+    if calibration is not None:
+        say("cal_preset_low", calibration.presets[0], "{:d}")
+        say("cal_preset_high", calibration.presets[1], "{:d}")
+        say("cal_slope_mhz_per_v", calibration.slope_hz_per_v * 1e-6, "{:.3f}")
+    say("cal_fail", int(start.cal_fail), "{:d}")
+    if start.cal_fail:
+        raise ModelFailure("calibration failed (cal_fail), so the loop stays open")
+    if lock_v is None:
+        raise ModelFailure(f"band search ended on band {band}, which does not reach "
+                           f"{curves.target * 1e-9:.3f} GHz inside the window")
+    icp_scale = calibration.icp_scale
+    icp = parameters.icp_scale_a[icp_scale]
+    kvco = curves.slope(band, lock_v)
+    say("cold_start_lock_vctrl_v", lock_v)
+    say("icp_scale", icp_scale, "{:d}")
+    say("icp_ma", icp * 1e3)
+    say("kvco_mhz_per_v", kvco * 1e-6, "{:.3f}")
+    say("loop_gain_ratio", icp * kvco / (ICP_NOMINAL_A * KVCO_NOMINAL))
+
+    # linear loop
+    loop = linear.Loop.from_parameters(parameters, icp, kvco)
+    figures = linear.figures(loop)
+    say("bandwidth_mhz", figures.bandwidth_hz * 1e-6)
+    say("peaking_db", figures.peaking_db)
+    say("phase_margin_deg", figures.phase_margin_deg, "{:.2f}")
+    say("unity_gain_mhz", figures.unity_gain_hz * 1e-6)
+
+    # jitter by source, an estimate from simulated device noise
+    jitter = noise.jitter(loop, parameters)
+    print("note: jitter_ps is an estimate from simulated device noise (oscillator .noise weighted by its "
+          "impulse sensitivity, pump .noise, filter resistors, edge jitter), 10 kHz to 100 MHz at clk_out")
+    say("jitter_ps", jitter.total_s * 1e12)
+    for name in noise.SOURCES:
+        say(f"jitter_{name}_ps", jitter.by_source[name] * 1e12)
+    if arguments.plot:
+        noise.plot(loop, parameters, arguments.plot,
+                   f"Phase noise by source, model at corner {parameters.corner}, icp_scale {icp_scale}\n"
+                   f"estimate from simulated device noise, parameters {arguments.params}")
+
+    # every code settled, then the one-LSB steps
+    settings = events.Settings.from_parameters(parameters, icp, kvco)
+    settled = runs.settle_all(settings, lock_v)
+    offsets = [offset for _, offset in settled]
+    say("settled_offset_min_ps", min(offsets) * 1e12, "{:.3f}")
+    say("settled_offset_max_ps", max(offsets) * 1e12, "{:.3f}")
+
+    steps = runs.all_steps(settled)
+    plain = [result for result in steps if result.shift_s == 0.0]
+    shifted = [result for result in steps if result.shift_s != 0.0]
+    worst = runs.worst_residual(steps)
+    say("step_residual_ps", worst.residual_s * 1e12, "{:.3f}")
+    say("step_slips", sum(result.slips for result in steps), "{:d}")
+    say("step_residual_plain_ps", runs.worst_residual(plain).residual_s * 1e12, "{:.3f}")
+    say("step_residual_shifted_ps", runs.worst_residual(shifted).residual_s * 1e12, "{:.3f}")
+    say("step_worst_from", worst.old, "{:d}")
+    say("step_worst_to", worst.new, "{:d}")
+    say("step_worst_reference_shift_ps", worst.shift_s * 1e12, "{:.0f}")
+    say("step_pair_errors", sum(int(result.pair_error) for result in steps), "{:d}")
+    say("step_count", len(steps), "{:d}")
+
+    # one missing reference pulse
+    for code in runs.MISSING_CODES:
+        caught = runs.missing_pulse(settled, code)
+        unwatched = runs.missing_pulse(settled, code, monitor=False)
+        prefix = f"missing_pulse_code{code}"
+        say(f"{prefix}_pair_error", int(caught.pair_error), "{:d}")
+        say(f"{prefix}_rearms", caught.rearms, "{:d}")
+        say(f"{prefix}_relocked", int(caught.relocked), "{:d}")
+        if caught.relock_s is not None:
+            say(f"{prefix}_relock_us", caught.relock_s * 1e6)
+        say(f"{prefix}_final_error_ps", caught.final_error_s * 1e12, "{:.3f}")
+        say(f"{prefix}_unmonitored_error_lsb", unwatched.final_error_s / settings.lsb, "{:.2f}")
+        if not caught.pair_error:
+            failures.append(f"the missing pulse at code {code} was not caught by the pairing monitor")
+        if not caught.relocked:
+            failures.append(f"the loop did not relock at code {code} after a missing pulse")
+
+    # acquisition at code 0 from the search preset
+    preset_v = parameters.preset_v[logic.SEARCH_PRESET]
+    error = generator.uniform(-0.5, 0.5) * settings.period
+    acquisition = runs.acquire(settings, preset_v, curves.frequency(band, preset_v), lock_v, error, offsets[0])
+    say("cold_start_reference_error_ns", error * 1e9, "{:.3f}")
+    if acquisition.lock_s is None or abs(acquisition.final_error_s) > 1e-12:
+        failures.append(f"no lock within {runs.ACQUIRE_SPAN_S * 1e6:.0f} us after calibration")
+    else:
+        say("cold_start_acquire_us", acquisition.lock_s * 1e6, "{:.3f}")
+    say("cold_start_flips", acquisition.flips, "{:d}")
+
+    say("cpu_seconds", time.process_time() - started, "{:.1f}")
+    if failures:
+        raise ModelFailure("; ".join(failures))
+    return 0
+
+
+# ---- response ----------------------------------------------------------------
+def command_response(arguments):
+    parameters = params.load(arguments.params, full=False)
+    if arguments.span_s <= 0:
+        raise ModelFailure("--span-s must be positive")
+    if not 0 <= arguments.code < events.CODES:
+        raise ModelFailure(f"--code must be 0 to {events.CODES - 1}")
+    settings = events.Settings.from_parameters(parameters, parameters.icp_a, parameters.kvco_hz_per_v)
+    loop = events.from_enable(settings, arguments.code, START_VCTRL_V,
+                              settings.target_hz + arguments.frequency_error_hz, arguments.phase_error_s)
+    loop.run(arguments.span_s)
+    rows = [(time_s, offset) for time_s, offset, _ in loop.records if offset is not None]
+    if len(rows) < 2:
+        raise ModelFailure(f"only {len(rows)} reference edges in {arguments.span_s * 1e9:.1f} ns")
+    with open(arguments.out, "w") as handle:
+        handle.write("time_ns,offset_error_ps\n")
+        for time_s, offset in rows:
+            handle.write(f"{time_s * 1e9:.4f},{offset * 1e12:.3f}\n")
+    return 0
+
+
+# ---- plant -------------------------------------------------------------------
+def command_plant(arguments):
+    from model import plant
+    parameters = params.load(arguments.params)
+    plant.write(parameters, arguments.params, arguments.output)
+    return 0
+
+
+# ---- command line ------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model", description="minrot phase-domain model")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    rows = commands.add_parser("rows", help="calibration, then every row of the model")
+    rows.add_argument("params")
+    rows.add_argument("--plot", help="PNG of the phase noise by source")
+    rows.set_defaults(run=command_rows)
+
+    response = commands.add_parser("response", help="closed loop from enable, one line per reference edge")
+    response.add_argument("params")
+    response.add_argument("--code", type=int, required=True)
+    response.add_argument("--phase-error-s", type=float, required=True)
+    response.add_argument("--frequency-error-hz", type=float, required=True)
+    response.add_argument("--span-s", type=float, required=True)
+    response.add_argument("--out", required=True)
+    response.set_defaults(run=command_response)
+
+    plant = commands.add_parser("plant", help="SystemVerilog include of the logic bench's plant")
+    plant.add_argument("params")
+    plant.add_argument("output")
+    plant.set_defaults(run=command_plant)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except (params.ParameterError, events.LoopError, ModelFailure, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

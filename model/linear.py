@@ -1,0 +1,124 @@
+# ------------------------------------------------------------------------------
+# linear.py              open and closed loop, bandwidth, peaking, margin
+# ------------------------------------------------------------------------------
+
+from types import SimpleNamespace
+
+import numpy as np
+from scipy.optimize import brentq, minimize_scalar
+
+TWO_PI = 2.0 * np.pi
+
+
+class Loop:
+    """Small-signal loop at the reference rate.
+
+    The two weighted pumps together give Icp / (2 pi) per radian of reference
+    phase at every code, because their weights sum to one.
+    """
+
+    def __init__(self, icp_a, kvco_hz_per_v, divide, r_ohm, c1_f, c2_f, r3_ohm, c3_f):
+        self.icp_a = icp_a
+        self.kvco = kvco_hz_per_v
+        self.divide = divide
+        self.r = r_ohm
+        self.c1 = c1_f
+        self.c2 = c2_f
+        self.r3 = r3_ohm
+        self.c3 = c3_f
+
+    @classmethod
+    def from_parameters(cls, parameters, icp_a, kvco_hz_per_v):
+        loop_filter = parameters.filter
+        return cls(icp_a, kvco_hz_per_v, parameters.divide, loop_filter["r_ohm"], loop_filter["c1_f"],
+                   loop_filter["c2_f"], loop_filter["r3_ohm"], parameters.cvctrl_f + loop_filter["c3_f"])
+
+    # ---- filter --------------------------------------------------------------
+    def _series_branch(self, s):
+        return s * self.c1 / (1.0 + s * self.r * self.c1)
+
+    def _third_pole(self, s):
+        return 1.0 + s * self.r3 * self.c3
+
+    def _cp_admittance(self, s):
+        return s * self.c2 + self._series_branch(s) + s * self.c3 / self._third_pole(s)
+
+    def impedance(self, s):
+        """vctrl over pump current (ohm)."""
+        return 1.0 / (self._cp_admittance(s) * self._third_pole(s))
+
+    def resistor_r_to_vctrl(self, s):
+        """vctrl over a voltage source in series with R."""
+        return self._series_branch(s) * self.impedance(s)
+
+    def resistor_r3_to_vctrl(self, s):
+        """vctrl over a voltage source in series with R3."""
+        others = s * self.c2 + self._series_branch(s)
+        return 1.0 / (self._third_pole(s) + s * self.c3 / others)
+
+    # ---- loop ----------------------------------------------------------------
+    def open_loop(self, frequency_hz):
+        s = 1j * TWO_PI * np.asarray(frequency_hz, dtype=float)
+        return self.icp_a * self.impedance(s) * self.kvco / (self.divide * s)
+
+    def closed_loop(self, frequency_hz):
+        """Output phase over reference phase, divided by N (1 at DC)."""
+        gain = self.open_loop(frequency_hz)
+        return gain / (1.0 + gain)
+
+    def error(self, frequency_hz):
+        """Output phase over oscillator phase noise."""
+        return 1.0 / (1.0 + self.open_loop(frequency_hz))
+
+    def vctrl_to_output(self, frequency_hz):
+        """Output phase (rad) over a voltage at vctrl, in the closed loop."""
+        s = 1j * TWO_PI * np.asarray(frequency_hz, dtype=float)
+        return TWO_PI * self.kvco / s * self.error(frequency_hz)
+
+
+# ---- figures -----------------------------------------------------------------
+GRID_LOW_HZ  = 1e3
+GRID_HIGH_HZ = 1e10
+
+
+def _magnitude_db(loop, frequency):
+    return 20.0 * np.log10(abs(loop.closed_loop(frequency)))
+
+
+def figures(loop):
+    """Bandwidth, peaking and phase margin of a loop."""
+    grid = np.logspace(np.log10(GRID_LOW_HZ), np.log10(GRID_HIGH_HZ), 4001)
+    magnitude = 20.0 * np.log10(np.abs(loop.closed_loop(grid)))
+
+    # peak, refined between the grid's neighbours
+    index = int(np.argmax(magnitude))
+    if 0 < index < len(grid) - 1:
+        best = minimize_scalar(lambda log_f: -_magnitude_db(loop, 10.0 ** log_f),
+                               bounds=(np.log10(grid[index - 1]), np.log10(grid[index + 1])),
+                               method="bounded", options={"xatol": 1e-9})
+        peaking = max(float(-best.fun), float(magnitude[index]))
+    else:
+        peaking = float(magnitude[index])
+    peaking = max(peaking, 0.0)
+
+    # -3 dB point above the peak
+    threshold = -10.0 * np.log10(2.0)
+    below = np.nonzero((magnitude < threshold) & (np.arange(len(grid)) > index))[0]
+    if len(below) == 0:
+        raise ValueError("the closed loop does not fall 3 dB below 10 GHz")
+    upper = below[0]
+    bandwidth = brentq(lambda log_f: _magnitude_db(loop, 10.0 ** log_f) - threshold,
+                       np.log10(grid[upper - 1]), np.log10(grid[upper]), xtol=1e-12)
+
+    # unity gain and margin
+    gain_db = 20.0 * np.log10(np.abs(loop.open_loop(grid)))
+    crossings = np.nonzero((gain_db[:-1] >= 0.0) & (gain_db[1:] < 0.0))[0]
+    if len(crossings) == 0:
+        raise ValueError("the open loop never falls through unity gain")
+    start = crossings[-1]
+    unity = 10.0 ** brentq(lambda log_f: 20.0 * np.log10(abs(loop.open_loop(10.0 ** log_f))),
+                           np.log10(grid[start]), np.log10(grid[start + 1]), xtol=1e-12)
+    margin = 180.0 + np.degrees(np.angle(loop.open_loop(unity)))
+
+    return SimpleNamespace(bandwidth_hz=10.0 ** bandwidth, peaking_db=peaking,
+                           unity_gain_hz=unity, phase_margin_deg=float(margin))

@@ -1,0 +1,172 @@
+# ------------------------------------------------------------------------------
+# params.py              model parameter file, read and checked
+# ------------------------------------------------------------------------------
+
+import json
+import math
+from types import SimpleNamespace
+
+
+class ParameterError(Exception):
+    pass
+
+
+# ---- keys --------------------------------------------------------------------
+# The response command needs only the loop's small-signal values, so its set of
+# required keys is the shorter one.
+RESPONSE_KEYS = ["reference_hz", "divide", "kvco_hz_per_v", "cvctrl_f", "icp_a"]
+FILTER_KEYS   = ["r_ohm", "c1_f", "c2_f", "r3_ohm"]
+FULL_KEYS     = RESPONSE_KEYS + [
+    "vdd_v", "temp_c", "lock_band", "lock_vctrl_v", "up_dn_mismatch",
+    "pfd_min_pulse_s", "pfdc_release_s",
+]
+BANDS         = 8
+LEVELS        = 8
+
+
+def _fail(path, message):
+    raise ParameterError(f"{path}: {message}")
+
+
+def number(path, data, key, where=""):
+    label = f"{where}{key}"
+    if key not in data:
+        _fail(path, f"key '{label}' is missing")
+    value = data[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        _fail(path, f"key '{label}' holds {value!r}, not a number")
+    if not math.isfinite(value):
+        _fail(path, f"key '{label}' holds {value!r}, not a finite number")
+    return float(value)
+
+
+def number_list(path, data, key, length=None, minimum_length=1, where=""):
+    label = f"{where}{key}"
+    if key not in data:
+        _fail(path, f"key '{label}' is missing")
+    values = data[key]
+    if not isinstance(values, list):
+        _fail(path, f"key '{label}' holds {values!r}, not a list of numbers")
+    if length is not None and len(values) != length:
+        _fail(path, f"key '{label}' holds {len(values)} values, not {length}")
+    if len(values) < minimum_length:
+        _fail(path, f"key '{label}' holds {len(values)} values, fewer than {minimum_length}")
+    return [number(path, {f"{key}[{index}]": value}, f"{key}[{index}]", where)
+            for index, value in enumerate(values)]
+
+
+def _positive(path, name, value):
+    if value <= 0:
+        _fail(path, f"key '{name}' must be positive, not {value}")
+    return value
+
+
+def _ascending(path, name, values):
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        _fail(path, f"key '{name}' must be strictly ascending")
+    return values
+
+
+# ---- reader ------------------------------------------------------------------
+def load(path, full=True):
+    """Reads a parameter file and checks every key that the command uses."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ParameterError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ParameterError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, dict):
+        _fail(path, "the file must hold one JSON object")
+
+    values = {}
+    keys = FULL_KEYS if full else RESPONSE_KEYS
+    for key in keys:
+        values[key] = number(path, data, key)
+    for key in ("reference_hz", "kvco_hz_per_v", "cvctrl_f", "icp_a"):
+        _positive(path, key, values[key])
+    divide = values["divide"]
+    if divide != int(divide) or divide < 2 or divide % 2:
+        _fail(path, f"key 'divide' must be an even whole number, not {divide}")
+    values["divide"] = int(divide)
+
+    if "filter" not in data or not isinstance(data["filter"], dict):
+        _fail(path, "key 'filter' is missing or not an object")
+    loop_filter = {}
+    for key in FILTER_KEYS:
+        loop_filter[key] = _positive(path, f"filter.{key}", number(path, data["filter"], key, "filter."))
+    # An added capacitor on the vctrl node is optional. The varactors are the
+    # third pole's capacitor here, so it is normally absent.
+    loop_filter["c3_f"] = 0.0
+    if "c3_f" in data["filter"]:
+        loop_filter["c3_f"] = number(path, data["filter"], "c3_f", "filter.")
+        if loop_filter["c3_f"] < 0:
+            _fail(path, "key 'filter.c3_f' must not be negative")
+    values["filter"] = loop_filter
+
+    # Optional in a response file, where the plan's values stand in.
+    if not full:
+        for key, default in (("up_dn_mismatch", 0.0), ("pfd_min_pulse_s", 0.0), ("pfdc_release_s", 1.0e-9)):
+            values[key] = number(path, data, key) if key in data else default
+
+    if full:
+        _positive(path, "pfdc_release_s", values["pfdc_release_s"])
+        if values["pfd_min_pulse_s"] < 0:
+            _fail(path, "key 'pfd_min_pulse_s' must not be negative")
+        if abs(values["up_dn_mismatch"]) >= 0.5:
+            _fail(path, f"key 'up_dn_mismatch' of {values['up_dn_mismatch']} is not a fraction of the pump current")
+
+        points = _ascending(path, "band_vctrl_v", number_list(path, data, "band_vctrl_v", minimum_length=3))
+        values["band_vctrl_v"] = points
+        if "band_frequency_hz" not in data or not isinstance(data["band_frequency_hz"], list):
+            _fail(path, "key 'band_frequency_hz' is missing or not a list")
+        rows = data["band_frequency_hz"]
+        if len(rows) != BANDS:
+            _fail(path, f"key 'band_frequency_hz' holds {len(rows)} bands, not {BANDS}")
+        table = []
+        for band, row in enumerate(rows):
+            frequencies = number_list(path, {f"band_frequency_hz[{band}]": row}, f"band_frequency_hz[{band}]",
+                                      length=len(points))
+            _ascending(path, f"band_frequency_hz[{band}]", frequencies)
+            table.append(frequencies)
+        values["band_frequency_hz"] = table
+
+        band = values["lock_band"]
+        if band != int(band) or not 0 <= band < BANDS:
+            _fail(path, f"key 'lock_band' must be a band from 0 to {BANDS - 1}, not {band}")
+        values["lock_band"] = int(band)
+        if not points[0] <= values["lock_vctrl_v"] <= points[-1]:
+            _fail(path, f"key 'lock_vctrl_v' of {values['lock_vctrl_v']} V lies outside the band table")
+
+        window = number_list(path, data, "kvco_window_hz_per_v", length=2)
+        for index, slope in enumerate(window):
+            _positive(path, f"kvco_window_hz_per_v[{index}]", slope)
+        values["kvco_window_hz_per_v"] = window
+        values["icp_scale_a"] = [_positive(path, f"icp_scale_a[{index}]", value) for index, value in
+                                 enumerate(number_list(path, data, "icp_scale_a", length=LEVELS))]
+        _ascending(path, "icp_scale_a", values["icp_scale_a"])
+        values["preset_v"] = _ascending(path, "preset_v", number_list(path, data, "preset_v", length=LEVELS))
+
+        if "noise" not in data or not isinstance(data["noise"], dict):
+            _fail(path, "key 'noise' is missing or not an object")
+        noise = data["noise"]
+        parsed = {"edge_jitter_s": number(path, noise, "edge_jitter_s", "noise.")}
+        if parsed["edge_jitter_s"] < 0:
+            _fail(path, "key 'noise.edge_jitter_s' must not be negative")
+        for offsets, densities in (("vco_offset_hz", "vco_dbc_hz"), ("pump_offset_hz", "pump_a2_hz")):
+            parsed[offsets] = _ascending(path, f"noise.{offsets}",
+                                         number_list(path, noise, offsets, minimum_length=2, where="noise."))
+            for index, offset in enumerate(parsed[offsets]):
+                _positive(path, f"noise.{offsets}[{index}]", offset)
+            parsed[densities] = number_list(path, noise, densities, length=len(parsed[offsets]), where="noise.")
+        for index, density in enumerate(parsed["pump_a2_hz"]):
+            _positive(path, f"noise.pump_a2_hz[{index}]", density)
+        values["noise"] = parsed
+
+    values["path"] = path
+    values["corner"] = str(data.get("corner", "unknown"))
+    values["generated_by"] = str(data.get("generated_by", "unknown"))
+    return SimpleNamespace(**values)

@@ -1,0 +1,353 @@
+# ------------------------------------------------------------------------------
+# test_model.py          unit tests of the phase-domain model
+# ------------------------------------------------------------------------------
+
+import contextlib
+import io
+import math
+import os
+import sys
+import tempfile
+import unittest
+from types import SimpleNamespace
+
+import numpy as np
+from scipy import signal
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import events, filter as exact, linear, logic, noise, params, runs  # noqa: E402
+from model.__main__ import main  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def quiet(argv):
+    output, errors = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
+        status = main(argv)
+    return status, output.getvalue(), errors.getvalue()
+
+
+# ---- parameter file ----------------------------------------------------------
+class ParameterFileTest(unittest.TestCase):
+
+    def test_good_file(self):
+        parameters = params.load(case("readme_figures.json"))
+        self.assertEqual(parameters.lock_band, 4)
+        self.assertAlmostEqual(parameters.filter["r3_ohm"], 5000.0)
+
+    def test_missing_key(self):
+        with self.assertRaisesRegex(params.ParameterError, "kvco_hz_per_v' is missing"):
+            params.load(case("missing_key.json"))
+
+    def test_string_figure(self):
+        with self.assertRaisesRegex(params.ParameterError, "cvctrl_f' holds '1.76p', not a number"):
+            params.load(case("string_figure.json"))
+
+    def test_nan_figure(self):
+        with self.assertRaisesRegex(params.ParameterError, "filter.r3_ohm' holds nan"):
+            params.load(case("nan_figure.json"))
+
+    def test_missing_file(self):
+        with self.assertRaisesRegex(params.ParameterError, "cannot read"):
+            params.load(case("no_such_file.json"))
+
+    def test_command_fails(self):
+        for name in ("missing_key.json", "string_figure.json", "nan_figure.json"):
+            status, output, errors = quiet(["rows", case(name)])
+            self.assertEqual(status, 1, name)
+            self.assertNotIn("bandwidth_mhz", output)
+            self.assertIn("model:", errors)
+
+    def test_response_keys_only(self):
+        with self.assertRaisesRegex(params.ParameterError, "vdd_v' is missing"):
+            params.load(case("response_only.json"))
+        parameters = params.load(case("response_only.json"), full=False)
+        self.assertEqual(parameters.up_dn_mismatch, 0.0)
+
+
+# ---- linear loop -------------------------------------------------------------
+class SecondOrderLoopTest(unittest.TestCase):
+    """R and C1 alone give the textbook type-II loop."""
+
+    def setUp(self):
+        self.icp, self.kvco, self.divide = 1.0e-3, 100e6, 8
+        self.r, self.c1 = 560.0, 500e-12
+        self.loop = linear.Loop(self.icp, self.kvco, self.divide, self.r, self.c1, 0.0, 0.0, 0.0)
+        natural_squared = self.icp * self.kvco / (self.divide * self.c1)
+        self.natural = math.sqrt(natural_squared)
+        self.damping = self.icp * self.kvco * self.r / (self.divide * 2.0 * self.natural)
+
+    def test_bandwidth(self):
+        zeta = self.damping
+        term = 1.0 + 2.0 * zeta ** 2
+        expected = self.natural * math.sqrt(term + math.sqrt(term ** 2 + 1.0)) / (2.0 * math.pi)
+        result = linear.figures(self.loop)
+        self.assertAlmostEqual(result.bandwidth_hz / expected, 1.0, delta=1e-4)
+
+    def test_peaking(self):
+        zeta2 = self.damping ** 2
+        x = (math.sqrt(1.0 + 8.0 * zeta2) - 1.0) / (4.0 * zeta2)
+        peak = (1.0 + 4.0 * zeta2 * x) / ((1.0 - x) ** 2 + 4.0 * zeta2 * x)
+        result = linear.figures(self.loop)
+        self.assertAlmostEqual(result.peaking_db, 10.0 * math.log10(peak), delta=1e-3)
+        self.assertGreater(result.peaking_db, 0.5)
+
+    def test_phase_margin(self):
+        result = linear.figures(self.loop)
+        gain = self.loop.open_loop(result.unity_gain_hz)
+        self.assertAlmostEqual(abs(gain), 1.0, delta=1e-6)
+        omega = 2.0 * math.pi * result.unity_gain_hz
+        expected = math.degrees(math.atan(omega * self.r * self.c1))
+        self.assertAlmostEqual(result.phase_margin_deg, expected, delta=1e-3)
+
+
+class NoiseTest(unittest.TestCase):
+
+    def test_flat_oscillator_noise(self):
+        # A loop far below 10 kHz passes the free-running oscillator noise.
+        parameters = params.load(case("readme_figures.json"))
+        parameters.noise = dict(parameters.noise, vco_offset_hz=[1e3, 1e9], vco_dbc_hz=[-100.0, -100.0])
+        loop = linear.Loop.from_parameters(parameters, 1e-12, parameters.kvco_hz_per_v)
+        result = noise.jitter(loop, parameters)
+        power = 2.0 * 1e-10 * (noise.HIGH_HZ - noise.LOW_HZ)
+        expected = math.sqrt(power) / (2.0 * math.pi * 2.0e9)
+        self.assertAlmostEqual(result.by_source["vco"] / expected, 1.0, delta=1e-3)
+
+    def test_reference_jitter_in_band(self):
+        # Well inside the loop the output follows the reference's own timing.
+        parameters = params.load(case("readme_figures.json"))
+        loop = linear.Loop.from_parameters(parameters, 1.2e-3, parameters.kvco_hz_per_v)
+        density = noise.spectra(loop, parameters, np.array([1e4]))["reference"][0]
+        timing = 2.0 * parameters.noise["edge_jitter_s"] ** 2 / parameters.reference_hz
+        self.assertAlmostEqual(density / ((2.0 * math.pi * 2.0e9) ** 2 * timing), 1.0, delta=1e-3)
+
+
+# ---- exact filter ------------------------------------------------------------
+class ExactFilterTest(unittest.TestCase):
+
+    def test_charge_from_rest(self):
+        r, c1, c2, current, time = 1600.0, 200e-12, 3.5e-12, 1e-3, 3e-9
+        network = exact.ExactFilter(r, c1, c2, 1e18, 1e-12)
+        voltages = network.voltages(network.advance(network.modal([0.0, 0.0, 0.0]), current, time))
+        total = c1 + c2
+        tau = r * c1 * c2 / total
+        difference = current * r * c1 / total * (1.0 - math.exp(-time / tau))
+        across_c2 = (current * time + c1 * difference) / total
+        self.assertAlmostEqual(voltages[1] / across_c2, 1.0, delta=1e-9)
+        self.assertAlmostEqual(voltages[0] / (across_c2 - difference), 1.0, delta=1e-9)
+
+    def test_third_pole_discharge(self):
+        r3, c3, time = 5000.0, 1.76e-12, 10e-9
+        network = exact.ExactFilter(1600.0, 1.0, 1.0, r3, c3)
+        modes = network.modal([0.0, 0.0, 1.0])
+        tau = r3 * c3
+        self.assertAlmostEqual(network.vctrl_after(modes, 0.0, time), math.exp(-time / tau), delta=1e-9)
+        self.assertAlmostEqual(network.vctrl_integral(modes, 0.0, time) / (tau * (1.0 - math.exp(-time / tau))),
+                               1.0, delta=1e-9)
+
+    def test_steps_compose(self):
+        parameters = params.load(case("readme_figures.json"))
+        network = events.Settings.from_parameters(parameters, 1.2e-3, 1.15e8).filter
+        modes = network.modal([0.8, 0.9, 0.7])
+        once = network.advance(modes, 0.6e-3, 3e-9)
+        twice = network.advance(network.advance(modes, 0.6e-3, 1e-9), 0.6e-3, 2e-9)
+        for first, second in zip(network.voltages(once), network.voltages(twice)):
+            self.assertAlmostEqual(first, second, delta=1e-12)
+
+
+# ---- event-driven loop -------------------------------------------------------
+class StepResidualTest(unittest.TestCase):
+
+    def test_residual_of_known_decay(self):
+        tau, amplitude, settled = 0.2e-6, -40e-12, 3e-12
+        records = [(time, settled + amplitude * math.exp(-time / tau), 0.0)
+                   for time in np.arange(0.0, 1.2e-6, 4e-9)]
+        result = events.residual(records, settled, 0.5e-6, 1.0e-6)
+        self.assertAlmostEqual(result / (abs(amplitude) * math.exp(-0.5e-6 / tau)), 1.0, delta=0.03)
+
+    def test_event_loop_follows_linear_step(self):
+        # A reference step on a loop with no mismatch and no reset pulse follows
+        # the linear model's step response once the first cycles are past.
+        parameters = params.load(case("readme_figures.json"))
+        parameters.up_dn_mismatch = 0.0
+        parameters.pfd_min_pulse_s = 0.0
+        settings = events.Settings.from_parameters(parameters, 1.2e-3, parameters.kvco_hz_per_v)
+        loop, settled = runs.settle(settings, 8, 0.8)
+        start = loop.time
+        loop.shift_reference(125e-12)
+        loop.run(start + 0.6e-6)
+        records = [(time - start, offset - settled) for time, offset, _ in loop.records if time > start]
+
+        small = linear.Loop.from_parameters(parameters, 1.2e-3, parameters.kvco_hz_per_v)
+        poly = np.polynomial.polynomial
+        branch = [1.0, small.r * small.c1]
+        admittance = poly.polyadd(poly.polyadd(poly.polymul([0.0, small.c2], poly.polymul(branch, [1.0, small.r3 * small.c3])),
+                                               poly.polymul([0.0, small.c1], [1.0, small.r3 * small.c3])),
+                                  poly.polymul([0.0, small.c3], branch))
+        gain = small.icp_a * small.kvco / small.divide
+        numerator = poly.polymul([gain], branch)
+        denominator = poly.polyadd(poly.polymul([0.0, 1.0], admittance), numerator)
+        times = np.array([time for time, _ in records])
+        _, response = signal.step(signal.lti(numerator[::-1], denominator[::-1]), T=times)
+        late = times > 0.2e-6
+        expected = 125e-12 * (1.0 - response[late])
+        measured = np.array([offset for _, offset in records])[late]
+        self.assertLess(np.max(np.abs(measured - expected)), 0.1e-12)
+        self.assertGreater(np.max(np.abs(measured)), 1e-12)
+
+    def test_settled_offset_refuses_a_moving_loop(self):
+        records = [(index * 4e-9, index * 1e-15, 0.0) for index in range(100)]
+        with self.assertRaises(events.LoopError):
+            events.settled_offset(records)
+
+    def test_phase_slips(self):
+        period = 4e-9
+        records = [(0.0, 0.0, 1e-9), (4e-9, 0.0, -9e-9), (8e-9, 0.0, 2e-9)]
+        self.assertEqual(events.phase_slips(records, period), 2)
+        self.assertEqual(events.phase_slips([(0.0, 0.0, 3.9e-9)], period), 0)
+
+    def test_weights(self):
+        self.assertEqual(events.weights(0), (16, 0, 0))
+        self.assertEqual(events.weights(15), (1, 15, 0))
+        self.assertEqual(events.weights(16), (0, 16, 1))
+        self.assertEqual(events.weights(31), (15, 1, 1))
+
+    def test_missing_pulse_needs_the_monitor(self):
+        parameters = params.load(case("readme_figures.json"))
+        settings = events.Settings.from_parameters(parameters, 1.2e-3, parameters.kvco_hz_per_v)
+        settled = {5: runs.settle(settings, 5, 0.8)}
+        caught = runs.missing_pulse(settled, 5)
+        self.assertTrue(caught.pair_error)
+        self.assertTrue(caught.relocked)
+        unwatched = runs.missing_pulse(settled, 5, monitor=False)
+        self.assertFalse(unwatched.relocked)
+        self.assertGreater(abs(unwatched.final_error_s), settings.lsb)
+
+
+# ---- worst-of picks ----------------------------------------------------------
+class PickTest(unittest.TestCase):
+
+    def test_worst_step_both_orders(self):
+        small = SimpleNamespace(residual_s=2e-12, old=1, new=2)
+        large = SimpleNamespace(residual_s=5e-12, old=3, new=4)
+        self.assertIs(runs.worst_residual([small, large]), large)
+        self.assertIs(runs.worst_residual([large, small]), large)
+        with self.assertRaises(events.LoopError):
+            runs.worst_residual([])
+
+    def test_residual_takes_magnitude_both_signs(self):
+        records = [(0.6e-6, 3e-12, 0.0), (0.7e-6, -5e-12, 0.0)]
+        self.assertAlmostEqual(events.residual(records, 0.0, 0.5e-6, 1e-6), 5e-12)
+        records = [(0.6e-6, -5e-12, 0.0), (0.7e-6, 3e-12, 0.0)]
+        self.assertAlmostEqual(events.residual(records, 0.0, 0.5e-6, 1e-6), 5e-12)
+        with self.assertRaises(events.LoopError):
+            events.residual(records, 0.0, 2e-6, 3e-6)
+
+    def test_nearer_band_both_orders(self):
+        self.assertEqual(logic.nearer((3, 505), (4, 514), 512), (4, 514))
+        self.assertEqual(logic.nearer((4, 514), (3, 505), 512), (4, 514))
+        self.assertEqual(logic.nearer((3, 510), (4, 514), 512), (3, 510))
+
+    def test_band_search_nearest(self):
+        # counts at the search preset for bands 0 to 7
+        counts = [470, 482, 494, 506, 518, 530, 542, 554]
+        measured = []
+
+        def measure(band):
+            measured.append(band)
+            return counts[band]
+
+        result = logic.band_search(measure, 508)
+        self.assertEqual(result.band, 3)
+        self.assertEqual(len(measured), 3)
+        result = logic.band_search(measure, 516)
+        self.assertEqual(result.band, 4)
+        self.assertFalse(result.failed)
+        result = logic.band_search(measure, 600)
+        self.assertEqual(result.band, 7)
+        self.assertTrue(result.failed)
+        del measured[:]
+        result = logic.band_search(measure, 472)
+        self.assertEqual((result.band, result.windows, len(measured)), (0, 4, 4))
+        self.assertFalse(result.failed)
+
+    def test_calibration_checks(self):
+        counter = logic.Counter(250e6, 8, np.random.default_rng(1))
+        counts = {2: 8100, 4: 8200}
+        result = logic.calibrate(counts.get, counter, 512)
+        self.assertEqual(result.presets, (2, 4))
+        self.assertFalse(result.failed)
+        self.assertAlmostEqual(result.lock_vctrl_v, 0.75 + 0.2 * 92 / 100)
+        self.assertEqual(result.icp_scale, 4)
+        self.assertEqual(logic.calibrate(lambda preset: 8100 + 50 * preset, counter, 518).presets, (0, 2))
+        self.assertEqual(logic.calibrate(lambda preset: 8100 + 50 * preset, counter, 506).presets, (4, 6))
+        flat = {2: 8190, 4: 8200}
+        self.assertTrue(logic.calibrate(flat.get, counter, 512).failed)
+        high = {2: 7900, 4: 8000}
+        self.assertTrue(logic.calibrate(high.get, counter, 512).failed)
+
+    def test_icp_scale(self):
+        self.assertEqual(logic.choose_icp_scale(120e6), 4)
+        self.assertEqual(logic.choose_icp_scale(120e6 / 1.3), 7)
+        self.assertEqual(logic.choose_icp_scale(120e6 / 0.7), 1)
+        self.assertEqual(logic.choose_icp_scale(120e6 / 0.2), 0)
+
+    def test_presets_bracket(self):
+        self.assertEqual(logic.calibration_presets(0.80), (1, 3))
+        self.assertEqual(logic.calibration_presets(0.97), (3, 5))
+        self.assertEqual(logic.calibration_presets(0.40), (0, 2))
+        self.assertEqual(logic.calibration_presets(1.30), (5, 7))
+
+    def test_next_code(self):
+        self.assertEqual(logic.next_code(31, 2), 0)
+        self.assertEqual(logic.next_code(0, 20), 31)
+        self.assertEqual(logic.next_code(0, 16), 1)
+        self.assertEqual(logic.next_code(7, 7), 7)
+
+    def test_counter_quantisation(self):
+        generator = np.random.default_rng(1)
+        counter = logic.Counter(250e6, 8, generator)
+        counts = {counter.count(2.0e9 * (1 + 0.3 / 8192), 8192) for _ in range(200)}
+        self.assertEqual(counts, {8192, 8193})
+
+
+# ---- commands ----------------------------------------------------------------
+class CommandTest(unittest.TestCase):
+
+    def test_response_starts_at_the_error(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out = os.path.join(folder, "response.csv")
+            status, _, errors = quiet(["response", case("response_only.json"), "--code", "21",
+                                       "--phase-error-s", "125e-12", "--frequency-error-hz", "0",
+                                       "--span-s", "4e-7", "--out", out])
+            self.assertEqual(status, 0, errors)
+            with open(out) as handle:
+                lines = handle.read().split()
+        self.assertEqual(lines[0], "time_ns,offset_error_ps")
+        first = [float(value) for value in lines[1].split(",")]
+        last = [float(value) for value in lines[-1].split(",")]
+        self.assertAlmostEqual(first[1], 125.0, delta=0.01)
+        self.assertLess(abs(last[1]), 20.0)
+        self.assertGreater(len(lines), 90)
+
+    def test_plant_include(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out = os.path.join(folder, "plant.svh")
+            status, _, errors = quiet(["plant", case("readme_figures.json"), out])
+            self.assertEqual(status, 0, errors)
+            with open(out) as handle:
+                text = handle.read()
+        self.assertTrue(text.startswith("// Generated by python3 -m model plant"))
+        self.assertIn("localparam int  PLANT_LOCK_BAND          = 4;", text)
+        self.assertIn("function automatic real plant_icp_a(input int icp_scale);", text)
+
+
+if __name__ == "__main__":
+    unittest.main()
