@@ -12,22 +12,23 @@ pfdc bench: arming, strobe and pairing monitor with two detectors
 * 1.1 ns and 3.1 ns (mod 4 ns), 100 ps being a divider flop's clock-to-output.
 vdd      vdd      0   {vdd}
 vdiv2    div2_src 0   pulse(0 {vdd} 1n {tedge} {tedge} 0.44n 1n)
-vphi0    phi0_src 0   pulse(0 {vdd} 1.1n {tedge} {tedge} 1.9n 4n)
-vphi180  phi180_src 0 pulse({vdd} 0 1.1n {tedge} {tedge} 1.9n 4n)
+vphi0    phi0_src 0   pulse(0 {vdd} 1.1n {tedge} {tedge} {2n-tedge} 4n)
+vphi180  phi180_src 0 pulse({vdd} 0 1.1n {tedge} {tedge} {2n-tedge} 4n)
 
 * ---- one controller with its own reference and two detectors ----------------------
 .subckt scenario arm pair_error strobe vdd div2_src phi0_src phi180_src
-+ params: code=0 enable_rise=1 enable_fall=1 coarse_step=1 missing=1
++ params: code=0 enable_rise=1 enable_fall=1 coarse_step=1 missing=1 watching=1
 * the gate drops to zero while the reference is low, to remove one pulse
 vref     ref_pulse 0       pulse(0 {vdd} {1.1n+code*lsb} {tedge} {tedge} 1.9n 4n)
 vgate    ref_gate  0       pulse(1 0 {missing-1n} 100p 100p 3.3n 1)
 bref     ref_src   0       v = v(ref_pulse)*v(ref_gate)
 venable  en_src   0        pulse(0 {vdd} {enable_rise} {tedge} {tedge} {enable_fall-enable_rise} 1)
 vcoarse  co_src   0        pulse(0 {vdd} {coarse_step} {tedge} {tedge} 1 2)
-vwatch   watch    0        {vdd}
+vwatch   wa_src   0        {watching*vdd}
 rref     ref_src  ref      100
 renable  en_src   enable   100
 rcoarse  co_src   coarse   100
+rwatch   wa_src   watch    100
 rdiv2    div2_src div2     100
 rphi0    phi0_src phi0     100
 rphi180  phi180_src phi180 100
@@ -58,8 +59,11 @@ xcode16  arm16 error16 strobe16 vdd div2_src phi0_src phi180_src  scenario
 * code 21, one reference pulse missing at 19.7 ns, then enable low at 44 ns
 xcode21  arm21 error21 strobe21 vdd div2_src phi0_src phi180_src  scenario
 + code=21 enable_rise=2.27n enable_fall=44.27n coarse_step=0.5n missing=19.725n
+* the same with watch low, so the monitor must stay silent
+xwatch   armw errorw strobew vdd div2_src phi0_src phi180_src  scenario
++ code=21 enable_rise=2.27n enable_fall=44.27n coarse_step=0.5n missing=19.725n watching=0
 
-.tran 2p 48n 0 5p
+.tran 10p 48n
 
 .control
 set num_threads=1
@@ -144,6 +148,14 @@ echo "rearm_drop_ns = $&drop_ns"
 echo "release_rearm_ns = $&rearm_ns"
 echo "pair_error_after_disable = $&cleared"
 echo "arm_after_disable = $&disarmed"
+
+* ---- watch low: the missing pulse neither sets pair_error nor re-arms --------
+meas tran watch_error max v(errorw) from=2n to=44n
+meas tran watch_arm min v(armw) from=12n to=44n
+let watch_flag = watch_error/supply
+let watch_armed = watch_arm/supply
+echo "pair_error_watch_low = $&watch_flag"
+echo "arm_min_watch_low = $&watch_armed"
 quit
 .endc
 
