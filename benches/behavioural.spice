@@ -11,7 +11,7 @@
 .param kvco=120e6 vlock=0.83 kquad=-20e6 fref=250e6
 
 .subckt minrot_core ref clk_out enable watch preset code0 code1 code2 code3 code4
-+ phase band0 band1 band2 icp_scale0 icp_scale1 icp_scale2 preset_sel0 preset_sel1
++ phase band0 band1 band2 icp_scale0 icp_scale1 icp_scale2 preset_sel0 preset_sel1 preset_sel2
 + pair_error phi0 phi180 ref_r vdd vss
 
 * ---- reference path ------------------------------------------------------------

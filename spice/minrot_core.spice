@@ -4,7 +4,7 @@
 
 .subckt minrot_core ref clk_out enable watch preset code0 code1 code2 code3 code4
 + phase band0 band1 band2 icp_scale0 icp_scale1 icp_scale2 preset_sel0 preset_sel1
-+ pair_error phi0 phi180 ref_r vdd vss
++ preset_sel2 pair_error phi0 phi180 ref_r vdd vss
 
 * ---- reference path ------------------------------------------------------------
 xrefbuf  ref ref_p ref_q ref_r vdd vss                                refbuf
@@ -39,7 +39,7 @@ xpump    upp upbp dnp dnbp upq upbq dnq dnbq sel0 sel1 sel2 sel3 sel4 sel5 sel6
 +        sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cp vrep ibp ibn
 +        repmid vdd vss                                                pump
 xbias    icp_scale0 icp_scale1 icp_scale2 ibias ibp ibn vrep cp vmid
-+        preset_sel0 preset_sel1 repmid vdd vss                        bias
++        preset_sel0 preset_sel1 preset_sel2 repmid vdd vss            bias
 xlpf     cp vctrl vmid preset vdd vss                                  lpf
 
 * ---- oscillator -----------------------------------------------------------------

@@ -1,26 +1,30 @@
-bias bench: bias currents, pump reference, presets and start-up
+bias bench: bias currents, pump reference, preset levels and start-up
 * ------------------------------------------------------------------------------
 * bias.sp                bias currents, pump reference, presets
 * ------------------------------------------------------------------------------
 
-.param k0=0 k1=0 k2=1 ps0=1 ps1=0 vcp=0.85
+.param tstep=1.5u tedge=100p
+.csparam tsw={tstep}
+.csparam vsupply={vdd}
 .options method=trap
 
 * ---- supplies ----------------------------------------------------------------
-vsup vdd 0 dc {vdd}
-vgnd vss 0 dc 0
+vsup  vdd  0 dc {vdd}
+vsupb vddb 0 dc {vdd}
+vgnd  vss  0 dc 0
 
 * ---- bias with the pump, all 16 cells on pump P, UP on cp --------------------
-vk0 icp_scale0 0 dc {k0*vdd}
-vk1 icp_scale1 0 dc {k1*vdd}
-vk2 icp_scale2 0 dc {k2*vdd}
-vps0 preset_sel0 0 dc {ps0*vdd}
-vps1 preset_sel1 0 dc {ps1*vdd}
+vk0 icp_scale0 0 dc 0
+vk1 icp_scale1 0 dc 0
+vk2 icp_scale2 0 dc {vdd}
+vps0 preset_sel0 0 dc {vdd}
+vps1 preset_sel1 0 dc {vdd}
+vps2 preset_sel2 0 dc 0
 xb icp_scale0 icp_scale1 icp_scale2 ibias ibp ibn vrep cp vmid preset_sel0 preset_sel1
-+ repmid vdd vss bias
++ preset_sel2 repmid vddb vss bias
 * stand-in for the oscillator's diode-connected tail reference, estimated
 xload ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5
-vcp cp 0 dc {vcp}
+vcp cp 0 dc 0.85
 xp vdd vss vss vdd vss vdd vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + cp vrep ibp ibn repmid vdd vss pump
 
@@ -30,20 +34,45 @@ xl cpl vctrl vmid vss vdd vss lpf
 cvar vctrl vss 1.2p
 .nodeset v(xl.c1top)=0.85
 
+* ---- preset copy, filter held, pump idle, selects stepped --------------------
+* Sequence 3 0 7 0 2 5 3, one select word every tstep, from a gate's 1 kOhm.
+vt0 st0 0 dc {vdd} pwl(0 {vdd} {1*tstep} {vdd} {1*tstep+tedge} 0 {2*tstep} 0 {2*tstep+tedge} {vdd}
++ {3*tstep} {vdd} {3*tstep+tedge} 0 {5*tstep} 0 {5*tstep+tedge} {vdd})
+vt1 st1 0 dc {vdd} pwl(0 {vdd} {1*tstep} {vdd} {1*tstep+tedge} 0 {2*tstep} 0 {2*tstep+tedge} {vdd}
++ {3*tstep} {vdd} {3*tstep+tedge} 0 {4*tstep} 0 {4*tstep+tedge} {vdd} {5*tstep} {vdd}
++ {5*tstep+tedge} 0 {6*tstep} 0 {6*tstep+tedge} {vdd})
+vt2 st2 0 dc 0 pwl(0 0 {2*tstep} 0 {2*tstep+tedge} {vdd} {3*tstep} {vdd} {3*tstep+tedge} 0
++ {5*tstep} 0 {5*tstep+tedge} {vdd} {6*tstep} {vdd} {6*tstep+tedge} 0)
+rt0 st0 tsel0 1k
+rt1 st1 tsel1 1k
+rt2 st2 tsel2 1k
+xbt vss vss vdd ibiast ibpt ibnt vrept cpt vmidt tsel0 tsel1 tsel2 repmidt vdd vss bias
+xloadt ibiast ibiast vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5
+xpt vss vdd vss vdd vss vdd vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ cpt vrept ibpt ibnt repmidt vdd vss pump
+vpret spre 0 dc {vdd}
+rpret spre pret 200
+xlt cpt vctrlt vmidt pret vdd vss lpf
+* vctrl node of the oscillator, largest of the three corners, estimated
+cvart vctrlt vss 1.9p
+.nodeset v(xlt.c1top)=0.85 v(cpt)=0.85 v(vctrlt)=0.85
+
 * ---- start-up copy on a ramped supply ----------------------------------------
 vsups vdds 0 dc 0 pwl(0 0 1u {vdd})
 ecps cps 0 vdds 0 0.472
-xbs vss vss vdds ibiass ibps ibns vreps cps vmids vdds vss cps vdds vss bias
+xbs vss vss vdds ibiass ibps ibns vreps cps vmids vdds vdds vss cps vdds vss bias
 vibs ibiass ibiasl 0
 xloads ibiasl ibiasl vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5
 
 .control
 set num_threads=1
 
-* ---- oscillator bias and quiescent power -------------------------------------
+* ---- oscillator bias and quiescent current -----------------------------------
 op
 let ib = @m.xload.msky130_fd_pr__nfet_01v8[id]*1e6
 echo "ibias_ua = $&ib"
+let isup = -i(vsupb)*1e6
+echo "bias_supply_ua = $&isup"
 
 * ---- filter resistor ---------------------------------------------------------
 * C2, the vctrl load and the wire loads (4.78 pF) are taken off the cp current.
@@ -55,42 +84,126 @@ set rf_v = "$&rf"
 echo "r_filter_ohm = $&rf"
 
 * ---- Icp at each icp_scale ---------------------------------------------------
-foreach k 0 1 2 3 4 5 6 7
-  let b0 = $k % 2
-  let b1 = floor($k/2) % 2
-  let b2 = floor($k/4)
-  alterparam k0 = $&b0
-  alterparam k1 = $&b1
-  alterparam k2 = $&b2
-  reset
-  op
-  let icp = i(vcp)*1e6
-  echo "icp_k{$k}_ua = $&icp"
-  if $k = 4
-    let icpr = i(vcp)*$rf_v
-    echo "icp_r_v = $&icpr"
+* Two bits are swept in one dc run, so each point starts from the last one.
+* Results go through shell variables, because every analysis starts a new plot.
+set step_min = 1e9
+set step_max = -1e9
+foreach high 0 1
+  let b2 = $high*vsupply
+  alter vk2 dc = $&b2
+  dc vk0 0 $&vsupply $&vsupply vk1 0 $&vsupply $&vsupply
+  let icp_all = i(vcp)*1e6
+  if length(icp_all) <> 4
+    echo "icp_sweep_points = $&length(icp_all)"
+    quit 1
+  end
+  foreach low 0 1 2 3
+    let k = 4*$high + $low
+    let icp_k = icp_all[$low]
+    echo "icp_k{$&k}_ua = $&icp_k"
+    if k > 0
+      let step = icp_k - $icp_prev
+      if step < $step_min
+        set step_min = "$&step"
+      end
+      if step > $step_max
+        set step_max = "$&step"
+      end
+    end
+    set icp_prev = "$&icp_k"
+    if k = 4
+      set icp_nominal = "$&icp_k"
+      let icpr = icp_k*1e-6*$rf_v
+      echo "icp_r_v = $&icpr"
+    end
   end
 end
-alterparam k0 = 0
-alterparam k1 = 0
-alterparam k2 = 1
+alter vk2 dc = $&vsupply
+
+* steps as a share of the nominal setting, k = 4
+let share_min = $step_min/$icp_nominal*100
+let share_max = $step_max/$icp_nominal*100
+echo "icp_step_min_pct = $&share_min"
+echo "icp_step_max_pct = $&share_max"
 
 * ---- preset levels -----------------------------------------------------------
-foreach s 0 1 2 3
-  let b0 = $s % 2
-  let b1 = floor($s/2)
-  alterparam ps0 = $&b0
-  alterparam ps1 = $&b1
-  reset
-  op
-  echo "vmid_sel{$s}_v = $&v(vmid)"
+set offset_max = 0
+set gap_min = 1e9
+set gap_max = -1e9
+foreach high 0 1
+  let b2 = $high*vsupply
+  alter vps2 dc = $&b2
+  dc vps0 0 $&vsupply $&vsupply vps1 0 $&vsupply $&vsupply
+  let level_all = v(vmid)
+  let offset_all = abs(v(vmid) - v(xb.vsel))*1e3
+  if length(level_all) <> 4
+    echo "preset_sweep_points = $&length(level_all)"
+    quit 1
+  end
+  foreach low 0 1 2 3
+    let s = 4*$high + $low
+    let vm = level_all[$low]
+    let offset = offset_all[$low]
+    echo "vmid_sel{$&s}_v = $&vm"
+    if offset > $offset_max
+      set offset_max = "$&offset"
+    end
+    if s > 0
+      let gap = (vm - $level_prev)*1e3
+      if gap < $gap_min
+        set gap_min = "$&gap"
+      end
+      if gap > $gap_max
+        set gap_max = "$&gap"
+      end
+    end
+    set level_prev = "$&vm"
+  end
 end
+echo "preset_buffer_offset_max_mv = $offset_max"
+echo "preset_gap_min_mv = $gap_min"
+echo "preset_gap_max_mv = $gap_max"
+alter vps0 dc = $&vsupply
+alter vps1 dc = $&vsupply
+alter vps2 dc = 0
 
-* ---- start-up from a 1 us supply ramp ----------------------------------------
-alterparam ps0 = 1
-alterparam ps1 = 0
-reset
-tran 2n 4u
+* ---- preset settling and start-up in one transient ---------------------------
+* Each step ends settled. A step's time runs from its select edge to the last
+* moment cp, C1 or vctrl is more than 1 mV from the level it ends on.
+let tstop = 7*tsw
+tran 1n $&tstop 0 2n
+let settle_worst = 0
+let drift_worst = 0
+foreach n 1 2 3 4 5 6
+  let t_start = $n*tsw
+  let t_end = ($n + 1)*tsw
+  let t_final = t_end - 10n
+  let t_early = t_end - 110n
+  meas tran final_$n find v(vmidt) at=$&t_final
+  meas tran early_$n find v(vmidt) at=$&t_early
+  meas tran prior_$n find v(vmidt) at=$&t_start
+  let e_cp = abs(v(cpt) - final_$n)
+  let e_c1 = abs(v(xlt.c1top) - final_$n)
+  let e_vc = abs(v(vctrlt) - final_$n)
+  let e_a = (e_cp + e_c1 + abs(e_cp - e_c1))/2
+  let error_$n = (e_a + e_vc + abs(e_a - e_vc))/2
+  meas tran cross_$n when error_$n=1m fall=last from=$&t_start to=$&t_final
+  let settle = (cross_$n - t_start)*1e9
+  let from_v = prior_$n
+  let to_v = final_$n
+  echo "settle_step{$n}_ns = $&settle"
+  echo "settle_step{$n}_from_v = $&from_v"
+  echo "settle_step{$n}_to_v = $&to_v"
+  if settle > settle_worst
+    let settle_worst = settle
+  end
+  let drift = abs(final_$n - early_$n)*1e3
+  if drift > drift_worst
+    let drift_worst = drift
+  end
+end
+echo "settle_1mv_worst_ns = $&settle_worst"
+echo "settle_drift_last_100ns_mv = $&drift_worst"
 meas tran ib_start find i(vibs) at=4u
 let ibs = ib_start*1e6
 echo "startup_ibias_ua = $&ibs"

@@ -11,7 +11,7 @@ pump bench: cell currents, matching, compliance and net charge
 vsup     vdd   0  dc {vdd}
 vdrive   vdrv  0  dc {vdd}
 vgnd     vss   0  dc 0
-xb vss vss vdd ibias ibp ibn vrep cp vmid vdd vss repmid vdd vss bias
+xb vss vss vdd ibias ibp ibn vrep cp vmid vdd vdd vss repmid vdd vss bias
 * stand-in for the oscillator's diode-connected tail reference, estimated
 xload ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5
 
