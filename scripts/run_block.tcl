@@ -52,7 +52,11 @@ foreach line [split $log \n] {
         puts "$name = $value"
     }
 }
-if {$status || [regexp -nocase {\n\s*error\b|simulation interrupted|timestep too small} $log]} {
+# An argument out of a function's range (cosh of a large number in the filter
+# varactor during gmin stepping) is reported as an error and clamped, and the
+# operating point still converges, so only those lines are passed over.
+set checked [regsub -all -line {^.*Error: [-+0-9.e, ]+ out of range for \S+\s*$} $log {}]
+if {$status || [regexp -nocase {(^|\n)\s*error\y|simulation interrupted|timestep too small} $checked]} {
     puts stderr "run_block.tcl: ngspice failed, see [file join $folder run.log]"
     exit 1
 }

@@ -194,6 +194,7 @@ echo "torn_total = $&torn_all"
 echo "glitches_total = $&glitch_all"
 echo "latency_max_cycles = $&latency_max"
 echo "latency_min_cycles = $&latency_min"
+shell tclsh $ROOT/scripts/cpu_minutes.tcl
 .endc
 
 .end
