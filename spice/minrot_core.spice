@@ -18,6 +18,9 @@ xpfdp    ref_p phi0   arm upp upbp dnp dnbp vdd vss                    pfd
 xpfdq    ref_q phi180 arm upq upbq dnq dnbq vdd vss                    pfd
 xpfdc    phi0 phi180 div2q coarse enable watch upp dnp upq dnq arm strobe pair_error
 +        vdd vss                                                       pfdc
+* estimated wire loads, 60 um of met2 from the PFDC to both PFDs and to retime
+cwarm    arm    vss  9f
+cwstrobe strobe vss  9f
 * estimated wire loads, 40 um of met2 from each PFD to the pumps
 cwupp    upp    vss  6f
 cwupbp   upbp   vss  6f
