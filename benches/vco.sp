@@ -243,6 +243,39 @@ if lock_band >= 0
   echo amplitude_v = $&amplitude_v
   setplot const
   destroy all
+
+* ---- pushing at the lock point, supply 5 % either way ------------------------
+* The band bits follow the supply, as the logic's outputs do.
+  let f_push = vector(2)
+  let k = 0
+  while k < 2
+    let vpush = vsupply * (0.95 + 0.1 * k)
+    let level0 = bit0 * vpush
+    let level1 = bit1 * vpush
+    let level2 = bit2 * vpush
+    alter vsup dc = $&vpush
+    alter vband0 dc = $&level0
+    alter vband1 dc = $&level1
+    alter vband2 dc = $&level2
+    tran 5p 22n 0 5p
+    let vd = v(tankp) - v(tankn)
+    meas tran edge_first when vd=0 rise=1 td=12n > /dev/null
+    meas tran edge_last when vd=0 rise=16 td=12n > /dev/null
+    meas tran swing_early max vd from=12n to=14n > /dev/null
+    meas tran swing_late max vd from=20n to=22n > /dev/null
+    let measured = 15 / (edge_last - edge_first)
+    let alive = (swing_late gt 0.05) * (swing_late gt 0.9 * swing_early)
+    set frequency = "$&measured"
+    set running = "$&alive"
+    setplot const
+    destroy all
+    let failures = failures + 1 - $running
+    let f_push[$&k] = $frequency
+    let k = k + 1
+  end
+  let pushing_mhz_per_v = (f_push[1] - f_push[0]) / (0.1 * vsupply) / 1e6
+  echo pushing_mhz_per_v = $&pushing_mhz_per_v
+  alter vsup dc = $&vsupply
 end
 
 * ---- judged figures ----------------------------------------------------------
@@ -253,6 +286,7 @@ if failures = 0
   echo fmax_ghz = $&fmax_ghz
   echo overlap_mhz = $&overlap_mhz
 end
+shell tclsh $ROOT/scripts/cpu_minutes.tcl
 .endc
 
 .end

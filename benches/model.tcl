@@ -1,0 +1,220 @@
+# ------------------------------------------------------------------------------
+# model.tcl              block parameters at one corner, then the model
+# ------------------------------------------------------------------------------
+#
+# usage: tclsh benches/model.tcl                      (from signoff, per corner)
+#        tclsh benches/model.tcl --corner tt [--dir FOLDER] [--plot FILE]
+
+package require Tcl 8.6
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches parameters.tcl]
+
+# ---- settings ------------------------------------------------------------------
+set reference_hz  250e6
+set divide        8
+set band_points   {0.45 0.85 1.25}
+set window_centre 0.85
+set lock_span     0.05
+set window_points {0.60 0.70 1.00 1.10}
+set nominal_scale 4
+set kicks         24
+set kick_charge   20e-15
+set bias_points   16
+set pump_span     {1e3 1e8}
+
+# ---- options -------------------------------------------------------------------
+set corner ""
+set folder ""
+set plot ""
+for {set index 0} {$index < [llength $argv]} {incr index} {
+    set option [lindex $argv $index]
+    switch -- $option {
+        --corner { set corner [lindex $argv [incr index]] }
+        --dir    { set folder [lindex $argv [incr index]] }
+        --plot   { set plot [file normalize [lindex $argv [incr index]]] }
+        default {
+            puts stderr "model.tcl: unknown option $option"
+            exit 2
+        }
+    }
+}
+
+if {$corner eq ""} {
+    foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
+        if {![info exists env($name)]} {
+            puts stderr "model.tcl: $name is not set; give --corner outside sign-off"
+            exit 2
+        }
+    }
+    set corner  $env(SIGNOFF_CORNER)
+    set folder  $env(SIGNOFF_DIR)
+    set header  $env(SIGNOFF_HEADER)
+    set netlist $env(SIGNOFF_NETLIST)
+    set vdd     $env(SIGNOFF_VDD)
+    set temp    $env(SIGNOFF_TEMP)
+} else {
+    if {$folder eq ""} {
+        set folder [file join $root build work model-$corner]
+    }
+    set folder [file normalize $folder]
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    if {[catch {exec tclsh [file join $root scripts corner.tcl] $corner $header} message]} {
+        puts stderr $message
+        exit 1
+    }
+    # snapshot, so that a netlist rebuilt during the run cannot mix versions
+    set netlist [file join $folder cells.spice]
+    file copy -force [file join $root build netlist cells.spice] $netlist
+    set channel [open $header]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\.param vdd=([0-9.]+)} $text -> vdd] || ![regexp {\.temp ([-0-9.]+)} $text -> temp]} {
+        puts stderr "model.tcl: no supply or temperature in $header"
+        exit 1
+    }
+}
+set folder [file normalize $folder]
+set target [expr {$reference_hz * $divide}]
+
+# ---- block measurements ----------------------------------------------------------
+if {[catch {
+    parameters::configure $folder $header $netlist $vdd $root
+
+    # oscillator band table, lock point and gain
+    set bands {0 1 2 3 4 5 6 7}
+    set table [parameters::band_table $bands $band_points]
+    lassign [parameters::lock_estimate $table $band_points $target $window_centre] lock_band estimate
+    set near [list [expr {$estimate - $lock_span}] $estimate [expr {$estimate + $lock_span}]]
+    set frequencies [parameters::oscillator_points $lock_band [concat $near $window_points] {} _lock]
+    set near_frequencies [lrange $frequencies 0 2]
+    set lock_vctrl [parameters::quadratic_solve $near $near_frequencies $target \
+                        [expr {$estimate - 3 * $lock_span}] [expr {$estimate + 3 * $lock_span}]]
+    set kvco [parameters::quadratic_slope $near $near_frequencies $lock_vctrl]
+    lassign [lrange $frequencies 3 end] f_a f_b f_c f_d
+    lassign $window_points v_a v_b v_c v_d
+    set kvco_window [list [expr {($f_b - $f_a) / ($v_b - $v_a)}] [expr {($f_d - $f_c) / ($v_d - $v_c)}]]
+    set vctrl_step [parameters::vctrl_step $lock_band $lock_vctrl]
+    set cvctrl [dict get $vctrl_step capacitance_f]
+
+    # pump through the bias cell, presets and filter at the lock voltage
+    set run [parameters::bias_run {0 1 2 3 4 5 6 7} $lock_vctrl]
+    set icp_scale {}
+    dict for {scale currents} [dict get $run currents] {
+        lappend icp_scale [expr {([dict get $currents up_a] + [dict get $currents dn_a]) / 2.0}]
+    }
+    set nominal [dict get $run currents $nominal_scale]
+    set icp [lindex $icp_scale $nominal_scale]
+    set mismatch [expr {([dict get $nominal up_a] - [dict get $nominal dn_a]) / $icp}]
+    set presets [dict get $run presets]
+    set filter [parameters::filter $lock_vctrl]
+
+    # detector and controller timing
+    set pfd [parameters::pfd_timing]
+    set pfdc [parameters::pfdc_release]
+
+    # noise, estimated from .noise and the impulse sensitivity
+    set isf [parameters::isf $lock_band $lock_vctrl $target $kicks $kick_charge $bias_points]
+    set offsets {}
+    for {set index 0} {$index <= 25} {incr index} {
+        lappend offsets [format %.6g [expr {10 ** (3 + 0.2 * $index)}]]
+    }
+    set vco_dbc [parameters::oscillator_noise $lock_band $lock_vctrl $target $isf $offsets]
+    set pump_noise [parameters::pump_noise $lock_vctrl $nominal_scale [dict get $pfd min_pulse_s] \
+                        [expr {1.0 / $reference_hz}] $pump_span]
+    set rate [parameters::jitter_rate]
+    set edge_jitter [parameters::edge_jitter $rate [list [dict get $pfd reference_delay_s] [dict get $pfd feedback_delay_s]]]
+} message]} {
+    puts stderr "model.tcl: $message"
+    puts [format "cpu_minutes = %.2f" [expr {[parameters::cpu_seconds] / 60.0}]]
+    exit 1
+}
+
+# ---- parameter file ----------------------------------------------------------------
+proc number {value} { format %.6e $value }
+proc numbers {values} { return "\[[join [lmap value $values {number $value}] {, }]\]" }
+
+set rows {}
+foreach band $bands { lappend rows "    [numbers [dict get $table $band]]" }
+set lines [list "\{"]
+lappend lines "  \"generated_by\": \"benches/model.tcl at corner $corner\","
+lappend lines "  \"corner\": \"$corner\", \"vdd_v\": [number $vdd], \"temp_c\": [number $temp],"
+lappend lines "  \"reference_hz\": [number $reference_hz], \"divide\": $divide,"
+lappend lines "  \"band_vctrl_v\": [numbers $band_points],"
+lappend lines "  \"band_frequency_hz\": \[\n[join $rows ",\n"]\n  \],"
+lappend lines "  \"lock_band\": $lock_band, \"lock_vctrl_v\": [number $lock_vctrl],"
+lappend lines "  \"kvco_hz_per_v\": [number $kvco],"
+lappend lines "  \"kvco_window_hz_per_v\": [numbers $kvco_window],"
+lappend lines "  \"cvctrl_f\": [number $cvctrl],"
+lappend lines "  \"kvco_step_hz_per_v\": [number [dict get $vctrl_step fast_hz_per_v]],"
+lappend lines "  \"oscillator_bias_a\": [number [parameters::bias_current]],"
+lappend lines "  \"icp_scale_a\": [numbers $icp_scale],"
+lappend lines "  \"icp_a\": [number $icp], \"icp_scale_in_use\": $nominal_scale,"
+lappend lines "  \"up_dn_mismatch\": [number $mismatch],"
+lappend lines "  \"preset_v\": [numbers $presets],"
+set filter_keys {}
+foreach key {r_ohm c1_f c2_f r3_ohm c3_f resistor_ohm} {
+    lappend filter_keys "\"$key\": [number [dict get $filter $key]]"
+}
+lappend lines "  \"filter\": \{[join $filter_keys {, }]\},"
+lappend lines "  \"pfd_min_pulse_s\": [number [dict get $pfd min_pulse_s]],"
+lappend lines "  \"pfdc_release_s\": [number [dict get $pfdc release_s]],"
+lappend lines "  \"pfdc_release_enable_s\": [number [dict get $pfdc enable_s]], \"pfdc_release_coarse_s\": [number [dict get $pfdc coarse_s]],"
+lappend lines "  \"noise\": \{"
+lappend lines "    \"method\": \"estimate from .noise at held bias points and the impulse sensitivity, not a periodic noise analysis\","
+lappend lines "    \"vco_offset_hz\": [numbers $offsets],"
+lappend lines "    \"vco_dbc_hz\": [numbers $vco_dbc],"
+lappend lines "    \"vco_isf_phase\": [numbers [dict get $isf phases]],"
+lappend lines "    \"vco_isf_rad_per_c\": [numbers [dict get $isf sensitivity]],"
+lappend lines "    \"vco_tail_hz_per_a\": [number [dict get $isf tail_hz_per_a]],"
+lappend lines "    \"pump_offset_hz\": [numbers [dict get $pump_noise offsets]],"
+lappend lines "    \"pump_a2_hz\": [numbers [dict get $pump_noise a2_hz]],"
+lappend lines "    \"edge_jitter_s\": [number $edge_jitter]"
+lappend lines "  \}"
+lappend lines "\}"
+set parameter_file [file join $folder parameters_$corner.json]
+set channel [open $parameter_file w]
+puts $channel [join $lines \n]
+close $channel
+
+# ---- model -----------------------------------------------------------------------------
+set command [list python3 -m model rows $parameter_file]
+if {$plot ne ""} { lappend command --plot $plot }
+cd $root
+set failed [catch {exec {*}$command 2>@ stderr} output]
+foreach line [split $output \n] {
+    if {[regexp {^\s*[A-Za-z_]\w*\s*=\s*\S+\s*$} $line]} { puts $line }
+}
+if {$failed} {
+    puts stderr "model.tcl: the model failed on $parameter_file"
+    puts stderr $output
+    puts [format "cpu_minutes = %.2f" [expr {[parameters::cpu_seconds] / 60.0}]]
+    exit 1
+}
+
+# ---- block figures --------------------------------------------------------------------
+set isf_values [dict get $isf sensitivity]
+set isf_rms [expr {sqrt([tcl::mathop::+ {*}[lmap value $isf_values {expr {$value ** 2}}]] / [llength $isf_values])}]
+set isf_dc [expr {[tcl::mathop::+ {*}$isf_values] / [llength $isf_values]}]
+puts [format "lock_band = %d" $lock_band]
+puts [format "lock_vctrl_v = %.4f" $lock_vctrl]
+puts [format "kvco_lock_mhz_per_v = %.2f" [expr {$kvco / 1e6}]]
+puts [format "kvco_low_mhz_per_v = %.2f" [expr {[lindex $kvco_window 0] / 1e6}]]
+puts [format "kvco_high_mhz_per_v = %.2f" [expr {[lindex $kvco_window 1] / 1e6}]]
+puts [format "cvctrl_pf = %.4f" [expr {$cvctrl * 1e12}]]
+puts [format "kvco_step_mhz_per_v = %.2f" [expr {[dict get $vctrl_step fast_hz_per_v] / 1e6}]]
+puts [format "icp_nominal_ma = %.4f" [expr {$icp * 1e3}]]
+puts [format "up_dn_mismatch_pct = %.4f" [expr {$mismatch * 100}]]
+puts [format "filter_r_ohm = %.1f" [dict get $filter r_ohm]]
+puts [format "filter_resistor_ohm = %.1f" [dict get $filter resistor_ohm]]
+puts [format "filter_c1_pf = %.2f" [expr {[dict get $filter c1_f] * 1e12}]]
+puts [format "filter_c2_pf = %.3f" [expr {[dict get $filter c2_f] * 1e12}]]
+puts [format "filter_r3_ohm = %.1f" [dict get $filter r3_ohm]]
+puts [format "pfd_min_pulse_ps = %.1f" [expr {[dict get $pfd min_pulse_s] * 1e12}]]
+puts [format "pfdc_release_ns = %.3f" [expr {[dict get $pfdc release_s] * 1e9}]]
+puts [format "estimated_vco_isf_rms_rad_per_pc = %.4f" [expr {$isf_rms * 1e-12}]]
+puts [format "estimated_vco_isf_dc_rad_per_pc = %.4f" [expr {$isf_dc * 1e-12}]]
+puts [format "estimated_vco_dbc_hz_at_1mhz = %.1f" [parameters::log_interpolate $offsets $vco_dbc 1e6 linear]]
+puts [format "estimated_edge_jitter_fs = %.1f" [expr {$edge_jitter * 1e15}]]
+puts [format "cpu_minutes = %.2f" [expr {[parameters::cpu_seconds] / 60.0}]]

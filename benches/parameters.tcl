@@ -1,0 +1,1131 @@
+# ------------------------------------------------------------------------------
+# parameters.tcl         block simulations behind the loop model
+# ------------------------------------------------------------------------------
+
+package require Tcl 8.6
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval parameters {
+    variable folder  ""
+    variable header  ""
+    variable netlist ""
+    variable vdd     ""
+    variable root    ""
+    variable cpu     0.0
+
+    # ---- settings ------------------------------------------------------------------
+    variable start_span      7e-9
+    variable measure_span    2.5e-9
+    variable oscillator_step 5p
+    variable isf_step        4p
+    variable kick_width      10e-12
+    variable kick_spacing    4e-9
+    variable tail_step_a     250e-6
+    variable vctrl_step_v    0.02
+    variable filter_hz       1e6
+}
+
+# ---- set-up and runs -----------------------------------------------------------------
+proc parameters::configure {folder header netlist vdd root} {
+    foreach {label path} [list header $header netlist $netlist root $root] {
+        if {![file exists $path]} {
+            error "parameters: the $label $path does not exist"
+        }
+    }
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "parameters: supply '$vdd' is not a voltage"
+    }
+    file mkdir $folder
+    set parameters::folder  [file normalize $folder]
+    set parameters::header  [file normalize $header]
+    set parameters::netlist [file normalize $netlist]
+    set parameters::root    [file normalize $root]
+    set parameters::vdd     $vdd
+    set parameters::cpu     0.0
+}
+
+proc parameters::cpu_seconds {} {
+    return $parameters::cpu
+}
+
+# Runs one deck in the folder and returns its log. Any ngspice error, a
+# non-zero exit or a missing CPU record raises an error.
+proc parameters::run {name body} {
+    variable folder
+    if {$folder eq ""} {
+        error "parameters: configure was not called"
+    }
+    set deck [file join $folder $name.sp]
+    set lines [list "minrot model bench, $name" ".include $parameters::header" \
+                   ".include $parameters::netlist" ".include $parameters::root/spice/coil.spice"]
+    set channel [open $deck w]
+    puts $channel [join [concat $lines [list $body ".end"]] \n]
+    close $channel
+
+    # Outside sign-off the run gets the same start-up settings as inside it.
+    if {![info exists ::env(SPICE_USERINIT_DIR)]} {
+        set channel [open [file join $folder .spiceinit] w]
+        puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+        close $channel
+        set ::env(SPICE_USERINIT_DIR) $folder
+    }
+
+    file delete -force [file join $folder $name.cpu]
+    set failed [catch {
+        exec sh -c "cd '$folder' && exec /usr/bin/time -f 'cpu %U %S' -o '$name.cpu' ngspice -b '$name.sp' > '$name.log' 2>&1"
+    } message]
+    set log ""
+    if {[file exists [file join $folder $name.log]]} {
+        set channel [open [file join $folder $name.log]]
+        set log [read $channel]
+        close $channel
+    }
+    set text ""
+    if {[file exists [file join $folder $name.cpu]]} {
+        set channel [open [file join $folder $name.cpu]]
+        set text [read $channel]
+        close $channel
+    }
+    if {![regexp {cpu ([0-9.]+) ([0-9.]+)} $text -> user system]} {
+        error "parameters: no CPU time recorded for $name"
+    }
+    set parameters::cpu [expr {$parameters::cpu + $user + $system}]
+    set pattern {(?n)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|no such command|is not a valid|undefined parameter|unable to open}
+    if {$failed || [regexp -nocase $pattern $log]} {
+        error "parameters: ngspice failed in $name, see [file join $folder $name.log]"
+    }
+    return $log
+}
+
+# Value of every "name = number" line of a log, as a dict.
+proc parameters::figures {log} {
+    set values {}
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+proc parameters::figure {values name} {
+    if {![dict exists $values $name]} {
+        error "parameters: the run printed no $name"
+    }
+    set value [dict get $values $name]
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+        error "parameters: $name is '$value', not a number"
+    }
+    return $value
+}
+
+proc parameters::table {name columns} {
+    measure::read_table [file join $parameters::folder $name.dat] $columns
+}
+
+# ---- netlist ports ---------------------------------------------------------------------
+# Port list of a cell from its .subckt line and continuations.
+proc parameters::ports {cell} {
+    set channel [open $parameters::netlist]
+    set text [read $channel]
+    close $channel
+    set ports {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside && [regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> rest]} {
+            set ports [regexp -all -inline {\S+} $rest]
+            set inside 1
+        } elseif {$inside && [regexp {^\+(.*)$} $line -> rest]} {
+            lappend ports {*}[regexp -all -inline {\S+} $rest]
+        } elseif {$inside} {
+            break
+        }
+    }
+    if {![llength $ports]} {
+        error "parameters: no subcircuit $cell in $parameters::netlist"
+    }
+    return [lmap port $ports {if {[string match *=* $port]} break; set port}]
+}
+
+# Instance line of a cell, its ports connected by name. Every port must be
+# given a net; nets given for ports that the cell lacks are an error unless
+# they are listed as optional.
+proc parameters::instance {name cell nets {optional {}}} {
+    set ports [ports $cell]
+    dict for {port net} $nets {
+        if {[lsearch -exact $ports $port] < 0 && [lsearch -exact $optional $port] < 0} {
+            error "parameters: $cell has no port $port"
+        }
+    }
+    set line $name
+    foreach port $ports {
+        if {![dict exists $nets $port]} {
+            error "parameters: port $port of $cell is not connected"
+        }
+        append line " " [dict get $nets $port]
+    }
+    return "$line $cell"
+}
+
+proc parameters::bits {value count} {
+    set levels {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend levels [expr {($value >> $index) & 1}]
+    }
+    return $levels
+}
+
+# ---- waveform measures -------------------------------------------------------------------
+# Times at which a waveform crosses zero upward, or in both directions.
+proc parameters::crossings {times values {both 0}} {
+    if {[llength $times] != [llength $values]} {
+        error "parameters: times and values differ in length"
+    }
+    set found {}
+    set previous_time {}
+    foreach time $times value $values {
+        if {$previous_time ne ""} {
+            set up [expr {$previous_value < 0 && $value >= 0}]
+            set down [expr {$both && $previous_value >= 0 && $value < 0}]
+            if {$up || $down} {
+                set fraction [expr {-$previous_value / double($value - $previous_value)}]
+                lappend found [expr {$previous_time + $fraction * ($time - $previous_time)}]
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $found
+}
+
+# Mean frequency from the upward crossings inside [start, stop].
+proc parameters::frequency {rising start stop} {
+    set inside {}
+    foreach time $rising {
+        if {$time >= $start && $time <= $stop} { lappend inside $time }
+    }
+    if {[llength $inside] < 4} {
+        error "parameters: [llength $inside] oscillator cycles between [format %.4g $start] and [format %.4g $stop] s, need four or more"
+    }
+    return [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]
+}
+
+# ---- oscillator decks --------------------------------------------------------------------
+# Oscillators with their coils, the clock path as their load and the bias
+# cell's current at this corner, one copy for each entry of vctrls, every
+# node of copy k suffixed with k. Extra lines add kicks or currents.
+#
+# vctrl comes through 50 Ohm. Through a resistance like R3 the start-up
+# current of the varactors leaves vctrl several millivolts off for tens of
+# nanoseconds. A step of vctrl settles slowly as well, because the
+# varactors' far plates are biased through about 12 kOhm behind 2.5 pF
+# coupling capacitors: the frequency moves about 90 percent at once and the
+# rest with a time constant of some 35 ns. Every frequency is therefore
+# taken with vctrl held from the start of its own run.
+proc parameters::oscillator_deck {name band vctrls stop step extra} {
+    set current [bias_current]
+    set lines {}
+    lappend lines "vsup     vdd      0        {vdd}"
+    lappend lines "" "* ---- band bits"
+    foreach bit {0 1 2} level [bits $band 3] {
+        lappend lines [format "vband%d   bsrc%d    0        %s" $bit $bit [expr {$level ? "{vdd}" : "0"}]]
+        lappend lines [format "rband%d   bsrc%d    band%d    1k" $bit $bit $bit]
+    }
+    set index 0
+    set vectors {}
+    foreach vctrl $vctrls {
+        set k $index
+        lappend lines "" "* ---- oscillator $k, coil and clock path load"
+        lappend lines "xcoil$k   tankp$k   tankn$k   vdd      0        coil"
+        lappend lines [instance xvco$k vco [list tankp tankp$k tankn tankn$k vctrl vctrl$k band0 band0 band1 band1 \
+                                                band2 band2 ibias ibias$k vdd vdd vss 0]]
+        lappend lines [instance xc2c$k cml2cmos [list inp tankp$k inn tankn$k out clk$k vdd vdd vss 0]]
+        lappend lines [instance xbuf$k clkbuf [list in clk$k out clk_out$k div div$k vdd vdd vss 0]]
+        lappend lines "* fabric load, and an estimate of the div2 clock input"
+        lappend lines "cfabric$k clk_out$k 0       200f"
+        lappend lines "cdiv$k    div$k     0       10f"
+        lappend lines "* bias cell current at this corner, from its operating point"
+        lappend lines [format "ibias%d   vdd      ibias%d   %.6e" $k $k $current]
+        lappend lines [format "vtune%d   tune%d    0        %s" $k $k $vctrl]
+        lappend lines [format "rtune%d   tune%d    vctrl%d   50" $k $k $k]
+        lappend vectors "let vd$k = v(tankp$k) - v(tankn$k)" "let itune$k = i(vtune$k)"
+        lappend ics "v(tankp$k)={vdd+0.02} v(tankn$k)={vdd-0.02}"
+        incr index
+    }
+    lappend lines {*}$extra
+    lappend lines "" ".ic [join $ics { }]"
+    lappend lines ".options method=trap"
+    lappend lines ".control"
+    lappend lines "tran $step $stop 0 $step"
+    lappend lines {*}$vectors
+    set columns {}
+    for {set k 0} {$k < $index} {incr k} { lappend columns vd$k itune$k tankp$k tankn$k }
+    lappend lines "wrdata $name.dat [join [lmap column $columns {
+        expr {[string match tank* $column] ? "v($column)" : $column}}] { }]"
+    lappend lines "quit" ".endc"
+    run $name [join $lines \n]
+    return [table $name $columns]
+}
+
+# Bias cell's oscillator current at this corner: the bias cell with the pump
+# replica, into the oscillator's own mirror with the tank at the supply.
+proc parameters::bias_current {} {
+    variable bias_cache
+    if {[info exists bias_cache] && [dict exists $bias_cache $parameters::folder]} {
+        return [dict get $bias_cache $parameters::folder]
+    }
+    set lines [bias_lines 0.85 4 3]
+    lappend lines "vhp      tankp    0        {vdd}"
+    lappend lines "vhn      tankn    0        {vdd}"
+    lappend lines "vtune    vctrl    0        0.85"
+    lappend lines "vbias    ibias    ibiasv   0"
+    lappend lines [instance xvco vco {tankp tankp tankn tankn vctrl vctrl band0 0 band1 0 band2 0 ibias ibiasv vdd vdd vss 0}]
+    lappend lines ".control" "op" "let bias_current = i(vbias)" "print bias_current" "quit" ".endc"
+    set values [figures [run bias_current [join $lines \n]]]
+    set current [figure $values bias_current]
+    if {$current <= 0} {
+        error "parameters: the bias cell gives the oscillator [format %.3g $current] A"
+    }
+    dict set bias_cache $parameters::folder $current
+    return $current
+}
+
+# Bias cell and pump with every cell on pump P, UP and DN from parameters
+# up and dn, cp held at vcp.
+proc parameters::bias_lines {vcp scale preset {selects {}}} {
+    set lines {}
+    lappend lines "* ---- bias cell and pump, cp held"
+    # Newton from zero never converges here, so go straight to gmin stepping.
+    lappend lines ".options noopiter"
+    set params [list vcp=$vcp up=0 dn=0 upq=0 dnq=0]
+    foreach bit {0 1 2} level [bits $scale 3] { lappend params k$bit=$level }
+    foreach bit {0 1 2} level [bits $preset 3] { lappend params s$bit=$level }
+    lappend lines ".param [join $params { }]"
+    lappend lines "vsup     vdd      0        {vdd}"
+    lappend lines "vcp      cp       0        {vcp}"
+    set nets [dict create ibias ibias ibp ibp ibn ibn vrep vrep cp cp vmid vmid repmid repmid vdd vdd vss 0]
+    foreach bit {0 1 2} {
+        lappend lines [format "vk%d      sk%d      0        {k%d*vdd}" $bit $bit $bit]
+        lappend lines [format "rk%d      sk%d      icp_scale%d 1k" $bit $bit $bit]
+        lappend lines [format "vs%d      ss%d      0        {s%d*vdd}" $bit $bit $bit]
+        lappend lines [format "rs%d      ss%d      preset_sel%d 1k" $bit $bit $bit]
+        dict set nets icp_scale$bit icp_scale$bit
+        dict set nets preset_sel$bit preset_sel$bit
+    }
+    lappend lines [instance xb bias $nets {preset_sel2}]
+
+    # pump switch levels through a gate's impedance
+    set pump [dict create cp cp vrep vrep ibp ibp ibn ibn repmid repmid vdd vdd vss 0]
+    foreach {net level} {upp {up*vdd} upbp {(1-up)*vdd} dnp {dn*vdd} dnbp {(1-dn)*vdd}
+                         upq {upq*vdd} upbq {(1-upq)*vdd} dnq {dnq*vdd} dnbq {(1-dnq)*vdd}} {
+        lappend lines [format "v%-7s g%-7s 0        {%s}" $net $net $level]
+        lappend lines [format "r%-7s g%-7s %-8s 1k" $net $net $net]
+        dict set pump $net $net
+    }
+    for {set cell 0} {$cell < 16} {incr cell} {
+        dict set pump sel$cell [expr {$cell in $selects ? "vdd" : "0"}]
+    }
+    lappend lines [instance xp pump $pump]
+    return $lines
+}
+
+# ---- oscillator measures -------------------------------------------------------------------
+# Frequency at each vctrl point, each in its own run and held from the
+# start, over a window after the tank has settled. Extra lines (a DC current
+# into the tail node, for example) go into every run.
+proc parameters::oscillator_points {band points {extra {}} {tag ""}} {
+    variable start_span
+    variable measure_span
+    set stop [expr {$start_span + $measure_span}]
+    set frequencies {}
+    set index 0
+    foreach point $points {
+        set table [oscillator_deck osc_b${band}_$index$tag $band [list $point] $stop $parameters::oscillator_step $extra]
+        set rising [crossings [dict get $table time] [dict get $table vd0]]
+        lappend frequencies [frequency $rising $start_span $stop]
+        incr index
+    }
+    return $frequencies
+}
+
+proc parameters::band_table {bands points} {
+    set result {}
+    foreach band $bands {
+        dict set result $band [oscillator_points $band $points]
+    }
+    return $result
+}
+
+# Frequency change per ampere of tail current: a DC current drawn from the
+# tail node against the frequency at the same point without it, which a
+# caller that has it can pass in.
+proc parameters::tail_sensitivity {band vctrl {plain ""}} {
+    variable tail_step_a
+    set extra [list "* DC current into the tail node, taken from the pair's share" \
+                   [format "itail    0        xvco0.tail %.6e" $tail_step_a]]
+    set stepped [lindex [oscillator_points $band [list $vctrl] $extra _tail] 0]
+    if {$plain eq ""} {
+        set plain [lindex [oscillator_points $band [list $vctrl]] 0]
+    }
+    return [expr {($stepped - $plain) / -$tail_step_a}]
+}
+
+# Small-signal capacitance of the vctrl node from the charge that a 20 mV
+# step draws, and the frequency change in the first nanoseconds after it.
+# Charge is summed over whole periods on each side of the step, so the tank
+# ripple on the vctrl current cancels. The step waits 15 ns, because until
+# then the varactors draw a start-up current that the baseline would count
+# as charge.
+proc parameters::vctrl_step {band vctrl} {
+    variable start_span
+    variable vctrl_step_v
+    set step_time [expr {$start_span + 8e-9}]
+    set stop [expr {$step_time + 6e-9}]
+    set wave [format "pwl(0 %.6f %.6e %.6f %.6e %.6f)" $vctrl $step_time $vctrl \
+                  [expr {$step_time + 50e-12}] [expr {$vctrl + $vctrl_step_v}]]
+    set table [oscillator_deck cvctrl_b$band $band [list $wave] $stop $parameters::oscillator_step {}]
+    set table [dict create time [dict get $table time] vd [dict get $table vd0] itune [dict get $table itune0]]
+    set capacitance [step_capacitance $table $step_time $vctrl_step_v 8]
+    set rising [crossings [dict get $table time] [dict get $table vd]]
+    set before [frequency $rising [expr {$step_time - 4e-9}] [expr {$step_time - 0.1e-9}]]
+    set after [frequency $rising [expr {$step_time + 1e-9}] [expr {$step_time + 5e-9}]]
+    return [dict create capacitance_f $capacitance fast_hz_per_v [expr {($after - $before) / $vctrl_step_v}]]
+}
+
+proc parameters::node_capacitance {band vctrl} {
+    dict get [vctrl_step $band $vctrl] capacitance_f
+}
+
+proc parameters::step_capacitance {table step_time step_v periods} {
+    set times [dict get $table time]
+    set rising [crossings $times [dict get $table vd]]
+    set before {}
+    set after {}
+    foreach time $rising {
+        if {$time < $step_time - 0.1e-9} { lappend before $time }
+        if {$time >= $step_time - 0.6e-9 && ![llength $after] && $time < $step_time} { lappend after $time }
+    }
+    if {[llength $before] < $periods + 1 || ![llength $after]} {
+        error "parameters: too few oscillator cycles around the vctrl step"
+    }
+    set index [lsearch -exact $rising [lindex $after 0]]
+    if {$index + $periods >= [llength $rising]} {
+        error "parameters: too few oscillator cycles after the vctrl step"
+    }
+    set before_start [lindex $before end-$periods]
+    set before_stop [lindex $before end]
+    set after_start [lindex $rising $index]
+    set after_stop [lindex $rising [expr {$index + $periods}]]
+    set currents [dict get $table itune]
+    set charge_before [expr {[measure::average $times $currents $before_start $before_stop] * ($before_stop - $before_start)}]
+    set charge_after [expr {[measure::average $times $currents $after_start $after_stop] * ($after_stop - $after_start)}]
+    set charge [expr {$charge_after - $charge_before * ($after_stop - $after_start) / ($before_stop - $before_start)}]
+    # The source current flows out of its positive node while it charges vctrl.
+    set capacitance [expr {-$charge / $step_v}]
+    if {$capacitance <= 0} {
+        error "parameters: the vctrl step drew [format %.3g $charge] C, the wrong sign"
+    }
+    return $capacitance
+}
+
+# ---- lock point -----------------------------------------------------------------------------
+# Quadratic through three (vctrl, frequency) points, its value and slope.
+proc parameters::quadratic {points frequencies vctrl} {
+    if {[llength $points] != 3 || [llength $frequencies] != 3} {
+        error "parameters: a quadratic needs three points"
+    }
+    lassign $points x0 x1 x2
+    lassign $frequencies y0 y1 y2
+    if {$x0 == $x1 || $x1 == $x2 || $x0 == $x2} {
+        error "parameters: two vctrl points coincide"
+    }
+    set l0 [expr {($vctrl - $x1) * ($vctrl - $x2) / (($x0 - $x1) * ($x0 - $x2))}]
+    set l1 [expr {($vctrl - $x0) * ($vctrl - $x2) / (($x1 - $x0) * ($x1 - $x2))}]
+    set l2 [expr {($vctrl - $x0) * ($vctrl - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
+    return [expr {$l0 * $y0 + $l1 * $y1 + $l2 * $y2}]
+}
+
+proc parameters::quadratic_slope {points frequencies vctrl} {
+    set delta 1e-4
+    expr {([quadratic $points $frequencies [expr {$vctrl + $delta}]] \
+               - [quadratic $points $frequencies [expr {$vctrl - $delta}]]) / (2 * $delta)}
+}
+
+# vctrl in [low, high] where the quadratic reaches the target, by bisection.
+proc parameters::quadratic_solve {points frequencies target low high} {
+    set below [expr {[quadratic $points $frequencies $low] - $target}]
+    set above [expr {[quadratic $points $frequencies $high] - $target}]
+    if {$below * $above > 0} {
+        error "parameters: [format %.4g $target] Hz is not reached between $low and $high V"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        set value [expr {[quadratic $points $frequencies $middle] - $target}]
+        if {($value < 0) == ($below < 0)} {
+            set low $middle
+            set below $value
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Band whose target voltage lies nearest the window's centre, and that voltage.
+proc parameters::lock_estimate {table points target centre} {
+    set best {}
+    dict for {band frequencies} $table {
+        if {[llength $frequencies] != [llength $points]} {
+            error "parameters: band $band has [llength $frequencies] frequencies for [llength $points] points"
+        }
+        if {[lindex $frequencies 0] > $target || [lindex $frequencies end] < $target} continue
+        set index [expr {[llength $points] > 3 ? [llength $points] / 2 - 1 : 0}]
+        set vctrl [quadratic_solve [lrange $points $index [expr {$index + 2}]] \
+                       [lrange $frequencies $index [expr {$index + 2}]] $target [lindex $points 0] [lindex $points end]]
+        if {$best eq "" || abs($vctrl - $centre) < abs([lindex $best 1] - $centre)} {
+            set best [list $band $vctrl]
+        }
+    }
+    if {$best eq ""} {
+        error "parameters: no band reaches [format %.4g $target] Hz"
+    }
+    return $best
+}
+
+# ---- impulse sensitivity ---------------------------------------------------------------------
+# One transient at the lock point with small charge kicks into tankp, each a
+# little later in the cycle than the one before. Returns the kick phases
+# (cycle fractions from an upward zero crossing of the tank), the phase
+# shift per coulomb of each, the tank voltages at the bias points, and the
+# frequency change per ampere of tail current.
+proc parameters::isf {band vctrl frequency kicks charge bias_points {plain ""}} {
+    variable start_span
+    variable kick_width
+    variable kick_spacing
+    set period [expr {1.0 / $frequency}]
+    set peak [expr {2.0 * $charge / $kick_width}]
+    set first [expr {$start_span + 2e-9}]
+    set wave [list 0 0]
+    set times {}
+    for {set index 0} {$index < $kicks} {incr index} {
+        set time [expr {$first + $index * $kick_spacing + $index * $period / $kicks}]
+        lappend times $time
+        lappend wave [expr {$time - $kick_width / 2}] 0 $time $peak [expr {$time + $kick_width / 2}] 0
+    }
+    set stop [expr {[lindex $times end] + $kick_spacing}]
+    set extra [list "" "* ---- charge kicks into tankp"]
+    lappend extra "ikick    0        tankp0   pwl([join [lmap value $wave {format %.6e $value}] { }])"
+    set table [oscillator_deck isf_b$band $band [list $vctrl] $stop $parameters::isf_step $extra]
+    set table [dict create time [dict get $table time] vd [dict get $table vd0] \
+                   tankp [dict get $table tankp0] tankn [dict get $table tankn0]]
+
+    set all [crossings [dict get $table time] [dict get $table vd] 1]
+    set rising [crossings [dict get $table time] [dict get $table vd]]
+    set shifts [kick_shifts $all $rising $times $kick_spacing]
+    set phases [lmap pair $shifts {lindex $pair 0}]
+    set sensitivity [lmap pair $shifts {expr {-2.0 * acos(-1) * [lindex $pair 1] * $frequency / $charge}}]
+
+    set reference {}
+    foreach time $rising { if {$time < $first - 2 * $period} { set reference $time } }
+    set points [bias_samples $table $reference $period $bias_points]
+    set tail [tail_sensitivity $band $vctrl $plain]
+    return [dict create phases $phases sensitivity $sensitivity tail_hz_per_a $tail points $points]
+}
+
+# Edge shift of each kick: edges in a window before the kick fix a line, and
+# the mean departure of the edges after the kick from it is the shift (a
+# positive shift delays the oscillator). The phase of each kick is taken from
+# the last upward crossing before it.
+proc parameters::kick_shifts {edges rising kick_times spacing} {
+    set result {}
+    foreach kick $kick_times {
+        set before {}
+        set after {}
+        foreach edge $edges {
+            if {$edge >= $kick - 1.5e-9 && $edge < $kick - 0.05e-9} { lappend before $edge }
+            if {$edge >= $kick + 0.5 * $spacing && $edge < $kick + $spacing - 0.05e-9} { lappend after $edge }
+        }
+        if {[llength $before] < 3 || [llength $after] < 3} {
+            error "parameters: too few tank crossings around the kick at [format %.4g $kick] s"
+        }
+        set count [llength $before]
+        set slope [expr {([lindex $before end] - [lindex $before 0]) / ($count - 1)}]
+        set sum 0.0
+        for {set index 0} {$index < $count} {incr index} {
+            set sum [expr {$sum + [lindex $before $index] - $index * $slope}]
+        }
+        set intercept [expr {$sum / $count}]
+        set start [lsearch -exact $edges [lindex $before 0]]
+        set departure 0.0
+        foreach edge $after {
+            set index [expr {[lsearch -exact $edges $edge] - $start}]
+            set departure [expr {$departure + $edge - ($intercept + $index * $slope)}]
+        }
+        set shift [expr {$departure / [llength $after]}]
+
+        set last {}
+        foreach edge $rising { if {$edge <= $kick} { set last $edge } }
+        if {$last eq ""} {
+            error "parameters: no tank crossing before the kick at [format %.4g $kick] s"
+        }
+        set phase [expr {($kick - $last) / (2.0 * $slope)}]
+        lappend result [list [expr {$phase - floor($phase)}] $shift]
+    }
+    return [lsort -real -index 0 $result]
+}
+
+# Tank voltages at evenly spaced instants of one cycle from an upward crossing.
+proc parameters::bias_samples {table reference period count} {
+    if {$reference eq ""} {
+        error "parameters: no tank crossing to place the bias points"
+    }
+    set times [dict get $table time]
+    set samples {}
+    for {set index 0} {$index < $count} {incr index} {
+        set instant [expr {$reference + $index * $period / $count}]
+        lappend samples [list [expr {double($index) / $count}] \
+                             [interpolate $times [dict get $table tankp] $instant] \
+                             [interpolate $times [dict get $table tankn] $instant]]
+    }
+    return $samples
+}
+
+proc parameters::interpolate {times values instant} {
+    set previous_time {}
+    foreach time $times value $values {
+        if {$previous_time ne "" && $previous_time <= $instant && $time >= $instant} {
+            if {$time == $previous_time} { return $value }
+            return [expr {$previous_value + ($value - $previous_value) * ($instant - $previous_time) / ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    error "parameters: [format %.4g $instant] s lies outside the waveform"
+}
+
+# Periodic linear interpolation of a sampled function of the cycle fraction.
+proc parameters::periodic {phases values phase} {
+    if {[llength $phases] < 2 || [llength $phases] != [llength $values]} {
+        error "parameters: a periodic table needs two or more points"
+    }
+    set phase [expr {$phase - floor($phase)}]
+    set count [llength $phases]
+    for {set index 0} {$index < $count} {incr index} {
+        set left [lindex $phases $index]
+        set right [lindex $phases [expr {($index + 1) % $count}]]
+        if {$index == $count - 1} { set right [expr {$right + 1.0}] }
+        set shifted $phase
+        if {$shifted < [lindex $phases 0]} { set shifted [expr {$shifted + 1.0}] }
+        if {$shifted >= $left && $shifted <= $right} {
+            set weight [expr {($shifted - $left) / ($right - $left)}]
+            return [expr {(1 - $weight) * [lindex $values $index] + $weight * [lindex $values [expr {($index + 1) % $count}]]}]
+        }
+    }
+    error "parameters: phase $phase not covered"
+}
+
+# ---- oscillator noise, estimated --------------------------------------------------------------
+# ngspice has no periodic noise analysis, so the oscillator's phase noise is
+# estimated. At each bias point the tank nodes are held at their voltages of
+# that instant and .noise gives the noise of the current into them, weighted
+# by the impulse sensitivity of each node (tankn is tankp half a cycle later).
+# The mean of that density at the oscillation frequency gives the white part.
+# The tail current's low-frequency noise, flicker above all, enters through
+# the measured frequency change per ampere of tail current, which is the DC
+# value of the tail node's impulse sensitivity.
+proc parameters::oscillator_noise {band vctrl frequency isf offsets} {
+    set phases [dict get $isf phases]
+    set sensitivity [dict get $isf sensitivity]
+    set points [dict get $isf points]
+
+    set lines [noise_lines $vctrl $band]
+    lappend lines ".control"
+    set index 0
+    set mean_p 0.0
+    set mean_n 0.0
+    foreach point $points {
+        lassign $point phase tankp tankn
+        set gain_p [periodic $phases $sensitivity $phase]
+        set gain_n [periodic $phases $sensitivity [expr {$phase + 0.5}]]
+        lappend lines "alter vholdp dc = $tankp" "alter vholdn dc = $tankn"
+        lappend lines "alter hweightp gain = $gain_p" "alter hweightn gain = $gain_n"
+        lappend lines [format "noise v(weighted) vnoise lin 2 %.6e %.6e" $frequency [expr {$frequency * 1.001}]]
+        lappend lines "setplot noise[expr {2 * $index + 1}]" "wrdata cyclo_$index.dat onoise_spectrum"
+        set mean_p [expr {$mean_p + $tankp / [llength $points]}]
+        set mean_n [expr {$mean_n + $tankn / [llength $points]}]
+        incr index
+    }
+    # tail current at the cycle's mean tank voltages
+    lappend lines "alter vholdp dc = $mean_p" "alter vholdn dc = $mean_n"
+    lappend lines "alter hweightp gain = 1" "alter hweightn gain = 1"
+    lappend lines [format "noise v(weighted) vnoise dec 10 %.6e %.6e" [expr {[lindex $offsets 0] / 2}] [expr {[lindex $offsets end] * 2}]]
+    lappend lines "setplot noise[expr {2 * $index + 1}]" "wrdata tail_noise.dat onoise_spectrum"
+    lappend lines "quit" ".endc"
+    run vco_noise [join $lines \n]
+
+    set densities {}
+    for {set point 0} {$point < $index} {incr point} {
+        set table [table cyclo_$point spectrum]
+        lappend densities [expr {[lindex [dict get $table spectrum] 0] ** 2}]
+    }
+    set table [table tail_noise spectrum]
+    return [phase_noise $densities [dict get $table time] [dict get $table spectrum] \
+                [dict get $isf tail_hz_per_a] $offsets]
+}
+
+# L(f) in dBc/Hz from the ISF-weighted densities at the bias points
+# ((rad/s)^2/Hz) and the tail current noise (A/sqrt(Hz)) through the tail
+# sensitivity (Hz/A). The first is white phase-rate noise, the second the
+# tail current's own low-frequency noise turned into frequency noise.
+proc parameters::phase_noise {densities tail_frequencies tail_spectrum tail_hz_per_a offsets} {
+    if {![llength $densities]} {
+        error "parameters: no bias points for the oscillator noise"
+    }
+    foreach value [concat $densities $tail_spectrum] {
+        if {![string is double -strict $value] || $value < 0} {
+            error "parameters: noise density '$value' is not a positive number"
+        }
+    }
+    set white [expr {[tcl::mathop::+ {*}$densities] / double([llength $densities])}]
+    set pi [expr {acos(-1)}]
+    set result {}
+    foreach offset $offsets {
+        set tail [expr {[log_interpolate $tail_frequencies $tail_spectrum $offset] ** 2}]
+        set rate [expr {$white + (2 * $pi * $tail_hz_per_a) ** 2 * $tail}]
+        lappend result [expr {10 * log10($rate / (2 * (2 * $pi * $offset) ** 2))}]
+    }
+    return $result
+}
+
+# Interpolation in log frequency, of the values' logarithm (densities) or of
+# the values themselves (dB).
+proc parameters::log_interpolate {frequencies values frequency {mode log}} {
+    if {![llength $frequencies] || [llength $frequencies] != [llength $values]} {
+        error "parameters: the noise table is empty or uneven"
+    }
+    if {$frequency < [lindex $frequencies 0] || $frequency > [lindex $frequencies end]} {
+        error "parameters: [format %.4g $frequency] Hz lies outside the noise run"
+    }
+    set previous {}
+    foreach point $frequencies value $values {
+        if {$frequency == $point} { return $value }
+        if {$previous ne "" && $frequency <= $point} {
+            set weight [expr {log($frequency / $previous) / log($point / $previous)}]
+            if {$mode eq "log"} {
+                return [expr {exp((1 - $weight) * log($previous_value) + $weight * log($value))}]
+            }
+            return [expr {(1 - $weight) * $previous_value + $weight * $value}]
+        }
+        set previous $point
+        set previous_value $value
+    }
+    error "parameters: [format %.4g $frequency] Hz not found in the noise run"
+}
+
+# Oscillator with the tank held, its bias from the bias cell, for .noise.
+proc parameters::noise_lines {vctrl band} {
+    set lines [bias_lines $vctrl 4 3]
+    lappend lines "* ---- oscillator with the tank held at a bias point"
+    lappend lines "vholdp   tankp    0        {vdd}"
+    lappend lines "vholdn   tankn    0        {vdd}"
+    lappend lines "xcoil    tankp    tankn    vdd      0        coil"
+    lappend lines "vtune    vctrl    0        $vctrl"
+    foreach bit {0 1 2} level [bits $band 3] {
+        lappend lines [format "vband%d   band%d    0        %s" $bit $bit [expr {$level ? "{vdd}" : "0"}]]
+    }
+    lappend lines [instance xvco vco {tankp tankp tankn tankn vctrl vctrl band0 band0 band1 band1 band2 band2 ibias ibias vdd vdd vss 0}]
+    lappend lines [instance xc2c cml2cmos {inp tankp inn tankn out clk vdd vdd vss 0}]
+    lappend lines [instance xbuf clkbuf {in clk out clk_out div div vdd vdd vss 0}]
+    lappend lines "cfabric  clk_out  0        200f"
+    lappend lines "cdiv     div      0        10f"
+    lappend lines "* weighted sum of the currents into the held nodes"
+    lappend lines "hweightp wsum     0        vholdp   1"
+    lappend lines "hweightn weighted wsum     vholdn   1"
+    lappend lines {*}[noise_input]
+    return $lines
+}
+
+# .noise needs an input source. This one is left unconnected.
+proc parameters::noise_input {} {
+    list "vnoise   noisein  0        dc 0 ac 1" "rnoise   noisein  0        1k"
+}
+
+# ---- pump and bias ---------------------------------------------------------------------------
+# UP and DN currents of all sixteen cells through the bias cell at each
+# icp_scale code in scales, and vmid of the preset ladder for every
+# preset_sel code that the bias cell has, in one deck.
+proc parameters::bias_run {scales vctrl} {
+    variable vdd
+    set selects [llength [lsearch -all -glob [ports bias] preset_sel*]]
+    set lines [bias_lines $vctrl 4 3]
+    lappend lines [instance xvco vco {tankp vdd tankn vdd vctrl cp band0 0 band1 0 band2 0 ibias ibias vdd vdd vss 0}]
+    lappend lines ".control"
+    foreach scale $scales {
+        foreach bit {0 1 2} level [bits $scale 3] { lappend lines "alter vk$bit dc = [expr {$level * $vdd}]" }
+        foreach {up down} {1 0 0 1} tag {up dn} {
+            lappend lines "alter vupp dc = [expr {$up * $vdd}]" "alter vupbp dc = [expr {(1 - $up) * $vdd}]"
+            lappend lines "alter vdnp dc = [expr {$down * $vdd}]" "alter vdnbp dc = [expr {(1 - $down) * $vdd}]"
+            lappend lines "op" "let ${tag}_$scale = i(vcp)" "print ${tag}_$scale"
+        }
+    }
+    lappend lines "alter vupp dc = 0" "alter vupbp dc = $vdd" "alter vdnp dc = 0" "alter vdnbp dc = $vdd"
+    for {set code 0} {$code < (1 << $selects)} {incr code} {
+        foreach bit {0 1 2} level [bits $code 3] { lappend lines "alter vs$bit dc = [expr {$level * $vdd}]" }
+        lappend lines "op" "let vmid_$code = v(vmid)" "print vmid_$code"
+    }
+    lappend lines "quit" ".endc"
+    return [bias_figures [figures [run bias_$vctrl [join $lines \n]]] $scales [expr {1 << $selects}]]
+}
+
+# Pump currents (UP positive into cp, DN negative) and preset levels from
+# the printed figures of a bias run.
+proc parameters::bias_figures {values scales levels} {
+    set currents {}
+    foreach scale $scales {
+        set up [figure $values up_$scale]
+        set down [expr {-[figure $values dn_$scale]}]
+        if {$up <= 0 || $down <= 0} {
+            error "parameters: pump current of the wrong sign at icp_scale $scale (UP $up A, DN $down A)"
+        }
+        dict set currents $scale [dict create up_a $up dn_a $down]
+    }
+    set presets {}
+    for {set code 0} {$code < $levels} {incr code} {
+        lappend presets [figure $values vmid_$code]
+    }
+    return [dict create currents $currents presets $presets]
+}
+
+proc parameters::pump_current {scale vctrl} {
+    dict get [bias_run [list $scale] $vctrl] currents $scale
+}
+
+proc parameters::preset_levels {vctrl} {
+    dict get [bias_run {} $vctrl] presets
+}
+
+# One-sided current noise density at cp in lock, estimated. At code 8 (eight
+# cells on each pump, the most noise) pump P sinks for 1 ns, pump Q sources
+# for 1 ns, and each has UP and DN on together for the reset pulse. The mean
+# over the reference cycle of the three states' densities is taken, each the
+# .noise of cp's current with the switches held.
+proc parameters::pump_noise {vctrl scale reset_pulse period offsets} {
+    set lines [bias_lines $vctrl $scale 3 {0 1 2 3 4 5 6 7}]
+    lappend lines [instance xvco vco {tankp vdd tankn vdd vctrl cp band0 0 band1 0 band2 0 ibias ibias vdd vdd vss 0}]
+    lappend lines "hsense   sense    0        vcp      1"
+    lappend lines {*}[noise_input]
+    lappend lines ".control"
+    set states {sink {0 1 0 0} source {0 0 1 0} overlap {1 1 0 0}}
+    set index 0
+    dict for {state levels} $states {
+        foreach name {up dn upq dnq} level $levels { lappend lines "alterparam $name=$level" }
+        lappend lines "reset"
+        lappend lines [format "noise v(sense) vnoise dec 10 %.6e %.6e" [lindex $offsets 0] [lindex $offsets end]]
+        lappend lines "setplot noise[expr {2 * $index + 1}]" "wrdata pump_$state.dat onoise_spectrum"
+        incr index
+    }
+    lappend lines "quit" ".endc"
+    run pump_noise [join $lines \n]
+
+    set half [expr {$period / 4.0}]
+    set weights [dict create sink [expr {$half / $period}] source [expr {$half / $period}] \
+                     overlap [expr {2.0 * $reset_pulse / $period}]]
+    set spectra {}
+    dict for {state weight} $weights {
+        set table [table pump_$state spectrum]
+        dict set spectra $state [list [dict get $table time] [dict get $table spectrum]]
+    }
+    return [duty_average $spectra $weights]
+}
+
+# Mean density over the cycle: each state's density (its amplitude spectrum
+# squared) weighted by the share of the cycle it lasts.
+proc parameters::duty_average {spectra weights} {
+    set frequencies {}
+    set total {}
+    dict for {state weight} $weights {
+        if {![dict exists $spectra $state]} {
+            error "parameters: no noise spectrum for state $state"
+        }
+        lassign [dict get $spectra $state] points spectrum
+        if {![llength $frequencies]} {
+            set frequencies $points
+            set total [lrepeat [llength $points] 0.0]
+        } elseif {$points ne $frequencies} {
+            error "parameters: the state $state has other frequencies"
+        }
+        set total [lmap sum $total value $spectrum {expr {$sum + $weight * $value ** 2}}]
+    }
+    return [dict create offsets $frequencies a2_hz $total]
+}
+
+# ---- filter ------------------------------------------------------------------------------------
+# R, C1, C2 and R3 of the filter cell from one AC run at the lock voltage.
+# Copy A drives cp with vctrl held, so the held source carries R3's current.
+# The voltage across the resistor (cp less c1top) and the current of the R
+# and C1 branch must be in phase, which fixes the capacitance at cp and so
+# the branch current. The branch impedance then gives C1, and its real part
+# the series resistance, which holds the MOS capacitor's own channel
+# resistance as well as R. Copy B drives vctrl with cp held, for the cell's
+# own capacitance there.
+proc parameters::filter {{vctrl 0.85}} {
+    variable filter_hz
+    set lines {}
+    lappend lines "vsup     vdd      0        {vdd}"
+    lappend lines "vcpa     cpa      0        dc $vctrl ac 1"
+    lappend lines "vvca     vca      0        dc $vctrl ac 0"
+    lappend lines "vmida    mida     0        dc $vctrl"
+    lappend lines [instance xa lpf {cp cpa vctrl vca vmid mida preset 0 vdd vdd vss 0}]
+    lappend lines "vcpb     cpb      0        dc $vctrl ac 0"
+    lappend lines "vvcb     vcb      0        dc $vctrl ac 1"
+    lappend lines [instance xb lpf {cp cpb vctrl vcb vmid mida preset 0 vdd vdd vss 0}]
+    lappend lines ".control"
+    foreach {tag frequency} [list low $filter_hz high 1e8] {
+        lappend lines "ac lin 1 $frequency $frequency"
+        foreach {name expression} {cp_re {real(i(vcpa))} cp_im {imag(i(vcpa))} r3_re {real(i(vvca))}
+                                   r3_im {imag(i(vvca))} c1_re {real(v(xa.c1top))} c1_im {imag(v(xa.c1top))}
+                                   vc_re {real(i(vvcb))} vc_im {imag(i(vvcb))}} {
+            lappend lines "let ${name}_$tag = $expression" "print ${name}_$tag"
+        }
+    }
+    lappend lines "quit" ".endc"
+    set values [figures [run filter [join $lines \n]]]
+    set low {}
+    set high {}
+    foreach name {cp_re cp_im r3_re r3_im c1_re c1_im vc_re vc_im} {
+        dict set low $name [figure $values ${name}_low]
+        dict set high $name [figure $values ${name}_high]
+    }
+    return [filter_values $low $high $filter_hz 1e8]
+}
+
+# A source's current is positive into its positive node, so the admittance
+# at a driven node is minus that current over the 1 V drive.
+proc parameters::filter_values {low high low_hz high_hz} {
+    set pi [expr {acos(-1)}]
+    set omega [expr {2 * $pi * $low_hz}]
+    dict with low {
+        set r3 [expr {1.0 / $r3_re}]
+        set rest_re [expr {-$cp_re - $r3_re}]
+        set rest_im [expr {-$cp_im - $r3_im}]
+        set drop_re [expr {1.0 - $c1_re}]
+        set drop_im [expr {-$c1_im}]
+    }
+    if {$r3 <= 0 || $drop_re <= 0 || $rest_re <= 0} {
+        error "parameters: the filter's R3 or R branch has the wrong sign"
+    }
+    set conductance [expr {$rest_re / $drop_re}]
+    set c2 [expr {($rest_im - $conductance * $drop_im) / $omega}]
+    set branch_im [expr {$conductance * $drop_im}]
+    set magnitude [expr {$rest_re ** 2 + $branch_im ** 2}]
+    set r [expr {$rest_re / $magnitude}]
+    set c1 [expr {$magnitude / ($omega * $branch_im)}]
+    set c3 [expr {-[dict get $high vc_im] / (2 * $pi * $high_hz)}]
+    foreach {name value} [list R $r C1 $c1 C2 $c2 C3 $c3] {
+        if {$value <= 0} {
+            error "parameters: the filter's $name came out at [format %.3g $value]"
+        }
+    }
+    return [dict create r_ohm $r c1_f $c1 c2_f $c2 r3_ohm $r3 c3_f $c3 resistor_ohm [expr {1.0 / $conductance}]]
+}
+
+# ---- phase detector and controller --------------------------------------------------------------
+# Whatever the divider's phase, the lagging input of each PFD gives a pulse
+# as short as its reset. The reference goes through
+# refbuf and Phi0 comes from div2 and div4 on a 2 GHz clock, for the delays
+# that the edge jitter estimate needs.
+proc parameters::pfd_timing {} {
+    set lines {}
+    lappend lines "vsup     vdd      0        {vdd}"
+    lappend lines "vclk     clksrc   0        pulse(0 {vdd} 0 40p 40p 210p 500p)"
+    lappend lines "rclk     clksrc   clk      100"
+    lappend lines [instance xdiv2 div2 {clk clk q div2q qb div2qb vdd vdd vss 0}]
+    lappend lines [instance xdiv4 div4 {clk div2q phi0 phi0 phi180 phi180 vdd vdd vss 0}]
+    lappend lines "* estimated wire loads, as in the core"
+    lappend lines "cwdiv2q  div2q    0        8f"
+    lappend lines "cwdiv2qb div2qb   0        14f"
+    lappend lines "cwphi0   phi0     0        12f"
+    lappend lines "cwphi180 phi180   0        12f"
+    lappend lines "vref     refsrc   0        pulse(0 {vdd} 0.5n 60p 60p 1.94n 4n)"
+    lappend lines "rref     refsrc   ref      50"
+    lappend lines [instance xrefbuf refbuf {ref ref out_p ref_p out_q ref_q out_r ref_r vdd vdd vss 0}]
+    lappend lines "cwrefp   ref_p    0        9f"
+    lappend lines "cwrefq   ref_q    0        9f"
+    lappend lines "cwrefr   ref_r    0        9f"
+    lappend lines "varm     armsrc   0        {vdd}"
+    lappend lines "rarm     armsrc   arm      1k"
+    lappend lines [instance xpfdp pfd {ref ref_p fb phi0 arm arm up upp upb upbp dn dnp dnb dnbp vdd vdd vss 0}]
+    lappend lines [instance xpfdq pfd {ref ref_q fb phi180 arm arm up upq upb upbq dn dnq dnb dnbq vdd vdd vss 0}]
+    lappend lines "* one pump switch pair (20 fF) and one pfdc input (2 fF) on each output, estimated"
+    foreach net {upp dnp upq dnq} { lappend lines [format "c%-7s %-8s 0        22f" $net $net] }
+    foreach net {upbp dnbp upbq dnbq} { lappend lines [format "c%-7s %-8s 0        20f" $net $net] }
+    lappend lines ".options method=trap"
+    lappend lines ".control" "tran 2p 16n 0 5p"
+    lappend lines "wrdata pfd_timing.dat v(refsrc) v(clksrc) v(div2q) v(phi0) v(phi180) v(upp) v(dnp) v(upq) v(dnq)"
+    lappend lines "quit" ".endc"
+    run pfd_timing [join $lines \n]
+    set table [table pfd_timing {refsrc clksrc div2q phi0 phi180 upp dnp upq dnq}]
+    return [pfd_figures $table $parameters::vdd 8e-9]
+}
+
+# Shortest UP or DN pulse after start, the reference path delay (source to
+# UP of PFD Q) and the feedback path delay (clock source through both
+# dividers to DN of PFD P).
+proc parameters::pfd_figures {table vdd start} {
+    set times [dict get $table time]
+    set half [expr {$vdd / 2.0}]
+    foreach net {refsrc clksrc div2q phi0 upp dnp upq dnq} {
+        set rise($net) [lmap edge [measure::rising_edges $times [dict get $table $net] $half] {
+            if {$edge < $start} continue; set edge}]
+        set inverted [lmap value [dict get $table $net] {expr {$vdd - $value}}]
+        set fall($net) [measure::rising_edges $times $inverted $half]
+    }
+    set widths {}
+    foreach net {upp dnp upq dnq} {
+        foreach edge $rise($net) {
+            set end [next_edge $fall($net) $edge]
+            if {$end ne ""} { lappend widths [expr {$end - $edge}] }
+        }
+    }
+    if {[llength $widths] < 4} {
+        error "parameters: [llength $widths] PFD pulses after [format %.3g $start] s"
+    }
+    set short [lindex [lsort -real $widths] 0]
+
+    set reference [hop_delays $rise(refsrc) $rise(upq)]
+    set feedback [expr {[hop_delays $rise(clksrc) $rise(div2q)] + [hop_delays $rise(div2q) $rise(phi0)] \
+                            + [hop_delays $rise(phi0) $rise(dnp)]}]
+    return [dict create min_pulse_s $short reference_delay_s $reference feedback_delay_s $feedback]
+}
+
+proc parameters::next_edge {edges time} {
+    foreach edge $edges { if {$edge > $time} { return $edge } }
+    return ""
+}
+
+# Mean delay from the latest edge of one signal to each edge of another.
+proc parameters::hop_delays {from to} {
+    set delays {}
+    foreach edge $to {
+        set last {}
+        foreach cause $from { if {$cause < $edge} { set last $cause } }
+        if {$last ne ""} { lappend delays [expr {$edge - $last}] }
+    }
+    if {![llength $delays]} {
+        error "parameters: no edge pairs for a path delay"
+    }
+    return [expr {[tcl::mathop::+ {*}$delays] / double([llength $delays])}]
+}
+
+# PFDC release after its arming edge, after enable (coarse 0, arming edge
+# Phi180) and after a coarse change (coarse 1, arming edge Phi0). The
+# monitor is masked (watch low), so only these two releases occur.
+proc parameters::pfdc_release {} {
+    set lines {}
+    lappend lines "vsup     vdd      0        {vdd}"
+    lappend lines "vdiv2    div2src  0        pulse(0 {vdd} 1n 60p 60p 0.44n 1n)"
+    lappend lines "vphi0    phi0src  0        pulse(0 {vdd} 1.1n 60p 60p 1.9n 4n)"
+    lappend lines "vphi180  phi180src 0       pulse({vdd} 0 1.1n 60p 60p 1.9n 4n)"
+    lappend lines "vref     refsrc   0        pulse(0 {vdd} 1.725n 60p 60p 1.9n 4n)"
+    lappend lines "venable  ensrc    0        pulse(0 {vdd} 2.27n 60p 60p 1 2)"
+    lappend lines "vcoarse  cosrc    0        pulse(0 {vdd} 10.5n 60p 60p 1 2)"
+    lappend lines "vwatch   watch    0        0"
+    foreach {source net} {div2src div2 phi0src phi0 phi180src phi180 refsrc ref ensrc enable cosrc coarse} {
+        lappend lines [format "r%-7s %-8s %-8s 100" $net $source $net]
+    }
+    lappend lines [instance xpfdp pfd {ref ref fb phi0 arm arm up upp upb upbp dn dnp dnb dnbp vdd vdd vss 0}]
+    lappend lines [instance xpfdq pfd {ref ref fb phi180 arm arm up upq upb upbq dn dnq dnb dnbq vdd vdd vss 0}]
+    lappend lines [instance xdut pfdc {phi0 phi0 phi180 phi180 div2 div2 coarse coarse enable enable watch watch
+        upp upp dnp dnp upq upq dnq dnq arm arm strobe strobe pair_error pair_error vdd vdd vss 0}]
+    lappend lines "* one pump switch on each detector output, retime strobe inputs and the logic input, estimated"
+    foreach net {upp upbp dnp dnbp upq upbq dnq dnbq strobe} { lappend lines [format "c%-7s %-8s 0        20f" $net $net] }
+    lappend lines "cerror   pair_error 0      5f"
+    lappend lines ".options method=trap"
+    lappend lines ".control" "tran 5p 20n 0 10p"
+    lappend lines "wrdata pfdc_release.dat v(phi0) v(phi180) v(coarse) v(arm)"
+    lappend lines "quit" ".endc"
+    run pfdc_release [join $lines \n]
+    set table [table pfdc_release {phi0 phi180 coarse arm}]
+    return [release_figures $table $parameters::vdd]
+}
+
+proc parameters::release_figures {table vdd} {
+    set times [dict get $table time]
+    set half [expr {$vdd / 2.0}]
+    foreach net {phi0 phi180 coarse arm} {
+        set rise($net) [measure::rising_edges $times [dict get $table $net] $half]
+    }
+    set inverted [lmap value [dict get $table arm] {expr {$vdd - $value}}]
+    set arm_fall [measure::rising_edges $times $inverted $half]
+    if {![llength $rise(arm)] || [llength $rise(coarse)] != 1} {
+        error "parameters: arm never rose, or coarse did not step once"
+    }
+    set coarse [lindex $rise(coarse) 0]
+
+    set first [lindex $rise(arm) 0]
+    if {$first > $coarse} {
+        error "parameters: the PFDC did not release before the coarse step"
+    }
+    set enable [expr {$first - [latest $rise(phi180) $first]}]
+
+    set drop [next_edge $arm_fall $coarse]
+    if {$drop eq ""} {
+        error "parameters: arm did not fall after the coarse step"
+    }
+    set again [next_edge $rise(arm) $drop]
+    if {$again eq ""} {
+        error "parameters: the PFDC did not release after the coarse step"
+    }
+    set step [expr {$again - [latest $rise(phi0) $again]}]
+    return [dict create enable_s $enable coarse_s $step release_s [expr {max($enable, $step)}]]
+}
+
+proc parameters::latest {edges time} {
+    set last {}
+    foreach edge $edges { if {$edge < $time} { set last $edge } }
+    if {$last eq ""} {
+        error "parameters: no arming edge before [format %.4g $time] s"
+    }
+    return $last
+}
+
+# ---- edge jitter, estimated ------------------------------------------------------------------------
+# Rate at which jitter variance builds up along a gate path, from refbuf's
+# input stage: its pull-up charging refb with refb held at mid-supply gives
+# the current I and its white noise S (.noise). An edge that takes t to cross
+# gathers a variance of S t / (2 I^2), and the paths' variances add.
+proc parameters::jitter_rate {} {
+    set lines {}
+    lappend lines "vsup     vdd      0        {vdd}"
+    lappend lines "vin      ref      0        0"
+    lappend lines [instance xrefbuf refbuf {ref ref out_p ref_p out_q ref_q out_r ref_r vdd vdd vss 0}]
+    lappend lines "vhold    xrefbuf.refb 0    dc {vdd/2} ac 0"
+    lappend lines "hsense   sense    0        vhold    1"
+    lappend lines {*}[noise_input]
+    lappend lines ".control" "op" "let stage_current = i(vhold)" "print stage_current"
+    lappend lines "noise v(sense) vnoise lin 2 1e8 1.001e8" "setplot noise1" "wrdata stage_noise.dat onoise_spectrum"
+    lappend lines "quit" ".endc"
+    set values [figures [run jitter_rate [join $lines \n]]]
+    set density [expr {[lindex [dict get [table stage_noise spectrum] spectrum] 0] ** 2}]
+    return [variance_rate $density [figure $values stage_current]]
+}
+
+proc parameters::variance_rate {density current} {
+    if {$current == 0 || $density < 0} {
+        error "parameters: a stage with [format %.3g $current] A and [format %.3g $density] A^2/Hz"
+    }
+    return [expr {$density / (2.0 * $current ** 2)}]
+}
+
+# rms edge jitter of paths with the given delays
+proc parameters::edge_jitter {rate delays} {
+    set total 0.0
+    foreach delay $delays {
+        if {$delay <= 0} {
+            error "parameters: a path delay of [format %.3g $delay] s"
+        }
+        set total [expr {$total + $delay}]
+    }
+    return [expr {sqrt($rate * $total)}]
+}

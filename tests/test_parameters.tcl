@@ -1,0 +1,430 @@
+# ------------------------------------------------------------------------------
+# test_parameters.tcl    known answers for the model bench measurements
+# ------------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import -force tcltest::test
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches parameters.tcl]
+set cases [file join $root tests cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc read_log {name} {
+    set channel [open [file join $::cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ---- synthetic waveforms -------------------------------------------------------------
+# Sine of the given frequency and amplitude sampled every step.
+proc sine_wave {frequency stop {amplitude 0.6} {step 5e-12} {phase 0.0}} {
+    set times {}
+    set values {}
+    set pi [expr {acos(-1)}]
+    for {set index 0} {$index * $step <= $stop} {incr index} {
+        set time [expr {$index * $step}]
+        lappend times $time
+        lappend values [expr {$amplitude * sin(2 * $pi * $frequency * $time + $phase)}]
+    }
+    return [list $times $values]
+}
+
+# Trapezoid logic wave, high from each rise for width, 40 ps edges.
+proc logic_wave {times pulses {swing 1.8}} {
+    set values {}
+    foreach time $times {
+        set value 0.0
+        foreach pulse $pulses {
+            lassign $pulse rise width
+            set local [expr {$time - $rise + 20e-12}]
+            if {$local < 0 || $local > $width + 40e-12} continue
+            if {$local < 40e-12} {
+                set value [expr {$swing * $local / 40e-12}]
+            } elseif {$local < $width} {
+                set value $swing
+            } else {
+                set value [expr {$swing * (1.0 - ($local - $width) / 40e-12)}]
+            }
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+proc sample_times {stop step} {
+    set times {}
+    for {set index 0} {$index * $step <= $stop} {incr index} { lappend times [expr {$index * $step}] }
+    return $times
+}
+
+# ---- frequency ------------------------------------------------------------------------------
+test frequency-known {2.0 GHz sine over 3 ns} -body {
+    lassign [sine_wave 2.0e9 4e-9] times values
+    set rising [parameters::crossings $times $values]
+    near [parameters::frequency $rising 1e-9 4e-9] 2.0e9 2e4
+} -result 1
+
+test frequency-both-directions {both crossings come at twice the rate} -body {
+    lassign [sine_wave 2.0e9 4e-9] times values
+    expr {[llength [parameters::crossings $times $values 1]] - 2 * [llength [parameters::crossings $times $values]]}
+} -match regexp -result {^-?[01]$}
+
+test frequency-inverted {an inverted tank gives the same frequency} -body {
+    lassign [sine_wave 2.0e9 4e-9] times values
+    set inverted [lmap value $values {expr {-$value}}]
+    near [parameters::frequency [parameters::crossings $times $inverted] 1e-9 4e-9] 2.0e9 2e4
+} -result 1
+
+test frequency-too-few {a window with three cycles fails} -body {
+    lassign [sine_wave 2.0e9 4e-9] times values
+    parameters::frequency [parameters::crossings $times $values] 1e-9 2.2e-9
+} -returnCodes error -match glob -result {*need four or more*}
+
+test crossings-uneven {times and values of different lengths fail} -body {
+    parameters::crossings {0 1 2} {-1 1}
+} -returnCodes error -match glob -result {*differ in length*}
+
+# ---- vctrl node capacitance ---------------------------------------------------------------------
+# A 20 mV step at 12 ns charges the node with a smooth current pulse of
+# 100 ps time constant, under a ripple at twice the tank frequency and a
+# small leakage.
+proc step_table {capacitance {sign -1}} {
+    lassign [sine_wave 2.0e9 22e-9 0.6 5e-12] times values
+    set pi [expr {acos(-1)}]
+    set currents {}
+    foreach time $times {
+        set current [expr {2e-6 * sin(4 * $pi * 2.0e9 * $time) + 1e-8}]
+        if {$time > 12e-9} {
+            set local [expr {($time - 12e-9) / 100e-12}]
+            set current [expr {$current + $sign * $capacitance * 0.02 / 100e-12 * $local * exp(-$local)}]
+        }
+        lappend currents $current
+    }
+    return [dict create time $times vd $values itune $currents]
+}
+
+test capacitance-known {1.8 pF from the step charge} -body {
+    near [parameters::step_capacitance [step_table 1.8e-12] 12e-9 0.02 16] 1.8e-12 0.02e-12
+} -result 1
+
+test capacitance-half {a node of half the charge reads half} -body {
+    near [parameters::step_capacitance [step_table 0.9e-12] 12e-9 0.02 16] 0.9e-12 0.02e-12
+} -result 1
+
+test capacitance-sign {charge of the wrong sign fails} -body {
+    parameters::step_capacitance [step_table 1.8e-12 1] 12e-9 0.02 16
+} -returnCodes error -match glob -result {*wrong sign*}
+
+test capacitance-short {a run that ends at the step fails} -body {
+    set table [step_table 1.8e-12]
+    set times {}
+    set values {}
+    set currents {}
+    foreach time [dict get $table time] value [dict get $table vd] current [dict get $table itune] {
+        if {$time > 13e-9} break
+        lappend times $time
+        lappend values $value
+        lappend currents $current
+    }
+    parameters::step_capacitance [dict create time $times vd $values itune $currents] 12e-9 0.02 16
+} -returnCodes error -match glob -result {*too few*}
+
+# ---- impulse sensitivity ---------------------------------------------------------------------------
+# Crossings every 250 ps; each kick moves every later crossing by its shift.
+proc kicked_edges {kicks} {
+    set edges {}
+    set rising {}
+    for {set index 0} {$index < 160} {incr index} {
+        set edge [expr {$index * 250e-12}]
+        foreach kick $kicks {
+            lassign $kick time shift
+            if {$edge > $time} { set edge [expr {$edge + $shift}] }
+        }
+        lappend edges $edge
+        if {$index % 2 == 0} { lappend rising $edge }
+    }
+    return [list $edges $rising]
+}
+
+test kicks-known {a delay and an advance, with their phases} -body {
+    set kicks {{10.05e-9 0.5e-12} {20.30e-9 -0.3e-12}}
+    lassign [kicked_edges $kicks] edges rising
+    set result [parameters::kick_shifts $edges $rising {10.05e-9 20.30e-9} 4e-9]
+    lassign $result first second
+    list [near [lindex $first 0] 0.1 1e-6] [near [lindex $first 1] 0.5e-12 1e-16] \
+        [near [lindex $second 0] 0.6 2e-3] [near [lindex $second 1] -0.3e-12 1e-16]
+} -result {1 1 1 1}
+
+test kicks-order {kicks come back sorted by phase, whatever their order in time} -body {
+    set kicks {{10.30e-9 -0.3e-12} {20.05e-9 0.5e-12}}
+    lassign [kicked_edges $kicks] edges rising
+    set result [parameters::kick_shifts $edges $rising {10.30e-9 20.05e-9} 4e-9]
+    list [near [lindex $result 0 1] 0.5e-12 1e-16] [near [lindex $result 1 1] -0.3e-12 1e-16]
+} -result {1 1}
+
+test kicks-no-edges {a kick past the last crossing fails} -body {
+    lassign [kicked_edges {}] edges rising
+    parameters::kick_shifts $edges $rising {39e-9} 4e-9
+} -returnCodes error -match glob -result {*too few tank crossings*}
+
+test periodic-known {linear between points and across the cycle's end} -body {
+    set phases {0.0 0.25 0.5 0.75}
+    set values {0.0 1.0 0.0 -1.0}
+    list [parameters::periodic $phases $values 0.125] [parameters::periodic $phases $values 0.9] \
+        [parameters::periodic $phases $values 1.125]
+} -result {0.5 -0.3999999999999999 0.5}
+
+test periodic-short {one point is no table} -body {
+    parameters::periodic {0.0} {1.0} 0.5
+} -returnCodes error -match glob -result {*two or more*}
+
+# ---- phase noise ----------------------------------------------------------------------------------
+test phase-noise-white {white phase-rate noise of 100 (rad/s)^2/Hz at 1 MHz} -body {
+    set result [parameters::phase_noise {50.0 150.0} {1e3 1e8} {0.0 0.0} 1e9 {1e6}]
+    near [lindex $result 0] [expr {10 * log10(100.0 / (2 * (2 * acos(-1) * 1e6) ** 2))}] 0.01
+} -result 1
+
+test phase-noise-tail {1 nA/sqrt(Hz) of tail noise at 1 GHz/A, 6 dB for twice the gain} -body {
+    set single [lindex [parameters::phase_noise {0.0} {1e3 1e8} {1e-9 1e-9} 1e9 {1e5}] 0]
+    set double [lindex [parameters::phase_noise {0.0} {1e3 1e8} {1e-9 1e-9} 2e9 {1e5}] 0]
+    list [near $single [expr {10 * log10(1e18 * 1e-18 / (2 * 1e10))}] 0.01] [near [expr {$double - $single}] 6.02 0.01]
+} -result {1 1}
+
+test phase-noise-negative {a negative density fails} -body {
+    parameters::phase_noise {-1.0} {1e3 1e8} {1e-9 1e-9} 1e9 {1e6}
+} -returnCodes error -match glob -result {*not a positive number*}
+
+test phase-noise-empty {no bias points fails} -body {
+    parameters::phase_noise {} {1e3 1e8} {1e-9 1e-9} 1e9 {1e6}
+} -returnCodes error -match glob -result {*no bias points*}
+
+test log-interpolate-known {a 1/f density halfway in a decade} -body {
+    near [parameters::log_interpolate {1e3 1e4} {1e-8 1e-9} [expr {sqrt(10) * 1e3}]] [expr {1e-8 / sqrt(10)}] 1e-12
+} -result 1
+
+test log-interpolate-outside {a frequency outside the run fails} -body {
+    parameters::log_interpolate {1e3 1e4} {1e-8 1e-9} 2e4
+} -returnCodes error -match glob -result {*outside the noise run*}
+
+test duty-average-known {each state weighted by its share} -body {
+    set spectra {sink {{1e3 1e4} {2e-11 2e-11}} source {{1e3 1e4} {1e-11 3e-11}}}
+    set result [parameters::duty_average $spectra {sink 0.25 source 0.5}]
+    list [dict get $result offsets] [lmap value [dict get $result a2_hz] {format %.3e $value}]
+} -result {{1e3 1e4} {1.500e-22 5.500e-22}}
+
+test duty-average-missing {a state with no spectrum fails} -body {
+    parameters::duty_average {sink {{1e3} {1e-11}}} {sink 0.25 overlap 0.1}
+} -returnCodes error -match glob -result {*no noise spectrum*}
+
+test edge-jitter-known {100 fs from a rate of 1e-17 s over 1 ns} -body {
+    set rate [parameters::variance_rate 2e-25 1e-4]
+    list [format %.3e $rate] [format %.3e [parameters::edge_jitter $rate {0.4e-9 0.6e-9}]]
+} -result {1.000e-17 1.000e-13}
+
+test edge-jitter-delay {a negative path delay fails} -body {
+    parameters::edge_jitter 1e-17 {0.4e-9 -0.1e-9}
+} -returnCodes error -match glob -result {*path delay*}
+
+# ---- lock point ---------------------------------------------------------------------------------------
+proc curve {offset vctrl} {
+    expr {1.9e9 + $offset + 1e8 * $vctrl + 2e7 * $vctrl ** 2}
+}
+
+test quadratic-slope {slope of a known quadratic} -body {
+    set points {0.45 0.85 1.25}
+    set frequencies [lmap vctrl $points {curve 0 $vctrl}]
+    near [parameters::quadratic_slope $points $frequencies 0.85] 1.34e8 1e2
+} -result 1
+
+test quadratic-solve {the voltage of a known frequency} -body {
+    set points {0.45 0.85 1.25}
+    set frequencies [lmap vctrl $points {curve 0 $vctrl}]
+    near [parameters::quadratic_solve $points $frequencies [curve 0 0.7] 0.45 1.25] 0.7 1e-9
+} -result 1
+
+test quadratic-unreached {a target outside the range fails} -body {
+    parameters::quadratic_solve {0.45 0.85 1.25} {1.9e9 1.95e9 2.0e9} 2.1e9 0.45 1.25
+} -returnCodes error -match glob -result {*is not reached*}
+
+test lock-nearest {the band whose voltage is nearest the centre} -body {
+    set points {0.45 0.85 1.25}
+    set target [curve 0 0.80]
+    set table [dict create 3 [lmap vctrl $points {curve [expr {[curve 0 0.80] - [curve 0 1.15]}] $vctrl}] \
+                   4 [lmap vctrl $points {curve 0 $vctrl}]]
+    lassign [parameters::lock_estimate $table $points $target 0.85] band vctrl
+    list $band [near $vctrl 0.80 1e-6]
+} -result {4 1}
+
+test lock-nearest-swapped {the same with the bands' voltages exchanged} -body {
+    set points {0.45 0.85 1.25}
+    set target [curve 0 0.80]
+    set table [dict create 3 [lmap vctrl $points {curve 0 $vctrl}] \
+                   4 [lmap vctrl $points {curve [expr {[curve 0 0.80] - [curve 0 1.15]}] $vctrl}]]
+    lassign [parameters::lock_estimate $table $points $target 0.85] band vctrl
+    list $band [near $vctrl 0.80 1e-6]
+} -result {3 1}
+
+test lock-none {no band reaching the target fails} -body {
+    parameters::lock_estimate {0 {1.8e9 1.85e9 1.9e9}} {0.45 0.85 1.25} 2.0e9 0.85
+} -returnCodes error -match glob -result {*no band reaches*}
+
+test lock-short-row {a band with too few frequencies fails} -body {
+    parameters::lock_estimate {0 {1.9e9 2.1e9}} {0.45 0.85 1.25} 2.0e9 0.85
+} -returnCodes error -match glob -result {*frequencies for 3 points*}
+
+# ---- filter ------------------------------------------------------------------------------------------
+test filter-known {R with the capacitor's series resistance, C1, C2, R3 and the vctrl load} -body {
+    set values [parameters::figures [read_log filter_ac.log]]
+    foreach name {cp_re cp_im r3_re r3_im c1_re c1_im vc_re vc_im} {
+        dict set low $name [parameters::figure $values ${name}_low]
+        dict set high $name [parameters::figure $values ${name}_high]
+    }
+    set filter [parameters::filter_values $low $high 1e6 1e8]
+    list [near [dict get $filter r_ohm] 1800 0.5] [near [dict get $filter resistor_ohm] 1600 0.5] \
+        [near [dict get $filter c1_f] 200e-12 0.2e-12] [near [dict get $filter c2_f] 3.5e-12 0.01e-12] \
+        [near [dict get $filter r3_ohm] 5000 1] [near [dict get $filter c3_f] 30e-15 0.1e-15]
+} -result {1 1 1 1 1 1}
+
+test filter-sign {R3's current of the wrong sign fails} -body {
+    set values [parameters::figures [read_log filter_ac.log]]
+    foreach name {cp_re cp_im r3_re r3_im c1_re c1_im vc_re vc_im} {
+        dict set low $name [parameters::figure $values ${name}_low]
+        dict set high $name [parameters::figure $values ${name}_high]
+    }
+    dict set low r3_re [expr {-[dict get $low r3_re]}]
+    parameters::filter_values $low $high 1e6 1e8
+} -returnCodes error -match glob -result {*wrong sign*}
+
+test filter-garbled {a garbled figure fails} -body {
+    set values [parameters::figures [read_log filter_garbled.log]]
+    parameters::figure $values c1_im_low
+} -returnCodes error -match glob -result {*not a number*}
+
+test figure-missing {a figure the run did not print fails} -body {
+    parameters::figure [parameters::figures [read_log filter_ac.log]] cp_re_middle
+} -returnCodes error -match glob -result {*printed no cp_re_middle*}
+
+test figure-nan {nan is not a number} -body {
+    parameters::figure [parameters::figures "value = nan\n"] value
+} -returnCodes error -match glob -result {*not a number*}
+
+# ---- pump and bias ---------------------------------------------------------------------------------
+test bias-known {currents by icp_scale and the preset levels} -body {
+    set run [parameters::bias_figures [parameters::figures [read_log bias_run.log]] {0 4 7} 8]
+    list [format %.4e [dict get $run currents 4 up_a]] [format %.4e [dict get $run currents 4 dn_a]] \
+        [format %.4e [dict get $run currents 7 up_a]] [dict get $run presets]
+} -result {1.2024e-03 1.1976e-03 1.5631e-03 {0.550000 0.650000 0.750000 0.850000 0.950000 1.050000 1.150000 1.250000}}
+
+test bias-sign {a DN current of the wrong sign fails} -body {
+    parameters::bias_figures [parameters::figures [read_log bias_run_sign.log]] {4} 8
+} -returnCodes error -match glob -result {*wrong sign at icp_scale 4*}
+
+test bias-missing {a preset level the run did not print fails} -body {
+    parameters::bias_figures [parameters::figures [read_log bias_run.log]] {4} 16
+} -returnCodes error -match glob -result {*printed no vmid_8*}
+
+# ---- netlist ports ---------------------------------------------------------------------------------
+test ports-continued {ports on a continuation line} -setup {
+    set parameters::netlist [file join $cases cells_ports.spice]
+} -body {
+    parameters::ports wide
+} -result {a b c d e f vdd vss}
+
+test instance-by-name {an instance line in port order} -setup {
+    set parameters::netlist [file join $cases cells_ports.spice]
+} -body {
+    parameters::instance x1 narrow {out y in x vss 0 vdd vdd extra z} {extra}
+} -result {x1 x y vdd 0 narrow}
+
+test instance-unconnected {a port left out fails} -setup {
+    set parameters::netlist [file join $cases cells_ports.spice]
+} -body {
+    parameters::instance x1 narrow {out y in x vss 0}
+} -returnCodes error -match glob -result {*port vdd of narrow is not connected*}
+
+test instance-unknown {a port the cell lacks fails} -setup {
+    set parameters::netlist [file join $cases cells_ports.spice]
+} -body {
+    parameters::instance x1 narrow {out y in x vss 0 vdd vdd extra z}
+} -returnCodes error -match glob -result {*has no port extra*}
+
+test ports-missing-cell {a cell not in the netlist fails} -setup {
+    set parameters::netlist [file join $cases cells_ports.spice]
+} -body {
+    parameters::ports pump
+} -returnCodes error -match glob -result {*no subcircuit pump*}
+
+# ---- detector and controller timing ------------------------------------------------------------------
+# Reference at 0.3 ns (4 ns period), 2 GHz clock, div2 40 ps and Phi0 60 ps
+# after their clock edges, UP 70 ps after the reference, DN 50 ps after Phi0.
+proc detector_table {up_width down_width} {
+    set times [sample_times 24e-9 2e-12]
+    set pulses {}
+    foreach {name first period width} {refsrc 0.3e-9 4e-9 2e-9 clksrc 0 0.5e-9 0.25e-9 div2q 0.04e-9 1e-9 0.5e-9
+                                       phi0 0.1e-9 4e-9 2e-9} {
+        set list {}
+        for {set time $first} {$time < 24e-9} {set time [expr {$time + $period}]} { lappend list [list $time $width] }
+        dict set pulses $name $list
+    }
+    # UP of Q short, DN of P long, and the reverse on the other pair
+    foreach {name first width} [list upq 0.37e-9 $up_width dnp 0.15e-9 $down_width upp 0.37e-9 0.5e-9 dnq 0.15e-9 0.6e-9] {
+        set list {}
+        for {set time $first} {$time < 24e-9} {set time [expr {$time + 4e-9}]} { lappend list [list $time $width] }
+        dict set pulses $name $list
+    }
+    set table [dict create time $times]
+    dict for {name list} $pulses { dict set table $name [logic_wave $times $list] }
+    return $table
+}
+
+test pfd-known {shortest pulse and both path delays} -body {
+    set result [parameters::pfd_figures [detector_table 0.21e-9 0.30e-9] 1.8 8e-9]
+    list [near [dict get $result min_pulse_s] 0.21e-9 2e-12] [near [dict get $result reference_delay_s] 0.07e-9 2e-12] \
+        [near [dict get $result feedback_delay_s] [expr {0.04e-9 + 0.06e-9 + 0.05e-9}] 3e-12]
+} -result {1 1 1}
+
+test pfd-shorter-dn {the shortest pulse on DN instead} -body {
+    set result [parameters::pfd_figures [detector_table 0.30e-9 0.21e-9] 1.8 8e-9]
+    near [dict get $result min_pulse_s] 0.21e-9 2e-12
+} -result 1
+
+test pfd-no-pulses {a run that ends before the window fails} -body {
+    parameters::pfd_figures [detector_table 0.21e-9 0.30e-9] 1.8 23e-9
+} -returnCodes error -match glob -result {*PFD pulses*}
+
+# Phi0 rises at 1.1 ns and Phi180 at 3.1 ns (4 ns period), coarse at 10.5 ns.
+proc controller_table {enable_release coarse_release {drop 1}} {
+    set times [sample_times 20e-9 5e-12]
+    set phi0 {}
+    set phi180 {}
+    for {set time 1.1e-9} {$time < 20e-9} {set time [expr {$time + 4e-9}]} {
+        lappend phi0 [list $time 2e-9]
+        lappend phi180 [list [expr {$time + 2e-9}] 2e-9]
+    }
+    set first [expr {7.1e-9 + $enable_release}]
+    set second [expr {13.1e-9 + $coarse_release}]
+    set arm [expr {$drop ? [list [list $first [expr {10.6e-9 - $first}]] [list $second 1]] : [list [list $first 1]]}]
+    dict create time $times phi0 [logic_wave $times $phi0] phi180 [logic_wave $times $phi180] \
+        coarse [logic_wave $times {{10.5e-9 1}}] arm [logic_wave $times $arm]
+}
+
+test release-known {both releases and the later of them} -body {
+    set result [parameters::release_figures [controller_table 1.3e-9 1.1e-9] 1.8]
+    list [near [dict get $result enable_s] 1.3e-9 3e-12] [near [dict get $result coarse_s] 1.1e-9 3e-12] \
+        [near [dict get $result release_s] 1.3e-9 3e-12]
+} -result {1 1 1}
+
+test release-later-coarse {the later release after the coarse change instead} -body {
+    set result [parameters::release_figures [controller_table 1.1e-9 1.4e-9] 1.8]
+    near [dict get $result release_s] 1.4e-9 3e-12
+} -result 1
+
+test release-no-drop {arm that stays high over the coarse change fails} -body {
+    parameters::release_figures [controller_table 1.3e-9 1.1e-9 0] 1.8
+} -returnCodes error -match glob -result {*did not fall*}
+
