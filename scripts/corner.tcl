@@ -5,7 +5,9 @@
 # usage: tclsh scripts/corner.tcl CORNER OUTFILE
 #
 # The corners are read from signoff/minrot.limits.toml, so design runs and
-# sign-off use the same process, supply, temperature and coil scaling.
+# sign-off use the same process, supply, temperature and coil scaling. The
+# crossings of scripts/crossings.tcl are accepted as well, with the coil scaling
+# of the locked corner on the same process.
 
 package require Tcl 8.6
 
@@ -68,20 +70,37 @@ proc header {corner} {
     return [join $lines \n]\n
 }
 
+proc find_corner {name locked} {
+    foreach corner $locked {
+        if {[dict get $corner name] eq $name} { return $corner }
+    }
+    foreach crossing $::crossings::corners {
+        if {[dict get $crossing name] ne $name} continue
+        foreach corner $locked {
+            if {[dict get $corner process] eq [dict get $crossing process]} {
+                dict set crossing params [dict get $corner params]
+                return $crossing
+            }
+        }
+        error "corner.tcl: no locked corner on process [dict get $crossing process] for $name"
+    }
+    error "corner.tcl: no corner named $name"
+}
+
 lassign $argv name outfile
 if {$name eq "" || $outfile eq ""} {
     puts stderr "usage: tclsh scripts/corner.tcl CORNER OUTFILE"
     exit 2
 }
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach corner [read_corners [file join $root signoff minrot.limits.toml]] {
-    if {[dict get $corner name] eq $name} {
-        file mkdir [file dirname $outfile]
-        set channel [open $outfile w]
-        puts -nonewline $channel [header $corner]
-        close $channel
-        exit 0
-    }
+source [file join $root scripts crossings.tcl]
+if {[catch {
+    find_corner $name [read_corners [file join $root signoff minrot.limits.toml]]
+} corner]} {
+    puts stderr $corner
+    exit 1
 }
-puts stderr "corner.tcl: no corner named $name"
-exit 1
+file mkdir [file dirname $outfile]
+set channel [open $outfile w]
+puts -nonewline $channel [header $corner]
+close $channel

@@ -74,8 +74,10 @@ echo "phi0_duty_pct = $&phi0_duty_pct"
 * ---- delays, traced back from each phase edge ----------------------------------
 * Every stage is shorter than the period of its input, so the edge that caused
 * each output edge is the first one inside that window.
+* if compares vectors, and phi0 is a node, so the pass is counted instead
+let pass = 0
 foreach phase phi0 phi180
-  if $phase eq phi0
+  if pass = 0
     let t_phase = p0_rise1
   else
     let t_phase = p180_rise1
@@ -90,7 +92,7 @@ foreach phase phi0 phi180
   meas tran t_tank when vd=0 fall=1 td=$&start
   let delay_ps = 1e12 * (t_phase - t_tank)
   echo "tank_to_{$phase}_ps = $&delay_ps"
-  if $phase eq phi0
+  if pass = 0
     let cml2cmos_ps = 1e12 * (t_c2c - t_tank)
     let clkbuf_ps = 1e12 * (t_div - t_c2c)
     let div2_ps = 1e12 * (t_q - t_div)
@@ -100,6 +102,7 @@ foreach phase phi0 phi180
     echo "div2_delay_ps = $&div2_ps"
     echo "div4_delay_ps = $&div4_ps"
   end
+  let pass = pass + 1
 end
 
 * ---- power over whole Phi0 cycles -----------------------------------------------
