@@ -34,6 +34,19 @@ its fix, block by block. A failure whose fix is still open says so.
    at ss and 125 C. The bank span was widened and the varactor bias levels
    raised to 0.80, 1.15 and 1.50 V.
 
+1.6 Oscillator noise at the fast corner (open, row met)
+   The estimated phase noise at 1 MHz is -101.4 dBc/Hz at fast against -113.0
+   at tt (bench model, schematic, estimate from .noise and the impulse
+   sensitivity). It is set by the bias cell's low-frequency noise, multiplied
+   by the 56:1 tail mirror. A filtered tail reference would remove it.
+
+1.7 Tuning with a slow part (open)
+   The varactors' far plates sit behind 2.5 pF coupling capacitors biased
+   through about 12 kOhm. A vctrl step moves the frequency about 87 percent at
+   once and the rest with a time constant of about 35 ns, near 4.5 MHz and
+   inside the loop bandwidth. The model uses the DC Kvco. The model bench
+   prints kvco_step_mhz_per_v so that the difference stays visible.
+
 2. Clock path and dividers
 ==========================
 
@@ -90,15 +103,18 @@ its fix, block by block. A failure whose fix is still open says so.
    after a change. There is now one window per phase, and the strobe select is
    taken on div2 falling edges.
 
-4.4 Release later than planned (open)
-   arm is released 1.24 to 1.47 ns after the arming edge instead of 1 ns,
-   which leaves 0.53 to 0.72 ns to the reference at codes 0 and 16 against the
-   0.875 ns the plan requires. The closed-loop run at code 21 is not affected.
-   A variant that set arm through a latch from the strobe was simulated at
-   slow and fast and released at 1.24 and 1.17 ns, because the strobe itself
-   lags the div2 edge by 0.23 to 0.33 ns through the loaded clock net. It was
-   not kept. The next attempt must set arm from the div2 pin through one or
-   two lightly loaded gates.
+4.4 Release later than planned
+   arm was released 1.24 to 1.47 ns after the arming edge instead of 1 ns,
+   which left 0.53 to 0.72 ns to the reference at codes 0 and 16 against the
+   0.875 ns the plan requires. A variant that set arm through a latch from the
+   strobe released at 1.24 and 1.17 ns at slow and fast, because the strobe
+   lags the div2 edge through the loaded clock net, and was not kept. arm is
+   now set by its own flop, clocked from the div2 pin through one local
+   inverter at the first rising edge after the arming phase rises. Its path
+   matches a div4 output flop, so the release tracks the divider: 1.012 to
+   1.015 ns at tt, 0.996 to 0.999 at slow and 1.015 to 1.017 at fast (bench
+   pfdc, schematic). With the reference 100 ps early it is still 0.759 ns from
+   the release.
 
 5. Pump, bias and filter
 ========================
@@ -145,6 +161,24 @@ its fix, block by block. A failure whose fix is still open says so.
    less than ideal, because the PMOS steering pair crosses near 0.7 V where
    both halves are almost off. A make-before-break crossing would remove it.
 
+5.9 Preset buffer offset of 24 mV at the low levels
+   The preset buffer had L=0.5 input pairs and its mirror diodes sat 0.1 to
+   0.6 V from the input. At slow the 0.52 V level was 23.5 mV low, which
+   skews a 0.2 V calibration step by about 9 percent. L=1 pairs and mirrors
+   sized so that their diodes sit near the input bring the offset within
+   1.6 mV at every corner.
+
+5.10 Filter resistance 13 to 15 percent above plan (open)
+   C1 is a large MOS capacitor whose channel adds 168 to 294 Ohm in series with
+   R (216 Ohm at tt). The pump reference tracks the kit resistor alone, so the
+   channel part is outside the Icp times R tracking. The model takes the whole
+   branch resistance from the filter cell at each corner.
+
+5.11 Pump noise dominates the jitter (open, row met)
+   The pump gives 0.41 to 0.53 ps of the 0.51 to 0.61 ps estimate against the
+   plan's 0.10 ps (bench model, estimate). Its spectrum has a bump at 20 to
+   30 MHz, probably from the replica loop of the bias cell.
+
 6. Netlists and benches
 =======================
 
@@ -161,3 +195,110 @@ its fix, block by block. A failure whose fix is still open says so.
    xschem wraps a long .subckt line onto comment continuation lines, and the
    first netlist joiner left them commented, so decode and pump lost ports.
    scripts/cells.tcl now uncomments the continuation lines too.
+
+6.3 Eight pfdc cases in one circuit
+   The first pfdc deck ran the eight coarse transitions side by side, so the
+   unaligned edges of every case forced small steps on all the others and the
+   run took 1,121 CPU seconds at tt. The cases now run one after another in
+   the same deck with alterparam and reset, about 100 seconds.
+
+6.4 PFDC released on the wrong phase at slow
+   With enable rising at 0.2 ns, the synchronisers' arbitrary start-up state
+   let the PFDC act on the opposite phase, release at 1.5 ns and miss four
+   cases. enable now rises after two div2 edges, as it must in the loop.
+
+6.5 Oscillator measured while vctrl settled
+   Stepping vctrl within one run read 6 MHz low because of the slow part of
+   the tuning (1.7), a 5 kOhm vctrl source left vctrl several millivolts off
+   from the varactors' start-up current, and the node capacitance measured
+   during start-up read 11 percent high. Every frequency of the model bench
+   now comes from its own run with vctrl held from the start through 50 Ohm,
+   and the capacitance step comes at 15 ns.
+
+6.6 Design decks never failed on an error line
+   scripts/run_block.tcl looked for ``error\b``, and ``\b`` is a backspace in
+   a Tcl regular expression, so no ngspice error failed a design deck. It now uses
+   ``\y``. The filter varactor reports an out-of-range cosh during gmin
+   stepping, which ngspice clamps before the operating point converges, and
+   only those lines are passed over.
+
+7. Logic
+========
+
+7.1 Watchdog aliasing
+   A one-bit toggle of clk_ref4 sampled on clk_fb4 looks still when clk_ref4
+   runs at exactly twice clk_fb4, for example with a slow oscillator during
+   band search, and would flag a lost reference that is running. The watchdog
+   samples a two-bit Gray count of clk_ref4 and is armed only while enable is
+   high.
+
+7.2 Count window running into the next state
+   A window started on the cycle the sequencer left lock could run through
+   the preset period and be counted as an acquisition window. No window starts
+   on a cycle that changes state, and every change of state clears a running
+   window.
+
+7.3 Synthesis size
+   The first sequencer was 4,800 generic cells, mostly 32-bit arithmetic for
+   the lock-window and icp_scale checks. Narrower widths and count errors
+   computed once bring it to 3,100.
+
+7.4 Loop gain at the bottom of the Kvco range (open)
+   icp_scale tops out at 1.3 times 1.2 mA, so Icp times Kvco stays within 6
+   percent of nominal only for Kvco down to about 87 MHz/V at the lock point.
+   At 84 MHz/V, the fast corner's slope at 0.65 V, the best is 0.906 of
+   nominal (logic bench, manual kvco case). Band search keeps the lock point
+   near the window's centre, where Kvco is 109 to 120 MHz/V at the three
+   corners (bench model), so no corner reaches this case. A wider icp_scale
+   range in the bias cell would close it.
+
+8. Model
+========
+
+8.1 Array parameters in the plant
+   Icarus does not take unpacked array parameters, so the plant include that
+   the model writes uses scalar localparams and case functions.
+
+9. Crossings
+============
+
+9.1 Oscillator tail follows the bias spread (open)
+   The bias cell's ibias is 98 to 104 uA at the three corners but 63 uA at
+   slow and cold and 157 uA at fast and hot, so the tail runs from 3.7 to 9.1
+   mA. The oscillator benches feed a fixed 100 uA and never saw it. With
+   63 uA at ss, 1.71 V and -40 C, band 0 at 0.45 V swings 0.37 V and cml2cmos
+   no longer drives clk to both rails (design deck vco_startup with the bias
+   cell's current, schematic). The tail reference should come from a V/R
+   reference like the pump's, and the oscillator benches from the bias cell.
+
+9.2 UP and DN apart at the top of the window when hot (open)
+   At 1.71 V and 125 C (ff and ss), eight cells at cp 1.25 V give UP 3.2 and
+   4.8 percent above DN, against the 3 percent that the replica must hold
+   (0.9 percent at tt). The lock window from 0.65 to 1.05 V stays within 1.3
+   percent (design deck pump at the crossings).
+
+9.3 Preset levels follow the supply (open)
+   The preset levels are exact fractions of vdd, so they run 0.52 to 1.19 V at
+   1.71 V and 0.58 to 1.31 V at 1.89 V. The calibration's 0.2 V step is then
+   5 percent short or long, which uses most of the 6 percent Icp times Kvco
+   budget. The logic can scale the step with the supply, or the ladder can
+   move to a supply-independent reference.
+
+9.4 Pump deck failed at every corner unseen
+   A scalar in the pump design deck was indexed (``cin[0]``), which ngspice
+   reports as an error. The deck runner did not fail on error lines (6.6), so
+   the error stood at every corner until the crossings scanned the logs.
+
+9.5 Clock path deck compared vectors as names
+   ``if $phase eq phi0`` compared the node vectors phi0 and phi180, so at one
+   crossing the Phi180 pass took the Phi0 branch. The deck now counts its
+   passes.
+
+9.6 Steady selects glitch at the coarse steps (open)
+   At the steps 15 to 16 and 31 to 0 a select that keeps its level swings by
+   1.3 to 1.8 V at every corner, tt included (design deck decode,
+   steady_glitch_worst_mv). The selects change in the quiet half, when no
+   pump pulse flows, and the lock bench does not step the code, so its effect
+   on the charge has not been measured. The pump bench will run the four
+   coarse steps.
+

@@ -117,7 +117,7 @@ foreach state 0 1
     alter @vin{$pin}[acmag] = 1
     ac lin 1 100meg 100meg
     let cin = imag(i(vin{$pin})/v({$pin}))/(2*pi*100e6)*1e15
-    let cin = real(cin[0])
+    let cin = real(cin)
     if $state = 0
       echo "cin_{$pin}_dump_ff = $&cin"
     else
