@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 import time
 
@@ -79,7 +80,7 @@ def command_rows(arguments):
     if arguments.plot:
         noise.plot(loop, parameters, arguments.plot,
                    f"Phase noise by source, model at corner {parameters.corner}, icp_scale {icp_scale}\n"
-                   f"estimate from simulated device noise, parameters {arguments.params}")
+                   f"estimate from simulated device noise, parameters {os.path.basename(arguments.params)}")
 
     # every code settled, then the one-LSB steps
     settings = events.Settings.from_parameters(parameters, icp, kvco)
