@@ -157,9 +157,12 @@ its fix, block by block. A failure whose fix is still open says so.
    -11 fC.
 
 5.8 Short UP pulses lose charge (open)
-   The 200 ps UP pulse of the lightly weighted pump still delivers about 15 fC
-   less than ideal, because the PMOS steering pair crosses near 0.7 V where
-   both halves are almost off. A make-before-break crossing would remove it.
+   The 200 ps UP pulse of the lightly weighted pump was thought to deliver
+   about 15 fC less than ideal, because the PMOS steering pair crosses near
+   0.7 V where both halves are almost off. The position deck shows under 2 fC
+   for the five-cell pump at tt, and 22 to 25 fC for the sixteen-cell pump's
+   short UP pulse at every corner. That loss is mostly a constant offset, and
+   a make-before-break crossing would remove it.
 
 5.9 Preset buffer offset of 24 mV at the low levels
    The preset buffer had L=0.5 input pairs and its mirror diodes sat 0.1 to
@@ -178,6 +181,18 @@ its fix, block by block. A failure whose fix is still open says so.
    The pump gives 0.41 to 0.53 ps of the 0.51 to 0.61 ps estimate against the
    plan's 0.10 ps (bench model, estimate). Its spectrum has a bump at 20 to
    30 MHz, probably from the replica loop of the bias cell.
+
+5.12 Lock position moves with the code (open)
+   On the schematic the pumps and PFDs alone lock 0.25 to 0.40 LSB apart over
+   codes 0, 5, 8, 11, 16, 21 and 27, before mismatch (design deck position at
+   tt, slow and fast, cp at 0.65 and 1.05 V). The parts that change with the
+   code are the cell currents sagging under the cp ripple during long pulses
+   (-0.13 to +0.21 LSB) and the per-cell UP current rising when fewer cells
+   share a pump's switches (up to +0.26 LSB at codes 5 and 21). The PFD reset
+   adds a nearly constant -0.20 to +0.05 LSB. Cascoded unit cells and
+   per-cell switch pairs are the fixes to try on the pump bench before the
+   pump is drawn. The deck gives +0.13 to +0.16 LSB at code 21 at tt, half of
+   the lock bench's +0.31, and the rest is not yet explained.
 
 6. Netlists and benches
 =======================
