@@ -43,9 +43,39 @@ lock: netlists
 lock-behavioural:
 	tclsh benches/lock.tcl --behavioural --corner $(CORNER) --verbose
 
+# ---- phase-domain model from block runs at one corner --------------------------
+.PHONY: model
+model: netlists
+	tclsh benches/model.tcl --corner $(CORNER) --plot build/phase-noise-$(CORNER).png
+
+# ---- every block deck at the corner crossings, outside CI ---------------------
+.PHONY: crossings
+crossings: netlists
+	tclsh scripts/crossings.tcl
+
+# ---- logic: scenarios, reset test and synthesis --------------------------------
+.PHONY: logic reset synth
+RTL     = $(sort $(wildcard rtl/*.sv))
+LATCHES = t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_*
+SYNTH   = read_slang $(RTL) --top minrot_logic; synth -top minrot_logic; \
+          select -assert-none $(LATCHES); stat; write_verilog -noattr build/synth/minrot_logic.v
+
+logic:
+	tclsh benches/logic.tcl
+
+reset:
+	tclsh benches/reset.tcl
+
+# generic gates, failing on any inferred latch
+synth:
+	@mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p '$(SYNTH)'
+	@grep -E '^ +[0-9]+ +cells$$' build/synth/yosys.log | tail -1
+
 # ---- tests and sign-off ----------------------------------------------------------
 unit:
 	tclsh tests/run.tcl
+	python3 -m unittest discover -s tests -p 'test_*.py'
 
 signoff: netlists
 	@status=0; \
@@ -53,4 +83,4 @@ signoff: netlists
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	exit $$status
 
-test: unit signoff
+test: unit synth signoff

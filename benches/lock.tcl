@@ -10,6 +10,7 @@ package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches measure.tcl]
+source [file join $root benches parameters.tcl]
 
 # ---- settings ------------------------------------------------------------------
 set code          21
@@ -19,15 +20,19 @@ set lsb           125e-12
 set search_centre 0.85
 set search_low    0.55
 set search_high   1.15
-set nominal_slope 15e6
-set open_stop     30e-9
-set open_window   15e-9
-set enable_time   30e-9
+set nominal_slope 120e6
+set enable_time   16e-9
+set open_stop     $enable_time
+set open_window   6e-9
 set closed_span   400e-9
 set hold_span     100e-9
 set max_step      10p
-set target_freq   250e6
 set reference_mid 30e-12
+set start_margin  0.25
+set icp_scale     4
+set reference_hz  250e6
+set divide        8
+set target_freq   [expr {$reference_hz * $divide}]
 
 # Bands expected to hold 2.0 GHz near the window's centre. The search below
 # moves to a neighbour when the two open-loop points do not bracket it.
@@ -54,7 +59,8 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
     }
 }
 
-if {$corner eq ""} {
+set signoff [expr {$corner eq ""}]
+if {$signoff} {
     foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
         if {![info exists env($name)]} {
             puts stderr "lock.tcl: $name is not set; give --corner outside sign-off"
@@ -87,10 +93,24 @@ if {$corner eq ""} {
 }
 set folder [file normalize $folder]
 file mkdir $folder
+if {!$signoff} {
+    # Outside sign-off ngspice gets the start-up file that sign-off gives it, so
+    # that both parse the decks alike (HSPICE compatibility changes the
+    # operating point) and neither reads a user's own file.
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [join [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" \
+                             "set ngbehavior=hsa" "setcs sourcepath = ( \$sourcepath '$root' )"] \n]
+    close $channel
+    set env(SPICE_USERINIT_DIR) $folder
+}
 if {![dict exists $band_guess $corner]} {
     puts stderr "lock.tcl: no band guess for corner $corner"
     exit 2
 }
+
+set cpu_total 0.0
+set clock_ticks 100
+catch { set clock_ticks [exec getconf CLK_TCK] }
 
 proc say {text} {
     if {$::verbose} { puts stderr $text }
@@ -98,6 +118,55 @@ proc say {text} {
 
 # ---- deck ----------------------------------------------------------------------
 proc bit {value index} { expr {($value >> $index) & 1} }
+
+# Initial conditions of div2 and div4 with the divider clock low. The operating
+# point leaves their latches to the solver, which settles them differently with
+# and without HSPICE compatibility, so every run sets them: div2 with z high
+# (q low), div4 in the Johnson state a = b = 0 with its masters open.
+proc divider_state {} {
+    global vdd
+
+    # flop, its data input, its output and the output's level
+    set flops {
+        a  bk  a       0
+        b  a   b       0
+        c  b   an      1
+        d  an  bn      1
+        p  a   phi0    0
+        q  an  phi180  1
+    }
+    set levels {}
+    foreach {flop input output level} $flops { dict set levels $output $level }
+    dict set levels bk [expr {1 - [dict get $levels b]}]
+
+    set nodes [dict create xcore.xdiv2.x 0 xcore.xdiv2.y 1 xcore.xdiv2.z 1 \
+                   xcore.div2q 0 xcore.div2qb 1 xcore.xdiv4.clkb 1]
+    foreach {flop input output level} $flops {
+        set data [dict get $levels $input]
+        dict set nodes xcore.xdiv4.${flop}m  $data
+        dict set nodes xcore.xdiv4.${flop}mb [expr {1 - $data}]
+        dict set nodes xcore.xdiv4.${flop}mf $data
+        dict set nodes xcore.xdiv4.${flop}s  [expr {1 - $level}]
+        dict set nodes xcore.xdiv4.${flop}k  [expr {1 - $level}]
+        if {$output in {phi0 phi180}} {
+            dict set nodes $output $level
+        } else {
+            dict set nodes xcore.xdiv4.$output $level
+        }
+    }
+
+    set lines {}
+    set line ".ic"
+    dict for {node level} $nodes {
+        append line [format " v(%s)=%g" $node [expr {$level * $vdd}]]
+        if {[string length $line] > 70} {
+            lappend lines $line
+            set line ".ic"
+        }
+    }
+    if {$line ne ".ic"} { lappend lines $line }
+    return $lines
+}
 
 proc write_deck {name vinit band stop enable reference_delay} {
     global root header netlist behavioural code max_step vdd
@@ -122,8 +191,8 @@ proc write_deck {name vinit band stop enable reference_delay} {
         lappend lines "ven      ensrc   0       pulse(0 {vdd} $enable 100p 100p 1 2)"
     }
     lappend lines "ren      ensrc   enable  1k"
-    set levels [dict create watch 1 preset 0 phase 1 preset_sel0 1 preset_sel1 0 \
-                    icp_scale0 0 icp_scale1 0 icp_scale2 1]
+    set levels [dict create watch 1 preset 0 phase 1 preset_sel0 1 preset_sel1 1 preset_sel2 0]
+    for {set index 0} {$index < 3} {incr index} { dict set levels icp_scale$index [bit $::icp_scale $index] }
     for {set index 0} {$index < 5} {incr index} { dict set levels code$index [bit $code $index] }
     for {set index 0} {$index < 3} {incr index} { dict set levels band$index [bit $band $index] }
     dict for {net level} $levels {
@@ -134,7 +203,7 @@ proc write_deck {name vinit band stop enable reference_delay} {
     lappend lines "" "* core"
     lappend lines "xcore ref clk_out enable watch preset code0 code1 code2 code3 code4 phase"
     lappend lines "+ band0 band1 band2 icp_scale0 icp_scale1 icp_scale2 preset_sel0 preset_sel1"
-    lappend lines "+ pair_error phi0 phi180 ref_r vdd 0 minrot_core"
+    lappend lines "+ preset_sel2 pair_error phi0 phi180 ref_r vdd 0 minrot_core"
     lappend lines "* fabric clock tree, estimated"
     lappend lines "cfabric  clk_out 0       200f"
     lappend lines "* clkdiv4 inputs left out of this deck, estimated"
@@ -148,20 +217,57 @@ proc write_deck {name vinit band stop enable reference_delay} {
     } else {
         lappend lines ".ic v(xcore.cp)=$vinit v(xcore.xlpf.c1top)=$vinit v(xcore.vctrl)=$vinit"
         lappend lines ".ic v(xcore.tankp)={vdd + 0.1} v(xcore.tankn)={vdd - 0.1}"
+        lappend lines {*}[divider_state]
     }
 
     # A shunt of 1e12 Ohm on every node (under 2 pA) gives the operating point a
     # DC path at each node. Without it the operating point fails at the fast
     # corner in HSPICE compatibility mode, at a node inside an xhigh_po resistor.
-    lappend lines "" ".options method=trap rshunt=1e12"
+    # KLU solves the transistor deck 1.7 times faster than the default solver.
+    lappend lines "" ".options method=trap rshunt=1e12[expr {$behavioural ? "" : " klu"}]"
     lappend lines ".control"
     lappend lines "set num_threads=1"
     lappend lines "tran 1p $stop 0 $max_step"
-    lappend lines "wrdata $name.dat v(xcore.ref_p) v(xcore.ref_q) v(phi0) v(phi180) v(xcore.vctrl) i(vdd)"
+    lappend lines "wrdata $name.dat v(xcore.ref_p) v(xcore.ref_q) v(phi0) v(phi180) v(xcore.vctrl) i(vdd) v(clk_out) v(pair_error)"
     lappend lines "quit"
     lappend lines ".endc"
     lappend lines ".end"
     return [join $lines \n]\n
+}
+
+proc collect {pipe log} {
+    set chunk [read $pipe]
+    puts -nonewline $log $chunk
+    append ::run_text $chunk
+    if {[eof $pipe]} {
+        fileevent $pipe readable {}
+        set ::run_done 1
+    }
+}
+
+# The start-up file silences ngspice's own progress line, and unsetting
+# norefvalue in the deck does not bring it back. Progress is shown instead as
+# the CPU time of the running ngspice.
+proc progress {pipe name} {
+    set ticks 0
+    catch {
+        foreach parent [pid $pipe] {
+            set channel [open /proc/$parent/task/$parent/children]
+            set children [read $channel]
+            close $channel
+            foreach child $children {
+                set channel [open /proc/$child/stat]
+                set stat [read $channel]
+                close $channel
+                set fields [string range $stat [expr {[string last ")" $stat] + 2}] end]
+                set ticks [expr {$ticks + [lindex $fields 11] + [lindex $fields 12]}]
+            }
+        }
+    }
+    if {$ticks > 0} {
+        puts stderr [format "  %s: %.1f CPU minutes" $name [expr {$ticks / 60.0 / $::clock_ticks}]]
+    }
+    after 60000 [list progress $pipe $name]
 }
 
 # Runs one deck in the folder and returns its waveform table and CPU seconds.
@@ -171,41 +277,37 @@ proc run {name vinit band stop {enable ""} {reference_delay 0}} {
     set channel [open $deck w]
     puts -nonewline $channel [write_deck $name $vinit $band $stop $enable $reference_delay]
     close $channel
-    file delete -force [file join $folder $name.dat]
+    file delete -force [file join $folder $name.dat] [file join $folder $name.cpu]
 
     say "lock: $name, vctrl [format %.4f $vinit] V, band $band, [format %.0f [expr {$stop * 1e9}]] ns"
     set log [open [file join $folder $name.log] w]
     set pipe [open "|sh -c {cd '$folder' && exec /usr/bin/time -f 'cpu %U %S' -o $name.cpu ngspice $name.sp < /dev/null} 2>@1"]
-    fconfigure $pipe -translation binary -buffering none
-    set text ""
-    set last_report 0
-    while {![eof $pipe]} {
-        set chunk [read $pipe 4096]
-        puts -nonewline $log $chunk
-        set values [regexp -all -inline {Reference value :\s*([-+0-9.]+e[-+][0-9]+)\s} $chunk]
-        if {$verbose && [llength $values]} {
-            set time [lindex $values end]
-            if {$time - $last_report >= 20e-9} {
-                puts stderr [format "  %s at %.0f ns of %.0f ns" $name [expr {$time * 1e9}] [expr {$stop * 1e9}]]
-                set last_report $time
-            }
-        }
-        append text $chunk
-    }
+    fconfigure $pipe -translation binary -blocking 0
+    set ::run_text ""
+    set ::run_done 0
+    fileevent $pipe readable [list collect $pipe $log]
+    if {$verbose} { after 60000 [list progress $pipe $name] }
+    vwait ::run_done
+    foreach event [after info] { after cancel $event }
+    fconfigure $pipe -blocking 1
     set failed [catch {close $pipe} message]
     close $log
+    set text $::run_text
     if {$failed || [regexp -nocase {\nerror|simulation interrupted|timestep too small|doAnalyses} $text]} {
         puts stderr "lock.tcl: ngspice failed in $name, see [file join $folder $name.log]"
         exit 1
     }
 
-    set seconds 0.0
     set channel [open [file join $folder $name.cpu]]
-    if {[regexp {cpu ([0-9.]+) ([0-9.]+)} [read $channel] -> user system]} {
-        set seconds [expr {$user + $system}]
-    }
+    set timing [read $channel]
     close $channel
-    set table [measure::read_table [file join $folder $name.dat] {ref_p ref_q phi0 phi180 vctrl supply}]
+    if {![regexp {cpu ([0-9.]+) ([0-9.]+)} $timing -> user system]} {
+        puts stderr "lock.tcl: no CPU time for $name in [file join $folder $name.cpu]"
+        exit 1
+    }
+    set seconds [expr {$user + $system}]
+    set table [measure::read_table [file join $folder $name.dat] {ref_p ref_q phi0 phi180 vctrl supply clk_out pair_error}]
+    set ::cpu_total [expr {$::cpu_total + $seconds}]
     return [list $table $seconds]
 }
 
@@ -214,10 +316,10 @@ proc edges {table net} {
     measure::rising_edges [dict get $table time] [dict get $table $net] [expr {$vdd / 2.0}]
 }
 
-# Phi0 frequency of an open-loop run, over its last window.
+# Oscillator frequency of an open-loop run, over its last window.
 proc open_frequency {table} {
     global open_stop open_window
-    measure::frequency [edges $table phi0] [expr {$open_stop - $open_window}] $open_stop
+    measure::frequency [edges $table clk_out] [expr {$open_stop - $open_window}] $open_stop
 }
 
 # ---- lock voltage, open loop ---------------------------------------------------------
@@ -232,7 +334,7 @@ while 1 {
     lassign [run open_b${band}_centre $search_centre $band $open_stop] table
     set frequency_centre [open_frequency $table]
     set vguess [expr {$search_centre + ($target_freq - $frequency_centre) / $nominal_slope}]
-    say [format "lock: band %d gives %.3f MHz at Phi0, next %.4f V" $band \
+    say [format "lock: band %d gives %.2f MHz, next %.4f V" $band \
              [expr {$frequency_centre * 1e-6}] $vguess]
     if {$vguess < $search_low && $band > 0 && [lsearch $tried [expr {$band - 1}]] < 0} {
         incr band -1
@@ -260,26 +362,23 @@ if {$slope <= 0} {
     exit 1
 }
 set vstart [expr {$vguess + ($target_freq - $frequency_lock) / $slope}]
-say [format "lock: %.3f MHz at %.4f V, start at %.4f V" [expr {$frequency_lock * 1e-6}] $vguess $vstart]
+say [format "lock: %.2f MHz at %.4f V, start at %.4f V" [expr {$frequency_lock * 1e-6}] $vguess $vstart]
 
-# Phi0 phase at enable, from the same deck. The reference is placed one LSB
-# late against the lock position of the code.
-set phi0_edges [edges $table phi0]
-set phi0_last [lindex $phi0_edges end]
+# ---- reference placement ------------------------------------------------------------------
+# The open-loop runs end at enable and start from the same divider state as the
+# closed run, so the last Phi0 edge of the second one gives the phase at enable.
+# The open-loop reference has no delay, so its edges at the PFD give the
+# latency of the reference path, which is taken off.
 set lock_position [expr {$code * $lsb}]
-# The open-loop runs drive the reference with no delay, so its edges at the
-# PFD input give the reference path's latency, which is taken off.
-set source_edges {}
-foreach edge [edges $table ref_p] {
-    lappend source_edges [expr {$edge - $period * round(($edge - $reference_mid) / $period)}]
-}
-set latency [expr {[tcl::mathop::+ {*}$source_edges] / [llength $source_edges] - $reference_mid}]
-set reference_delay [expr {fmod($phi0_last + $lock_position + $step_lsb * $lsb - $latency - $reference_mid, $period)}]
-if {$reference_delay < 0} { set reference_delay [expr {$reference_delay + $period}] }
+set latency [measure::latency [edges $table ref_p] $reference_mid $period]
+set reference_delay [measure::start_delay [edges $table phi0] \
+                         [expr {$lock_position + $step_lsb * $lsb}] [expr {$latency + $reference_mid}] \
+                         $period $frequency_lock $target_freq]
+say [format "lock: reference path %.1f ps, source delay %.1f ps" [expr {$latency * 1e12}] [expr {$reference_delay * 1e12}]]
 
 # ---- closed loop ------------------------------------------------------------------------
 set stop [expr {$enable_time + $closed_span}]
-lassign [run closed $vstart $band $stop $enable_time $reference_delay] table cpu_seconds
+lassign [run closed $vstart $band $stop $enable_time $reference_delay] table closed_seconds
 
 set hold_start [expr {$stop - $hold_span}]
 set reference_p [edges $table ref_p]
@@ -287,21 +386,92 @@ set reference_q [edges $table ref_q]
 set phi0 [edges $table phi0]
 set phi180 [edges $table phi180]
 
-set start_pairs [measure::offsets $reference_p $phi0 $enable_time [expr {$enable_time + 2 * $period}]]
-set start_error [expr {([lindex $start_pairs 0 1] - $lock_position) / $lsb}]
+set start_error [measure::start_error $reference_p $phi0 $enable_time $period $lock_position $lsb]
 set wander [measure::wander [measure::offsets $reference_p $phi0 $hold_start $stop]]
 set position [measure::position_error $reference_p $reference_q $phi0 $phi180 $code $hold_start $stop]
 set supply [measure::average [dict get $table time] [dict get $table supply] $hold_start $stop]
 set power [expr {-$vdd * $supply}]
+set pair_errors 0
+foreach edge [edges $table pair_error] {
+    if {$edge >= $enable_time} { incr pair_errors }
+}
+
+# ---- model comparison ------------------------------------------------------------------------
+# Only what the phase-step response depends on is measured: Kvco from the two
+# open-loop runs above, the vctrl node, the pump current at the lock voltage and
+# icp_scale in use, and the filter. The model starts from the phase and the
+# frequency that the closed run shows at enable. Each loop settles at its own
+# static offset from the code's place (the deck's is judged by the position
+# rows), so the model is given the same step about its own settled offset as
+# the deck took about its own, which takes a second model run.
+if {!$behavioural} {
+    parameters::configure [file join $folder parameters] $header $netlist $vdd $root
+    set capacitance [parameters::node_capacitance $band $vstart]
+    set pump [parameters::pump_current $icp_scale $vstart]
+    set filter [parameters::filter $vstart]
+    set cpu_total [expr {$cpu_total + [parameters::cpu_seconds]}]
+
+    set channel [open [file join $folder response_parameters.json] w]
+    puts $channel "\{"
+    puts $channel "  \"generated_by\": \"benches/lock.tcl at corner $corner\","
+    puts $channel "  \"corner\": \"$corner\", \"vdd_v\": $vdd,"
+    puts $channel "  \"reference_hz\": $reference_hz, \"divide\": $divide,"
+    puts $channel [format {  "kvco_hz_per_v": %.6e, "cvctrl_f": %.6e,} $slope $capacitance]
+    puts $channel [format {  "icp_a": %.6e, "icp_up_a": %.6e, "icp_dn_a": %.6e,} \
+                       [expr {0.5 * ([dict get $pump up_a] + [dict get $pump dn_a])}] \
+                       [dict get $pump up_a] [dict get $pump dn_a]]
+    puts $channel [format {  "filter": {"r_ohm": %.6e, "c1_f": %.6e, "c2_f": %.6e, "r3_ohm": %.6e, "c3_f": %.6e}} \
+                       {*}[lmap key {r_ohm c1_f c2_f r3_ohm c3_f} {dict get $filter $key}]]
+    puts $channel "\}"
+    close $channel
+
+    set measured [lmap pair [measure::offsets $reference_p $phi0 $enable_time $stop] {
+        list [expr {[lindex $pair 0] - $enable_time}] [expr {[lindex $pair 1] - $lock_position}]
+    }]
+    set hold_from [expr {$hold_start - $enable_time}]
+    set hold_to [expr {$stop - $enable_time}]
+    set step [expr {$start_error * $lsb - [measure::pair_mean $measured $hold_from $hold_to]}]
+    set frequency_error [expr {[measure::frequency [edges $table clk_out] \
+                                    [expr {$enable_time - $open_window}] $enable_time] - $target_freq}]
+    set span [expr {$closed_span + 4 * $period}]
+    set model_settled 0.0
+    foreach attempt {first second} {
+        set phase_error [expr {$step + $model_settled}]
+        file delete -force [file join $folder model_offsets.csv]
+        if {[catch {
+            exec sh -c "cd '$root' && exec python3 -m model response '[file join $folder response_parameters.json]' \
+                --code $code --phase-error-s $phase_error --frequency-error-hz $frequency_error \
+                --span-s $span --out '[file join $folder model_offsets.csv]'" 2>@1
+        } message]} {
+            puts stderr "lock.tcl: the model's response failed: $message"
+            exit 1
+        }
+
+        # Both trajectories start at their first reference edge after enable.
+        set modelled [measure::read_trajectory [file join $folder model_offsets.csv]]
+        set shift [expr {[lindex $measured 0 0] - [lindex $modelled 0 0]}]
+        set modelled [lmap pair $modelled { list [expr {[lindex $pair 0] + $shift}] [lindex $pair 1] }]
+        set model_settled [measure::pair_mean $modelled $hold_from $hold_to]
+    }
+    say [format "lock: model from a %.1f ps step, %.1f kHz off" [expr {$phase_error * 1e12}] [expr {$frequency_error * 1e-3}]]
+    set agreement [measure::agreement $measured $modelled $hold_from $hold_to]
+}
 
 # ---- figures -----------------------------------------------------------------------------
 puts [format "hold_wander_ps = %.3f" [expr {$wander * 1e12}]]
-puts [format "position_error_lsb = %.4f" $position]
+# The row bounds the size of the error, and its sign is printed apart.
+puts [format "position_error_lsb = %.4f" [expr {abs($position)}]]
+puts [format "position_offset_lsb = %.4f" $position]
 puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
-puts [format "cpu_minutes = %.2f" [expr {$cpu_seconds / 60.0}]]
+if {!$behavioural} {
+    puts [format "agreement_pct = %.2f" $agreement]
+}
+puts [format "cpu_minutes = %.2f" [expr {$cpu_total / 60.0}]]
+puts [format "closed_cpu_minutes = %.2f" [expr {$closed_seconds / 60.0}]]
 puts [format "lock_band = %d" $band]
 puts [format "lock_vctrl_v = %.4f" $vstart]
 puts [format "start_error_lsb = %.3f" $start_error]
+puts [format "pair_errors = %d" $pair_errors]
 
 # ---- lock transient for the plot ---------------------------------------------------------
 set channel [open [file join $folder closed_offsets.csv] w]
@@ -326,4 +496,13 @@ if {$plot ne ""} {
         puts stderr "lock.tcl: plot failed: $message"
         exit 1
     }
+}
+
+# ---- start check ---------------------------------------------------------------------------
+# A start away from the intended step means the run did not test the response
+# it claims to, whatever the hold window shows.
+if {abs($start_error - $step_lsb) > $start_margin} {
+    puts stderr [format "lock.tcl: the reference started %.3f LSB from its lock position, not %d within %.2f" \
+                     $start_error $step_lsb $start_margin]
+    exit 1
 }

@@ -169,6 +169,132 @@ proc measure::wrap {lsb} {
     return [expr {$lsb - 32.0 * floor(($lsb + 16.0) / 32.0)}]
 }
 
+# ---- start placement -------------------------------------------------------------
+# Latency of the reference path: the mean delay of the PFD-input edges after the
+# source edges, which start at source_first and repeat every period.
+proc measure::latency {reference_edges source_first period} {
+    if {![llength $reference_edges]} {
+        error "measure: no reference edge to take the latency from"
+    }
+    set delays {}
+    foreach edge $reference_edges {
+        set delay [expr {$edge - $source_first}]
+        lappend delays [expr {$delay - $period * floor($delay / $period)}]
+    }
+    return [expr {[tcl::mathop::+ {*}$delays] / double([llength $delays])}]
+}
+
+# Source delay, within one period, that brings the reference to the PFD offset
+# after the Phi0 edge of the run that is to be started. The Phi0 edge comes from
+# a run at frequency_run and is moved to where it falls with the oscillator at
+# frequency_start, both runs starting from the same divider state at time 0.
+proc measure::start_delay {phi0_edges offset latency period frequency_run frequency_start} {
+    if {![llength $phi0_edges]} {
+        error "measure: no Phi0 edge to place the reference against"
+    }
+    if {$frequency_run <= 0 || $frequency_start <= 0} {
+        error "measure: frequencies must be positive, not $frequency_run and $frequency_start"
+    }
+    set phi0 [expr {[lindex $phi0_edges end] * $frequency_run / $frequency_start}]
+    set delay [expr {$phi0 + $offset - $latency}]
+    return [expr {$delay - $period * floor($delay / $period)}]
+}
+
+# Offset of the first reference edge after enable from the Phi0 edge before it,
+# against the lock position, in LSB.
+proc measure::start_error {reference_edges phi0_edges enable period lock_position lsb} {
+    foreach pair [offsets $reference_edges $phi0_edges $enable [expr {$enable + 2 * $period}]] {
+        return [expr {([lindex $pair 1] - $lock_position) / $lsb}]
+    }
+    error "measure: no reference edge with a Phi0 edge before it in the two cycles after enable"
+}
+
+# ---- model agreement ---------------------------------------------------------------
+# Reads a time_ns,offset_error_ps file into a list of {time error} pairs in
+# seconds.
+proc measure::read_trajectory {path} {
+    if {![file exists $path]} {
+        error "measure: no trajectory file $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[string trim [lindex $lines 0]] ne "time_ns,offset_error_ps"} {
+        error "measure: $path does not start with time_ns,offset_error_ps"
+    }
+    set pairs {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split [string trim $line] ,]
+        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]]
+            || ![string is double -strict [lindex $fields 1]]} {
+            error "measure: line $number of $path is not two numbers"
+        }
+        lassign $fields time offset
+        lappend pairs [list [expr {$time * 1e-9}] [expr {$offset * 1e-12}]]
+    }
+    if {[llength $pairs] < 2} {
+        error "measure: $path holds [llength $pairs] lines of data"
+    }
+    return $pairs
+}
+
+# Largest difference between two offset-error trajectories after a phase step,
+# each taken against its own mean over the hold window, as a percentage of the
+# first trajectory's initial step. The second is interpolated at the first's
+# times, and both share one time axis.
+proc measure::agreement {measured modelled hold_start hold_stop} {
+    set settled_measured [pair_mean $measured $hold_start $hold_stop]
+    set settled_modelled [pair_mean $modelled $hold_start $hold_stop]
+    set step [expr {[lindex $measured 0 1] - $settled_measured}]
+    if {$step == 0} {
+        error "measure: the measured trajectory starts at its settled value"
+    }
+    set largest 0.0
+    set compared 0
+    foreach pair $measured {
+        lassign $pair time value
+        set other [interpolate_pairs $modelled $time]
+        if {$other eq ""} continue
+        set difference [expr {($value - $settled_measured) - ($other - $settled_modelled)}]
+        set largest [expr {max($largest, abs($difference))}]
+        incr compared
+    }
+    if {$compared < 2} {
+        error "measure: the two trajectories share $compared times"
+    }
+    return [expr {100.0 * $largest / abs($step)}]
+}
+
+proc measure::pair_mean {pairs start stop} {
+    set values {}
+    foreach pair $pairs {
+        if {[lindex $pair 0] >= $start && [lindex $pair 0] <= $stop} { lappend values [lindex $pair 1] }
+    }
+    if {![llength $values]} {
+        error "measure: no point of a trajectory in the hold window"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Value of a trajectory at a time, linear between its points, or empty outside.
+proc measure::interpolate_pairs {pairs time} {
+    set previous {}
+    foreach pair $pairs {
+        if {[lindex $pair 0] >= $time} {
+            if {[lindex $pair 0] == $time} { return [lindex $pair 1] }
+            if {$previous eq ""} { return "" }
+            lassign $previous time_before value_before
+            lassign $pair time_after value_after
+            set fraction [expr {($time - $time_before) / ($time_after - $time_before)}]
+            return [expr {$value_before + $fraction * ($value_after - $value_before)}]
+        }
+        set previous $pair
+    }
+    return ""
+}
+
 # ---- frequency and mean ------------------------------------------------------------
 # Mean frequency of a clock from its edges in [start, stop].
 proc measure::frequency {edges start stop} {

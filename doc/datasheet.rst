@@ -31,7 +31,7 @@ code0 to code4                   in         phase code, code4 is the coarse bit
 phase                            in         clkdiv4 phase, qualifies the first retime rank
 band0 to band2                   in         oscillator band, 0 lowest
 icp_scale0 to icp_scale2         in         pump current, (0.6 + 0.1 k) x 1.2 mA
-preset_sel0, preset_sel1         in         preset level 0.75, 0.85, 0.95 or 0.85 V
+preset_sel0 to preset_sel2       in         preset level 0.55 + 0.1 k V at 1.8 V, a fraction of vdd
 pair_error                       out        latched pairing error, cleared by enable low
 phi0, phi180                     out        divider outputs, for clkdiv4
 ref_r                            out        buffered reference, for clkdiv4
@@ -58,14 +58,15 @@ div4       98       3           Johnson counter with shadow flops, two identical
 clkdiv4    36       2           two-flop Johnson counter
 refbuf     8        4           receiver and three matched branches
 pfd        58       6           two static flops, AOI reset
-pfdc       228      5           coarse synchroniser, arming count, strobe,
-                                pairing monitor, pair_error latch
+pfdc       262      6           coarse synchroniser, arming flop on the div2 pin,
+                                strobe, pairing monitor, pair_error latch
 retime     246      4           two ranks with a synchronised load flag
 decode     176      2           mirrored thermometer, one OAI21 a select
 pump       174      14          sixteen steered 75 uA cells, two steering pumps
                                 with drivers, replica cell
-bias       76       0           beta multiplier, V/R pump reference, replica
-                                amplifier, dump buffer, preset ladder
+bias       115      1           beta multiplier, V/R pump reference, replica
+                                amplifier, dump buffer, eight-level preset ladder
+                                and buffer
 lpf        11       2           1.6 kOhm, 200 pF varactor C1, 3.5 pF, 5 kOhm
 =========  =======  ==========  ==================================================
 
@@ -73,14 +74,150 @@ The coil (spice/coil.spice) is a pi model of 2.0 nH with a Q of 8 at 2 GHz
 and 27 C. There is no EM solver on this machine, so its values are stated
 assumptions.
 
-4. Open items
+4. Logic
+========
+
+The logic (rtl/minrot_logic.sv) runs on clk_ref4, the reference divided by
+four, and counts the feedback on clk_fb4, Phi0 divided by four, through a
+16-bit Gray counter and a two-flop synchroniser. Every output comes from a
+flop on clk_ref4. After reset it searches the band, calibrates the loop gain,
+acquires lock at code 0 and then walks the code to target_code.
+
+The table below lists its ports.
+
+=============  =========  =====  ==============================================  =========
+Port           Direction  Width  Function                                        Reset
+=============  =========  =====  ==============================================  =========
+clk_ref4       in         1      reference divided by four, 62.5 MHz
+clk_fb4        in         1      Phi0 divided by four, counted, clocks the
+                                 counter and the watchdog
+rst_n          in         1      asynchronous assert, synchronous release in
+                                 each clock domain
+start          in         1      high runs start-up, low opens the loop; after
+                                 cal_fail it must fall and rise to retry
+target_code    in         5      code that the register walks to, synchronised
+pair_error     in         1      latched by the PFDC, synchronised, acted on in
+                                 lock
+band           out        3      oscillator bank word                            4
+preset         out        1      preset switch closed                            1
+preset_sel     out        3      preset level 0.55 + 0.1 k V                     3
+icp_scale      out        3      Icp = (0.6 + 0.1 k) x 1.2 mA                    4
+enable         out        1      PFDs armed and loop closed, forced low by the   0
+                                 watchdog
+watch          out        1      PFDC monitor unmasked, high in lock only        0
+code           out        5      phase code, one LSB at a time on clk_ref4       0
+locked         out        1      lock, forced low by the watchdog                0
+cal_fail       out        1      lock cannot be placed in the window, loop open  0
+=============  =========  =====  ==============================================  =========
+
+The sequencer's fixed values are given in the table below.
+
+=========================================  ==================================================
+Parameter                                  Value
+=========================================  ==================================================
+settle after a band or preset change       64 cycles (1.02 us)
+band-search window and target              512 cycles, 512 counts
+band-search miss limit                     more than 12 counts from target raises cal_fail
+calibration window and presets             8192 cycles at two presets 0.2 V apart, whose
+                                           middle is nearest the predicted lock voltage
+calibration acceptance                     count difference 16 to 511, lock voltage from the
+                                           two counts within 0.45 to 1.25 V
+icp_scale choice                           k that brings (6 + k) x dcount nearest to
+                                           983.04, the lower k on a tie
+lock window                                256 cycles, lock after four windows within one
+                                           count, loss on an error above two or pair_error
+code steps                                 every 64 cycles (1.024 us) in lock, every 4
+                                           cycles back to 0 while the loop is open
+watchdog                                   4 clk_fb4 cycles without a move of clk_ref4's
+                                           Gray phase, armed with enable
+=========================================  ==================================================
+
+The sequencer's states are listed in the table below.
+
+==================================  =========================================================
+State                               Holds
+==================================  =========================================================
+IDLE                                preset at 0.85 V, loop open
+SEARCH_SETTLE, SEARCH_COUNT         successive approximation over band[2:0]
+NEIGHBOUR_SETTLE, NEIGHBOUR_COUNT   window on band 0, needed only when every trial was fast
+SEARCH_DECIDE                       nearest band and the calibration presets, or FAIL
+CAL_LOW_SETTLE to CAL_HIGH_COUNT    the two 8192-cycle counts
+CAL_CHECK, CAL_SELECT               acceptance checks, then icp_scale
+ACQ_PRESET                          preset at 0.85 V, code back to 0, 64-cycle settle
+ACQ                                 loop closed at code 0, watch low
+REARM                               enable low for one cycle
+LOCKED                              enable, watch and locked high, code stepping
+LOST                                reference-lost handshake with the watchdog
+FAIL                                cal_fail high, loop open
+==================================  =========================================================
+
+Successive approximation has already counted bands b and b + 1 when it ends
+on band b, so the nearest band is chosen from those two counts and a window
+of its own is needed only for band 0. enable must rise at least two div2
+periods after the divider starts, so that the PFDC's synchronisers hold the
+coarse bit.
+
+5. Phase-domain model
+=====================
+
+The model (model/) is NumPy and SciPy. Its linear part gives the bandwidth,
+peaking, phase margin and jitter by source. Its event-driven part steps the two
+PFDs with their pairing, the PFDC, the weighted pumps, the exact filter state
+and the oscillator phase edge by edge. It runs all 64 one-LSB steps, the four
+coarse transitions with the reference 100 ps either side, a missing reference
+pulse at codes 5 and 21, and the cold start with the logic's band search and
+calibration. Bench model measures every parameter from block runs at the same
+corner. The table below gives them (schematic and model, bench model: tt under `signoff sim`, slow and fast by `tclsh benches/model.tcl --corner`, on the tree of commit 42d864b). The
+noise figures are estimates from .noise at bias points over the oscillator's
+cycle weighted by its impulse sensitivity, and from .noise of the pump cells,
+because ngspice has no periodic noise analysis.
+
+=====================================================  ==============  ==============  ==============
+Parameter                                              tt              slow            fast
+=====================================================  ==============  ==============  ==============
+lock band, lock vctrl (V)                              4, 0.802        6, 0.939        1, 0.977
+Kvco at lock (MHz/V)                                   119.9           109.4           115.4
+Kvco at 0.65 and 1.05 V (MHz/V)                        111.0, 121.5    111.6, 93.6     83.6, 115.9
+vctrl node capacitance (pF)                            1.783           1.210           1.946
+Icp at icp_scale 4 (mA)                                1.190           0.944           1.488
+UP to DN mismatch (percent)                            -0.0007         -0.005          -0.003
+filter R with C1's channel, kit resistor alone (Ohm)   1816, 1600      2203, 1910      1508, 1340
+C1 (pF), C2 (pF), R3 (Ohm)                             200.8, 3.57,    186.8, 4.01,    213.4, 3.16,
+                                                       4992            5943            4194
+PFD minimum pulse (ps)                                 207.0           271.5           161.4
+oscillator noise at 1 MHz (dBc/Hz), estimate           -113.0          -109.2          -101.4
+edge jitter of reference path and PFDs (fs), estimate  193             252             185
+icp_scale set by calibration                           4               6               4
+bandwidth (MHz)                                        8.09            8.51            8.09
+peaking (dB), phase margin (deg)                       0.95, 55.2      0.94, 54.6      0.86, 58.2
+jitter 10 kHz to 100 MHz (ps rms), estimate            0.51            0.58            0.61
+of which oscillator, pump (ps rms)                     0.14, 0.48      0.21, 0.53      0.44, 0.41
+worst one-LSB step, error left after 0.5 us (ps)       5.61            5.50            5.33
+cycle slips over the steps                             0               0               0
+=====================================================  ==============  ==============  ==============
+
+6. PFD controller
+=================
+
+The PFDC releases both PFDs 1 ns after the second arming edge that follows a
+change of the coarse bit or a rise of enable. The table below gives its timing
+(schematic, `signoff sim` of bench pfdc at each corner on the tree of commit 963e021).
+
+=================================================  ==============  ==============  ==============  ==========
+Figure                                             tt              slow            fast            Limit
+=================================================  ==============  ==============  ==============  ==========
+release after the arming edge (ns)                 1.012 to 1.015  0.996 to 0.999  1.015 to 1.017  0.9 to 1.1
+reference to release, reference 100 ps early (ns)  0.760           0.777           0.759
+wrong pairings over the eight transitions          0               0               0               0
+=================================================  ==============  ==============  ==============  ==========
+
+7. Open items
 =============
 
-The PFDC releases the PFDs 1.24 to 1.47 ns after the arming edge instead of
-1 ns, so at codes 0 and 16 the release is 0.53 to 0.72 ns from the reference,
-short of the 0.875 ns the plan requires (schematic, design deck
-benches/blocks/pfdc.sp at tt, slow and fast). The dump buffer misses cp by up
-to 85 mV at the ends of the tuning window while it carries 1.2 mA (schematic,
-design deck benches/blocks/pump.sp at tt). Both are recorded in
-doc/failures.rst. The device counts above are read from the netlists that
-`make netlists` builds.
+The dump buffer misses cp by up to 85 mV at the ends of the tuning window
+while it carries 1.2 mA (schematic, design deck benches/blocks/pump.sp at tt).
+The light pump's short UP pulses lose about 15 fC, and the lock sits +0.26 to
++0.36 LSB from its code-21 place. Icp times Kvco reaches only 0.906 of nominal
+at 84 MHz/V, a slope that the lock point does not reach at any corner. Each is
+recorded in doc/failures.rst. The device counts above are read from the
+netlists that `make netlists` builds.

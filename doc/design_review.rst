@@ -137,3 +137,92 @@ kept here with its state in this release.
        synchronises it.
      - pfdc design deck (pair_error held until enable falls). The logic's
        synchroniser and its missing-pulse case are pending.
+
+3. Review of the first loop
+===========================
+
+The first loop on transistors was reviewed by reading its netlists, its lock
+bench and the waveforms of a lock run at the typical corner, and by running CI
+on a clean clone. The loop locks at all three corners. The findings below are
+what stood between that loop and the rest of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The whole closed loop on transistors cost 28 to 31 CPU minutes a corner
+       under sign-off on an idle core, plus about 5 for the open-loop search,
+       and CI took 36 to 70 minutes on 8 cores. On a 2-core machine the three
+       lock corners alone would take 50 to 95 minutes of CI's 120.
+     - high
+     - The whole loop stays in CI at every corner. The bench's other runs are
+       cut to a few minutes, CI is budgeted at about 195 CPU minutes bench by
+       bench, and every bench prints its CPU minutes.
+     - every bench prints cpu_minutes, the lock bench also
+       closed_cpu_minutes; .ci/run prints its wall time, CPU minutes and
+       cores, and the README records them
+   * - L2
+     - At the steps 15 to 16 and 31 to 0 the PFDC released the PFDs only 0.41
+       to 0.64 ns before the reference edge, because the release came 1.24 to
+       1.47 ns after the arming edge. A release that reaches the reference edge
+       pairs PFD P with the next Phi0.
+     - medium
+     - arm is set from the div2 pin through lightly loaded gates, so the release
+       lands 0.9 to 1.1 ns after the arming edge at every corner.
+     - bench pfdc, rows pfdc_release_early, pfdc_release_late and
+       pfdc_pairing_errors at every corner; the crossings
+   * - L3
+     - The loop ends its run with the reference +0.26 to +0.36 LSB from its
+       code-21 place at all three corners and still creeping. The suspected
+       mechanisms scale with the code's weights, so they would show as INL.
+     - medium
+     - The position error is measured at several codes and its mechanism is
+       found with the pump bench on the schematic, before the pump is drawn.
+     - design deck position at tt, slow and fast (doc/failures.rst 5.12). The
+       fix and the rows rotation_inl and rotation_inl_mismatch come with the
+       pump bench and are pending
+   * - L4
+     - The vctrl node is 1.21 to 1.91 pF against the 1.2 pF planned for C3, and
+       Kvco is 84 to 121 MHz/V against 120, which moves the third pole toward
+       the crossover at the fast corner and drops the uncalibrated bandwidth
+       under 5 MHz at the low end of the window.
+     - medium
+     - The model takes the node capacitance and Kvco from the oscillator at
+       each corner and applies the calibrated icp_scale. Peaking above 1.5 dB
+       is mended in the filter, never in the calibration target.
+     - bench model, rows bandwidth_low, bandwidth_high and peaking at every
+       corner, with the node capacitance and Kvco measured at the corner
+   * - L5
+     - The varactor bias ladder and half of C1 hang on vdd, so the oscillator is
+       pushed by -130 to -170 MHz/V of supply, which no row sees.
+     - low
+     - The oscillator bench prints its pushing. The ladder moves to a quiet
+       reference when the oscillator is next changed.
+     - vco bench prints pushing_mhz_per_v (no row); the ladder is not moved
+       yet
+   * - L6
+     - A 0.2 V preset step moves a 2048-cycle count by only 17 to 25, and the
+       presets at 0.75 and 0.95 V miss the lock voltage at the fast corner, so
+       the calibrated loop gain reached 1.3 to 1.4 of nominal.
+     - high
+     - 8192-cycle counts at two presets 0.2 V apart around the lock voltage
+       that band search predicts, from an eight-level ladder (0.55 to 1.25 V,
+       preset_sel[2:0]).
+     - bias deck (eight levels at every corner); logic bench cases kvco_low
+       and kvco_high; the model's cold start at every corner. The supply
+       scaling of the ladder is pending (crossings-preset-supply)
+   * - L7
+     - Outside sign-off the divider came up 1 ns off, the run started 9 LSB
+       from its place, missed the hold row, and the bench still exited 0.
+     - high
+     - Every lock run sets the divider's state in its initial conditions, the
+       bench fails when the start is not within 0.25 LSB of one LSB, and
+       `make lock` runs under the same start-up settings as sign-off.
+     - lock bench at every corner, start_error_lsb within 0.25 LSB or the
+       bench fails; unit tests of the start placement

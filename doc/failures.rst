@@ -237,6 +237,37 @@ its fix, block by block. A failure whose fix is still open says so.
    stepping, which ngspice clamps before the operating point converges, and
    only those lines are passed over.
 
+6.7 Divider phase left to the solver
+   The operating point left div2's dynamic node and the div4 slave latches to
+   the solver. They came out low in ngspice's default mode and high under
+   HSPICE compatibility, and the SPARSE and KLU solvers also disagreed, so
+   Phi0 came up 1 ns apart and a lock run started 9 LSB from its place. Every
+   lock run now sets all div2 and div4 latch nodes by .ic, and the bench fails
+   when the start is not within 0.25 LSB of one LSB.
+
+6.8 No progress line
+   ``unset norefvalue`` in the control block does not bring ngspice's progress
+   line back, and in ngspice-45 it even turns the line off when norefvalue was
+   never set. The lock bench prints the running ngspice's CPU minutes every
+   minute instead.
+
+6.9 Closed run over 30 CPU minutes
+   ngspice-45 solves with SPARSE by default. ``.options klu`` runs the lock
+   deck 1.6 to 1.7 times faster with identical edges. The search runs and the
+   wait before enable went from 30 ns to 16 ns. The closed run took 31 to 35
+   CPU minutes on a host loaded with 6 to 8 jobs on 8 cores, against 54 to 59
+   before.
+
+6.10 Model agreement over its limit (open, first attempt)
+   The model is given the same phase step about its own settled offset as the
+   deck took about its own. The figure is 20.2 percent at tt, 17.0 at fast
+   and 30.3 at slow against 20. The transistor loop starts correcting about
+   two reference cycles later than the model, with a bump of 2 to 4 ps just
+   after enable, and undershoots less. The model assumes enable one clk_out
+   cycle after a Phi0 edge, while the deck's enable comes 2.3 ns after one.
+   Placing the deck's enable as the model assumes, or modelling the PFDC's
+   enable latency, are the next attempts.
+
 7. Logic
 ========
 

@@ -5,12 +5,15 @@
 # usage: python3 scripts/plot_lock.py RUN_FOLDER OUTPUT.png CORNER CODE
 
 import csv
+import os
 import sys
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+
+HOLD_NS = 100
 
 
 def read(path):
@@ -33,7 +36,19 @@ def main():
     upper.set_ylabel("vctrl (V)")
     upper.set_title(f"Closed loop from code {code}, corner {corner}")
     upper.grid(True, alpha=0.3)
-    lower.plot([row[0] for row in offsets], [row[1] for row in offsets], ".-", color="tab:red", markersize=3)
+    lower.plot([row[0] for row in offsets], [row[1] for row in offsets], ".-", color="tab:red", markersize=3,
+               label="transistors (schematic)")
+    # The model's response runs about zero, so it is drawn about the settled
+    # offset of the transistor run and from its first reference edge.
+    if os.path.exists(f"{folder}/model_offsets.csv"):
+        model = read(f"{folder}/model_offsets.csv")
+        hold = [row[1] for row in offsets if row[0] >= offsets[-1][0] - HOLD_NS]
+        settled = sum(hold) / len(hold) - sum(row[1] for row in model if row[0] >= model[-1][0] - HOLD_NS) / \
+            len([row for row in model if row[0] >= model[-1][0] - HOLD_NS])
+        shift = offsets[0][0] - model[0][0]
+        lower.plot([row[0] + shift for row in model], [row[1] + settled for row in model], "-",
+                   color="tab:gray", label="model, same step")
+        lower.legend(loc="upper right")
     lower.set_ylabel("reference to Phi0,\nerror (ps)")
     lower.set_xlabel("time (ns)")
     lower.grid(True, alpha=0.3)

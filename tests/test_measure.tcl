@@ -127,6 +127,122 @@ test position-missing-phi180 {two Phi0 edges in a row fail} -body {
     measure::position_error $reference $reference $phi0 {} 5 0 120e-9
 } -returnCodes error -match glob -result {*two Phi0 edges in a row*}
 
+# ---- start placement -------------------------------------------------------------------
+# A divider that came up with Phi0 at 1.375 ns, and a reference path of 85 ps.
+set phi0_start [train 1.375e-9 4e-9 4]
+set start_latency 85e-12
+set start_offset [expr {21 * 125e-12 + 125e-12}]
+
+proc placed_reference {delay latency count} {
+    train [expr {$delay + $latency}] 4e-9 $count
+}
+
+test latency-known {PFD edges 85 ps after the source read 85 ps} -body {
+    set edges [train [expr {30e-12 + 85e-12}] 4e-9 5]
+    close_to [measure::latency $edges 30e-12 4e-9] 85e-12 1e-16
+} -result 1
+
+test latency-missing {no reference edge fails} -body {
+    measure::latency {} 30e-12 4e-9
+} -returnCodes error -match glob -result {*no reference edge*}
+
+test start-delay-known {code 21 one LSB late behind a Phi0 edge at 13.375 ns} -body {
+    set delay [measure::start_delay $phi0_start $start_offset $start_latency 4e-9 250e6 250e6]
+    close_to $delay 40e-12 1e-16
+} -result 1
+
+test start-one-lsb-late {the placed reference reads one LSB late} -body {
+    set delay [measure::start_delay $phi0_start $start_offset $start_latency 4e-9 250e6 250e6]
+    set reference [placed_reference $delay $start_latency 8]
+    set phi0 [train 1.375e-9 4e-9 8]
+    close_to [measure::start_error $reference $phi0 14e-9 4e-9 [expr {21 * 125e-12}] 125e-12] 1.0 1e-6
+} -result 1
+
+test start-one-lsb-early {a reference placed one LSB early reads -1} -body {
+    set offset [expr {21 * 125e-12 - 125e-12}]
+    set delay [measure::start_delay $phi0_start $offset $start_latency 4e-9 250e6 250e6]
+    set reference [placed_reference $delay $start_latency 8]
+    set phi0 [train 1.375e-9 4e-9 8]
+    close_to [measure::start_error $reference $phi0 14e-9 4e-9 [expr {21 * 125e-12}] 125e-12] -1.0 1e-6
+} -result 1
+
+# The search run is 0.2 percent fast, so its Phi0 edges come early by that share
+# of their time against the run that is started at 250 MHz.
+test start-faster-run {a faster search run still places the reference one LSB late} -body {
+    set run [train 0.0 [expr {4e-9 / 1.002}] 5]
+    set delay [measure::start_delay $run $start_offset $start_latency 4e-9 [expr {1.002 * 250e6}] 250e6]
+    set reference [placed_reference $delay $start_latency 8]
+    set phi0 [train 0.0 4e-9 9]
+    close_to [measure::start_error $reference $phi0 16e-9 4e-9 [expr {21 * 125e-12}] 125e-12] 1.0 0.01
+} -result 1
+
+test start-no-phi0 {no Phi0 edge fails} -body {
+    measure::start_delay {} $start_offset $start_latency 4e-9 250e6 250e6
+} -returnCodes error -match glob -result {*no Phi0 edge*}
+
+test start-no-reference {no reference edge after enable fails} -body {
+    measure::start_error [train 0.1e-9 4e-9 3] [train 1.375e-9 4e-9 8] 14e-9 4e-9 [expr {21 * 125e-12}] 125e-12
+} -returnCodes error -match glob -result {*no reference edge*}
+
+# ---- model agreement -----------------------------------------------------------------
+# A one-LSB step decaying from +125 ps with 50 ns, settling at +40 ps, one point
+# per reference edge.
+proc decay {amplitude settled count {shift 0.0}} {
+    set pairs {}
+    for {set index 0} {$index < $count} {incr index} {
+        set time [expr {$index * 4e-9 + $shift}]
+        lappend pairs [list $time [expr {$settled + $amplitude * exp(-$time / 50e-9)}]]
+    }
+    return $pairs
+}
+
+test agreement-identical {identical trajectories agree to 0 percent} -body {
+    set pairs [decay 85e-12 40e-12 100]
+    close_to [measure::agreement $pairs $pairs 296e-9 396e-9] 0.0 1e-9
+} -result 1
+
+test agreement-half {a model at half the amplitude is 50 percent off} -body {
+    set measured [decay 85e-12 40e-12 100]
+    set modelled [decay 42.5e-12 10e-12 100]
+    close_to [measure::agreement $measured $modelled 296e-9 396e-9] 50.0 0.5
+} -result 1
+
+test agreement-half-reversed {the measured trajectory at half the model's amplitude is 100 percent off} -body {
+    set measured [decay 42.5e-12 40e-12 100]
+    set modelled [decay 85e-12 10e-12 100]
+    close_to [measure::agreement $measured $modelled 296e-9 396e-9] 100.0 1.0
+} -result 1
+
+test agreement-inverted {a model that moves the other way is 200 percent off} -body {
+    set measured [decay 85e-12 40e-12 100]
+    set modelled [decay -85e-12 40e-12 100]
+    close_to [measure::agreement $measured $modelled 296e-9 396e-9] 200.0 1e-6
+} -result 1
+
+test agreement-interpolated {the same response on edges 2 ns later agrees within 0.2 percent} -body {
+    set measured [decay 85e-12 40e-12 100]
+    set modelled [concat [list [list -2e-9 [expr {40e-12 + 85e-12 * exp(2.0 / 50)}]]] [decay 85e-12 40e-12 100 2e-9]]
+    expr {[measure::agreement $measured $modelled 296e-9 396e-9] < 0.2}
+} -result 1
+
+test agreement-empty-hold {no point in the hold window fails} -body {
+    set pairs [decay 85e-12 40e-12 10]
+    measure::agreement $pairs $pairs 296e-9 396e-9
+} -returnCodes error -match glob -result {*hold window*}
+
+test trajectory-read {a model response file reads in seconds} -body {
+    set pairs [measure::read_trajectory [file join $cases response.csv]]
+    list [llength $pairs] [close_to [lindex $pairs 1 0] 4e-9 1e-15] [close_to [lindex $pairs 1 1] 118.5e-12 1e-18]
+} -result {3 1 1}
+
+test trajectory-missing {a missing trajectory file fails} -body {
+    measure::read_trajectory [file join $cases no_such_response.csv]
+} -returnCodes error -match glob -result {*no trajectory file*}
+
+test trajectory-garbled {a garbled line fails} -body {
+    measure::read_trajectory [file join $cases response_garbled.csv]
+} -returnCodes error -match glob -result {*not two numbers*}
+
 # ---- frequency and average -----------------------------------------------------------
 test frequency-known {edges every 4 ns read 250 MHz} -body {
     close_to [measure::frequency [train 1e-9 4e-9 50] 0 1e-6] 250e6 1e-3
