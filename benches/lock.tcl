@@ -434,6 +434,18 @@ if {!$behavioural} {
     set frequency_error [expr {[measure::frequency [edges $table clk_out] \
                                     [expr {$enable_time - $open_window}] $enable_time] - $target_freq}]
     set span [expr {$closed_span + 4 * $period}]
+    # The model starts at the divider phase that the deck's enable meets, so
+    # both PFDC releases and both trajectories share their time from enable.
+    set phi0_before {}
+    foreach edge $phi0 {
+        if {$edge >= $enable_time} break
+        set phi0_before $edge
+    }
+    if {$phi0_before eq ""} {
+        puts stderr "lock.tcl: no Phi0 edge before enable in the closed run"
+        exit 1
+    }
+    set enable_after_phi0 [expr {$enable_time - $phi0_before}]
     set model_settled 0.0
     foreach attempt {first second} {
         set phase_error [expr {$step + $model_settled}]
@@ -441,16 +453,14 @@ if {!$behavioural} {
         if {[catch {
             exec sh -c "cd '$root' && exec python3 -m model response '[file join $folder response_parameters.json]' \
                 --code $code --phase-error-s $phase_error --frequency-error-hz $frequency_error \
-                --span-s $span --out '[file join $folder model_offsets.csv]'" 2>@1
+                --span-s $span --enable-after-phi0-s $enable_after_phi0 \
+                --out '[file join $folder model_offsets.csv]'" 2>@1
         } message]} {
             puts stderr "lock.tcl: the model's response failed: $message"
             exit 1
         }
 
-        # Both trajectories start at their first reference edge after enable.
         set modelled [measure::read_trajectory [file join $folder model_offsets.csv]]
-        set shift [expr {[lindex $measured 0 0] - [lindex $modelled 0 0]}]
-        set modelled [lmap pair $modelled { list [expr {[lindex $pair 0] + $shift}] [lindex $pair 1] }]
         set model_settled [measure::pair_mean $modelled $hold_from $hold_to]
     }
     say [format "lock: model from a %.1f ps step, %.1f kHz off" [expr {$phase_error * 1e12}] [expr {$frequency_error * 1e-3}]]
@@ -492,7 +502,7 @@ close $channel
 
 if {$plot ne ""} {
     set script [file join $root scripts plot_lock.py]
-    if {[catch {exec python3 $script $folder $plot $corner $code >@ stdout 2>@ stderr} message]} {
+    if {[catch {exec python3 $script $folder $plot $corner $code [expr {$enable_time * 1e9}] >@ stdout 2>@ stderr} message]} {
         puts stderr "lock.tcl: plot failed: $message"
         exit 1
     }

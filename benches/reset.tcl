@@ -39,10 +39,21 @@ foreach tool {iverilog vvp} {
 # ---- build and run -------------------------------------------------------------
 set program [file join $folder reset_tb.vvp]
 set log     [file join $folder reset.log]
-if {[catch {exec iverilog -g2012 -o $program {*}$sources 2>@1} message]} {
+set timing  [file join $folder reset.cpu]
+if {[catch {exec /usr/bin/time -f {cpu %U %S} -o $timing iverilog -g2012 -o $program {*}$sources 2>@1} message]} {
     fail "iverilog failed: $message"
 }
-set status [catch {exec vvp -n $program > $log 2>@1}]
+set status [catch {exec /usr/bin/time -a -f {cpu %U %S} -o $timing vvp -n $program > $log 2>@1}]
+
+# CPU time of the compile and the run
+set channel [open $timing]
+set times [regexp -all -inline {cpu ([0-9.]+) ([0-9.]+)} [read $channel]]
+close $channel
+if {[llength $times] != 6} {
+    fail "no CPU time for the compile and the run in $timing"
+}
+set cpu_total 0.0
+foreach {match user system} $times { set cpu_total [expr {$cpu_total + $user + $system}] }
 set channel [open $log]
 set text [read $channel]
 close $channel
@@ -58,3 +69,4 @@ if {$status || [regexp -all -line {^unknown_outputs = [0-9]+$} $text] != 1
 }
 regexp -line {^unknown_outputs = ([0-9]+)$} $text -> unknown
 puts "unknown_outputs = $unknown"
+puts [format "cpu_minutes = %.3f" [expr {$cpu_total / 60.0}]]

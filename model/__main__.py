@@ -146,7 +146,8 @@ def command_response(arguments):
         raise ModelFailure(f"--code must be 0 to {events.CODES - 1}")
     settings = events.Settings.from_parameters(parameters, parameters.icp_a, parameters.kvco_hz_per_v)
     loop = events.from_enable(settings, arguments.code, START_VCTRL_V,
-                              settings.target_hz + arguments.frequency_error_hz, arguments.phase_error_s)
+                              settings.target_hz + arguments.frequency_error_hz, arguments.phase_error_s,
+                              after_phi0_s=arguments.enable_after_phi0_s)
     loop.run(arguments.span_s)
     rows = [(time_s, offset) for time_s, offset, _ in loop.records if offset is not None]
     if len(rows) < 2:
@@ -182,6 +183,8 @@ def main(argv=None):
     response.add_argument("--phase-error-s", type=float, required=True)
     response.add_argument("--frequency-error-hz", type=float, required=True)
     response.add_argument("--span-s", type=float, required=True)
+    response.add_argument("--enable-after-phi0-s", type=float,
+                          help="enable this long after a Phi0 edge, instead of one clk_out cycle")
     response.add_argument("--out", required=True)
     response.set_defaults(run=command_response)
 

@@ -25,9 +25,9 @@ def read(path):
 
 
 def main():
-    if len(sys.argv) != 5:
-        raise SystemExit("usage: python3 scripts/plot_lock.py RUN_FOLDER OUTPUT.png CORNER CODE")
-    folder, output, corner, code = sys.argv[1:]
+    if len(sys.argv) != 6:
+        raise SystemExit("usage: python3 scripts/plot_lock.py RUN_FOLDER OUTPUT.png CORNER CODE ENABLE_NS")
+    folder, output, corner, code, enable_ns = sys.argv[1:]
     offsets = read(f"{folder}/closed_offsets.csv")
     vctrl = read(f"{folder}/closed_vctrl.csv")
 
@@ -38,14 +38,14 @@ def main():
     upper.grid(True, alpha=0.3)
     lower.plot([row[0] for row in offsets], [row[1] for row in offsets], ".-", color="tab:red", markersize=3,
                label="transistors (schematic)")
-    # The model's response runs about zero, so it is drawn about the settled
-    # offset of the transistor run and from its first reference edge.
+    # The model's response runs about zero and counts its time from enable, so
+    # it is drawn about the settled offset of the transistor run from enable.
     if os.path.exists(f"{folder}/model_offsets.csv"):
         model = read(f"{folder}/model_offsets.csv")
         hold = [row[1] for row in offsets if row[0] >= offsets[-1][0] - HOLD_NS]
         settled = sum(hold) / len(hold) - sum(row[1] for row in model if row[0] >= model[-1][0] - HOLD_NS) / \
             len([row for row in model if row[0] >= model[-1][0] - HOLD_NS])
-        shift = offsets[0][0] - model[0][0]
+        shift = float(enable_ns)
         lower.plot([row[0] + shift for row in model], [row[1] + settled for row in model], "-",
                    color="tab:gray", label="model, same step")
         lower.legend(loc="upper right")

@@ -337,6 +337,31 @@ class CommandTest(unittest.TestCase):
         self.assertLess(abs(last[1]), 20.0)
         self.assertGreater(len(lines), 90)
 
+    def test_response_enable_phase(self):
+        # Enable 2.3 ns after Phi0 at 2.0 GHz is 4.6 cycles into the divider, so
+        # the first Phi0 edge comes 1.7 ns after enable and the reference of code
+        # 21 one LSB late 1.7 + 2.625 + 0.125 ns after it.
+        with tempfile.TemporaryDirectory() as folder:
+            out = os.path.join(folder, "response.csv")
+            status, _, errors = quiet(["response", case("response_only.json"), "--code", "21",
+                                       "--phase-error-s", "125e-12", "--frequency-error-hz", "0",
+                                       "--span-s", "4e-8", "--enable-after-phi0-s", "2.3e-9",
+                                       "--out", out])
+            self.assertEqual(status, 0, errors)
+            with open(out) as handle:
+                first = [float(value) for value in handle.read().split()[1].split(",")]
+        self.assertAlmostEqual(first[0], 4.45, delta=0.001)
+        self.assertAlmostEqual(first[1], 125.0, delta=0.01)
+
+    def test_response_enable_phase_out_of_range(self):
+        with tempfile.TemporaryDirectory() as folder:
+            status, _, errors = quiet(["response", case("response_only.json"), "--code", "21",
+                                       "--phase-error-s", "0", "--frequency-error-hz", "0",
+                                       "--span-s", "4e-8", "--enable-after-phi0-s", "4.5e-9",
+                                       "--out", os.path.join(folder, "response.csv")])
+        self.assertEqual(status, 1)
+        self.assertIn("not within one divider period", errors)
+
     def test_plant_include(self):
         with tempfile.TemporaryDirectory() as folder:
             out = os.path.join(folder, "plant.svh")
