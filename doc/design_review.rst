@@ -28,8 +28,8 @@ the row says so.
      - Filter rescaled (Icp 1.2 mA, R 1.6 kOhm, C1 200 pF, C2 3.5 pF, R3
        5 kOhm), C3 is the varactor node itself, and the oscillator bench
        measures that node's capacitance for the model.
-     - vco bench prints cvctrl_pf. The model rows (bandwidth, peaking) come
-       with the model and are pending.
+     - vco bench prints cvctrl_pf. Bench model, rows bandwidth_low,
+       bandwidth_high and peaking at every corner.
    * - R2
      - Block budgets allowed a loop-gain spread of 0.68 to 1.38 and the kit's
        RC corners were left out, so bandwidth fell to 4.7 MHz and peaking rose
@@ -38,8 +38,8 @@ the row says so.
      - The pump reference is a supply fraction across a resistor of the
        filter's type, the logic trims icp_scale from a two-point count, and the
        filter is sized for 0.8 to 1.25 with the RC corners.
-     - Bias design deck (Icp times R over corners). The calibration case of the
-       logic bench and the model rows are pending.
+     - Bias design deck (Icp times R over corners), logic bench cases kvco_low
+       and kvco_high, bench model rows with the calibrated icp_scale.
    * - R3
      - Band search that ends on the bracketing band leaves the lock up to
        0.37 V from the centre, where Kvco is 0.4 to 0.7 of nominal, and the old
@@ -47,8 +47,9 @@ the row says so.
      - high
      - Nearest-band search, 1.83 to 2.19 GHz span at typical with 96 MHz
        bands, staggered varactor bias, INL and spur tested at 0.65 and 1.05 V.
-     - vco bench rows band_low, band_high and band_overlap at every corner.
-       The logic case and the pump bench are pending.
+     - vco bench rows band_low, band_high and band_overlap at every corner,
+       logic bench case band_boundary. The pump bench at both window ends is
+       pending.
    * - R4
      - Starting the lock run from the oscillator bench's voltage leaves a
        frequency offset of a few MHz on the loop deck, which decays only
@@ -64,8 +65,9 @@ the row says so.
      - high
      - PFDC pairing monitor at the quiet-half strobe re-arms the PFDs and
        raises pair_error; a watchdog on clk_fb4 disables the PFDs.
-     - pfdc design deck (missing-pulse case). The watchdog and the model's
-       missing-pulse cases are pending with the logic and the model.
+     - pfdc design deck (missing-pulse case), logic bench cases
+       reference_stop, missing_pulse_5 and missing_pulse_21, the model's
+       missing pulses at codes 5 and 21 (bench model).
    * - R6
      - At codes 0 and 16 the reference sits on the PFDC's arming edge, so a
        release just after it can catch the reference and lock at the mirror
@@ -74,16 +76,17 @@ the row says so.
      - The PFDC synchronises the coarse bit itself and releases 1 ns after the
        second arming edge, on a div2 edge, at least 0.875 ns from the
        reference.
-     - pfdc design deck (release timing at every corner). The model's
-       coarse-transition steps are pending.
+     - bench pfdc rows at every corner, and the model's steps across the four
+       coarse transitions with the reference 100 ps either side (bench model,
+       rows step_settling and step_slips).
    * - R7
      - The code crossing into the reference's falling edge had no timing, and a
        split update 01111 to 10000 could read 00000 for a cycle.
      - medium
      - First retime rank on the reference's falling edge in the middle of the
        logic cycle, second rank on the PFDC strobe.
-     - retime design deck at the slow corner. Rows step_settling and
-       step_slips come with the model and are pending.
+     - retime rows at every corner, bench model rows step_settling and
+       step_slips.
    * - R8
      - The closed-loop deck holds about 1,100 devices, so 500 ns could take 28
        to 113 CPU minutes a corner.
@@ -127,16 +130,17 @@ kept here with its state in this release.
      - The PFDC has a watch input that masks the monitor, held low by the
        logic until the frequency count matches. The logic presets vctrl to
        0.85 V before every reacquisition.
-     - watch input in the pfdc design deck. The logic and its bench case are
-       pending.
+     - watch input in the pfdc design deck, logic bench cases reference_stop
+       and cold_start_walk (acquisition from 0.85 V at code 0 with watch low);
+       the logic fault logic_watch_early.
    * - C3
      - A pairing error lasts 4 to 12 ns and can fall between two edges of the
        16 ns logic clock, so locked stays high through a loss of lock.
      - medium
      - pair_error is latched in the PFDC until enable falls, and the logic
        synchronises it.
-     - pfdc design deck (pair_error held until enable falls). The logic's
-       synchroniser and its missing-pulse case are pending.
+     - pfdc design deck (pair_error held until enable falls), logic bench
+       cases missing_pulse_5 and missing_pulse_21.
 
 3. Review of the first loop
 ===========================

@@ -268,6 +268,20 @@ its fix, block by block. A failure whose fix is still open says so.
    Placing the deck's enable as the model assumes, or modelling the PFDC's
    enable latency, are the next attempts.
 
+6.11 Model agreement, second attempt (open)
+   The deck's enable comes 2.13 to 2.42 ns after a Phi0 edge, while the model
+   started one clk_out cycle after one, so the two PFDC releases fell a
+   reference cycle apart once the trajectories were aligned at their first
+   edges. The lock bench now gives the model the deck's enable phase and
+   compares both trajectories by their time from enable. A replay of the
+   three corners' saved waveforms from CI, with only the model's response
+   rerun, gave 13.0, 22.8 and 11.8 percent at tt, slow and fast, against 19.6,
+   30.3 and 17.0 before. What is left at slow is a slower deck: 48 ns after
+   enable the deck still holds 43 ps of its 76 ps step against the model's
+   18 ps. The slow part of the tuning (1.7) and the channel resistance of C1
+   (5.10) are candidates for the third attempt, since the model takes the DC
+   Kvco and lumps the channel into R.
+
 7. Logic
 ========
 

@@ -53,14 +53,14 @@ The closed-loop run is the longest job. Its CPU time was 57, 54 and 59 minutes a
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine (Debian with the sky130A kit under `PDK_ROOT` and the `signoff` command installed). The first runs the closed loop on transistors at the typical corner, shows its progress in simulated time, prints its figures and writes the lock-transient plot to `build/lock-tt.png`. The second passes the tests.
+Two commands do all the set-up on a fresh machine (Debian with the sky130A kit under `PDK_ROOT` and the `signoff` command installed). The first runs the closed loop on transistors at the typical corner under the same ngspice start-up settings as sign-off, shows its progress in CPU minutes, prints its figures and writes the lock-transient plot, with the model's response over it, to `build/lock-tt.png`. The second passes the tests.
 
 ```
 make setup lock
 make setup test
 ```
 
-`make test` runs the Tcl unit tests and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The project needs the `signoff` command, which judges every row of the specification. Only its last line `SIGNOFF PASS` is signed off. While items stay in `signoff/pending` its last line is `SIGNOFF OPEN`.
+`make test` runs the Tcl and Python unit tests, synthesises the logic with Yosys (failing on any latch), runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The project needs the `signoff` command, which judges every row of the specification. Only its last line `SIGNOFF PASS` is signed off. While items stay in `signoff/pending` its last line is `SIGNOFF OPEN`.
 
 Other targets are listed below.
 
@@ -69,6 +69,9 @@ Other targets are listed below.
 | `make netlists` | xschem netlists of every leaf cell into `build/netlist/` |
 | `make lock CORNER=slow` | the closed loop at another corner |
 | `make lock-behavioural` | the same lock bench on behavioural blocks (loop values only) |
+| `make model CORNER=fast` | the block runs at one corner, then the model's rows and its phase-noise plot |
+| `make logic`, `make reset`, `make synth` | the logic's scenarios, its reset test in Icarus, its synthesis |
+| `make crossings` | every block's design deck at tt and at the four crossings, two at a time, into `build/crossings/results.md` (about 85 CPU minutes, outside CI) |
 | `make block DECK=benches/blocks/pfd.sp CORNER=tt` | one design deck of a block |
 | `signoff sim signoff/minrot.toml vco --corner tt` | one sign-off bench at one corner |
 
@@ -78,8 +81,10 @@ Other targets are listed below.
 |---|---|
 | `xschem/` | the fourteen leaf cells |
 | `spice/` | the analog core above the leaves, and the coil model |
-| `benches/` | sign-off benches (`vco.sp`, `lock.tcl`), their measurement code and the design decks of each block |
+| `rtl/`, `tb/` | the logic in SystemVerilog, its self-checking bench with the model's plant, its reset test |
+| `model/` | the phase-domain model in NumPy and SciPy |
+| `benches/` | sign-off benches (`vco.sp`, `pfdc.sp`, `model.tcl`, `lock.tcl`, `logic.tcl`, `reset.tcl`), their measurement code and the design decks of each block |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `scripts/` | netlist, corner and plot helpers |
-| `tests/` | unit tests of the measurement code, with their cases |
-| `doc/` | design review, design failures and plots |
+| `scripts/` | netlist, corner, crossing, CPU-time and plot helpers |
+| `tests/` | unit tests of the measurement code and the model, their cases, and the planted faults |
+| `doc/` | datasheet, design review, design failures, crossings and plots |
