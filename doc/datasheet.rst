@@ -167,7 +167,7 @@ and the oscillator phase edge by edge. It runs all 64 one-LSB steps, the four
 coarse transitions with the reference 100 ps either side, a missing reference
 pulse at codes 5 and 21, and the cold start with the logic's band search and
 calibration. Bench model measures every parameter from block runs at the same
-corner. The table below gives them (schematic and model, bench model: tt under `signoff sim`, slow and fast by `tclsh benches/model.tcl --corner`, on the tree of commit 42d864b). The
+corner. The table below gives them (schematic and model, bench model at each corner in the CI run on commit 6f0c161). The
 noise figures are estimates from .noise at bias points over the oscillator's
 cycle weighted by its impulse sensitivity, and from .noise of the pump cells,
 because ngspice has no periodic noise analysis.
@@ -186,7 +186,7 @@ C1 (pF), C2 (pF), R3 (Ohm)                             200.8, 3.57,    186.8, 4.
                                                        4992            5943            4194
 PFD minimum pulse (ps)                                 207.0           271.5           161.4
 oscillator noise at 1 MHz (dBc/Hz), estimate           -113.0          -109.2          -101.4
-edge jitter of reference path and PFDs (fs), estimate  193             252             185
+edge jitter of reference path and PFDs (fs), estimate  194             252             185
 icp_scale set by calibration                           4               6               4
 bandwidth (MHz)                                        8.09            8.51            8.09
 peaking (dB), phase margin (deg)                       0.95, 55.2      0.94, 54.6      0.86, 58.2
@@ -196,12 +196,18 @@ worst one-LSB step, error left after 0.5 us (ps)       5.61            5.50     
 cycle slips over the steps                             0               0               0
 =====================================================  ==============  ==============  ==============
 
+.. image:: phase-noise-fast.png
+
+The figure above shows the phase noise by source at the fast corner, which has
+the largest jitter (model, with the parameters of bench model at fast in the
+CI run on commit 6f0c161, an estimate from simulated device noise).
+
 6. PFD controller
 =================
 
 The PFDC releases both PFDs 1 ns after the second arming edge that follows a
 change of the coarse bit or a rise of enable. The table below gives its timing
-(schematic, `signoff sim` of bench pfdc at each corner on the tree of commit 963e021).
+(schematic, bench pfdc at each corner in the CI run on commit 6f0c161).
 
 =================================================  ==============  ==============  ==============  ==========
 Figure                                             tt              slow            fast            Limit
