@@ -167,7 +167,7 @@ and the oscillator phase edge by edge. It runs all 64 one-LSB steps, the four
 coarse transitions with the reference 100 ps either side, a missing reference
 pulse at codes 5 and 21, and the cold start with the logic's band search and
 calibration. Bench model measures every parameter from block runs at the same
-corner. The table below gives them (schematic and model, bench model at each corner in the CI run on commit 6f0c161). The
+corner. The table below gives them (schematic and model, bench model at each corner in the CI run on commit 5e54972). The
 noise figures are estimates from .noise at bias points over the oscillator's
 cycle weighted by its impulse sensitivity, and from .noise of the pump cells,
 because ngspice has no periodic noise analysis.
@@ -200,14 +200,14 @@ cycle slips over the steps                             0               0        
 
 The figure above shows the phase noise by source at the fast corner, which has
 the largest jitter (model, with the parameters of bench model at fast in the
-CI run on commit 6f0c161, an estimate from simulated device noise).
+CI run on commit 5e54972, an estimate from simulated device noise).
 
 6. PFD controller
 =================
 
 The PFDC releases both PFDs 1 ns after the second arming edge that follows a
 change of the coarse bit or a rise of enable. The table below gives its timing
-(schematic, bench pfdc at each corner in the CI run on commit 6f0c161).
+(schematic, bench pfdc at each corner in the CI run on commit 5e54972).
 
 =================================================  ==============  ==============  ==============  ==========
 Figure                                             tt              slow            fast            Limit

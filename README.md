@@ -20,7 +20,7 @@ minrot is a phase-rotating integer-N LC charge-pump PLL in SKY130 that clocks th
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 6f0c161 with an empty HOME (8 cores). The circuits are the schematics (xschem netlists with junction areas and labelled wire-load estimates, no extracted layout). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 5e54972 with an empty HOME (8 cores). The circuits are the schematics (xschem netlists with junction areas and labelled wire-load estimates, no extracted layout). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
 
 | Row | Figure | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|---|
