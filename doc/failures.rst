@@ -275,9 +275,9 @@ its fix, block by block. A failure whose fix is still open says so.
    edges. The lock bench now gives the model the deck's enable phase and
    compares both trajectories by their time from enable. The lock bench then
    gave 13.0, 22.8 and 11.8 percent at tt, slow and fast (CI run on commit
-   6f0c161), against 19.6, 30.3 and 17.0 before. What is left at slow is a slower deck: 48 ns after
-   enable the deck still holds 43 ps of its 76 ps step against the model's
-   18 ps. The slow part of the tuning (1.7) and the channel resistance of C1
+   5e54972), against 19.6, 30.3 and 17.0 before. What is left at slow is a
+   slower deck: 48 ns after enable the deck still holds 43 ps of its 76 ps
+   step against the model's 18 ps. The slow part of the tuning (1.7) and the channel resistance of C1
    (5.10) are candidates for the third attempt, since the model takes the DC
    Kvco and lumps the channel into R.
 
