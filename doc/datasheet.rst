@@ -164,7 +164,8 @@ The model (model/) is NumPy and SciPy. Its linear part gives the bandwidth,
 peaking, phase margin and jitter by source. Its event-driven part steps the two
 PFDs with their pairing, the PFDC, the weighted pumps, the exact filter state
 and the oscillator phase edge by edge. It runs all 64 one-LSB steps, the four
-coarse transitions with the reference 100 ps either side, a missing reference
+coarse transitions with the reference moved 100 ps either side from the code
+change on (a lasting step, the harder reading), a missing reference
 pulse at codes 5 and 21, and the cold start with the logic's band search and
 calibration. Bench model measures every parameter from block runs at the same
 corner. The table below gives them (schematic and model, bench model at each corner in the CI run on commit 5e54972). The
@@ -258,8 +259,13 @@ listed in signoff/pending: the oscillator tail follows the bias cell's current
 
 The dump buffer misses cp by up to 85 mV at the ends of the tuning window
 while it carries 1.2 mA (schematic, design deck benches/blocks/pump.sp at tt).
-The light pump's short UP pulses lose about 15 fC, and the lock sits +0.26 to
-+0.36 LSB from its code-21 place. Icp times Kvco reaches only 0.906 of nominal
-at 84 MHz/V, a slope that the lock point does not reach at any corner. Each is
-recorded in doc/failures.rst. The device counts above are read from the
+The sixteen-cell pump's short UP pulses lose 22 to 25 fC (schematic, design
+deck benches/blocks/position.sp at tt, slow and fast), and the lock sits +0.34,
++0.39 and +0.37 LSB from its code-21 place at tt, slow and fast (schematic,
+bench lock in the CI run on commit 5e54972), of which the position deck
+explains about half. The model and the transistors differ by 22.8 percent of
+a phase step at slow against the limit of 20 (same run). Icp times Kvco
+reaches only 0.906 of nominal at 84 MHz/V (RTL around the plant, a logic
+bench run with Kvco set by hand), a slope that the lock point does not reach
+at any corner. Each is recorded in doc/failures.rst. The device counts above are read from the
 netlists that `make netlists` builds.

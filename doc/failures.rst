@@ -281,6 +281,13 @@ its fix, block by block. A failure whose fix is still open says so.
    (5.10) are candidates for the third attempt, since the model takes the DC
    Kvco and lumps the channel into R.
 
+6.12 Operating point of the pump decks
+   The bias cell does not converge by plain Newton iteration in the pump
+   decks, and the gmin stepping that ngspice falls back on drives the filter
+   varactor's cosh out of range. Nodesets on the filter and bias nodes, with an
+   .ic holding the filter, bring the position deck to its operating point at
+   every corner.
+
 7. Logic
 ========
 
