@@ -72,12 +72,28 @@ synth:
 	yosys -q -l build/synth/yosys.log -p '$(SYNTH)'
 	@grep -E '^ +[0-9]+ +cells$$' build/synth/yosys.log | tail -1
 
+# ---- drawn pump, Magic and the kit's device generators -------------------------
+.PHONY: layout extracted
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/pump.gds
+	cd build/layout && $(MAGIC) ../../layout/pump.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/pump.gds || { grep -i error build/layout/magic.log; exit 1; }
+
+# Magic's extraction through signoff, each finger a device, merged into one
+# device a group of fingers for the loop's benches
+extracted: layout netlists
+	signoff extract signoff/pump.toml pump
+	python3 scripts/merge_fingers.py build/extracted/pump.spice build/layout/pump_merged.spice
+
 # ---- tests and sign-off ----------------------------------------------------------
 unit:
 	tclsh tests/run.tcl
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-signoff: netlists
+signoff: netlists layout extracted
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \

@@ -29,7 +29,7 @@ set hold_span     100e-9
 set max_step      10p
 set reference_mid 30e-12
 set start_margin  0.25
-set icp_scale     4
+set icp_scale     3
 set reference_hz  250e6
 set divide        8
 set target_freq   [expr {$reference_hz * $divide}]

@@ -17,7 +17,7 @@ set band_points   {0.45 0.85 1.25}
 set window_centre 0.85
 set lock_span     0.05
 set window_points {0.60 0.70 1.00 1.10}
-set nominal_scale 4
+set nominal_scale 3
 set kicks         24
 set kick_charge   20e-15
 set bias_points   16

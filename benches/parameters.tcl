@@ -304,7 +304,8 @@ proc parameters::bias_lines {vcp scale preset {selects {}}} {
     lappend lines ".param [join $params { }]"
     lappend lines "vsup     vdd      0        {vdd}"
     lappend lines "vcp      cp       0        {vcp}"
-    set nets [dict create ibias ibias ibp ibp ibn ibn vrep vrep cp cp vmid vmid repmid repmid vdd vdd vss 0]
+    set nets [dict create ibias ibias ibp ibp ibn ibn vrep vrep cp cp vmid vmid repmid repmid \
+                  vcasp vcasp vcasn vcasn vdd vdd vss 0]
     foreach bit {0 1 2} {
         lappend lines [format "vk%d      sk%d      0        {k%d*vdd}" $bit $bit $bit]
         lappend lines [format "rk%d      sk%d      icp_scale%d 1k" $bit $bit $bit]
@@ -315,17 +316,21 @@ proc parameters::bias_lines {vcp scale preset {selects {}}} {
     }
     lappend lines [instance xb bias $nets {preset_sel2}]
 
-    # pump switch levels through a gate's impedance
-    set pump [dict create cp cp vrep vrep ibp ibp ibn ibn repmid repmid vdd vdd vss 0]
+    # pump switch levels through a gate's impedance and the pump's drivers
+    set pump [dict create cp cp vrep vrep ibp ibp ibn ibn vcasp vcasp vcasn vcasn repmid repmid vdd vdd vss 0]
+    set drivers [dict create vdd vdd vss 0]
     foreach {net level} {upp {up*vdd} upbp {(1-up)*vdd} dnp {dn*vdd} dnbp {(1-dn)*vdd}
                          upq {upq*vdd} upbq {(1-upq)*vdd} dnq {dnq*vdd} dnbq {(1-dnq)*vdd}} {
-        lappend lines [format "v%-7s g%-7s 0        {%s}" $net $net $level]
-        lappend lines [format "r%-7s g%-7s %-8s 1k" $net $net $net]
-        dict set pump $net $net
+        lappend lines [format "v%-7s s%-7s 0        {%s}" $net $net $level]
+        lappend lines [format "r%-7s s%-7s %-8s 1k" $net $net $net]
+        dict set drivers $net $net
+        dict set drivers g$net g$net
+        dict set pump g$net g$net
     }
     for {set cell 0} {$cell < 16} {incr cell} {
         dict set pump sel$cell [expr {$cell in $selects ? "vdd" : "0"}]
     }
+    lappend lines [instance xd pumpdrv $drivers]
     lappend lines [instance xp pump $pump]
     return $lines
 }

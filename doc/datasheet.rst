@@ -30,7 +30,7 @@ preset                           in         high connects the filter to vmid
 code0 to code4                   in         phase code, code4 is the coarse bit
 phase                            in         clkdiv4 phase, qualifies the first retime rank
 band0 to band2                   in         oscillator band, 0 lowest
-icp_scale0 to icp_scale2         in         pump current, (0.6 + 0.1 k) x 1.2 mA
+icp_scale0 to icp_scale2         in         pump current, (0.7 + 0.1 k) x 1.2 mA
 preset_sel0 to preset_sel2       in         preset level 0.55 + 0.1 k V at 1.8 V, a fraction of vdd
 pair_error                       out        latched pairing error, cleared by enable low
 phi0, phi180                     out        divider outputs, for clkdiv4
@@ -62,11 +62,14 @@ pfdc       262      6           coarse synchroniser, arming flop on the div2 pin
                                 strobe, pairing monitor, pair_error latch
 retime     246      4           two ranks with a synchronised load flag
 decode     176      2           mirrored thermometer, one OAI21 a select
-pump       174      14          sixteen steered 75 uA cells, two steering pumps
-                                with drivers, replica cell
-bias       115      1           beta multiplier, V/R pump reference, replica
-                                amplifier, dump buffer, eight-level preset ladder
-                                and buffer
+pumpdrv    32       0           eight two-inverter chains with skewed final
+                                stages, so each switch pair makes before it breaks
+pump       176      drawn       sixteen cascoded 75 uA cells steered to two
+                                pumps, one switch pair a pump and polarity,
+                                replica cell (drawn in Magic, section 7)
+bias       127      1           beta multiplier, V/R pump reference, replica
+                                amplifier, dump buffer, cascode bias, cp average,
+                                eight-level preset ladder and buffer
 lpf        11       2           1.6 kOhm, 200 pF varactor C1, 3.5 pF, 5 kOhm
 =========  =======  ==========  ==================================================
 
@@ -101,7 +104,7 @@ pair_error     in         1      latched by the PFDC, synchronised, acted on in
 band           out        3      oscillator bank word                            4
 preset         out        1      preset switch closed                            1
 preset_sel     out        3      preset level 0.55 + 0.1 k V                     3
-icp_scale      out        3      Icp = (0.6 + 0.1 k) x 1.2 mA                    4
+icp_scale      out        3      Icp = (0.7 + 0.1 k) x 1.2 mA                    3
 enable         out        1      PFDs armed and loop closed, forced low by the   0
                                  watchdog
 watch          out        1      PFDC monitor unmasked, high in lock only        0
@@ -122,7 +125,7 @@ calibration window and presets             8192 cycles at two presets 0.2 V apar
                                            middle is nearest the predicted lock voltage
 calibration acceptance                     count difference 16 to 511, lock voltage from the
                                            two counts within 0.45 to 1.25 V
-icp_scale choice                           k that brings (6 + k) x dcount nearest to
+icp_scale choice                           k that brings (7 + k) x dcount nearest to
                                            983.04, the lower k on a tie
 lock window                                256 cycles, lock after four windows within one
                                            count, loss on an error above two or pair_error
@@ -218,26 +221,108 @@ reference to release, reference 100 ps early (ns)  0.760           0.777        
 wrong pairings over the eight transitions          0               0               0               0
 =================================================  ==============  ==============  ==============  ==========
 
-7. Lock position against code
-=============================
+7. Pump
+=======
 
-The table below gives the lock offset of seven codes from the pumps and PFDs
-alone, in LSB, with the reference late when positive (schematic, design deck
-benches/blocks/position.sp, `make block` at each corner, with the filter held
-at cp). It is the spread that the pump bench must reduce before the pump is
-drawn (doc/failures.rst 5.12). Codes c and c + 16 agree within 0.02 LSB, so
-pumps P and Q match.
+Sixteen unit cells feed the two pumps. Each cell is an LVT PMOS source
+(W=80, L=2) under a W=40, L=0.5 cascode and an NMOS sink (W=16, L=2) under a
+W=16, L=0.5 cascode, and its select steers it to pump P or pump Q. Each pump
+has one switch pair a polarity, which sends the summed current to cp or to
+the dump node vrep. The final stages of pumpdrv are skewed so that the two
+switches of a pair are both on at every transition (PMOS gates cross at
+0.08 V, NMOS gates at 1.57 V). A replica cell with its switches held on sits in
+the middle of the array, and the bias cell's replica amplifier sets the sink
+gate ibn so that the replica's midpoint equals cp. The dump buffer holds vrep
+within 7 mV of cp over the lock window while it carries 1.2 mA (schematic, own
+DC deck at tt and slow). The cascode gates vcasp and vcasn come from the bias
+cell and place each source about 0.1 V above saturation.
 
-================  ======  ======  ======  ======  ======  ======  ======  ======
-Corner, cp        0       5       8       11      16      21      27      Spread
-================  ======  ======  ======  ======  ======  ======  ======  ======
-tt, 0.65 V        -0.185  +0.149  +0.095  -0.005  -0.178  +0.155  -0.010  0.34
-tt, 1.05 V        -0.145  +0.123  +0.090  +0.057  -0.147  +0.134  +0.057  0.28
-slow, 0.65 V      -0.282  +0.024  +0.020  -0.066  -0.264  +0.012  -0.037  0.31
-slow, 1.05 V      -0.234  +0.149  +0.076  +0.096  -0.245  +0.156  +0.034  0.40
-fast, 0.65 V      -0.055  +0.295  +0.229  +0.085  -0.054  +0.301  +0.088  0.36
-fast, 1.05 V      -0.024  +0.216  +0.225  +0.142  -0.000  +0.223  +0.164  0.25
-================  ======  ======  ======  ======  ======  ======  ======  ======
+7.1 Layout
+----------
+
+The pump is drawn in Magic by layout/pump.tcl with the PDK's device
+generators. The unit array is one row of 19 columns in common-centroid order
+(dummy, cells 8 6 10 4 12 2 14 0, replica, cells 15 1 13 3 11 5 9 7, dummy),
+so that cells i and 15 - i sit symmetric about the replica and the cells of
+the low codes alternate about it. A row of dummy sources of the same geometry
+lies above and below each source row, so every matched source has an equal
+neighbour on all four sides. The switch rows lie on the array's axis with
+pump Q's wiring the mirror of pump P's, and the replica's wires cross them on
+the axis. PMOS devices sit in an n-well inside an n-tap ring to vdd, NMOS
+devices inside a p-tap ring to vss. The figures of the drawn cell are given
+below (`signoff run signoff/pump.toml`, extracted layout).
+
+=====================================  ==========================================
+Parameter                              Value
+=====================================  ==========================================
+size                                   403.0 x 121.8 um (49,395 um2)
+extracted wiring capacitance           4,763 fF
+devices matched by LVS                 176 and 33 ports, 114 shorted dummies
+DRC                                    clean in the kit's KLayout deck and in
+                                       Magic's full rules
+pump_window, tt / slow / fast          0.694 / 1.774 / 0.405 percent (limit 2.5)
+=====================================  ==========================================
+
+pump_window is the worst change of the UP and DN currents over cp 0.65 to
+1.05 V with all sixteen cells on pump P (benches/pump_alone.sp, biases made
+in the deck from 75 uA references). The loop's benches simulate Magic's
+extraction with its fingers merged into one device a group
+(scripts/merge_fingers.py, capacitance only, 1,017 wiring capacitors), so a
+device drawn as eight fingers costs one model evaluation, not eight.
+
+.. image:: pump-layout.png
+
+7.2 Rotation linearity and spur
+-------------------------------
+
+The pump bench (benches/pump.tcl) finds the lock band, measures Kvco at vctrl
+0.65 and 1.05 V and the vctrl node capacitance on the oscillator, then runs one
+transient at each end of the lock window through all 32 codes in order, one
+settling cycle and one measured cycle a code. The reference, Phi0 and Phi180
+reach refbuf and the PFDs through source impedances with edges at the code's
+ideal place, the code bits change in the quiet half, and arm is released as
+the PFDC releases it (the PFDC itself is left out of the deck, because its
+flops switch on every div2 edge). The lock offset of a code is its net charge
+over one cycle divided by the charge per LSB, taken from code 31 with the
+reference one LSB early. inl_lsb is the worst end-point INL over codes and
+window ends, and spur_dbc is 20 log10(Kvco V1 / 2 fref) with V1 the 250 MHz
+component of vctrl over the measured cycle. The figures are given below
+(signoff sim of bench pump, extracted pump, other cells schematic).
+
+=====================================  ==============  ==============  ==============
+Figure                                 tt              slow            fast
+=====================================  ==============  ==============  ==============
+inl_lsb (worst code, window end)       0.294 (21,      0.311 (7,       0.342 (21,
+                                       0.65 V)         1.05 V)         0.65 V)
+spur_dbc (worst code, window end)      -57.95 (24,     -62.31 (24,     -55.92 (24,
+                                       1.05 V)         1.05 V)         1.05 V)
+Kvco at 0.65 and 1.05 V (MHz/V)        111.0, 121.5    111.6, 93.6     83.6, 115.9
+CPU minutes                            13.3            13.4            14.9
+=====================================  ==============  ==============  ==============
+
+The first-cut pump (no cascodes, drivers inside the pump, commit f7d1371) gave
+0.328 LSB and -57.93 dBc at tt on the schematic in the same bench. The plot
+below gives the end-point INL against code at both window ends at tt, before
+and after. Each coarse half shows the same bow, +0.2 LSB at codes 5 to 7 and
+21 to 23, which the cascodes did not remove and whose cause is still open.
+
+.. image:: pump-inl-tt.png
+
+The design deck benches/blocks/position.sp gives the lock offset of codes 0,
+5, 8, 11, 16, 21 and 27 from the pumps and PFDs with the filter held at cp.
+Its spread over those codes is given below, in LSB (schematic, `make block`
+at each corner).
+
+================  ===========================  ===========================
+Corner, cp        first-cut pump               cascoded pump, pumpdrv
+================  ===========================  ===========================
+tt, 0.65 V        0.34                         0.13
+tt, 1.05 V        0.28                         0.10
+slow, 0.65 V      0.31                         0.16
+slow, 1.05 V      0.40                         0.20
+fast, 0.65 V      0.36                         0.20
+fast, 1.05 V      0.25                         0.14
+================  ===========================  ===========================
 
 8. Crossings
 ============

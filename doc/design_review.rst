@@ -186,11 +186,14 @@ what stood between that loop and the rest of the specification.
        code-21 place at all three corners and still creeping. The suspected
        mechanisms scale with the code's weights, so they would show as INL.
      - medium
-     - The position error is measured at several codes and its mechanism is
-       found with the pump bench on the schematic, before the pump is drawn.
-     - design deck position at tt, slow and fast (doc/failures.rst 5.12). The
-       fix and the rows rotation_inl and rotation_inl_mismatch come with the
-       pump bench and are pending
+     - Cascodes on every unit source and the replica, make-before-break
+       switch drivers (pumpdrv), a dump buffer that reaches the window's ends,
+       and a cp average at the replica and dump amplifiers' inputs. The
+       offsets over codes fell from 0.25 to 0.40 LSB to 0.10 to 0.20 LSB in the
+       position deck.
+     - bench pump on the extracted pump, rows rotation_inl at every corner
+       and rotation_inl_mismatch over ten samples at tt; design deck position
+       at tt, slow and fast (doc/failures.rst 5.8, 5.12 to 5.14)
    * - L4
      - The vctrl node is 1.21 to 1.91 pF against the 1.2 pF planned for C3, and
        Kvco is 84 to 121 MHz/V against 120, which moves the third pole toward

@@ -131,10 +131,15 @@ its fix, block by block. A failure whose fix is still open says so.
    A PMOS-input amplifier cannot drive a PMOS gate above its own tail node.
    The reference moved to the 0.95 V tap with an NMOS-input pair.
 
-5.4 Dump buffer short of the window ends (open)
-   The buffer's output gate cannot swing past about cp minus an NMOS
-   threshold, so vrep misses cp by up to 85 mV at 0.45 and 1.25 V while it
-   carries 1.2 mA. A wider output device brought it to that figure.
+5.4 Dump buffer short of the window ends
+   The buffer's NMOS input pair could not pull its output gate below cp minus
+   an NMOS Vgs, and its PMOS pair lost its tail at high cp, so vrep missed cp
+   by up to 85 mV at 0.45 and 1.25 V while it carried 1.2 mA. Output devices
+   of W=288 and W=80 keep the gate inside both pairs' range. vrep now stays
+   within 7 mV of cp over 0.65 to 1.05 V at tt and slow, and within 15 mV
+   (tt) and 36 mV (slow) at 0.45 V, where the supply limits the sinking side
+   (own DC deck, 1.2 mA either way, schematic). The output stage draws 0.6 to
+   0.9 mA more.
 
 5.5 C1 lost 20 to 31 percent at 0.45 V
    A single accumulation varactor to vss loses value at the low end of the
@@ -156,13 +161,14 @@ its fix, block by block. A failure whose fix is still open says so.
    about 10 fF, the switch edges are 39 to 58 ps and the same pattern leaves
    -11 fC.
 
-5.8 Short UP pulses lose charge (open)
-   The 200 ps UP pulse of the lightly weighted pump was thought to deliver
-   about 15 fC less than ideal, because the PMOS steering pair crosses near
-   0.7 V where both halves are almost off. The position deck shows under 2 fC
-   for the five-cell pump at tt, and 22 to 25 fC for the sixteen-cell pump's
-   short UP pulse at every corner. That loss is mostly a constant offset, and
-   a make-before-break crossing would remove it.
+5.8 Short UP pulses lose charge
+   The 200 ps UP pulse of the sixteen-cell pump lost 22 to 25 fC at every
+   corner, because both switch gates of a pump crossed near 0.7 V, where both
+   halves of the steering pair are nearly off. The final stages of the new
+   driver cell pumpdrv are skewed (P6/N16 for the PMOS switches, P32/N3 for
+   the NMOS switches), so the PMOS gates cross at 0.08 V and the NMOS gates at
+   1.57 V and both halves overlap at every edge. Codes 0 and 16 moved by 0.12
+   to 0.15 LSB in the position deck, the size of the lost charge.
 
 5.9 Preset buffer offset of 24 mV at the low levels
    The preset buffer had L=0.5 input pairs and its mirror diodes sat 0.1 to
@@ -182,17 +188,40 @@ its fix, block by block. A failure whose fix is still open says so.
    plan's 0.10 ps (bench model, estimate). Its spectrum has a bump at 20 to
    30 MHz, probably from the replica loop of the bias cell.
 
-5.12 Lock position moves with the code (open)
-   On the schematic the pumps and PFDs alone lock 0.25 to 0.40 LSB apart over
-   codes 0, 5, 8, 11, 16, 21 and 27, before mismatch (design deck position at
-   tt, slow and fast, cp at 0.65 and 1.05 V). The parts that change with the
-   code are the cell currents sagging under the cp ripple during long pulses
-   (-0.13 to +0.21 LSB) and the per-cell UP current rising when fewer cells
-   share a pump's switches (up to +0.26 LSB at codes 5 and 21). The PFD reset
-   adds a nearly constant -0.20 to +0.05 LSB. Cascoded unit cells and
-   per-cell switch pairs are the fixes to try on the pump bench before the
-   pump is drawn. The deck gives +0.13 to +0.16 LSB at code 21 at tt, half of
-   the lock bench's +0.31, and the rest is not yet explained.
+5.12 Lock position moves with the code
+   On the first-cut schematic the pumps and PFDs alone locked 0.25 to 0.40
+   LSB apart over codes 0, 5, 8, 11, 16, 21 and 27 (design deck position at
+   tt, slow and fast, cp at 0.65 and 1.05 V). The unit sources' finite output
+   resistance made their current sag under the cp ripple of long pulses and
+   rise when fewer cells shared a pump's switches, and short UP pulses lost
+   charge (5.8). Each unit source now has a cascode (vcasp and vcasn from the
+   bias cell, placing the sources about 0.1 V above saturation), and the
+   spread is 0.10 to 0.20 LSB at the three corners and both window ends
+   (same deck, schematic). Two smaller parts remain: in the quiet half vrep
+   sits 20 to 51 mV below cp at codes 5 to 27, a dynamic offset of the slow
+   dump buffer, and at 1.05 V UP exceeds DN by 0.06 to 0.12 LSB on the pump
+   with the long UP pulse.
+
+5.13 Cascode gates kicked by the sum nodes
+   In a 1.8 ns DN pulse at tt vcasn fell 14 mV and the cell current dipped
+   by about 1 percent for 0.5 ns, because the diode that sets vcasn has about
+   16 kOhm of impedance. MOS capacitors of W=10 L=10 (two) hold both cascode
+   gates. Their effect alone was not measured.
+
+5.14 Replica and dump amplifiers rectify the cp ripple
+   cp swings about 0.25 V during long pulses, and both amplifiers took it
+   straight at their inputs, so DN came out 1.3 to 1.9 percent under UP at
+   codes 5 and 21. Their cp inputs now come through a 90 kOhm and 1 pF
+   average (cpavg), which cut the position spread at tt from 0.26 and 0.24 to
+   0.13 and 0.10 LSB.
+
+5.15 Loop gain at the bottom of the Kvco range
+   icp_scale gave (0.6 + 0.1 k) x 1.2 mA, so Icp x Kvco could reach only
+   0.906 of nominal at 84 MHz/V, the fast corner's slope at 0.65 V. The fixed
+   part of the reference resistor is seven units instead of six, so the
+   ladder runs from 0.7 to 1.38 of nominal (bias deck at tt) and nominal is
+   k = 3. The logic bench now runs every scenario on the plant of each corner,
+   and the fast corner's kvco_low case calibrates to 1.007 of nominal.
 
 6. Netlists and benches
 =======================
@@ -309,14 +338,32 @@ its fix, block by block. A failure whose fix is still open says so.
    the lock-window and icp_scale checks. Narrower widths and count errors
    computed once bring it to 3,100.
 
-7.4 Loop gain at the bottom of the Kvco range (open)
-   icp_scale tops out at 1.3 times 1.2 mA, so Icp times Kvco stays within 6
-   percent of nominal only for Kvco down to about 87 MHz/V at the lock point.
-   At 84 MHz/V, the fast corner's slope at 0.65 V, the best is 0.906 of
-   nominal (logic bench, manual kvco case). Band search keeps the lock point
-   near the window's centre, where Kvco is 109 to 120 MHz/V at the three
-   corners (bench model), so no corner reaches this case. A wider icp_scale
-   range in the bias cell would close it.
+7.4 Loop gain at the bottom of the Kvco range
+   icp_scale topped out at 1.3 times nominal, so Icp times Kvco stayed within
+   6 percent of nominal only for Kvco down to about 87 MHz/V at the lock
+   point. The ladder now runs from 0.7 to 1.38 (5.15), and the sequencer and
+   the model choose k by (7 + k) x delta.
+
+7.5 Loop-gain check against the absolute pump current
+   The logic bench compared Icp x Kvco with 1.2 mA x 120 MHz/V. The bias holds
+   Icp x R over corners and not Icp, so on the fast corner's plant (Icp 24
+   percent high, R 16 percent low) every calibrated case failed at 1.12 to
+   1.20 of nominal. The check now takes Icp relative to its nominal step,
+   which is what the calibration sets, and prints the absolute product as a
+   note. The oscillator_low and oscillator_high cases place the bands 3
+   percent beyond reach of each plant, instead of fixed scale factors that
+   left the fast corner's highest band still able to reach 2.0 GHz.
+
+7.6 Calibration 8 percent off at the slow corner (open, listed miss)
+   On the slow corner's plant the calibration measures 103.8 MHz/V between
+   the presets at 0.85 and 1.05 V, while Kvco at the lock point (0.94 V) is
+   109.1 MHz/V, because the slope falls from 112 to 94 MHz/V over the lock
+   window. With 10 percent steps it then picks k = 5, and Icp x Kvco lands at
+   1.083 of nominal against the 6 percent target (logic bench, cold_start_walk
+   on the slow plant). The model's bandwidth and peaking rows are met at slow
+   with this choice (bench model). The case stays in the logic bench as a
+   listed miss. Finer icp_scale steps, or presets 0.1 V either side of the
+   predicted lock voltage, would close it.
 
 8. Model
 ========
@@ -367,4 +414,34 @@ its fix, block by block. A failure whose fix is still open says so.
    pump pulse flows, and the lock bench does not step the code, so its effect
    on the charge has not been measured. The pump bench will run the four
    coarse steps.
+
+10. Pump layout
+===============
+
+10.1 Sources too far from the well taps
+   With the unit sources in one row, the PMOS diffusion of the row below the
+   sources lay more than 15 um from the n-tap ring (latch-up rule LU.3). An
+   n-tap strip with first metal runs between the rows.
+
+10.2 Floating dummies
+   The NMOS dummies' shared drain and source track was not tied to vss, so
+   four dummies floated and LVS kept them as devices. The track now reaches
+   the dummy's tie wire.
+
+10.3 Stale Magic cell
+   The script loaded the pump.mag left by its previous run, and Magic refused
+   every placement onto the old instances. This went unseen while the
+   floorplan stayed the same, because only the GDS was deleted before a run.
+   The script deletes pump.mag before it loads the cell.
+
+10.4 Dummy rows and the tap distance
+   The dummy rows above and below each source row put the sources more than
+   15 um from the tap rings. Tap strips lie between the rows, at the same
+   distance on both sides of each source row.
+
+10.5 Cascode bias of the pump-alone deck
+   The first diode devices of the deck's cascode bias could not carry 75 uA
+   and vcasp went to -155 V at the operating point. Smaller diodes (LVT PMOS
+   W=1 L=0.5, NMOS W=2 L=1) set it, and the narrower PMOS diode cut the UP
+   window at slow from 3.1 to 2.0 percent on the schematic.
 

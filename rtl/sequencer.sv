@@ -45,7 +45,7 @@ module sequencer (
     localparam int SEARCH_MISS       = 12;
 
     // At 1.2 mA and 120 MHz/V the 0.2 V preset step moves an 8192-cycle count by
-    // 98.304, and Icp is (6 + k) / 10 of 1.2 mA, so (6 + k) x delta meets 983.04.
+    // 98.304, and Icp is (7 + k) / 10 of 1.2 mA, so (7 + k) x delta meets 983.04.
     localparam int ICP_TARGET_MILLI  = 983_040;
     localparam int CAL_MIN_DELTA     = 16;
     localparam int CAL_MAX_DELTA     = 511;
@@ -165,8 +165,8 @@ module sequencer (
     assign window_low_margin  = 24'(cal_offset) * 24'sd2 + 24'(cal_delta) * 24'(steps_above_low);
     assign window_high_margin = 24'(cal_delta) * 24'(steps_below_high) - 24'(cal_offset) * 24'sd2;
 
-    // (6 + k) x delta x 125 against the target over 8, to keep the product narrow
-    assign select_product = 20'(cal_delta[8:0]) * (20'd6 + 20'(select_index)) * 20'd125;
+    // (7 + k) x delta x 125 against the target over 8, to keep the product narrow
+    assign select_product = 20'(cal_delta[8:0]) * (20'd7 + 20'(select_index)) * 20'd125;
     assign select_error   = select_product >= 20'(ICP_TARGET_MILLI / 8)
                           ? select_product - 20'(ICP_TARGET_MILLI / 8)
                           : 20'(ICP_TARGET_MILLI / 8) - select_product;
@@ -224,7 +224,7 @@ module sequencer (
                     low_valid_next  = 1'b0;
                     high_valid_next = 1'b0;
                     calibrated_next = 1'b0;
-                    icp_scale_next  = 3'd4;
+                    icp_scale_next  = 3'd3;
                 end
 
             // ---- band search, one bit a window ----------------------------------
@@ -386,7 +386,7 @@ module sequencer (
             match_run    <= '0;
             calibrated   <= 1'b0;
             band         <= 3'b100;
-            icp_scale    <= 3'd4;
+            icp_scale    <= 3'd3;
         end else begin
             state        <= state_next;
             timer        <= timer_next;

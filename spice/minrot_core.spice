@@ -21,7 +21,7 @@ xpfdc    phi0 phi180 div2q coarse enable watch upp dnp upq dnq arm strobe pair_e
 * estimated wire loads, 60 um of met2 from the PFDC to both PFDs and to retime
 cwarm    arm    vss  9f
 cwstrobe strobe vss  9f
-* estimated wire loads, 40 um of met2 from each PFD to the pumps
+* estimated wire loads, 40 um of met2 from each PFD to the pump drivers
 cwupp    upp    vss  6f
 cwupbp   upbp   vss  6f
 cwdnp    dnp    vss  6f
@@ -38,11 +38,22 @@ xdecode  q0 q1 q2 q3 coarse sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9
 +        sel10 sel11 sel12 sel13 sel14 sel15 vdd vss                   decode
 
 * ---- pumps, bias and filter ----------------------------------------------------
-xpump    upp upbp dnp dnbp upq upbq dnq dnbq sel0 sel1 sel2 sel3 sel4 sel5 sel6
-+        sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cp vrep ibp ibn
-+        repmid vdd vss                                                pump
+xpumpdrv upp upbp dnp dnbp upq upbq dnq dnbq gupp gupbp gdnp gdnbp gupq gupbq
++        gdnq gdnbq vdd vss                                            pumpdrv
+* estimated wire loads, the switch gates from the drivers into the drawn pump
+cwgupp   gupp   vss  10f
+cwgupbp  gupbp  vss  10f
+cwgdnp   gdnp   vss  10f
+cwgdnbp  gdnbp  vss  10f
+cwgupq   gupq   vss  10f
+cwgupbq  gupbq  vss  10f
+cwgdnq   gdnq   vss  10f
+cwgdnbq  gdnbq  vss  10f
+xpump    gupp gupbp gdnp gdnbp gupq gupbq gdnq gdnbq sel0 sel1 sel2 sel3 sel4
++        sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cp vrep
++        ibp ibn vcasp vcasn repmid vdd vss                            pump
 xbias    icp_scale0 icp_scale1 icp_scale2 ibias ibp ibn vrep cp vmid
-+        preset_sel0 preset_sel1 preset_sel2 repmid vdd vss            bias
++        preset_sel0 preset_sel1 preset_sel2 repmid vcasp vcasn vdd vss bias
 xlpf     cp vctrl vmid preset vdd vss                                  lpf
 
 * ---- oscillator -----------------------------------------------------------------

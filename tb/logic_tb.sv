@@ -12,6 +12,7 @@ module logic_tb;
     localparam real    LOOP_GAIN_LIMIT = 0.06;
     localparam real    ICP_NOMINAL_A   = 1.2e-3;
     localparam real    KVCO_NOMINAL    = 120.0e6;
+    localparam int     NOMINAL_SCALE   = 3;
     localparam int     CENTRE_PRESET   = 3;
 
     // ---- logic and plant ------------------------------------------------------------
@@ -182,13 +183,15 @@ module logic_tb;
         check(code === goal, $sformatf("code %0d, not %0d, after %0.0f us", code, goal, timeout_us));
     endtask
 
-    // Icp x Kvco at the lock point, against 1.2 mA x 120 MHz/V
+    // Icp x Kvco at the lock point against 120 MHz/V, with Icp taken relative to
+    // its nominal step, because the bias holds Icp x R and not Icp over corners
     task automatic check_loop_gain();
-        real kvco, ratio;
-        kvco  = loop.kvco_at(band, loop.vctrl);
-        ratio = loop.plant_icp_a(icp_scale) * kvco / (ICP_NOMINAL_A * KVCO_NOMINAL);
-        note($sformatf("band %0d, vctrl %0.3f V, Kvco %0.1f MHz/V, icp_scale %0d, loop gain %0.3f of nominal",
-                       band, loop.vctrl, kvco / 1.0e6, icp_scale, ratio));
+        real kvco, ratio, absolute;
+        kvco     = loop.kvco_at(band, loop.vctrl);
+        ratio    = loop.plant_icp_a(icp_scale) / loop.plant_icp_a(NOMINAL_SCALE) * kvco / KVCO_NOMINAL;
+        absolute = loop.plant_icp_a(icp_scale) * kvco / (ICP_NOMINAL_A * KVCO_NOMINAL);
+        note($sformatf("band %0d, vctrl %0.3f V, Kvco %0.1f MHz/V, icp_scale %0d, loop gain %0.3f of nominal (Icp x Kvco %0.3f)",
+                       band, loop.vctrl, kvco / 1.0e6, icp_scale, ratio, absolute));
         check(abs_real(ratio - 1.0) <= LOOP_GAIN_LIMIT,
               $sformatf("Icp x Kvco at %0.3f of nominal", ratio));
     endtask
@@ -345,8 +348,8 @@ module logic_tb;
         end
         $display("scenario %s", scenario);
         if      (scenario == "cold_start_walk")   cold_start_walk();
-        else if (scenario == "oscillator_low")    calibration_fails(0.9);
-        else if (scenario == "oscillator_high")   calibration_fails(1.15);
+        else if (scenario == "oscillator_low")    calibration_fails(0.97 * loop.PLANT_TARGET_HZ / loop.table_hz(loop.PLANT_BANDS - 1, 1.25));
+        else if (scenario == "oscillator_high")   calibration_fails(1.03 * loop.PLANT_TARGET_HZ / loop.table_hz(0, 0.45));
         else if (scenario == "band_boundary")     band_boundary();
         else if (scenario == "kvco_low")          kvco_end(loop.PLANT_KVCO_LOW_HZ_PER_V);
         else if (scenario == "kvco_high")         kvco_end(loop.PLANT_KVCO_HIGH_HZ_PER_V);

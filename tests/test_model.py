@@ -285,7 +285,7 @@ class PickTest(unittest.TestCase):
         self.assertEqual(result.presets, (2, 4))
         self.assertFalse(result.failed)
         self.assertAlmostEqual(result.lock_vctrl_v, 0.75 + 0.2 * 92 / 100)
-        self.assertEqual(result.icp_scale, 4)
+        self.assertEqual(result.icp_scale, 3)
         self.assertEqual(logic.calibrate(lambda preset: 8100 + 50 * preset, counter, 518).presets, (0, 2))
         self.assertEqual(logic.calibrate(lambda preset: 8100 + 50 * preset, counter, 506).presets, (4, 6))
         flat = {2: 8190, 4: 8200}
@@ -294,9 +294,10 @@ class PickTest(unittest.TestCase):
         self.assertTrue(logic.calibrate(high.get, counter, 512).failed)
 
     def test_icp_scale(self):
-        self.assertEqual(logic.choose_icp_scale(120e6), 4)
-        self.assertEqual(logic.choose_icp_scale(120e6 / 1.3), 7)
-        self.assertEqual(logic.choose_icp_scale(120e6 / 0.7), 1)
+        self.assertEqual(logic.choose_icp_scale(120e6), 3)
+        self.assertEqual(logic.choose_icp_scale(120e6 / 1.3), 6)
+        self.assertEqual(logic.choose_icp_scale(84e6), 7)
+        self.assertEqual(logic.choose_icp_scale(120e6 / 0.8), 1)
         self.assertEqual(logic.choose_icp_scale(120e6 / 0.2), 0)
 
     def test_presets_bracket(self):

@@ -14,19 +14,19 @@ vsupb vddb 0 dc {vdd}
 vgnd  vss  0 dc 0
 
 * ---- bias with the pump, all 16 cells on pump P, UP on cp --------------------
-vk0 icp_scale0 0 dc 0
-vk1 icp_scale1 0 dc 0
-vk2 icp_scale2 0 dc {vdd}
+vk0 icp_scale0 0 dc {vdd}
+vk1 icp_scale1 0 dc {vdd}
+vk2 icp_scale2 0 dc 0
 vps0 preset_sel0 0 dc {vdd}
 vps1 preset_sel1 0 dc {vdd}
 vps2 preset_sel2 0 dc 0
 xb icp_scale0 icp_scale1 icp_scale2 ibias ibp ibn vrep cp vmid preset_sel0 preset_sel1
-+ preset_sel2 repmid vddb vss bias
++ preset_sel2 repmid vcasp vcasn vddb vss bias
 * stand-in for the oscillator's diode-connected tail reference, estimated
 xload ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5
 vcp cp 0 dc 0.85
 xp vdd vss vss vdd vss vdd vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ cp vrep ibp ibn repmid vdd vss pump
++ cp vrep ibp ibn vcasp vcasn repmid vdd vss pump
 
 * ---- filter resistor, read from a filter copy with cp driven -----------------
 vcpl cpl 0 dc 0.85 ac 1
@@ -46,10 +46,11 @@ vt2 st2 0 dc 0 pwl(0 0 {2*tstep} 0 {2*tstep+tedge} {vdd} {3*tstep} {vdd} {3*tste
 rt0 st0 tsel0 1k
 rt1 st1 tsel1 1k
 rt2 st2 tsel2 1k
-xbt vss vss vdd ibiast ibpt ibnt vrept cpt vmidt tsel0 tsel1 tsel2 repmidt vdd vss bias
+xbt vdd vdd vss ibiast ibpt ibnt vrept cpt vmidt tsel0 tsel1 tsel2 repmidt vcaspt vcasnt vdd vss
++ bias
 xloadt ibiast ibiast vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5
 xpt vss vdd vss vdd vss vdd vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ cpt vrept ibpt ibnt repmidt vdd vss pump
++ cpt vrept ibpt ibnt vcaspt vcasnt repmidt vdd vss pump
 vpret spre 0 dc {vdd}
 rpret spre pret 200
 xlt cpt vctrlt vmidt pret vdd vss lpf
@@ -60,7 +61,7 @@ cvart vctrlt vss 1.9p
 * ---- start-up copy on a ramped supply ----------------------------------------
 vsups vdds 0 dc 0 pwl(0 0 1u {vdd})
 ecps cps 0 vdds 0 0.472
-xbs vss vss vdds ibiass ibps ibns vreps cps vmids vdds vdds vss cps vdds vss bias
+xbs vdds vdds vss ibiass ibps ibns vreps cps vmids vdds vdds vss cps vcasps vcasns vdds vss bias
 vibs ibiass ibiasl 0
 xloads ibiasl ibiasl vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5
 
@@ -111,16 +112,18 @@ foreach high 0 1
       end
     end
     set icp_prev = "$&icp_k"
-    if k = 4
+    if k = 3
       set icp_nominal = "$&icp_k"
       let icpr = icp_k*1e-6*$rf_v
       echo "icp_r_v = $&icpr"
     end
   end
 end
-alter vk2 dc = $&vsupply
+alter vk0 dc = $&vsupply
+alter vk1 dc = $&vsupply
+alter vk2 dc = 0
 
-* steps as a share of the nominal setting, k = 4
+* steps as a share of the nominal setting, k = 3
 let share_min = $step_min/$icp_nominal*100
 let share_max = $step_max/$icp_nominal*100
 echo "icp_step_min_pct = $&share_min"

@@ -18,7 +18,7 @@ vma vmida 0 dc 0.85
 vpre0 vpre0 0 dc 0
 
 * ---- settling copy, vmid from the bias cell at preset_sel 3 ------------------
-xb vss vss vdd ibias ibp ibn vrep cpb vmid vdd vdd vss cpb vdd vss bias
+xb vdd vdd vss ibias ibp ibn vrep cpb vmid vdd vdd vss cpb vcasp vcasn vdd vss bias
 vcpb cpb 0 dc 0.85
 * stand-in for the oscillator's diode-connected tail reference, estimated
 xload ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5

@@ -73,12 +73,24 @@ xdecode  code0 code1 code2 code3 code4 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 +        sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd vss        decode
 
 * ---- pump, bias and filter ---------------------------------------------------
-* vmeas carries the pump's charge into the filter. icp_scale is 4 and the
+* vmeas carries the pump's charge into the filter. icp_scale is 3 and the
 * preset is off.
-xpump    upp upbp dnp dnbp upq upbq dnq dnbq sel0 sel1 sel2 sel3 sel4 sel5 sel6
-+        sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cp vrep ibp ibn
-+        repmid vdd vss                                                pump
-xbias    vss vss vdd ibias ibp ibn vrep cp vmid vdd vss vss repmid vdd vss bias
+xpumpdrv upp upbp dnp dnbp upq upbq dnq dnbq gupp gupbp gdnp gdnbp gupq gupbq
++        gdnq gdnbq vdd vss                                            pumpdrv
+xpump    gupp gupbp gdnp gdnbp gupq gupbq gdnq gdnbq sel0 sel1 sel2 sel3 sel4
++        sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cp vrep
++        ibp ibn vcasp vcasn repmid vdd vss                            pump
+xbias    vdd vdd vss ibias ibp ibn vrep cp vmid vdd vss vss repmid vcasp vcasn
++        vdd vss                                                       bias
+* estimated wire loads, the switch gates outside the drawn pump
+cwgupp   gupp   vss  10f
+cwgupbp  gupbp  vss  10f
+cwgdnp   gdnp   vss  10f
+cwgdnbp  gdnbp  vss  10f
+cwgupq   gupq   vss  10f
+cwgupbq  gupbq  vss  10f
+cwgdnq   gdnq   vss  10f
+cwgdnbq  gdnbq  vss  10f
 vmeas    cp     cpf    dc 0
 xlpf     cpf vctrl vmid vss vdd vss                                    lpf
 * the oscillator's vctrl node from the oscillator bench (1.76 pF at tt)
@@ -222,7 +234,7 @@ foreach tag 065 105
   alter @vc4[pwl] = bit4v
   save v(ref_p) v(ref_q) v(phi0) v(phi180) v(cp) v(vrep) v(vctrl) v(arm) i(vmeas) i(vsup)
   save v(upp) v(dnp) v(upq) v(dnq) v(sel0) v(sel15)
-  save v(xpump.upbp_gate) v(xpump.dnp_gate) v(xpump.upbq_gate) v(xpump.dnq_gate)
+  save v(gupbp) v(gdnp) v(gupbq) v(gdnq)
   save v(xpump.upsum_p) v(xpump.dnsum_p) v(xpump.upsum_q) v(xpump.dnsum_q)
   save @m.xpump.xmup.msky130_fd_pr__pfet_01v8[id]  @m.xpump.xmupd.msky130_fd_pr__pfet_01v8[id]
   save @m.xpump.xmdp.msky130_fd_pr__nfet_01v8[id]  @m.xpump.xmdpd.msky130_fd_pr__nfet_01v8[id]
@@ -316,11 +328,11 @@ foreach tag 065 105
       let ton = -1
       let toff = -1
       if m = 0 | m = 2
-        meas tran ton when v(xpump.{$name}_gate)=$&half fall=1 td=$&td
-        meas tran toff when v(xpump.{$name}_gate)=$&half rise=1 td=$&ton
+        meas tran ton when v(g{$name})=$&half fall=1 td=$&td
+        meas tran toff when v(g{$name})=$&half rise=1 td=$&ton
       else
-        meas tran ton when v(xpump.{$name}_gate)=$&half rise=1 td=$&td
-        meas tran toff when v(xpump.{$name}_gate)=$&half fall=1 td=$&ton
+        meas tran ton when v(g{$name})=$&half rise=1 td=$&td
+        meas tran toff when v(g{$name})=$&half fall=1 td=$&ton
       end
       if ton < 0 | toff < 0
         let failed = 1

@@ -11,14 +11,24 @@ pump bench: cell currents, matching, compliance and net charge
 vsup     vdd   0  dc {vdd}
 vdrive   vdrv  0  dc {vdd}
 vgnd     vss   0  dc 0
-xb vss vss vdd ibias ibp ibn vrep cp vmid vdd vdd vss repmid vdd vss bias
+xb vdd vdd vss ibias ibp ibn vrep cp vmid vdd vdd vss repmid vcasp vcasn vdd vss bias
 * stand-in for the oscillator's diode-connected tail reference, estimated
 xload ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5
 
 * ---- pump, cp held by a source -----------------------------------------------
 vcp cp 0 dc {vcp}
-xp upp upbp dnp dnbp upq upbq dnq dnbq s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
-+ cp vrep ibp ibn repmid vdd vss pump
+xp gupp gupbp gdnp gdnbp gupq gupbq gdnq gdnbq s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13
++ s14 s15 cp vrep ibp ibn vcasp vcasn repmid vdd vss pump
+xd upp upbp dnp dnbp upq upbq dnq dnbq gupp gupbp gdnp gdnbp gupq gupbq gdnq gdnbq vdd vss pumpdrv
+* estimated wire loads, the switch gates outside the drawn pump
+cwgupp   gupp   0  10f
+cwgupbp  gupbp  0  10f
+cwgdnp   gdnp   0  10f
+cwgdnbp  gdnbp  0  10f
+cwgupq   gupq   0  10f
+cwgupbq  gupbq  0  10f
+cwgdnq   gdnq   0  10f
+cwgdnbq  gdnbq  0  10f
 
 * ---- PFD outputs -------------------------------------------------------------
 * Every control comes from a copy of the PFD's W=3/1.5 output inverter on its
@@ -227,8 +237,8 @@ foreach tag 065 085 105
   echo "pump_power_cp{$tag}_mw = $&psup"
   echo "pfd_drive_power_cp{$tag}_uw = $&pdrive"
   foreach gate upp upbp dnp dnbp upq upbq dnq dnbq
-    meas tran trise trig v(xp.{$gate}_gate) val=$low10 rise=1 td=32n targ v(xp.{$gate}_gate) val=$high90 rise=1 td=32n
-    meas tran tfall trig v(xp.{$gate}_gate) val=$high90 fall=1 td=32n targ v(xp.{$gate}_gate) val=$low10 fall=1 td=32n
+    meas tran trise trig v(g{$gate}) val=$low10 rise=1 td=32n targ v(g{$gate}) val=$high90 rise=1 td=32n
+    meas tran tfall trig v(g{$gate}) val=$high90 fall=1 td=32n targ v(g{$gate}) val=$low10 fall=1 td=32n
     if trise > $edge
       set edge = "$&trise"
     end
