@@ -171,7 +171,9 @@ coarse transitions with the reference moved 100 ps either side from the code
 change on (a lasting step, the harder reading), a missing reference
 pulse at codes 5 and 21, and the cold start with the logic's band search and
 calibration. Bench model measures every parameter from block runs at the same
-corner. The table below gives them (schematic and model, bench model at each corner in the CI run on commit 5e54972). The
+corner. The table below gives them (model, from the schematics with the pump
+extracted from its layout, bench model at each corner in the CI run on commit
+f9c85ed). The
 noise figures are estimates from .noise at bias points over the oscillator's
 cycle weighted by its impulse sensitivity, and from .noise of the pump cells,
 because ngspice has no periodic noise analysis.
@@ -183,20 +185,20 @@ lock band, lock vctrl (V)                              4, 0.802        6, 0.939 
 Kvco at lock (MHz/V)                                   119.9           109.4           115.4
 Kvco at 0.65 and 1.05 V (MHz/V)                        111.0, 121.5    111.6, 93.6     83.6, 115.9
 vctrl node capacitance (pF)                            1.783           1.210           1.946
-Icp at icp_scale 4 (mA)                                1.190           0.944           1.488
-UP to DN mismatch (percent)                            -0.0007         -0.005          -0.003
+Icp at icp_scale 3 (mA)                                1.206           0.951           1.517
+UP to DN mismatch (percent)                            +0.0001         -0.004          -0.001
 filter R with C1's channel, kit resistor alone (Ohm)   1816, 1600      2203, 1910      1508, 1340
 C1 (pF), C2 (pF), R3 (Ohm)                             200.8, 3.57,    186.8, 4.01,    213.4, 3.16,
                                                        4992            5943            4194
 PFD minimum pulse (ps)                                 207.0           271.5           161.4
 oscillator noise at 1 MHz (dBc/Hz), estimate           -113.0          -109.2          -101.4
 edge jitter of reference path and PFDs (fs), estimate  194             252             185
-icp_scale set by calibration                           4               6               4
-bandwidth (MHz)                                        8.09            8.51            8.09
-peaking (dB), phase margin (deg)                       0.95, 55.2      0.94, 54.6      0.86, 58.2
-jitter 10 kHz to 100 MHz (ps rms), estimate            0.51            0.58            0.61
-of which oscillator, pump (ps rms)                     0.14, 0.48      0.21, 0.53      0.44, 0.41
-worst one-LSB step, error left after 0.5 us (ps)       5.61            5.50            5.33
+icp_scale set by calibration                           3               5               3
+bandwidth (MHz)                                        8.19            8.54            8.25
+peaking (dB), phase margin (deg)                       0.97, 55.0      0.95, 54.5      0.86, 57.9
+jitter 10 kHz to 100 MHz (ps rms), estimate            0.48            0.56            0.58
+of which oscillator, pump (ps rms)                     0.13, 0.46      0.21, 0.51      0.44, 0.38
+worst one-LSB step, error left after 0.5 us (ps)       5.53            5.47            5.21
 cycle slips over the steps                             0               0               0
 =====================================================  ==============  ==============  ==============
 
@@ -342,15 +344,25 @@ listed in signoff/pending: the oscillator tail follows the bias cell's current
 9. Open items
 =============
 
-The dump buffer misses cp by up to 85 mV at the ends of the tuning window
-while it carries 1.2 mA (schematic, design deck benches/blocks/pump.sp at tt).
-The sixteen-cell pump's short UP pulses lose 22 to 25 fC (schematic, design
-deck benches/blocks/position.sp at tt, slow and fast), and the lock sits +0.34,
-+0.39 and +0.37 LSB from its code-21 place at tt, slow and fast (schematic,
-bench lock in the CI run on commit 5e54972), of which the position deck
-explains about half. The model and the transistors differ by 22.8 percent of
-a phase step at slow against the limit of 20 (same run). Icp times Kvco
-reaches only 0.906 of nominal at 84 MHz/V (RTL around the plant, a logic
-bench run with Kvco set by hand), a slope that the lock point does not reach
-at any corner. Each is recorded in doc/failures.rst. The device counts above are read from the
-netlists that `make netlists` builds.
+With the cascoded, extracted pump the lock run ends +0.40, +0.49 and
++0.36 LSB from its code-21 place at tt, slow and fast (limit 0.6), and the
+model and the transistors differ by 34.7, 60.8 and 24.6 percent of a
+phase step against 20 (bench lock in the CI run on commit f9c85ed). The
+first-cut pump gave +0.34 to +0.39 LSB and 11.8 to 22.8 percent. The reference
+offset falls toward its place in the first 200 ns and then creeps away again,
+and the 90 ns cp average at the replica and dump amplifiers is the suspect
+(doc/failures.rst 5.16). The closed-loop run costs 44.7, 42.0 and 48.3 CPU
+minutes against the specification's 30.
+
+Rotation INL stays within 0.6 LSB at every corner and mismatch sample, but
+misses the 0.3 LSB stretch row at slow (0.311) and fast (0.342). Each coarse
+half shows the same bow of about 0.2 LSB, whose cause is still open. The pump
+bench costs about 15 CPU minutes a run against the plan's 3, so CI's ten
+mismatch samples alone take about 165 CPU minutes (doc/failures.rst 6.15).
+
+On the slow corner's plant the calibration sets Icp x Kvco to 1.083 of
+nominal against its 6 percent target, because the slope between the presets
+is 5 percent under the slope at the lock point (logic bench, a listed miss,
+doc/failures.rst 7.6). The crossings have not been run again on the cascoded
+pump and the new bias cell. Each item is recorded in doc/failures.rst. The
+device counts above are read from the netlists that `make netlists` builds.

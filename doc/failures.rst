@@ -223,6 +223,21 @@ its fix, block by block. A failure whose fix is still open says so.
    k = 3. The logic bench now runs every scenario on the plant of each corner,
    and the fast corner's kvco_low case calibrates to 1.007 of nominal.
 
+5.16 Lock settles away from its place on the cascoded pump (open)
+   With the cascoded, extracted pump the lock run at tt ends +0.40 LSB from
+   its code-21 place with a hold wander of 4.0 ps, against +0.34 LSB and
+   1.75 ps on the first-cut pump, and the phase-step response differs from
+   the model's by 34.7 percent against 13.0 (bench lock at tt in the CI run
+   on commit f9c85ed; 60.8 percent and +0.49 LSB at slow). The reference offset falls from 125 to 41 ps in
+   the first 200 ns and then creeps back to 50 ps by 400 ns, while the model
+   settles within 4 ps. The suspect is the 90 ns cp average at the replica and
+   dump amplifiers' inputs (5.14), which lets UP and DN part for about 100 ns
+   each time cp moves. One lock run at tt with the average at 10 kOhm
+   (10 ns) gave 1.21 ps of wander and 23.4 percent, with the place still at
+   +0.42 LSB (signoff sim of bench lock, not kept, because the pump bench and
+   the other corners were not run with it). A shorter average, or none with
+   the ripple taken out another way, is the fix to carry on with.
+
 6. Netlists and benches
 =======================
 
@@ -316,6 +331,34 @@ its fix, block by block. A failure whose fix is still open says so.
    varactor's cosh out of range. Nodesets on the filter and bias nodes, with an
    .ic holding the filter, bring the position deck to its operating point at
    every corner.
+
+6.13 Pump bench charge follows cp
+   With the reference at each code's ideal place every cycle leaves a net
+   charge, whose mean current across R moves cp by tens of millivolts, and
+   the pumps' charge follows within about 20 ns. At tt a one-LSB move gave
+   121 fC in its first cycle and 142 fC once settled. The bench takes the
+   offsets and the charge per LSB both once cp has followed, and steps the
+   codes in order so that neighbouring charges are close, so the gain cancels
+   in their ratio. The calibration segment comes last, and its last two cycles
+   agree within 0.02 LSB.
+
+6.14 Pump bench settling after a code change
+   Three cycles after each code change at slow showed the first cycle off by
+   up to 20 fC, and the second within 1.3 fC (0.02 LSB) of the fourth, so one
+   settling cycle precedes each measured cycle.
+
+6.15 Pump bench over its CPU budget (open)
+   The pump bench costs 13.3, 13.4 and 14.9 CPU minutes at tt, slow and fast
+   (signoff sim, extracted pump) against the 3 that the plan gives a run, so
+   the three corners and ten samples take about 180 CPU minutes against 40.
+   Each window end is one transient of about 300 ns through 32 codes at two
+   cycles a code, at 1.2 to 1.5 CPU seconds a nanosecond on about 600
+   devices. Two cuts were made. The PFDC left the deck, because its flops
+   switch on every div2 edge (1.6 times faster without it), and Magic's
+   extraction has its fingers merged (1,033 devices to 176). With both cuts
+   the fast corner's run fell from about 52 to 15 CPU minutes. Candidates still open: selects from the deck instead of the decode cell
+   (176 devices that only switch at code changes), a shorter calibration
+   segment, and a larger maximum step once its accuracy is shown.
 
 7. Logic
 ========

@@ -20,57 +20,65 @@ minrot is a phase-rotating integer-N LC charge-pump PLL in SKY130 that clocks th
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 5e54972 with an empty HOME (8 cores). The circuits are the schematics (xschem netlists with junction areas and labelled wire-load estimates, no extracted layout). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit f9c85ed with an empty HOME (8 cores). The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
 
 | Row | Figure | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|---|
 | band_low | lowest frequency in the window (GHz) | at most 1.95 | 1.816 | 1.709 | 1.920 | schematic, vco |
 | band_high | highest frequency in the window (GHz) | at least 2.05 | 2.202 | 2.081 | 2.290 | schematic, vco |
 | band_overlap | smallest overlap of adjacent bands (MHz) | at least 10 | 38.1 | 20.6 | 44.2 | schematic, vco |
-| bandwidth_low, bandwidth_high | closed-loop bandwidth (MHz) | 5 to 12 | 8.09 | 8.51 | 8.09 | model, model |
-| peaking | closed-loop peaking (dB) | at most 1.5 | 0.95 | 0.94 | 0.86 | model, model |
-| jitter | integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 | 0.51 | 0.58 | 0.61 | model, model |
-| jitter_stretch | the same, stretch row | at most 1.0 | 0.51 | 0.58 | 0.61 | model, model |
-| step_settling | error left 0.5 us after a one-LSB step, worst of 64 and the shifted coarse steps (ps) | at most 12 | 5.61 | 5.50 | 5.33 | model, model |
+| bandwidth_low, bandwidth_high | closed-loop bandwidth (MHz) | 5 to 12 | 8.19 | 8.54 | 8.25 | model, model |
+| peaking | closed-loop peaking (dB) | at most 1.5 | 0.97 | 0.95 | 0.86 | model, model |
+| jitter | integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 | 0.48 | 0.56 | 0.58 | model, model |
+| jitter_stretch | the same, stretch row | at most 1.0 | 0.48 | 0.56 | 0.58 | model, model |
+| step_settling | error left 0.5 us after a one-LSB step, worst of 64 and the shifted coarse steps (ps) | at most 12 | 5.53 | 5.47 | 5.21 | model, model |
 | step_slips | cycle slips over the steps | 0 | 0 | 0 | 0 | model, model |
-| lock_typical, lock_corners | peak-to-peak reference-to-Phi0 offset, last 100 ns (ps) | at most 12 | 1.75 | 0.22 | 2.91 | schematic, lock |
-| lock_position_typical, lock_position_corners | reference place against code 21 (LSB) | at most 0.6 | +0.34 | +0.39 | +0.37 | schematic, lock |
-| power | supply power in lock (mW) | at most 36 | 17.7 | | | schematic, lock |
-| model_agreement | model against transistors after a phase step (percent of the step) | at most 20 | 13.0 | 22.8 | 11.8 | schematic and model, lock |
-| logic_bench, logic_scenarios | failed self-checks, scenarios run | 0, at least 5 | 0, 9 | | | RTL, logic |
+| reference_spur | 250 MHz spur from the pump current through the filter and Kvco, worst code (dBc) | at most -40 | -57.95 | -62.31 | -55.92 | extracted pump, pump |
+| rotation_inl | end-point INL over the 32 codes, worst of both window ends (LSB) | at most 0.6 | 0.294 | 0.311 | 0.342 | extracted pump, pump |
+| rotation_inl_mismatch | the same over ten mismatch samples at tt (LSB) | at most 0.6 | 0.259 to 0.350 | | | extracted pump, pump |
+| rotation_inl_stretch | the same, stretch row (LSB) | at most 0.3 | 0.294 | 0.311 (missed) | 0.342 (missed) | extracted pump, pump |
+| pump_window (signoff/pump.toml) | change of the UP and DN currents over cp 0.65 to 1.05 V (percent) | at most 2.5 | 0.69 | 1.77 | 0.40 | extracted pump, pump_alone |
+| lock_typical, lock_corners | peak-to-peak reference-to-Phi0 offset, last 100 ns (ps) | at most 12 | 4.03 | 1.24 | 5.06 | extracted pump, lock |
+| lock_position_typical, lock_position_corners | reference place against code 21 (LSB) | at most 0.6 | +0.40 | +0.49 | +0.36 | extracted pump, lock |
+| power | supply power in lock (mW) | at most 36 | 18.4 | | | extracted pump, lock |
+| model_agreement | model against transistors after a phase step (percent of the step) | at most 20 | 34.7 | 60.8 | 24.6 | extracted pump and model, lock |
+| logic_bench, logic_scenarios | failed self-checks, scenarios run on the three corners' plants | 0, at least 5 | 0, 27 | | | RTL, logic |
 | logic_reset | outputs unknown after reset | 0 | 0 | | | RTL, reset |
-| reference_spur, rotation_inl, rotation_inl_mismatch | | | pending | | | no drawn pump yet |
 | flow rows | | | pending | | | no flow script yet |
 | retime_torn_codes, retime_glitches (project rows) | torn codes, glitches over the coarse and fine steps | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, retime |
 | pfdc_release_early, pfdc_release_late (project rows) | PFD release after the arming edge (ns) | 0.9 to 1.1 | 1.012 to 1.015 | 0.996 to 0.999 | 1.015 to 1.017 | schematic, pfdc |
 | pfdc_pairing_errors (project row) | wrong pairings over the four coarse steps, reference 100 ps either side | 0 | 0 | 0 | 0 | schematic, pfdc |
 
-The lock run starts at code 21 with the reference one LSB late and the divider's state set by initial conditions, after two 16 ns open-loop runs on the same deck find the band and the lock voltage. It then runs 400 ns closed-loop with trap and steps of at most 10 ps. The offsets are those of a noiseless transient, so they are settling and ripple, not random jitter. The three planted faults (two oscillator bank bits swapped, the filter resistor drawn at half width, watch raised during acquisition) each turn their row from pass to fail in the same run. The oscillator bench and the model bench also gave the figures below.
+The pump is drawn in Magic (`layout/pump.tcl`): sixteen cascoded unit cells and the replica in one common-centroid row with dummy columns at its ends and dummy rows above and below each source row, 403.0 x 121.8 um, DRC-clean in the kit's KLayout deck and in Magic's full rules and matched by LVS under `signoff run signoff/pump.toml`. The INL against code at tt, before (first-cut pump on the schematic, commit f7d1371) and after, is shown below.
+
+![Layout of the pump](doc/pump-layout.png)
+
+![Rotation INL against code at tt](doc/pump-inl-tt.png)
+
+The lock run starts at code 21 with the reference one LSB late and the divider's state set by initial conditions, after two 16 ns open-loop runs on the same deck find the band and the lock voltage. It then runs 400 ns closed-loop with trap and steps of at most 10 ps. The offsets are those of a noiseless transient, so they are settling and ripple, not random jitter. With the cascoded pump the lock settles away from its place and the model's response differs by more than before (doc/failures.rst 5.16), which is open. The four planted faults (two oscillator bank bits swapped, the filter resistor drawn at half width, watch raised during acquisition, and pump Q's DN wire in the drawn pump without its mirror) each turn their row or check from pass to fail in the same run. The logic bench lists one miss that does not count as a failure: on the slow corner's plant the calibration lands at 1.083 of nominal loop gain against its 6 percent target (doc/failures.rst 7.6). The oscillator bench and the model bench also gave the figures below.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lock band, lock vctrl on the lock deck (V) | 4, 0.822 | 6, 0.968 | 1, 0.991 |
-| Kvco at 0.65 and 1.05 V (MHz/V) | 111, 121 | 112, 93 | 84, 116 |
-| vctrl node capacitance (pF) | 1.76 | 1.21 | 1.91 |
-| supply pushing at the lock point (MHz/V) | -169 | -165 | -163 |
-| icp_scale set by the model's calibration | 4 | 6 | 4 |
-| phase margin (deg) | 55.2 | 54.6 | 58.2 |
-| jitter of oscillator and pumps, estimate (ps rms) | 0.14, 0.48 | 0.21, 0.53 | 0.44, 0.41 |
+| lock band, lock vctrl on the lock deck (V) | 4, 0.823 | 6, 0.968 | 1, 0.991 |
+| Kvco at 0.65 and 1.05 V (MHz/V) | 111, 121 | 112, 94 | 84, 116 |
+| vctrl node capacitance (pF) | 1.78 | 1.21 | 1.95 |
+| icp_scale set by the model's calibration, Icp there (mA) | 3, 1.21 | 5, 1.13 | 3, 1.52 |
+| phase margin (deg) | 55.0 | 54.5 | 57.9 |
+| jitter of oscillator and pumps, estimate (ps rms) | 0.13, 0.46 | 0.21, 0.51 | 0.44, 0.38 |
 
-![Lock transient at the typical corner, with the model's response](doc/lock-tt.png)
-
-The CPU minutes of each bench in that run are listed below. CI took 52 minutes of wall time and 181 CPU minutes on 8 cores, against the plan's budget of about 195 CPU minutes and CI's limit of 120 minutes. On a 2-core machine the same CPU time needs at least 91 minutes of wall time, which leaves little of CI's 120, and the three lock corners alone hold 104 CPU minutes of it. No 2-core run has been made.
+The CPU minutes of each bench in that run are listed below. CI took 109 minutes of wall time and 481 CPU minutes on 8 cores (exit 0, SIGNOFF OPEN for minrot and SIGNOFF PASS for the drawn pump; the host also ran one or two lock runs outside CI during it), against the plan's budget of about 195 CPU minutes and CI's limit of 120 minutes. The pump bench alone takes about 15 CPU minutes a run against the 3 of the plan, and its ten mismatch samples add about 165 (doc/failures.rst 6.15). On a 2-core machine the same CPU time needs at least 241 minutes of wall time, over CI's 120; no 2-core run has been made.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| vco | 3.8 | 3.6 | 4.0 |
-| retime | 3.0 | 8.5 | 3.0 |
-| pfdc | 1.5 | 1.5 | 1.7 |
-| model | 4.8 | 4.9 | 5.9 |
-| lock (closed run alone) | 34.5 (30.7) | 32.5 (29.1) | 37.4 (33.0) |
-| logic, reset | 0.4, under 0.1 | | |
+| vco | 4.3 | 4.1 | 4.4 |
+| retime | 4.1 | 13.3 | 3.8 |
+| pfdc | 2.2 | 2.1 | 2.5 |
+| model | 6.2 | 5.9 | 6.9 |
+| pump (ten samples at tt) | 15.2 (15.6 to 17.6) | 14.9 | 17.2 |
+| lock (closed run alone) | 49.5 (44.7) | 46.5 (42.0) | 53.9 (48.3) |
+| logic, reset | 1.3, under 0.1 | | |
 
-The closed-loop run takes 29 to 33 CPU minutes a corner on a shared host, on the 30 minutes that the specification allows for a run on transistors, even with the KLU solver and the shorter search.
+The closed-loop run takes over the 30 minutes that the specification allows for a run on transistors at every corner with the extracted pump (30.7 to 33.0 CPU minutes on the first-cut schematic pump).
 
 ## Running it
 
@@ -81,13 +89,15 @@ make setup lock
 make setup test
 ```
 
-`make test` runs the Tcl and Python unit tests, synthesises the logic with Yosys (failing on any latch), runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The project needs the `signoff` command, which judges every row of the specification. Only its last line `SIGNOFF PASS` is signed off. While items stay in `signoff/pending` its last line is `SIGNOFF OPEN`.
+`make test` runs the Tcl and Python unit tests, synthesises the logic with Yosys (failing on any latch), draws and extracts the pump, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The project needs the `signoff` command, which judges every row of the specification. Only its last line `SIGNOFF PASS` is signed off. While items stay in `signoff/pending` its last line is `SIGNOFF OPEN`.
 
 Other targets are listed below.
 
 | Target | What it runs |
 |---|---|
 | `make netlists` | xschem netlists of every leaf cell into `build/netlist/` |
+| `make layout` | the pump drawn in Magic by `layout/pump.tcl` into `build/layout/pump.gds` |
+| `make extracted` | Magic's extraction of the pump through `signoff extract`, with its fingers merged for the loop's benches |
 | `make lock CORNER=slow` | the closed loop at another corner |
 | `make lock-behavioural` | the same lock bench on behavioural blocks (loop values only) |
 | `make model CORNER=fast` | the block runs at one corner, then the model's rows and its phase-noise plot |
@@ -95,17 +105,20 @@ Other targets are listed below.
 | `make crossings` | every block's design deck at tt and at the four crossings, two at a time, into `build/crossings/results.md` (about 85 CPU minutes, outside CI) |
 | `make block DECK=benches/blocks/pfd.sp CORNER=tt` | one design deck of a block |
 | `signoff sim signoff/minrot.toml vco --corner tt` | one sign-off bench at one corner |
+| `signoff sim signoff/minrot.toml pump --corner tt --samples 0` | the pump bench at one corner without its mismatch samples |
+| `signoff run signoff/pump.toml` | the drawn pump alone: DRC, LVS, extraction and its window row |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | the fourteen leaf cells |
+| `xschem/` | the fifteen leaf cells |
+| `layout/` | the pump's Magic script |
 | `spice/` | the analog core above the leaves, and the coil model |
 | `rtl/`, `tb/` | the logic in SystemVerilog, its self-checking bench with the model's plant, its reset test |
 | `model/` | the phase-domain model in NumPy and SciPy |
-| `benches/` | sign-off benches (`vco.sp`, `pfdc.sp`, `model.tcl`, `lock.tcl`, `logic.tcl`, `reset.tcl`), their measurement code and the design decks of each block |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `benches/` | sign-off benches (`vco.sp`, `pfdc.sp`, `model.tcl`, `pump.tcl`, `lock.tcl`, `logic.tcl`, `reset.tcl`, `pump_alone.sp`), their measurement code and the design decks of each block |
+| `signoff/` | sign-off configurations (`minrot.toml` of kind models, `pump.toml` of kind analog for the drawn pump), the locked limits and the pending list |
 | `scripts/` | netlist, corner, crossing, CPU-time and plot helpers |
 | `tests/` | unit tests of the measurement code and the model, their cases, and the planted faults |
 | `doc/` | datasheet, design review, design failures, crossings and plots |
