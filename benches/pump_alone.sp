@@ -102,6 +102,7 @@ echo "up_window_pct = $&up_pct"
 echo "dn_window_pct = $&dn_pct"
 echo "window_pct = $&window_pct"
 echo "updn_pct = $&updn_pct"
+shell tclsh $ROOT/scripts/cpu_minutes.tcl
 .endc
 
 .end

@@ -235,8 +235,8 @@ switches of a pair are both on at every transition (PMOS gates cross at
 0.08 V, NMOS gates at 1.57 V). A replica cell with its switches held on sits in
 the middle of the array, and the bias cell's replica amplifier sets the sink
 gate ibn so that the replica's midpoint equals cp. The dump buffer holds vrep
-within 7 mV of cp over the lock window while it carries 1.2 mA (schematic, own
-DC deck at tt and slow). The cascode gates vcasp and vcasn come from the bias
+within 7 mV of cp over the lock window while it carries 1.2 mA (schematic, a
+DC deck at tt and slow that is not kept in the repository). The cascode gates vcasp and vcasn come from the bias
 cell and place each source about 0.1 V above saturation.
 
 7.1 Layout
@@ -252,7 +252,8 @@ neighbour on all four sides. The switch rows lie on the array's axis with
 pump Q's wiring the mirror of pump P's, and the replica's wires cross them on
 the axis. PMOS devices sit in an n-well inside an n-tap ring to vdd, NMOS
 devices inside a p-tap ring to vss. The figures of the drawn cell are given
-below (`signoff run signoff/pump.toml`, extracted layout).
+below (`signoff run signoff/pump.toml` in the CI run on commit f9c85ed,
+extracted layout).
 
 =====================================  ==========================================
 Parameter                              Value
@@ -289,7 +290,8 @@ over one cycle divided by the charge per LSB, taken from code 31 with the
 reference one LSB early. inl_lsb is the worst end-point INL over codes and
 window ends, and spur_dbc is 20 log10(Kvco V1 / 2 fref) with V1 the 250 MHz
 component of vctrl over the measured cycle. The figures are given below
-(signoff sim of bench pump, extracted pump, other cells schematic).
+(bench pump in the CI run on commit f9c85ed, extracted pump, other cells
+schematic).
 
 =====================================  ==============  ==============  ==============
 Figure                                 tt              slow            fast
@@ -299,7 +301,7 @@ inl_lsb (worst code, window end)       0.294 (21,      0.311 (7,       0.342 (21
 spur_dbc (worst code, window end)      -57.95 (24,     -62.31 (24,     -55.92 (24,
                                        1.05 V)         1.05 V)         1.05 V)
 Kvco at 0.65 and 1.05 V (MHz/V)        111.0, 121.5    111.6, 93.6     83.6, 115.9
-CPU minutes                            13.3            13.4            14.9
+CPU minutes                            15.2            14.9            17.2
 =====================================  ==============  ==============  ==============
 
 The first-cut pump (no cascodes, drivers inside the pump, commit f7d1371) gave

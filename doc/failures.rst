@@ -138,7 +138,7 @@ its fix, block by block. A failure whose fix is still open says so.
    of W=288 and W=80 keep the gate inside both pairs' range. vrep now stays
    within 7 mV of cp over 0.65 to 1.05 V at tt and slow, and within 15 mV
    (tt) and 36 mV (slow) at 0.45 V, where the supply limits the sinking side
-   (own DC deck, 1.2 mA either way, schematic). The output stage draws 0.6 to
+   (a DC deck with 1.2 mA either way, schematic, not kept in the repository). The output stage draws 0.6 to
    0.9 mA more.
 
 5.5 C1 lost 20 to 31 percent at 0.45 V
@@ -237,6 +237,12 @@ its fix, block by block. A failure whose fix is still open says so.
    +0.42 LSB (signoff sim of bench lock, not kept, because the pump bench and
    the other corners were not run with it). A shorter average, or none with
    the ripple taken out another way, is the fix to carry on with.
+
+5.17 INL bow in each coarse half (open)
+   Each coarse half shows the same bow, about +0.2 LSB at codes 5 to 7 and
+   21 to 23 and -0.09 LSB at codes 14 and 30, on the first-cut pump and on the
+   cascoded one alike (bench pump at tt). It is most of the INL, and it keeps
+   the stretch row (0.3 LSB) missed at slow and fast. Its cause is not found.
 
 6. Netlists and benches
 =======================
@@ -348,8 +354,8 @@ its fix, block by block. A failure whose fix is still open says so.
    settling cycle precedes each measured cycle.
 
 6.15 Pump bench over its CPU budget (open)
-   The pump bench costs 13.3, 13.4 and 14.9 CPU minutes at tt, slow and fast
-   (signoff sim, extracted pump) against the 3 that the plan gives a run, so
+   The pump bench costs 15.2, 14.9 and 17.2 CPU minutes at tt, slow and fast
+   (CI run on commit f9c85ed, extracted pump) against the 3 that the plan gives a run, so
    the three corners and ten samples take about 180 CPU minutes against 40.
    Each window end is one transient of about 300 ns through 32 codes at two
    cycles a code, at 1.2 to 1.5 CPU seconds a nanosecond on about 600
