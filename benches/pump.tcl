@@ -21,9 +21,9 @@ set window_centre 0.85
 set band_reach    0.12
 set icp_scale     3
 set settle        1
-set first_extra   6
+set first_extra   3
 set coarse_extra  4
-set calibration   10
+set calibration   6
 set max_step      20p
 set edge          60e-12
 set phi0_first    1e-9
@@ -124,8 +124,9 @@ proc segments {} {
 
 # Application time of every segment and the end of the last one. Codes below
 # 16 change in the quiet middle before Phi0, the others 2 ns later, so the
-# first coarse 1 segment is 2 ns longer. The bits follow the strobe by the
-# retime delay.
+# first coarse 1 segment is 2 ns longer. The selects follow the strobe by the
+# retime delay; decode's own delay is left out, as they change in the quiet
+# half either way.
 proc timeline {segments} {
     global period retime_delay
     set times {}
@@ -168,14 +169,20 @@ proc reference_wave {segments times stop} {
     return [pwl $points]
 }
 
-# Inverted level of one code bit, for the inverter that stands in for the
-# retime output stage.
-proc bit_wave {segments times bit} {
+# Select of one cell for a code, as decode gives it: the first code cells of
+# the array for codes below 16, and the cells from code - 16 up for the others.
+proc select {code cell} {
+    expr {$code < 16 ? $cell < $code : $cell >= $code - 16}
+}
+
+# Inverted select of one cell, for the inverter that stands in for decode's
+# output gate.
+proc select_wave {segments times cell} {
     global edge vdd
     set level {}
     set points {}
     foreach segment $segments time $times {
-        set next [expr {(([dict get $segment code] >> $bit) & 1) ? 0 : $vdd}]
+        set next [expr {[select [dict get $segment code] $cell] ? 0 : $vdd}]
         if {$level eq ""} {
             lappend points 0 $next
         } elseif {$next != $level} {
@@ -233,11 +240,11 @@ proc deck {name vcp capacitance segments times stop} {
         lappend lines [format "r%-11s s%-11s %s 1k" $net $net $net]
     }
 
-    lappend lines "" "* ---- code bits, each from an inverter the size of the retime output stage"
-    for {set bit 0} {$bit < 5} {incr bit} {
-        lappend lines "vc$bit      s$bit       0 [bit_wave $segments $times $bit]"
-        lappend lines "xcp$bit     code$bit    s$bit vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68"
-        lappend lines "xcn$bit     code$bit    s$bit 0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=0.84"
+    lappend lines "" "* ---- cell selects, each from an inverter about the strength of decode's OAI21"
+    for {set cell 0} {$cell < 16} {incr cell} {
+        lappend lines [format "vs%-9s ss%-9s 0 %s" $cell $cell [select_wave $segments $times $cell]]
+        lappend lines [format "xsp%-8s sel%-8s ss%s vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26" $cell $cell $cell]
+        lappend lines [format "xsn%-8s sel%-8s ss%s 0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=0.84" $cell $cell $cell]
     }
 
     lappend lines "" "* ---- reference path and detectors"
@@ -254,12 +261,6 @@ proc deck {name vcp capacitance segments times stop} {
     foreach {net value} {ref_r 8f phi0 3f phi180 3f upp 2f dnp 2f upq 2f dnq 2f} {
         lappend lines [format "cin%-9s %-11s 0 %s" $net $net $value]
     }
-
-    lappend lines "" "* ---- code path"
-    set nets [dict create vdd vdd vss 0]
-    for {set bit 0} {$bit < 5} {incr bit} { dict set nets code$bit code$bit }
-    for {set cell 0} {$cell < 16} {incr cell} { dict set nets sel$cell sel$cell }
-    lappend lines [parameters::instance xdecode decode $nets]
 
     lappend lines "" "* ---- pump drivers, pumps, bias and filter"
     set drive {upp upbp dnp dnbp upq upbq dnq dnbq}

@@ -283,9 +283,12 @@ The pump bench (benches/pump.tcl) finds the lock band, measures Kvco at vctrl
 transient at each end of the lock window through all 32 codes in order, one
 settling cycle and one measured cycle a code. The reference, Phi0 and Phi180
 reach refbuf and the PFDs through source impedances with edges at the code's
-ideal place, the code bits change in the quiet half, and arm is released as
-the PFDC releases it (the PFDC itself is left out of the deck, because its
-flops switch on every div2 edge). The lock offset of a code is its net charge
+ideal place, the sixteen selects change in the quiet half from inverters that
+stand in for decode's output gates, and arm is released as the PFDC releases
+it (the PFDC and decode are left out of the deck, because the PFDC's flops
+switch on every div2 edge and decode's 176 devices switch only at code
+changes; both are in the lock bench). The step is at most 20 ps, because
+larger steps moved the INL by up to 0.08 LSB (doc/failures.rst 6.16). The lock offset of a code is its net charge
 over one cycle divided by the charge per LSB, taken from code 31 with the
 reference one LSB early. inl_lsb is the worst end-point INL over codes and
 window ends, and spur_dbc is 20 log10(Kvco V1 / 2 fref) with V1 the 250 MHz
@@ -360,7 +363,7 @@ Rotation INL stays within 0.6 LSB at every corner and mismatch sample, but
 misses the 0.3 LSB stretch row at slow (0.311) and fast (0.342). Each coarse
 half shows the same bow of about 0.2 LSB, whose cause is still open. The pump
 bench costs about 15 CPU minutes a run against the plan's 3, so CI's ten
-mismatch samples alone take about 165 CPU minutes (doc/failures.rst 6.15).
+mismatch samples alone take about 165 CPU minutes (doc/failures.rst 6.16).
 
 On the slow corner's plant the calibration sets Icp x Kvco to 1.083 of
 nominal against its 6 percent target, because the slope between the presets

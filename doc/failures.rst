@@ -223,20 +223,24 @@ its fix, block by block. A failure whose fix is still open says so.
    k = 3. The logic bench now runs every scenario on the plant of each corner,
    and the fast corner's kvco_low case calibrates to 1.007 of nominal.
 
-5.16 Lock settles away from its place on the cascoded pump (open)
-   With the cascoded, extracted pump the lock run at tt ends +0.40 LSB from
+5.16 Lock settles away from its place on the cascoded pump
+   With the cascoded, extracted pump the lock run at tt ended +0.40 LSB from
    its code-21 place with a hold wander of 4.0 ps, against +0.34 LSB and
-   1.75 ps on the first-cut pump, and the phase-step response differs from
+   1.75 ps on the first-cut pump, and the phase-step response differed from
    the model's by 34.7 percent against 13.0 (bench lock at tt in the CI run
-   on commit f9c85ed; 60.8 percent and +0.49 LSB at slow). The reference offset falls from 125 to 41 ps in
-   the first 200 ns and then creeps back to 50 ps by 400 ns, while the model
-   settles within 4 ps. The suspect is the 90 ns cp average at the replica and
-   dump amplifiers' inputs (5.14), which lets UP and DN part for about 100 ns
-   each time cp moves. One lock run at tt with the average at 10 kOhm
-   (10 ns) gave 1.21 ps of wander and 23.4 percent, with the place still at
-   +0.42 LSB (signoff sim of bench lock, not kept, because the pump bench and
-   the other corners were not run with it). A shorter average, or none with
-   the ripple taken out another way, is the fix to carry on with.
+   on commit f9c85ed; 60.8 percent and +0.49 LSB at slow). The reference
+   offset fell from 125 to 41 ps in the first 200 ns and then crept back to
+   50 ps by 400 ns, while the model settled within 4 ps. The 90 ns cp average
+   at the replica and dump amplifiers' inputs (5.14) let UP and DN part for
+   about 100 ns each time cp moved. The average is now 10 kOhm and 1 pF
+   (10 ns), which still takes the 250 MHz ripple down 16 times. The lock
+   bench then gave a hold wander of 1.21, 0.94 and 3.04 ps, positions of
+   +0.42, +0.53 and +0.36 LSB and agreement of 23.4, 44.7 and 16.0 percent
+   at tt, slow and fast (signoff sim of bench lock, working tree before
+   commit). The creep is gone; the slower start of the deck at slow (6.11)
+   is not. The pump bench gave INL of 0.316, 0.263 and 0.376 LSB at tt, slow
+   and fast (signoff sim of bench pump, samples left out), against 0.307 at
+   tt with the 90 ns average on the same bench.
 
 5.17 INL bow in each coarse half (open)
    Each coarse half shows the same bow, about +0.2 LSB at codes 5 to 7 and
@@ -331,14 +335,27 @@ its fix, block by block. A failure whose fix is still open says so.
    (5.10) are candidates for the third attempt, since the model takes the DC
    Kvco and lumps the channel into R.
 
-6.12 Operating point of the pump decks
+6.12 Model agreement, third attempt (open)
+   The third attempt removed the lock's creep on the cascoded pump (5.16),
+   which took agreement from 34.7, 60.8 and 24.6 to 23.4, 44.7 and 16.0
+   percent at tt, slow and fast. At slow the deck holds its offset within
+   4 ps of the step for the first 25 ns after enable and then settles over
+   about 100 ns with no undershoot, while the model moves at once and
+   undershoots by 9 ps; tt shows the same at half the size. The model's Icp,
+   Kvco, filter and vctrl node come from the same deck, so the part that the
+   model leaves out is in the start: the PFDC's release, the pump's first
+   pulses after enable and the replica's settling are what is left to
+   measure. The row stays printed as unmet, with 44.7 percent at slow as the
+   figure of the current design (22.8 on the first-cut pump, 6.11).
+
+6.13 Operating point of the pump decks
    The bias cell does not converge by plain Newton iteration in the pump
    decks, and the gmin stepping that ngspice falls back on drives the filter
    varactor's cosh out of range. Nodesets on the filter and bias nodes, with an
    .ic holding the filter, bring the position deck to its operating point at
    every corner.
 
-6.13 Pump bench charge follows cp
+6.14 Pump bench charge follows cp
    With the reference at each code's ideal place every cycle leaves a net
    charge, whose mean current across R moves cp by tens of millivolts, and
    the pumps' charge follows within about 20 ns. At tt a one-LSB move gave
@@ -348,23 +365,34 @@ its fix, block by block. A failure whose fix is still open says so.
    in their ratio. The calibration segment comes last, and its last two cycles
    agree within 0.02 LSB.
 
-6.14 Pump bench settling after a code change
+6.15 Pump bench settling after a code change
    Three cycles after each code change at slow showed the first cycle off by
    up to 20 fC, and the second within 1.3 fC (0.02 LSB) of the fourth, so one
    settling cycle precedes each measured cycle.
 
-6.15 Pump bench over its CPU budget (open)
-   The pump bench costs 15.2, 14.9 and 17.2 CPU minutes at tt, slow and fast
-   (CI run on commit f9c85ed, extracted pump) against the 3 that the plan gives a run, so
-   the three corners and ten samples take about 180 CPU minutes against 40.
-   Each window end is one transient of about 300 ns through 32 codes at two
-   cycles a code, at 1.2 to 1.5 CPU seconds a nanosecond on about 600
-   devices. Two cuts were made. The PFDC left the deck, because its flops
-   switch on every div2 edge (1.6 times faster without it), and Magic's
-   extraction has its fingers merged (1,033 devices to 176). With both cuts
-   the fast corner's run fell from about 52 to 15 CPU minutes. Candidates still open: selects from the deck instead of the decode cell
-   (176 devices that only switch at code changes), a shorter calibration
-   segment, and a larger maximum step once its accuracy is shown.
+6.16 Pump bench over its CPU budget (open)
+   The pump bench cost 15.2, 14.9 and 17.2 CPU minutes at tt, slow and fast
+   (CI run on commit f9c85ed, extracted pump) against the 3 that the plan
+   gives a run, so the three corners and ten samples took about 180 CPU
+   minutes against 40. Each window end is one transient through 32 codes at
+   two cycles a code, at about 4 CPU seconds a cycle on about 500 devices.
+   Four cuts were made. The PFDC left the deck, because its flops switch on
+   every div2 edge (1.6 times faster without it), and Magic's extraction has
+   its fingers merged (1,033 devices to 176). The decode cell (176 devices
+   that switch only at code changes) gave way to sixteen select inverters
+   driven from the deck, and the waits before code 0 and in the calibration
+   went from 6 and 10 cycles to 3 and 6. With these the bench took 10.7 CPU
+   minutes at tt against 17.0 for the deck before, with the same figures
+   within 0.013 LSB (tt, old bias cell, host running 5 to 6 jobs).
+   A larger maximum step does not hold the INL. With the 90 ns cp average of
+   5.16, against 0.290 and 0.182 LSB (window ends 0.65 and 1.05 V) at 10 ps
+   and 0.307 and 0.182 at 20 ps, trap
+   gave 0.364 and 0.237 at 50 ps, 0.313 and 0.265 at 100 ps and 0.276 and
+   0.236 at 200 ps, the cycle charges scattering by 0.05 to 0.1 LSB; gear gave
+   0.317 and 0.164 at 50 ps and 0.307 and 0.154 at 100 ps, for no less CPU; and
+   trap at 200 ps with trtol=1 gave 0.292 and 0.181 but cost 13.4 CPU minutes.
+   One cycle a code is ruled out by 6.15. The step stays at 20 ps, and the
+   bench stays at about 11 CPU minutes a run.
 
 7. Logic
 ========

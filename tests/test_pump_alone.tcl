@@ -33,7 +33,8 @@ proc run_stub {name} {
     set out [open $deck w]
     puts $out "pump window measurement on $name"
     puts $out $body
-    puts $out [control_block]
+    # sign-off gives the deck ROOT, the project's folder
+    puts $out [string map [list ".control\n" ".control\nsetcs ROOT = $root\n"] [control_block]]
     puts $out ".end"
     close $out
     catch {exec ngspice -b $deck 2>@1} output
@@ -59,8 +60,9 @@ test pump-window-up-worse {UP changes 2.4 and DN 1.1 percent, UP is 1.2 mA and D
         [close_to [dict get $f up_window_pct] 2.4 0.01] \
         [close_to [dict get $f dn_window_pct] 1.1 0.01] \
         [close_to [dict get $f updn_pct] 8.696 0.01] \
-        [close_to [dict get $f iup_ma] 1.2 0.001]
-} -result {0 1 1 1 1 1}
+        [close_to [dict get $f iup_ma] 1.2 0.001] \
+        [dict exists $f cpu_minutes]
+} -result {0 1 1 1 1 1 1}
 
 test pump-window-dn-worse {the same values the other way round} -body {
     set f [run_stub dn_worse]

@@ -66,7 +66,7 @@ The lock run starts at code 21 with the reference one LSB late and the divider's
 | phase margin (deg) | 55.0 | 54.5 | 57.9 |
 | jitter of oscillator and pumps, estimate (ps rms) | 0.13, 0.46 | 0.21, 0.51 | 0.44, 0.38 |
 
-The CPU minutes of each bench in that run are listed below. CI took 109 minutes of wall time and 481 CPU minutes on 8 cores (exit 0, SIGNOFF OPEN for minrot and SIGNOFF PASS for the drawn pump; the host also ran one or two lock runs outside CI during it), against the plan's budget of about 195 CPU minutes and CI's limit of 120 minutes. The pump bench alone takes about 15 CPU minutes a run against the 3 of the plan, and its ten mismatch samples add about 165 (doc/failures.rst 6.15). On a 2-core machine the same CPU time needs at least 241 minutes of wall time, over CI's 120; no 2-core run has been made.
+The CPU minutes of each bench in that run are listed below. CI took 109 minutes of wall time and 481 CPU minutes on 8 cores (exit 0, SIGNOFF OPEN for minrot and SIGNOFF PASS for the drawn pump; the host also ran one or two lock runs outside CI during it), against the plan's budget of about 195 CPU minutes and CI's limit of 120 minutes. The pump bench alone takes about 15 CPU minutes a run against the 3 of the plan, and its ten mismatch samples add about 165 (doc/failures.rst 6.16). On a 2-core machine the same CPU time needs at least 241 minutes of wall time, over CI's 120; no 2-core run has been made.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
