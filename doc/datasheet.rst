@@ -173,10 +173,9 @@ pulse at codes 5 and 21, and the cold start with the logic's band search and
 calibration. Bench model measures every parameter from block runs at the same
 corner. The table below gives them (model, from the schematics with the pump
 extracted from its layout, bench model at each corner in the CI run on commit
-f9c85ed). The
-noise figures are estimates from .noise at bias points over the oscillator's
-cycle weighted by its impulse sensitivity, and from .noise of the pump cells,
-because ngspice has no periodic noise analysis.
+c72b6cc). The noise figures are estimates from .noise at bias points over the
+oscillator's cycle weighted by its impulse sensitivity, and from .noise of the
+pump cells, because ngspice has no periodic noise analysis.
 
 =====================================================  ==============  ==============  ==============
 Parameter                                              tt              slow            fast
@@ -236,8 +235,11 @@ switches of a pair are both on at every transition (PMOS gates cross at
 the middle of the array, and the bias cell's replica amplifier sets the sink
 gate ibn so that the replica's midpoint equals cp. The dump buffer holds vrep
 within 7 mV of cp over the lock window while it carries 1.2 mA (schematic, a
-DC deck at tt and slow that is not kept in the repository). The cascode gates vcasp and vcasn come from the bias
-cell and place each source about 0.1 V above saturation.
+DC deck at tt and slow that is not kept in the repository). The cascode gates
+vcasp and vcasn come from the bias cell and place each source about 0.1 V
+above saturation. The replica and dump amplifiers take cp through a 10 kOhm,
+1 pF average (10 ns), which takes the 250 MHz ripple down 16 times and
+follows cp within the loop's response (doc/failures.rst 5.14 and 5.16).
 
 7.1 Layout
 ----------
@@ -252,7 +254,7 @@ neighbour on all four sides. The switch rows lie on the array's axis with
 pump Q's wiring the mirror of pump P's, and the replica's wires cross them on
 the axis. PMOS devices sit in an n-well inside an n-tap ring to vdd, NMOS
 devices inside a p-tap ring to vss. The figures of the drawn cell are given
-below (`signoff run signoff/pump.toml` in the CI run on commit f9c85ed,
+below (`signoff run signoff/pump.toml` in the CI run on commit c72b6cc,
 extracted layout).
 
 =====================================  ==========================================
@@ -288,30 +290,33 @@ stand in for decode's output gates, and arm is released as the PFDC releases
 it (the PFDC and decode are left out of the deck, because the PFDC's flops
 switch on every div2 edge and decode's 176 devices switch only at code
 changes; both are in the lock bench). The step is at most 20 ps, because
-larger steps moved the INL by up to 0.08 LSB (doc/failures.rst 6.16). The lock offset of a code is its net charge
-over one cycle divided by the charge per LSB, taken from code 31 with the
-reference one LSB early. inl_lsb is the worst end-point INL over codes and
+larger steps moved the INL by up to 0.08 LSB (doc/failures.rst 6.16). The
+lock offset of a code is its net charge over one cycle divided by the charge
+per LSB, taken from code 31 with the reference one LSB early. inl_lsb is the worst end-point INL over codes and
 window ends, and spur_dbc is 20 log10(Kvco V1 / 2 fref) with V1 the 250 MHz
 component of vctrl over the measured cycle. The figures are given below
-(bench pump in the CI run on commit f9c85ed, extracted pump, other cells
-schematic).
+(bench pump in the CI run on commit c72b6cc, extracted pump, other cells
+schematic). The ten mismatch samples at tt gave 0.222 to 0.305 LSB.
 
 =====================================  ==============  ==============  ==============
 Figure                                 tt              slow            fast
 =====================================  ==============  ==============  ==============
-inl_lsb (worst code, window end)       0.294 (21,      0.311 (7,       0.342 (21,
+inl_lsb (worst code, window end)       0.284 (22,      0.241 (8,       0.338 (21,
                                        0.65 V)         1.05 V)         0.65 V)
-spur_dbc (worst code, window end)      -57.95 (24,     -62.31 (24,     -55.92 (24,
+spur_dbc (worst code, window end)      -57.98 (8,      -62.37 (8,      -55.96 (8,
                                        1.05 V)         1.05 V)         1.05 V)
 Kvco at 0.65 and 1.05 V (MHz/V)        111.0, 121.5    111.6, 93.6     83.6, 115.9
-CPU minutes                            15.2            14.9            17.2
+CPU minutes                            11.4            10.9            12.7
 =====================================  ==============  ==============  ==============
 
 The first-cut pump (no cascodes, drivers inside the pump, commit f7d1371) gave
-0.328 LSB and -57.93 dBc at tt on the schematic in the same bench. The plot
-below gives the end-point INL against code at both window ends at tt, before
-and after. Each coarse half shows the same bow, +0.2 LSB at codes 5 to 7 and
-21 to 23, which the cascodes did not remove and whose cause is still open.
+0.328 LSB and -57.93 dBc at tt on the schematic in the bench as it was then
+(with decode and ten calibration cycles). The plot below gives the end-point
+INL against code at both window ends at tt, before and after. Each coarse half
+shows the same bow, +0.2 LSB at codes 5 to 7 and 21 to 23, which the cascodes
+did not remove; its shape fits a parabola and a cubic in the code, as a
+difference between the UP and DN charge per unit of pulse width and a current
+that sags over long pulses would give (doc/failures.rst 5.17).
 
 .. image:: pump-inl-tt.png
 
@@ -349,21 +354,25 @@ listed in signoff/pending: the oscillator tail follows the bias cell's current
 9. Open items
 =============
 
-With the cascoded, extracted pump the lock run ends +0.40, +0.49 and
-+0.36 LSB from its code-21 place at tt, slow and fast (limit 0.6), and the
-model and the transistors differ by 34.7, 60.8 and 24.6 percent of a
-phase step against 20 (bench lock in the CI run on commit f9c85ed). The
-first-cut pump gave +0.34 to +0.39 LSB and 11.8 to 22.8 percent. The reference
-offset falls toward its place in the first 200 ns and then creeps away again,
-and the 90 ns cp average at the replica and dump amplifiers is the suspect
-(doc/failures.rst 5.16). The closed-loop run costs 44.7, 42.0 and 48.3 CPU
-minutes against the specification's 30.
+With the cascoded, extracted pump and the 10 ns cp average
+(doc/failures.rst 5.16) the lock run ends +0.42, +0.53 and +0.36 LSB from its
+code-21 place at tt, slow and fast (limit 0.6), with 1.21, 0.94 and 3.04 ps of
+hold wander (bench lock in the CI run on commit c72b6cc). The pump bench's
+offset of code 21 accounts for +0.12 to +0.17, +0.03 to +0.08 and +0.19 to
++0.24 LSB of that over the window's ends. Most of the rest at tt is the PFDs' DN rising about 35 ps late on the divider's Phi edges, which
+rise in 146 ps against the reference's 35 (PFD design deck, 5.18); a steeper
+Phi edge that keeps div4's delay is the next attempt. The model and the
+transistors differ by 23.4, 44.7 and 16.0 percent of a phase step against
+20: the transistor loop starts its correction about 25 ns later than the
+model and settles without undershoot. After three recorded attempts (6.10 to
+6.12) the row stays printed as unmet. The closed-loop run costs 39.4, 40.1
+and 42.4 CPU minutes against the specification's 30.
 
 Rotation INL stays within 0.6 LSB at every corner and mismatch sample, but
-misses the 0.3 LSB stretch row at slow (0.311) and fast (0.342). Each coarse
-half shows the same bow of about 0.2 LSB, whose cause is still open. The pump
-bench costs about 15 CPU minutes a run against the plan's 3, so CI's ten
-mismatch samples alone take about 165 CPU minutes (doc/failures.rst 6.16).
+misses the 0.3 LSB stretch row at fast (0.338). Each coarse half shows the
+same bow of about 0.3 LSB peak to peak (5.17). The pump bench costs 10.9 to
+12.7 CPU minutes a run against the plan's 3, so its three corners and ten
+samples take about 153 CPU minutes against 40 (6.16).
 
 On the slow corner's plant the calibration sets Icp x Kvco to 1.083 of
 nominal against its 6 percent target, because the slope between the presets

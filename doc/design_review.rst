@@ -190,7 +190,9 @@ what stood between that loop and the rest of the specification.
        switch drivers (pumpdrv), a dump buffer that reaches the window's ends,
        and a cp average at the replica and dump amplifiers' inputs. The
        offsets over codes fell from 0.25 to 0.40 LSB to 0.10 to 0.20 LSB in the
-       position deck.
+       position deck, with the average at 90 ns; it is 10 ns since the lock
+       crept on it (doc/failures.rst 5.16), and the position deck has not been
+       run again.
      - bench pump on the extracted pump, rows rotation_inl at every corner
        and rotation_inl_mismatch over ten samples at tt; design deck position
        at tt, slow and fast (doc/failures.rst 5.8, 5.12 to 5.14)

@@ -225,28 +225,66 @@ its fix, block by block. A failure whose fix is still open says so.
 
 5.16 Lock settles away from its place on the cascoded pump
    With the cascoded, extracted pump the lock run at tt ended +0.40 LSB from
-   its code-21 place with a hold wander of 4.0 ps, against +0.34 LSB and
-   1.75 ps on the first-cut pump, and the phase-step response differed from
-   the model's by 34.7 percent against 13.0 (bench lock at tt in the CI run
-   on commit f9c85ed; 60.8 percent and +0.49 LSB at slow). The reference
-   offset fell from 125 to 41 ps in the first 200 ns and then crept back to
-   50 ps by 400 ns, while the model settled within 4 ps. The 90 ns cp average
-   at the replica and dump amplifiers' inputs (5.14) let UP and DN part for
-   about 100 ns each time cp moved. The average is now 10 kOhm and 1 pF
-   (10 ns), which still takes the 250 MHz ripple down 16 times. The lock
-   bench then gave a hold wander of 1.21, 0.94 and 3.04 ps, positions of
-   +0.42, +0.53 and +0.36 LSB and agreement of 23.4, 44.7 and 16.0 percent
-   at tt, slow and fast (signoff sim of bench lock, working tree before
-   commit). The creep is gone; the slower start of the deck at slow (6.11)
-   is not. The pump bench gave INL of 0.316, 0.263 and 0.376 LSB at tt, slow
-   and fast (signoff sim of bench pump, samples left out), against 0.307 at
-   tt with the 90 ns average on the same bench.
+   its code-21 place with a hold wander of 4.0 ps, against +0.34 LSB and 1.75
+   ps on the first-cut pump, and the phase-step response differed from the
+   model's by 34.7 percent against 13.0 (bench lock at tt in the CI run on
+   commit f9c85ed; 60.8 percent and +0.49 LSB at slow). The reference offset
+   fell from 125 to 41 ps in the first 200 ns and then crept back to 50 ps by
+   400 ns, while the model settled within 4 ps. The 90 ns cp average at the
+   replica and dump amplifiers' inputs (5.14) let UP and DN part for about 100
+   ns each time cp moved. The average is now 10 kOhm and 1 pF (10 ns), which
+   still takes the 250 MHz ripple down 16 times. The lock bench then gave a
+   hold wander of 1.21, 0.94 and 3.04 ps, positions of +0.42, +0.53 and +0.36
+   LSB and agreement of 23.4, 44.7 and 16.0 percent at tt, slow and fast
+   (signoff sim of bench lock before the commit, and the same in the CI run on
+   commit c72b6cc). The creep is gone; the slower start of the deck at slow
+   (6.11) is not. The pump bench with four calibration cycles gave INL of
+   0.316, 0.263 and 0.376 LSB at tt, slow and fast (signoff sim of bench pump,
+   samples left out), against 0.307 at tt with the 90 ns average on the same
+   bench; with six cycles the CI run on commit c72b6cc gave 0.284, 0.241 and
+   0.338 (6.16).
 
 5.17 INL bow in each coarse half (open)
    Each coarse half shows the same bow, about +0.2 LSB at codes 5 to 7 and
    21 to 23 and -0.09 LSB at codes 14 and 30, on the first-cut pump and on the
    cascoded one alike (bench pump at tt). It is most of the INL, and it keeps
    the stretch row (0.3 LSB) missed at slow and fast. Its cause is not found.
+   The offsets of each half at tt (signoff sim of bench pump with the 10 ns
+   cp average of 5.16, window end 0.65 V) fit c0 + a n(16 - n) +
+   b n(16 - n)(16 - 2n) within 0.025 LSB rms, against 0.046 for a parabola
+   alone, with a = 0.0043 and b = 0.00025 LSB. Each pump carries n(16 - n)
+   unit-widths of pulse a cycle at code n, P as DN and Q as UP in the first
+   half and the other way in the second, so a parabola is what a 7 percent
+   difference between the UP and DN charge per unit of pulse width would give,
+   and the cubic is what a current that sags over a long pulse would give.
+   The pulses charge C2 alone (3.6 pF and 6.5 ns with R at tt, from the lock
+   bench), so by estimate cp moves by up to 0.17 V within a cycle at code 8
+   (0.6 mA for 1 ns), against UP and DN that match within 1 percent at DC.
+   A larger C2 is the next attempt, and the peaking row bounds it: the
+   model's linear loop with the tt values of the lock bench (model/linear.py,
+   Kvco 115 MHz/V) gives 0.92 dB of peaking at 3.6 pF, 1.20 at 5.0 pF and
+   1.73 at 7.1 pF against 1.5. No transistor run has been made with a larger
+   C2.
+
+5.18 Slow Phi edges delay the PFDs' DN (open)
+   The lock run places the reference 0.25 to 0.30, 0.45 to 0.50 and 0.12 to
+   0.17 LSB further from its code-21 place than the pump bench's offset of code
+   21 at tt, slow and fast (+0.12 to +0.17, +0.03 to +0.08 and +0.19 to +0.24
+   LSB over the two window ends; bench lock and bench pump in the CI run on
+   commit c72b6cc). In the lock run Phi0 reaches its PFD with 20-80 percent
+   rises of 146, 172 and 131 ps against 35, 44 and 29 ps for ref_p (Phi180 at
+   tt and fast alike), read from that run's waveforms over the hold window,
+   while the pump bench drives Phi0 and Phi180 from 60 ps sources. The PFD design deck
+   (benches/blocks/pfd.sp, make block) with fb's edge at 240 ps and its
+   mid-supply crossing at the reference's gives DN 34.5, 36.1 and 29.9 ps after
+   UP at tt, slow and fast, and 0.0 ps with equal edges. Position is read at
+   the mid-supply crossings, so this lag puts the reference about 0.28 LSB
+   late; it accounts for the tt part, not for all of the slow one. Two
+   inverters after each div4 output flop (W=1/2, then the W=4/8 of refbuf's
+   output stage) added 54 ps to div4's delay (clockpath deck at tt; their edges
+   were not measured), after which the pfdc bench at tt found all eight pairing
+   cases failing, so the buffers were not kept. A steeper edge that keeps
+   div4's delay, or the PFDC's timing moved with it, is the next attempt.
 
 6. Netlists and benches
 =======================
@@ -337,16 +375,16 @@ its fix, block by block. A failure whose fix is still open says so.
 
 6.12 Model agreement, third attempt (open)
    The third attempt removed the lock's creep on the cascoded pump (5.16),
-   which took agreement from 34.7, 60.8 and 24.6 to 23.4, 44.7 and 16.0
-   percent at tt, slow and fast. At slow the deck holds its offset within
-   4 ps of the step for the first 25 ns after enable and then settles over
-   about 100 ns with no undershoot, while the model moves at once and
-   undershoots by 9 ps; tt shows the same at half the size. The model's Icp,
-   Kvco, filter and vctrl node come from the same deck, so the part that the
-   model leaves out is in the start: the PFDC's release, the pump's first
-   pulses after enable and the replica's settling are what is left to
-   measure. The row stays printed as unmet, with 44.7 percent at slow as the
-   figure of the current design (22.8 on the first-cut pump, 6.11).
+   which took agreement from 34.7, 60.8 and 24.6 to 23.4, 44.7 and 16.0 percent
+   at tt, slow and fast (CI run on commit c72b6cc). At slow the deck holds its
+   offset within 4 ps of the step for the first 25 ns after enable and then
+   settles over about 100 ns with no undershoot, while the model moves at once
+   and undershoots by 9 ps; at tt the deck holds for about 12 ns. The model's
+   Icp, Kvco, filter and vctrl node come from the same deck, so the part that
+   the model leaves out is in the start: the PFDC's release, the pump's first
+   pulses after enable and the replica's settling are what is left to measure.
+   The row stays printed as unmet, with 44.7 percent at slow as the figure of
+   the current design (22.8 on the first-cut pump, 6.11).
 
 6.13 Operating point of the pump decks
    The bias cell does not converge by plain Newton iteration in the pump
@@ -392,7 +430,13 @@ its fix, block by block. A failure whose fix is still open says so.
    0.317 and 0.164 at 50 ps and 0.307 and 0.154 at 100 ps, for no less CPU; and
    trap at 200 ps with trtol=1 gave 0.292 and 0.181 but cost 13.4 CPU minutes.
    One cycle a code is ruled out by 6.15. The step stays at 20 ps, and the
-   bench stays at about 11 CPU minutes a run.
+   bench stays at about 11 CPU minutes a run (10.9 to 12.7 in the CI run on
+   commit c72b6cc). With the 10 ns cp average of 5.16 the calibration's last
+   two cycles differ by 0.02 to 0.05 LSB (0.002 to 0.004 with 90 ns and ten
+   cycles), because cp rises through the segment and the replica now follows
+   it; four calibration cycles gave 0.316 LSB at tt (signoff sim, working
+   tree) and six gave 0.284 (the CI run), so the charge per LSB carries a few
+   percent of uncertainty into the INL.
 
 7. Logic
 ========

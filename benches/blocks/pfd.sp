@@ -7,9 +7,10 @@ pfd bench: pulse widths, edge delays and hold in reset
 .param tedge = 60p
 
 * ---- one detector with its own sources and loads ------------------------------
-.subckt detector ref fb arm up upb dn dnb vdd params: ref_delay=0
+* fb_edge moves fb's edge about its mid-supply crossing, which stays at 1 ns
+.subckt detector ref fb arm up upb dn dnb vdd params: ref_delay=0 fb_edge=60p
 vref    ref_src 0        pulse(0 {vdd} {ref_delay} {tedge} {tedge} 1.9n 4n)
-vfb     fb_src  0        pulse(0 {vdd} 1n {tedge} {tedge} 1.9n 4n)
+vfb     fb_src  0        pulse(0 {vdd} {1n + (tedge - fb_edge)/2} {fb_edge} {fb_edge} 1.9n 4n)
 rref    ref_src ref      100
 rfb     fb_src  fb       100
 xdut    ref fb arm up upb dn dnb vdd 0   pfd
@@ -32,6 +33,9 @@ xm125   r_m125  f_m125   arm up_m125  upb_m125  dn_m125  dnb_m125  vdd  detector
 xz0     r_z0    f_z0     arm up_z0    upb_z0    dn_z0    dnb_z0    vdd  detector ref_delay=1n
 xp125   r_p125  f_p125   arm up_p125  upb_p125  dn_p125  dnb_p125  vdd  detector ref_delay=0.875n
 xp1000  r_p1000 f_p1000  arm up_p1000 upb_p1000 dn_p1000 dnb_p1000 vdd  detector ref_delay=0
+
+* ---- fb at zero offset with an edge as slow as div4's Phi0 (145 ps 20-80) -----------
+xslow   r_slow  f_slow   arm up_slow  upb_slow  dn_slow  dnb_slow  vdd  detector ref_delay=1n fb_edge=240p
 
 * a 2 ps step stopped with a too-small time step at 16 ns, 1 ps runs clean
 .tran 1p 30n
@@ -72,6 +76,16 @@ let skew_ps = ref_up_ps - fb_dn_ps
 echo "ref_to_up_ps = $&ref_up_ps"
 echo "fb_to_dn_ps = $&fb_dn_ps"
 echo "delay_mismatch_ps = $&skew_ps"
+
+* ---- slow fb edge: how much later DN rises than UP at zero offset ------------------
+meas tran slow_up when v(up_slow)=$&half rise=1 td=20n
+meas tran slow_dn when v(dn_slow)=$&half rise=1 td=20n
+meas tran fast_up when v(up_z0)=$&half rise=1 td=20n
+meas tran fast_dn when v(dn_z0)=$&half rise=1 td=20n
+let slow_skew = (slow_dn - slow_up)*1e12
+let fast_skew = (fast_dn - fast_up)*1e12
+echo "fb_lag_ps_equal_edges = $&fast_skew"
+echo "fb_lag_ps_slow_fb_edge = $&slow_skew"
 
 * ---- complement crossing against true output, at the 1 ns offsets ----------------
 meas tran up_mid when v(up_p1000)=$&half rise=1 td=20n

@@ -20,7 +20,7 @@ minrot is a phase-rotating integer-N LC charge-pump PLL in SKY130 that clocks th
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit f9c85ed with an empty HOME (8 cores). The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit c72b6cc with an empty HOME (8 cores). The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
 
 | Row | Figure | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|---|
@@ -33,15 +33,15 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone of commit
 | jitter_stretch | the same, stretch row | at most 1.0 | 0.48 | 0.56 | 0.58 | model, model |
 | step_settling | error left 0.5 us after a one-LSB step, worst of 64 and the shifted coarse steps (ps) | at most 12 | 5.53 | 5.47 | 5.21 | model, model |
 | step_slips | cycle slips over the steps | 0 | 0 | 0 | 0 | model, model |
-| reference_spur | 250 MHz spur from the pump current through the filter and Kvco, worst code (dBc) | at most -40 | -57.95 | -62.31 | -55.92 | extracted pump, pump |
-| rotation_inl | end-point INL over the 32 codes, worst of both window ends (LSB) | at most 0.6 | 0.294 | 0.311 | 0.342 | extracted pump, pump |
-| rotation_inl_mismatch | the same over ten mismatch samples at tt (LSB) | at most 0.6 | 0.259 to 0.350 | | | extracted pump, pump |
-| rotation_inl_stretch | the same, stretch row (LSB) | at most 0.3 | 0.294 | 0.311 (missed) | 0.342 (missed) | extracted pump, pump |
+| reference_spur | 250 MHz spur from the pump current through the filter and Kvco, worst code (dBc) | at most -40 | -57.98 | -62.37 | -55.96 | extracted pump, pump |
+| rotation_inl | end-point INL over the 32 codes, worst of both window ends (LSB) | at most 0.6 | 0.284 | 0.241 | 0.338 | extracted pump, pump |
+| rotation_inl_mismatch | the same over ten mismatch samples at tt (LSB) | at most 0.6 | 0.222 to 0.305 | | | extracted pump, pump |
+| rotation_inl_stretch | the same, stretch row (LSB) | at most 0.3 | 0.284 | 0.241 | 0.338 (missed) | extracted pump, pump |
 | pump_window (signoff/pump.toml) | change of the UP and DN currents over cp 0.65 to 1.05 V (percent) | at most 2.5 | 0.69 | 1.77 | 0.40 | extracted pump, pump_alone |
-| lock_typical, lock_corners | peak-to-peak reference-to-Phi0 offset, last 100 ns (ps) | at most 12 | 4.03 | 1.24 | 5.06 | extracted pump, lock |
-| lock_position_typical, lock_position_corners | reference place against code 21 (LSB) | at most 0.6 | +0.40 | +0.49 | +0.36 | extracted pump, lock |
+| lock_typical, lock_corners | peak-to-peak reference-to-Phi0 offset, last 100 ns (ps) | at most 12 | 1.21 | 0.94 | 3.04 | extracted pump, lock |
+| lock_position_typical, lock_position_corners | reference place against code 21 (LSB) | at most 0.6 | +0.42 | +0.53 | +0.36 | extracted pump, lock |
 | power | supply power in lock (mW) | at most 36 | 18.4 | | | extracted pump, lock |
-| model_agreement | model against transistors after a phase step (percent of the step) | at most 20 | 34.7 | 60.8 | 24.6 | extracted pump and model, lock |
+| model_agreement | model against transistors after a phase step (percent of the step) | at most 20 | 23.4 (missed) | 44.7 (missed) | 16.0 | extracted pump and model, lock |
 | logic_bench, logic_scenarios | failed self-checks, scenarios run on the three corners' plants | 0, at least 5 | 0, 27 | | | RTL, logic |
 | logic_reset | outputs unknown after reset | 0 | 0 | | | RTL, reset |
 | flow rows | | | pending | | | no flow script yet |
@@ -49,13 +49,13 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone of commit
 | pfdc_release_early, pfdc_release_late (project rows) | PFD release after the arming edge (ns) | 0.9 to 1.1 | 1.012 to 1.015 | 0.996 to 0.999 | 1.015 to 1.017 | schematic, pfdc |
 | pfdc_pairing_errors (project row) | wrong pairings over the four coarse steps, reference 100 ps either side | 0 | 0 | 0 | 0 | schematic, pfdc |
 
-The pump is drawn in Magic (`layout/pump.tcl`): sixteen cascoded unit cells and the replica in one common-centroid row with dummy columns at its ends and dummy rows above and below each source row, 403.0 x 121.8 um, DRC-clean in the kit's KLayout deck and in Magic's full rules and matched by LVS under `signoff run signoff/pump.toml`. The INL against code at tt, before (first-cut pump on the schematic, commit f7d1371) and after, is shown below.
+The pump is drawn in Magic (`layout/pump.tcl`): sixteen cascoded unit cells and the replica in one common-centroid row with dummy columns at its ends and dummy rows above and below each source row, 403.0 x 121.8 um, DRC-clean in the kit's KLayout deck and in Magic's full rules and matched by LVS under `signoff run signoff/pump.toml`. The INL against code at tt, before (first-cut pump on the schematic, commit f7d1371) and after (the CI run named above), is shown below.
 
 ![Layout of the pump](doc/pump-layout.png)
 
 ![Rotation INL against code at tt](doc/pump-inl-tt.png)
 
-The lock run starts at code 21 with the reference one LSB late and the divider's state set by initial conditions, after two 16 ns open-loop runs on the same deck find the band and the lock voltage. It then runs 400 ns closed-loop with trap and steps of at most 10 ps. The offsets are those of a noiseless transient, so they are settling and ripple, not random jitter. With the cascoded pump the lock settles away from its place and the model's response differs by more than before (doc/failures.rst 5.16), which is open. The four planted faults (two oscillator bank bits swapped, the filter resistor drawn at half width, watch raised during acquisition, and pump Q's DN wire in the drawn pump without its mirror) each turn their row or check from pass to fail in the same run. The logic bench lists one miss that does not count as a failure: on the slow corner's plant the calibration lands at 1.083 of nominal loop gain against its 6 percent target (doc/failures.rst 7.6). The oscillator bench and the model bench also gave the figures below.
+The lock run starts at code 21 with the reference one LSB late and the divider's state set by initial conditions, after two 16 ns open-loop runs on the same deck find the band and the lock voltage. It then runs 400 ns closed-loop with trap and steps of at most 10 ps. The offsets are those of a noiseless transient, so they are settling and ripple, not random jitter. With the cp average at the pump's replica and dump amplifiers cut from 90 to 10 ns the lock no longer creeps away from its place (doc/failures.rst 5.16); the transistor loop still starts its correction about 25 ns later than the model, so model_agreement stays unmet after three recorded attempts (6.10 to 6.12). Part of the position error at code 21 comes from the divider's slow Phi edges, which delay the PFDs' DN by about 35 ps (5.18, open). The four planted faults (two oscillator bank bits swapped, the filter resistor drawn at half width, watch raised during acquisition, and pump Q's DN wire in the drawn pump without its mirror) each turn their row or check from pass to fail in the same run. The logic bench lists one miss that does not count as a failure: on the slow corner's plant the calibration lands at 1.083 of nominal loop gain against its 6 percent target (doc/failures.rst 7.6). The oscillator bench and the model bench also gave the figures below.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -66,17 +66,17 @@ The lock run starts at code 21 with the reference one LSB late and the divider's
 | phase margin (deg) | 55.0 | 54.5 | 57.9 |
 | jitter of oscillator and pumps, estimate (ps rms) | 0.13, 0.46 | 0.21, 0.51 | 0.44, 0.38 |
 
-The CPU minutes of each bench in that run are listed below. CI took 109 minutes of wall time and 481 CPU minutes on 8 cores (exit 0, SIGNOFF OPEN for minrot and SIGNOFF PASS for the drawn pump; the host also ran one or two lock runs outside CI during it), against the plan's budget of about 195 CPU minutes and CI's limit of 120 minutes. The pump bench alone takes about 15 CPU minutes a run against the 3 of the plan, and its ten mismatch samples add about 165 (doc/failures.rst 6.16). On a 2-core machine the same CPU time needs at least 241 minutes of wall time, over CI's 120; no 2-core run has been made.
+The CPU minutes of each bench in that run are listed below. CI took 88 minutes of wall time and 395 CPU minutes on 8 cores (exit 0, SIGNOFF OPEN for minrot and SIGNOFF PASS for the drawn pump), against the plan's budget of about 195 CPU minutes and CI's limit of 120 minutes on 2 cores. On this host two copies of the lock deck pinned to two cores ran at the same speed as under CI's load (250 and 261 CPU seconds for 40 ns against 255 with six jobs on eight cores), so a 2-core machine like it needs about 200 minutes of wall time for the same run, over CI's 120; no whole 2-core run has been made. The pump bench takes about 11 CPU minutes a run against the 3 of the plan, so its three corners and ten mismatch samples take 153 against 40 (doc/failures.rst 6.16), and the lock bench takes 44 to 48 a corner against 29.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| vco | 4.3 | 4.1 | 4.4 |
-| retime | 4.1 | 13.3 | 3.8 |
-| pfdc | 2.2 | 2.1 | 2.5 |
-| model | 6.2 | 5.9 | 6.9 |
-| pump (ten samples at tt) | 15.2 (15.6 to 17.6) | 14.9 | 17.2 |
-| lock (closed run alone) | 49.5 (44.7) | 46.5 (42.0) | 53.9 (48.3) |
-| logic, reset | 1.3, under 0.1 | | |
+| vco | 4.5 | 4.4 | 4.6 |
+| retime | 3.5 | 10.4 | 3.8 |
+| pfdc | 2.0 | 1.8 | 2.6 |
+| model | 6.1 | 5.9 | 6.8 |
+| pump (ten samples at tt) | 11.4 (10.8 to 12.1) | 10.9 | 12.7 |
+| lock (closed run alone) | 44.1 (39.4) | 44.1 (40.1) | 48.1 (42.4) |
+| logic, reset | 1.2, under 0.1 | | |
 
 The closed-loop run takes over the 30 minutes that the specification allows for a run on transistors at every corner with the extracted pump (30.7 to 33.0 CPU minutes on the first-cut schematic pump).
 
