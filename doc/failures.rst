@@ -245,26 +245,33 @@ its fix, block by block. A failure whose fix is still open says so.
    0.338 (6.16).
 
 5.17 INL bow in each coarse half (open)
-   Each coarse half shows the same bow, about +0.2 LSB at codes 5 to 7 and
-   21 to 23 and -0.09 LSB at codes 14 and 30, on the first-cut pump and on the
-   cascoded one alike (bench pump at tt). It is most of the INL, and it keeps
-   the stretch row (0.3 LSB) missed at slow and fast. Its cause is not found.
-   The offsets of each half at tt (signoff sim of bench pump with the 10 ns
-   cp average of 5.16, window end 0.65 V) fit c0 + a n(16 - n) +
-   b n(16 - n)(16 - 2n) within 0.025 LSB rms, against 0.046 for a parabola
-   alone, with a = 0.0043 and b = 0.00025 LSB. Each pump carries n(16 - n)
-   unit-widths of pulse a cycle at code n, P as DN and Q as UP in the first
-   half and the other way in the second, so a parabola is what a 7 percent
-   difference between the UP and DN charge per unit of pulse width would give,
-   and the cubic is what a current that sags over a long pulse would give.
-   The pulses charge C2 alone (3.6 pF and 6.5 ns with R at tt, from the lock
-   bench), so by estimate cp moves by up to 0.17 V within a cycle at code 8
-   (0.6 mA for 1 ns), against UP and DN that match within 1 percent at DC.
-   A larger C2 is the next attempt, and the peaking row bounds it: the
-   model's linear loop with the tt values of the lock bench (model/linear.py,
-   Kvco 115 MHz/V) gives 0.92 dB of peaking at 3.6 pF, 1.20 at 5.0 pF and
-   1.73 at 7.1 pF against 1.5. No transistor run has been made with a larger
-   C2.
+   Each coarse half shows the same bow, about +0.2 LSB at codes 5 to 7 and 21
+   to 23 and -0.09 LSB at codes 14 and 30, on the first-cut pump and on the
+   cascoded one alike (bench pump at tt). It was most of the INL, and it kept
+   the stretch row (0.3 LSB) missed at slow and fast. The offsets of each half
+   at tt (signoff sim of bench pump with the 10 ns cp average of 5.16, window
+   end 0.65 V) fit c0 + a n(16 - n) + b n(16 - n)(16 - 2n) within 0.025 LSB
+   rms, against 0.046 for a parabola alone, with a = 0.0043 and b = 0.00025
+   LSB. Each pump carries n(16 - n) unit-widths of pulse a cycle at code n, P
+   as DN and Q as UP in the first half and the other way in the second, so a
+   parabola is what a 7 percent difference between the UP and DN charge per
+   unit of pulse width would give, and the cubic is what a current that sags
+   over a long pulse would give. The pulses charge C2 alone (3.6 pF and 6.5 ns
+   with R at tt, from the lock bench), so by estimate cp moves by up to 0.17 V
+   within a cycle at code 8 (0.6 mA for 1 ns), against UP and DN that match
+   within 1 percent at DC. A larger C2 was the remedy to try, and the peaking
+   row bounds it: the model's linear loop with the tt values of the lock bench
+   (model/linear.py, Kvco 115 MHz/V) gives 0.92 dB of peaking at 3.6 pF, 1.20
+   at 5.0 pF and 1.73 at 7.1 pF against 1.5. With C2 at 5.3 pF (MF 6 instead of
+   4) the pump bench at tt gave 0.177 LSB and -61.12 dBc against 0.284 and
+   -57.98 (signoff sim of bench pump at tt, samples left out), and the bow at
+   codes 5 to 8 fell from about +0.18 to +0.09 LSB, so the ripple on C2 is a
+   large part of it. But the model bench then gave 1.37, 1.56 and 1.03 dB of
+   peaking at tt, slow and fast against 1.5 (C2 5.33, 5.99 and 4.70 pF as
+   measured at each corner; bench model in a CI run on commit c2677bf, which
+   was not kept as this change's CI because the row had failed), so C2 went
+   back to 3.5 pF (open). MF 5 (4.4 pF at tt, about 5.0 at slow, where the two
+   runs put the peaking near 1.25 dB) is the next attempt.
 
 5.18 Slow Phi edges delay the PFDs' DN (open)
    The lock run places the reference 0.25 to 0.30, 0.45 to 0.50 and 0.12 to
