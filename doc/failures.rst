@@ -270,8 +270,14 @@ its fix, block by block. A failure whose fix is still open says so.
    peaking at tt, slow and fast against 1.5 (C2 5.33, 5.99 and 4.70 pF as
    measured at each corner; bench model in a CI run on commit c2677bf, which
    was not kept as this change's CI because the row had failed), so C2 went
-   back to 3.5 pF (open). MF 5 (4.4 pF at tt, about 5.0 at slow, where the two
-   runs put the peaking near 1.25 dB) is the next attempt.
+   back to 3.5 pF (open). With MF 5 (4.4 pF at tt) the model bench met every
+   row, with 0.93 to 1.24 dB of peaking (slow the highest), and the pump bench
+   gave 0.218, 0.225 and 0.257 LSB and -59.69, -64.09 and -57.61 dBc at tt,
+   slow and fast, which would meet the stretch row too (signoff sim of benches
+   model and pump at the three corners, samples left out, in a working copy).
+   The lock bench and the mismatch samples have not been run with it, and no CI
+   run either, so C2 stays at 3.5 pF until they have; MF 5 is the change to
+   carry on with.
 
 5.18 Slow Phi edges delay the PFDs' DN (open)
    The lock run places the reference 0.25 to 0.30, 0.45 to 0.50 and 0.12 to
