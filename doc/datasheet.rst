@@ -360,8 +360,9 @@ code-21 place at tt, slow and fast (limit 0.6), with 1.21, 0.94 and 3.04 ps of
 hold wander (bench lock in the CI run on commit c72b6cc). The pump bench's
 offset of code 21 accounts for +0.12 to +0.17, +0.03 to +0.08 and +0.19 to
 +0.24 LSB of that over the window's ends. Most of the rest at tt is the PFDs' DN rising about 35 ps late on the divider's Phi edges, which
-rise in 146 ps against the reference's 35 (PFD design deck, 5.18); a steeper
-Phi edge that keeps div4's delay is the next attempt. The model and the
+rise in 146 ps against the reference's 35 (PFD design deck, 5.18); with
+div4's output stages at W=3/6 the lock bench gave +0.23 LSB at tt in a
+working copy, which waits for the other corners and CI. The model and the
 transistors differ by 23.4, 44.7 and 16.0 percent of a phase step against
 20: the transistor loop starts its correction about 25 ns later than the
 model and settles without undershoot. After three recorded attempts (6.10 to

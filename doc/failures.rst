@@ -287,17 +287,24 @@ its fix, block by block. A failure whose fix is still open says so.
    commit c72b6cc). In the lock run Phi0 reaches its PFD with 20-80 percent
    rises of 146, 172 and 131 ps against 35, 44 and 29 ps for ref_p (Phi180 at
    tt and fast alike), read from that run's waveforms over the hold window,
-   while the pump bench drives Phi0 and Phi180 from 60 ps sources. The PFD design deck
-   (benches/blocks/pfd.sp, make block) with fb's edge at 240 ps and its
-   mid-supply crossing at the reference's gives DN 34.5, 36.1 and 29.9 ps after
-   UP at tt, slow and fast, and 0.0 ps with equal edges. Position is read at
-   the mid-supply crossings, so this lag puts the reference about 0.28 LSB
+   while the pump bench drives Phi0 and Phi180 from 60 ps sources. The PFD
+   design deck (benches/blocks/pfd.sp, make block) with fb's edge at 240 ps and
+   its mid-supply crossing at the reference's gives DN 34.5, 36.1 and 29.9 ps
+   after UP at tt, slow and fast, and 0.0 ps with equal edges. Position is read
+   at the mid-supply crossings, so this lag puts the reference about 0.28 LSB
    late; it accounts for the tt part, not for all of the slow one. Two
    inverters after each div4 output flop (W=1/2, then the W=4/8 of refbuf's
    output stage) added 54 ps to div4's delay (clockpath deck at tt; their edges
    were not measured), after which the pfdc bench at tt found all eight pairing
-   cases failing, so the buffers were not kept. A steeper edge that keeps
-   div4's delay, or the PFDC's timing moved with it, is the next attempt.
+   cases failing, so the buffers were not kept. The output flops' own output
+   stages at W=3/6 instead of 1/2 gave 56 ps more delay too (clockpath deck at
+   tt), yet the pfdc bench met all three of its rows at every corner (earliest
+   release 0.932 ns at slow against 0.996 before and 0.9 allowed), and the lock
+   bench at tt gave Phi0 an 85 ps rise and a position of +0.23 LSB against
+   +0.42, with 1.48 ps of wander and 22.5 percent agreement (signoff sim of
+   benches pfdc and lock in a working copy, not committed; slow and fast not
+   run in the loop). It is the change to carry on with, with the PFDC's early
+   release watched at slow.
 
 6. Netlists and benches
 =======================
