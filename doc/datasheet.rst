@@ -354,30 +354,36 @@ listed in signoff/pending: the oscillator tail follows the bias cell's current
 9. Open items
 =============
 
-With the cascoded, extracted pump and the 10 ns cp average
-(doc/failures.rst 5.16) the lock run ends +0.42, +0.53 and +0.36 LSB from its
-code-21 place at tt, slow and fast (limit 0.6), with 1.21, 0.94 and 3.04 ps of
-hold wander (bench lock in the CI run on commit c72b6cc). The pump bench's
-offset of code 21 accounts for +0.12 to +0.17, +0.03 to +0.08 and +0.19 to
-+0.24 LSB of that over the window's ends. Most of the rest at tt is the PFDs' DN rising about 35 ps late on the divider's Phi edges, which
-rise in 146 ps against the reference's 35 (PFD design deck, 5.18); with
-div4's output stages at W=3/6 the lock bench gave +0.23 LSB at tt in a
-working copy, which waits for the other corners and CI. The model and the
-transistors differ by 23.4, 44.7 and 16.0 percent of a phase step against
-20: the transistor loop starts its correction about 25 ns later than the
-model and settles without undershoot. After three recorded attempts (6.10 to
-6.12) the row stays printed as unmet. The closed-loop run costs 39.4, 40.1
-and 42.4 CPU minutes against the specification's 30.
+With the cascoded, extracted pump and the 10 ns cp average (doc/failures.rst
+5.16) the lock run ends +0.42, +0.53 and +0.36 LSB from its code-21 place at
+tt, slow and fast (limit 0.6), with 1.21, 0.94 and 3.04 ps of hold wander
+(bench lock in the CI run on commit c72b6cc). The pump bench's offset of code
+21 accounts for +0.12 to +0.17, +0.03 to +0.08 and +0.19 to +0.24 LSB of that
+over the window's ends. Most of the rest at tt is the PFDs' DN rising about 35
+ps late on the divider's Phi edges, which rise in 146 ps against the
+reference's 35 (PFD design deck, 5.18); with div4's output stages at W=3/6 the
+lock bench gave +0.23 LSB at tt in a working copy, which waits for the other
+corners and CI. The model and the transistors differ by 23.4, 44.7 and 16.0
+percent of a phase step against 20: the transistor loop starts its correction
+about 25 ns later than the model and settles without undershoot. After three
+recorded attempts (6.10 to 6.12) the row stays printed as unmet. The
+closed-loop run costs 39.4, 40.1 and 42.4 CPU minutes against the
+specification's 30.
 
 Rotation INL stays within 0.6 LSB at every corner and mismatch sample, but
 misses the 0.3 LSB stretch row at fast (0.338). Each coarse half shows the
-same bow of about 0.3 LSB peak to peak, most of it from the pumps' pulses
-rippling cp on C2 (5.17). With C2 at 4.4 pF instead of 3.5 the pump bench gave
-0.218 to 0.257 LSB and the model's peaking stayed within 1.24 dB (benches pump
-and model at the three corners in a working copy); the change waits for the
-lock bench, the mismatch samples and CI. The pump bench costs 10.9 to
-12.7 CPU minutes a run against the plan's 3, so its three corners and ten
-samples take about 153 CPU minutes against 40 (6.16).
+same bow of about 0.3 LSB peak to peak, a large part of it from the pumps'
+pulses rippling cp on C2 (5.17). With C2 at 4.4 pF instead of 3.5 the pump
+bench gave 0.218 to 0.257 LSB and the model's peaking stayed within 1.24 dB
+(benches pump and model at the three corners in a working copy); the change
+waits for the lock bench, the mismatch samples and CI. The pump bench costs
+10.9 to 12.7 CPU minutes a run against the plan's 3, so its three corners and
+ten samples take about 153 CPU minutes against 40 (6.16).
+
+CI takes 395 CPU minutes (CI run on commit c72b6cc, 8 cores). This host runs
+ngspice at the same speed per core with two jobs as with six, so a 2-core
+machine like it needs about 200 minutes against CI's 120; the lock and pump
+benches alone take 289 CPU minutes (README).
 
 On the slow corner's plant the calibration sets Icp x Kvco to 1.083 of
 nominal against its 6 percent target, because the slope between the presets
