@@ -275,9 +275,11 @@ its fix, block by block. A failure whose fix is still open says so.
    gave 0.218, 0.225 and 0.257 LSB and -59.69, -64.09 and -57.61 dBc at tt,
    slow and fast, which would meet the stretch row too (signoff sim of benches
    model and pump at the three corners, samples left out, in a working copy).
-   The lock bench and the mismatch samples have not been run with it, and no CI
-   run either, so C2 stays at 3.5 pF until they have; MF 5 is the change to
-   carry on with.
+   In the same working copy the ten mismatch samples at tt gave 0.152 to 0.241
+   LSB, and the lock bench 1.15, 1.20 and 2.96 ps of wander, +0.38, +0.51 and
+   +0.33 LSB of position and 22.8, 44.4 and 15.5 percent agreement. No CI run
+   has been made with it, so C2 stays at 3.5 pF until one has; MF 5 is the
+   change to carry on with.
 
 5.18 Slow Phi edges delay the PFDs' DN (open)
    The lock run places the reference 0.25 to 0.30, 0.45 to 0.50 and 0.12 to
