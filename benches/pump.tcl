@@ -169,12 +169,6 @@ proc reference_wave {segments times stop} {
     return [pwl $points]
 }
 
-# Select of one cell for a code, as decode gives it: the first code cells of
-# the array for codes below 16, and the cells from code - 16 up for the others.
-proc select {code cell} {
-    expr {$code < 16 ? $cell < $code : $cell >= $code - 16}
-}
-
 # Inverted select of one cell, for the inverter that stands in for decode's
 # output gate.
 proc select_wave {segments times cell} {
@@ -182,7 +176,7 @@ proc select_wave {segments times cell} {
     set level {}
     set points {}
     foreach segment $segments time $times {
-        set next [expr {[select [dict get $segment code] $cell] ? 0 : $vdd}]
+        set next [expr {[pumpmeasure::select [dict get $segment code] $cell] ? 0 : $vdd}]
         if {$level eq ""} {
             lappend points 0 $next
         } elseif {$next != $level} {

@@ -6,6 +6,15 @@ package require Tcl 8.6
 
 namespace eval pumpmeasure {}
 
+# Select of one cell for a code, as decode gives it: the first code cells of
+# the array for codes below 16, and the cells from code - 16 up for the others.
+proc pumpmeasure::select {code cell} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        error "pumpmeasure: code '$code' is not 0 to 31"
+    }
+    expr {$code < 16 ? $cell < $code : $cell >= $code - 16}
+}
+
 proc pumpmeasure::number {value what} {
     if {![string is double -strict $value] || [string match -nocase *nan* $value]
         || [string match -nocase *inf* $value]} {

@@ -376,10 +376,11 @@ same bow of about 0.3 LSB peak to peak, a large part of it from the pumps'
 pulses rippling cp on C2 (5.17). With C2 at 4.4 pF instead of 3.5 the pump
 bench gave 0.218 to 0.257 LSB at the corners and 0.152 to 0.241 over the
 samples, and the model's rows and the lock's wander and position rows stayed
-met (peaking within 1.24 dB, position within 0.51 LSB; benches in a working
-copy); the change waits for CI. The pump bench costs 10.9 to 12.7 CPU minutes
-a run against the plan's 3, so its three corners and ten samples take about
-153 CPU minutes against 40 (6.16).
+met (peaking within 1.24 dB, position within 0.51 LSB; signoff sim of benches
+model, pump and lock in a working copy, extracted pump, other cells
+schematic); the change waits for CI. The pump bench costs 10.9 to 12.7 CPU
+minutes a run against the plan's 3, so its three corners and ten samples take
+about 153 CPU minutes against 40 (6.16).
 
 CI takes 395 CPU minutes (CI run on commit c72b6cc, 8 cores). This host runs
 ngspice at the same speed per core with two jobs as with six, so a 2-core

@@ -28,6 +28,18 @@ proc sampled {expression stop} {
 }
 
 # ---- charge ----------------------------------------------------------------------
+# ---- selects: decode's map, as its netlist gave it in a DC run at every code ---
+proc selects {code} {
+    join [lmap cell {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {pumpmeasure::select $code $cell}] ""
+}
+test pump-select-codes {codes 0, 1, 5, 15, 16, 17, 21 and 31 as decode gives them} -body {
+    lmap code {0 1 5 15 16 17 21 31} {selects $code}
+} -result {0000000000000000 1000000000000000 1111100000000000 1111111111111110 1111111111111111 0111111111111111 0000011111111111 0000000000000001}
+
+test pump-select-bad-code {a code outside 0 to 31 fails} -body {
+    pumpmeasure::select 32 0
+} -returnCodes error -match glob -result {*not 0 to 31*}
+
 test pump-charge-pulse {1 mA for 1 ns and two 10 ps edges is 1.01 pC} -body {
     set times  {0 1e-9 1.01e-9 2.01e-9 2.02e-9 6e-9}
     set values {0 0    1e-3    1e-3    0       0}
