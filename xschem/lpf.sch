@@ -28,10 +28,10 @@ C {devices/lab_pin.sym} 0 250 0 1 {name=l8 sig_type=std_logic lab=c1top}
 C {devices/lab_pin.sym} -40 240 0 0 {name=l9 sig_type=std_logic lab=vss}
 T {100 pF to vdd  flat over 0.45 to 1.25 V with C1A} 110 210 0 0 0.2 0.2 {}
 T {VM stays 1 because the symbol passes VM as both vm and m, which squares it} 0 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 330 0 0 {name=C2 model=cap_mim_m3_1 W=20.8 L=20.8 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 330 0 0 {name=C2 model=cap_mim_m3_1 W=20.8 L=20.8 MF=5 spiceprefix=X}
 C {devices/lab_pin.sym} 0 300 0 1 {name=l10 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 0 360 0 1 {name=l11 sig_type=std_logic lab=vss}
-T {3.5 pF} 110 320 0 0 0.2 0.2 {}
+T {4.4 pF  pump ripple on cp bows the INL, peaking holds at slow} 110 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=R3 W=1 L=14.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 410 0 1 {name=l12 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 0 470 0 1 {name=l13 sig_type=std_logic lab=vctrl}

@@ -76,10 +76,10 @@ let isup = -i(vsupb)*1e6
 echo "bias_supply_ua = $&isup"
 
 * ---- filter resistor ---------------------------------------------------------
-* C2, the vctrl load and the wire loads (4.78 pF) are taken off the cp current.
+* C2, the vctrl load and the wire loads (5.67 pF) are taken off the cp current.
 ac lin 1 1e3 1e3
 let w = 2*pi*1e3
-let ibr = -i(vcpl) - j(w*4.78e-12)
+let ibr = -i(vcpl) - j(w*5.67e-12)
 let rf = real((1 - v(xl.c1top))/ibr)
 set rf_v = "$&rf"
 echo "r_filter_ohm = $&rf"

@@ -36,8 +36,8 @@ rhold hold cps 1meg
 set num_threads=1
 
 * ---- R, C1 and R3 over the window from small-signal currents -----------------
-* C2, the vctrl load and the wire loads (4.78 pF) are taken off the cp current.
-let crest = 4.78e-12
+* C2, the vctrl load and the wire loads (5.67 pF) are taken off the cp current.
+let crest = 5.67e-12
 let cload = 1.23e-12
 foreach tag 045 065 085 105 125
   let vv = $tag/100
