@@ -40,42 +40,11 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
     }
 }
 
-if {$corner eq ""} {
-    foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
-        if {![info exists env($name)]} {
-            puts stderr "model.tcl: $name is not set; give --corner outside sign-off"
-            exit 2
-        }
-    }
-    set corner  $env(SIGNOFF_CORNER)
-    set folder  $env(SIGNOFF_DIR)
-    set header  $env(SIGNOFF_HEADER)
-    set netlist $env(SIGNOFF_NETLIST)
-    set vdd     $env(SIGNOFF_VDD)
-    set temp    $env(SIGNOFF_TEMP)
-} else {
-    if {$folder eq ""} {
-        set folder [file join $root build work model-$corner]
-    }
-    set folder [file normalize $folder]
-    file mkdir $folder
-    set header [file join $folder header.spice]
-    if {[catch {exec tclsh [file join $root scripts corner.tcl] $corner $header} message]} {
-        puts stderr $message
-        exit 1
-    }
-    # snapshot, so that a netlist rebuilt during the run cannot mix versions
-    set netlist [file join $folder cells.spice]
-    file copy -force [file join $root build netlist cells.spice] $netlist
-    set channel [open $header]
-    set text [read $channel]
-    close $channel
-    if {![regexp {\.param vdd=([0-9.]+)} $text -> vdd] || ![regexp {\.temp ([-0-9.]+)} $text -> temp]} {
-        puts stderr "model.tcl: no supply or temperature in $header"
-        exit 1
-    }
+if {[catch {parameters::session $root $corner $folder model-$corner} session]} {
+    puts stderr "model.tcl: $session"
+    exit 2
 }
-set folder [file normalize $folder]
+dict with session {}
 set target [expr {$reference_hz * $divide}]
 
 # ---- block measurements ----------------------------------------------------------

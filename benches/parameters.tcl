@@ -27,6 +27,43 @@ namespace eval parameters {
 }
 
 # ---- set-up and runs -----------------------------------------------------------------
+# Corner, run folder, corner header, netlist, supply and temperature of a bench,
+# from sign-off's environment when no corner is given, or else from
+# scripts/corner.tcl and a snapshot of the netlists in the folder given or in
+# build/work/DEFAULT.
+proc parameters::session {root corner folder default} {
+    if {$corner eq ""} {
+        foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
+            if {![info exists ::env($name)]} {
+                error "$name is not set; give --corner outside sign-off"
+            }
+        }
+        return [dict create corner $::env(SIGNOFF_CORNER) folder [file normalize $::env(SIGNOFF_DIR)] \
+                    header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) \
+                    vdd $::env(SIGNOFF_VDD) temp $::env(SIGNOFF_TEMP)]
+    }
+
+    if {$folder eq ""} {
+        set folder [file join $root build work $default]
+    }
+    set folder [file normalize $folder]
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    exec tclsh [file join $root scripts corner.tcl] $corner $header
+
+    # snapshot, so that a netlist rebuilt during the run cannot mix versions
+    set netlist [file join $folder cells.spice]
+    file copy -force [file join $root build netlist cells.spice] $netlist
+
+    set channel [open $header]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\.param vdd=([0-9.]+)} $text -> vdd] || ![regexp {\.temp ([-0-9.]+)} $text -> temp]} {
+        error "no supply or temperature in $header"
+    }
+    return [dict create corner $corner folder $folder header $header netlist $netlist vdd $vdd temp $temp]
+}
+
 proc parameters::configure {folder header netlist vdd root} {
     foreach {label path} [list header $header netlist $netlist root $root] {
         if {![file exists $path]} {

@@ -57,38 +57,11 @@ if {![string is integer -strict $settle] || $settle < 1} {
     exit 2
 }
 
-if {$corner eq ""} {
-    foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-        if {![info exists env($name)]} {
-            puts stderr "pump.tcl: $name is not set; give --corner outside sign-off"
-            exit 2
-        }
-    }
-    set corner  $env(SIGNOFF_CORNER)
-    set folder  $env(SIGNOFF_DIR)
-    set header  $env(SIGNOFF_HEADER)
-    set netlist $env(SIGNOFF_NETLIST)
-    set vdd     $env(SIGNOFF_VDD)
-} else {
-    if {$folder eq ""} {
-        set folder [file join $root build work pump-$corner]
-    }
-    set folder [file normalize $folder]
-    file mkdir $folder
-    set header [file join $folder header.spice]
-    if {[catch {exec tclsh [file join $root scripts corner.tcl] $corner $header} message]} {
-        puts stderr $message
-        exit 1
-    }
-    # snapshot, so that a netlist rebuilt during the run cannot mix versions
-    set netlist [file join $folder cells.spice]
-    file copy -force [file join $root build netlist cells.spice] $netlist
-    set vdd {}
-    set channel [open $header]
-    regexp {\.param vdd=([0-9.]+)} [read $channel] -> vdd
-    close $channel
+if {[catch {parameters::session $root $corner $folder pump-$corner} session]} {
+    puts stderr "pump.tcl: $session"
+    exit 2
 }
-set folder [file normalize $folder]
+dict with session {}
 
 proc fail {message} {
     puts stderr "pump.tcl: $message"

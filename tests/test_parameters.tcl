@@ -428,3 +428,37 @@ test release-no-drop {arm that stays high over the coarse change fails} -body {
     parameters::release_figures [controller_table 1.3e-9 1.1e-9 0] 1.8
 } -returnCodes error -match glob -result {*did not fall*}
 
+
+# ---- bench session ---------------------------------------------------------------------
+set signoff_names {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP}
+
+proc with_signoff {values body} {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name $::signoff_names { unset -nocomplain ::env($name) }
+    foreach {name value} $values { set ::env($name) $value }
+    set code [catch {uplevel 1 $body} result]
+    foreach name $::signoff_names { unset -nocomplain ::env($name) }
+    array set ::env $saved
+    return -code $code $result
+}
+
+test session-signoff {sign-off's environment, the folder made absolute} -body {
+    with_signoff {SIGNOFF_CORNER slow SIGNOFF_DIR run SIGNOFF_HEADER h.spice SIGNOFF_NETLIST n.spice
+                  SIGNOFF_VDD 1.71 SIGNOFF_TEMP 100} {
+        set session [parameters::session $root "" "" pump-slow]
+    }
+    list [dict get $session corner] [dict get $session folder] [dict get $session vdd] \
+        [dict get $session temp] [dict get $session netlist]
+} -result [list slow [file join [pwd] run] 1.71 100 n.spice]
+
+test session-missing {a missing sign-off variable fails and is named} -body {
+    with_signoff {SIGNOFF_CORNER tt SIGNOFF_DIR run SIGNOFF_HEADER h.spice SIGNOFF_NETLIST n.spice
+                  SIGNOFF_VDD 1.8} {
+        parameters::session $root "" "" pump-tt
+    }
+} -returnCodes error -match glob -result {SIGNOFF_TEMP is not set*}
+
+test session-unknown-corner {a corner that the limits do not hold fails} -body {
+    set folder [file join [tcltest::temporaryDirectory] session-nokit]
+    parameters::session $root nokit $folder pump-nokit
+} -returnCodes error -match glob -result {*nokit*}
