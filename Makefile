@@ -53,6 +53,19 @@ model: netlists
 crossings: netlists
 	tclsh scripts/crossings.tcl
 
+# ---- oscillator tuning curves, three corners at once, outside CI --------------
+.PHONY: tuning
+TUNING := build/tuning/tt.txt build/tuning/slow.txt build/tuning/fast.txt
+
+tuning: netlists
+	$(MAKE) -j3 $(TUNING)
+	python3 scripts/plot_tuning.py doc/tuning-curves.png doc/tuning_curves.txt $(TUNING)
+
+build/tuning/%.txt: benches/blocks/tuning.sp build/netlist/cells.spice spice/coil.spice
+	@mkdir -p build/tuning
+	tclsh scripts/run_block.tcl $< $* > $@.part
+	@mv $@.part $@
+
 # ---- logic: scenarios, reset test and synthesis --------------------------------
 .PHONY: logic reset synth
 RTL     = $(sort $(wildcard rtl/*.sv))
