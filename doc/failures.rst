@@ -47,6 +47,18 @@ its fix, block by block. A failure whose fix is still open says so.
    inside the loop bandwidth. The model uses the DC Kvco. The model bench
    prints kvco_step_mhz_per_v so that the difference stays visible.
 
+1.8 Bands leave gaps inside the lock window at slow (open, no row)
+   Over vctrl 0.65 to 1.05 V adjacent bands overlap by 3.3 to 4.2 MHz at tt
+   and 8.0 to 9.1 MHz at fast, but leave gaps of 4.8 to 7.9 MHz at slow (make
+   tuning, schematic, doc/tuning_curves.txt). A band moves only 37 to 55 MHz
+   over the window, against 34 to 50 MHz between bands. 2.0 GHz lies inside
+   the window at the three corners (band 4 near 0.80 V at tt, band 6 near
+   0.95 V at slow, band 1 near 1.0 V at fast), but an output in a gap would
+   lock outside the window in which the pump's INL and spur are measured. The
+   band_overlap row is taken over 0.45 to 1.25 V and is met. A larger
+   varactor or a finer bank would close the gaps, at the cost of Kvco or of
+   a fourth bank bit.
+
 2. Clock path and dividers
 ==========================
 
@@ -244,7 +256,7 @@ its fix, block by block. A failure whose fix is still open says so.
    bench; with six cycles the CI run on commit c72b6cc gave 0.284, 0.241 and
    0.338 (6.16).
 
-5.17 INL bow in each coarse half (open)
+5.17 INL bow in each coarse half
    Each coarse half shows the same bow, about +0.2 LSB at codes 5 to 7 and 21
    to 23 and -0.09 LSB at codes 14 and 30, on the first-cut pump and on the
    cascoded one alike (bench pump at tt). It was most of the INL, and it kept
@@ -277,9 +289,9 @@ its fix, block by block. A failure whose fix is still open says so.
    model and pump at the three corners, samples left out, in a working copy).
    In the same working copy the ten mismatch samples at tt gave 0.152 to 0.241
    LSB, and the lock bench 1.15, 1.20 and 2.96 ps of wander, +0.38, +0.51 and
-   +0.33 LSB of position and 22.8, 44.4 and 15.5 percent agreement. No CI run
-   has been made with it, so C2 stays at 3.5 pF until one has; MF 5 is the
-   change to carry on with.
+   +0.33 LSB of position and 22.8, 44.4 and 15.5 percent agreement. C2 is now
+   MF 5, 4.4 pF (commit 8552ee8), and the results table names the CI run that
+   judged it.
 
 5.18 Slow Phi edges delay the PFDs' DN (open)
    The lock run places the reference 0.25 to 0.30, 0.45 to 0.50 and 0.12 to
@@ -304,9 +316,19 @@ its fix, block by block. A failure whose fix is still open says so.
    release 0.932 ns at slow against 0.996 before and 0.9 allowed), and the lock
    bench at tt gave Phi0 an 85 ps rise and a position of +0.23 LSB against
    +0.42, with 1.48 ps of wander and 22.5 percent agreement (signoff sim of
-   benches pfdc and lock in a working copy, not committed; slow and fast not
-   run in the loop). It is the change to carry on with, with the PFDC's early
-   release watched at slow.
+   benches pfdc and lock in a working copy). Committed with C2 at 4.4 pF
+   (commit 8552ee8), the lock bench gave +0.19 and +0.17 LSB at tt and fast
+   with 1.30 and 3.13 ps of wander, but at slow the PFDC latched pair_error 15
+   ns after enable and the loop settled 1.79 LSB early, with 10.7 ps of wander
+   (signoff sim of bench lock at each corner, extracted pump, other cells
+   schematic). arm's flop was drawn to match a div4 output flop, so that the
+   release tracks the divider (4.4). The larger output stage moves the Phi
+   edges 56 ps later against arm and the strobe, which both come from the div2
+   pin, and at slow that was enough for the monitor to misread the first
+   cycles with the reference one LSB late. div4 went back to W=1/2 (commit
+   130a4c7). A faster Phi edge needs the arm and strobe paths moved with it,
+   and the pfdc bench's cases do not yet hold a late reference at enable,
+   which is the case that failed here (open).
 
 6. Netlists and benches
 =======================
