@@ -482,6 +482,14 @@ its fix, block by block. A failure whose fix is still open says so.
    tree) and six gave 0.284 (the CI run), so the charge per LSB carries a few
    percent of uncertainty into the INL.
 
+6.17 Tcl test runner lost failures
+   tests/run.tcl read tcltest's counts after sourcing each test file, but a
+   file that calls cleanupTests (test_cpu.tcl) zeroes them first, so its
+   failures would have been counted as none and `make unit` would have
+   passed. test_cpu.tcl had none. The runner now makes cleanupTests do
+   nothing, counts a file that stops with an error as a failure, and names
+   each file that failed.
+
 7. Logic
 ========
 
