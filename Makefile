@@ -113,3 +113,12 @@ signoff: netlists layout extracted
 	exit $$status
 
 test: unit synth signoff
+
+# ---- top level from power-on, logic in Icarus through d_cosim, outside CI ------
+.PHONY: top
+build/logic/minrot_logic.vvp: $(RTL)
+	@mkdir -p build/logic
+	iverilog -g2012 -s minrot_logic -o $@ $(RTL)
+
+top: netlists build/logic/minrot_logic.vvp
+	tclsh benches/top.tcl --corner $(CORNER) --verbose

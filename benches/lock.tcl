@@ -67,14 +67,7 @@ if {[catch {parameters::session $root $corner $folder $run_name} session]} {
 }
 dict with session {}
 if {!$signoff} {
-    # Outside sign-off ngspice gets the start-up file that sign-off gives it, so
-    # that both parse the decks alike (HSPICE compatibility changes the
-    # operating point) and neither reads a user's own file.
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel [join [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" \
-                             "set ngbehavior=hsa" "setcs sourcepath = ( \$sourcepath '$root' )"] \n]
-    close $channel
-    set env(SPICE_USERINIT_DIR) $folder
+    parameters::startup_file $folder $root
 }
 if {![dict exists $band_guess $corner]} {
     puts stderr "lock.tcl: no band guess for corner $corner"
@@ -82,8 +75,6 @@ if {![dict exists $band_guess $corner]} {
 }
 
 set cpu_total 0.0
-set clock_ticks 100
-catch { set clock_ticks [exec getconf CLK_TCK] }
 
 proc say {text} {
     if {$::verbose} { puts stderr $text }
@@ -208,41 +199,6 @@ proc write_deck {name vinit band stop enable reference_delay} {
     return [join $lines \n]\n
 }
 
-proc collect {pipe log} {
-    set chunk [read $pipe]
-    puts -nonewline $log $chunk
-    append ::run_text $chunk
-    if {[eof $pipe]} {
-        fileevent $pipe readable {}
-        set ::run_done 1
-    }
-}
-
-# The start-up file silences ngspice's own progress line, and unsetting
-# norefvalue in the deck does not bring it back. Progress is shown instead as
-# the CPU time of the running ngspice.
-proc progress {pipe name} {
-    set ticks 0
-    catch {
-        foreach parent [pid $pipe] {
-            set channel [open /proc/$parent/task/$parent/children]
-            set children [read $channel]
-            close $channel
-            foreach child $children {
-                set channel [open /proc/$child/stat]
-                set stat [read $channel]
-                close $channel
-                set fields [string range $stat [expr {[string last ")" $stat] + 2}] end]
-                set ticks [expr {$ticks + [lindex $fields 11] + [lindex $fields 12]}]
-            }
-        }
-    }
-    if {$ticks > 0} {
-        puts stderr [format "  %s: %.1f CPU minutes" $name [expr {$ticks / 60.0 / $::clock_ticks}]]
-    }
-    after 60000 [list progress $pipe $name]
-}
-
 # Runs one deck in the folder and returns its waveform table and CPU seconds.
 proc run {name vinit band stop {enable ""} {reference_delay 0}} {
     global folder verbose
@@ -253,32 +209,10 @@ proc run {name vinit band stop {enable ""} {reference_delay 0}} {
     file delete -force [file join $folder $name.dat] [file join $folder $name.cpu]
 
     say "lock: $name, vctrl [format %.4f $vinit] V, band $band, [format %.0f [expr {$stop * 1e9}]] ns"
-    set log [open [file join $folder $name.log] w]
-    set pipe [open "|sh -c {cd '$folder' && exec /usr/bin/time -f 'cpu %U %S' -o $name.cpu ngspice $name.sp < /dev/null} 2>@1"]
-    fconfigure $pipe -translation binary -blocking 0
-    set ::run_text ""
-    set ::run_done 0
-    fileevent $pipe readable [list collect $pipe $log]
-    if {$verbose} { after 60000 [list progress $pipe $name] }
-    vwait ::run_done
-    foreach event [after info] { after cancel $event }
-    fconfigure $pipe -blocking 1
-    set failed [catch {close $pipe} message]
-    close $log
-    set text $::run_text
-    if {$failed || [regexp -nocase {\nerror|simulation interrupted|timestep too small|doAnalyses} $text]} {
-        puts stderr "lock.tcl: ngspice failed in $name, see [file join $folder $name.log]"
+    if {[catch {parameters::watched_run $folder $name $verbose} seconds]} {
+        puts stderr "lock.tcl: $seconds"
         exit 1
     }
-
-    set channel [open [file join $folder $name.cpu]]
-    set timing [read $channel]
-    close $channel
-    if {![regexp {cpu ([0-9.]+) ([0-9.]+)} $timing -> user system]} {
-        puts stderr "lock.tcl: no CPU time for $name in [file join $folder $name.cpu]"
-        exit 1
-    }
-    set seconds [expr {$user + $system}]
     set table [measure::read_table [file join $folder $name.dat] {ref_p ref_q phi0 phi180 vctrl supply clk_out pair_error}]
     set ::cpu_total [expr {$::cpu_total + $seconds}]
     return [list $table $seconds]

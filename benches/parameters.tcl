@@ -13,6 +13,8 @@ namespace eval parameters {
     variable vdd     ""
     variable root    ""
     variable cpu     0.0
+    variable run_text ""
+    variable run_done 0
 
     # ---- settings ------------------------------------------------------------------
     variable start_span      7e-9
@@ -64,6 +66,82 @@ proc parameters::session {root corner folder default} {
     return [dict create corner $corner folder $folder header $header netlist $netlist vdd $vdd temp $temp]
 }
 
+# ngspice start-up file with sign-off's settings, so that a run outside
+# sign-off parses the decks alike (HSPICE compatibility changes the operating
+# point) and reads no user's own file.
+proc parameters::startup_file {folder root} {
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [join [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" \
+                             "set ngbehavior=hsa" "setcs sourcepath = ( \$sourcepath '$root' )"] \n]
+    close $channel
+    set ::env(SPICE_USERINIT_DIR) $folder
+}
+
+# Runs NAME.sp in the folder into NAME.log and returns its CPU seconds. An
+# ngspice error, a non-zero exit or a missing CPU record raises an error. The
+# start-up file silences ngspice's own progress line, so with progress set the
+# CPU time of the running ngspice is shown every minute instead.
+proc parameters::watched_run {folder name {progress 0}} {
+    file delete -force [file join $folder $name.cpu]
+    set log [open [file join $folder $name.log] w]
+    set pipe [open "|sh -c {cd '$folder' && exec /usr/bin/time -f 'cpu %U %S' -o $name.cpu ngspice $name.sp < /dev/null} 2>@1"]
+    fconfigure $pipe -translation binary -blocking 0
+    set parameters::run_text ""
+    set parameters::run_done 0
+    fileevent $pipe readable [list parameters::collect $pipe $log]
+    if {$progress} { after 60000 [list parameters::progress $pipe $name] }
+    vwait parameters::run_done
+    foreach event [after info] { after cancel $event }
+    fconfigure $pipe -blocking 1
+    set failed [catch {close $pipe}]
+    close $log
+    if {$failed || [regexp -nocase {\nerror|simulation interrupted|timestep too small|doAnalyses} $parameters::run_text]} {
+        error "ngspice failed in $name, see [file join $folder $name.log]"
+    }
+
+    set channel [open [file join $folder $name.cpu]]
+    set timing [read $channel]
+    close $channel
+    if {![regexp {cpu ([0-9.]+) ([0-9.]+)} $timing -> user system]} {
+        error "no CPU time for $name in [file join $folder $name.cpu]"
+    }
+    return [expr {$user + $system}]
+}
+
+proc parameters::collect {pipe log} {
+    set chunk [read $pipe]
+    puts -nonewline $log $chunk
+    append parameters::run_text $chunk
+    if {[eof $pipe]} {
+        fileevent $pipe readable {}
+        set parameters::run_done 1
+    }
+}
+
+proc parameters::progress {pipe name} {
+    set ticks 0
+    catch {
+        foreach parent [pid $pipe] {
+            set channel [open /proc/$parent/task/$parent/children]
+            set children [read $channel]
+            close $channel
+            foreach child $children {
+                set channel [open /proc/$child/stat]
+                set stat [read $channel]
+                close $channel
+                set fields [string range $stat [expr {[string last ")" $stat] + 2}] end]
+                set ticks [expr {$ticks + [lindex $fields 11] + [lindex $fields 12]}]
+            }
+        }
+    }
+    set clock_ticks 100
+    catch { set clock_ticks [exec getconf CLK_TCK] }
+    if {$ticks > 0} {
+        puts stderr [format "  %s: %.1f CPU minutes" $name [expr {$ticks / 60.0 / $clock_ticks}]]
+    }
+    after 60000 [list parameters::progress $pipe $name]
+}
+
 proc parameters::configure {folder header netlist vdd root} {
     foreach {label path} [list header $header netlist $netlist root $root] {
         if {![file exists $path]} {
@@ -102,10 +180,7 @@ proc parameters::run {name body} {
 
     # Outside sign-off the run gets the same start-up settings as inside it.
     if {![info exists ::env(SPICE_USERINIT_DIR)]} {
-        set channel [open [file join $folder .spiceinit] w]
-        puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-        close $channel
-        set ::env(SPICE_USERINIT_DIR) $folder
+        parameters::startup_file $folder $parameters::root
     }
 
     file delete -force [file join $folder $name.cpu]
