@@ -85,6 +85,11 @@ synth:
 	yosys -q -l build/synth/yosys.log -p '$(SYNTH)'
 	@grep -E '^ +[0-9]+ +cells$$' build/synth/yosys.log | tail -1
 
+# ---- logic through the stock OpenROAD flow, timed at slow and fast -------------
+.PHONY: flow
+flow:
+	tclsh flow/flow.tcl
+
 # ---- drawn pump, Magic and the kit's device generators -------------------------
 .PHONY: layout extracted
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

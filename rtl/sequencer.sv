@@ -152,7 +152,8 @@ module sequencer (
     logic signed [4:0]  steps_above_low;
     logic signed [4:0]  steps_below_high;
     logic               delta_ok;
-    logic [19:0]        select_product;
+    logic [19:0]        select_product, select_product_next;
+    logic [19:0]        select_step, select_step_next;
     logic [19:0]        select_error;
 
     assign cal_delta  = $signed({2'b00, cal_high}) - $signed({2'b00, cal_low});
@@ -165,8 +166,7 @@ module sequencer (
     assign window_low_margin  = 24'(cal_offset) * 24'sd2 + 24'(cal_delta) * 24'(steps_above_low);
     assign window_high_margin = 24'(cal_delta) * 24'(steps_below_high) - 24'(cal_offset) * 24'sd2;
 
-    // (7 + k) x delta x 125 against the target over 8, to keep the product narrow
-    assign select_product = 20'(cal_delta[8:0]) * (20'd7 + 20'(select_index)) * 20'd125;
+    // (7 + k) x delta x 125 against the target over 8, accumulated one index a cycle
     assign select_error   = select_product >= 20'(ICP_TARGET_MILLI / 8)
                           ? select_product - 20'(ICP_TARGET_MILLI / 8)
                           : 20'(ICP_TARGET_MILLI / 8) - select_product;
@@ -208,6 +208,8 @@ module sequencer (
         cal_low_next      = cal_low;
         cal_high_next     = cal_high;
         select_index_next = select_index;
+        select_product_next = select_product;
+        select_step_next    = select_step;
         best_index_next   = best_index;
         best_error_next   = best_error;
         match_run_next    = match_run;
@@ -294,6 +296,8 @@ module sequencer (
             CAL_CHECK: begin
                 select_index_next = 3'd0;
                 best_error_next   = '1;
+                select_product_next = 20'(cal_delta[8:0]) * 20'd875;
+                select_step_next    = 20'(cal_delta[8:0]) * 20'd125;
                 if (delta_ok && window_low_margin >= 0 && window_high_margin >= 0)
                     state_next = CAL_SELECT;
                 else
@@ -306,6 +310,7 @@ module sequencer (
                     best_index_next = select_index;
                 end
                 select_index_next = select_index + 1'b1;
+                select_product_next = select_product + select_step;
                 if (select_index == 3'd7) begin
                     icp_scale_next  = (select_error < best_error) ? select_index : best_index;
                     calibrated_next = 1'b1;
@@ -381,6 +386,8 @@ module sequencer (
             cal_low      <= '0;
             cal_high     <= '0;
             select_index <= '0;
+            select_product <= '0;
+            select_step    <= '0;
             best_index   <= 3'd4;
             best_error   <= '1;
             match_run    <= '0;
@@ -400,6 +407,8 @@ module sequencer (
             cal_low      <= cal_low_next;
             cal_high     <= cal_high_next;
             select_index <= select_index_next;
+            select_product <= select_product_next;
+            select_step    <= select_step_next;
             best_index   <= best_index_next;
             best_error   <= best_error_next;
             match_run    <= match_run_next;
