@@ -527,16 +527,48 @@ its fix, block by block. A failure whose fix is still open says so.
    percent beyond reach of each plant, instead of fixed scale factors that
    left the fast corner's highest band still able to reach 2.0 GHz.
 
-7.6 Calibration 8 percent off at the slow corner (open, listed miss)
-   On the slow corner's plant the calibration measures 103.8 MHz/V between
-   the presets at 0.85 and 1.05 V, while Kvco at the lock point (0.94 V) is
-   109.1 MHz/V, because the slope falls from 112 to 94 MHz/V over the lock
-   window. With 10 percent steps it then picks k = 5, and Icp x Kvco lands at
-   1.083 of nominal against the 6 percent target (logic bench, cold_start_walk
-   on the slow plant). The model's bandwidth and peaking rows are met at slow
-   with this choice (bench model). The case stays in the logic bench as a
-   listed miss. Finer icp_scale steps, or presets 0.1 V either side of the
-   predicted lock voltage, would close it.
+7.6 Loop gain after calibration at the slow corner (open, listed miss)
+   On the slow corner's plant the calibration first seemed to land Icp x Kvco
+   at 1.083 of nominal against its 6 percent target (logic bench,
+   cold_start_walk on the slow plant). The bench's check took Icp relative to
+   its own nominal step, which removes the supply from Icp but not from the
+   preset step. The pump reference is a tap of the preset ladder across a
+   resistor of the filter's type, so Icp x R follows the supply as the
+   ladder does, and a short step at 1.71 V cancels in Icp x R x Kvco, which
+   sets the loop (2.748 at tt against 2.694 to 2.746 at the four crossings,
+   bias deck). With the ladder's span carried into the check, cold_start_walk
+   at slow gives 1.029. At slow and 1.71 V the presets sit at 0.808 and
+   0.998 V, about 50 mV under the 0.953 V lock point of the kvco_high case,
+   and the slope falls toward the top of the window, so that case lands at
+   0.935 of nominal with icp_scale 6 and is now the listed miss. The model's
+   bandwidth and peaking rows are met at slow (bench model). Steps of 5
+   percent in icp_scale would close it.
+
+7.7 Calibration product longer than a clk_ref4 cycle
+   In CAL_SELECT one cycle held the difference of the two counts, its product
+   with (7 + k) and 125, the distance from the target, the comparison with the
+   best so far and the select. Through the stock flow at the slow corner
+   (ss_100C_1v60, 5 percent derate) that path arrived at 25.1 ns against
+   16.9 ns with the platform's adder map, and missed by 2.026 ns after the
+   flow's repair without it (bench flow, routed). CAL_CHECK now loads delta x
+   875 and delta x 125, and each CAL_SELECT cycle adds the second to the
+   first, which gives the same products (at most 894,250, inside 20 bits).
+   The logic bench gives the same results (0 failures, 27 scenarios, the
+   listed miss of 7.6).
+
+7.8 Ripple-carry adders from the platform's adder map
+   The sky130hd platform maps every adder onto full-adder cells in a ripple
+   chain, which put the calibration path 8.19 ns short after the clock tree.
+   flow/config.mk clears ADDER_MAP_FILE, so ABC builds the carry chains, and
+   the slack at floorplan went from -7.25 to -1.77 ns before 7.7. A delay
+   target for ABC (ABC_CLOCK_PERIOD_IN_PS) changed nothing.
+
+7.9 Flow bench over its CPU budget (open)
+   The flow takes @@FLOWCPU@@ CPU minutes against the 10 of the plan. Pin
+   access runs in global and again in detailed routing, about 8 CPU minutes
+   each for the cells' placements on this host, whether on one thread or
+   two, and five detailed-routing iterations take about 20. With the slack
+   of 7.7 missed, repair in global routing added about 11 more.
 
 8. Model
 ========
@@ -548,27 +580,46 @@ its fix, block by block. A failure whose fix is still open says so.
 9. Crossings
 ============
 
-9.1 Oscillator tail follows the bias spread (open)
-   The bias cell's ibias is 98 to 104 uA at the three corners but 63 uA at
-   slow and cold and 157 uA at fast and hot, so the tail runs from 3.7 to 9.1
-   mA. The oscillator benches feed a fixed 100 uA and never saw it. With
-   63 uA at ss, 1.71 V and -40 C, band 0 at 0.45 V swings 0.37 V and cml2cmos
-   no longer drives clk to both rails (design deck vco_startup with the bias
-   cell's current, schematic). The tail reference should come from a V/R
-   reference like the pump's, and the oscillator benches from the bias cell.
+9.1 Oscillator tail follows the bias spread (open, first attempt)
+   The bias cell's ibias is 98 uA at tt and runs from 63 to 157 uA over the
+   crossings, while the oscillator decks feed a fixed 100 uA and pass at every
+   crossing. A sweep of that current at ss, 1.71 V, band 0 and 0.45 V puts the
+   limit between 63 and 72 uA at both -40 and 125 C: 63 uA gives 0.37 V of
+   swing and no clock rails at -40 C and 0.10 V at 125 C, 72 uA gives 0.42
+   and 0.17 V with both rails (design deck vco_startup with the current
+   swept, schematic). The beta multiplier goes as 1/R squared, so the
+   resistor corner doubles its spread. A first attempt takes 8 of the
+   oscillator's 10 reference units from a V/R copy of the pump reference (the
+   1.15 V tap across one 125 kOhm unit of the filter's resistor type) and 2
+   from the beta multiplier. ibias is then 79 to 118 uA over the three
+   corners and four crossings, 96 uA at tt, and never below 72 uA (bias deck
+   and a start-up deck, schematic). Its amplifier first oscillated at ff_hot
+   with a Miller capacitor alone, and a 20 kOhm resistor in series with it
+   steadied it at all seven corners. Its phase margin, the model's noise and
+   the loop benches have not been run on it, so it is not in the design.
 
-9.2 UP and DN apart at the top of the window when hot (open)
-   At 1.71 V and 125 C (ff and ss), eight cells at cp 1.25 V give UP 3.2 and
-   4.8 percent above DN, against the 3 percent that the replica must hold
-   (0.9 percent at tt). The lock window from 0.65 to 1.05 V stays within 1.3
-   percent (design deck pump at the crossings).
+9.2 UP and DN apart at the top of the window (open)
+   On the cascoded pump, eight cells at cp 1.25 V give UP 3.2, 5.1 and 7.1
+   percent above DN at ss_cold, ff_hot and ss_lowrc, against 3 percent (1.9 at
+   tt). At 1.05 V, inside the lock window, ss_lowrc gives 2.8 percent (design
+   deck pump at the crossings, schematic). At 1.71 V and 125 C the shared
+   PMOS output switch drops 158 mV with sixteen cells and 90 mV with eight,
+   which leaves the cascode 50 to 70 mV and the source 0.22 to 0.28 V against
+   saturation voltages of 0.42 and 0.30 V (operating point at ss_lowrc,
+   schematic). The replica carries one cell through one switch unit, so it
+   matches sixteen cells only. No bias setting makes up about 0.4 V, so the
+   fix is in the drawn pump: far less switch drop at the top of the window,
+   or a lower top of the window. No attempt has been made.
 
 9.3 Preset levels follow the supply (open)
-   The preset levels are exact fractions of vdd, so they run 0.52 to 1.19 V at
-   1.71 V and 0.58 to 1.31 V at 1.89 V. The calibration's 0.2 V step is then
-   5 percent short or long, which uses most of the 6 percent Icp times Kvco
-   budget. The logic can scale the step with the supply, or the ladder can
-   move to a supply-independent reference.
+   The preset levels are fractions of vdd, so the calibration's 0.2 V step is
+   5 percent short at 1.71 V and long at 1.89 V. The pump reference is a tap
+   of the same ladder, so Icp x R follows the supply by the same fraction and
+   the step's error cancels in the loop gain (7.6). What remains is the
+   presets' place: at 1.71 V they sit 5 percent low, so the bracket can lie
+   50 mV under the lock voltage, where the slope differs (the slow kvco_high
+   case of 7.6). A supply-independent ladder would need a bandgap and would
+   move the pump reference with it.
 
 9.4 Pump deck failed at every corner unseen
    A scalar in the pump design deck was indexed (``cin[0]``), which ngspice
@@ -587,6 +638,17 @@ its fix, block by block. A failure whose fix is still open says so.
    pump pulse flows, and the lock bench does not step the code, so its effect
    on the charge has not been measured. The pump bench will run the four
    coarse steps.
+
+9.7 Pump deck edges at ss (open)
+   At ss_cold and ss_lowrc the pump deck's 140 ps UP pulse of PFD Q (the 200
+   ps overlap less the 60 ps edge) does not take gupq, the gate of the UP Q
+   dump switch, to 90 percent of the supply, so the edge measure finds no
+   crossing and the deck fails. The PMOS switch gates rise in 100 to 153 ps
+   at every crossing (120 ps at tt), because pumpdrv's final stage is skewed
+   P6/N16 (5.8), so the dump switch stays partly on through a minimum pulse.
+   The deck's overlap is the PFD's minimum pulse at tt, while slow gives 271
+   ps. Either the deck takes each corner's minimum pulse, or the driver's
+   rising edge is made faster.
 
 10. Pump layout
 ===============
@@ -618,3 +680,26 @@ its fix, block by block. A failure whose fix is still open says so.
    W=1 L=0.5, NMOS W=2 L=1) set it, and the narrower PMOS diode cut the UP
    window at slow from 3.1 to 2.0 percent on the schematic.
 
+
+11. Top level
+=============
+
+11.1 Supply ramp stops the top-level run (open)
+   With vdd ramped from 0 over 20 ns, the run stopped at 3.06 ns (vdd about
+   0.28 V) with a time step too small in the bias cell, after the varactor
+   model had reported an argument out of range. The bridges of the logic
+   also drive fixed full-supply levels into an unpowered core. `make top`
+   therefore starts at full supply with rst_n low for five clk_ref4 cycles,
+   the filter discharged and a 20 mV offset on the tank. A true supply ramp
+   is not shown.
+
+11.2 Logic outputs undefined for the first clk_ref4 edge (simulation only)
+   d_cosim sets its inputs to 0 without an event, so the asynchronous reset
+   acts only at the first clk_ref4 edge, and until then the bridges hold the
+   logic's outputs at 0 V. The preset and band words are reached 9.5 ns after
+   the start of the run, well before rst_n is released.
+
+11.3 Icarus waveform header
+   Icarus writes parameter values before the first time mark and a comment
+   after the end of the definitions, and the first reader of the top run's
+   trace rejected both. benches/topmeasure.tcl reads them.

@@ -14,6 +14,7 @@ module logic_tb;
     localparam real    KVCO_NOMINAL    = 120.0e6;
     localparam int     NOMINAL_SCALE   = 3;
     localparam int     CENTRE_PRESET   = 3;
+    localparam real    LADDER_SPAN_V   = 0.7;
 
     // ---- logic and plant ------------------------------------------------------------
     logic       clk_ref4;
@@ -183,12 +184,15 @@ module logic_tb;
         check(code === goal, $sformatf("code %0d, not %0d, after %0.0f us", code, goal, timeout_us));
     endtask
 
-    // Icp x Kvco at the lock point against 120 MHz/V, with Icp taken relative to
-    // its nominal step, because the bias holds Icp x R and not Icp over corners
+    // Icp x R x Kvco at the lock point against nominal. The bias holds Icp x R and
+    // not Icp over corners, so Icp is taken relative to its nominal step. The pump
+    // reference is a tap of the preset ladder, so Icp x R follows the supply as the
+    // ladder does, and the ladder's span against its nominal 0.7 V carries that in.
     task automatic check_loop_gain();
-        real kvco, ratio, absolute;
+        real kvco, supply, ratio, absolute;
         kvco     = loop.kvco_at(band, loop.vctrl);
-        ratio    = loop.plant_icp_a(icp_scale) / loop.plant_icp_a(NOMINAL_SCALE) * kvco / KVCO_NOMINAL;
+        supply   = (plant_level(7) - plant_level(0)) / LADDER_SPAN_V;
+        ratio    = loop.plant_icp_a(icp_scale) / loop.plant_icp_a(NOMINAL_SCALE) * supply * kvco / KVCO_NOMINAL;
         absolute = loop.plant_icp_a(icp_scale) * kvco / (ICP_NOMINAL_A * KVCO_NOMINAL);
         note($sformatf("band %0d, vctrl %0.3f V, Kvco %0.1f MHz/V, icp_scale %0d, loop gain %0.3f of nominal (Icp x Kvco %0.3f)",
                        band, loop.vctrl, kvco / 1.0e6, icp_scale, ratio, absolute));
