@@ -48,8 +48,8 @@ the row says so.
      - Nearest-band search, 1.83 to 2.19 GHz span at typical with 96 MHz
        bands, staggered varactor bias, INL and spur tested at 0.65 and 1.05 V.
      - vco bench rows band_low, band_high and band_overlap at every corner,
-       logic bench case band_boundary. The pump bench at both window ends is
-       pending.
+       logic bench case band_boundary, bench pump at both window ends, and
+       the tuning curves of `make tuning`.
    * - R4
      - Starting the lock run from the oscillator bench's voltage leaves a
        frequency offset of a few MHz on the loop deck, which decays only
@@ -224,8 +224,9 @@ what stood between that loop and the rest of the specification.
        that band search predicts, from an eight-level ladder (0.55 to 1.25 V,
        preset_sel[2:0]).
      - bias deck (eight levels at every corner); logic bench cases kvco_low
-       and kvco_high; the model's cold start at every corner. The supply
-       scaling of the ladder is pending (crossings-preset-supply)
+       and kvco_high, whose loop-gain check carries the ladder's supply
+       scaling; the model's cold start at every corner. The presets' place at
+       1.71 V stays open (crossings-preset-supply)
    * - L7
      - Outside sign-off the divider came up 1 ns off, the run started 9 LSB
        from its place, missed the hold row, and the bench still exited 0.
