@@ -7,31 +7,18 @@
 import re
 import sys
 
+import printed
+
 CODES = 32
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 OFFSET = re.compile(r"^offset_(cp\d{3})_c(\d{2})_lsb$")
 
 
 def read_offsets(path):
     """Offsets by window end and code from the printed lines of one run."""
     ends = {}
-    with open(path) as handle:
-        for number, text in enumerate(handle, 1):
-            if not text.strip() or text.lstrip().startswith("#"):
-                continue
-            match = LINE.match(text)
-            if not match:
-                raise ValueError(f"{path}:{number}: not a 'name = value' line")
-            name, value = match.groups()
-            found = OFFSET.match(name)
-            if not found:
-                continue
-            try:
-                offset = float(value)
-            except ValueError:
-                raise ValueError(f"{path}:{number}: {name} is '{value}', not a number") from None
-            if offset != offset:
-                raise ValueError(f"{path}:{number}: {name} is not a number")
+    for number, name, offset in printed.figures(path):
+        found = OFFSET.match(name)
+        if found:
             ends.setdefault(found.group(1), {})[int(found.group(2))] = offset
     if not ends:
         raise ValueError(f"{path}: no offsets")

@@ -9,27 +9,17 @@
 # corner by make tuning), and writes the same figures as a text table. Each run
 # is named after its corner by its file name (build/tuning/tt.txt).
 
-import math
 import os
 import re
 import sys
 
+import printed
+
 BANDS         = 8
 WINDOW_V      = (0.65, 1.05)
 TARGET_GHZ    = 2.0
-LINE          = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 POINT         = re.compile(r"^point(\d+)_vctrl_v$")
 FREQUENCY     = re.compile(r"^band(\d+)_point(\d+)_ghz$")
-
-
-def _number(path, number, name, value):
-    try:
-        result = float(value)
-    except ValueError:
-        raise ValueError(f"{path}:{number}: {name} is '{value}', not a number") from None
-    if not math.isfinite(result):
-        raise ValueError(f"{path}:{number}: {name} is not a number")
-    return result
 
 
 def read_run(path):
@@ -37,24 +27,16 @@ def read_run(path):
     points = {}
     frequencies = {}
     failures = None
-    with open(path) as handle:
-        for number, text in enumerate(handle, 1):
-            if not text.strip() or text.lstrip().startswith("#"):
-                continue
-            match = LINE.match(text)
-            if not match:
-                raise ValueError(f"{path}:{number}: not a 'name = value' line")
-            name, value = match.groups()
-            if name == "oscillation_failures":
-                failures = _number(path, number, name, value)
-            elif POINT.match(name):
-                points[int(POINT.match(name).group(1))] = _number(path, number, name, value)
-            elif FREQUENCY.match(name):
-                band, point = (int(group) for group in FREQUENCY.match(name).groups())
-                frequency = _number(path, number, name, value)
-                if frequency <= 0:
-                    raise ValueError(f"{path}:{number}: {name} is {frequency}, not a frequency")
-                frequencies.setdefault(band, {})[point] = frequency
+    for number, name, value in printed.figures(path):
+        if name == "oscillation_failures":
+            failures = value
+        elif POINT.match(name):
+            points[int(POINT.match(name).group(1))] = value
+        elif FREQUENCY.match(name):
+            band, point = (int(group) for group in FREQUENCY.match(name).groups())
+            if value <= 0:
+                raise ValueError(f"{path}:{number}: {name} is {value}, not a frequency")
+            frequencies.setdefault(band, {})[point] = value
 
     if failures is None:
         raise ValueError(f"{path}: no oscillation_failures line, so the run did not finish")
