@@ -1,23 +1,79 @@
-==============
-minrot core
-==============
+======
+minrot
+======
 
 1. Description
 ==============
 
-minrot_core is the analog loop of minrot: the reference path, the two PFDs
-and their controller, the code retiming and decoder, the weighted charge
-pumps with their bias, the loop filter, the LC oscillator with its coil, the
-clock buffer and the divider. The logic and the two clkdiv4 instances sit
-above it. The loop locks with the reference at Phi0 + c x 125 ps for code c.
-The measured figures are in the results table of the README, each with the
-run that made it.
+minrot is a phase-rotating integer-N LC charge-pump PLL in SKY130. It
+multiplies a 250 MHz reference by 8 to 2.0 GHz, and a 5-bit code places the
+output edge over the 4 ns reference cycle in 125 ps steps, so that regions of
+a clock fabric can be deskewed against each other. Two tristate PFDs compare
+the reference with the divider's complementary outputs Phi0 and Phi180, and
+sixteen unit current cells are steered between their two charge pumps with
+weights k/16 and 1 - k/16. The loop locks where the weighted charges cancel,
+at Phi0 + c x 125 ps for code c. The coarse bit swaps Phi0 and Phi180, and a
+transistor-level PFD controller re-arms both PFDs after every change of it, so
+the lock point is deterministic (X. Jin et al., "A 1.25 GHz Low Power
+Multi-phase PLL Using Phase Interpolation between Two Complementary Clocks",
+JSTS, 2015, sections II and III).
 
-2. Ports
+The analog loop (minrot_core) is a set of xschem leaf cells. The logic runs on
+the reference divided by four and holds the start-up sequencer, band search,
+loop-gain calibration, lock detection and the code register. The pump with
+its unit array is drawn in Magic, and the loop's benches simulate its
+extracted netlist. Supply is 1.8 V +/- 5 percent over -40 to 125 C.
+
+2. Block diagram
+================
+
+The diagram below shows the signal flow. clkdiv4 is used twice, on the
+buffered reference (clk_ref4) and on Phi0 (clk_fb4).
+
+::
+
+   ref -> refbuf --+----------> pfd P <------------- Phi0 ---+
+                   +----------> pfd Q <------------- Phi180 -+
+                   |              ^ arm, strobe (pfdc)       |
+                   |   up/dn P, Q |                          |
+                   |              v                          |
+   code[4:0] -> retime -> decode -> pump (16 cells) -> lpf -> vctrl -> vco + coil <- band[2:0]
+                   ^ ref fall, strobe   ^ bias (V/R, replica, icp_scale)      |
+                   |                                                          v
+                   +-> clkdiv4 -> logic (62.5 MHz)           cml2cmos -> clkbuf -> clk_out 2 GHz
+                                                                            |
+                                  Phi0, Phi180 <-- div4 <-- div2 <----------+
+
+3. Ports
 ========
 
-The table below lists the ports of minrot_core (spice/minrot_core.spice).
-Logic levels are CMOS.
+The table below lists the ports of minrot (spice/minrot.spice), the level
+that an integrator takes. Logic levels are CMOS.
+
+===============================  =========  ===========================================
+Port                             Direction  Function
+===============================  =========  ===========================================
+ref                              in         250 MHz reference
+clk_out                          out        2.0 GHz clock to the fabric (200 fF)
+rst_n                            in         asynchronous reset of the logic, low active
+start                            in         high runs start-up, low opens the loop
+target_code0 to target_code4     in         phase code to walk to, target_code4 coarse
+locked                           out        lock, from the logic
+cal_fail                         out        band or loop gain out of reach, loop open
+vdd, vss                         supply     1.71 to 1.89 V
+===============================  =========  ===========================================
+
+Inside minrot, one clkdiv4 divides the buffered reference to clk_ref4 and
+gives retime its phase, and a second divides Phi0 to clk_fb4. An inverter of
+the same size hangs on Phi180, so that both divider outputs carry equal
+loads. The logic (rtl/minrot_logic.sv) runs in simulation through ngspice's
+d_cosim with Icarus, from build/logic/minrot_logic.vvp (`make
+build/logic/minrot_logic.vvp`), which must lie in the folder that ngspice runs
+in. Its bridges switch at vdd/2, and its outputs drive the core through 1 kOhm
+with 100 ps edges.
+
+The ports of minrot_core (spice/minrot_core.spice), the analog loop below
+the logic, are listed in the table below.
 
 ===============================  =========  ===========================================
 Port                             Direction  Function
@@ -38,7 +94,237 @@ ref_r                            out        buffered reference, for clkdiv4
 vdd, vss                         supply     1.71 to 1.89 V
 ===============================  =========  ===========================================
 
-3. Blocks
+4. Operating sequence
+=====================
+
+After power-up the supply must be within its range and the reference running
+before rst_n is released. Reset holds the loop open, vctrl at the 0.85 V
+preset, band 4 and code 0. When start rises, the logic runs the steps below
+on clk_ref4 (16 ns a cycle). Their lengths follow from the sequencer's fixed
+values in section 7 and assume that no step is repeated.
+
+=====================  ==============================================  ============
+Step                   Action                                          Length
+=====================  ==============================================  ============
+band search            successive approximation over band[2:0], a      3 x 576
+                       64-cycle settle and a 512-cycle count each      cycles, 28 us
+calibration            8192-cycle counts at two presets 0.2 V apart,   16,512 cycles,
+                       then icp_scale                                  264 us
+acquisition            preset at 0.85 V, loop closed at code 0, four   about 1,100
+                       256-cycle windows within one count              cycles, 18 us
+re-arm, lock           enable low for one cycle, then locked, watch    1 cycle
+                       and enable high
+code walk              one LSB every 64 cycles toward target_code,     up to 16 x 64
+                       the shorter way round                           cycles, 16 us
+=====================  ==============================================  ============
+
+From start to locked at the target code takes about 330 us. A change of
+target_code in lock is walked one LSB every 1.024 us. A count error of more
+than two in a window, or pair_error, drops locked and restarts acquisition.
+When clk_ref4 stops for four clk_fb4 cycles, the watchdog drops locked and
+enable, so both PFDs hold and vctrl stays where it was. cal_fail is raised
+and the loop left open when even the extreme band misses the target, or when
+the calibration's counts fall outside their acceptance range; start must fall
+and rise again to retry.
+
+
+5. Results
+==========
+
+The table below gives every row of the specification and the project's own
+rows at the three locked corners (tt: typical at 1.8 V and 27 C, slow: ss at
+1.71 V and 100 C, fast: ff at 1.89 V and -40 C, each with its RC corner). Every
+figure comes from the CI run of `.ci/run` on a clean clone of commit 00f221d
+with an empty HOME. The pump is simulated from its drawn layout (Magic's
+extraction, capacitance only) and every other circuit from its schematic. The
+model rows come from the phase-domain model with every parameter measured by
+block runs at the same corner, and its jitter is an estimate from simulated
+device noise. The lock figures come from a noiseless transient, so they are
+settling and ripple, not random jitter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 11 11 11 25
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source, bench
+   * - band_low: lowest frequency in the window (GHz)
+     - at most 1.95
+     - 1.816
+     - 1.709
+     - 1.920
+     - schematic, vco
+   * - band_high: highest frequency in the window (GHz)
+     - at least 2.05
+     - 2.202
+     - 2.081
+     - 2.290
+     - schematic, vco
+   * - band_overlap: smallest overlap of adjacent bands (MHz)
+     - at least 10
+     - 38.1
+     - 20.6
+     - 44.2
+     - schematic, vco
+   * - bandwidth_low, bandwidth_high: closed-loop bandwidth (MHz)
+     - 5 to 12
+     - 8.16
+     - 8.41
+     - 8.28
+     - model, model
+   * - peaking: closed-loop peaking (dB)
+     - at most 1.5
+     - 1.15
+     - 1.24
+     - 0.93
+     - model, model
+   * - jitter: 10 kHz to 100 MHz, estimate (ps rms)
+     - at most 1.5
+     - 0.49
+     - 0.56
+     - 0.59
+     - model, model
+   * - jitter_stretch (stretch row)
+     - at most 1.0
+     - 0.49
+     - 0.56
+     - 0.59
+     - model, model
+   * - step_settling: error 0.5 us after a one-LSB step, worst step (ps)
+     - at most 12
+     - 5.52
+     - 5.47
+     - 5.21
+     - model, model
+   * - step_slips: cycle slips over the steps
+     - 0
+     - 0
+     - 0
+     - 0
+     - model, model
+   * - reference_spur: 250 MHz spur, worst code (dBc)
+     - at most -40
+     - -59.69
+     - -64.09
+     - -57.61
+     - extracted pump, pump
+   * - rotation_inl: end-point INL over 32 codes, worst window end (LSB)
+     - at most 0.6
+     - 0.218
+     - 0.225
+     - 0.257
+     - extracted pump, pump
+   * - rotation_inl_mismatch: ten mismatch samples at tt (LSB)
+     - at most 0.6
+     - 0.152 to 0.241
+     -
+     -
+     - extracted pump, pump
+   * - rotation_inl_stretch (stretch row, LSB)
+     - at most 0.3
+     - 0.218
+     - 0.225
+     - 0.257
+     - extracted pump, pump
+   * - pump_window (signoff/pump.toml): UP and DN change over cp 0.65 to 1.05 V (percent)
+     - at most 2.5
+     - 0.69
+     - 1.77
+     - 0.40
+     - extracted pump, pump_alone
+   * - lock_typical, lock_corners: reference-to-Phi0 offset, last 100 ns, peak to peak (ps)
+     - at most 12
+     - 1.15
+     - 1.20
+     - 2.96
+     - extracted pump, lock
+   * - lock_position_typical, lock_position_corners: reference place against code 21 (LSB)
+     - at most 0.6
+     - 0.38
+     - 0.51
+     - 0.33
+     - extracted pump, lock
+   * - power: supply power in lock (mW)
+     - at most 36
+     - 18.4
+     -
+     -
+     - extracted pump, lock
+   * - model_agreement: model against transistors after a phase step (percent of the step)
+     - at most 20
+     - 22.8 (missed)
+     - 44.4 (missed)
+     - 15.5
+     - extracted pump and model, lock
+   * - logic_bench, logic_scenarios: failed self-checks, scenarios on the three corners' plants
+     - 0, at least 5
+     - 0, 27
+     -
+     -
+     - RTL, logic
+   * - logic_reset: outputs unknown after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL, reset
+   * - flow_derate: on-chip variation derate, early and late (percent)
+     - at least 5
+     - 5
+     -
+     -
+     - routed logic, flow
+   * - flow_setup_slow, flow_hold_slow: slack at the slow corner (ns)
+     - at least 0
+     - 0.499, 0.219
+     -
+     -
+     - routed logic, flow
+   * - flow_setup_fast, flow_hold_fast: slack at the fast corner (ns)
+     - at least 0
+     - 2.692, 0.090
+     -
+     -
+     - routed logic, flow
+   * - flow_routing: detailed-route violations
+     - 0
+     - 0
+     -
+     -
+     - routed logic, flow
+   * - retime_torn_codes, retime_glitches (project rows)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - schematic, retime
+   * - pfdc_release_early, pfdc_release_late: PFD release after the arming edge (ns, project rows)
+     - 0.9 to 1.1
+     - 1.012 to 1.015
+     - 0.996 to 0.999
+     - 1.015 to 1.017
+     - schematic, pfdc
+   * - pfdc_pairing_errors: wrong pairings over the coarse steps (project row)
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, pfdc
+
+.. image:: lock-tt.png
+
+The figure above shows the lock run at tt from that CI run (bench lock,
+plotted from its run folder by scripts/plot_lock.py), with the model's
+response to the same step. The run starts at code 21 with the reference one
+LSB late, after two 16 ns open-loop runs on the same deck find the band and
+the lock voltage, and then runs 400 ns closed-loop with trap and steps of at
+most 10 ps.
+
+6. Blocks
 =========
 
 Each block is one xschem leaf cell. The table below gives its devices
@@ -66,18 +352,29 @@ pumpdrv    32       0           eight two-inverter chains with skewed final
                                 stages, so each switch pair makes before it breaks
 pump       176      drawn       sixteen cascoded 75 uA cells steered to two
                                 pumps, one switch pair a pump and polarity,
-                                replica cell (drawn in Magic, section 7)
+                                replica cell (drawn in Magic, section 10)
 bias       127      1           beta multiplier, V/R pump reference, replica
                                 amplifier, dump buffer, cascode bias, cp average,
                                 eight-level preset ladder and buffer
-lpf        11       2           1.6 kOhm, 200 pF varactor C1, 3.5 pF, 5 kOhm
+lpf        11       2           1.6 kOhm, 200 pF varactor C1, 4.4 pF, 5 kOhm
 =========  =======  ==========  ==================================================
 
 The coil (spice/coil.spice) is a pi model of 2.0 nH with a Q of 8 at 2 GHz
 and 27 C. There is no EM solver on this machine, so its values are stated
 assumptions.
 
-4. Logic
+The oscillator's frequency against vctrl in every band is shown below
+(schematic, `make tuning` on commit 8552ee8, whose oscillator is the final
+one, nine points a band from 0.45 to 1.25 V at each corner).
+doc/tuning_curves.txt holds the figures. Adjacent bands overlap by at least
+38.1, 20.6 and 43.7 MHz over the whole range at tt, slow and fast, and by 3.3
+and 8.0 MHz inside the lock window (0.65 to 1.05 V) at tt and fast. At slow
+they leave gaps of up to 7.9 MHz inside the window (doc/failures.rst 1.8).
+The sweep takes about 38 CPU minutes.
+
+.. image:: tuning-curves.png
+
+7. Logic
 ========
 
 The logic (rtl/minrot_logic.sv) runs on clk_ref4, the reference divided by
@@ -160,7 +457,68 @@ of its own is needed only for band 0. enable must rise at least two div2
 periods after the divider starts, so that the PFDC's synchronisers hold the
 coarse bit.
 
-5. Phase-domain model
+7.1 Implementation
+------------------
+
+The logic goes through the stock OpenROAD flow scripts on sky130hd by one
+script (flow/flow.tcl, `make flow` and bench flow). Yosys reads the
+SystemVerilog with read_slang and synthesises without the platform's adder
+map (doc/failures.rst 7.8). The flow repairs the slow and fast corners
+together with 0.1 ns of setup and hold margin. The routed design is then timed
+in one OpenROAD session a corner, each with one Liberty file and its own RC
+extraction, with cell and net delays derated by 0.95 early and 1.05 late. The
+settings are listed in the table below.
+
+==================================  =========================================================
+Parameter                           Value
+==================================  =========================================================
+slow corner                         sky130_fd_sc_hd__ss_100C_1v60, rules.openrcx.sky130A.max
+fast corner                         sky130_fd_sc_hd__ff_n40C_1v95, rules.openrcx.sky130A.min
+on-chip variation                   0.95 early, 1.05 late on cell and net delays, read back
+                                    from the timer's own write_sdc
+clock uncertainty                   0.20 ns setup, 0.05 ns hold
+clk_ref4, clk_fb4                   16 ns, 13.5 ns (clk_fb4 reaches 72 MHz at the top of
+                                    the fast corner's bands during band search)
+core utilisation, density           40 percent, 0.60
+==================================  =========================================================
+
+The figures of the routed design are given below (bench flow in the CI run
+named in section 5). The die is 281 x 281 um with about 5,100 logic cells,
+and the bench took 65.3 CPU minutes (doc/failures.rst 7.9).
+
+==================================  ==============  ==============
+Figure                              slow            fast
+==================================  ==============  ==============
+setup slack (ns)                    0.499           2.692
+hold slack (ns)                     0.219           0.090
+detailed-route violations           0
+==================================  ==============  ==============
+
+The clock crossings and their constraints are listed in the table below.
+
+==================================  =======================  ===========================================
+Signal                              From, to                 Constraint
+==================================  =======================  ===========================================
+Gray count fb_gray[15:0], ref_lost  clk_fb4 to clk_ref4      two-flop synchroniser a bit, max delay
+                                                             13.5 ns without clock latency, no hold
+enable, locked (gated by ref_lost)  clk_fb4 to output ports  as above, less the 8 ns output delay
+ref_phase[1:0] (two-bit Gray),      clk_ref4 to clk_fb4      watchdog's synchroniser, max delay 13.5 ns
+enable_ref, ack                                              without clock latency, no hold
+start, pair_error, target_code,     asynchronous inputs      synchroniser in each domain, max delay
+rst_n                                                        4.0 ns, no hold
+code[4:0]                           clk_ref4 to retime       output delay 12.0 ns, so 4 ns remain for
+                                                             the first rank on the reference's fall
+band, preset, preset_sel,           clk_ref4 to the analog   output delay 8.0 ns, settle for many cycles
+icp_scale, enable, watch            blocks
+locked, cal_fail                    clk_ref4 to the SoC      output delay 8.0 ns
+==================================  =======================  ===========================================
+
+target_code's bits are synchronised one by one, so a change can be read torn
+for one cycle. The code register moves one LSB toward what it reads, and only
+every 64 cycles in lock, so a torn read costs at most one step the wrong way,
+which the next updates undo.
+
+8. Phase-domain model
 =====================
 
 The model (model/) is NumPy and SciPy. Its linear part gives the bandwidth,
@@ -172,8 +530,8 @@ change on (a lasting step, the harder reading), a missing reference
 pulse at codes 5 and 21, and the cold start with the logic's band search and
 calibration. Bench model measures every parameter from block runs at the same
 corner. The table below gives them (model, from the schematics with the pump
-extracted from its layout, bench model at each corner in the CI run on commit
-c72b6cc). The noise figures are estimates from .noise at bias points over the
+extracted from its layout, bench model at each corner in the CI run named in
+section 5). The noise figures are estimates from .noise at bias points over the
 oscillator's cycle weighted by its impulse sensitivity, and from .noise of the
 pump cells, because ngspice has no periodic noise analysis.
 
@@ -187,32 +545,33 @@ vctrl node capacitance (pF)                            1.783           1.210    
 Icp at icp_scale 3 (mA)                                1.206           0.951           1.517
 UP to DN mismatch (percent)                            +0.0001         -0.004          -0.001
 filter R with C1's channel, kit resistor alone (Ohm)   1816, 1600      2203, 1910      1508, 1340
-C1 (pF), C2 (pF), R3 (Ohm)                             200.8, 3.57,    186.8, 4.01,    213.4, 3.16,
+C1 (pF), C2 (pF), R3 (Ohm)                             200.8, 4.45,    186.8, 5.00,    213.4, 3.93,
                                                        4992            5943            4194
 PFD minimum pulse (ps)                                 207.0           271.5           161.4
 oscillator noise at 1 MHz (dBc/Hz), estimate           -113.0          -109.2          -101.4
 edge jitter of reference path and PFDs (fs), estimate  194             252             185
 icp_scale set by calibration                           3               5               3
-bandwidth (MHz)                                        8.19            8.54            8.25
-peaking (dB), phase margin (deg)                       0.97, 55.0      0.95, 54.5      0.86, 57.9
-jitter 10 kHz to 100 MHz (ps rms), estimate            0.48            0.56            0.58
-of which oscillator, pump (ps rms)                     0.13, 0.46      0.21, 0.51      0.44, 0.38
-worst one-LSB step, error left after 0.5 us (ps)       5.53            5.47            5.21
+bandwidth (MHz)                                        8.16            8.41            8.28
+peaking (dB), phase margin (deg)                       1.15, 53.0      1.24, 51.9      0.93, 56.3
+jitter 10 kHz to 100 MHz (ps rms), estimate            0.49            0.56            0.59
+of which oscillator, pump (ps rms)                     0.14, 0.46      0.22, 0.51      0.44, 0.38
+worst one-LSB step, error left after 0.5 us (ps)       5.52            5.47            5.21
 cycle slips over the steps                             0               0               0
 =====================================================  ==============  ==============  ==============
 
-.. image:: phase-noise-fast.png
+.. image:: phase-noise-tt.png
 
-The figure above shows the phase noise by source at the fast corner, which has
-the largest jitter (model, with the parameters of bench model at fast in the
-CI run on commit 5e54972, an estimate from simulated device noise).
+The figure above shows the phase noise by source at tt (model, with the
+parameters of `make model CORNER=tt` on commit 5e137df, which measures the
+blocks on their schematics with the pump's schematic too, an estimate from
+simulated device noise). That run gave 8.14 MHz, 1.15 dB and 0.484 ps rms.
 
-6. PFD controller
+9. PFD controller
 =================
 
 The PFDC releases both PFDs 1 ns after the second arming edge that follows a
 change of the coarse bit or a rise of enable. The table below gives its timing
-(schematic, bench pfdc at each corner in the CI run on commit 5e54972).
+(schematic, bench pfdc at each corner in the CI run named in section 5).
 
 =================================================  ==============  ==============  ==============  ==========
 Figure                                             tt              slow            fast            Limit
@@ -222,8 +581,8 @@ reference to release, reference 100 ps early (ns)  0.760           0.777        
 wrong pairings over the eight transitions          0               0               0               0
 =================================================  ==============  ==============  ==============  ==========
 
-7. Pump
-=======
+10. Pump
+========
 
 Sixteen unit cells feed the two pumps. Each cell is an LVT PMOS source
 (W=80, L=2) under a W=40, L=0.5 cascode and an NMOS sink (W=16, L=2) under a
@@ -241,8 +600,8 @@ above saturation. The replica and dump amplifiers take cp through a 10 kOhm,
 1 pF average (10 ns), which takes the 250 MHz ripple down 16 times and
 follows cp within the loop's response (doc/failures.rst 5.14 and 5.16).
 
-7.1 Layout
-----------
+10.1 Layout
+-----------
 
 The pump is drawn in Magic by layout/pump.tcl with the PDK's device
 generators. The unit array is one row of 19 columns in common-centroid order
@@ -254,7 +613,7 @@ neighbour on all four sides. The switch rows lie on the array's axis with
 pump Q's wiring the mirror of pump P's, and the replica's wires cross them on
 the axis. PMOS devices sit in an n-well inside an n-tap ring to vdd, NMOS
 devices inside a p-tap ring to vss. The figures of the drawn cell are given
-below (`signoff run signoff/pump.toml` in the CI run on commit c72b6cc,
+below (`signoff run signoff/pump.toml` in the CI run named in section 5,
 extracted layout).
 
 =====================================  ==========================================
@@ -277,8 +636,8 @@ device drawn as eight fingers costs one model evaluation, not eight.
 
 .. image:: pump-layout.png
 
-7.2 Rotation linearity and spur
--------------------------------
+10.2 Rotation linearity and spur
+--------------------------------
 
 The pump bench (benches/pump.tcl) finds the lock band, measures Kvco at vctrl
 0.65 and 1.05 V and the vctrl node capacitance on the oscillator, then runs one
@@ -295,18 +654,18 @@ lock offset of a code is its net charge over one cycle divided by the charge
 per LSB, taken from code 31 with the reference one LSB early. inl_lsb is the worst end-point INL over codes and
 window ends, and spur_dbc is 20 log10(Kvco V1 / 2 fref) with V1 the 250 MHz
 component of vctrl over the measured cycle. The figures are given below
-(bench pump in the CI run on commit c72b6cc, extracted pump, other cells
-schematic). The ten mismatch samples at tt gave 0.222 to 0.305 LSB.
+(bench pump in the CI run named in section 5, extracted pump, other cells
+schematic). The ten mismatch samples at tt gave 0.152 to 0.241 LSB.
 
 =====================================  ==============  ==============  ==============
 Figure                                 tt              slow            fast
 =====================================  ==============  ==============  ==============
-inl_lsb (worst code, window end)       0.284 (22,      0.241 (8,       0.338 (21,
+inl_lsb (worst code, window end)       0.218 (6,       0.225 (8,       0.257 (22,
                                        0.65 V)         1.05 V)         0.65 V)
-spur_dbc (worst code, window end)      -57.98 (8,      -62.37 (8,      -55.96 (8,
+spur_dbc (worst code, window end)      -59.69 (8,      -64.09 (8,      -57.61 (8,
                                        1.05 V)         1.05 V)         1.05 V)
 Kvco at 0.65 and 1.05 V (MHz/V)        111.0, 121.5    111.6, 93.6     83.6, 115.9
-CPU minutes                            11.4            10.9            12.7
+CPU minutes                            11.8            11.4            12.9
 =====================================  ==============  ==============  ==============
 
 The first-cut pump (no cascodes, drivers inside the pump, commit f7d1371) gave
@@ -316,7 +675,9 @@ INL against code at both window ends at tt, before and after. Each coarse half
 shows the same bow, +0.2 LSB at codes 5 to 7 and 21 to 23, which the cascodes
 did not remove; its shape fits a parabola and a cubic in the code, as a
 difference between the UP and DN charge per unit of pulse width and a current
-that sags over long pulses would give (doc/failures.rst 5.17).
+that sags over long pulses would give. The pumps' pulses ripple cp on C2, and
+C2 at 4.4 pF instead of 3.5 took the INL at tt from 0.284 to 0.218 LSB, with
+the peaking held within 1.24 dB (doc/failures.rst 5.17).
 
 .. image:: pump-inl-tt.png
 
@@ -336,60 +697,88 @@ fast, 0.65 V      0.36                         0.20
 fast, 1.05 V      0.25                         0.14
 ================  ===========================  ===========================
 
-8. Crossings
-============
+11. Top level
+=============
+
+`make top` runs minrot (spice/minrot.spice) with the logic in Icarus through
+d_cosim, from power-on until the preset has settled and the logic has begun
+counting on its first band word. A run to the end of the first 8.2 us count
+window would take 7 to 18 CPU hours, so band search and calibration are shown
+by the logic bench and the model. The run starts at full supply with rst_n
+low, the filter discharged and a 20 mV offset on the tank (a supply ramp
+stopped the simulator, doc/failures.rst 11.1), releases rst_n at 80 ns and
+raises start at 120 ns with target_code 21. Its figures at tt are given below
+(`make top` on commit 425caf8, schematic with the pump's schematic, 500 ns,
+54.1 CPU minutes).
+
+==================================  ==============  =============================================
+Figure                              Value           What was seen
+==================================  ==============  =============================================
+reset released in the logic         105.5 ns        rst_n released at 80 ns, synchronised
+                                                    on clk_ref4
+vmid, vctrl                         0.850 V, 68 ns  vctrl within 10 mV of the centre preset
+clk_ref4, clk_fb4                   62.500,         both clkdiv4 outputs running, clk_fb4 at
+                                    62.500 MHz      clk_out / 32
+Gray count of clk_fb4               24 steps        one count a step, each clk_fb4 edge counted
+band, preset_sel, icp_scale         4, 3, 3         the first band word at the core's pins
+sequencer state                     SEARCH_SETTLE   the settle before the first count window
+==================================  ==============  =============================================
+
+12. Crossings
+=============
 
 Every block's design deck was run at tt and at four crossings of the
 specification's ranges: ss at 1.71 V and -40 C with high R and C, ff at
 1.71 V and 125 C with low R and C, ss at 1.71 V and 125 C with low R and C,
 and ff at 1.89 V and -40 C with high R and C (`make crossings`, schematic).
-doc/crossings.md holds every figure. Every block works at every crossing. The
-lowest and highest frequencies clear their rows by at least 36 MHz, the
-smallest band overlap is 18.9 MHz against 10, the PFDC releases 0.9 to 1.1 ns
-after its arming edge, and retime gives no torn code. Three cases are open and
-listed in signoff/pending: the oscillator tail follows the bias cell's current
-(3.7 to 9.1 mA), the pump's UP and DN differ by 3.2 and 4.8 percent at cp
-1.25 V when hot at 1.71 V, and the preset levels follow the supply.
+doc/crossings.md holds every figure. Its runs read two versions of the
+netlists: 49 runs were made on commit 8552ee8, whose cells differ from the
+final ones only in div4's output stages, which only the clockpath deck holds,
+and clockpath, pfdc and one retime run (11 runs) on the final cells. Every block
+except the pump works at every crossing. The lowest and highest frequencies
+clear their rows at every crossing, the PFDC releases within 0.9 to 1.1 ns of
+its arming edge, and retime gives no torn code. Four cases are open and
+listed in signoff/pending (doc/failures.rst 9.1 to 9.3 and 9.7):
 
-9. Open items
-=============
+* The oscillator tail follows the beta multiplier's ibias, 63 to 157 uA, and
+  band 0 at 0.45 V on ss at 1.71 V needs at least 72 uA.
+* On the cascoded pump, UP and DN of eight cells differ by 3.2, 5.1 and 7.1
+  percent at cp 1.25 V at ss_cold, ff_hot and ss_lowrc against 3 percent,
+  because the shared output switch leaves the cascodes in triode at 1.71 V.
+  Inside the lock window the worst is 2.8 percent.
+* At 1.71 V the calibration presets sit 5 percent low.
+* At ss_cold and ss_lowrc the pump deck's shortest UP pulse leaves a dump
+  switch gate short of 90 percent of the supply, so its edge measure fails.
 
-With the cascoded, extracted pump and the 10 ns cp average (doc/failures.rst
-5.16) the lock run ends +0.42, +0.53 and +0.36 LSB from its code-21 place at
-tt, slow and fast (limit 0.6), with 1.21, 0.94 and 3.04 ps of hold wander
-(bench lock in the CI run on commit c72b6cc). The pump bench's offset of code
-21 accounts for +0.12 to +0.17, +0.03 to +0.08 and +0.19 to +0.24 LSB of that
-over the window's ends. Most of the rest at tt is the PFDs' DN rising about 35
-ps late on the divider's Phi edges, which rise in 146 ps against the
-reference's 35 (PFD design deck, 5.18); with div4's output stages at W=3/6 the
-lock bench gave +0.23 LSB at tt in a working copy, which waits for the other
-corners and CI. The model and the transistors differ by 23.4, 44.7 and 16.0
-percent of a phase step against 20: the transistor loop starts its correction
+13. Open items
+==============
+
+The model and the transistors differ by 22.8, 44.4 and 15.5 percent of a phase step at
+tt, slow and fast against 20. The transistor loop starts its correction
 about 25 ns later than the model and settles without undershoot. After three
-recorded attempts (6.10 to 6.12) the row stays printed as unmet. The
-closed-loop run costs 39.4, 40.1 and 42.4 CPU minutes against the
-specification's 30.
+recorded attempts (doc/failures.rst 6.10 to 6.12) the row stays printed as
+unmet.
 
-Rotation INL stays within 0.6 LSB at every corner and mismatch sample, but
-misses the 0.3 LSB stretch row at fast (0.338). Each coarse half shows the
-same bow of about 0.3 LSB peak to peak, a large part of it from the pumps'
-pulses rippling cp on C2 (5.17). With C2 at 4.4 pF instead of 3.5 the pump
-bench gave 0.218 to 0.257 LSB at the corners and 0.152 to 0.241 over the
-samples, and the model's rows and the lock's wander and position rows stayed
-met (peaking within 1.24 dB, position within 0.51 LSB; signoff sim of benches
-model, pump and lock in a working copy, extracted pump, other cells
-schematic); the change waits for CI. The pump bench costs 10.9 to 12.7 CPU
-minutes a run against the plan's 3, so its three corners and ten samples take
-about 153 CPU minutes against 40 (6.16).
+The lock run ends +0.38, +0.51 and +0.33 LSB from its code-21 place at tt, slow and fast
+(limit 0.6). Most of the part beyond the pump bench's own offset of code 21
+is the PFDs' DN rising about 35 ps late on the divider's slow Phi edges. A
+larger div4 output stage took the position to +0.19 and +0.17 LSB at tt and
+fast, but made the PFDC latch a pairing error at slow, because arm and the
+strobe are timed from the div2 pin to match the old output stage (5.18). A
+faster Phi edge needs those paths moved with it.
 
-CI takes 395 CPU minutes (CI run on commit c72b6cc, 8 cores). This host runs
-ngspice at the same speed per core with two jobs as with six, so a 2-core
-machine like it needs about 200 minutes against CI's 120; the lock and pump
-benches alone take 289 CPU minutes (README).
+CI took 116 minutes of wall time and 445 CPU minutes on 8 cores
+(section 5). This host runs ngspice at the same speed per core with two jobs
+as with six, so a 2-core machine like it would need about 225 minutes
+against CI's 120. The lock, pump and flow benches alone take 342 CPU
+minutes, against 87, 40 and 10 in the plan's budget. Even on 8 cores the run
+took 116 minutes, because the flow started 31 minutes in and ran for 77.
 
-On the slow corner's plant the calibration sets Icp x Kvco to 1.083 of
-nominal against its 6 percent target, because the slope between the presets
-is 5 percent under the slope at the lock point (logic bench, a listed miss,
-doc/failures.rst 7.6). The crossings have not been run again on the cascoded
-pump and the new bias cell. Each item is recorded in doc/failures.rst. The
-device counts above are read from the netlists that `make netlists` builds.
+Four cases of the crossings are open (section 12). Inside the lock window
+adjacent bands leave gaps of up to 7.9 MHz at slow (doc/failures.rst 1.8).
+In the kvco_high case on the slow corner's plant the calibration
+sets the loop gain to 0.935 of nominal against its 6 percent target (logic
+bench, a listed miss, 7.6). The top level is shown from full supply with
+rst_n low, not from a supply ramp (11.1). Each item is recorded in
+doc/failures.rst. The device counts of section 6 are read from the netlists
+that `make netlists` builds.

@@ -553,8 +553,9 @@ its fix, block by block. A failure whose fix is still open says so.
    flow's repair without it (bench flow, routed). CAL_CHECK now loads delta x
    875 and delta x 125, and each CAL_SELECT cycle adds the second to the
    first, which gives the same products (at most 894,250, inside 20 bits).
-   The logic bench gives the same results (0 failures, 27 scenarios, the
-   listed miss of 7.6).
+   The logic bench gives 0 failures over 27 scenarios with its listed miss,
+   and the routed slack at slow is +0.499 ns (bench flow in the CI run on
+   commit 00f221d).
 
 7.8 Ripple-carry adders from the platform's adder map
    The sky130hd platform maps every adder onto full-adder cells in a ripple
@@ -564,11 +565,14 @@ its fix, block by block. A failure whose fix is still open says so.
    target for ABC (ABC_CLOCK_PERIOD_IN_PS) changed nothing.
 
 7.9 Flow bench over its CPU budget (open)
-   The flow takes @@FLOWCPU@@ CPU minutes against the 10 of the plan. Pin
-   access runs in global and again in detailed routing, about 8 CPU minutes
-   each for the cells' placements on this host, whether on one thread or
-   two, and five detailed-routing iterations take about 20. With the slack
-   of 7.7 missed, repair in global routing added about 11 more.
+   The flow takes 65.3 CPU minutes against the 10 of the plan (bench flow in
+   the CI run on commit 00f221d), and it was the last bench to finish, 77
+   minutes after it started. Pin access runs in global and again in detailed
+   routing, about 8 CPU minutes each on this host whether on one thread or
+   two. Detailed routing needed seven iterations to clear five met1 spacing
+   violations in one dense corner of the core, and one more pass after the
+   antenna repair, about 40 CPU minutes in all. A lower placement density
+   would likely shorten it; it has not been tried.
 
 8. Model
 ========

@@ -37,7 +37,7 @@ def main():
     upper.set_title(f"Closed loop from code {code}, corner {corner}")
     upper.grid(True, alpha=0.3)
     lower.plot([row[0] for row in offsets], [row[1] for row in offsets], ".-", color="tab:red", markersize=3,
-               label="transistors (schematic)")
+               label="transistors")
     # The model's response runs about zero and counts its time from enable, so
     # it is drawn about the settled offset of the transistor run from enable.
     if os.path.exists(f"{folder}/model_offsets.csv"):

@@ -20,31 +20,34 @@ minrot is a phase-rotating integer-N LC charge-pump PLL in SKY130 that clocks th
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit c72b6cc with an empty HOME (8 cores). The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 00f221d with an empty HOME (8 cores). The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
 
 | Row | Figure | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|---|
 | band_low | lowest frequency in the window (GHz) | at most 1.95 | 1.816 | 1.709 | 1.920 | schematic, vco |
 | band_high | highest frequency in the window (GHz) | at least 2.05 | 2.202 | 2.081 | 2.290 | schematic, vco |
 | band_overlap | smallest overlap of adjacent bands (MHz) | at least 10 | 38.1 | 20.6 | 44.2 | schematic, vco |
-| bandwidth_low, bandwidth_high | closed-loop bandwidth (MHz) | 5 to 12 | 8.19 | 8.54 | 8.25 | model, model |
-| peaking | closed-loop peaking (dB) | at most 1.5 | 0.97 | 0.95 | 0.86 | model, model |
-| jitter | integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 | 0.48 | 0.56 | 0.58 | model, model |
-| jitter_stretch | the same, stretch row | at most 1.0 | 0.48 | 0.56 | 0.58 | model, model |
-| step_settling | error left 0.5 us after a one-LSB step, worst of 64 and the shifted coarse steps (ps) | at most 12 | 5.53 | 5.47 | 5.21 | model, model |
+| bandwidth_low, bandwidth_high | closed-loop bandwidth (MHz) | 5 to 12 | 8.16 | 8.41 | 8.28 | model, model |
+| peaking | closed-loop peaking (dB) | at most 1.5 | 1.15 | 1.24 | 0.93 | model, model |
+| jitter | integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 | 0.49 | 0.56 | 0.59 | model, model |
+| jitter_stretch | the same, stretch row | at most 1.0 | 0.49 | 0.56 | 0.59 | model, model |
+| step_settling | error left 0.5 us after a one-LSB step, worst of 64 and the shifted coarse steps (ps) | at most 12 | 5.52 | 5.47 | 5.21 | model, model |
 | step_slips | cycle slips over the steps | 0 | 0 | 0 | 0 | model, model |
-| reference_spur | 250 MHz spur from the pump current through the filter and Kvco, worst code (dBc) | at most -40 | -57.98 | -62.37 | -55.96 | extracted pump, pump |
-| rotation_inl | end-point INL over the 32 codes, worst of both window ends (LSB) | at most 0.6 | 0.284 | 0.241 | 0.338 | extracted pump, pump |
-| rotation_inl_mismatch | the same over ten mismatch samples at tt (LSB) | at most 0.6 | 0.222 to 0.305 | | | extracted pump, pump |
-| rotation_inl_stretch | the same, stretch row (LSB) | at most 0.3 | 0.284 | 0.241 | 0.338 (missed) | extracted pump, pump |
+| reference_spur | 250 MHz spur from the pump current through the filter and Kvco, worst code (dBc) | at most -40 | -59.69 | -64.09 | -57.61 | extracted pump, pump |
+| rotation_inl | end-point INL over the 32 codes, worst of both window ends (LSB) | at most 0.6 | 0.218 | 0.225 | 0.257 | extracted pump, pump |
+| rotation_inl_mismatch | the same over ten mismatch samples at tt (LSB) | at most 0.6 | 0.152 to 0.241 | | | extracted pump, pump |
+| rotation_inl_stretch | the same, stretch row (LSB) | at most 0.3 | 0.218 | 0.225 | 0.257 | extracted pump, pump |
 | pump_window (signoff/pump.toml) | change of the UP and DN currents over cp 0.65 to 1.05 V (percent) | at most 2.5 | 0.69 | 1.77 | 0.40 | extracted pump, pump_alone |
-| lock_typical, lock_corners | peak-to-peak reference-to-Phi0 offset, last 100 ns (ps) | at most 12 | 1.21 | 0.94 | 3.04 | extracted pump, lock |
-| lock_position_typical, lock_position_corners | reference place against code 21 (LSB) | at most 0.6 | +0.42 | +0.53 | +0.36 | extracted pump, lock |
+| lock_typical, lock_corners | peak-to-peak reference-to-Phi0 offset, last 100 ns (ps) | at most 12 | 1.15 | 1.20 | 2.96 | extracted pump, lock |
+| lock_position_typical, lock_position_corners | reference place against code 21 (LSB) | at most 0.6 | 0.38 | 0.51 | 0.33 | extracted pump, lock |
 | power | supply power in lock (mW) | at most 36 | 18.4 | | | extracted pump, lock |
-| model_agreement | model against transistors after a phase step (percent of the step) | at most 20 | 23.4 (missed) | 44.7 (missed) | 16.0 | extracted pump and model, lock |
+| model_agreement | model against transistors after a phase step (percent of the step) | at most 20 | 22.8 (missed) | 44.4 (missed) | 15.5 | extracted pump and model, lock |
 | logic_bench, logic_scenarios | failed self-checks, scenarios run on the three corners' plants | 0, at least 5 | 0, 27 | | | RTL, logic |
 | logic_reset | outputs unknown after reset | 0 | 0 | | | RTL, reset |
-| flow rows | | | pending | | | no flow script yet |
+| flow_derate | on-chip variation derate, early and late (percent) | at least 5 | 5 | | | routed logic, flow |
+| flow_setup_slow, flow_hold_slow | setup and hold slack at the slow corner (ns) | at least 0 | 0.499, 0.219 | | | routed logic, flow |
+| flow_setup_fast, flow_hold_fast | setup and hold slack at the fast corner (ns) | at least 0 | 2.692, 0.090 | | | routed logic, flow |
+| flow_routing | detailed-route violations | 0 | 0 | | | routed logic, flow |
 | retime_torn_codes, retime_glitches (project rows) | torn codes, glitches over the coarse and fine steps | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, retime |
 | pfdc_release_early, pfdc_release_late (project rows) | PFD release after the arming edge (ns) | 0.9 to 1.1 | 1.012 to 1.015 | 0.996 to 0.999 | 1.015 to 1.017 | schematic, pfdc |
 | pfdc_pairing_errors (project row) | wrong pairings over the four coarse steps, reference 100 ps either side | 0 | 0 | 0 | 0 | schematic, pfdc |
@@ -55,30 +58,31 @@ The pump is drawn in Magic (`layout/pump.tcl`): sixteen cascoded unit cells and 
 
 ![Rotation INL against code at tt](doc/pump-inl-tt.png)
 
-The lock run starts at code 21 with the reference one LSB late and the divider's state set by initial conditions, after two 16 ns open-loop runs on the same deck find the band and the lock voltage. It then runs 400 ns closed-loop with trap and steps of at most 10 ps. The offsets are those of a noiseless transient, so they are settling and ripple, not random jitter. With the cp average at the pump's replica and dump amplifiers cut from 90 to 10 ns the lock no longer creeps away from its place (doc/failures.rst 5.16); the transistor loop still starts its correction about 25 ns later than the model, so model_agreement stays unmet after three recorded attempts (6.10 to 6.12). Part of the position error at code 21 comes from the divider's slow Phi edges, which delay the PFDs' DN by about 35 ps (5.18, open). The four planted faults (two oscillator bank bits swapped, the filter resistor drawn at half width, watch raised during acquisition, and pump Q's DN wire in the drawn pump without its mirror) each turn their row or check from pass to fail in the same run. The logic bench lists one miss that does not count as a failure: on the slow corner's plant the calibration lands at 1.083 of nominal loop gain against its 6 percent target (doc/failures.rst 7.6). The oscillator bench and the model bench also gave the figures below.
+The lock run starts at code 21 with the reference one LSB late and the divider's state set by initial conditions, after two 16 ns open-loop runs on the same deck find the band and the lock voltage. It then runs 400 ns closed-loop with trap and steps of at most 10 ps. The offsets are those of a noiseless transient, so they are settling and ripple, not random jitter. With the cp average at the pump's replica and dump amplifiers cut from 90 to 10 ns the lock no longer creeps away from its place (doc/failures.rst 5.16); the transistor loop still starts its correction about 25 ns later than the model, so model_agreement stays unmet after three recorded attempts (6.10 to 6.12). Part of the position error at code 21 comes from the divider's slow Phi edges, which delay the PFDs' DN by about 35 ps; a larger div4 output stage took it to +0.19 and +0.17 LSB at tt and fast but made the PFDC latch a pairing error at slow, so it was not kept (doc/failures.rst 5.18). The four planted faults (two oscillator bank bits swapped, the filter resistor drawn at half width, watch raised during acquisition, and pump Q's DN wire in the drawn pump without its mirror) each turn their row or check from pass to fail in the same run. The logic bench lists one miss that does not count as a failure: in the kvco_high case on the slow corner's plant the calibration lands at 0.935 of nominal loop gain against its 6 percent target, because at 1.71 V the presets sit about 50 mV under the lock voltage (doc/failures.rst 7.6). The oscillator bench and the model bench also gave the figures below.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lock band, lock vctrl on the lock deck (V) | 4, 0.823 | 6, 0.968 | 1, 0.991 |
+| lock band, lock vctrl on the lock deck (V) | 4, 0.823 | 6, 0.969 | 1, 0.991 |
 | Kvco at 0.65 and 1.05 V (MHz/V) | 111, 121 | 112, 94 | 84, 116 |
 | vctrl node capacitance (pF) | 1.78 | 1.21 | 1.95 |
 | icp_scale set by the model's calibration, Icp there (mA) | 3, 1.21 | 5, 1.13 | 3, 1.52 |
-| phase margin (deg) | 55.0 | 54.5 | 57.9 |
-| jitter of oscillator and pumps, estimate (ps rms) | 0.13, 0.46 | 0.21, 0.51 | 0.44, 0.38 |
+| phase margin (deg) | 53.0 | 51.9 | 56.3 |
+| jitter of oscillator and pumps, estimate (ps rms) | 0.14, 0.46 | 0.22, 0.51 | 0.44, 0.38 |
 
-The CPU minutes of each bench in that run are listed below. CI took 88 minutes of wall time and 395 CPU minutes on 8 cores (exit 0, SIGNOFF OPEN for minrot and SIGNOFF PASS for the drawn pump), against the plan's budget of about 195 CPU minutes and CI's limit of 120 minutes on 2 cores. On this host two copies of the lock deck pinned to two cores ran at the same speed as under CI's load (250 and 261 CPU seconds for 40 ns against 255 with six jobs on eight cores), so a 2-core machine like it needs about 200 minutes of wall time for the same run, over CI's 120; no whole 2-core run has been made. The pump bench takes about 11 CPU minutes a run against the 3 of the plan, so its three corners and ten mismatch samples take 153 against 40 (doc/failures.rst 6.16), and the lock bench takes 44 to 48 a corner against 29.
+The CPU minutes of each bench in that run are listed below. CI took 116 minutes of wall time and 445 CPU minutes on 8 cores (exit 0, SIGNOFF OPEN for minrot and SIGNOFF PASS for the drawn pump), against the plan's budget of about 195 CPU minutes and CI's limit of 120 minutes on 2 cores. On this host two copies of the lock deck pinned to two cores ran at the same speed as under CI's load, so a 2-core machine like it would need about 225 minutes of wall time for the same run, over CI's 120; no whole 2-core run has been made. Three benches are over their budgets: the pump bench takes about 12 CPU minutes a run against the 3 of the plan, so its three corners and ten mismatch samples take 152 against 40 (doc/failures.rst 6.16), the lock bench takes 38 to 44 a corner against 29, and the flow takes 65 against 10 (7.9). The flow was also the last bench to finish: it started 31 minutes into the run and took 77, so even on 8 cores CI came within 4 minutes of its limit.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| vco | 4.5 | 4.4 | 4.6 |
-| retime | 3.5 | 10.4 | 3.8 |
-| pfdc | 2.0 | 1.8 | 2.6 |
-| model | 6.1 | 5.9 | 6.8 |
-| pump (ten samples at tt) | 11.4 (10.8 to 12.1) | 10.9 | 12.7 |
-| lock (closed run alone) | 44.1 (39.4) | 44.1 (40.1) | 48.1 (42.4) |
-| logic, reset | 1.2, under 0.1 | | |
+| vco | 4.3 | 4.3 | 4.5 |
+| retime | 3.6 | 8.8 | 3.5 |
+| pfdc | 1.8 | 1.8 | 2.2 |
+| model | 6.5 | 6.2 | 7.7 |
+| pump (ten samples at tt) | 11.8 (11.1 to 12.1) | 11.4 | 12.9 |
+| lock (closed run alone) | 42.6 (38.0) | 37.8 (33.9) | 44.5 (39.2) |
+| logic, reset | 1.3, under 0.1 | | |
+| flow (no corner) | 65.3 | | |
 
-The closed-loop run takes over the 30 minutes that the specification allows for a run on transistors at every corner with the extracted pump (30.7 to 33.0 CPU minutes on the first-cut schematic pump).
+The closed-loop run takes over the 30 minutes that the specification allows for a run on transistors at every corner (33.9 to 39.2 CPU minutes for the closed run alone in the CI run named above).
 
 ## Running it
 
@@ -102,7 +106,10 @@ Other targets are listed below.
 | `make lock-behavioural` | the same lock bench on behavioural blocks (loop values only) |
 | `make model CORNER=fast` | the block runs at one corner, then the model's rows and its phase-noise plot |
 | `make logic`, `make reset`, `make synth` | the logic's scenarios, its reset test in Icarus, its synthesis |
-| `make crossings` | every block's design deck at tt and at the four crossings, two at a time, into `build/crossings/results.md` (about 85 CPU minutes, outside CI) |
+| `make crossings` | every block's design deck at tt and at the four crossings, two at a time, into `build/crossings/results.md` (about 2.5 CPU hours, outside CI) |
+| `make tuning` | every band's frequency against vctrl at tt, slow and fast into `doc/tuning-curves.png` and `doc/tuning_curves.txt` (about 38 CPU minutes, outside CI) |
+| `make top` | the top level (`spice/minrot.spice`) at tt from power-on to the first band word, the logic in Icarus through d_cosim (about 54 CPU minutes, outside CI) |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd, timed at slow and fast with a 5 percent derate (bench flow) |
 | `make block DECK=benches/blocks/pfd.sp CORNER=tt` | one design deck of a block |
 | `signoff sim signoff/minrot.toml vco --corner tt` | one sign-off bench at one corner |
 | `signoff sim signoff/minrot.toml pump --corner tt --samples 0` | the pump bench at one corner without its mismatch samples |
@@ -114,10 +121,11 @@ Other targets are listed below.
 |---|---|
 | `xschem/` | the fifteen leaf cells |
 | `layout/` | the pump's Magic script |
-| `spice/` | the analog core above the leaves, and the coil model |
+| `spice/` | the top level `minrot.spice`, the analog core above the leaves, and the coil model |
+| `flow/` | the logic's stock OpenROAD flow: configuration, constraints, driver and report readers |
 | `rtl/`, `tb/` | the logic in SystemVerilog, its self-checking bench with the model's plant, its reset test |
 | `model/` | the phase-domain model in NumPy and SciPy |
-| `benches/` | sign-off benches (`vco.sp`, `pfdc.sp`, `model.tcl`, `pump.tcl`, `lock.tcl`, `logic.tcl`, `reset.tcl`, `pump_alone.sp`), their measurement code and the design decks of each block |
+| `benches/` | sign-off benches (`vco.sp`, `pfdc.sp`, `model.tcl`, `pump.tcl`, `lock.tcl`, `logic.tcl`, `reset.tcl`, `pump_alone.sp`), the top-level run (`top.tcl`), their measurement code and the design decks of each block |
 | `signoff/` | sign-off configurations (`minrot.toml` of kind models, `pump.toml` of kind analog for the drawn pump), the locked limits and the pending list |
 | `scripts/` | netlist, corner, crossing, CPU-time and plot helpers |
 | `tests/` | unit tests of the measurement code and the model, their cases, and the planted faults |
