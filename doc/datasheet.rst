@@ -133,7 +133,8 @@ and rise again to retry.
 
 The table below gives every row of the specification and the project's own
 rows at the three locked corners (tt: typical at 1.8 V and 27 C, slow: ss at
-1.71 V and 100 C, fast: ff at 1.89 V and -40 C, each with its RC corner). Every
+1.71 V and 125 C with high R and C, fast: ff at 1.89 V and -40 C with low R
+and C). Every
 figure comes from the CI run of `.ci/run` on a clean clone of commit 00f221d
 with an empty HOME. The pump is simulated from its drawn layout (Magic's
 extraction, capacitance only) and every other circuit from its schematic. The
