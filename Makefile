@@ -36,16 +36,17 @@ clean:
 	rm -rf build
 
 # ---- closed loop on transistors, with its lock-transient plot -----------------
-lock: netlists
+# The benches take the drawn cells from their extraction, as sign-off does.
+lock: netlists extracted
 	tclsh benches/lock.tcl --corner $(CORNER) --verbose --plot build/lock-$(CORNER).png
 
 # ---- closed loop on behavioural blocks (loop values, not sign-off) -------------
-lock-behavioural:
+lock-behavioural: netlists extracted
 	tclsh benches/lock.tcl --behavioural --corner $(CORNER) --verbose
 
 # ---- phase-domain model from block runs at one corner --------------------------
 .PHONY: model
-model: netlists
+model: netlists extracted
 	tclsh benches/model.tcl --corner $(CORNER) --plot build/phase-noise-$(CORNER).png
 
 # ---- every block deck at the corner crossings, outside CI ---------------------
@@ -125,5 +126,5 @@ build/logic/minrot_logic.vvp: $(RTL)
 	@mkdir -p build/logic
 	iverilog -g2012 -s minrot_logic -o $@ $(RTL)
 
-top: netlists build/logic/minrot_logic.vvp
+top: netlists extracted build/logic/minrot_logic.vvp
 	tclsh benches/top.tcl --corner $(CORNER) --verbose

@@ -55,7 +55,8 @@ proc parameters::session {root corner folder default} {
 
     # snapshot, so that a netlist rebuilt during the run cannot mix versions
     set netlist [file join $folder cells.spice]
-    file copy -force [file join $root build netlist cells.spice] $netlist
+    set drawn [joined_netlist $root $netlist]
+    puts stderr "cells from layout: [join [dict keys $drawn] {, }]; every other cell from its schematic"
 
     set channel [open $header]
     set text [read $channel]
@@ -64,6 +65,59 @@ proc parameters::session {root corner folder default} {
         error "no supply or temperature in $header"
     }
     return [dict create corner $corner folder $folder header $header netlist $netlist vdd $vdd temp $temp]
+}
+
+# The leaf cells as sign-off simulates them: each cell that signoff/minrot.toml
+# gives an extracted netlist comes from that file, every other cell from its
+# schematic in build/netlist/cells.spice. Returns the drawn cells and their files.
+proc parameters::joined_netlist {root target} {
+    set channel [open [file join $root signoff minrot.toml]]
+    set text [read $channel]
+    close $channel
+    set drawn [dict create]
+    foreach block [lrange [split [regsub -all {\[\[cell\]\]} $text "\x01"] "\x01"] 1 end] {
+        set block [lindex [split [regsub -all {\n\[} $block "\x02\["] "\x02"] 0]
+        if {[regexp -line {^name\s*=\s*"([^"]+)"} $block -> cell]
+            && [regexp -line {^extracted\s*=\s*"([^"]+)"} $block -> path]} {
+            dict set drawn $cell $path
+        }
+    }
+
+    set schematic [file join $root build netlist cells.spice]
+    if {![file readable $schematic]} {
+        error "$schematic is missing; run make netlists"
+    }
+    set channel [open $schematic]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set body ""
+    set skip 0
+    foreach line $lines {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> cell] && [dict exists $drawn $cell]} {
+            set skip 1
+        }
+        if {!$skip} { append body $line \n }
+        if {$skip && [regexp -nocase {^\.ends} $line]} { set skip 0 }
+    }
+    dict for {cell path} $drawn {
+        set file [file join $root $path]
+        if {![file readable $file]} {
+            error "$file is missing; run make extracted"
+        }
+        set channel [open $file]
+        set extracted [read $channel]
+        close $channel
+        if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $extracted]} {
+            error "$file holds no subcircuit $cell"
+        }
+        append body "* $cell, extracted, from $path\n" $extracted \n
+    }
+
+    set channel [open $target w]
+    puts -nonewline $channel $body
+    close $channel
+    return $drawn
 }
 
 # ngspice start-up file with sign-off's settings, so that a run outside

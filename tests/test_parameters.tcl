@@ -458,6 +458,46 @@ test session-missing {a missing sign-off variable fails and is named} -body {
     }
 } -returnCodes error -match glob -result {SIGNOFF_TEMP is not set*}
 
+# ---- netlist as sign-off simulates it -------------------------------------------------
+set joined_root [file join [file dirname [info script]] cases joined]
+
+proc joined_copy {name} {
+    set copy [file join [tcltest::temporaryDirectory] $name]
+    file delete -force $copy
+    file copy $::joined_root $copy
+    return $copy
+}
+
+test joined-netlist {a drawn cell comes from its extraction, every other from its schematic} -body {
+    set target [file join [tcltest::temporaryDirectory] joined.spice]
+    set drawn [parameters::joined_netlist $joined_root $target]
+    set channel [open $target]
+    set text [read $channel]
+    close $channel
+    list $drawn [regexp -all -line {^\.subckt} $text] [string match *rschematic* $text] \
+        [string match *rextracted* $text] [string match *ralpha* $text] [string match *rgamma* $text]
+} -result {{beta build/layout/beta_merged.spice} 3 0 1 1 1}
+
+test joined-missing {a drawn cell without its extracted netlist fails} -body {
+    set copy [joined_copy joined-missing]
+    file delete [file join $copy build layout beta_merged.spice]
+    parameters::joined_netlist $copy [file join $copy out.spice]
+} -returnCodes error -match glob -result {*beta_merged.spice is missing*}
+
+test joined-wrong-cell {an extracted netlist without the cell's subcircuit fails} -body {
+    set copy [joined_copy joined-wrong]
+    set channel [open [file join $copy build layout beta_merged.spice] w]
+    puts $channel ".subckt other in out vdd vss\nr1 in out 1k\n.ends"
+    close $channel
+    parameters::joined_netlist $copy [file join $copy out.spice]
+} -returnCodes error -match glob -result {*holds no subcircuit beta*}
+
+test joined-no-schematic {missing schematic netlists fail} -body {
+    set copy [joined_copy joined-none]
+    file delete [file join $copy build netlist cells.spice]
+    parameters::joined_netlist $copy [file join $copy out.spice]
+} -returnCodes error -match glob -result {*cells.spice is missing*}
+
 test session-unknown-corner {a corner that the limits do not hold fails} -body {
     set folder [file join [tcltest::temporaryDirectory] session-nokit]
     parameters::session $root nokit $folder pump-nokit
