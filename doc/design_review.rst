@@ -236,3 +236,122 @@ what stood between that loop and the rest of the specification.
        `make lock` runs under the same start-up settings as sign-off.
      - lock bench at every corner, start_error_lsb within 0.25 LSB or the
        bench fails; unit tests of the start placement
+
+4. Review of the drawn pump
+===========================
+
+The drawn pump, the logic, the model, the flow and the top level were reviewed
+by reading their netlists, benches and plots, by running CI on a clean clone,
+and by holding the model's printed parameters against an independent loop
+calculation. The plan's additions (the agreement measurement, the CI budget,
+the drawn oscillator and spread spectrum) were read at the same time. The
+findings are listed below. V4 and V5 are worked with the crossings, V6 to V9
+with the drawn oscillator and the spread mode, and their last column says so
+until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - CI took 116 of its 120 minutes on 8 cores (445 CPU minutes), because
+       the lock runs and the single-threaded flow (65 CPU minutes) started
+       last, and the logic bench under its fault counted 1.3 million failed
+       checks in 5 minutes.
+     - high
+     - The locked limits list the longest benches first. The flow is cut
+       toward 20 CPU minutes, and a faulted logic scenario stops at its first
+       failed checks. CI aims at 75 minutes on 8 cores.
+     - CI's printed wall time, CPU minutes and cores, recorded in the README
+       with the CPU minutes that every bench prints
+   * - V2
+     - model_agreement compared a start from enable (PFDC arming, the pump's
+       first pulses after idle), and the model was given the oscillator's
+       frequency before its start-up had settled (1.2 MHz low at slow).
+     - high
+     - The lock run starts at the lock position, measures its frequencies
+       after the oscillator's start-up, and steps the reference source by one
+       LSB about 40 ns after enable. The model runs the same step from the
+       deck's phase and frequency at that instant.
+     - lock bench at every corner, row model_agreement; unit tests of the
+       step's placement on a synthetic edge list and of the model's start in
+       lock
+   * - V3
+     - The oscillator's tuning has a fast part and a slow part with a time
+       constant near 35 ns, at the loop's unity gain, while the model used the
+       DC gain. Peaking computed with both parts reached 1.56 and 1.58 dB at
+       tt and slow.
+     - high
+     - The oscillator step run at each corner gives the fast fraction and the
+       time constant, and the model carries both in its linear and
+       event-driven parts. The circuit is changed where peaking then passes
+       1.5 dB.
+     - model bench rows bandwidth_low, bandwidth_high and peaking at every
+       corner; unit tests of the two-part response against its closed form
+   * - V4
+     - Four crossing cases stand open with one attempt or none (oscillator
+       tail, shared pump output switch at 1.71 V, presets at 1.71 V, pump deck
+       edges at ss).
+     - medium
+     - Each case is designed out or carries three recorded attempts.
+     - worked with the crossings, not yet; the four cases stand in
+       signoff/pending
+   * - V5
+     - The lock at code 21 sits 0.51 LSB from its place at slow against 0.6,
+       because Phi0 and Phi180 rise four times slower than the reference at
+       the PFD inputs.
+     - medium
+     - Equal edge rates at each PFD's two inputs, with the PFDC's release kept
+       within 0.9 to 1.1 ns.
+     - worked with the crossings, not yet; lock bench rows
+       lock_position_typical and lock_position_corners hold the margin today
+   * - V6
+     - A spread profile of each instance's own breaks deskew between
+       instances.
+     - high
+     - A chip-wide profile started by a shared sync pulse.
+     - worked with the spread mode, not built yet
+   * - V7
+     - The 0.5 percent down-spread takes vctrl under the window where INL,
+       spur and the pump window are measured.
+     - medium
+     - Band search prefers a higher lock voltage with the mode enabled, and the
+       pump bench adds the INL at the profile's lowest vctrl.
+     - worked with the spread mode, not built yet
+   * - V8
+     - Capacitance-only extraction of a drawn oscillator hides its wiring
+       resistance, and its tank capacitance uses up the top band's margin at
+       slow.
+     - medium
+     - The layout script prints each tank net's series resistance, the decks
+       add it as a labelled estimate, and the tank is re-centred with its
+       fixed capacitor.
+     - worked with the drawn oscillator, not built yet
+   * - V9
+     - The spread mode and the drawn oscillator add CPU time that takes CI
+       back past 90 minutes.
+     - medium
+     - A short spread run from the rotating steady state, and the whole
+       budget held at about 480 CPU minutes.
+     - worked with the spread mode and the drawn oscillator, not built yet
+   * - V10
+     - No sign-off bench held clkdiv4, so a divider that divided by three or
+       lost its phase output would have passed CI.
+     - low
+     - A bench of its own on the cell's design deck, with project rows on the
+       division and the phase output.
+     - clkdiv4 bench at every corner, rows clkdiv4_division and
+       clkdiv4_phase; planted fault clkdiv4_divides_by_two
+   * - V11
+     - `make setup lock` ran the schematic pump while the README's figures
+       came from the extracted pump, and nothing said why they differed.
+     - low
+     - The benches outside sign-off take each drawn cell from its extraction,
+       as signoff/minrot.toml gives it, and print which cells come from
+       layout.
+     - `make lock` prints the drawn cells; unit tests of the joined netlist
