@@ -117,6 +117,8 @@ lappend lines "  \"kvco_hz_per_v\": [number $kvco],"
 lappend lines "  \"kvco_window_hz_per_v\": [numbers $kvco_window],"
 lappend lines "  \"cvctrl_f\": [number $cvctrl],"
 lappend lines "  \"kvco_step_hz_per_v\": [number [dict get $vctrl_step fast_hz_per_v]],"
+lappend lines "  \"kvco_fast_fraction\": [number [dict get $vctrl_step fast_fraction]],"
+lappend lines "  \"kvco_slow_tau_s\": [number [dict get $vctrl_step slow_tau_s]],"
 lappend lines "  \"oscillator_bias_a\": [number [parameters::bias_current]],"
 lappend lines "  \"icp_scale_a\": [numbers $icp_scale],"
 lappend lines "  \"icp_a\": [number $icp], \"icp_scale_in_use\": $nominal_scale,"
@@ -173,6 +175,10 @@ puts [format "kvco_low_mhz_per_v = %.2f" [expr {[lindex $kvco_window 0] / 1e6}]]
 puts [format "kvco_high_mhz_per_v = %.2f" [expr {[lindex $kvco_window 1] / 1e6}]]
 puts [format "cvctrl_pf = %.4f" [expr {$cvctrl * 1e12}]]
 puts [format "kvco_step_mhz_per_v = %.2f" [expr {[dict get $vctrl_step fast_hz_per_v] / 1e6}]]
+puts [format "kvco_fast_fraction = %.4f" [dict get $vctrl_step fast_fraction]]
+puts [format "kvco_slow_tau_ns = %.1f" [expr {[dict get $vctrl_step slow_tau_s] * 1e9}]]
+puts [format "kvco_step_dc_mhz_per_v = %.2f" [expr {[dict get $vctrl_step dc_hz_per_v] / 1e6}]]
+puts [format "kvco_step_fit_rms_khz = %.2f" [expr {[dict get $vctrl_step fit_rms_hz] / 1e3}]]
 puts [format "icp_nominal_ma = %.4f" [expr {$icp * 1e3}]]
 puts [format "up_dn_mismatch_pct = %.4f" [expr {$mismatch * 100}]]
 puts [format "filter_r_ohm = %.1f" [dict get $filter r_ohm]]

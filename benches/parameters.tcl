@@ -25,6 +25,8 @@ namespace eval parameters {
     variable kick_spacing    4e-9
     variable tail_step_a     250e-6
     variable vctrl_step_v    0.02
+    variable step_span       110e-9
+    variable tuning_tau_range {0.05 10.0}
     variable filter_hz       1e6
 }
 
@@ -489,29 +491,168 @@ proc parameters::tail_sensitivity {band vctrl {plain ""}} {
 }
 
 # Small-signal capacitance of the vctrl node from the charge that a 20 mV
-# step draws, and the frequency change in the first nanoseconds after it.
+# step draws, and the oscillator's response to the step in its two parts.
 # Charge is summed over whole periods on each side of the step, so the tank
 # ripple on the vctrl current cancels. The step waits 15 ns, because until
 # then the varactors draw a start-up current that the baseline would count
 # as charge.
-proc parameters::vctrl_step {band vctrl} {
+#
+# With fit set, a twin oscillator with vctrl held runs in the same deck and
+# the run goes on for step_span. The twin's frequency still drifts by some
+# hundreds of kilohertz after start-up, as much as the slow part of the step,
+# so the step is read against it. Without fit the run ends 6 ns after the
+# step, which is all that the node capacitance needs.
+proc parameters::vctrl_step {band vctrl {fit 1}} {
     variable start_span
     variable vctrl_step_v
+    variable step_span
     set step_time [expr {$start_span + 8e-9}]
-    set stop [expr {$step_time + 6e-9}]
+    set stop [expr {$step_time + ($fit ? $step_span : 6e-9)}]
     set wave [format "pwl(0 %.6f %.6e %.6f %.6e %.6f)" $vctrl $step_time $vctrl \
                   [expr {$step_time + 50e-12}] [expr {$vctrl + $vctrl_step_v}]]
-    set table [oscillator_deck cvctrl_b$band $band [list $wave] $stop $parameters::oscillator_step {}]
-    set table [dict create time [dict get $table time] vd [dict get $table vd0] itune [dict get $table itune0]]
-    set capacitance [step_capacitance $table $step_time $vctrl_step_v 8]
-    set rising [crossings [dict get $table time] [dict get $table vd]]
-    set before [frequency $rising [expr {$step_time - 4e-9}] [expr {$step_time - 0.1e-9}]]
-    set after [frequency $rising [expr {$step_time + 1e-9}] [expr {$step_time + 5e-9}]]
-    return [dict create capacitance_f $capacitance fast_hz_per_v [expr {($after - $before) / $vctrl_step_v}]]
+    set vctrls [expr {$fit ? [list $wave $vctrl] : [list $wave]}]
+    set table [oscillator_deck cvctrl_b$band $band $vctrls $stop $parameters::oscillator_step {}]
+    set times [dict get $table time]
+    set capacitance [step_capacitance [dict create time $times vd [dict get $table vd0] \
+                                           itune [dict get $table itune0]] $step_time $vctrl_step_v 8]
+    set stepped [crossings $times [dict get $table vd0]]
+    set before [frequency $stepped [expr {$step_time - 4e-9}] [expr {$step_time - 0.1e-9}]]
+    set after [frequency $stepped [expr {$step_time + 1e-9}] [expr {$step_time + 5e-9}]]
+    set change [expr {$after - $before}]
+    if {!$fit} {
+        return [dict create capacitance_f $capacitance fast_hz_per_v [expr {$change / $vctrl_step_v}]]
+    }
+
+    set twin [crossings $times [dict get $table vd1]]
+    set drift [expr {[frequency $twin [expr {$step_time + 1e-9}] [expr {$step_time + 5e-9}]]
+                     - [frequency $twin [expr {$step_time - 4e-9}] [expr {$step_time - 0.1e-9}]]}]
+    set parts [tuning_fit $stepped $twin $step_time $vctrl_step_v]
+    return [dict merge [dict create capacitance_f $capacitance \
+                            fast_hz_per_v [expr {($change - $drift) / $vctrl_step_v}]] $parts]
 }
 
 proc parameters::node_capacitance {band vctrl} {
-    dict get [vctrl_step $band $vctrl] capacitance_f
+    dict get [vctrl_step $band $vctrl 0] capacitance_f
+}
+
+# ---- two-part tuning ------------------------------------------------------------------
+# Frequency of each group of cycles of a rising-edge list, at the group's
+# mid time.
+proc parameters::group_frequencies {rising cycles} {
+    set previous {}
+    foreach edge $rising {
+        if {![string is double -strict $edge]} {
+            error "parameters: edge '$edge' is not a time"
+        }
+        if {$previous ne "" && $edge <= $previous} {
+            error "parameters: edges are not in time order near [format %.4g $edge] s"
+        }
+        set previous $edge
+    }
+    set result {}
+    set count [llength $rising]
+    for {set index 0} {$index + $cycles < $count} {incr index $cycles} {
+        set first [lindex $rising $index]
+        set last [lindex $rising [expr {$index + $cycles}]]
+        lappend result [expr {0.5 * ($first + $last)}] [expr {$cycles / ($last - $first)}]
+    }
+    return $result
+}
+
+# Least squares of y = p + q (1 - exp(-t / tau)) for one tau, as p, q and the
+# residual's rms.
+proc parameters::tuning_solve {times values tau} {
+    set n 0
+    set su 0.0; set suu 0.0; set sy 0.0; set suy 0.0
+    foreach time $times value $values {
+        set u [expr {1.0 - exp(-$time / $tau)}]
+        incr n
+        set su [expr {$su + $u}]
+        set suu [expr {$suu + $u * $u}]
+        set sy [expr {$sy + $value}]
+        set suy [expr {$suy + $u * $value}]
+    }
+    set determinant [expr {$n * $suu - $su * $su}]
+    if {$determinant <= 0} {
+        error "parameters: the step fit is singular"
+    }
+    set q [expr {($n * $suy - $su * $sy) / $determinant}]
+    set p [expr {($sy - $q * $su) / $n}]
+    set sum 0.0
+    foreach time $times value $values {
+        set error [expr {$value - $p - $q * (1.0 - exp(-$time / $tau))}]
+        set sum [expr {$sum + $error * $error}]
+    }
+    return [list $p $q [expr {sqrt($sum / $n)}]]
+}
+
+# Fits the step response, read against the held twin, to
+# f_before + dV K_dc (a + (1 - a) (1 - exp(-t / tau))) from fit_start after
+# the step to the end of the run. Gives dc_hz_per_v, fast_fraction,
+# slow_tau_s and the fit's rms in Hz. A slow part that the run cannot resolve
+# (under 1 percent of the gain or within five times the fit's rms, or tau at
+# either end of the search) fails.
+proc parameters::tuning_fit {stepped twin step_time step_v {fit_start 3e-9} {cycles 8}} {
+    variable tuning_tau_range
+    if {![string is double -strict $step_v] || $step_v == 0} {
+        error "parameters: step of '$step_v' V"
+    }
+    set steps [group_frequencies $stepped $cycles]
+    set held [group_frequencies $twin $cycles]
+    if {[llength $held] < 4} {
+        error "parameters: too few edges of the held oscillator"
+    }
+    set held_times [lmap {time value} $held {set time}]
+    set held_values [lmap {time value} $held {set value}]
+
+    set times {}
+    set values {}
+    foreach {time value} $steps {
+        set local [expr {$time - $step_time}]
+        if {$local < $fit_start} continue
+        if {$time < [lindex $held_times 0] || $time > [lindex $held_times end]} continue
+        lappend times $local
+        lappend values [expr {($value - [interpolate $held_times $held_values $time]) / $step_v}]
+    }
+    if {[llength $times] < 12} {
+        error "parameters: [llength $times] cycle groups after the vctrl step, need 12 or more"
+    }
+
+    # golden section on log tau
+    lassign $tuning_tau_range low_factor high_factor
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    set low [expr {log($low_factor * $span)}]
+    set high [expr {log($high_factor * $span)}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set a $low
+    set b $high
+    set c [expr {$b - $ratio * ($b - $a)}]
+    set d [expr {$a + $ratio * ($b - $a)}]
+    set fc [lindex [tuning_solve $times $values [expr {exp($c)}]] 2]
+    set fd [lindex [tuning_solve $times $values [expr {exp($d)}]] 2]
+    for {set iteration 0} {$iteration < 80} {incr iteration} {
+        if {$fc < $fd} {
+            set b $d; set d $c; set fd $fc
+            set c [expr {$b - $ratio * ($b - $a)}]
+            set fc [lindex [tuning_solve $times $values [expr {exp($c)}]] 2]
+        } else {
+            set a $c; set c $d; set fc $fd
+            set d [expr {$a + $ratio * ($b - $a)}]
+            set fd [lindex [tuning_solve $times $values [expr {exp($d)}]] 2]
+        }
+    }
+    set tau [expr {exp(0.5 * ($a + $b))}]
+    lassign [tuning_solve $times $values $tau] fast slow rms
+    if {0.5 * ($a + $b) - $low < 0.01 || $high - 0.5 * ($a + $b) < 0.01} {
+        error "parameters: the slow tuning time constant [format %.3g $tau] s lies at the end of the search"
+    }
+    if {$fast <= 0 || $slow < 0.01 * ($fast + $slow) || $slow < 5.0 * $rms} {
+        error [format "parameters: no slow tuning part (fast %.4g Hz/V, slow %.4g Hz/V, rms %.3g Hz/V)" \
+                   $fast $slow $rms]
+    }
+    set dc [expr {$fast + $slow}]
+    return [dict create dc_hz_per_v $dc fast_fraction [expr {$fast / $dc}] slow_tau_s $tau \
+                fit_rms_hz [expr {$rms * abs($step_v)}]]
 }
 
 proc parameters::step_capacitance {table step_time step_v periods} {

@@ -29,7 +29,7 @@ class Settings:
     """Loop values that the event model uses."""
 
     def __init__(self, reference_hz, divide, icp_a, kvco_hz_per_v, loop_filter, cvctrl_f,
-                 up_dn_mismatch, pfd_min_pulse_s, pfdc_release_s):
+                 up_dn_mismatch, pfd_min_pulse_s, pfdc_release_s, fast_fraction=1.0, slow_tau_s=0.0):
         self.reference_hz = reference_hz
         self.period = 1.0 / reference_hz
         self.divide = divide
@@ -38,17 +38,20 @@ class Settings:
         self.lsb_cycles = divide / CODES
         self.icp_a = icp_a
         self.kvco = kvco_hz_per_v
+        self.fast_fraction = fast_fraction
+        self.slow_tau_s = slow_tau_s
         self.up_dn_mismatch = up_dn_mismatch
         self.reset_s = pfd_min_pulse_s
         self.release_s = pfdc_release_s
         self.filter = ExactFilter(loop_filter["r_ohm"], loop_filter["c1_f"], loop_filter["c2_f"],
-                                  loop_filter["r3_ohm"], cvctrl_f + loop_filter["c3_f"])
+                                  loop_filter["r3_ohm"], cvctrl_f + loop_filter["c3_f"],
+                                  fast_fraction, slow_tau_s)
 
     @classmethod
     def from_parameters(cls, parameters, icp_a, kvco_hz_per_v):
         return cls(parameters.reference_hz, parameters.divide, icp_a, kvco_hz_per_v, parameters.filter,
                    parameters.cvctrl_f, parameters.up_dn_mismatch, parameters.pfd_min_pulse_s,
-                   parameters.pfdc_release_s)
+                   parameters.pfdc_release_s, parameters.kvco_fast_fraction, parameters.kvco_slow_tau_s)
 
 
 class Detector:
@@ -83,7 +86,8 @@ class Loop:
         self.settings = settings
         self.time = 0.0
         self.modes = settings.filter.modal([vctrl, vctrl, vctrl])
-        # f = offset + kvco * vctrl, a line through the starting point
+        # f = offset + kvco * tuning, a line through the starting point, with
+        # the slow state at rest so that the tuning voltage equals vctrl
         self.frequency_offset = frequency_hz - settings.kvco * vctrl
         self.phase = phase
         self.edge_index = math.floor(phase / (settings.divide / 2)) + 1
@@ -238,13 +242,16 @@ class Loop:
         detector.clear()
 
     # ---- oscillator and filter -----------------------------------------------
-    def _frequency(self, vctrl):
-        return self.frequency_offset + self.settings.kvco * vctrl
+    def _frequency(self, tuning):
+        return self.frequency_offset + self.settings.kvco * tuning
+
+    def frequency(self):
+        return self._frequency(self.settings.filter.tuning(self.modes))
 
     def _phase_after(self, step):
         settings = self.settings
         return (self.phase + self.frequency_offset * step
-                + settings.kvco * settings.filter.vctrl_integral(self.modes, self.current, step))
+                + settings.kvco * settings.filter.tuning_integral(self.modes, self.current, step))
 
     def _advance(self, step):
         if step <= 0.0:
@@ -258,13 +265,13 @@ class Loop:
         if self._phase_after(limit) < target:
             return None
         filter_ = self.settings.filter
-        frequency = self._frequency(filter_.vctrl(self.modes))
+        frequency = self._frequency(filter_.tuning(self.modes))
         if frequency <= 0.0:
             raise LoopError(f"oscillator stopped at vctrl {filter_.vctrl(self.modes):.3f} V")
         step = min(max((target - self.phase) / frequency, 0.0), limit)
         for _ in range(30):
             error = self._phase_after(step) - target
-            slope = self._frequency(filter_.vctrl_after(self.modes, self.current, step))
+            slope = self._frequency(filter_.tuning_after(self.modes, self.current, step))
             if slope <= 0.0:
                 raise LoopError("oscillator stopped during an interval")
             change = error / slope

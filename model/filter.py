@@ -27,36 +27,61 @@ class ExactFilter:
     The state is held in the network's modes, so a constant pump current over
     any interval is solved exactly. The network has no DC path to ground, so one
     mode has a zero eigenvalue and integrates the charge.
+
+    With a slow tuning part the oscillator's far-plate state x follows vctrl
+    as dx/dt = (vctrl - x) / tau and is a fourth state of the same system. The
+    tuning voltage a vctrl + (1 - a) x then sets the frequency.
     """
 
-    def __init__(self, r_ohm, c1_f, c2_f, r3_ohm, c3_f):
-        matrix = np.array([
+    def __init__(self, r_ohm, c1_f, c2_f, r3_ohm, c3_f, fast_fraction=1.0, slow_tau_s=0.0):
+        if not 0.0 < fast_fraction <= 1.0:
+            raise ValueError(f"fast fraction {fast_fraction} is not in (0, 1]")
+        slow = fast_fraction < 1.0
+        if slow and slow_tau_s <= 0.0:
+            raise ValueError("a slow tuning part needs a positive time constant")
+        size = 4 if slow else 3
+        matrix = np.zeros((size, size))
+        matrix[:3, :3] = [
             [-1.0 / (r_ohm * c1_f), 1.0 / (r_ohm * c1_f), 0.0],
             [1.0 / (r_ohm * c2_f), -(1.0 / r_ohm + 1.0 / r3_ohm) / c2_f, 1.0 / (r3_ohm * c2_f)],
             [0.0, 1.0 / (r3_ohm * c3_f), -1.0 / (r3_ohm * c3_f)],
-        ])
+        ]
+        if slow:
+            matrix[3, 2] = 1.0 / slow_tau_s
+            matrix[3, 3] = -1.0 / slow_tau_s
         eigenvalues, vectors = np.linalg.eig(matrix)
         if np.max(np.abs(eigenvalues.imag)) > 1e-6 * np.max(np.abs(eigenvalues.real)):
             raise ValueError("the filter's modes are not real")
+        # A slow pole on top of a filter pole leaves too few modes.
+        if np.linalg.cond(vectors) > 1e8:
+            raise ValueError("the slow tuning pole coincides with a filter pole")
         eigenvalues = eigenvalues.real
         vectors = vectors.real
         scale = np.max(np.abs(eigenvalues))
         eigenvalues[np.abs(eigenvalues) < 1e-9 * scale] = 0.0
         inverse = np.linalg.inv(vectors)
+        self.size = size
         self.vectors = vectors
         self.inverse = inverse
         self.eigenvalues = [float(value) for value in eigenvalues]
-        self.input = [float(value) for value in inverse @ np.array([0.0, 1.0 / c2_f, 0.0])]
+        drive = np.zeros(size)
+        drive[1] = 1.0 / c2_f
+        self.input = [float(value) for value in inverse @ drive]
         self.output = [float(value) for value in vectors[2]]
+        tuning = vectors[2] if not slow else fast_fraction * vectors[2] + (1.0 - fast_fraction) * vectors[3]
         self.modes = list(zip(self.eigenvalues, self.input, self.output))
+        self.tuning_modes = list(zip(self.eigenvalues, self.input, [float(value) for value in tuning]))
 
     # ---- conversions ---------------------------------------------------------
     def modal(self, capacitor_voltages):
-        """Modes from the voltages on C1, C2 and C3."""
-        return [float(value) for value in self.inverse @ np.asarray(capacitor_voltages, dtype=float)]
+        """Modes from the voltages on C1, C2 and C3, and x when there is one."""
+        voltages = list(capacitor_voltages)
+        if len(voltages) == 3 and self.size == 4:
+            voltages.append(voltages[2])
+        return [float(value) for value in self.inverse @ np.asarray(voltages, dtype=float)]
 
     def voltages(self, modes):
-        """Voltages on C1, C2 and C3 from the modes."""
+        """Voltages on C1, C2 and C3, and x when there is one, from the modes."""
         return [float(value) for value in self.vectors @ np.asarray(modes, dtype=float)]
 
     # ---- exact solution over an interval -------------------------------------
@@ -68,20 +93,43 @@ class ExactFilter:
             result.append(value * math.exp(x) + gain * current * step * _first(x))
         return result
 
-    def vctrl(self, modes):
-        return sum(output * value for (_, _, output), value in zip(self.modes, modes))
+    @staticmethod
+    def _value(table, modes):
+        return sum(output * value for (_, _, output), value in zip(table, modes))
 
-    def vctrl_after(self, modes, current, step):
+    @staticmethod
+    def _value_after(table, modes, current, step):
         total = 0.0
-        for (eigenvalue, gain, output), value in zip(self.modes, modes):
+        for (eigenvalue, gain, output), value in zip(table, modes):
             x = eigenvalue * step
             total += output * (value * math.exp(x) + gain * current * step * _first(x))
         return total
 
-    def vctrl_integral(self, modes, current, step):
-        """Integral of vctrl over the step (V s)."""
+    @staticmethod
+    def _integral(table, modes, current, step):
         total = 0.0
-        for (eigenvalue, gain, output), value in zip(self.modes, modes):
+        for (eigenvalue, gain, output), value in zip(table, modes):
             x = eigenvalue * step
             total += output * (value * step * _first(x) + gain * current * step * step * _second(x))
         return total
+
+    def vctrl(self, modes):
+        return self._value(self.modes, modes)
+
+    def vctrl_after(self, modes, current, step):
+        return self._value_after(self.modes, modes, current, step)
+
+    def vctrl_integral(self, modes, current, step):
+        """Integral of vctrl over the step (V s)."""
+        return self._integral(self.modes, modes, current, step)
+
+    def tuning(self, modes):
+        """Voltage that sets the frequency, a vctrl + (1 - a) x."""
+        return self._value(self.tuning_modes, modes)
+
+    def tuning_after(self, modes, current, step):
+        return self._value_after(self.tuning_modes, modes, current, step)
+
+    def tuning_integral(self, modes, current, step):
+        """Integral of the tuning voltage over the step (V s)."""
+        return self._integral(self.tuning_modes, modes, current, step)

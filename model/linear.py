@@ -17,9 +17,16 @@ class Loop:
     phase at every code, because their weights sum to one.
     """
 
-    def __init__(self, icp_a, kvco_hz_per_v, divide, r_ohm, c1_f, c2_f, r3_ohm, c3_f):
+    def __init__(self, icp_a, kvco_hz_per_v, divide, r_ohm, c1_f, c2_f, r3_ohm, c3_f,
+                 fast_fraction=1.0, slow_tau_s=0.0):
+        if not 0.0 < fast_fraction <= 1.0:
+            raise ValueError(f"fast fraction {fast_fraction} is not in (0, 1]")
+        if fast_fraction < 1.0 and slow_tau_s <= 0.0:
+            raise ValueError("a slow tuning part needs a positive time constant")
         self.icp_a = icp_a
         self.kvco = kvco_hz_per_v
+        self.fast_fraction = fast_fraction
+        self.slow_tau = slow_tau_s
         self.divide = divide
         self.r = r_ohm
         self.c1 = c1_f
@@ -31,7 +38,16 @@ class Loop:
     def from_parameters(cls, parameters, icp_a, kvco_hz_per_v):
         loop_filter = parameters.filter
         return cls(icp_a, kvco_hz_per_v, parameters.divide, loop_filter["r_ohm"], loop_filter["c1_f"],
-                   loop_filter["c2_f"], loop_filter["r3_ohm"], parameters.cvctrl_f + loop_filter["c3_f"])
+                   loop_filter["c2_f"], loop_filter["r3_ohm"], parameters.cvctrl_f + loop_filter["c3_f"],
+                   parameters.kvco_fast_fraction, parameters.kvco_slow_tau_s)
+
+    # ---- oscillator ----------------------------------------------------------
+    def tuning_gain(self, s):
+        """Oscillator gain (Hz/V), the fast part and the part behind the slow pole."""
+        slow = 1.0 - self.fast_fraction
+        if slow == 0.0:
+            return self.kvco * np.ones_like(s)
+        return self.kvco * (self.fast_fraction + slow / (1.0 + s * self.slow_tau))
 
     # ---- filter --------------------------------------------------------------
     def _series_branch(self, s):
@@ -59,7 +75,7 @@ class Loop:
     # ---- loop ----------------------------------------------------------------
     def open_loop(self, frequency_hz):
         s = 1j * TWO_PI * np.asarray(frequency_hz, dtype=float)
-        return self.icp_a * self.impedance(s) * self.kvco / (self.divide * s)
+        return self.icp_a * self.impedance(s) * self.tuning_gain(s) / (self.divide * s)
 
     def closed_loop(self, frequency_hz):
         """Output phase over reference phase, divided by N (1 at DC)."""
@@ -73,7 +89,7 @@ class Loop:
     def vctrl_to_output(self, frequency_hz):
         """Output phase (rad) over a voltage at vctrl, in the closed loop."""
         s = 1j * TWO_PI * np.asarray(frequency_hz, dtype=float)
-        return TWO_PI * self.kvco / s * self.error(frequency_hz)
+        return TWO_PI * self.tuning_gain(s) / s * self.error(frequency_hz)
 
 
 # ---- figures -----------------------------------------------------------------

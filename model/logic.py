@@ -155,6 +155,9 @@ def calibrate(measure_preset, counter, search_count):
 
 def cold_start(oscillator, parameters, generator):
     """Band search and calibration on the oscillator's curves at the real presets."""
+    # The static curves hold the DC gain, which is right here because every
+    # count starts 64 clk_ref4 cycles (1.02 us) after its band or preset
+    # changes, four or more time constants of the tuning's slow part.
     counter = Counter(parameters.reference_hz, parameters.divide, generator)
     preset = parameters.preset_v
 

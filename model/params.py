@@ -20,6 +20,7 @@ FULL_KEYS     = RESPONSE_KEYS + [
     "vdd_v", "temp_c", "lock_band", "lock_vctrl_v", "up_dn_mismatch",
     "pfd_min_pulse_s", "pfdc_release_s",
 ]
+TUNING_KEYS   = ["kvco_fast_fraction", "kvco_slow_tau_s"]
 BANDS         = 8
 LEVELS        = 8
 
@@ -106,6 +107,21 @@ def load(path, full=True):
         if loop_filter["c3_f"] < 0:
             _fail(path, "key 'filter.c3_f' must not be negative")
     values["filter"] = loop_filter
+
+    # Two-part tuning, both keys or neither. Without them the oscillator's
+    # gain is the single DC part.
+    present = [key for key in TUNING_KEYS if key in data]
+    if len(present) == 1:
+        _fail(path, f"key '{present[0]}' needs '{(set(TUNING_KEYS) - set(present)).pop()}' beside it")
+    if present:
+        fraction = number(path, data, "kvco_fast_fraction")
+        if not 0.0 < fraction <= 1.0:
+            _fail(path, f"key 'kvco_fast_fraction' must lie in (0, 1], not {fraction}")
+        values["kvco_fast_fraction"] = fraction
+        values["kvco_slow_tau_s"] = _positive(path, "kvco_slow_tau_s", number(path, data, "kvco_slow_tau_s"))
+    else:
+        values["kvco_fast_fraction"] = 1.0
+        values["kvco_slow_tau_s"] = 0.0
 
     # Optional in a response file, where the plan's values stand in.
     if not full:

@@ -377,3 +377,157 @@ class CommandTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+# ---- two-part tuning ---------------------------------------------------------
+class TwoPartTuningTest(unittest.TestCase):
+    """K (a + (1 - a) / (1 + s tau)), with the slow state x following vctrl."""
+
+    def setUp(self):
+        self.parameters = params.load(case("tuning_full.json"))
+        self.gain = 1.2e8
+        self.fast = self.parameters.kvco_fast_fraction
+        self.tau = self.parameters.kvco_slow_tau_s
+
+    def test_files_read(self):
+        self.assertAlmostEqual(self.fast, 0.87)
+        self.assertAlmostEqual(self.tau, 250e-9)
+        response = params.load(case("tuning_two_part.json"), full=False)
+        self.assertAlmostEqual(response.kvco_fast_fraction, 0.87)
+        self.assertAlmostEqual(response.kvco_slow_tau_s, 250e-9)
+
+    def test_single_part_without_keys(self):
+        for parameters in (params.load(case("readme_figures.json")),
+                           params.load(case("response_only.json"), full=False)):
+            self.assertEqual(parameters.kvco_fast_fraction, 1.0)
+            self.assertEqual(parameters.kvco_slow_tau_s, 0.0)
+
+    def test_parameter_errors(self):
+        for name, message in (("tuning_fraction_only", "needs 'kvco_slow_tau_s'"),
+                              ("tuning_tau_only", "needs 'kvco_fast_fraction'"),
+                              ("tuning_fraction_zero", r"must lie in \(0, 1\]"),
+                              ("tuning_fraction_above", r"must lie in \(0, 1\]"),
+                              ("tuning_tau_negative", "kvco_slow_tau_s' must be positive"),
+                              ("tuning_fraction_text", "not a number")):
+            with self.subTest(name=name):
+                with self.assertRaisesRegex(params.ParameterError, message):
+                    params.load(case(name + ".json"), full=False)
+                status, output, errors = quiet(["response", case(name + ".json"), "--code", "0",
+                                                "--phase-error-s", "0", "--frequency-error-hz", "0",
+                                                "--span-s", "1e-7", "--out", os.devnull])
+                self.assertEqual(status, 1)
+                self.assertIn("model:", errors)
+
+    # ---- linear part ---------------------------------------------------------
+    def test_linear_gain(self):
+        loop = linear.Loop.from_parameters(self.parameters, 1.2e-3, self.gain)
+        self.assertAlmostEqual(abs(loop.tuning_gain(np.array(0j))) / self.gain, 1.0, delta=1e-12)
+        high = loop.tuning_gain(np.array(1j * 2.0 * math.pi * 1e12))
+        self.assertAlmostEqual(abs(high) / (self.fast * self.gain), 1.0, delta=1e-4)
+        corner = loop.tuning_gain(np.array(1j / self.tau)) / self.gain
+        self.assertAlmostEqual(corner.real, self.fast + (1.0 - self.fast) / 2.0, delta=1e-12)
+        self.assertAlmostEqual(corner.imag, -(1.0 - self.fast) / 2.0, delta=1e-12)
+
+    def test_linear_open_loop_carries_both_parts(self):
+        single = linear.Loop.from_parameters(params.load(case("readme_figures.json")), 1.2e-3, self.gain)
+        double = linear.Loop.from_parameters(self.parameters, 1.2e-3, self.gain)
+        frequency = 1.0 / (2.0 * math.pi * self.tau)
+        ratio = double.open_loop(frequency) / single.open_loop(frequency)
+        self.assertAlmostEqual(ratio, self.fast + (1.0 - self.fast) / (1.0 + 1j), delta=1e-12)
+        self.assertAlmostEqual(abs(double.open_loop(1e3) / single.open_loop(1e3)), 1.0, delta=1e-3)
+        noise_ratio = double.vctrl_to_output(1e9) / single.vctrl_to_output(1e9)
+        self.assertAlmostEqual(abs(noise_ratio), self.fast, delta=1e-3)
+
+    def test_linear_single_part_unchanged(self):
+        parameters = params.load(case("readme_figures.json"))
+        loop = linear.Loop.from_parameters(parameters, 1.2e-3, self.gain)
+        plain = linear.Loop(1.2e-3, self.gain, parameters.divide, parameters.filter["r_ohm"],
+                            parameters.filter["c1_f"], parameters.filter["c2_f"], parameters.filter["r3_ohm"],
+                            parameters.cvctrl_f + parameters.filter["c3_f"])
+        frequencies = np.logspace(3, 9, 13)
+        s = 1j * 2.0 * math.pi * frequencies
+        expected = plain.icp_a * plain.impedance(s) * self.gain / (plain.divide * s)
+        self.assertTrue(np.allclose(loop.open_loop(frequencies), expected, rtol=1e-12, atol=0.0))
+
+    # ---- event-driven part ---------------------------------------------------
+    def _held_step(self, fast, tau, time):
+        self.parameters.kvco_fast_fraction = fast
+        self.parameters.kvco_slow_tau_s = tau
+        settings = events.Settings.from_parameters(self.parameters, 1.2e-3, self.gain)
+        before, after, start_hz = 0.80, 0.82, 2.0e9
+        loop = events.Loop(settings, 0, before, start_hz, 0.0, 1.0)
+        self.assertAlmostEqual(loop.frequency(), start_hz, delta=1e-3)
+        # vctrl stepped and held with no pump current, the slow state left behind
+        state = [after, after, after] + ([before] if settings.filter.size == 4 else [])
+        loop.modes = settings.filter.modal(state)
+        loop._advance(time)
+        return loop, start_hz, after - before
+
+    def test_events_held_step_phase(self):
+        for time in (0.3 * self.tau, self.tau, 3.0 * self.tau):
+            loop, start_hz, step = self._held_step(self.fast, self.tau, time)
+            lag = (1.0 - self.fast) * self.tau * (1.0 - math.exp(-time / self.tau))
+            expected = start_hz * time + self.gain * step * (time - lag)
+            self.assertAlmostEqual(loop.phase / expected, 1.0, delta=1e-12)
+            # the lag alone, to catch a factor of two in the slow part
+            self.assertAlmostEqual((start_hz * time + self.gain * step * time - loop.phase)
+                                   / (self.gain * step * lag), 1.0, delta=1e-6)
+            settled = self.fast + (1.0 - self.fast) * (1.0 - math.exp(-time / self.tau))
+            self.assertAlmostEqual((loop.frequency() - start_hz) / (self.gain * step * settled), 1.0, delta=1e-9)
+            self.assertAlmostEqual(loop.vctrl(), 0.82, delta=1e-12)
+
+    def test_events_single_part_unchanged(self):
+        time = 100e-9
+        loop, start_hz, step = self._held_step(1.0, 0.0, time)
+        self.assertEqual(loop.settings.filter.size, 3)
+        self.assertAlmostEqual(loop.phase / ((start_hz + self.gain * step) * time), 1.0, delta=1e-12)
+
+    def test_events_start_at_rest(self):
+        settings = events.Settings.from_parameters(self.parameters, 1.2e-3, self.gain)
+        loop = events.from_enable(settings, 3, 0.9, 2.001e9, 0.0)
+        voltages = settings.filter.voltages(loop.modes)
+        self.assertEqual(len(voltages), 4)
+        for voltage in voltages:
+            self.assertAlmostEqual(voltage, 0.9, delta=1e-12)
+        self.assertEqual(settings.fast_fraction, 0.87)
+        self.assertEqual(settings.slow_tau_s, 250e-9)
+
+    def test_events_closed_loop_follows_linear(self):
+        # The reference step of the single-part test above, with the tuning's
+        # slow pole and zero in the closed form as well.
+        parameters = self.parameters
+        parameters.up_dn_mismatch = 0.0
+        parameters.pfd_min_pulse_s = 0.0
+        parameters.kvco_slow_tau_s = 60e-9
+        settings = events.Settings.from_parameters(parameters, 1.2e-3, parameters.kvco_hz_per_v)
+        loop, settled = runs.settle(settings, 8, 0.8)
+        start = loop.time
+        loop.shift_reference(125e-12)
+        loop.run(start + 0.6e-6)
+        records = [(time - start, offset - settled) for time, offset, _ in loop.records if time > start]
+
+        small = linear.Loop.from_parameters(parameters, 1.2e-3, parameters.kvco_hz_per_v)
+        poly = np.polynomial.polynomial
+        branch = [1.0, small.r * small.c1]
+        pole = [1.0, small.r3 * small.c3]
+        admittance = poly.polyadd(poly.polyadd(poly.polymul([0.0, small.c2], poly.polymul(branch, pole)),
+                                               poly.polymul([0.0, small.c1], pole)),
+                                  poly.polymul([0.0, small.c3], branch))
+        tau = small.slow_tau
+        gain = small.icp_a * small.kvco / small.divide
+        numerator = poly.polymul([gain], poly.polymul(branch, [1.0, small.fast_fraction * tau]))
+        denominator = poly.polyadd(poly.polymul(poly.polymul([0.0, 1.0], admittance), [1.0, tau]), numerator)
+        times = np.array([time for time, _ in records])
+        _, response = signal.step(signal.lti(numerator[::-1], denominator[::-1]), T=times)
+        late = times > 0.2e-6
+        expected = 125e-12 * (1.0 - response[late])
+        measured = np.array([offset for _, offset in records])[late]
+        # The slow tail is about 12 ps here, and the DC gain alone misses it by 2 ps.
+        self.assertLess(np.max(np.abs(measured - expected)), 0.25e-12)
+        self.assertGreater(np.max(np.abs(measured)), 5e-12)
+
+        # the same step read with the DC gain alone must miss
+        numerator = poly.polymul([gain], branch)
+        denominator = poly.polyadd(poly.polymul([0.0, 1.0], admittance), numerator)
+        _, single = signal.step(signal.lti(numerator[::-1], denominator[::-1]), T=times)
+        self.assertGreater(np.max(np.abs(measured - 125e-12 * (1.0 - single[late]))), 1e-12)

@@ -462,3 +462,89 @@ test session-unknown-corner {a corner that the limits do not hold fails} -body {
     set folder [file join [tcltest::temporaryDirectory] session-nokit]
     parameters::session $root nokit $folder pump-nokit
 } -returnCodes error -match glob -result {*nokit*}
+
+# ---- two-part tuning -------------------------------------------------------------------------
+# Rising edges of an oscillator at f0 drifting by drift Hz/s, stepped by dv at
+# step_time with the two-part response, up to stop.
+proc tuning_edges {f0 drift step_time dv gain fast tau stop} {
+    set edges {}
+    set time 0.0
+    set cycle 1
+    while {1} {
+        for {set iteration 0} {$iteration < 40} {incr iteration} {
+            set phase [expr {$f0 * $time + 0.5 * $drift * $time * $time}]
+            set frequency [expr {$f0 + $drift * $time}]
+            if {$time > $step_time} {
+                set local [expr {$time - $step_time}]
+                set settled [expr {$local - $tau * (1.0 - exp(-$local / $tau))}]
+                set phase [expr {$phase + $dv * $gain * ($fast * $local + (1.0 - $fast) * $settled)}]
+                set frequency [expr {$frequency + $dv * $gain * ($fast + (1.0 - $fast) * (1.0 - exp(-$local / $tau)))}]
+            }
+            set change [expr {($phase - $cycle) / $frequency}]
+            set time [expr {$time - $change}]
+            if {abs($change) < 1e-17} break
+        }
+        if {$time > $stop} break
+        lappend edges $time
+        incr cycle
+        set time [expr {$time + 1.0 / $frequency}]
+    }
+    return $edges
+}
+
+proc tuning_case {gain fast tau {dv 0.02} {stop 125e-9}} {
+    set twin [tuning_edges 2.0e9 -3e12 15e-9 0.0 $gain $fast $tau $stop]
+    set stepped [tuning_edges 2.0e9 -3e12 15e-9 $dv $gain $fast $tau $stop]
+    list $stepped $twin
+}
+
+proc fit_matches {fit gain fast tau} {
+    expr {[near [dict get $fit dc_hz_per_v] $gain [expr {0.003 * $gain}]]
+          && [near [dict get $fit fast_fraction] $fast 0.003]
+          && [near [dict get $fit slow_tau_s] $tau [expr {0.02 * $tau}]]}
+}
+
+test tuning-fit-known {120 MHz/V, 87 percent at once, 60 ns, under a drifting twin} -body {
+    lassign [tuning_case 120e6 0.87 60e-9] stepped twin
+    fit_matches [parameters::tuning_fit $stepped $twin 15e-9 0.02] 120e6 0.87 60e-9
+} -result 1
+
+test tuning-fit-long {a time constant of twice the run is still read} -body {
+    lassign [tuning_case 110e6 0.90 220e-9] stepped twin
+    fit_matches [parameters::tuning_fit $stepped $twin 15e-9 0.02] 110e6 0.90 220e-9
+} -result 1
+
+test tuning-fit-negative {a step down gives the same gain and parts} -body {
+    lassign [tuning_case 120e6 0.80 40e-9 -0.02] stepped twin
+    fit_matches [parameters::tuning_fit $stepped $twin 15e-9 -0.02] 120e6 0.80 40e-9
+} -result 1
+
+test tuning-fit-sign {the step's sign given wrongly fails} -body {
+    lassign [tuning_case 120e6 0.87 60e-9] stepped twin
+    parameters::tuning_fit $stepped $twin 15e-9 -0.02
+} -returnCodes error -match glob -result {*no slow tuning part*}
+
+test tuning-fit-swapped {the twin and the stepped edges exchanged fail} -body {
+    lassign [tuning_case 120e6 0.87 60e-9] stepped twin
+    parameters::tuning_fit $twin $stepped 15e-9 0.02
+} -returnCodes error -match glob -result {*no slow tuning part*}
+
+test tuning-fit-single {a step with no slow part fails} -body {
+    lassign [tuning_case 120e6 1.0 60e-9] stepped twin
+    parameters::tuning_fit $stepped $twin 15e-9 0.02
+} -returnCodes error -match regexp -result {no slow tuning part|end of the search}
+
+test tuning-fit-short {a run that ends 10 ns after the step fails} -body {
+    lassign [tuning_case 120e6 0.87 60e-9 0.02 25e-9] stepped twin
+    parameters::tuning_fit $stepped $twin 15e-9 0.02
+} -returnCodes error -match glob -result {*cycle groups after the vctrl step*}
+
+test tuning-fit-garbled {an edge that is not a time fails} -body {
+    lassign [tuning_case 120e6 0.87 60e-9] stepped twin
+    parameters::tuning_fit [lreplace $stepped 100 100 1.2e-8x] $twin 15e-9 0.02
+} -returnCodes error -match glob -result {*is not a time*}
+
+test tuning-fit-order {edges out of time order fail} -body {
+    lassign [tuning_case 120e6 0.87 60e-9] stepped twin
+    parameters::tuning_fit [lreverse $stepped] $twin 15e-9 0.02
+} -returnCodes error -match glob -result {*not in time order*}
