@@ -64,7 +64,7 @@ if {[catch {
     lassign [lrange $frequencies 3 end] f_a f_b f_c f_d
     lassign $window_points v_a v_b v_c v_d
     set kvco_window [list [expr {($f_b - $f_a) / ($v_b - $v_a)}] [expr {($f_d - $f_c) / ($v_d - $v_c)}]]
-    set vctrl_step [parameters::vctrl_step $lock_band $lock_vctrl]
+    set vctrl_step [parameters::vctrl_step $lock_band $lock_vctrl 1 $kvco]
     set cvctrl [dict get $vctrl_step capacitance_f]
 
     # pump through the bias cell, presets and filter at the lock voltage
@@ -177,7 +177,6 @@ puts [format "cvctrl_pf = %.4f" [expr {$cvctrl * 1e12}]]
 puts [format "kvco_step_mhz_per_v = %.2f" [expr {[dict get $vctrl_step fast_hz_per_v] / 1e6}]]
 puts [format "kvco_fast_fraction = %.4f" [dict get $vctrl_step fast_fraction]]
 puts [format "kvco_slow_tau_ns = %.1f" [expr {[dict get $vctrl_step slow_tau_s] * 1e9}]]
-puts [format "kvco_step_dc_mhz_per_v = %.2f" [expr {[dict get $vctrl_step dc_hz_per_v] / 1e6}]]
 puts [format "kvco_step_fit_rms_khz = %.2f" [expr {[dict get $vctrl_step fit_rms_hz] / 1e3}]]
 puts [format "icp_nominal_ma = %.4f" [expr {$icp * 1e3}]]
 puts [format "up_dn_mismatch_pct = %.4f" [expr {$mismatch * 100}]]

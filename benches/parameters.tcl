@@ -501,8 +501,9 @@ proc parameters::tail_sensitivity {band vctrl {plain ""}} {
 # the run goes on for step_span. The twin's frequency still drifts by some
 # hundreds of kilohertz after start-up, as much as the slow part of the step,
 # so the step is read against it. Without fit the run ends 6 ns after the
-# step, which is all that the node capacitance needs.
-proc parameters::vctrl_step {band vctrl {fit 1}} {
+# step, which is all that the node capacitance needs. A DC gain given holds
+# K_dc in the fit.
+proc parameters::vctrl_step {band vctrl {fit 1} {dc_hz_per_v ""}} {
     variable start_span
     variable vctrl_step_v
     variable step_span
@@ -526,7 +527,7 @@ proc parameters::vctrl_step {band vctrl {fit 1}} {
     set twin [crossings $times [dict get $table vd1]]
     set drift [expr {[frequency $twin [expr {$step_time + 1e-9}] [expr {$step_time + 5e-9}]]
                      - [frequency $twin [expr {$step_time - 4e-9}] [expr {$step_time - 0.1e-9}]]}]
-    set parts [tuning_fit $stepped $twin $step_time $vctrl_step_v]
+    set parts [tuning_fit $stepped $twin $step_time $vctrl_step_v $dc_hz_per_v]
     return [dict merge [dict create capacitance_f $capacitance \
                             fast_hz_per_v [expr {($change - $drift) / $vctrl_step_v}]] $parts]
 }
@@ -560,24 +561,32 @@ proc parameters::group_frequencies {rising cycles} {
 }
 
 # Least squares of y = p + q (1 - exp(-t / tau)) for one tau, as p, q and the
-# residual's rms.
-proc parameters::tuning_solve {times values tau} {
+# residual's rms. With dc given, p + q is held at dc and only q is fitted.
+proc parameters::tuning_solve {times values tau {dc ""}} {
     set n 0
-    set su 0.0; set suu 0.0; set sy 0.0; set suy 0.0
+    set su 0.0; set suu 0.0; set sy 0.0; set suy 0.0; set see 0.0; set sde 0.0
     foreach time $times value $values {
-        set u [expr {1.0 - exp(-$time / $tau)}]
+        set e [expr {exp(-$time / $tau)}]
+        set u [expr {1.0 - $e}]
         incr n
         set su [expr {$su + $u}]
         set suu [expr {$suu + $u * $u}]
         set sy [expr {$sy + $value}]
         set suy [expr {$suy + $u * $value}]
+        set see [expr {$see + $e * $e}]
+        if {$dc ne ""} { set sde [expr {$sde + ($dc - $value) * $e}] }
     }
-    set determinant [expr {$n * $suu - $su * $su}]
-    if {$determinant <= 0} {
-        error "parameters: the step fit is singular"
+    if {$dc ne ""} {
+        set q [expr {$sde / $see}]
+        set p [expr {$dc - $q}]
+    } else {
+        set determinant [expr {$n * $suu - $su * $su}]
+        if {$determinant <= 0} {
+            error "parameters: the step fit is singular"
+        }
+        set q [expr {($n * $suy - $su * $sy) / $determinant}]
+        set p [expr {($sy - $q * $su) / $n}]
     }
-    set q [expr {($n * $suy - $su * $sy) / $determinant}]
-    set p [expr {($sy - $q * $su) / $n}]
     set sum 0.0
     foreach time $times value $values {
         set error [expr {$value - $p - $q * (1.0 - exp(-$time / $tau))}]
@@ -588,14 +597,22 @@ proc parameters::tuning_solve {times values tau} {
 
 # Fits the step response, read against the held twin, to
 # f_before + dV K_dc (a + (1 - a) (1 - exp(-t / tau))) from fit_start after
-# the step to the end of the run. Gives dc_hz_per_v, fast_fraction,
-# slow_tau_s and the fit's rms in Hz. A slow part that the run cannot resolve
-# (under 1 percent of the gain or within five times the fit's rms, or tau at
-# either end of the search) fails.
-proc parameters::tuning_fit {stepped twin step_time step_v {fit_start 3e-9} {cycles 8}} {
+# the step to the end of the run, and gives dc_hz_per_v, fast_fraction,
+# slow_tau_s and the fit's rms in Hz. K_dc is fitted too unless dc is given.
+# A slow part that the run cannot resolve (under 1 percent of the gain or
+# within five times the fit's rms, or tau at either end of the search) fails.
+#
+# The slow part's time constant is longer than a run that the CPU budget
+# allows, and a free K_dc then trades against it (3 percent of gain against
+# a third of tau on a 110 ns record). The held runs' slope at the same vctrl
+# is the DC gain, so the bench passes it as dc.
+proc parameters::tuning_fit {stepped twin step_time step_v {dc ""} {fit_start 3e-9} {cycles 8}} {
     variable tuning_tau_range
     if {![string is double -strict $step_v] || $step_v == 0} {
         error "parameters: step of '$step_v' V"
+    }
+    if {$dc ne "" && (![string is double -strict $dc] || $dc <= 0)} {
+        error "parameters: DC gain of '$dc' Hz/V"
     }
     set steps [group_frequencies $stepped $cycles]
     set held [group_frequencies $twin $cycles]
@@ -628,21 +645,21 @@ proc parameters::tuning_fit {stepped twin step_time step_v {fit_start 3e-9} {cyc
     set b $high
     set c [expr {$b - $ratio * ($b - $a)}]
     set d [expr {$a + $ratio * ($b - $a)}]
-    set fc [lindex [tuning_solve $times $values [expr {exp($c)}]] 2]
-    set fd [lindex [tuning_solve $times $values [expr {exp($d)}]] 2]
+    set fc [lindex [tuning_solve $times $values [expr {exp($c)}] $dc] 2]
+    set fd [lindex [tuning_solve $times $values [expr {exp($d)}] $dc] 2]
     for {set iteration 0} {$iteration < 80} {incr iteration} {
         if {$fc < $fd} {
             set b $d; set d $c; set fd $fc
             set c [expr {$b - $ratio * ($b - $a)}]
-            set fc [lindex [tuning_solve $times $values [expr {exp($c)}]] 2]
+            set fc [lindex [tuning_solve $times $values [expr {exp($c)}] $dc] 2]
         } else {
             set a $c; set c $d; set fc $fd
             set d [expr {$a + $ratio * ($b - $a)}]
-            set fd [lindex [tuning_solve $times $values [expr {exp($d)}]] 2]
+            set fd [lindex [tuning_solve $times $values [expr {exp($d)}] $dc] 2]
         }
     }
     set tau [expr {exp(0.5 * ($a + $b))}]
-    lassign [tuning_solve $times $values $tau] fast slow rms
+    lassign [tuning_solve $times $values $tau $dc] fast slow rms
     if {0.5 * ($a + $b) - $low < 0.01 || $high - 0.5 * ($a + $b) < 0.01} {
         error "parameters: the slow tuning time constant [format %.3g $tau] s lies at the end of the search"
     }
@@ -650,8 +667,8 @@ proc parameters::tuning_fit {stepped twin step_time step_v {fit_start 3e-9} {cyc
         error [format "parameters: no slow tuning part (fast %.4g Hz/V, slow %.4g Hz/V, rms %.3g Hz/V)" \
                    $fast $slow $rms]
     }
-    set dc [expr {$fast + $slow}]
-    return [dict create dc_hz_per_v $dc fast_fraction [expr {$fast / $dc}] slow_tau_s $tau \
+    set total [expr {$fast + $slow}]
+    return [dict create dc_hz_per_v $total fast_fraction [expr {$fast / $total}] slow_tau_s $tau \
                 fit_rms_hz [expr {$rms * abs($step_v)}]]
 }
 

@@ -548,3 +548,18 @@ test tuning-fit-order {edges out of time order fail} -body {
     lassign [tuning_case 120e6 0.87 60e-9] stepped twin
     parameters::tuning_fit [lreverse $stepped] $twin 15e-9 0.02
 } -returnCodes error -match glob -result {*not in time order*}
+
+test tuning-fit-held-gain {with K_dc held, a time constant of twice the run is read} -body {
+    lassign [tuning_case 110e6 0.88 250e-9] stepped twin
+    fit_matches [parameters::tuning_fit $stepped $twin 15e-9 0.02 110e6] 110e6 0.88 250e-9
+} -result 1
+
+test tuning-fit-held-gain-half {a held gain of half the true one cannot fit a slow part} -body {
+    lassign [tuning_case 110e6 0.88 250e-9] stepped twin
+    parameters::tuning_fit $stepped $twin 15e-9 0.02 55e6
+} -returnCodes error -match regexp -result {no slow tuning part|end of the search}
+
+test tuning-fit-held-gain-garbled {a held gain that is not a number fails} -body {
+    lassign [tuning_case 110e6 0.88 250e-9] stepped twin
+    parameters::tuning_fit $stepped $twin 15e-9 0.02 110MHz
+} -returnCodes error -match glob -result {*DC gain of '110MHz'*}
