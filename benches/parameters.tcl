@@ -25,7 +25,7 @@ namespace eval parameters {
     variable kick_spacing    4e-9
     variable tail_step_a     250e-6
     variable vctrl_step_v    0.02
-    variable step_span       110e-9
+    variable step_span       80e-9
     variable tuning_tau_range {0.05 10.0}
     variable filter_hz       1e6
 }
