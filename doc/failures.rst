@@ -40,12 +40,46 @@ its fix, block by block. A failure whose fix is still open says so.
    sensitivity). It is set by the bias cell's low-frequency noise, multiplied
    by the 56:1 tail mirror. A filtered tail reference would remove it.
 
-1.7 Tuning with a slow part (open)
-   The varactors' far plates sit behind 2.5 pF coupling capacitors biased
-   through about 12 kOhm. A vctrl step moves the frequency about 87 percent at
-   once and the rest with a time constant of about 35 ns, near 4.5 MHz and
-   inside the loop bandwidth. The model uses the DC Kvco. The model bench
-   prints kvco_step_mhz_per_v so that the difference stays visible.
+1.7 Tuning with a slow part
+   The varactor groups' far plates sit behind 2.5 pF coupling capacitors and
+   are biased through R20 to R25 from the taps of the ladder R30 to R33,
+   which carry no capacitor. A vctrl step therefore moves the frequency by
+   part of its DC gain at once and the rest with a slow time constant. The
+   first estimate, about 87 percent at once and 35 ns from one 12 kOhm
+   resistor and its coupling capacitor, put the pole and zero near 4.5 MHz at
+   the loop's unity gain, and a loop calculation with it gave about 1.55 dB
+   of peaking at tt and slow. The model bench's step run now reads the step against a held
+   twin oscillator (8.2) and fits both parts with K_dc held at the slope of
+   the held runs (8.3). The table below gives the result (bench model at each
+   corner, schematic, commit 44fbc57).
+
+   ===========================================  ======  ======  ======
+   Figure                                       tt      slow    fast
+   ===========================================  ======  ======  ======
+   DC gain at lock (MHz/V)                      119.9   109.4   115.4
+   fast fraction a                              0.885   0.909   0.860
+   slow time constant (ns)                      236.6   165.9   171.3
+   bandwidth (MHz)                              7.36    7.79    7.25
+   peaking (dB)                                 1.18    1.23    1.18
+   phase margin (deg)                           54.0    52.6    56.6
+   unity gain (MHz)                             4.17    4.39    4.19
+   worst one-LSB step, error after 0.5 us (ps)  5.66    5.45    4.96
+   CPU of the step run (s)                      91      84      82
+   ===========================================  ======  ======  ======
+
+   The slow time constant is five to seven times the estimate, probably
+   because the ladder's 10 to 27 kOhm segments add to each bias resistor (an
+   estimate from the resistors' squares, not simulated apart). The pole lies
+   at 0.67 to 0.96 MHz, four to six times under the unity gain, so the
+   doublet mostly lowers the gain at the crossover. Against the DC gain alone
+   (8.16, 8.41 and 8.28 MHz, 1.15, 1.24 and 0.93 dB in the CI run that the
+   datasheet names) the bandwidth falls by 0.6 to 1.0 MHz and the peaking
+   moves by at most 0.25 dB. Every row of the model is met, so neither the
+   filter nor the varactor bias was changed. A shorter time constant reads
+   more peaking (1.34 dB at tt with 100 ns, linear model with the tt
+   parameters above), so the fit at slow, whose time constant grows from 167
+   to 196 ns as the record grows from 80 to 300 ns (step runs of the same
+   deck outside the bench), errs on the safe side.
 
 1.8 Bands leave gaps inside the lock window at slow (open, no row)
    Over vctrl 0.65 to 1.05 V adjacent bands overlap by 3.3 to 4.2 MHz at tt
@@ -580,6 +614,29 @@ its fix, block by block. A failure whose fix is still open says so.
 8.1 Array parameters in the plant
    Icarus does not take unpacked array parameters, so the plant include that
    the model writes uses scalar localparams and case functions.
+
+8.2 Held oscillator drifts after start-up
+   With vctrl held from the start the oscillator still fell by 0.49 MHz from
+   8 to 160 ns at tt (a 165 ns run of the step deck outside the bench,
+   schematic), because start-up moves the varactors' far plates, which recover
+   through the slow bias path of 1.7. That is more than the slow part of a
+   20 mV step (about 0.28 MHz), so a fit on the stepped oscillator alone
+   would read mostly drift. The step deck runs a twin with vctrl held, and
+   the step is read against it, the first nanoseconds (kvco_step) included.
+
+8.3 Step fit with a free DC gain
+   With K_dc fitted too, a record of 110 ns after the step gave K_dc 3.7
+   percent above, 2.3 percent below and 4.5 percent above the held runs'
+   slope at tt, slow and fast, and time constants of 332, 112 and 240 ns
+   (bench model at each corner on commit dc2f6c5, which gave 1.155, 1.286 and
+   1.208 dB of peaking). Records of 150 to 300 ns (step runs of the same deck
+   outside the bench) agreed with the slope within about 1 percent, but the slow time constant is longer than a run
+   that the bench can afford, because the stepped oscillator and its twin
+   took 96 to 137 CPU seconds for 110 ns on a loaded host. The fit now holds
+   K_dc at the held runs' slope at the lock voltage and fits a and tau alone.
+   With 110 and 80 ns of record it gave the same a within 0.001 and tau
+   within about 3 percent (bench model at each corner on commits b9cb819 and
+   44fbc57), so the run stops 80 ns after the step.
 
 9. Crossings
 ============
