@@ -333,10 +333,10 @@ proc parameters::frequency {rising start stop} {
 # vctrl comes through 50 Ohm. Through a resistance like R3 the start-up
 # current of the varactors leaves vctrl several millivolts off for tens of
 # nanoseconds. A step of vctrl settles slowly as well, because the
-# varactors' far plates are biased through about 12 kOhm behind 2.5 pF
-# coupling capacitors: the frequency moves about 90 percent at once and the
-# rest with a time constant of some 35 ns. Every frequency is therefore
-# taken with vctrl held from the start of its own run.
+# varactors' far plates are biased from the ladder taps through about
+# 12 kOhm behind 2.5 pF coupling capacitors: the frequency moves 86 to 91
+# percent at once and the rest with a time constant of 170 to 240 ns. Every
+# frequency is therefore taken with vctrl held from the start of its own run.
 proc parameters::oscillator_deck {name band vctrls stop step extra} {
     set current [bias_current]
     set lines {}
