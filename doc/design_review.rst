@@ -287,12 +287,15 @@ until then.
        DC gain. Peaking computed with both parts reached 1.56 and 1.58 dB at
        tt and slow.
      - high
-     - The oscillator step run at each corner gives the fast fraction and the
-       time constant, and the model carries both in its linear and
-       event-driven parts. The circuit is changed where peaking then passes
-       1.5 dB.
+     - The oscillator step run at each corner, read against a held twin,
+       gives the fast fraction and the time constant, and the model carries
+       both in its linear and event-driven parts. The measured time constant
+       is 166 to 237 ns, not 35 ns, so the doublet sits four to six times
+       under the unity gain, every model row is met, and no circuit was
+       changed (doc/failures.rst 1.7).
      - model bench rows bandwidth_low, bandwidth_high and peaking at every
-       corner; unit tests of the two-part response against its closed form
+       corner; unit tests of the step fit and of the two-part response
+       against its closed form
    * - V4
      - Four crossing cases stand open with one attempt or none (oscillator
        tail, shared pump output switch at 1.71 V, presets at 1.71 V, pump deck
