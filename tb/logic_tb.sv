@@ -15,6 +15,7 @@ module logic_tb;
     localparam int     NOMINAL_SCALE   = 3;
     localparam int     CENTRE_PRESET   = 3;
     localparam real    LADDER_SPAN_V   = 0.7;
+    localparam int     FAILURE_LIMIT   = 20;
 
     // ---- logic and plant ------------------------------------------------------------
     logic       clk_ref4;
@@ -52,12 +53,28 @@ module logic_tb;
     string scenario;
     int    failures = 0;
     int    checks   = 0;
+    bit    reported = 0;
 
+    // A broken design fails some checks on every cycle, so the scenario stops
+    // at its first failures to keep a faulted run short.
     task automatic check(input bit condition, input string message);
         checks++;
         if (!condition) begin
             failures++;
             $display("FAIL %0.3f us %s: %s", $realtime / 1000.0, scenario, message);
+            if (failures == FAILURE_LIMIT) begin
+                note($sformatf("stopped after %0d failed checks", failures));
+                report();
+            end
+        end
+    endtask
+
+    task automatic report();
+        if (!reported) begin
+            reported = 1;
+            $display("checks = %0d", checks);
+            $display("failures = %0d", failures);
+            $finish;
         end
     endtask
 
@@ -367,18 +384,14 @@ module logic_tb;
             $fatal(1);
         end
         $display("scenario %s done", scenario);
-        $display("checks = %0d", checks);
-        $display("failures = %0d", failures);
-        $finish;
+        report();
     end
 
     // a scenario that hangs ends here, counted as a failure and not as run
     initial begin
         #(2.0 * LIMIT_US * 1000.0);
         check(0, "scenario did not reach its end");
-        $display("checks = %0d", checks);
-        $display("failures = %0d", failures);
-        $finish;
+        report();
     end
 
 endmodule
