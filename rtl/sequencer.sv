@@ -111,14 +111,21 @@ module sequencer (
     // lower preset of the calibration pair whose middle is nearest the lock
     // voltage that the search count predicts, one level for each edge passed
     function automatic logic [2:0] pair_for(input logic signed [17:0] error);
-        logic signed [31:0] scaled;
-        logic [2:0]         level;
-        scaled = 32'(error) * 1000;
-        level  = 3'd0;
+        logic [2:0] level;
+        level = 3'd0;
         for (int edge_index = 0; edge_index < 5; edge_index++)
-            if (scaled > (edge_index - 1) * SEARCH_STEP_MILLI - SEARCH_STEP_MILLI / 2)
+            if (error > search_edge(edge_index))
                 level = level + 1'b1;
         return level;
+    endfunction
+
+    // The count error passes edge e when error x 1000 exceeds
+    // (e - 1) x 3072 - 1536, which for a whole count is error > floor of that
+    // over 1000. The edges are constants, so no multiplier is built.
+    function automatic int search_edge(input int edge_index);
+        int threshold;
+        threshold = (edge_index - 1) * SEARCH_STEP_MILLI - SEARCH_STEP_MILLI / 2;
+        return threshold >= 0 ? threshold / 1000 : -((999 - threshold) / 1000);
     endfunction
 
     // ---- count errors ------------------------------------------------------------
@@ -147,10 +154,11 @@ module sequencer (
     // ---- calibration arithmetic ----------------------------------------------
     logic signed [17:0] cal_delta;
     logic signed [17:0] cal_offset;
-    logic signed [23:0] window_low_margin;
-    logic signed [23:0] window_high_margin;
-    logic signed [4:0]  steps_above_low;
-    logic signed [4:0]  steps_below_high;
+    logic [3:0]         steps_above_low;
+    logic [12:0]        window_rise;
+    logic signed [18:0] window_position;
+    logic signed [18:0] window_span;
+    logic               window_ok;
     logic               delta_ok;
     logic [19:0]        select_product, select_product_next;
     logic [19:0]        select_step, select_step_next;
@@ -160,11 +168,14 @@ module sequencer (
     assign cal_offset = 18'(CAL_CYCLES) - $signed({2'b00, cal_low});
     assign delta_ok   = cal_delta >= 18'(CAL_MIN_DELTA) && cal_delta <= 18'(CAL_MAX_DELTA);
 
-    // lock voltage v_k + 0.2 x offset / delta against the window's ends
-    assign steps_above_low    = $signed({2'b00, cal_level}) + 5'(WINDOW_LOW_STEPS);
-    assign steps_below_high   = 5'(WINDOW_HIGH_STEPS) - $signed({2'b00, cal_level});
-    assign window_low_margin  = 24'(cal_offset) * 24'sd2 + 24'(cal_delta) * 24'(steps_above_low);
-    assign window_high_margin = 24'(cal_delta) * 24'(steps_below_high) - 24'(cal_offset) * 24'sd2;
+    // Lock voltage v_k + 0.2 x offset / delta against the window's ends, as
+    // 2 x offset + delta x (k + 1) between 0 and 8 x delta. Only the low 9 bits
+    // of delta are used, which is exact whenever delta_ok holds.
+    assign steps_above_low = {1'b0, cal_level} + 4'(WINDOW_LOW_STEPS);
+    assign window_rise     = cal_delta[8:0] * steps_above_low;
+    assign window_position = $signed({cal_offset, 1'b0}) + $signed({6'b0, window_rise});
+    assign window_span     = $signed(19'(cal_delta[8:0]) * 19'(WINDOW_LOW_STEPS + WINDOW_HIGH_STEPS));
+    assign window_ok       = window_position >= 0 && window_position <= window_span;
 
     // (7 + k) x delta x 125 against the target over 8, accumulated one index a cycle
     assign select_error   = select_product >= 20'(ICP_TARGET_MILLI / 8)
@@ -298,7 +309,7 @@ module sequencer (
                 best_error_next   = '1;
                 select_product_next = 20'(cal_delta[8:0]) * 20'd875;
                 select_step_next    = 20'(cal_delta[8:0]) * 20'd125;
-                if (delta_ok && window_low_margin >= 0 && window_high_margin >= 0)
+                if (delta_ok && window_ok)
                     state_next = CAL_SELECT;
                 else
                     state_next = FAIL;
