@@ -32,6 +32,15 @@ export CORE_UTILIZATION   = 40
 export PLACE_DENSITY      = 0.60
 export CORE_ASPECT_RATIO  = 1
 
+# One free site on either side of each cell. Pin access then works on short
+# groups of cells instead of long abutted rows, which took it from 5 to 7 CPU
+# minutes a run to 3 to 4.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# ---- routing --------------------------------------------------------------------
+export FASTROUTE_TCL      = $(MINROT_ROOT)/flow/fastroute.tcl
+
 # ---- timing repair --------------------------------------------------------------
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN  = 0.1
