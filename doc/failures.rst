@@ -564,15 +564,60 @@ its fix, block by block. A failure whose fix is still open says so.
    the slack at floorplan went from -7.25 to -1.77 ns before 7.7. A delay
    target for ABC (ABC_CLOCK_PERIOD_IN_PS) changed nothing.
 
-7.9 Flow bench over its CPU budget (open)
-   The flow takes 65.3 CPU minutes against the 10 of the plan (bench flow in
-   the CI run on commit 00f221d), and it was the last bench to finish, 77
-   minutes after it started. Pin access runs in global and again in detailed
-   routing, about 8 CPU minutes each on this host whether on one thread or
-   two. Detailed routing needed seven iterations to clear five met1 spacing
-   violations in one dense corner of the core, and one more pass after the
-   antenna repair, about 40 CPU minutes in all. A lower placement density
-   would likely shorten it; it has not been tried.
+7.9 Flow bench over its CPU budget
+   The flow took 65.3 CPU minutes against the 20 of the plan (bench flow in the
+   CI run on commit 00f221d). Pin access ran in global routing and again in
+   detailed routing, and detailed routing needed seven passes and one more
+   after an antenna repair. The attempts below are bench flow runs (tclsh
+   flow/flow.tcl) in working copies of commit 41a5351 with the change named, on
+   a host running 7 to 8 jobs on 8 cores, routed layout.
+
+   A lower density alone changed little. With PLACE_DENSITY 0.45, and with
+   CORE_UTILIZATION 30 and PLACE_DENSITY 0.40, the first detailed-routing pass
+   left 2,339 and 2,366 violations and the second 1,400 and 1,253. Each pass
+   cost 4.2 to 4.6 CPU minutes and each pin access 4.8 to 6.2, and both runs
+   were stopped after two passes. In the run at PLACE_DENSITY 0.45 the global
+   router had put 40 percent of met1's capacity under routes and used 3 and 6
+   percent of met3 and met4, and 1,488 of the 2,339 violations were met1
+   shorts.
+
+   flow/fastroute.tcl holds back 70 percent of met1 and 50 percent of met2 from
+   the global router instead of the platform's 20 percent. At the original
+   density met3 then carried 3,266 units of demand against 444, and the first
+   pass left 1,178 violations with 384 met1 shorts. Seven passes reached zero
+   in 12.5 CPU minutes, but two nets then broke the antenna rule, and the
+   repair started a second detailed routing with its own pin access. That run
+   had used more than 30 CPU minutes when it was stopped. With one free site on
+   either side of every cell (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and
+   CELL_PAD_IN_SITES_DETAIL_PLACEMENT at 1) as well, pin access took 3.1 and
+   4.2 CPU minutes against 5.9 and 7.4, four passes (995, 165, 117 and 0
+   violations) took 9.7, no antenna repair was needed, and the run met every
+   row in 23.48 CPU minutes.
+
+   The sequencer made 2,724 of the logic's 3,222 cells, and two of its
+   multipliers made 811 of those (yosys synth, the sequencer alone). The band
+   search multiplied its count error by 1000 before comparing it with the five
+   pair edges, and the calibration's window check multiplied the 18-bit delta
+   by the preset level. The edges are now compared as whole counts (error
+   greater than the floor of the edge over 1000), and the window check is 2 x
+   offset + delta x (k + 1) between 0 and 8 x delta on the low 9 bits of delta,
+   which delta_ok bounds. A yosys equivalence check proved the old and new
+   sequencer's 523 points equal, the logic bench still gives 0 failures over 27
+   scenarios with its listed miss, the reset test 0 unknown outputs, and make
+   synth 2,369 cells without a latch against 3,222. With the layer settings,
+   the padding and this sequencer, repair_timing after global routing took 7
+   CPU seconds against 116 in the run before, pin access 2.6 and 2.3 CPU
+   minutes, and five passes 5.9. One net broke the antenna rule, and its repair
+   cost 4.0 CPU minutes with a third pin access, yet the run took 17.85 CPU
+   minutes with every row met. Without the padding the same sequencer and layer
+   settings took 25.83 CPU minutes, with pin access at 4.4, 4.4 and 5.5 CPU
+   minutes, the third again after an antenna repair.
+
+   The flow bench in signoff sim on commit 4365401 gave the same routed result
+   in 19.41 CPU minutes, with 5.00 percent derate, setup and hold slack of
+   +0.762 and +0.324 ns at slow and +2.705 and +0.123 ns at fast, and no route
+   violation. Three of the four runs with the layer settings still needed one
+   antenna repair, each with its own pin access.
 
 8. Model
 ========
