@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# lock.tcl               closed loop from code 21, lock and position
+# lock.tcl               closed loop from code 21, phase step and lock
 # ------------------------------------------------------------------------------
 #
 # usage: tclsh benches/lock.tcl                      (from signoff, per corner)
@@ -22,9 +22,11 @@ set search_low    0.55
 set search_high   1.15
 set nominal_slope 120e6
 set enable_time   16e-9
-set open_stop     $enable_time
-set open_window   6e-9
+set open_stop     48e-9
+set open_window   8e-9
 set closed_span   400e-9
+set step_after    40e-9
+set state_edges   4
 set hold_span     100e-9
 set max_step      10p
 set reference_mid 30e-12
@@ -132,8 +134,34 @@ proc divider_state {} {
     return $lines
 }
 
-proc write_deck {name vinit band stop enable reference_delay} {
-    global root header netlist behavioural code max_step vdd
+# Reference source as a PWL, 60 ps edges and 1.94 ns high, its first rise at
+# delay. From rise step_index on every edge comes step later, so the cycle
+# before the step is low for longer and no pulse is cut short.
+proc reference_source {delay stop step_index step} {
+    global period vdd
+    set points [list 0 0]
+    for {set index 0} {$delay + $index * $period < $stop} {incr index} {
+        set rise [expr {$delay + $index * $period + ($step_index ne "" && $index >= $step_index ? $step : 0.0)}]
+        foreach time [list $rise [expr {$rise + 60e-12}] [expr {$rise + 2.0e-9}] [expr {$rise + 2.06e-9}]] \
+            level [list 0 $vdd $vdd 0] {
+            lappend points [format %.6e $time] $level
+        }
+    }
+    set lines {}
+    set line "vref     refsrc  0       pwl("
+    foreach {time level} $points {
+        if {[string length $line] > 70} {
+            lappend lines $line
+            set line "+"
+        }
+        append line " $time $level"
+    }
+    lappend lines "$line )"
+    return $lines
+}
+
+proc write_deck {name vinit band stop enable reference_delay {step_index ""}} {
+    global root header netlist behavioural code max_step vdd step_lsb lsb
 
     set lines [list "minrot lock bench, $name"]
     if {$behavioural} {
@@ -145,7 +173,7 @@ proc write_deck {name vinit band stop enable reference_delay} {
 
     lappend lines "" "* supply and reference"
     lappend lines "vdd      vdd     0       {vdd}"
-    lappend lines "vref     refsrc  0       pulse(0 {vdd} $reference_delay 60p 60p 1.94n 4n)"
+    lappend lines {*}[reference_source $reference_delay $stop $step_index [expr {$step_lsb * $lsb}]]
     lappend lines "rref     refsrc  ref     50"
 
     lappend lines "" "* logic outputs through a gate's impedance"
@@ -200,11 +228,11 @@ proc write_deck {name vinit band stop enable reference_delay} {
 }
 
 # Runs one deck in the folder and returns its waveform table and CPU seconds.
-proc run {name vinit band stop {enable ""} {reference_delay 0}} {
+proc run {name vinit band stop {enable ""} {reference_delay 0} {step_index ""}} {
     global folder verbose
     set deck [file join $folder $name.sp]
     set channel [open $deck w]
-    puts -nonewline $channel [write_deck $name $vinit $band $stop $enable $reference_delay]
+    puts -nonewline $channel [write_deck $name $vinit $band $stop $enable $reference_delay $step_index]
     close $channel
     file delete -force [file join $folder $name.dat] [file join $folder $name.cpu]
 
@@ -223,10 +251,14 @@ proc edges {table net} {
     measure::rising_edges [dict get $table time] [dict get $table $net] [expr {$vdd / 2.0}]
 }
 
-# Oscillator frequency of an open-loop run, over its last window.
+# Oscillator frequency of an open-loop run over its last window, and its
+# change from the window before, which shows what is left of the start-up.
 proc open_frequency {table} {
     global open_stop open_window
-    measure::frequency [edges $table clk_out] [expr {$open_stop - $open_window}] $open_stop
+    set clock [edges $table clk_out]
+    set late [measure::frequency $clock [expr {$open_stop - $open_window}] $open_stop]
+    set earlier [measure::frequency $clock [expr {$open_stop - 2 * $open_window}] [expr {$open_stop - $open_window}]]
+    return [list $late [expr {$late - $earlier}]]
 }
 
 # ---- lock voltage, open loop ---------------------------------------------------------
@@ -239,7 +271,7 @@ set tried {}
 while 1 {
     lappend tried $band
     lassign [run open_b${band}_centre $search_centre $band $open_stop] table
-    set frequency_centre [open_frequency $table]
+    lassign [open_frequency $table] frequency_centre
     set vguess [expr {$search_centre + ($target_freq - $frequency_centre) / $nominal_slope}]
     say [format "lock: band %d gives %.2f MHz, next %.4f V" $band \
              [expr {$frequency_centre * 1e-6}] $vguess]
@@ -258,7 +290,7 @@ if {$vguess < 0.45 || $vguess > 1.25} {
     exit 1
 }
 lassign [run open_b${band}_lock $vguess $band $open_stop] table
-set frequency_lock [open_frequency $table]
+lassign [open_frequency $table] frequency_lock open_drift
 if {abs($vguess - $search_centre) < 1e-3} {
     set slope $nominal_slope
 } else {
@@ -272,20 +304,28 @@ set vstart [expr {$vguess + ($target_freq - $frequency_lock) / $slope}]
 say [format "lock: %.2f MHz at %.4f V, start at %.4f V" [expr {$frequency_lock * 1e-6}] $vguess $vstart]
 
 # ---- reference placement ------------------------------------------------------------------
-# The open-loop runs end at enable and start from the same divider state as the
-# closed run, so the last Phi0 edge of the second one gives the phase at enable.
+# The open-loop runs start from the same divider state as the closed run, so
+# the last Phi0 edge before enable in the second one gives the phase at enable.
 # The open-loop reference has no delay, so its edges at the PFD give the
 # latency of the reference path, which is taken off.
 set lock_position [expr {$code * $lsb}]
+set step_size [expr {$step_lsb * $lsb}]
 set latency [measure::latency [edges $table ref_p] $reference_mid $period]
-set reference_delay [measure::start_delay [edges $table phi0] \
-                         [expr {$lock_position + $step_lsb * $lsb}] [expr {$latency + $reference_mid}] \
+set phi0_open {}
+foreach edge [edges $table phi0] {
+    if {$edge <= $enable_time} { lappend phi0_open $edge }
+}
+set reference_delay [measure::start_delay $phi0_open $lock_position [expr {$latency + $reference_mid}] \
                          $period $frequency_lock $target_freq]
 say [format "lock: reference path %.1f ps, source delay %.1f ps" [expr {$latency * 1e12}] [expr {$reference_delay * 1e12}]]
 
+# The reference steps at the first source edge after the settling wait.
+set step_index [expr {int(ceil(($enable_time + $step_after - $reference_delay) / $period))}]
+set step_source [expr {$reference_delay + $step_index * $period + $step_size + $reference_mid}]
+
 # ---- closed loop ------------------------------------------------------------------------
 set stop [expr {$enable_time + $closed_span}]
-lassign [run closed $vstart $band $stop $enable_time $reference_delay] table closed_seconds
+lassign [run closed $vstart $band $stop $enable_time $reference_delay $step_index] table closed_seconds
 
 set hold_start [expr {$stop - $hold_span}]
 set reference_p [edges $table ref_p]
@@ -303,27 +343,58 @@ foreach edge [edges $table pair_error] {
     if {$edge >= $enable_time} { incr pair_errors }
 }
 
+# ---- phase step -----------------------------------------------------------------------------
+# The deck's state at the step is the offset and the slope of a line through
+# the last edges before it. A rising offset means a fast oscillator.
+lassign [measure::step_edge $reference_p $step_source $latency $period $step_size] -> step_time
+set errors [lmap pair [measure::offsets $reference_p $phi0 $enable_time $stop] {
+    list [lindex $pair 0] [expr {[lindex $pair 1] - $lock_position}]
+}]
+lassign [measure::state_before $errors $step_time $state_edges] before_time before_offset before_slope
+set frequency_error [expr {$before_slope * $target_freq}]
+set vctrl_before [measure::average [dict get $table time] [dict get $table vctrl] \
+                      [expr {$step_time - 2 * $period}] $step_time]
+set measured {}
+foreach pair $errors {
+    lassign $pair time error
+    if {$time >= $step_time} { lappend measured [list [expr {$time - $step_time}] $error] }
+}
+set hold_from [expr {$hold_start - $step_time}]
+set hold_to [expr {$stop - $step_time}]
+set settled_measured [measure::pair_mean $measured $hold_from $hold_to]
+say [format "lock: step at %.3f ns, %.2f ps from the settled offset before it, %.1f kHz off" \
+         [expr {$step_time * 1e9}] [expr {($before_offset - $settled_measured) * 1e12}] [expr {$frequency_error * 1e-3}]]
+
 # ---- model comparison ------------------------------------------------------------------------
-# Only what the phase-step response depends on is measured: Kvco from the two
-# open-loop runs above, the vctrl node, the pump current at the lock voltage and
-# icp_scale in use, and the filter. The model starts from the phase and the
-# frequency that the closed run shows at enable. Each loop settles at its own
-# static offset from the code's place (the deck's is judged by the position
-# rows), so the model is given the same step about its own settled offset as
-# the deck took about its own, which takes a second model run.
+# Only what the phase-step response depends on is measured: Kvco from the
+# open-loop runs, the oscillator's tuning in two parts where the step run
+# gives them, the vctrl node, the pump current at the lock voltage with the
+# icp_scale in use, and the filter. The model starts in lock at the deck's
+# last edge before the step, as far from its own settled offset as the deck
+# is from its own, with the deck's frequency error. Its settled offset is only
+# known once it has run, so it runs twice.
 if {!$behavioural} {
     parameters::configure [file join $folder parameters] $header $netlist $vdd $root
-    set capacitance [parameters::node_capacitance $band $vstart]
+    set tuning [parameters::vctrl_step $band $vstart]
     set pump [parameters::pump_current $icp_scale $vstart]
     set filter [parameters::filter $vstart]
     set cpu_total [expr {$cpu_total + [parameters::cpu_seconds]}]
 
+    set two_part [lmap key {fast_fraction slow_tau_s} {dict exists $tuning $key}]
+    if {$two_part eq {1 0} || $two_part eq {0 1}} {
+        puts stderr "lock.tcl: the vctrl step gave one part of the oscillator's slow tuning, not both"
+        exit 1
+    }
     set channel [open [file join $folder response_parameters.json] w]
     puts $channel "\{"
     puts $channel "  \"generated_by\": \"benches/lock.tcl at corner $corner\","
     puts $channel "  \"corner\": \"$corner\", \"vdd_v\": $vdd,"
     puts $channel "  \"reference_hz\": $reference_hz, \"divide\": $divide,"
-    puts $channel [format {  "kvco_hz_per_v": %.6e, "cvctrl_f": %.6e,} $slope $capacitance]
+    puts $channel [format {  "kvco_hz_per_v": %.6e, "cvctrl_f": %.6e,} $slope [dict get $tuning capacitance_f]]
+    if {$two_part eq {1 1}} {
+        puts $channel [format {  "kvco_fast_fraction": %.6f, "kvco_slow_tau_s": %.6e,} \
+                           [dict get $tuning fast_fraction] [dict get $tuning slow_tau_s]]
+    }
     puts $channel [format {  "icp_a": %.6e, "icp_up_a": %.6e, "icp_dn_a": %.6e,} \
                        [expr {0.5 * ([dict get $pump up_a] + [dict get $pump dn_a])}] \
                        [dict get $pump up_a] [dict get $pump dn_a]]
@@ -332,35 +403,15 @@ if {!$behavioural} {
     puts $channel "\}"
     close $channel
 
-    set measured [lmap pair [measure::offsets $reference_p $phi0 $enable_time $stop] {
-        list [expr {[lindex $pair 0] - $enable_time}] [expr {[lindex $pair 1] - $lock_position}]
-    }]
-    set hold_from [expr {$hold_start - $enable_time}]
-    set hold_to [expr {$stop - $enable_time}]
-    set step [expr {$start_error * $lsb - [measure::pair_mean $measured $hold_from $hold_to]}]
-    set frequency_error [expr {[measure::frequency [edges $table clk_out] \
-                                    [expr {$enable_time - $open_window}] $enable_time] - $target_freq}]
-    set span [expr {$closed_span + 4 * $period}]
-    # The model starts at the divider phase that the deck's enable meets, so
-    # both PFDC releases and both trajectories share their time from enable.
-    set phi0_before {}
-    foreach edge $phi0 {
-        if {$edge >= $enable_time} break
-        set phi0_before $edge
-    }
-    if {$phi0_before eq ""} {
-        puts stderr "lock.tcl: no Phi0 edge before enable in the closed run"
-        exit 1
-    }
-    set enable_after_phi0 [expr {$enable_time - $phi0_before}]
+    set span [expr {$stop - $before_time + $period}]
     set model_settled 0.0
     foreach attempt {first second} {
-        set phase_error [expr {$step + $model_settled}]
+        set phase_error [expr {$before_offset - $settled_measured + $model_settled}]
         file delete -force [file join $folder model_offsets.csv]
         if {[catch {
             exec sh -c "cd '$root' && exec python3 -m model response '[file join $folder response_parameters.json]' \
                 --code $code --phase-error-s $phase_error --frequency-error-hz $frequency_error \
-                --span-s $span --enable-after-phi0-s $enable_after_phi0 \
+                --vctrl-v $vctrl_before --step-s $step_size --step-edge 1 --span-s $span \
                 --out '[file join $folder model_offsets.csv]'" 2>@1
         } message]} {
             puts stderr "lock.tcl: the model's response failed: $message"
@@ -370,8 +421,7 @@ if {!$behavioural} {
         set modelled [measure::read_trajectory [file join $folder model_offsets.csv]]
         set model_settled [measure::pair_mean $modelled $hold_from $hold_to]
     }
-    say [format "lock: model from a %.1f ps step, %.1f kHz off" [expr {$phase_error * 1e12}] [expr {$frequency_error * 1e-3}]]
-    set agreement [measure::agreement $measured $modelled $hold_from $hold_to]
+    set agreement [measure::agreement $measured $modelled $hold_from $hold_to $step_size]
 }
 
 # ---- figures -----------------------------------------------------------------------------
@@ -389,6 +439,10 @@ puts [format "lock_band = %d" $band]
 puts [format "lock_vctrl_v = %.4f" $vstart]
 puts [format "start_error_lsb = %.3f" $start_error]
 puts [format "pair_errors = %d" $pair_errors]
+puts [format "open_drift_khz = %.1f" [expr {$open_drift * 1e-3}]]
+puts [format "step_time_ns = %.3f" [expr {$step_time * 1e9}]]
+puts [format "step_start_offset_ps = %.3f" [expr {($before_offset - $settled_measured) * 1e12}]]
+puts [format "step_frequency_error_khz = %.1f" [expr {$frequency_error * 1e-3}]]
 
 # ---- lock transient for the plot ---------------------------------------------------------
 set channel [open [file join $folder closed_offsets.csv] w]
@@ -409,17 +463,17 @@ close $channel
 
 if {$plot ne ""} {
     set script [file join $root scripts plot_lock.py]
-    if {[catch {exec python3 $script $folder $plot $corner $code [expr {$enable_time * 1e9}] >@ stdout 2>@ stderr} message]} {
+    if {[catch {exec python3 $script $folder $plot $corner $code [expr {$step_time * 1e9}] >@ stdout 2>@ stderr} message]} {
         puts stderr "lock.tcl: plot failed: $message"
         exit 1
     }
 }
 
 # ---- start check ---------------------------------------------------------------------------
-# A start away from the intended step means the run did not test the response
+# A start away from the lock position means the run did not test the response
 # it claims to, whatever the hold window shows.
-if {abs($start_error - $step_lsb) > $start_margin} {
-    puts stderr [format "lock.tcl: the reference started %.3f LSB from its lock position, not %d within %.2f" \
-                     $start_error $step_lsb $start_margin]
+if {abs($start_error) > $start_margin} {
+    puts stderr [format "lock.tcl: the reference started %.3f LSB from its lock position, not within %.2f" \
+                     $start_error $start_margin]
     exit 1
 }

@@ -209,6 +209,72 @@ proc measure::start_error {reference_edges phi0_edges enable period lock_positio
     error "measure: no reference edge with a Phi0 edge before it in the two cycles after enable"
 }
 
+# ---- phase step ----------------------------------------------------------------------
+# First PFD-input edge of a reference whose source steps later by step at the
+# source edge source_time. That edge follows the one before it by a period and
+# the step, within a quarter of the step, and must lie within a quarter period
+# of source_time plus the path's latency. Returns its index and time.
+proc measure::step_edge {edges source_time latency period step} {
+    if {![string is double -strict $step] || $step == 0} {
+        error "measure: a step of '$step' s"
+    }
+    set tolerance [expr {0.25 * abs($step)}]
+    set expected [expr {$source_time + $latency}]
+    set previous {}
+    set index 0
+    foreach edge $edges {
+        if {$previous ne "" && abs($edge - $previous - $period - $step) <= $tolerance} {
+            if {abs($edge - $expected) > 0.25 * $period} {
+                error [format "measure: the step reached the PFD at %.3f ns, not at %.3f ns" \
+                           [expr {$edge * 1e9}] [expr {$expected * 1e9}]]
+            }
+            return [list $index $edge]
+        }
+        set previous $edge
+        incr index
+    }
+    error [format "measure: no reference interval of one period and %.1f ps" [expr {$step * 1e12}]]
+}
+
+# Offset at the last of the count pairs before time, and its slope, from a
+# least-squares line through them. Returns that pair's time, the offset and
+# the slope (s/s, positive while the oscillator runs fast).
+proc measure::state_before {pairs time count} {
+    if {$count < 2} {
+        error "measure: a line needs two or more points, not $count"
+    }
+    set chosen {}
+    foreach pair $pairs {
+        if {[lindex $pair 0] < $time} { lappend chosen $pair }
+    }
+    if {[llength $chosen] < $count} {
+        error "measure: [llength $chosen] reference edges before [format %.3f [expr {$time * 1e9}]] ns, need $count"
+    }
+    set chosen [lrange $chosen end-[expr {$count - 1}] end]
+    set last [lindex $chosen end 0]
+
+    set sum_t 0.0
+    set sum_y 0.0
+    foreach pair $chosen {
+        set sum_t [expr {$sum_t + [lindex $pair 0] - $last}]
+        set sum_y [expr {$sum_y + [lindex $pair 1]}]
+    }
+    set mean_t [expr {$sum_t / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set covariance 0.0
+    set variance 0.0
+    foreach pair $chosen {
+        set t [expr {[lindex $pair 0] - $last - $mean_t}]
+        set covariance [expr {$covariance + $t * ([lindex $pair 1] - $mean_y)}]
+        set variance [expr {$variance + $t * $t}]
+    }
+    if {$variance <= 0} {
+        error "measure: the edges before the step share one time"
+    }
+    set slope [expr {$covariance / $variance}]
+    return [list $last [expr {$mean_y - $slope * $mean_t}] $slope]
+}
+
 # ---- model agreement ---------------------------------------------------------------
 # Reads a time_ns,offset_error_ps file into a list of {time error} pairs in
 # seconds.
@@ -242,14 +308,18 @@ proc measure::read_trajectory {path} {
 
 # Largest difference between two offset-error trajectories after a phase step,
 # each taken against its own mean over the hold window, as a percentage of the
-# first trajectory's initial step. The second is interpolated at the first's
-# times, and both share one time axis.
-proc measure::agreement {measured modelled hold_start hold_stop} {
+# step given, or else of the first trajectory's initial step. The second is
+# interpolated at the first's times, and both share one time axis.
+proc measure::agreement {measured modelled hold_start hold_stop {step ""}} {
     set settled_measured [pair_mean $measured $hold_start $hold_stop]
     set settled_modelled [pair_mean $modelled $hold_start $hold_stop]
-    set step [expr {[lindex $measured 0 1] - $settled_measured}]
-    if {$step == 0} {
-        error "measure: the measured trajectory starts at its settled value"
+    if {$step eq ""} {
+        set step [expr {[lindex $measured 0 1] - $settled_measured}]
+        if {$step == 0} {
+            error "measure: the measured trajectory starts at its settled value"
+        }
+    } elseif {![string is double -strict $step] || $step == 0} {
+        error "measure: a step of '$step' s"
     }
     set largest 0.0
     set compared 0

@@ -230,6 +230,28 @@ test agreement-empty-hold {no point in the hold window fails} -body {
     measure::agreement $pairs $pairs 296e-9 396e-9
 } -returnCodes error -match glob -result {*hold window*}
 
+test agreement-given-step {half the amplitude against a given 125 ps step is 34 percent off} -body {
+    set measured [decay 85e-12 40e-12 100]
+    set modelled [decay 42.5e-12 10e-12 100]
+    close_to [measure::agreement $measured $modelled 296e-9 396e-9 125e-12] 34.0 0.5
+} -result 1
+
+test agreement-given-step-reversed {the same difference the other way round is 34 percent off} -body {
+    set measured [decay 42.5e-12 10e-12 100]
+    set modelled [decay 85e-12 40e-12 100]
+    close_to [measure::agreement $measured $modelled 296e-9 396e-9 125e-12] 34.0 0.5
+} -result 1
+
+test agreement-zero-step {a step of zero fails} -body {
+    set pairs [decay 85e-12 40e-12 100]
+    measure::agreement $pairs $pairs 296e-9 396e-9 0
+} -returnCodes error -match glob -result {*a step of*}
+
+test agreement-garbled-step {a step that is not a number fails} -body {
+    set pairs [decay 85e-12 40e-12 100]
+    measure::agreement $pairs $pairs 296e-9 396e-9 125ps
+} -returnCodes error -match glob -result {*a step of*}
+
 test trajectory-read {a model response file reads in seconds} -body {
     set pairs [measure::read_trajectory [file join $cases response.csv]]
     list [llength $pairs] [close_to [lindex $pairs 1 0] 4e-9 1e-15] [close_to [lindex $pairs 1 1] 118.5e-12 1e-18]
@@ -242,6 +264,82 @@ test trajectory-missing {a missing trajectory file fails} -body {
 test trajectory-garbled {a garbled line fails} -body {
     measure::read_trajectory [file join $cases response_garbled.csv]
 } -returnCodes error -match glob -result {*not two numbers*}
+
+# ---- phase step ----------------------------------------------------------------------
+# Source rises every 4 ns from 0.5 ns, 85 ps of path to the PFD, and a 125 ps
+# step at the source's rise 12 unless told otherwise.
+proc stepped_edges {step_index {step 125e-12}} {
+    set edges {}
+    for {set index 0} {$index < 30} {incr index} {
+        set extra [expr {$step_index ne "" && $index >= $step_index ? $step : 0.0}]
+        lappend edges [expr {0.5e-9 + 85e-12 + $index * 4e-9 + $extra}]
+    }
+    return $edges
+}
+set step_source [expr {0.5e-9 + 12 * 4e-9 + 125e-12}]
+
+test step-edge-found {the step reaches the PFD at rise 12} -body {
+    lassign [measure::step_edge [stepped_edges 12] $step_source 85e-12 4e-9 125e-12] index time
+    list $index [close_to $time [expr {$step_source + 85e-12}] 1e-16]
+} -result {12 1}
+
+test step-edge-early {a step one cycle early fails} -body {
+    measure::step_edge [stepped_edges 11] $step_source 85e-12 4e-9 125e-12
+} -returnCodes error -match glob -result {*reached the PFD at 44.710 ns, not at 48.710 ns*}
+
+test step-edge-late {a step one cycle late fails} -body {
+    measure::step_edge [stepped_edges 13] $step_source 85e-12 4e-9 125e-12
+} -returnCodes error -match glob -result {*reached the PFD at 52.710 ns, not at 48.710 ns*}
+
+test step-edge-none {a reference without a step fails} -body {
+    measure::step_edge [stepped_edges ""] $step_source 85e-12 4e-9 125e-12
+} -returnCodes error -match glob -result {*no reference interval*}
+
+test step-edge-wrong-sign {a step earlier instead of later fails} -body {
+    measure::step_edge [stepped_edges 12 -125e-12] $step_source 85e-12 4e-9 125e-12
+} -returnCodes error -match glob -result {*no reference interval*}
+
+test step-edge-zero {a step of zero fails} -body {
+    measure::step_edge [stepped_edges 12] $step_source 85e-12 4e-9 0
+} -returnCodes error -match glob -result {*a step of*}
+
+# Offsets on a line, 10 ps at 16 ns, one edge every 4 ns, the later edges off it.
+proc line_pairs {slope} {
+    set pairs {}
+    foreach time {0 4e-9 8e-9 12e-9 16e-9} {
+        lappend pairs [list $time [expr {10e-12 + $slope * ($time - 16e-9)}]]
+    }
+    lappend pairs {20e-9 90e-12} {24e-9 80e-12}
+    return $pairs
+}
+
+test state-rising {a rising line gives its value at the last edge and its slope} -body {
+    lassign [measure::state_before [line_pairs 1e-4] 18e-9 4] time offset slope
+    list [close_to $time 16e-9 1e-18] [close_to $offset 10e-12 1e-18] [close_to $slope 1e-4 1e-12]
+} -result {1 1 1}
+
+test state-falling {a falling line gives a negative slope} -body {
+    lassign [measure::state_before [line_pairs -2e-4] 18e-9 4] time offset slope
+    list [close_to $offset 10e-12 1e-18] [close_to $slope -2e-4 1e-12]
+} -result {1 1}
+
+# Phi0 every 4 ns less 0.01 percent, the oscillator that fast, against a
+# reference every 4 ns: the offset grows 0.4 ps a cycle.
+test state-fast-oscillator {a fast oscillator gives a positive slope} -body {
+    set phi0 [train 0.0 [expr {4e-9 / 1.0001}] 20]
+    set reference [train 2.625e-9 4e-9 20]
+    set pairs [measure::offsets $reference $phi0 0 80e-9]
+    lassign [measure::state_before $pairs 60e-9 4] time offset slope
+    close_to $slope 1e-4 1e-7
+} -result 1
+
+test state-too-few {fewer edges before the step than asked for fails} -body {
+    measure::state_before [line_pairs 1e-4] 6e-9 4
+} -returnCodes error -match glob -result {*2 reference edges before*need 4*}
+
+test state-one-point {a line through one point fails} -body {
+    measure::state_before [line_pairs 1e-4] 18e-9 1
+} -returnCodes error -match glob -result {*two or more points*}
 
 # ---- frequency and average -----------------------------------------------------------
 test frequency-known {edges every 4 ns read 250 MHz} -body {
