@@ -410,8 +410,8 @@ if {!$behavioural} {
         file delete -force [file join $folder model_offsets.csv]
         if {[catch {
             exec sh -c "cd '$root' && exec python3 -m model response '[file join $folder response_parameters.json]' \
-                --code $code --phase-error-s $phase_error --frequency-error-hz $frequency_error \
-                --vctrl-v $vctrl_before --step-s $step_size --step-edge 1 --span-s $span \
+                --code $code --phase-error-s=$phase_error --frequency-error-hz=$frequency_error \
+                --vctrl-v=$vctrl_before --step-s=$step_size --step-edge 1 --span-s $span \
                 --out '[file join $folder model_offsets.csv]'" 2>@1
         } message]} {
             puts stderr "lock.tcl: the model's response failed: $message"

@@ -161,6 +161,17 @@ class ResponseCommandTest(unittest.TestCase):
         self.assertEqual(time, 0.0)
         self.assertAlmostEqual(offset, 125.0, delta=0.2)
 
+    def test_negative_values_as_the_bench_writes_them(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out = os.path.join(folder, "model_offsets.csv")
+            status, _, errors = quiet(["response", case("response_only.json"), "--code", "21",
+                                       "--phase-error-s=-2.0e-11", "--frequency-error-hz=-1.5e+05",
+                                       "--vctrl-v=0.8", "--step-s=1.25e-10", "--span-s", "1e-7", "--out", out])
+            self.assertEqual(status, 0, errors)
+            with open(out) as handle:
+                first = [float(value) for value in handle.read().split()[1].split(",")]
+        self.assertAlmostEqual(first[1], -20.0, delta=0.2)
+
     def test_bad_inputs_fail(self):
         for name in ("missing_key.json", "string_figure.json", "nan_figure.json", "no_such_file.json"):
             status, errors, text = self.run_command(case(name))
