@@ -22,7 +22,7 @@ set search_low    0.55
 set search_high   1.15
 set nominal_slope 120e6
 set enable_time   16e-9
-set open_stop     48e-9
+set open_stop     40e-9
 set open_window   8e-9
 set closed_span   400e-9
 set step_after    40e-9
@@ -160,6 +160,42 @@ proc reference_source {delay stop step_index step} {
     return $lines
 }
 
+# Initial conditions of both retime ranks holding the code. The operating
+# point leaves their latches and the load logic near mid-supply, and at tt
+# the second rank then held 31 instead of 21 until 47 ns, which drove the loop
+# 620 ps away before the step. With both ranks at the code, a load from the
+# first rank changes nothing whenever the load logic resolves.
+proc retime_state {} {
+    global vdd code
+
+    set nodes {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set level [bit $code $bit]
+        set other [expr {1 - $level}]
+        foreach {suffix value} [list m1 $level m2 $other m3 $level s1 $other] {
+            dict set nodes xcore.xretime.f${bit}_$suffix $value
+            dict set nodes xcore.xretime.g${bit}_$suffix $value
+        }
+        dict set nodes xcore.xretime.r$bit $level
+        dict set nodes xcore.xretime.r${bit}_b $other
+        dict set nodes xcore.xretime.h$bit $level
+        dict set nodes xcore.xretime.q${bit}_b $other
+        dict set nodes [expr {$bit < 4 ? "xcore.q$bit" : "xcore.coarse"}] $level
+    }
+
+    set lines {}
+    set line ".ic"
+    dict for {node level} $nodes {
+        append line [format " v(%s)=%g" $node [expr {$level * $vdd}]]
+        if {[string length $line] > 70} {
+            lappend lines $line
+            set line ".ic"
+        }
+    }
+    if {$line ne ".ic"} { lappend lines $line }
+    return $lines
+}
+
 proc write_deck {name vinit band stop enable reference_delay {step_index ""}} {
     global root header netlist behavioural code max_step vdd step_lsb lsb
 
@@ -210,6 +246,7 @@ proc write_deck {name vinit band stop enable reference_delay {step_index ""}} {
         lappend lines ".ic v(xcore.cp)=$vinit v(xcore.xlpf.c1top)=$vinit v(xcore.vctrl)=$vinit"
         lappend lines ".ic v(xcore.tankp)={vdd + 0.1} v(xcore.tankn)={vdd - 0.1}"
         lappend lines {*}[divider_state]
+        lappend lines {*}[retime_state]
     }
 
     # A shunt of 1e12 Ohm on every node (under 2 pA) gives the operating point a
