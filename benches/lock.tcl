@@ -162,9 +162,9 @@ proc reference_source {delay stop step_index step} {
 
 # Initial conditions of both retime ranks holding the code. The operating
 # point leaves their latches and the load logic near mid-supply, and at tt
-# the second rank then held 31 instead of 21 until 47 ns, which drove the loop
-# 620 ps away before the step. With both ranks at the code, a load from the
-# first rank changes nothing whenever the load logic resolves.
+# the second rank then held code 31 until 47 ns, which took the loop 620 ps
+# off its place. With both ranks at the code, a load from the first rank
+# changes nothing whenever the load logic resolves.
 proc retime_state {} {
     global vdd code
 

@@ -524,6 +524,147 @@ its fix, block by block. A failure whose fix is still open says so.
    nothing, counts a file that stops with an error as a failure, and names
    each file that failed.
 
+6.18 Search runs read the oscillator during its start-up
+   The two open-loop search runs stopped at enable (16 ns) and read the
+   frequency over 10 to 16 ns, while the oscillator was still leaving its
+   initial conditions. Open-loop runs of the lock deck to 120 ns (band guess,
+   vctrl 0.85 V, run outside sign-off under sign-off's start-up file,
+   schematic pump, frequency over each 4 ns) show where the start-up ends.
+   The frequency peaks at 16 to 20 ns at fast and at 20 to 24 ns at tt and
+   slow, and then falls slowly for the rest of the run, while vctrl at the
+   varactors stays within 0.3 mV from 24 ns on. That slow fall is the
+   varactors' far plates recovering from the start-up (8.2). The table below
+   gives the figures.
+
+   ==========================================  ========  ========  ========
+   Figure                                      tt        slow      fast
+   ==========================================  ========  ========  ========
+   band                                        4         6         1
+   peak frequency (MHz)                        2003.60   1988.05   1984.00
+   mean over 32 to 40 ns (MHz)                 2003.51   1987.91   1983.69
+   mean over 112 to 120 ns (MHz)               2003.09   1987.57   1983.33
+   CPU of the 120 ns run (s)                   595       530       591
+   ==========================================  ========  ========  ========
+
+   The search runs now stop at 40 ns and read the frequency over 32 to 40
+   ns. The rest of the fall, 0.34 to 0.42 MHz over the next 80 ns, would need
+   runs several times longer than the bench's CPU budget allows. It is common
+   to both search runs, so it cancels in their slope (the model's Kvco), and
+   the closed run's state at the step is measured rather than predicted
+   (6.21). The bench prints open_drift_khz, the change of the second run's
+   frequency from 24 to 32 ns to 32 to 40 ns. Runs of 48 ns, the first
+   choice, brought the bench to 49.2 CPU minutes at tt and fast against the
+   50 of the plan (signoff sim of bench lock on commit 3473039).
+
+6.19 Negative figures read as options by the model's command
+   The lock bench passed the model's start offset as ``--phase-error-s
+   -5.3e-11``, which argparse reads as an option, so the bench exited 1 at
+   slow and fast with no figures (signoff sim of bench lock on commit
+   3473039). Every signed figure now goes as ``--name=value``, and a unit
+   test passes negative values in that form.
+
+6.20 Retime ranks left near mid-supply
+   The operating point left the retime cell's latches and its load logic at
+   about 0.88 V, like the divider of 6.7. At tt the second rank came out at
+   code 31 and loaded code 21 only at the strobe of 46.5 ns, 30 ns after
+   enable, so the loop pulled toward code 31's place, vctrl rose from 0.82 to
+   1.15 V and the reference reached +622 ps at 80 ns, across the step
+   (a 64 ns rerun of the closed deck with the retime and PFD nodes saved,
+   outside sign-off). At slow and fast the loop moved as expected after
+   enable, so their ranks had loaded code 21 in time (their retime nodes
+   were not saved). Every lock run now sets both ranks of the retime cell to
+   the code by initial conditions, so a late load changes nothing. A 6 ns run
+   of the same deck held code 21 at the retime outputs from the start.
+
+6.21 Model agreement on a phase step, first attempt (open)
+   The lock run now starts at the lock position found by the search runs,
+   and 40 ns after enable the reference source steps one LSB (125 ps) later.
+   The bench finds the first PFD-input edge that the step reaches, takes the
+   deck's offset and frequency error from a line through the four edges
+   before it, and starts the model in lock with armed PFDs at the same
+   distance from its own settled offset and with the same frequency error,
+   with its step on the same edge. Both trajectories are then compared from
+   the step, each about its mean over the hold window, as a share of the
+   125 ps step. The deck ran once at each corner (signoff sim of bench lock
+   on commit 3473039). At slow and fast the model's command failed (6.19),
+   and its side was recomputed from the run's saved files with the command
+   of commit d6a41a8, and their hold figures were read from the same files.
+   The table below gives the result.
+
+   ==========================================  ========  ========  ========
+   Figure                                      tt        slow      fast
+   ==========================================  ========  ========  ========
+   agreement (percent of the step)             176.22    16.16     12.20
+   deck before the step, from its settled      +211.0    -53.2     -34.0
+   offset (ps)
+   deck's frequency error before the step      +31056    +1108     +1197
+   (kHz)
+   hold wander (ps)                            6.04      2.11      3.01
+   position (LSB)                              +0.361    +0.456    +0.326
+   closed run (CPU minutes)                    39.6      34.0      38.9
+   whole bench (CPU minutes)                   49.2      42.5      49.2
+   ==========================================  ========  ========  ========
+
+   At tt the retime held the wrong code until after the step (6.20), so that
+   figure says nothing about the loop. At slow and fast the deck is still
+   moving toward its own settled offset when the step comes, because the run
+   starts at the code's place and the loop settles 0.33 to 0.46 LSB away
+   from it (5.18), so the step lands on a trajectory that is already
+   rising. The model follows that start too. The deck then rises for 16 ns
+   after the step against the model's 12 ns, and undershoots by 17 ps at
+   slow where the model undershoots by 1 ps. The model took the DC Kvco
+   alone. With the tuning's two parts of 1.7 added to the same parameter
+   files, the model side alone gave 13.46 and 9.95 percent at slow and fast
+   (recomputed from the same runs' files, not a bench run), which the second
+   attempt measures with the parts from the bench's own step run.
+
+6.22 Model agreement on a phase step, second attempt (open)
+   The second attempt reran the deck at every corner with the retime ranks
+   set (6.20), search runs of 40 ns (6.18) and the tuning's two parts from
+   the bench's own vctrl step run (signoff sim of bench lock on commit
+   4500d93, extracted pump, other cells schematic). At tt that step run's fit
+   stopped the bench, because the slow time constant came out at the end of
+   its search (718 ns at 0.821 V, band 4), so no figure was printed. The tt
+   deck had finished, and its model side was recomputed from the run's files
+   with Icp, the vctrl node and the filter from the same corner's block runs
+   at the lock voltage (outside sign-off, the step run without its fit) and
+   the Kvco of the search runs. The table below gives the result.
+
+   ==========================================  ========  ========  ========
+   Figure                                      tt        slow      fast
+   ==========================================  ========  ========  ========
+   agreement (percent of the step)             15.17 *   13.44     9.70
+   deck before the step, from its settled      -40.9     -53.7     -35.1
+   offset (ps)
+   deck's frequency error before the step      +1020     +1055     +1125
+   (kHz)
+   fast fraction of the tuning                 none      0.934     0.869
+   slow time constant (ns)                     none      99        153
+   hold wander (ps)                            1.00      2.14      3.15
+   position (LSB)                              +0.365    +0.453    +0.323
+   power (mW)                                  18.43     17.61     20.80
+   closed run (CPU minutes)                    40.6      35.8      40.6
+   whole bench (CPU minutes)                   51.0 **   45.4      53.1
+   ==========================================  ========  ========  ========
+
+   \* recomputed with the DC Kvco alone. With the two parts of the model
+   bench at tt (1.7) the same files give 11.25 percent. \** up to the failed
+   fit, without the pump and filter runs.
+
+   The row is met at slow and fast on the bench's own figures. At tt it is
+   met only on the recomputed model side, and the fit's failure at the lock
+   bench's voltage is open. As in 6.21 the deck keeps rising for 16 ns after
+   the step against the model's 12 ns and undershoots by 17 ps against the
+   model's 1.4 ps at slow, which sets the figure. The two tuning parts took
+   2.2 to 3.9 points off it (the first attempt's files at slow and fast and
+   this attempt's at tt, model side only). The bench now costs up to 53.1
+   CPU minutes a corner against the 50 of the plan (open). Each 40 ns search
+   run took 4.0 to 5.4 CPU minutes on a lightly loaded host against 3.9 to
+   4.7 for 48 ns in 6.21, so part of the rise may come from the retime's
+   initial conditions, which was not measured apart. The closed run took
+   35.8 to 40.6 CPU minutes against 34.0 to 39.6 in 6.21, and the step run
+   with its fit 1.5 minutes.
+
 7. Logic
 ========
 
