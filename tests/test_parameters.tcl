@@ -476,12 +476,16 @@ test joined-netlist {a drawn cell comes from its extraction, every other from it
     close $channel
     list $drawn [regexp -all -line {^\.subckt} $text] [string match *rschematic* $text] \
         [string match *rextracted* $text] [string match *ralpha* $text] [string match *rgamma* $text]
+} -cleanup {
+    file delete -force $target
 } -result {{beta build/layout/beta_merged.spice} 3 0 1 1 1}
 
 test joined-missing {a drawn cell without its extracted netlist fails} -body {
     set copy [joined_copy joined-missing]
     file delete [file join $copy build layout beta_merged.spice]
     parameters::joined_netlist $copy [file join $copy out.spice]
+} -cleanup {
+    file delete -force $copy
 } -returnCodes error -match glob -result {*beta_merged.spice is missing*}
 
 test joined-wrong-cell {an extracted netlist without the cell's subcircuit fails} -body {
@@ -490,12 +494,16 @@ test joined-wrong-cell {an extracted netlist without the cell's subcircuit fails
     puts $channel ".subckt other in out vdd vss\nr1 in out 1k\n.ends"
     close $channel
     parameters::joined_netlist $copy [file join $copy out.spice]
+} -cleanup {
+    file delete -force $copy
 } -returnCodes error -match glob -result {*holds no subcircuit beta*}
 
 test joined-no-schematic {missing schematic netlists fail} -body {
     set copy [joined_copy joined-none]
     file delete [file join $copy build netlist cells.spice]
     parameters::joined_netlist $copy [file join $copy out.spice]
+} -cleanup {
+    file delete -force $copy
 } -returnCodes error -match glob -result {*cells.spice is missing*}
 
 test session-unknown-corner {a corner that the limits do not hold fails} -body {
