@@ -360,6 +360,25 @@ say [format "lock: reference path %.1f ps, source delay %.1f ps" [expr {$latency
 set step_index [expr {int(ceil(($enable_time + $step_after - $reference_delay) / $period))}]
 set step_source [expr {$reference_delay + $step_index * $period + $step_size + $reference_mid}]
 
+# ---- loop parameters for the model ----------------------------------------------------------
+# The block runs go before the closed run, so that a failed one stops the bench
+# early. The step run's fit holds the DC gain at the search runs' slope, the
+# gain that the model takes, because 80 ns of record cannot fit it freely
+# (doc/failures.rst 8.3).
+if {!$behavioural} {
+    parameters::configure [file join $folder parameters] $header $netlist $vdd $root
+    set tuning [parameters::vctrl_step $band $vstart 1 $slope]
+    set pump [parameters::pump_current $icp_scale $vstart]
+    set filter [parameters::filter $vstart]
+    set cpu_total [expr {$cpu_total + [parameters::cpu_seconds]}]
+
+    set two_part [lmap key {fast_fraction slow_tau_s} {dict exists $tuning $key}]
+    if {$two_part eq {1 0} || $two_part eq {0 1}} {
+        puts stderr "lock.tcl: the vctrl step gave one part of the oscillator's slow tuning, not both"
+        exit 1
+    }
+}
+
 # ---- closed loop ------------------------------------------------------------------------
 set stop [expr {$enable_time + $closed_span}]
 lassign [run closed $vstart $band $stop $enable_time $reference_delay $step_index] table closed_seconds
@@ -411,17 +430,6 @@ say [format "lock: step at %.3f ns, %.2f ps from the settled offset before it, %
 # is from its own, with the deck's frequency error. Its settled offset is only
 # known once it has run, so it runs twice.
 if {!$behavioural} {
-    parameters::configure [file join $folder parameters] $header $netlist $vdd $root
-    set tuning [parameters::vctrl_step $band $vstart]
-    set pump [parameters::pump_current $icp_scale $vstart]
-    set filter [parameters::filter $vstart]
-    set cpu_total [expr {$cpu_total + [parameters::cpu_seconds]}]
-
-    set two_part [lmap key {fast_fraction slow_tau_s} {dict exists $tuning $key}]
-    if {$two_part eq {1 0} || $two_part eq {0 1}} {
-        puts stderr "lock.tcl: the vctrl step gave one part of the oscillator's slow tuning, not both"
-        exit 1
-    }
     set channel [open [file join $folder response_parameters.json] w]
     puts $channel "\{"
     puts $channel "  \"generated_by\": \"benches/lock.tcl at corner $corner\","
@@ -480,6 +488,10 @@ puts [format "open_drift_khz = %.1f" [expr {$open_drift * 1e-3}]]
 puts [format "step_time_ns = %.3f" [expr {$step_time * 1e9}]]
 puts [format "step_start_offset_ps = %.3f" [expr {($before_offset - $settled_measured) * 1e12}]]
 puts [format "step_frequency_error_khz = %.1f" [expr {$frequency_error * 1e-3}]]
+if {!$behavioural && [dict exists $tuning fast_fraction]} {
+    puts [format "kvco_fast_fraction = %.4f" [dict get $tuning fast_fraction]]
+    puts [format "kvco_slow_tau_ns = %.1f" [expr {[dict get $tuning slow_tau_s] * 1e9}]]
+}
 
 # ---- lock transient for the plot ---------------------------------------------------------
 set channel [open [file join $folder closed_offsets.csv] w]
