@@ -85,13 +85,27 @@ proc say {text} {
 # ---- deck ----------------------------------------------------------------------
 proc bit {value index} { expr {($value >> $index) & 1} }
 
+# .ic lines that set each node of a dict to its logic level.
+proc ic_lines {nodes} {
+    global vdd
+    set lines {}
+    set line ".ic"
+    dict for {node level} $nodes {
+        append line [format " v(%s)=%g" $node [expr {$level * $vdd}]]
+        if {[string length $line] > 70} {
+            lappend lines $line
+            set line ".ic"
+        }
+    }
+    if {$line ne ".ic"} { lappend lines $line }
+    return $lines
+}
+
 # Initial conditions of div2 and div4 with the divider clock low. The operating
 # point leaves their latches to the solver, which settles them differently with
 # and without HSPICE compatibility, so every run sets them: div2 with z high
 # (q low), div4 in the Johnson state a = b = 0 with its masters open.
 proc divider_state {} {
-    global vdd
-
     # flop, its data input, its output and the output's level
     set flops {
         a  bk  a       0
@@ -121,17 +135,7 @@ proc divider_state {} {
         }
     }
 
-    set lines {}
-    set line ".ic"
-    dict for {node level} $nodes {
-        append line [format " v(%s)=%g" $node [expr {$level * $vdd}]]
-        if {[string length $line] > 70} {
-            lappend lines $line
-            set line ".ic"
-        }
-    }
-    if {$line ne ".ic"} { lappend lines $line }
-    return $lines
+    return [ic_lines $nodes]
 }
 
 # Reference source as a PWL, 60 ps edges and 1.94 ns high, its first rise at
@@ -166,7 +170,7 @@ proc reference_source {delay stop step_index step} {
 # off its place. With both ranks at the code, a load from the first rank
 # changes nothing whenever the load logic resolves.
 proc retime_state {} {
-    global vdd code
+    global code
 
     set nodes {}
     for {set bit 0} {$bit < 5} {incr bit} {
@@ -183,17 +187,7 @@ proc retime_state {} {
         dict set nodes [expr {$bit < 4 ? "xcore.q$bit" : "xcore.coarse"}] $level
     }
 
-    set lines {}
-    set line ".ic"
-    dict for {node level} $nodes {
-        append line [format " v(%s)=%g" $node [expr {$level * $vdd}]]
-        if {[string length $line] > 70} {
-            lappend lines $line
-            set line ".ic"
-        }
-    }
-    if {$line ne ".ic"} { lappend lines $line }
-    return $lines
+    return [ic_lines $nodes]
 }
 
 proc write_deck {name vinit band stop enable reference_delay {step_index ""}} {

@@ -383,6 +383,27 @@ def settled_offset(records, edges=64, tolerance_s=0.01e-12):
     return offsets[-1]
 
 
+def run_until_settled(loop, run_to, first_s, extra_s, tries, tolerance_s):
+    """Runs the loop to run_to(span), a longer span each try, until its offset stops moving.
+
+    Returns the settled offset with the loop's records cleared, or raises when
+    the loop settles with a wrong pairing or does not settle at all.
+    """
+    span = first_s
+    for _ in range(tries):
+        loop.run(run_to(span))
+        try:
+            offset = settled_offset(loop.records, tolerance_s=tolerance_s)
+        except LoopError:
+            span += extra_s
+            continue
+        if loop.flips or loop.pair_error:
+            raise LoopError(f"code {loop.code} settled with a wrong pairing")
+        loop.records = []
+        return offset
+    raise LoopError(f"code {loop.code} did not settle in {span * 1e6:.1f} us")
+
+
 def residual(records, settled_s, start_s, stop_s):
     """Largest |offset - settled| of the reference edges from start_s to stop_s."""
     values = [abs(offset - settled_s) for time, offset, _ in records

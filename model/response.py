@@ -39,19 +39,11 @@ def in_lock(settings, code, vctrl, monitor=True):
     loop.armed = True
     loop.release_time = events.INFINITE
 
-    stop = SETTLE_S
-    for _ in range(SETTLE_TRIES):
-        loop.run(quiet_before(loop, loop.reference_index + round(stop / settings.period)))
-        try:
-            offset = events.settled_offset(loop.records, tolerance_s=SETTLE_TOLERANCE)
-        except events.LoopError:
-            stop += SETTLE_EXTRA_S
-            continue
-        if loop.flips or loop.pair_error:
-            raise events.LoopError(f"code {code} settled with a wrong pairing")
-        loop.records = []
-        return loop, offset
-    raise events.LoopError(f"code {code} did not settle in {stop * 1e6:.1f} us")
+    def run_to(span):
+        return quiet_before(loop, loop.reference_index + round(span / settings.period))
+
+    offset = events.run_until_settled(loop, run_to, SETTLE_S, SETTLE_EXTRA_S, SETTLE_TRIES, SETTLE_TOLERANCE)
+    return loop, offset
 
 
 def quiet_before(loop, index):

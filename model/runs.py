@@ -23,19 +23,9 @@ RELOCK_BOUND_S    = 12e-12
 # ---- settled loop at every code ----------------------------------------------
 def settle(settings, code, vctrl):
     loop = events.from_enable(settings, code, vctrl, settings.target_hz, 0.0)
-    stop = SETTLE_S
-    for _ in range(SETTLE_TRIES):
-        loop.run(stop)
-        try:
-            offset = events.settled_offset(loop.records, tolerance_s=SETTLE_TOLERANCE)
-        except events.LoopError:
-            stop += SETTLE_EXTRA_S
-            continue
-        if loop.flips or loop.pair_error:
-            raise events.LoopError(f"code {code} settled with a wrong pairing")
-        loop.records = []
-        return loop, offset
-    raise events.LoopError(f"code {code} did not settle in {stop * 1e6:.1f} us")
+    offset = events.run_until_settled(loop, lambda span: span, SETTLE_S, SETTLE_EXTRA_S, SETTLE_TRIES,
+                                      SETTLE_TOLERANCE)
+    return loop, offset
 
 
 def settle_all(settings, vctrl):
