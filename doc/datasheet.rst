@@ -135,12 +135,13 @@ The table below gives every row of the specification and the project's own
 rows at the three locked corners (tt: typical at 1.8 V and 27 C, slow: ss at
 1.71 V and 125 C with high R and C, fast: ff at 1.89 V and -40 C with low R
 and C). Every
-figure comes from the CI run of `.ci/run` on a clean clone of commit 00f221d
+figure comes from the CI run of `.ci/run` on a clean clone of commit 0907e43
 with an empty HOME. The pump is simulated from its drawn layout (Magic's
 extraction, capacitance only) and every other circuit from its schematic. The
 model rows come from the phase-domain model with every parameter measured by
-block runs at the same corner, and its jitter is an estimate from simulated
-device noise. The lock figures come from a noiseless transient, so they are
+block runs at the same corner, the oscillator's tuning in its fast and slow
+parts included, and its jitter is an estimate from simulated device noise.
+The lock figures come from a noiseless transient, so they are
 settling and ripple, not random jitter.
 
 .. list-table::
@@ -173,33 +174,33 @@ settling and ripple, not random jitter.
      - schematic, vco
    * - bandwidth_low, bandwidth_high: closed-loop bandwidth (MHz)
      - 5 to 12
-     - 8.16
-     - 8.41
-     - 8.28
+     - 7.36
+     - 7.79
+     - 7.25
      - model, model
    * - peaking: closed-loop peaking (dB)
      - at most 1.5
-     - 1.15
-     - 1.24
-     - 0.93
+     - 1.18
+     - 1.23
+     - 1.18
      - model, model
    * - jitter: 10 kHz to 100 MHz, estimate (ps rms)
      - at most 1.5
-     - 0.49
-     - 0.56
-     - 0.59
+     - 0.47
+     - 0.55
+     - 0.61
      - model, model
    * - jitter_stretch (stretch row)
      - at most 1.0
-     - 0.49
-     - 0.56
-     - 0.59
+     - 0.47
+     - 0.55
+     - 0.61
      - model, model
    * - step_settling: error 0.5 us after a one-LSB step, worst step (ps)
      - at most 12
-     - 5.52
-     - 5.47
-     - 5.21
+     - 5.66
+     - 5.45
+     - 4.96
      - model, model
    * - step_slips: cycle slips over the steps
      - 0
@@ -239,15 +240,15 @@ settling and ripple, not random jitter.
      - extracted pump, pump_alone
    * - lock_typical, lock_corners: reference-to-Phi0 offset, last 100 ns, peak to peak (ps)
      - at most 12
-     - 1.15
-     - 1.20
-     - 2.96
+     - 1.00
+     - 2.14
+     - 3.15
      - extracted pump, lock
    * - lock_position_typical, lock_position_corners: reference place against code 21 (LSB)
      - at most 0.6
-     - 0.38
-     - 0.51
-     - 0.33
+     - 0.36
+     - 0.45
+     - 0.32
      - extracted pump, lock
    * - power: supply power in lock (mW)
      - at most 36
@@ -255,11 +256,11 @@ settling and ripple, not random jitter.
      -
      -
      - extracted pump, lock
-   * - model_agreement: model against transistors after a phase step (percent of the step)
+   * - model_agreement: model against transistors after a one-LSB phase step in lock (percent of the step)
      - at most 20
-     - 22.8 (missed)
-     - 44.4 (missed)
-     - 15.5
+     - 11.21
+     - 13.51
+     - 9.86
      - extracted pump and model, lock
    * - logic_bench, logic_scenarios: failed self-checks, scenarios on the three corners' plants
      - 0, at least 5
@@ -281,13 +282,13 @@ settling and ripple, not random jitter.
      - routed logic, flow
    * - flow_setup_slow, flow_hold_slow: slack at the slow corner (ns)
      - at least 0
-     - 0.499, 0.219
+     - 0.762, 0.324
      -
      -
      - routed logic, flow
    * - flow_setup_fast, flow_hold_fast: slack at the fast corner (ns)
      - at least 0
-     - 2.692, 0.090
+     - 2.705, 0.123
      -
      -
      - routed logic, flow
@@ -315,15 +316,28 @@ settling and ripple, not random jitter.
      - 0
      - 0
      - schematic, pfdc
+   * - clkdiv4_division, clkdiv4_phase: mid-cycle samples over twenty input cycles with a wrong division, with a wrong phase output (project rows)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - schematic, clkdiv4
 
 .. image:: lock-tt.png
 
 The figure above shows the lock run at tt from that CI run (bench lock,
 plotted from its run folder by scripts/plot_lock.py), with the model's
-response to the same step. The run starts at code 21 with the reference one
-LSB late, after two 16 ns open-loop runs on the same deck find the band and
-the lock voltage, and then runs 400 ns closed-loop with trap and steps of at
-most 10 ps.
+response to the same step. Two 40 ns open-loop runs on the same deck find the
+band and the lock voltage, reading the frequency over 32 to 40 ns, after the
+oscillator's start-up. The closed run starts at code 21 at that lock
+position, with the divider and both retime ranks set by initial conditions,
+and runs 400 ns after enable with trap and steps of at most 10 ps. 40 ns
+after enable the reference source steps one LSB (125 ps) later. The model
+runs the same step from the deck's offset and frequency error just before
+it, with the oscillator's tuning in two parts from the bench's own step run,
+and model_agreement is the largest difference of the two responses from the
+step, each about its own settled value, as a percent of the step. The hold
+rows are read in the last 100 ns.
 
 6. Blocks
 =========
@@ -481,17 +495,19 @@ clock uncertainty                   0.20 ns setup, 0.05 ns hold
 clk_ref4, clk_fb4                   16 ns, 13.5 ns (clk_fb4 reaches 72 MHz at the top of
                                     the fast corner's bands during band search)
 core utilisation, density           40 percent, 0.60
+cell padding                        one free site either side of each cell, in global and
+                                    detailed placement
+global routing capacity held back   70 percent on met1, 50 on met2, 20 on met3 to met5
 ==================================  =========================================================
 
 The figures of the routed design are given below (bench flow in the CI run
-named in section 5). The die is 281 x 281 um with about 5,100 logic cells,
-and the bench took 65.3 CPU minutes (doc/failures.rst 7.9).
+named in section 5). The bench took 18.2 CPU minutes (doc/failures.rst 7.9).
 
 ==================================  ==============  ==============
 Figure                              slow            fast
 ==================================  ==============  ==============
-setup slack (ns)                    0.499           2.692
-hold slack (ns)                     0.219           0.090
+setup slack (ns)                    0.762           2.705
+hold slack (ns)                     0.324           0.123
 detailed-route violations           0
 ==================================  ==============  ==============
 
@@ -529,8 +545,14 @@ and the oscillator phase edge by edge. It runs all 64 one-LSB steps, the four
 coarse transitions with the reference moved 100 ps either side from the code
 change on (a lasting step, the harder reading), a missing reference
 pulse at codes 5 and 21, and the cold start with the logic's band search and
-calibration. Bench model measures every parameter from block runs at the same
-corner. The table below gives them (model, from the schematics with the pump
+calibration. The oscillator's tuning has two parts, because the varactor
+groups' far plates sit behind coupling capacitors biased through the ladder:
+a vctrl step moves the frequency by a fast fraction of the DC gain at once
+and the rest with a slow time constant, and both parts enter the linear and
+the event-driven model. The step run reads the stepped oscillator against a
+held twin in the same deck, because the held oscillator itself drifts after
+start-up (doc/failures.rst 1.7, 8.2). Bench model measures every parameter
+from block runs at the same corner. The table below gives them (model, from the schematics with the pump
 extracted from its layout, bench model at each corner in the CI run named in
 section 5). The noise figures are estimates from .noise at bias points over the
 oscillator's cycle weighted by its impulse sensitivity, and from .noise of the
@@ -542,6 +564,7 @@ Parameter                                              tt              slow     
 lock band, lock vctrl (V)                              4, 0.802        6, 0.939        1, 0.977
 Kvco at lock (MHz/V)                                   119.9           109.4           115.4
 Kvco at 0.65 and 1.05 V (MHz/V)                        111.0, 121.5    111.6, 93.6     83.6, 115.9
+fast fraction of Kvco, slow time constant (ns)         0.885, 236.6    0.909, 165.9    0.860, 171.3
 vctrl node capacitance (pF)                            1.783           1.210           1.946
 Icp at icp_scale 3 (mA)                                1.206           0.951           1.517
 UP to DN mismatch (percent)                            +0.0001         -0.004          -0.001
@@ -552,11 +575,12 @@ PFD minimum pulse (ps)                                 207.0           271.5    
 oscillator noise at 1 MHz (dBc/Hz), estimate           -113.0          -109.2          -101.4
 edge jitter of reference path and PFDs (fs), estimate  194             252             185
 icp_scale set by calibration                           3               5               3
-bandwidth (MHz)                                        8.16            8.41            8.28
-peaking (dB), phase margin (deg)                       1.15, 53.0      1.24, 51.9      0.93, 56.3
-jitter 10 kHz to 100 MHz (ps rms), estimate            0.49            0.56            0.59
-of which oscillator, pump (ps rms)                     0.14, 0.46      0.22, 0.51      0.44, 0.38
-worst one-LSB step, error left after 0.5 us (ps)       5.52            5.47            5.21
+bandwidth (MHz)                                        7.36            7.79            7.25
+peaking (dB), phase margin (deg)                       1.18, 54.0      1.23, 52.6      1.18, 56.6
+unity gain (MHz)                                       4.17            4.39            4.19
+jitter 10 kHz to 100 MHz (ps rms), estimate            0.47            0.55            0.61
+of which oscillator, pump (ps rms)                     0.15, 0.44      0.23, 0.49      0.48, 0.37
+worst one-LSB step, error left after 0.5 us (ps)       5.66            5.45            4.96
 cycle slips over the steps                             0               0               0
 =====================================================  ==============  ==============  ==============
 
@@ -565,7 +589,9 @@ cycle slips over the steps                             0               0        
 The figure above shows the phase noise by source at tt (model, with the
 parameters of `make model CORNER=tt` on commit 5e137df, which measures the
 blocks on their schematics with the pump's schematic too, an estimate from
-simulated device noise). That run gave 8.14 MHz, 1.15 dB and 0.484 ps rms.
+simulated device noise, and the oscillator's DC gain alone, before the
+tuning's slow part entered the model). That run gave 8.14 MHz, 1.15 dB and
+0.484 ps rms.
 
 9. PFD controller
 =================
@@ -754,26 +780,19 @@ listed in signoff/pending (doc/failures.rst 9.1 to 9.3 and 9.7):
 13. Open items
 ==============
 
-The model and the transistors differ by 22.8, 44.4 and 15.5 percent of a phase step at
-tt, slow and fast against 20. The transistor loop starts its correction
-about 25 ns later than the model and settles without undershoot. After three
-recorded attempts (doc/failures.rst 6.10 to 6.12) the row stays printed as
-unmet.
+The lock run ends +0.36, +0.45 and +0.32 LSB from its code-21 place at tt,
+slow and fast (limit 0.6). Most of the part beyond the pump bench's own
+offset of code 21 is the PFDs' DN rising about 35 ps late on the divider's
+slow Phi edges. A larger div4 output stage took the position to +0.19 and
++0.17 LSB at tt and fast, but made the PFDC latch a pairing error at slow,
+because arm and the strobe are timed from the div2 pin to match the old
+output stage (doc/failures.rst 5.18). A faster Phi edge needs those paths
+moved with it.
 
-The lock run ends +0.38, +0.51 and +0.33 LSB from its code-21 place at tt, slow and fast
-(limit 0.6). Most of the part beyond the pump bench's own offset of code 21
-is the PFDs' DN rising about 35 ps late on the divider's slow Phi edges. A
-larger div4 output stage took the position to +0.19 and +0.17 LSB at tt and
-fast, but made the PFDC latch a pairing error at slow, because arm and the
-strobe are timed from the div2 pin to match the old output stage (5.18). A
-faster Phi edge needs those paths moved with it.
-
-CI took 116 minutes of wall time and 445 CPU minutes on 8 cores
-(section 5). This host runs ngspice at the same speed per core with two jobs
-as with six, so a 2-core machine like it would need about 225 minutes
-against CI's 120. The lock, pump and flow benches alone take 342 CPU
-minutes, against 87, 40 and 10 in the plan's budget. Even on 8 cores the run
-took 116 minutes, because the flow started 31 minutes in and ran for 77.
+CI took 73 minutes of wall time and 415 CPU minutes on 8 cores (section 5).
+The lock bench took 50.7, 45.3 and 53.1 CPU minutes at tt, slow and fast
+against its budget of 50 (doc/failures.rst 6.24). A 2-core machine would need
+about 210 minutes for the same run, against CI's 120.
 
 Four cases of the crossings are open (section 12). Inside the lock window
 adjacent bands leave gaps of up to 7.9 MHz at slow (doc/failures.rst 1.8).

@@ -264,11 +264,15 @@ until then.
        last, and the logic bench under its fault counted 1.3 million failed
        checks in 5 minutes.
      - high
-     - The locked limits list the longest benches first. The flow is cut
-       toward 20 CPU minutes, and a faulted logic scenario stops at its first
-       failed checks. CI aims at 75 minutes on 8 cores.
+     - The locked limits list the longest benches first, and the faults the
+       longest run first. The flow takes 18.2 CPU minutes with cell padding
+       and more of met1 and met2 held back from global routing, and a faulted
+       logic scenario stops at its 20th failed check. CI aims at 75 minutes
+       on 8 cores.
      - CI's printed wall time, CPU minutes and cores, recorded in the README
-       with the CPU minutes that every bench prints
+       with the CPU minutes that every bench prints (73 minutes and 415 CPU
+       minutes on 8 cores on commit 0907e43); the lock bench is still over
+       its 50 CPU minutes at tt and fast (doc/failures.rst 6.24)
    * - V2
      - model_agreement compared a start from enable (PFDC arming, the pump's
        first pulses after idle), and the model was given the oscillator's
@@ -278,9 +282,9 @@ until then.
        after the oscillator's start-up, and steps the reference source by one
        LSB about 40 ns after enable. The model runs the same step from the
        deck's phase and frequency at that instant.
-     - lock bench at every corner, row model_agreement; unit tests of the
-       step's placement on a synthetic edge list and of the model's start in
-       lock
+     - lock bench at every corner, row model_agreement (met at every corner,
+       doc/failures.rst 6.21 to 6.23); unit tests of the step's placement on
+       a synthetic edge list and of the model's start in lock
    * - V3
      - The oscillator's tuning has a fast part and a slow part with a time
        constant near 35 ns, at the loop's unity gain, while the model used the

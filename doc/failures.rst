@@ -576,7 +576,7 @@ its fix, block by block. A failure whose fix is still open says so.
    the code by initial conditions, so a late load changes nothing. A 6 ns run
    of the same deck held code 21 at the retime outputs from the start.
 
-6.21 Model agreement on a phase step, first attempt (open)
+6.21 Model agreement on a phase step, first attempt
    The lock run now starts at the lock position found by the search runs,
    and 40 ns after enable the reference source steps one LSB (125 ps) later.
    The bench finds the first PFD-input edge that the step reaches, takes the
@@ -618,7 +618,7 @@ its fix, block by block. A failure whose fix is still open says so.
    (recomputed from the same runs' files, not a bench run), which the second
    attempt measures with the parts from the bench's own step run.
 
-6.22 Model agreement on a phase step, second attempt (open)
+6.22 Model agreement on a phase step, second attempt
    The second attempt reran the deck at every corner with the retime ranks
    set (6.20), search runs of 40 ns (6.18) and the tuning's two parts from
    the bench's own vctrl step run (signoff sim of bench lock on commit
@@ -664,6 +664,48 @@ its fix, block by block. A failure whose fix is still open says so.
    initial conditions, which was not measured apart. The closed run took
    35.8 to 40.6 CPU minutes against 34.0 to 39.6 in 6.21, and the step run
    with its fit 1.5 minutes.
+
+6.23 Model agreement on a phase step, third attempt
+   The step run's fit took its DC gain freely in the lock bench, and at tt
+   its slow time constant ran to the end of its search (6.22). The same step
+   run, repeated outside sign-off on the header and netlists of that tt run
+   at 0.821 V in band 4, gave a fast fraction of 0.911 and 167 ns with the
+   free fit, and 0.885 and 238 ns with the DC gain held at the search runs'
+   119.1 MHz/V, so the free fit over 80 ns of record is too loose to trust
+   (8.3). The lock bench now holds the fit's DC gain at the search runs'
+   slope, which is also the gain that the model is given, and it runs these
+   block runs before the closed run, so that a failed one stops the bench
+   early. The deck itself is the same as in 6.22. The table below gives the
+   result (CI run on commit 0907e43, extracted pump, other cells schematic).
+
+   ==========================================  ========  ========  ========
+   Figure                                      tt        slow      fast
+   ==========================================  ========  ========  ========
+   agreement (percent of the step)             11.21     13.51     9.86
+   fast fraction of the tuning                 0.885     0.894     0.862
+   slow time constant (ns)                     227.7     197.6     165.7
+   deck before the step, from its settled      -40.9     -53.7     -35.1
+   offset (ps)
+   deck's frequency error before the step      +1020     +1055     +1125
+   (kHz)
+   hold wander (ps)                            1.00      2.14      3.15
+   position (LSB)                              +0.365    +0.453    +0.323
+   closed run (CPU minutes)                    39.1      35.3      40.0
+   whole bench (CPU minutes)                   50.7      45.3      53.1
+   ==========================================  ========  ========  ========
+
+   The row is met at every corner, so model_agreement left signoff/pending.
+   The largest part of what is left is the deck's slower rise just after the
+   step and its deeper undershoot (6.21).
+
+6.24 Lock bench over its CPU budget (open)
+   The lock bench took 50.7, 45.3 and 53.1 CPU minutes at tt, slow and fast
+   against the 50 a corner of architecture section 9 (CI run on commit
+   0907e43). The closed run took 35.3 to 40.0 of them, the two 40 ns search
+   runs about 4 to 5.5 each and the block runs for the model about 2.5.
+   Search runs that read the frequency over 24 to 32 ns instead of 32 to 40
+   would save about 2 CPU minutes a corner, just after the peak of the
+   oscillator's start-up at tt and slow (6.18); this has not been run.
 
 7. Logic
 ========

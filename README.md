@@ -20,80 +20,89 @@ minrot is a phase-rotating integer-N LC charge-pump PLL in SKY130 that clocks th
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 00f221d with an empty HOME (8 cores). The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 0907e43 with an empty HOME (8 cores). The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, the oscillator's tuning in its fast and slow parts included, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
 
 | Row | Figure | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|---|
 | band_low | lowest frequency in the window (GHz) | at most 1.95 | 1.816 | 1.709 | 1.920 | schematic, vco |
 | band_high | highest frequency in the window (GHz) | at least 2.05 | 2.202 | 2.081 | 2.290 | schematic, vco |
 | band_overlap | smallest overlap of adjacent bands (MHz) | at least 10 | 38.1 | 20.6 | 44.2 | schematic, vco |
-| bandwidth_low, bandwidth_high | closed-loop bandwidth (MHz) | 5 to 12 | 8.16 | 8.41 | 8.28 | model, model |
-| peaking | closed-loop peaking (dB) | at most 1.5 | 1.15 | 1.24 | 0.93 | model, model |
-| jitter | integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 | 0.49 | 0.56 | 0.59 | model, model |
-| jitter_stretch | the same, stretch row | at most 1.0 | 0.49 | 0.56 | 0.59 | model, model |
-| step_settling | error left 0.5 us after a one-LSB step, worst of 64 and the shifted coarse steps (ps) | at most 12 | 5.52 | 5.47 | 5.21 | model, model |
+| bandwidth_low, bandwidth_high | closed-loop bandwidth (MHz) | 5 to 12 | 7.36 | 7.79 | 7.25 | model, model |
+| peaking | closed-loop peaking (dB) | at most 1.5 | 1.18 | 1.23 | 1.18 | model, model |
+| jitter | integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 | 0.47 | 0.55 | 0.61 | model, model |
+| jitter_stretch | the same, stretch row | at most 1.0 | 0.47 | 0.55 | 0.61 | model, model |
+| step_settling | error left 0.5 us after a one-LSB step, worst of 64 and the shifted coarse steps (ps) | at most 12 | 5.66 | 5.45 | 4.96 | model, model |
 | step_slips | cycle slips over the steps | 0 | 0 | 0 | 0 | model, model |
 | reference_spur | 250 MHz spur from the pump current through the filter and Kvco, worst code (dBc) | at most -40 | -59.69 | -64.09 | -57.61 | extracted pump, pump |
 | rotation_inl | end-point INL over the 32 codes, worst of both window ends (LSB) | at most 0.6 | 0.218 | 0.225 | 0.257 | extracted pump, pump |
 | rotation_inl_mismatch | the same over ten mismatch samples at tt (LSB) | at most 0.6 | 0.152 to 0.241 | | | extracted pump, pump |
 | rotation_inl_stretch | the same, stretch row (LSB) | at most 0.3 | 0.218 | 0.225 | 0.257 | extracted pump, pump |
 | pump_window (signoff/pump.toml) | change of the UP and DN currents over cp 0.65 to 1.05 V (percent) | at most 2.5 | 0.69 | 1.77 | 0.40 | extracted pump, pump_alone |
-| lock_typical, lock_corners | peak-to-peak reference-to-Phi0 offset, last 100 ns (ps) | at most 12 | 1.15 | 1.20 | 2.96 | extracted pump, lock |
-| lock_position_typical, lock_position_corners | reference place against code 21 (LSB) | at most 0.6 | 0.38 | 0.51 | 0.33 | extracted pump, lock |
+| lock_typical, lock_corners | peak-to-peak reference-to-Phi0 offset, last 100 ns (ps) | at most 12 | 1.00 | 2.14 | 3.15 | extracted pump, lock |
+| lock_position_typical, lock_position_corners | reference place against code 21 (LSB) | at most 0.6 | 0.36 | 0.45 | 0.32 | extracted pump, lock |
 | power | supply power in lock (mW) | at most 36 | 18.4 | | | extracted pump, lock |
-| model_agreement | model against transistors after a phase step (percent of the step) | at most 20 | 22.8 (missed) | 44.4 (missed) | 15.5 | extracted pump and model, lock |
+| model_agreement | model against transistors after a one-LSB phase step in lock (percent of the step) | at most 20 | 11.21 | 13.51 | 9.86 | extracted pump and model, lock |
 | logic_bench, logic_scenarios | failed self-checks, scenarios run on the three corners' plants | 0, at least 5 | 0, 27 | | | RTL, logic |
 | logic_reset | outputs unknown after reset | 0 | 0 | | | RTL, reset |
 | flow_derate | on-chip variation derate, early and late (percent) | at least 5 | 5 | | | routed logic, flow |
-| flow_setup_slow, flow_hold_slow | setup and hold slack at the slow corner (ns) | at least 0 | 0.499, 0.219 | | | routed logic, flow |
-| flow_setup_fast, flow_hold_fast | setup and hold slack at the fast corner (ns) | at least 0 | 2.692, 0.090 | | | routed logic, flow |
+| flow_setup_slow, flow_hold_slow | setup and hold slack at the slow corner (ns) | at least 0 | 0.762, 0.324 | | | routed logic, flow |
+| flow_setup_fast, flow_hold_fast | setup and hold slack at the fast corner (ns) | at least 0 | 2.705, 0.123 | | | routed logic, flow |
 | flow_routing | detailed-route violations | 0 | 0 | | | routed logic, flow |
 | retime_torn_codes, retime_glitches (project rows) | torn codes, glitches over the coarse and fine steps | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, retime |
 | pfdc_release_early, pfdc_release_late (project rows) | PFD release after the arming edge (ns) | 0.9 to 1.1 | 1.012 to 1.015 | 0.996 to 0.999 | 1.015 to 1.017 | schematic, pfdc |
 | pfdc_pairing_errors (project row) | wrong pairings over the four coarse steps, reference 100 ps either side | 0 | 0 | 0 | 0 | schematic, pfdc |
+| clkdiv4_division, clkdiv4_phase (project rows) | mid-cycle samples over twenty input cycles with a wrong division, with a wrong phase output | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, clkdiv4 |
 
-The pump is drawn in Magic (`layout/pump.tcl`): sixteen cascoded unit cells and the replica in one common-centroid row with dummy columns at its ends and dummy rows above and below each source row, 403.0 x 121.8 um, DRC-clean in the kit's KLayout deck and in Magic's full rules and matched by LVS under `signoff run signoff/pump.toml`. The INL against code at tt, before (first-cut pump on the schematic, commit f7d1371) and after (the CI run named above), is shown below.
+The pump is drawn in Magic (`layout/pump.tcl`): sixteen cascoded unit cells and the replica in one common-centroid row with dummy columns at its ends and dummy rows above and below each source row, 403.0 x 121.8 um, DRC-clean in the kit's KLayout deck and in Magic's full rules and matched by LVS under `signoff run signoff/pump.toml`. The INL against code at tt, before (first-cut pump on the schematic, commit f7d1371) and after (the CI run on commit 00f221d, whose pump figures the CI run named above repeats to the last digit), is shown below.
 
 ![Layout of the pump](doc/pump-layout.png)
 
 ![Rotation INL against code at tt](doc/pump-inl-tt.png)
 
-The lock run starts at code 21 with the reference one LSB late and the divider's state set by initial conditions, after two 16 ns open-loop runs on the same deck find the band and the lock voltage. It then runs 400 ns closed-loop with trap and steps of at most 10 ps. The offsets are those of a noiseless transient, so they are settling and ripple, not random jitter. With the cp average at the pump's replica and dump amplifiers cut from 90 to 10 ns the lock no longer creeps away from its place (doc/failures.rst 5.16); the transistor loop still starts its correction about 25 ns later than the model, so model_agreement stays unmet after three recorded attempts (6.10 to 6.12). Part of the position error at code 21 comes from the divider's slow Phi edges, which delay the PFDs' DN by about 35 ps; a larger div4 output stage took it to +0.19 and +0.17 LSB at tt and fast but made the PFDC latch a pairing error at slow, so it was not kept (doc/failures.rst 5.18). The four planted faults (two oscillator bank bits swapped, the filter resistor drawn at half width, watch raised during acquisition, and pump Q's DN wire in the drawn pump without its mirror) each turn their row or check from pass to fail in the same run. The logic bench lists one miss that does not count as a failure: in the kvco_high case on the slow corner's plant the calibration lands at 0.935 of nominal loop gain against its 6 percent target, because at 1.71 V the presets sit about 50 mV under the lock voltage (doc/failures.rst 7.6). The oscillator bench and the model bench also gave the figures below.
+The lock run starts at code 21 at the lock position that two 40 ns open-loop runs on the same deck find, with the divider and both retime ranks set by initial conditions (doc/failures.rst 6.7 and 6.20). The open-loop runs read the frequency over 32 to 40 ns, after the oscillator's start-up (6.18). The closed run lasts 400 ns after enable, with trap and steps of at most 10 ps, and 40 ns after enable the reference source steps one LSB (125 ps) later. The model runs the same step from the deck's offset and frequency error just before it, with the oscillator's tuning in its two parts from the bench's own step run, and model_agreement compares the two responses from the step, each about its own settled value (6.21 to 6.23). The hold rows are read in the last 100 ns. The offsets are those of a noiseless transient, so they are settling and ripple, not random jitter. The lock at tt is shown below with the model's response to the same step (bench lock in the CI run named above).
+
+![Lock transient at tt, transistors and model](doc/lock-tt.png)
+
+Part of the position error at code 21 comes from the divider's slow Phi edges, which delay the PFDs' DN by about 35 ps; a larger div4 output stage took it to +0.19 and +0.17 LSB at tt and fast but made the PFDC latch a pairing error at slow, so it was not kept (doc/failures.rst 5.18). The five planted faults (the filter resistor drawn at half width, two oscillator bank bits swapped, watch raised during acquisition, clkdiv4 dividing by two, and pump Q's DN wire in the drawn pump without its mirror) each turn their row or check from pass to fail in the same run. The logic bench lists one miss that does not count as a failure: in the kvco_high case on the slow corner's plant the calibration lands at 0.935 of nominal loop gain against its 6 percent target, because at 1.71 V the presets sit about 50 mV under the lock voltage (doc/failures.rst 7.6). The oscillator bench and the model bench also gave the figures below.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lock band, lock vctrl on the lock deck (V) | 4, 0.823 | 6, 0.969 | 1, 0.991 |
+| lock band, lock vctrl on the lock deck (V) | 4, 0.821 | 6, 0.961 | 1, 0.992 |
 | Kvco at 0.65 and 1.05 V (MHz/V) | 111, 121 | 112, 94 | 84, 116 |
+| Kvco at lock, DC (MHz/V), model bench | 119.9 | 109.4 | 115.4 |
+| fast fraction of the tuning, slow time constant (ns), model bench | 0.885, 237 | 0.909, 166 | 0.860, 171 |
+| the same, lock bench's own step run | 0.885, 228 | 0.894, 198 | 0.862, 166 |
 | vctrl node capacitance (pF) | 1.78 | 1.21 | 1.95 |
 | icp_scale set by the model's calibration, Icp there (mA) | 3, 1.21 | 5, 1.13 | 3, 1.52 |
-| phase margin (deg) | 53.0 | 51.9 | 56.3 |
-| jitter of oscillator and pumps, estimate (ps rms) | 0.14, 0.46 | 0.22, 0.51 | 0.44, 0.38 |
+| phase margin (deg), unity gain (MHz) | 54.0, 4.17 | 52.6, 4.39 | 56.6, 4.19 |
+| jitter of oscillator and pumps, estimate (ps rms) | 0.15, 0.44 | 0.23, 0.49 | 0.48, 0.37 |
 
-The CPU minutes of each bench in that run are listed below. CI took 116 minutes of wall time and 445 CPU minutes on 8 cores (exit 0, SIGNOFF OPEN for minrot and SIGNOFF PASS for the drawn pump), against the plan's budget of about 195 CPU minutes and CI's limit of 120 minutes on 2 cores. On this host two copies of the lock deck pinned to two cores ran at the same speed as under CI's load, so a 2-core machine like it would need about 225 minutes of wall time for the same run, over CI's 120; no whole 2-core run has been made. Three benches are over their budgets: the pump bench takes about 12 CPU minutes a run against the 3 of the plan, so its three corners and ten mismatch samples take 152 against 40 (doc/failures.rst 6.16), the lock bench takes 38 to 44 a corner against 29, and the flow takes 65 against 10 (7.9). The flow was also the last bench to finish: it started 31 minutes into the run and took 77, so even on 8 cores CI came within 4 minutes of its limit.
+The CPU minutes of each bench in that run are listed below. CI took 73 minutes of wall time and 415 CPU minutes on 8 cores (exit 0, SIGNOFF PASS for minrot and for the drawn pump, with the four crossing cases of `signoff/pending` printed as open project items). The longest run is the lock bench at fast (53.1 CPU minutes). The three lock corners, started first beside the flow, end the rows at 54 minutes; the faults take 16 more, most of it the filter fault's three model runs, and the drawn pump's own configuration about 2. The lock bench is over its budget of 50 CPU minutes a corner at tt and fast (doc/failures.rst 6.24), and every other bench is within architecture section 9. The flow came down from 65.3 to 18.2 CPU minutes with one free site beside each cell and more of met1 and met2 held back from global routing (7.9). A 2-core machine would need about 210 minutes for the same run; no 2-core run has been made.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| vco | 4.3 | 4.3 | 4.5 |
-| retime | 3.6 | 8.8 | 3.5 |
-| pfdc | 1.8 | 1.8 | 2.2 |
-| model | 6.5 | 6.2 | 7.7 |
-| pump (ten samples at tt) | 11.8 (11.1 to 12.1) | 11.4 | 12.9 |
-| lock (closed run alone) | 42.6 (38.0) | 37.8 (33.9) | 44.5 (39.2) |
-| logic, reset | 1.3, under 0.1 | | |
-| flow (no corner) | 65.3 | | |
+| vco | 3.6 | 3.4 | 3.4 |
+| retime | 3.2 | 9.5 | 3.2 |
+| pfdc | 1.6 | 1.8 | 2.5 |
+| clkdiv4 | 0.1 | 0.1 | 0.1 |
+| model | 6.9 | 6.3 | 7.6 |
+| pump (ten samples at tt) | 11.7 (10.5 to 12.0) | 11.4 | 12.9 |
+| lock (closed run alone) | 50.7 (39.1) | 45.3 (35.3) | 53.1 (40.0) |
+| logic, reset | 1.2, under 0.1 | | |
+| flow (no corner) | 18.2 | | |
 
-The closed-loop run takes over the 30 minutes that the specification allows for a run on transistors at every corner (33.9 to 39.2 CPU minutes for the closed run alone in the CI run named above).
+The closed-loop run takes over the 30 minutes that the specification allows for a run on transistors at every corner (35.3 to 40.0 CPU minutes for the closed run alone in the CI run named above). The specification's two-run scheme would keep cml2cmos and clkbuf on transistors at 2 GHz and save little, so the whole loop stays on transistors at every corner (architecture section 9).
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine (Debian with the sky130A kit under `PDK_ROOT` and the `signoff` command installed). The first runs the closed loop on transistors at the typical corner under the same ngspice start-up settings as sign-off, shows its progress in CPU minutes, prints its figures and writes the lock-transient plot, with the model's response over it, to `build/lock-tt.png`. The second passes the tests.
+Two commands do all the set-up on a fresh machine (Debian with the sky130A kit under `PDK_ROOT` and the `signoff` command installed). The first runs the closed loop on transistors at the typical corner on the netlists that sign-off runs (the drawn pump from its extraction, every other cell from its schematic, as the run prints) under the same ngspice start-up settings as sign-off, shows its progress in CPU minutes, prints its figures and writes the lock-transient plot, with the model's response over it, to `build/lock-tt.png`. The second passes the tests.
 
 ```
 make setup lock
 make setup test
 ```
 
-`make test` runs the Tcl and Python unit tests, synthesises the logic with Yosys (failing on any latch), draws and extracts the pump, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The project needs the `signoff` command, which judges every row of the specification. Only its last line `SIGNOFF PASS` is signed off. While items stay in `signoff/pending` its last line is `SIGNOFF OPEN`.
+`make test` runs the Tcl and Python unit tests, synthesises the logic with Yosys (failing on any latch), draws and extracts the pump, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The project needs the `signoff` command, which judges every row of the specification. Only its last line `SIGNOFF PASS` is signed off. A failed row of the specification listed in `signoff/pending` turns that line into `SIGNOFF OPEN`. The project's own items in that file (today the four crossing cases, which are not rows of the limits) are printed by CI and are not judged by `signoff`, so they stay open although both configurations end in `SIGNOFF PASS`.
 
 Other targets are listed below.
 
@@ -125,7 +134,7 @@ Other targets are listed below.
 | `flow/` | the logic's stock OpenROAD flow: configuration, constraints, driver and report readers |
 | `rtl/`, `tb/` | the logic in SystemVerilog, its self-checking bench with the model's plant, its reset test |
 | `model/` | the phase-domain model in NumPy and SciPy |
-| `benches/` | sign-off benches (`vco.sp`, `pfdc.sp`, `model.tcl`, `pump.tcl`, `lock.tcl`, `logic.tcl`, `reset.tcl`, `pump_alone.sp`), the top-level run (`top.tcl`), their measurement code and the design decks of each block |
+| `benches/` | sign-off benches (`vco.sp`, `pfdc.sp`, `clkdiv4.sp`, `model.tcl`, `pump.tcl`, `lock.tcl`, `logic.tcl`, `reset.tcl`, `pump_alone.sp`), the top-level run (`top.tcl`), their measurement code and the design decks of each block |
 | `signoff/` | sign-off configurations (`minrot.toml` of kind models, `pump.toml` of kind analog for the drawn pump), the locked limits and the pending list |
 | `scripts/` | netlist, corner, crossing, CPU-time and plot helpers |
 | `tests/` | unit tests of the measurement code and the model, their cases, and the planted faults |
