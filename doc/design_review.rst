@@ -240,12 +240,12 @@ what stood between that loop and the rest of the specification.
 4. Review of the drawn pump
 ===========================
 
-The drawn pump, the logic, the model, the flow and the top level were reviewed
-by reading their netlists, benches and plots, by running CI on a clean clone,
-and by holding the model's printed parameters against an independent loop
-calculation. The plan's additions (the agreement measurement, the CI budget,
-the drawn oscillator and spread spectrum) were read at the same time. The
-findings are listed below. V4 and V5 are worked with the crossings, V6 to V9
+The findings below are those of the review of the drawn pump (minrot design
+review, section 4), which read the netlists, benches and plots of the drawn
+pump, the logic, the model, the flow and the top level, ran CI on a clean
+clone, and held the model's printed parameters against an independent loop
+calculation, together with the plan's additions (the agreement measurement,
+the CI budget, the drawn oscillator and spread spectrum). V4 and V5 are worked with the crossings, V6 to V9
 with the drawn oscillator and the spread mode, and their last column says so
 until then.
 
