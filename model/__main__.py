@@ -147,21 +147,8 @@ def command_response(arguments):
     if not 0 <= arguments.code < events.CODES:
         raise ModelFailure(f"--code must be 0 to {events.CODES - 1}")
     settings = events.Settings.from_parameters(parameters, parameters.icp_a, parameters.kvco_hz_per_v)
-    frequency = settings.target_hz + arguments.frequency_error_hz
-
-    if arguments.step_s is not None:
-        if arguments.enable_after_phi0_s is not None:
-            raise ModelFailure("--enable-after-phi0-s belongs to a start from enable, not to a step in lock")
-        rows = response.phase_step(settings, arguments.code, arguments.vctrl_v, arguments.frequency_error_hz,
-                                   arguments.phase_error_s, arguments.step_s, arguments.step_edge,
-                                   arguments.span_s)
-    else:
-        loop = events.from_enable(settings, arguments.code, arguments.vctrl_v, frequency,
-                                  arguments.phase_error_s, after_phi0_s=arguments.enable_after_phi0_s)
-        loop.run(arguments.span_s)
-        rows = [(time_s, offset) for time_s, offset, _ in loop.records if offset is not None]
-        if len(rows) < 2:
-            raise ModelFailure(f"only {len(rows)} reference edges in {arguments.span_s * 1e9:.1f} ns")
+    rows = response.phase_step(settings, arguments.code, arguments.vctrl_v, arguments.frequency_error_hz,
+                               arguments.phase_error_s, arguments.step_s, arguments.step_edge, arguments.span_s)
 
     with open(arguments.out, "w") as handle:
         handle.write("time_ns,offset_error_ps\n")
@@ -188,8 +175,7 @@ def main(argv=None):
     rows.add_argument("--plot", help="PNG of the phase noise by source")
     rows.set_defaults(run=command_rows)
 
-    response = commands.add_parser("response", help="closed loop from enable, or a phase step in lock, "
-                                                     "one line per reference edge")
+    response = commands.add_parser("response", help="phase step in lock, one line per reference edge")
     response.add_argument("params")
     response.add_argument("--code", type=int, required=True)
     response.add_argument("--phase-error-s", type=float, required=True,
@@ -197,9 +183,7 @@ def main(argv=None):
     response.add_argument("--frequency-error-hz", type=float, required=True)
     response.add_argument("--span-s", type=float, required=True, help="run length from the start")
     response.add_argument("--vctrl-v", type=float, default=START_VCTRL_V)
-    response.add_argument("--enable-after-phi0-s", type=float,
-                          help="enable this long after a Phi0 edge, instead of one clk_out cycle")
-    response.add_argument("--step-s", type=float,
+    response.add_argument("--step-s", type=float, required=True,
                           help="start in lock with armed PFDs and shift the reference by this much; "
                                "times then count from the first shifted edge")
     response.add_argument("--step-edge", type=int, default=1,

@@ -353,20 +353,15 @@ class Loop:
 
 
 # ---- starting a loop ---------------------------------------------------------
-def from_enable(settings, code, vctrl, frequency_hz, error_s, monitor=True, after_phi0_s=None):
+def from_enable(settings, code, vctrl, frequency_hz, error_s, monitor=True):
     """Loop at enable, the reference error_s late against the code's lock position.
 
-    Enable comes after_phi0_s after a Phi0 edge (one clk_out cycle when not
-    given), and the PFDC arms from it. The first reference edge is error_s from
-    its place against the first Phi0 edge after enable, which the oscillator
-    reaches at its starting frequency because the pumps stay off until the PFDs
-    are released.
+    Enable comes one clk_out cycle after a Phi0 edge, and the PFDC arms from
+    it. The first reference edge is error_s from its place against the first
+    Phi0 edge after enable, which the oscillator reaches at its starting
+    frequency because the pumps stay off until the PFDs are released.
     """
     start_phase = 1.0
-    if after_phi0_s is not None:
-        start_phase = after_phi0_s * frequency_hz
-        if not 0.0 <= start_phase < settings.divide:
-            raise LoopError(f"enable {after_phi0_s * 1e9:.3f} ns after Phi0 is not within one divider period")
     first_phi0 = (settings.divide - start_phase) / frequency_hz
     reference_start = first_phi0 + code * settings.lsb + error_s
     return Loop(settings, code, vctrl, frequency_hz, start_phase, reference_start, monitor)

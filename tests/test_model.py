@@ -322,47 +322,6 @@ class PickTest(unittest.TestCase):
 # ---- commands ----------------------------------------------------------------
 class CommandTest(unittest.TestCase):
 
-    def test_response_starts_at_the_error(self):
-        with tempfile.TemporaryDirectory() as folder:
-            out = os.path.join(folder, "response.csv")
-            status, _, errors = quiet(["response", case("response_only.json"), "--code", "21",
-                                       "--phase-error-s", "125e-12", "--frequency-error-hz", "0",
-                                       "--span-s", "4e-7", "--out", out])
-            self.assertEqual(status, 0, errors)
-            with open(out) as handle:
-                lines = handle.read().split()
-        self.assertEqual(lines[0], "time_ns,offset_error_ps")
-        first = [float(value) for value in lines[1].split(",")]
-        last = [float(value) for value in lines[-1].split(",")]
-        self.assertAlmostEqual(first[1], 125.0, delta=0.01)
-        self.assertLess(abs(last[1]), 20.0)
-        self.assertGreater(len(lines), 90)
-
-    def test_response_enable_phase(self):
-        # Enable 2.3 ns after Phi0 at 2.0 GHz is 4.6 cycles into the divider, so
-        # the first Phi0 edge comes 1.7 ns after enable and the reference of code
-        # 21 one LSB late 1.7 + 2.625 + 0.125 ns after it.
-        with tempfile.TemporaryDirectory() as folder:
-            out = os.path.join(folder, "response.csv")
-            status, _, errors = quiet(["response", case("response_only.json"), "--code", "21",
-                                       "--phase-error-s", "125e-12", "--frequency-error-hz", "0",
-                                       "--span-s", "4e-8", "--enable-after-phi0-s", "2.3e-9",
-                                       "--out", out])
-            self.assertEqual(status, 0, errors)
-            with open(out) as handle:
-                first = [float(value) for value in handle.read().split()[1].split(",")]
-        self.assertAlmostEqual(first[0], 4.45, delta=0.001)
-        self.assertAlmostEqual(first[1], 125.0, delta=0.01)
-
-    def test_response_enable_phase_out_of_range(self):
-        with tempfile.TemporaryDirectory() as folder:
-            status, _, errors = quiet(["response", case("response_only.json"), "--code", "21",
-                                       "--phase-error-s", "0", "--frequency-error-hz", "0",
-                                       "--span-s", "4e-8", "--enable-after-phi0-s", "4.5e-9",
-                                       "--out", os.path.join(folder, "response.csv")])
-        self.assertEqual(status, 1)
-        self.assertIn("not within one divider period", errors)
-
     def test_plant_include(self):
         with tempfile.TemporaryDirectory() as folder:
             out = os.path.join(folder, "plant.svh")
@@ -414,7 +373,7 @@ class TwoPartTuningTest(unittest.TestCase):
                     params.load(case(name + ".json"), full=False)
                 status, output, errors = quiet(["response", case(name + ".json"), "--code", "0",
                                                 "--phase-error-s", "0", "--frequency-error-hz", "0",
-                                                "--span-s", "1e-7", "--out", os.devnull])
+                                                "--step-s", "125e-12", "--span-s", "1e-7", "--out", os.devnull])
                 self.assertEqual(status, 1)
                 self.assertIn("model:", errors)
 

@@ -184,11 +184,12 @@ class ResponseCommandTest(unittest.TestCase):
         self.assertEqual(status, 1)
         self.assertIn("reference edge 1 or later", errors)
 
-    def test_enable_phase_with_step_fails(self):
-        status, errors, _ = self.run_command(case("response_only.json"), "--enable-after-phi0-s", "2e-9")
-        self.assertEqual(status, 1)
-        self.assertIn("start from enable", errors)
 
+    def test_missing_step_fails(self):
+        with self.assertRaises(SystemExit) as caught:
+            quiet(["response", case("response_only.json"), "--code", "21", "--phase-error-s", "0",
+                   "--frequency-error-hz", "0", "--span-s", "1e-7", "--out", os.devnull])
+        self.assertNotEqual(caught.exception.code, 0)
 
 if __name__ == "__main__":
     unittest.main()
