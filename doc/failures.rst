@@ -761,6 +761,18 @@ its fix, block by block. A failure whose fix is still open says so.
    bandwidth and peaking rows are met at slow (bench model). Steps of 5
    percent in icp_scale would close it.
 
+   With the ladder on the bandgap reference (9.8) the slow presets sit at
+   0.848 and 1.048 V. The bias part of the slow plant (pump currents at each
+   icp_scale and the preset levels, measured as the model bench does at the
+   same lock voltage, with the drawn pump) was rerun on the new cell in a
+   scratch copy of the plant, and there kvco_high lands at 0.979 of nominal
+   with icp_scale 6 and passes (logic bench on the scratch plants of slow and
+   tt). The committed plants still come from the model bench on the old cell,
+   where signoff sim of bench logic gives 0 failures over 27 scenarios with
+   the one listed miss, so the miss stays until the model bench is rerun at
+   slow and tt.
+   The same scratch run moves the miss to cold_start_walk (7.10).
+
 7.7 Calibration product longer than a clk_ref4 cycle
    In CAL_SELECT one cycle held the difference of the two counts, its product
    with (7 + k) and 125, the distance from the target, the comparison with the
@@ -836,6 +848,19 @@ its fix, block by block. A failure whose fix is still open says so.
    violation. Three of the four runs with the layer settings still needed one
    antenna repair, each with its own pin access.
 
+7.10 Loop gain of cold_start_walk at slow on the held presets (open)
+   On the scratch slow plant of 7.6 the cold_start_walk case (band 6, lock
+   at 0.938 V, Kvco 109.1 MHz/V) calibrates to icp_scale 5 and lands at 1.079
+   of nominal against its 6 percent target, where the presets of the old
+   ladder (0.808 and 0.998 V) gave 1.029. The slope falls toward the top of
+   the window at slow, so the chord over 0.85 to 1.05 V reads lower than the
+   slope at the lock point, and the 10 percent steps of icp_scale then land
+   one step high. The other cases at slow and every case at tt pass on the
+   scratch plants (one failure over 18 scenarios). Steps of 5 percent in
+   icp_scale would close it, as in 7.6. No attempt has been made, and once
+   the plants are regenerated the listed miss of the logic bench moves from
+   kvco_high to this case.
+
 8. Model
 ========
 
@@ -900,15 +925,19 @@ its fix, block by block. A failure whose fix is still open says so.
    fix is in the drawn pump: far less switch drop at the top of the window,
    or a lower top of the window. No attempt has been made.
 
-9.3 Preset levels follow the supply (open)
-   The preset levels are fractions of vdd, so the calibration's 0.2 V step is
-   5 percent short at 1.71 V and long at 1.89 V. The pump reference is a tap
-   of the same ladder, so Icp x R follows the supply by the same fraction and
-   the step's error cancels in the loop gain (7.6). What remains is the
-   presets' place: at 1.71 V they sit 5 percent low, so the bracket can lie
-   50 mV under the lock voltage, where the slope differs (the slow kvco_high
-   case of 7.6). A supply-independent ladder would need a bandgap and would
-   move the pump reference with it.
+9.3 Preset levels follow the supply (closed in the bias cell by 9.8)
+   The preset levels were fractions of vdd, so the calibration's 0.2 V step
+   was 5 percent short at 1.71 V and long at 1.89 V. The pump reference is a
+   tap of the same ladder, so Icp x R followed the supply by the same
+   fraction and the step's error cancelled in the loop gain (7.6). What
+   remained was the presets' place: at 1.71 V they sat 5 percent low (0.808
+   and 0.998 V for the 0.85 and 1.05 V levels at slow, bias deck on commit
+   317f8f1), so the bracket could lie 50 mV under the lock voltage, where the
+   slope differs (the slow kvco_high case of 7.6). The ladder now hangs from
+   a bandgap reference (9.8), and the preset levels and the pump reference
+   hold their nominal values at every corner and crossing. The logic bench's
+   plants still carry the old levels until the model bench is rerun on this
+   cell (7.6, 7.10).
 
 9.4 Pump deck failed at every corner unseen
    A scalar in the pump design deck was indexed (``cin[0]``), which ngspice
@@ -938,6 +967,89 @@ its fix, block by block. A failure whose fix is still open says so.
    The deck's overlap is the PFD's minimum pulse at tt, while slow gives 271
    ps. Either the deck takes each corner's minimum pulse, or the driver's
    rising edge is made faster.
+
+9.8 Ladder fed from a bandgap reference
+   The six ladder units above t125 are gone, and t125 is fed by a
+   current-mode bandgap reference in the bias cell (MPV1 to MNVS2). Each of
+   its two branches carries Vbe/R1 plus dVbe/R0, with one and eight units of
+   pnp_05v5_W3p40L3p40 and every resistor of the ladder's own type
+   (xhigh_po), and MPV3 copies the branch current into the 12.5 ladder units
+   under t125. Every tap is then a ratio of resistors times Vbe and dVbe, so
+   it depends on neither the supply nor the resistor corner, and the pump
+   reference at t095 holds with it. R1/R0 of 9.3 cancels the Vbe slope from
+   -40 to 125 C. Five units in series with each PNP branch place the core
+   drains near t125, so the three mirror devices see nearly the same drop and
+   the amplifier's LVT NMOS pair sits 0.5 V above Vbe. The output device
+   keeps about 0.3 V of headroom at 1.71 V. The cell draws about 45 uA more.
+
+   Three failures were met on a prototype deck of the reference alone (not
+   kept in the repository) before it went into the cell. An amplifier tail
+   copied from the reference's own gate latched with the gate low and the
+   tail starving the load, so the tail now comes from 16 units to vdd. At
+   ss_cold the loop came to rest with the PNPs off (t125 at 0.61 V), where
+   both branches are the same resistor and the amplifier sees no difference,
+   because the first start-up let go at about 10 percent of the branch
+   current. The pair is now W=22 against W=20 (L=2), about 4 mV of built-in
+   offset, which leaves no balance point with the PNPs off, and the start-up
+   compares half the branch current with a pull-up through 63 units of the
+   ladder's resistor, so it lets go near 60 percent of nominal at every
+   resistor corner. The offset adds to dVbe and is part of what R0 is sized
+   for. Note that the kit's xhigh_po model loses its resistance beyond about
+   40 V across a unit, so a Newton step from a far start can end on a false
+   solution with nodes at hundreds of volts. In the prototype this happened
+   only after an alter of temperature or supply. In the bias deck every
+   operating point converged to the right state, but at ff_hot the first one
+   needed source stepping and the run took 878 s against 184 s before.
+
+   The bias deck at the three corners and four crossings gave the figures
+   below (schematic, before on commit 317f8f1, after on commit 55f0ad0).
+   Before, the taps were not printed. The step row is the worst distance of
+   t125 from its start-up level from 300 ns after each edge of a 5 percent
+   supply step.
+
+   ===================================  =========  =========  =========  =========  =========  =========  =========
+   Figure                               tt         slow       fast       ss_cold    ff_hot     ss_lowrc   ff_highrc
+   ===================================  =========  =========  =========  =========  =========  =========  =========
+   preset sel 3, before (V)             0.850      0.808      0.892      0.807      0.807      0.808      0.892
+   preset sel 3, after (V)              0.851      0.848      0.849      0.849      0.848      0.850      0.848
+   preset sel 5, before (V)             1.050      0.998      1.102      0.998      0.998      1.000      1.101
+   preset sel 5, after (V)              1.052      1.048      1.049      1.049      1.049      1.052      1.048
+   icp_r_v, before (V)                  1.923      1.817      2.026      1.818      1.806      1.808      2.013
+   icp_r_v, after (V)                   1.927      1.905      1.930      1.908      1.895      1.895      1.915
+   t125, after (V)                      1.2528     1.2465     1.2502     1.2495     1.2478     1.2490     1.2491
+   t095, after (V)                      0.9522     0.9474     0.9502     0.9497     0.9484     0.9494     0.9494
+   t055, after (V)                      0.5513     0.5485     0.5502     0.5499     0.5491     0.5497     0.5497
+   worst tap error, after (mV)          2.76       3.54       0.20       0.54       2.22       0.95       0.94
+   t125, t095 over 1.71 to 1.89 V (mV)  1.83       5.28       0.25       0.93       7.05       6.17       0.38
+   t125 after a 5% supply step (mV)     1.66       2.91       1.03       0.28       3.92       3.43       1.06
+   bias supply current, after (uA)      1851       1954       2036       1374       2765       2318       1612
+   ===================================  =========  =========  =========  =========  =========  =========  =========
+
+   Over the seven runs the taps lie within 3.6 mV of 0.55 + 0.1 k V (t125
+   from 1.2465 to 1.2528 V), where the presets sat 5 percent low at 1.71 V
+   and 5 percent high at 1.89 V before. icp_r_v now spans -1.7 to +0.1
+   percent of tt, against -6.1 to +5.4 percent, and every check of the bias
+   deck passes (scripts/crossings.tcl at the seven corners). From 1.71 to
+   1.89 V the taps move by at most 7.1 mV (ff_hot). About half of that comes
+   from the amplifier's tail, which follows the supply through its resistor
+   (3.2 mV with an ideal tail in the prototype deck). The pump bench at tt
+   gives an INL of 0.218 LSB and a spur of -59.67 dBc on this cell, as before
+   (signoff sim of bench pump on the netlists of 55f0ad0, samples left out,
+   pump from its extraction). The model, lock and top benches and the pump's
+   mismatch samples have not been run on it, the logic bench only as 7.6
+   says, and the reference's loop was judged from the supply step alone, not
+   from an AC analysis of its loop.
+
+9.9 Preset buffer offset at the top level at ss_lowrc (open)
+   With the top preset at 1.26 V at 1.71 V the preset buffer misses its input
+   by 10.8 mV at ss_lowrc (preset_buffer_offset_max_mv, sel 7), against 5.4 mV
+   at 1.193 V before 9.8 and at most 2.4 mV at the other six runs (bias deck,
+   schematic). The gap from sel 6 to sel 7 is then 106.7 mV. At the same
+   process, supply and temperature the slow corner gives 1.3 mV, so the low
+   resistor corner, which raises the beta multiplier's current and with it
+   the buffer's tails, probably takes its PMOS pair's tail out of saturation
+   at the top level. This has not been confirmed and no attempt has been
+   made.
 
 10. Pump layout
 ===============
