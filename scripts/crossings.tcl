@@ -77,6 +77,8 @@ variable limits {
     pfdc         release_*_ns              range  {0.9 1.1}           {architecture section 1, release after the arming edge}
     bias         icp_r_v                   near   0.08                {architecture section 3, Icp times R within 8%}
     bias         startup_ibias_ua          ratio  {ibias_ua 0.9 1.1}  {deck, bias starts on a supply ramp}
+    bias         tail_loop_pm_deg          min    45                  {deck, oscillator tail share stable}
+    bias         tail_loop_gain_margin_db  min    10                  {deck, oscillator tail share stable}
 }
 
 # ---- options ------------------------------------------------------------------

@@ -25,6 +25,8 @@ xb icp_scale0 icp_scale1 icp_scale2 ibias ibp ibn vrep cp vmid preset_sel0 prese
 * stand-in for the oscillator's diode-connected tail reference, estimated
 xload ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5
 vcp cp 0 dc 0.85
+* AC probe on the tap of the oscillator tail share, off until its loop run
+itap 0 xb.t115 dc 0 ac 0
 xp vdd vss vss vdd vss vdd vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + cp vrep ibp ibn vcasp vcasn repmid vdd vss pump
 
@@ -74,6 +76,8 @@ let ib = @m.xload.msky130_fd_pr__nfet_01v8[id]*1e6
 echo "ibias_ua = $&ib"
 let isup = -i(vsupb)*1e6
 echo "bias_supply_ua = $&isup"
+let itail = @m.xb.xmptvo.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
+echo "tail_share_ua = $&itail"
 
 * ---- filter resistor ---------------------------------------------------------
 * C2, the vctrl load and the wire loads (5.67 pF) are taken off the cp current.
@@ -83,6 +87,31 @@ let ibr = -i(vcpl) - j(w*5.67e-12)
 let rf = real((1 - v(xl.c1top))/ibr)
 set rf_v = "$&rf"
 echo "r_filter_ohm = $&rf"
+
+* ---- oscillator tail share loop ---------------------------------------------
+* The amplifier holds vtv at t115. A current into t115 moves the tap alone, so
+* v(vtv)/v(t115) is T/(1 + T) of that loop, which gives T and its margin.
+alter vcpl acmag = 0
+alter itap acmag = 1u
+ac dec 40 1e3 1e9
+let closed = v(xb.vtv)/v(xb.t115)
+let loop = closed/(1 - closed)
+let loop_db = db(loop)
+let loop_phase = cph(loop)*180/pi
+let loop_low = loop_db[0]
+echo "tail_loop_dc_db = $&loop_low"
+meas ac tail_unity when loop_db=0 fall=1 > /dev/null
+meas ac tail_phase find loop_phase at=tail_unity > /dev/null
+let unity = tail_unity/1e6
+let margin = 180 + tail_phase
+echo "tail_loop_unity_mhz = $&unity"
+echo "tail_loop_pm_deg = $&margin"
+meas ac tail_turn when loop_phase=-180 fall=1 > /dev/null
+meas ac tail_turn_db find loop_db at=tail_turn > /dev/null
+let gain_margin = -tail_turn_db
+echo "tail_loop_gain_margin_db = $&gain_margin"
+alter itap acmag = 0
+alter vcpl acmag = 1
 
 * ---- Icp at each icp_scale ---------------------------------------------------
 * Two bits are swept in one dc run, so each point starts from the last one.

@@ -18,10 +18,16 @@ xbuf    clk      clk_out  div      vdd      0        clkbuf
 cfabric clk_out  0        200f
 cdiv    div      0        10f
 
-* ---- bias current, standing in for the bias block ----------------------------
-ibias   vdd      ibias    100u
-rbias   vdd      ibias    500k
-cbias   ibias    0        100f
+* ---- bias cell with the pump as its load, icp_scale 3, preset 3, cp held -----
+vk0     icp_scale0 0      {vdd}
+vk1     icp_scale1 0      {vdd}
+vk2     icp_scale2 0      0
+vcp     cp       0        0.85
+xb      icp_scale0 icp_scale1 icp_scale2 ibiasb ibp ibn vrep cp vmid icp_scale0 icp_scale1
++ icp_scale2 repmid vcasp vcasn vdd 0 bias
+xp      vdd 0 0 vdd 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ cp vrep ibp ibn vcasp vcasn repmid vdd 0 pump
+vibias  ibiasb   ibias    0
 
 * ---- band bits and vctrl through source resistors ----------------------------
 vband0  bsrc0    0        0
@@ -61,6 +67,8 @@ while band_case < 2
   while s < 2
     let supply = supplies[$&s]
     alter vsup dc = $&supply
+    alter vk0 dc = $&supply
+    alter vk1 dc = $&supply
     let level = supply * band_case
     alter vband0 dc = $&level
     alter vband1 dc = $&level
@@ -77,6 +85,7 @@ while band_case < 2
       meas tran vd_min min vd from=26n to=30n > /dev/null
       meas tran clk_max max v(clk) from=26n to=30n > /dev/null
       meas tran clk_min min v(clk) from=26n to=30n > /dev/null
+      meas tran tail_in avg i(vibias) from=26n to=30n > /dev/null
       meas tran edge_first when vd=0 rise=1 td=22n > /dev/null
       meas tran edge_last when vd=0 rise=9 td=22n > /dev/null
       let amplitude = (vd_max - vd_min) / 2
@@ -89,6 +98,8 @@ while band_case < 2
       echo case{$&case}_temp_c = $&temperature
       echo case{$&case}_freq_ghz = $&frequency
       echo case{$&case}_amplitude_v = $&amplitude
+      let tail_ua = tail_in * 1e6
+      echo case{$&case}_ibias_ua = $&tail_ua
       echo case{$&case}_pass = $&pass
       set passed = "$&pass"
       setplot const
