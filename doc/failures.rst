@@ -869,23 +869,66 @@ its fix, block by block. A failure whose fix is still open says so.
 9. Crossings
 ============
 
-9.1 Oscillator tail follows the bias spread (open, first attempt)
-   The bias cell's ibias is 98 uA at tt and runs from 63 to 157 uA over the
-   crossings, while the oscillator decks feed a fixed 100 uA and pass at every
-   crossing. A sweep of that current at ss, 1.71 V, band 0 and 0.45 V puts the
-   limit between 63 and 72 uA at both -40 and 125 C: 63 uA gives 0.37 V of
-   swing and no clock rails at -40 C and 0.10 V at 125 C, 72 uA gives 0.42
-   and 0.17 V with both rails (design deck vco_startup with the current
-   swept, schematic). The beta multiplier goes as 1/R squared, so the
-   resistor corner doubles its spread. A first attempt takes 8 of the
-   oscillator's 10 reference units from a V/R copy of the pump reference (the
-   1.15 V tap across one 125 kOhm unit of the filter's resistor type) and 2
-   from the beta multiplier. ibias is then 79 to 118 uA over the three
-   corners and four crossings, 96 uA at tt, and never below 72 uA (bias deck
-   and a start-up deck, schematic). Its amplifier first oscillated at ff_hot
-   with a Miller capacitor alone, and a 20 kOhm resistor in series with it
-   steadied it at all seven corners. Its phase margin, the model's noise and
-   the loop benches have not been run on it, so it is not in the design.
+9.1 Oscillator tail follows the bias spread (designed out on the schematic)
+   The bias cell's ibias came from ten units of the beta multiplier, 98 uA at
+   tt and 63 to 157 uA over the crossings, while the oscillator decks fed a
+   fixed 100 uA and passed at every crossing. A sweep of that current at ss,
+   1.71 V, band 0 and 0.45 V puts the limit between 63 and 72 uA at both -40
+   and 125 C: 63 uA gives 0.37 V of swing and no clock rails at -40 C and
+   0.10 V at 125 C, 72 uA gives 0.42 and 0.17 V with both rails (design deck
+   vco_startup with the current swept, schematic). The beta multiplier goes
+   as 1/R squared, so the resistor corner doubles its spread.
+
+   Eight of the ten units now come from a V/R share. An amplifier holds the
+   t115 tap across RTV, one 125 kOhm unit of the filter's resistor type, and
+   MPTVO gives eight copies of that 9.2 uA to ibias. The resistor is not
+   switched by icp_scale, so the share follows the resistor corner and the
+   ladder alone. Two units still come from the beta multiplier, which also
+   biases the share's amplifier, so the start-up path is unchanged. The
+   amplifier's loop is measured by a current into the t115 tap, which gives
+   the closed loop v(vtv)/v(t115) and from it the loop gain. The table below
+   gives the result (design deck bias, schematic, commit 0a758fa, with ibias
+   before the change from commit 317f8f1). Icp x R is the same as before at
+   every corner.
+
+   ===============================  ======  ======  ======  =======  ======  ========  =========
+   Figure                           tt      slow    fast    ss_cold  ff_hot  ss_lowrc  ff_highrc
+   ===============================  ======  ======  ======  =======  ======  ========  =========
+   ibias before (uA)                98.0    101.6   103.6   63.4     157.0   150.2     72.6
+   ibias (uA)                       96.4    81.1    117.6   79.2     110.8   110.8     87.7
+   V/R share of ibias (uA)          76.8    60.7    96.9    66.6     79.2    80.6      73.2
+   loop gain at DC (dB)             56.2    54.6    57.1    56.9     48.5    54.7      57.5
+   unity gain (MHz)                 7.97    5.37    12.13   6.67     8.43    8.54      8.81
+   phase margin (deg)               109.5   100.9   113.9   124.0    83.9    89.2      126.4
+   gain margin (dB)                 24.6    25.9    23.4    24.5     24.0    25.1      22.8
+   ===============================  ======  ======  ======  =======  ======  ========  =========
+
+   The start-up deck now instances the bias cell with the pump as its load
+   and runs the oscillator on its ibias, which follows each case's supply
+   and temperature. Every case starts with both clock rails at tt, slow,
+   fast and the four crossings (design deck vco_startup, schematic, commit
+   0a758fa). Over these runs the oscillator gets 78.3 to 120.0 uA, never under
+   the 72 uA of the sweep. The hardest case, band 0 at 0.45 V and 1.71 V on
+   ss with high resistors (ss_cold and slow), gets 78.5 uA and 0.45 V of
+   swing at -40 C and 80.3 uA and 0.20 V at 125 C. On the fixed 100 uA the
+   same two cases gave 0.59 and 0.30 V (commit 317f8f1), so the deck now
+   shows less margin at ss than before, because the current is the bias
+   cell's own. The bias cell and the pump make the deck slower, 410 to 460 s
+   a crossing against 80 to 110 s before (wall time on a shared host).
+
+   The pump bench at tt gives inl_lsb 0.2179 LSB and spur_dbc -59.67 dBc
+   with Kvco 111.0 and 121.7 MHz/V (bench pump in signoff sim without the
+   mismatch samples, commit 0a758fa, extracted pump, other cells schematic),
+   against 0.218, -59.69, 111.0 and 121.5 in the datasheet's CI run. The
+   lock and model benches and the pump bench at slow and fast have not been
+   run on the new share. The vco bench feeds its own fixed 100 uA, so it
+   does not see the change, and at tt it gives 1.816 to 2.202 GHz with 38.1
+   MHz of overlap as before (signoff sim, commit 0a758fa, schematic). The model takes the oscillator's bias current and its
+   tail noise from the bias cell (benches/parameters.tcl), so its Kvco and
+   noise will move with the share. In .noise runs on a copy of the cell
+   outside the repository (tt, schematic, pump as load, a 1:1 copy of the
+   oscillator's diode), the current noise of ibias fell from 295, 117 and 57
+   pA/sqrt(Hz) to 140, 55 and 25 at 10 kHz, 100 kHz and 1 MHz.
 
 9.2 UP and DN apart at the top of the window (open)
    On the cascoded pump, eight cells at cp 1.25 V give UP 3.2, 5.1 and 7.1
@@ -938,6 +981,17 @@ its fix, block by block. A failure whose fix is still open says so.
    The deck's overlap is the PFD's minimum pulse at tt, while slow gives 271
    ps. Either the deck takes each corner's minimum pulse, or the driver's
    rising edge is made faster.
+
+9.8 Tail share amplifier unstable with a Miller capacitor alone
+   The share's PMOS works into 125 kOhm, so its gain is about 20 and the
+   Miller capacitor's right-half-plane zero lies near the output pole. With
+   CCTV at 1 pF and about 1 kOhm in series, the loop had -17 and -9 degrees
+   of phase margin at ff_hot and ss_lowrc and 2 to 41 degrees at the other
+   corners. RZTV (19.5 kOhm at tt) moves the zero into the left half-plane,
+   and CCTV at 1.8 pF lowers the unity gain to 5 to 12 MHz. These figures
+   come from ac runs on a copy of the cell outside the repository (schematic,
+   new devices without junction areas), and the bias deck now prints the
+   margins of the design at every corner (9.1).
 
 10. Pump layout
 ===============

@@ -105,16 +105,34 @@ test judge-ratio {a start-up current against the bias current of the same run} -
 } -result {1 0 0 0}
 
 test checks-ratio {ratio reads the other figure of the same run} -body {
-    set figures [dict create ibias_ua {98.0 1} startup_ibias_ua {3.1 1} icp_r_v {1.90 1}]
+    set figures [dict create ibias_ua {98.0 1} startup_ibias_ua {3.1 1} icp_r_v {1.90 1} \
+                     tail_loop_pm_deg {109.5 1} tail_loop_gain_margin_db {24.6 1}]
     set reference [dict create icp_r_v {1.91 1} startup_ibias_ua {3.1 1}]
     names_failed [crossings::check_run bias $figures ok $reference]
 } -result {startup_ibias_ua}
 
 test checks-near-scale {icp_r_v twice the reference fails} -body {
-    set figures [dict create ibias_ua {98.0 1} startup_ibias_ua {98.0 1} icp_r_v {3.8 1}]
+    set figures [dict create ibias_ua {98.0 1} startup_ibias_ua {98.0 1} icp_r_v {3.8 1} \
+                     tail_loop_pm_deg {109.5 1} tail_loop_gain_margin_db {24.6 1}]
     set reference [dict create icp_r_v {1.9 1}]
     names_failed [crossings::check_run bias $figures ok $reference]
 } -result {icp_r_v}
+
+test checks-tail-loop {tail share margins under their limits fail, each alone} -body {
+    set reference [dict create icp_r_v {1.9 1}]
+    set result {}
+    foreach {margin gain} {30.0 24.6 109.5 5.0 46.0 11.0} {
+        set figures [dict create ibias_ua {96.4 1} startup_ibias_ua {96.4 1} icp_r_v {1.9 1} \
+                         tail_loop_pm_deg [list $margin 1] tail_loop_gain_margin_db [list $gain 1]]
+        lappend result [names_failed [crossings::check_run bias $figures ok $reference]]
+    }
+    set result
+} -result {tail_loop_pm_deg tail_loop_gain_margin_db {}}
+
+test checks-tail-loop-missing {a bias run without the tail loop figures fails} -body {
+    set figures [dict create ibias_ua {96.4 1} startup_ibias_ua {96.4 1} icp_r_v {1.9 1}]
+    names_failed [crossings::check_run bias $figures ok [dict create icp_r_v {1.9 1}]]
+} -result {tail_loop_pm_deg tail_loop_gain_margin_db}
 
 # ---- ngspice log -------------------------------------------------------------------
 test log-error {an ngspice error inside a progress line is found} -body {
