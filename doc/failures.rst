@@ -916,19 +916,20 @@ its fix, block by block. A failure whose fix is still open says so.
    cell's own. The bias cell and the pump make the deck slower, 410 to 460 s
    a crossing against 80 to 110 s before (wall time on a shared host).
 
-   The pump bench at tt gives inl_lsb 0.2179 LSB and spur_dbc -59.67 dBc
-   with Kvco 111.0 and 121.7 MHz/V (bench pump in signoff sim without the
-   mismatch samples, commit 0a758fa, extracted pump, other cells schematic),
-   against 0.218, -59.69, 111.0 and 121.5 in the datasheet's CI run. The
-   lock and model benches and the pump bench at slow and fast have not been
-   run on the new share. The vco bench feeds its own fixed 100 uA, so it
-   does not see the change, and at tt it gives 1.816 to 2.202 GHz with 38.1
-   MHz of overlap as before (signoff sim, commit 0a758fa, schematic). The model takes the oscillator's bias current and its
-   tail noise from the bias cell (benches/parameters.tcl), so its Kvco and
-   noise will move with the share. In .noise runs on a copy of the cell
-   outside the repository (tt, schematic, pump as load, a 1:1 copy of the
-   oscillator's diode), the current noise of ibias fell from 295, 117 and 57
-   pA/sqrt(Hz) to 140, 55 and 25 at 10 kHz, 100 kHz and 1 MHz.
+   The pump bench at tt gives inl_lsb 0.2179 LSB and spur_dbc -59.67 dBc with
+   Kvco 111.0 and 121.7 MHz/V (bench pump in signoff sim without the mismatch
+   samples, commit 0a758fa, extracted pump, other cells schematic), against
+   0.218, -59.69, 111.0 and 121.5 in the datasheet's CI run. The lock and
+   model benches and the pump bench at slow and fast have not been run on the
+   new share. The vco bench feeds its own fixed 100 uA, so it does not see the
+   change, and at tt it gives 1.816 to 2.202 GHz with 38.1 MHz of overlap as
+   before (signoff sim, commit 0a758fa, schematic). The model takes the
+   oscillator's bias current and its tail noise from the bias cell
+   (benches/parameters.tcl), so its Kvco and noise will move with the share.
+   In .noise runs on a copy of the cell outside the repository (tt, schematic,
+   pump as load, a 1:1 copy of the oscillator's diode), the current noise of
+   ibias fell from 295, 117 and 57 pA/sqrt(Hz) to 140, 55 and 25 at 10 kHz,
+   100 kHz and 1 MHz.
 
 9.2 UP and DN apart at the top of the window (open)
    On the cascoded pump, eight cells at cp 1.25 V give UP 3.2, 5.1 and 7.1
