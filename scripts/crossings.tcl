@@ -81,6 +81,8 @@ variable limits {
     bias         tap_supply_shift_max_mv   max    10                  {deck, t125 and t095 held from 1.71 to 1.89 V}
     bias         startup_t125_v            ratio  {tap_t125_v 0.99 1.01}  {deck, ladder reference starts on a supply ramp}
     bias         step_t125_error_mv        max    5                   {deck, ladder reference settled 300 ns after a 5% supply step}
+    bias         tail_loop_pm_deg          min    45                  {deck, oscillator tail share stable}
+    bias         tail_loop_gain_margin_db  min    10                  {deck, oscillator tail share stable}
 }
 
 # ---- options ------------------------------------------------------------------
