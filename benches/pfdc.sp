@@ -10,6 +10,7 @@ pfdc bench: release time and PFD pairing across the four coarse transitions
 .param old   = 0
 .param place = 0
 .param shift = -100p
+.param keep  = 0
 
 * ---- supply and divide-by-2 output -------------------------------------------
 * div2q crosses mid-supply at 0.5 ns and every 1 ns after.
@@ -21,10 +22,10 @@ rdiv2    div2_src  div2q     100
 * The reference edge sits place+shift after the leading phase once lag holds the
 * divider delay. enable waits until the synchronisers have seen two div2 edges,
 * because their start-up state is arbitrary. coarse steps 0.3 ns after the
-* release at the old value.
+* release at the old value, unless keep holds it.
 vref     ref_src   0         pulse(0 {vdd} {0.5n+lag+place+shift-tedge/2} {tedge} {tedge} {2n-tedge} 4n)
 venable  en_src    0         pwl(0 0 {2.2n-tedge/2} 0 {2.2n+tedge/2} {vdd})
-vcoarse  co_src    0         pwl(0 {old*vdd} {7.8n-tedge/2} {old*vdd} {7.8n+tedge/2} {(1-old)*vdd})
+vcoarse  co_src    0         pwl(0 {old*vdd} {7.8n-tedge/2} {old*vdd} {7.8n+tedge/2} {(old+(1-2*old)*(1-keep))*vdd})
 vwatch   watch_src 0         {vdd}
 rrefp    ref_src   ref_p     100
 rrefq    ref_src   ref_q     100
@@ -202,6 +203,61 @@ foreach case step0to31_early step0to31_late step15to16_early step15to16_late ste
  echo "gap_{$case}_ns = $case_gap"
  echo "paired_{$case} = $case_paired"
 end
+
+* ---- late reference at enable ------------------------------------------------
+* Code 21 with the reference one LSB late and coarse held at 1, watched for
+* seven cycles after the release. With old at 1 Phi180 leads, so place and
+* shift put the reference 750 ps after it. The mirror pairing would hold an
+* output high in the quiet half, where the strobe samples.
+alterparam old = 1
+alterparam keep = 1
+alterparam place = 0.625n
+alterparam shift = 125p
+reset
+tran 50p 40n
+let half = v(vdd)[0] / 2
+let rise_first = -1
+let edge_first = -1
+let ref_first = -1
+let up_p_pulse = -1
+let dn_q_pulse = -1
+let error_peak = 99
+meas tran rise_first when v(arm)=$&half rise=1 > /dev/null
+let window = rise_first - 1.5n
+meas tran edge_first when v(phi0)=$&half rise=1 td=$&window > /dev/null
+let window = edge_first - 2n
+meas tran ref_first when v(ref_p)=$&half rise=1 td=$&window > /dev/null
+let from = rise_first
+let to = edge_first + 4.5n
+meas tran up_p_pulse max v(upp) from=$&from to=$&to > /dev/null
+meas tran dn_q_pulse max v(dnq) from=$&from to=$&to > /dev/null
+let outputs = v(upp)
+let outputs = (outputs + v(dnp) + abs(outputs - v(dnp))) / 2
+let outputs = (outputs + v(upq) + abs(outputs - v(upq))) / 2
+let outputs = (outputs + v(dnq) + abs(outputs - v(dnq))) / 2
+let quiet_peak = 0
+let cycle = 1
+while cycle lt 8
+ let from = edge_first + cycle * 4n + 0.6n
+ let to = from + 0.9n
+ let peak = 99
+ meas tran peak max outputs from=$&from to=$&to > /dev/null
+ let quiet_peak = (quiet_peak + peak + abs(quiet_peak - peak)) / 2
+ let cycle = cycle + 1
+end
+meas tran error_peak max v(pair_error) from=0.5n to=40n > /dev/null
+let placed_ps = (edge_first - ref_first) * 1e12
+let measured = (rise_first gt 2.2n) * (edge_first gt 0) * (ref_first gt 0)
+let paired = measured * (up_p_pulse gt half) * (dn_q_pulse gt half) * (quiet_peak lt half) * (error_peak lt half)
+let release_late_ref = (rise_first - edge_first) * 1e9
+set case_paired = "$&paired"
+echo "release_enable_late_ref_ns = $&release_late_ref"
+echo "ref_before_phi0_enable_late_ref_ps = $&placed_ps"
+echo "quiet_peak_enable_late_ref_v = $&quiet_peak"
+echo "paired_enable_late_ref = $case_paired"
+setplot const
+destroy all
+let wrong = wrong + 1 - $case_paired
 
 * ---- figures -----------------------------------------------------------------
 * A case without its edges voids both release figures.

@@ -33,6 +33,9 @@ cp0_pfd    phi0   0 5f
 cp0_pfdc   phi0   0 5f
 cp180_pfd  phi180 0 5f
 cp180_pfdc phi180 0 5f
+* 80 um of met2 from div4 to both PFDs and the PFDC, as in the analog core
+cw_phi0    phi0   0 12f
+cw_phi180  phi180 0 12f
 xref4 phi0   clk_fb4 phase0   vdd_load 0 clkdiv4
 xdum4 phi180 clk_dum phase180 vdd_load 0 clkdiv4
 
@@ -70,6 +73,20 @@ echo "phi180_to_phi0_ps = $&phi180_to_phi0_ps"
 meas tran p0_fall when v(phi0)=$&vmid fall=1 td=$&p0_rise1
 let phi0_duty_pct = 100 * (p0_fall - p0_rise1) / (p0_rise_next - p0_rise1)
 echo "phi0_duty_pct = $&phi0_duty_pct"
+
+* ---- Phi0 and Phi180 edge rates, 20 to 80 percent ------------------------------
+let v20 = 0.2 * v(vdd_c2c)[0]
+let v80 = 0.8 * v(vdd_c2c)[0]
+foreach phase phi0 phi180
+  meas tran t20 when v({$phase})=$&v20 rise=1 td=$&p0_rise1
+  meas tran t80 when v({$phase})=$&v80 rise=1 td=$&t20
+  let rise_ps = 1e12 * (t80 - t20)
+  echo "{$phase}_rise_ps = $&rise_ps"
+  meas tran t80 when v({$phase})=$&v80 fall=1 td=$&p0_rise1
+  meas tran t20 when v({$phase})=$&v20 fall=1 td=$&t80
+  let fall_ps = 1e12 * (t20 - t80)
+  echo "{$phase}_fall_ps = $&fall_ps"
+end
 
 * ---- delays, traced back from each phase edge ----------------------------------
 * Every stage is shorter than the period of its input, so the edge that caused

@@ -34,8 +34,11 @@ xz0     r_z0    f_z0     arm up_z0    upb_z0    dn_z0    dnb_z0    vdd  detector
 xp125   r_p125  f_p125   arm up_p125  upb_p125  dn_p125  dnb_p125  vdd  detector ref_delay=0.875n
 xp1000  r_p1000 f_p1000  arm up_p1000 upb_p1000 dn_p1000 dnb_p1000 vdd  detector ref_delay=0
 
-* ---- fb at zero offset with an edge as slow as div4's Phi0 (145 ps 20-80) -----------
+* ---- fb at zero offset with the unbuffered Phi0 edge of the lock run (145 ps 20-80)
 xslow   r_slow  f_slow   arm up_slow  upb_slow  dn_slow  dnb_slow  vdd  detector ref_delay=1n fb_edge=240p
+
+* ---- fb at zero offset with the buffered Phi0 edge (33 ps 20-80 at tt) ----------
+xbuf    r_buf   f_buf    arm up_buf   upb_buf   dn_buf   dnb_buf   vdd  detector ref_delay=1n fb_edge=56p
 
 * a 2 ps step stopped with a too-small time step at 16 ns, 1 ps runs clean
 .tran 1p 30n
@@ -82,10 +85,14 @@ meas tran slow_up when v(up_slow)=$&half rise=1 td=20n
 meas tran slow_dn when v(dn_slow)=$&half rise=1 td=20n
 meas tran fast_up when v(up_z0)=$&half rise=1 td=20n
 meas tran fast_dn when v(dn_z0)=$&half rise=1 td=20n
+meas tran buf_up when v(up_buf)=$&half rise=1 td=20n
+meas tran buf_dn when v(dn_buf)=$&half rise=1 td=20n
 let slow_skew = (slow_dn - slow_up)*1e12
 let fast_skew = (fast_dn - fast_up)*1e12
+let buf_skew = (buf_dn - buf_up)*1e12
 echo "fb_lag_ps_equal_edges = $&fast_skew"
 echo "fb_lag_ps_slow_fb_edge = $&slow_skew"
+echo "fb_lag_ps_buffered_fb_edge = $&buf_skew"
 
 * ---- complement crossing against true output, at the 1 ns offsets ----------------
 meas tran up_mid when v(up_p1000)=$&half rise=1 td=20n
