@@ -161,6 +161,8 @@ its fix, block by block. A failure whose fix is still open says so.
    1.015 ns at tt, 0.996 to 0.999 at slow and 1.015 to 1.017 at fast (bench
    pfdc, schematic). With the reference 100 ps early it is still 0.759 ns from
    the release.
+   Since 5.19 the div2 pin reaches arm's flop through the PFDC's div2 buffer,
+   which matches div4's phase buffer.
 
 5. Pump, bias and filter
 ========================
@@ -327,7 +329,7 @@ its fix, block by block. A failure whose fix is still open says so.
    MF 5, 4.4 pF (commit 8552ee8), and the results table names the CI run that
    judged it.
 
-5.18 Slow Phi edges delay the PFDs' DN (open)
+5.18 Slow Phi edges delay the PFDs' DN
    The lock run places the reference 0.25 to 0.30, 0.45 to 0.50 and 0.12 to
    0.17 LSB further from its code-21 place than the pump bench's offset of code
    21 at tt, slow and fast (+0.12 to +0.17, +0.03 to +0.08 and +0.19 to +0.24
@@ -362,7 +364,62 @@ its fix, block by block. A failure whose fix is still open says so.
    cycles with the reference one LSB late. div4 went back to W=1/2 (commit
    130a4c7). A faster Phi edge needs the arm and strobe paths moved with it,
    and the pfdc bench's cases do not yet hold a late reference at enable,
-   which is the case that failed here (open).
+   which is the case that failed here. Both are done in 5.19.
+
+5.19 Equal edges at the PFD inputs (open, pfdc row at slow)
+   Each div4 output flop now drives a two-stage buffer (W=1.5/3, then
+   W=6/12). The last stage is refbuf's W=4/8 output stage scaled by the
+   larger load of a phase net (80 um of wire, the PFD, the PFDC and clkdiv4),
+   so that Phi0 and Phi180 reach their PFDs with the edge of ref_p. The
+   flop's keeper reads the phase pin, because the pfdc bench sets only the
+   phase pins. With the keeper on the flop's own output the flop started in
+   either state, and the bench's placement error came out at 93 and 137 ps
+   at tt and slow. The first attempt of 5.18 had the same start, which
+   probably voided its eight cases. The buffer adds about 50 ps to div4's
+   delay (pfdc bench at slow, 274 ps against 225 on commit 317f8f1). The
+   PFDC takes its div2 pin through a buffer of its own (W=3/6, which keeps
+   the pin's gate load, then W=2.5/5), and every div2 edge inside it comes
+   through that buffer, for the windows, the synchronisers, arm's flop and
+   the strobe. arm and the strobe then move with the Phi edges, and the
+   PFDC's timing against them is as before.
+
+   The clockpath deck, now with the core's 12 fF of wire on each phase, gave
+   Phi0 20-80 rises of 33.4, 41.8 and 27.4 ps and falls of 29.3, 36.5 and
+   24.2 ps at tt, slow and fast, Phi0 to Phi180 within 0.03 ps of 2 ns, and a
+   div4 delay of 241, 327 and 184 ps (make block, schematic). The PFD deck
+   with fb's edge at 56 ps (33 ps 20-80) gave DN 0.8, 0.8 and 0.75 ps
+   before UP at tt, slow and fast, against 34.5, 36.1 and 29.9 ps after it
+   with the 240 ps edge (make block, schematic).
+
+   The pfdc bench released 1.030 to 1.034, 1.010 to 1.016 and 1.035 to 1.037
+   ns after the arming edge at tt, slow and fast, against 1.012 to 1.015,
+   0.996 to 0.999 and 1.015 to 1.017 before, with no pairing error at tt and
+   fast. Its new case (code 21, the reference one LSB late at enable, coarse
+   held, seven strobes watched) paired at every corner, with the release at
+   1.029, 1.007 and 1.036 ns and at most 29 mV on the four outputs in the
+   quiet half. At slow four of the eight old cases were voided by the
+   bench's 5 ps placement rule (placement error 5.89 ps), although each had
+   its pulses, its quiet half and no pair_error (signoff sim of bench pfdc at
+   each corner, schematic, commit a13afce). The error is numerical. With the
+   bench's 50 ps step the measured arming edge moved by 5.2 ps from case to
+   case, and a copy of the slow deck with a 5 ps step put it at the same
+   instant in both cases tried, with a placement error of 0.45 ps. The same
+   5 ps copy found 0.64 to 0.92 V on the four outputs at the start of the
+   quiet window (4.6 ns after the arming edge) in the case with the
+   reference 100 ps late, on the schematic of commit 317f8f1 as well as on
+   this one, so the 50 ps step hides that too. The strobe samples about 0.4
+   ns later. The bench's step and the start of its quiet window are left
+   open, so pfdc_pairing_errors now fails at slow.
+
+   The lock bench placed the reference +0.040, +0.049 and +0.072 LSB from its
+   code-21 place at tt, slow and fast, against +0.365, +0.453 and +0.323 on
+   commit 0907e43. It gave 1.51, 1.82 and 4.02 ps of hold wander, 13.4, 13.8
+   and 10.4 percent model agreement, 18.6, 17.8 and 21.0 mW and no
+   pair_error (signoff sim of bench lock at each corner, extracted pump,
+   other cells schematic, commit a13afce). Over the hold window ref_p rose
+   in 34.8, 43.6 and 28.6 ps and Phi0 in 35.1, 43.9 and 29.8 ps (read from
+   the same runs' waveforms). The wander at fast is up from about 3.0 ps in
+   the runs of 5.17 and 5.18, and was not looked into.
 
 6. Netlists and benches
 =======================
