@@ -420,6 +420,10 @@ its fix, block by block. A failure whose fix is still open says so.
    in 34.8, 43.6 and 28.6 ps and Phi0 in 35.1, 43.9 and 29.8 ps (read from
    the same runs' waveforms). The wander at fast is up from about 3.0 ps in
    the runs of 5.17 and 5.18, and was not looked into.
+   The model bench at tt met all of its rows, with 7.36 MHz of bandwidth,
+   1.18 dB of peaking, a jitter estimate of 0.47 ps and a step residual of
+   5.66 ps (signoff sim of bench model at tt, commit a13afce). It was not run
+   at slow or fast.
 
 6. Netlists and benches
 =======================
