@@ -424,6 +424,10 @@ its fix, block by block. A failure whose fix is still open says so.
    1.18 dB of peaking, a jitter estimate of 0.47 ps and a step residual of
    5.66 ps (signoff sim of bench model at tt, commit a13afce). It was not run
    at slow or fast.
+   The position deck, which drives Phi0 and Phi180 from 60 ps sources and
+   holds neither div4 nor the PFDC, gave offsets of -0.054 to +0.110 LSB over
+   its seven codes and both window ends at tt, +0.052 and +0.110 at code 21
+   (make block, schematic). It was not run at slow or fast.
 
 6. Netlists and benches
 =======================
