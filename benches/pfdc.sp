@@ -75,9 +75,11 @@ set num_threads=1
 * ---- divider delay -----------------------------------------------------------
 * A short first run finds the delay from div2q to the leading phase, and every
 * reference edge is then placed from it. Measures go to /dev/null, so only the
-* figures below are printed. The 50 ps step only caps the solver's step between
-* edges, and moved every release by less than 1 ps against 10 ps.
-tran 50p 1.2n
+* figures below are printed. The 10 ps step caps the solver's step between
+* edges. With the buffered 35 ps phase edges a 50 ps step moved the measured
+* arming edge by 5 ps from case to case at slow, which voided cases by the
+* placement rule below.
+tran 10p 1.2n
 let half = v(vdd)[0] / 2
 let phase_at = -1
 let ref_at = -1
@@ -111,7 +113,7 @@ foreach case step0to31_early step0to31_late step15to16_early step15to16_late ste
  alterparam place = $&place_value
  alterparam shift = $&shift_value
  reset
- tran 50p 22.5n
+ tran 10p 22.5n
  let half = v(vdd)[0] / 2
  let phase_old = old_value * v(phi0) + (1 - old_value) * v(phi180)
  let phase_new = old_value * v(phi180) + (1 - old_value) * v(phi0)
@@ -154,15 +156,17 @@ foreach case step0to31_early step0to31_late step15to16_early step15to16_late ste
  let gap = late_place * (ref_after - rise_new) + (1 - late_place) * (rise_new - ref_near)
 
 * ---- pairing: pulses after the release, quiet half one cycle later -----------
-* With the intended pairing every output is low from 4.6 to 5.5 ns after the new
-* arming edge. The mirror pairing holds an output high across that window.
+* With the intended pairing every output is low from 4.8 to 5.5 ns after the new
+* arming edge, around the strobe at 5.0 ns. A reference 100 ps after the phase
+* edge leaves its reset pulse falling until about 4.65 ns at slow. The mirror
+* pairing holds an output high across that window.
  let from = rise_new
  let to = edge_new + 4.5n
  meas tran up_p_pulse max v(upp) from=$&from to=$&to > /dev/null
  meas tran dn_p_pulse max v(dnp) from=$&from to=$&to > /dev/null
  meas tran up_q_pulse max v(upq) from=$&from to=$&to > /dev/null
  meas tran dn_q_pulse max v(dnq) from=$&from to=$&to > /dev/null
- let from = edge_new + 4.6n
+ let from = edge_new + 4.8n
  let to = edge_new + 5.5n
  meas tran up_p_quiet max v(upp) from=$&from to=$&to > /dev/null
  meas tran dn_p_quiet max v(dnp) from=$&from to=$&to > /dev/null
@@ -214,7 +218,7 @@ alterparam keep = 1
 alterparam place = 0.625n
 alterparam shift = 125p
 reset
-tran 50p 40n
+tran 10p 40n
 let half = v(vdd)[0] / 2
 let rise_first = -1
 let edge_first = -1
