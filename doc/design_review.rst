@@ -245,7 +245,7 @@ review, section 4), which read the netlists, benches and plots of the drawn
 pump, the logic, the model, the flow and the top level, ran CI on a clean
 clone, and held the model's printed parameters against an independent loop
 calculation, together with the plan's additions (the agreement measurement,
-the CI budget, the drawn oscillator and spread spectrum). V4 and V5 are worked with the crossings, V6 to V9
+the CI budget, the drawn oscillator and spread spectrum). V6 to V9 are worked
 with the drawn oscillator and the spread mode, and their last column says so
 until then.
 
@@ -305,18 +305,30 @@ until then.
        tail, shared pump output switch at 1.71 V, presets at 1.71 V, pump deck
        edges at ss).
      - medium
-     - Each case is designed out or carries three recorded attempts.
-     - worked with the crossings, not yet; the four cases stand in
-       signoff/pending
+     - Each case is designed out. Eight of the oscillator's ten reference
+       units come from a V/R share of the t115 tap (doc/failures.rst 9.1,
+       9.10). The ladder hangs from a current-mode bandgap reference, so the
+       presets and the pump reference hold over supply (9.3, 9.8). The pump's
+       output switch units are W=9, with the replica's unit and the UP
+       drivers sized to match (9.2). The pump design deck takes each
+       corner's own minimum PFD pulse from a PFD run of its own (9.7).
+     - make crossings on the final design (doc/crossings.md); the bias deck's
+       tap, supply-shift, step and tail-loop limits and the start-up deck on
+       the bias cell's own ibias at every corner and crossing; the model,
+       pump and lock benches in CI
    * - V5
      - The lock at code 21 sits 0.51 LSB from its place at slow against 0.6,
        because Phi0 and Phi180 rise four times slower than the reference at
        the PFD inputs.
      - medium
      - Equal edge rates at each PFD's two inputs, with the PFDC's release kept
-       within 0.9 to 1.1 ns.
-     - worked with the crossings, not yet; lock bench rows
-       lock_position_typical and lock_position_corners hold the margin today
+       within 0.9 to 1.1 ns. Each div4 output flop drives a two-stage buffer
+       whose last stage is refbuf's output stage scaled for the phase net's
+       load, and the PFDC takes div2 through a buffer of its own, so arm and
+       the strobe move with the phase edges.
+     - lock bench rows lock_position_typical and lock_position_corners
+       (position within 0.08 LSB at every corner, doc/failures.rst 5.19);
+       pfdc rows at every corner, with a case of a late reference at enable
    * - V6
      - A spread profile of each instance's own breaks deskew between
        instances.
