@@ -24,7 +24,7 @@ C {devices/opin.sym} -400 -100 0 0 {name=p16 lab=gdnbq}
 C {devices/iopin.sym} -400 -80 0 0 {name=p17 lab=vdd}
 C {devices/iopin.sym} -400 -60 0 0 {name=p18 lab=vss}
 T {pump P drivers} -60 -120 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPUPPA L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPUPPA L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -32,8 +32,8 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=upp_inv}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=upp}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {W=6/3  11 fF at the input, the load of one gate} 110 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 110 0 0 {name=MNUPPA L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W=12/6  about 20 fF at the input. At W=6/3 the slow first stage cut each UP pulse by about 20 ps} 110 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 110 0 0 {name=MNUPPA L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 20 80 0 1 {name=l5 sig_type=std_logic lab=upp_inv}
 C {devices/lab_pin.sym} -20 110 0 0 {name=l6 sig_type=std_logic lab=upp}
 C {devices/lab_pin.sym} 20 140 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MPUPPB L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MPUPPB L=0.15 W=18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -49,8 +49,8 @@ C {devices/lab_pin.sym} 20 250 0 1 {name=l9 sig_type=std_logic lab=gupp}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l10 sig_type=std_logic lab=upp_inv}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {W=6/16  fast fall, slow rise, so the PMOS pair crosses low} 110 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 330 0 0 {name=MNUPPB L=0.15 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W=18/48  fast fall, slow rise, so the PMOS pair crosses low, three times the old size for the W=9 switch units} 110 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 330 0 0 {name=MNUPPB L=0.15 W=48 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 20 300 0 1 {name=l13 sig_type=std_logic lab=gupp}
 C {devices/lab_pin.sym} -20 330 0 0 {name=l14 sig_type=std_logic lab=upp_inv}
 C {devices/lab_pin.sym} 20 360 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MPUPBPA L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MPUPBPA L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 20 510 0 1 {name=l17 sig_type=std_logic lab=upbp_inv}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l18 sig_type=std_logic lab=upbp}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 590 0 0 {name=MNUPBPA L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 590 0 0 {name=MNUPBPA L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 20 560 0 1 {name=l21 sig_type=std_logic lab=upbp_inv}
 C {devices/lab_pin.sym} -20 590 0 0 {name=l22 sig_type=std_logic lab=upbp}
 C {devices/lab_pin.sym} 20 620 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 590 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MPUPBPB L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MPUPBPB L=0.15 W=18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 20 730 0 1 {name=l25 sig_type=std_logic lab=gupbp}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l26 sig_type=std_logic lab=upbp_inv}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l28 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 810 0 0 {name=MNUPBPB L=0.15 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 810 0 0 {name=MNUPBPB L=0.15 W=48 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} -20 1770 0 0 {name=l62 sig_type=std_logic lab=dnbp_inv}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {pump Q drivers} 360 -120 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MPUPQA L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MPUPQA L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 440 30 0 1 {name=l65 sig_type=std_logic lab=upq_inv}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l66 sig_type=std_logic lab=upq}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l68 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 420 110 0 0 {name=MNUPQA L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 420 110 0 0 {name=MNUPQA L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 440 80 0 1 {name=l69 sig_type=std_logic lab=upq_inv}
 C {devices/lab_pin.sym} 400 110 0 0 {name=l70 sig_type=std_logic lab=upq}
 C {devices/lab_pin.sym} 440 140 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 110 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 420 220 0 0 {name=MPUPQB L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 420 220 0 0 {name=MPUPQB L=0.15 W=18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 440 250 0 1 {name=l73 sig_type=std_logic lab=gupq}
 C {devices/lab_pin.sym} 400 220 0 0 {name=l74 sig_type=std_logic lab=upq_inv}
 C {devices/lab_pin.sym} 440 190 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 220 0 1 {name=l76 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 420 330 0 0 {name=MNUPQB L=0.15 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 420 330 0 0 {name=MNUPQB L=0.15 W=48 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 440 300 0 1 {name=l77 sig_type=std_logic lab=gupq}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l78 sig_type=std_logic lab=upq_inv}
 C {devices/lab_pin.sym} 440 360 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 330 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 420 480 0 0 {name=MPUPBQA L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 420 480 0 0 {name=MPUPBQA L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 440 510 0 1 {name=l81 sig_type=std_logic lab=upbq_inv}
 C {devices/lab_pin.sym} 400 480 0 0 {name=l82 sig_type=std_logic lab=upbq}
 C {devices/lab_pin.sym} 440 450 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 480 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 420 590 0 0 {name=MNUPBQA L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 420 590 0 0 {name=MNUPBQA L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -204,7 +204,7 @@ C {devices/lab_pin.sym} 440 560 0 1 {name=l85 sig_type=std_logic lab=upbq_inv}
 C {devices/lab_pin.sym} 400 590 0 0 {name=l86 sig_type=std_logic lab=upbq}
 C {devices/lab_pin.sym} 440 620 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 590 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 420 700 0 0 {name=MPUPBQB L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 420 700 0 0 {name=MPUPBQB L=0.15 W=18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} 440 730 0 1 {name=l89 sig_type=std_logic lab=gupbq}
 C {devices/lab_pin.sym} 400 700 0 0 {name=l90 sig_type=std_logic lab=upbq_inv}
 C {devices/lab_pin.sym} 440 670 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 700 0 1 {name=l92 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 420 810 0 0 {name=MNUPBQB L=0.15 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 420 810 0 0 {name=MNUPBQB L=0.15 W=48 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -34,10 +34,11 @@ cwgdnbq  gdnbq  0  10f
 * Every control comes from a copy of the PFD's W=3/1.5 output inverter on its
 * own supply, so vsup carries the pump and bias alone. The sources drive the
 * inverter inputs, inverted: static levels for the current runs, and with tr=1
-* the pulses of code 21 (PFD Q: DN 2.0 to 2.825 ns, UP 2.625 to 2.825 ns;
-* PFD P: UP 2.625 to 4.2 ns, DN 4.0 to 4.2 ns). The reset overlap is set to
-* 200 ps, the PFD's minimum pulse at tt, because a shorter pulse is not
-* passed by any real gate chain.
+* the pulses of code 21 (PFD Q: DN from 2.0 ns, UP from 2.625 ns; PFD P: UP
+* from 2.625 ns, DN from 4.0 ns), each pair ending together one overlap after
+* the later rise. The overlap is the corner's own minimum PFD pulse, measured
+* below before the transient runs, because a shorter pulse is not passed by
+* the real PFD and the slow corner's is about 70 ps longer than tt's.
 vupp     iupp   0  dc {(1-sup)*vdd} pulse({(1-sup)*vdd} {(1-tr)*(1-sup)*vdd}      2.625n 60p 60p {1315p+overlap} 4n)
 vupbp    iupbp  0  dc {sup*vdd}     pulse({sup*vdd}     {tr*vdd+(1-tr)*sup*vdd}   2.625n 60p 60p {1315p+overlap} 4n)
 vdnp     idnp   0  dc {(1-sdp)*vdd} pulse({(1-sdp)*vdd} {(1-tr)*(1-sdp)*vdd}      4n     60p 60p {overlap-60p} 4n)
@@ -82,6 +83,22 @@ vinupbq  wupbq  upbq  dc 0 ac 0
 vindnq   wdnq   dnq   dc 0 ac 0
 vindnbq  wdnbq  dnbq  dc 0 ac 0
 
+* ---- PFD alone, coincident inputs -------------------------------------------
+* Its own supply keeps it out of the power figures. The loads stand for a
+* DN input of pumpdrv, 40 um of met2 and a pfdc input, estimated. An UP
+* input of pumpdrv adds about 10 fF more.
+vpfd     vpfd   0  dc {vdd}
+varm     parm   0  pulse(0 {vdd} 1n 60p 60p 1 2)
+vpref    pref_s 0  pulse(0 {vdd} 3n 60p 60p 1.9n 4n)
+vpfb     pfb_s  0  pulse(0 {vdd} 3n 60p 60p 1.9n 4n)
+rpref    pref_s pref 100
+rpfb     pfb_s  pfb  100
+xpfd pref pfb parm pup pupb pdn pdnb vpfd vss pfd
+cpup     pup    0  18f
+cpupb    pupb   0  18f
+cpdn     pdn    0  18f
+cpdnb    pdnb   0  18f
+
 * ---- cell selects, n_Q cells to pump Q ---------------------------------------
 vs0 s0 0 dc {nq>0 ? vdd : 0}
 vs1 s1 0 dc {nq>1 ? vdd : 0}
@@ -102,6 +119,32 @@ vs15 s15 0 dc {nq>15 ? vdd : 0}
 
 .control
 set num_threads=1
+
+* ---- minimum PFD pulse at mid-supply, second coincident edge ------------------
+* A missing edge leaves its width at zero, which fails below.
+tran 2p 9n
+meas tran pulse_half find v(vpfd) at=1n
+let pulse_half = pulse_half/2
+let pulse_up = 0
+let pulse_dn = 0
+meas tran pup_rise when v(pup)=$&pulse_half rise=1 td=6n
+meas tran pup_fall when v(pup)=$&pulse_half fall=1 td=6n
+meas tran pdn_rise when v(pdn)=$&pulse_half rise=1 td=6n
+meas tran pdn_fall when v(pdn)=$&pulse_half fall=1 td=6n
+let pulse_up = pup_fall - pup_rise
+let pulse_dn = pdn_fall - pdn_rise
+let pulse_min = pulse_up
+if pulse_dn < pulse_min
+  let pulse_min = pulse_dn
+end
+if pulse_min < 1e-10
+  echo "error: no PFD reset pulse of 100 ps or more"
+else
+  alterparam overlap = $&pulse_min
+  reset
+  let pulse_ps = pulse_min*1e12
+  echo "pfd_min_pulse_ps = $&pulse_ps"
+end
 
 * ---- quiescent power, both pumps dumping -------------------------------------
 op
