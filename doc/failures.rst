@@ -887,18 +887,35 @@ its fix, block by block. A failure whose fix is still open says so.
    steadied it at all seven corners. Its phase margin, the model's noise and
    the loop benches have not been run on it, so it is not in the design.
 
-9.2 UP and DN apart at the top of the window (open)
-   On the cascoded pump, eight cells at cp 1.25 V give UP 3.2, 5.1 and 7.1
-   percent above DN at ss_cold, ff_hot and ss_lowrc, against 3 percent (1.9 at
-   tt). At 1.05 V, inside the lock window, ss_lowrc gives 2.8 percent (design
-   deck pump at the crossings, schematic). At 1.71 V and 125 C the shared
-   PMOS output switch drops 158 mV with sixteen cells and 90 mV with eight,
-   which leaves the cascode 50 to 70 mV and the source 0.22 to 0.28 V against
-   saturation voltages of 0.42 and 0.30 V (operating point at ss_lowrc,
-   schematic). The replica carries one cell through one switch unit, so it
-   matches sixteen cells only. No bias setting makes up about 0.4 V, so the
-   fix is in the drawn pump: far less switch drop at the top of the window,
-   or a lower top of the window. No attempt has been made.
+9.2 UP and DN apart at the top of the window
+   On the cascoded pump, eight cells at cp 1.25 V gave UP 3.17, 5.09 and 7.14
+   percent above DN at ss_cold, ff_hot and ss_lowrc, against 3 percent (1.90
+   at tt). At 1.05 V, inside the lock window, ss_lowrc gave 2.76 percent
+   (design deck pump at tt and the four crossings on commit 317f8f1,
+   schematic). At 1.71 V and 125 C the shared PMOS output switch dropped 158
+   mV with sixteen cells and 90 mV with eight, which left the cascode 50 to 70
+   mV and the source 0.22 to 0.28 V against saturation voltages of 0.42 and
+   0.30 V (operating point at ss_lowrc, schematic). The replica carries one
+   cell through one switch unit, so it matches sixteen cells only, and eight
+   cells saw more headroom than the replica. The switch units of MUP, MUQ and
+   their dump twins are now W=9 instead of W=3, and the replica's switch MPRW
+   is one such unit, so its current density still matches sixteen cells. A DC
+   sweep of the unit width at ss_lowrc gave 7.14, 1.35 and 0.92 percent at cp
+   1.25 V for W=3, 9 and 12 (the deck's current section alone, schematic, in a
+   working copy). The final stages of pumpdrv that drive the PMOS switches
+   grew with their load from P6/N16 to P18/N48 and the first stages from P6/N3
+   to P12/N6 (9.8). In the drawn pump the switch fingers are 9 um wide, so the
+   switch row is 6 um taller and the cell is 403.0 x 127.8 um instead of 403.0
+   x 121.8 um. Eight cells at cp 1.25 V now give 0.26, 0.39, 0.95, 1.35 and
+   0.05 percent at tt, ss_cold, ff_hot, ss_lowrc and ff_highrc, and every UP
+   to DN figure of the deck is within 2.7 percent (design deck pump at tt and
+   the four crossings, schematic, on the design of commit 296357e). The
+   largest, 2.662 percent at ff_hot with sixteen cells at cp 0.45 V, was 2.665
+   before the change. The drawn pump gives a pump_window of 0.47, 0.98 and
+   0.18 percent at tt, slow and fast against 0.694, 1.774 and 0.405 in the CI
+   run on commit 0907e43 (signoff run of signoff/pump.toml on the layout of
+   commit 296357e, extracted, DRC-clean, LVS-matched and SIGNOFF PASS). The
+   rotation INL at slow rose (9.9).
 
 9.3 Preset levels follow the supply (open)
    The preset levels are fractions of vdd, so the calibration's 0.2 V step is
@@ -928,16 +945,56 @@ its fix, block by block. A failure whose fix is still open says so.
    on the charge has not been measured. The pump bench will run the four
    coarse steps.
 
-9.7 Pump deck edges at ss (open)
+9.7 Pump deck edges at ss
    At ss_cold and ss_lowrc the pump deck's 140 ps UP pulse of PFD Q (the 200
-   ps overlap less the 60 ps edge) does not take gupq, the gate of the UP Q
-   dump switch, to 90 percent of the supply, so the edge measure finds no
-   crossing and the deck fails. The PMOS switch gates rise in 100 to 153 ps
-   at every crossing (120 ps at tt), because pumpdrv's final stage is skewed
-   P6/N16 (5.8), so the dump switch stays partly on through a minimum pulse.
-   The deck's overlap is the PFD's minimum pulse at tt, while slow gives 271
-   ps. Either the deck takes each corner's minimum pulse, or the driver's
-   rising edge is made faster.
+   ps overlap less the 60 ps edge) did not take gupq, the gate of the UP Q
+   dump switch, to 90 percent of the supply, so the edge measure found no
+   crossing and the deck failed (design deck pump on commit 317f8f1). The PMOS
+   switch gates rose in 100 to 153 ps at every crossing (120 ps at tt),
+   because pumpdrv's final stage is skewed (5.8), so the dump switch stayed
+   partly on through a minimum pulse. The overlap was the PFD's minimum pulse
+   at tt. The deck now first runs a PFD instance alone with coincident inputs
+   and takes the shorter of its UP and DN pulses at mid-supply as the overlap
+   of every transient, so that no corner's value is typed in. The PFD gave 223
+   ps at tt and 281 ps at ss_cold, and the edge measure found every crossing,
+   with the slowest gate edge 105 ps at tt and 132 ps at ss_cold (design deck
+   pump, schematic, on the design of commit 296357e). The deck now runs at
+   every crossing, at ff_hot with a 225 ps pulse and a 114 ps edge, at
+   ss_lowrc with 288 and 126 ps and at ff_highrc with 175 ps, shorter than the
+   old fixed 200 ps, and 88 ps. The PFD alone drives 18 fF loads in the deck,
+   while an UP input of pumpdrv is now about 21 fF (9.8).
+
+9.8 Slow first driver stage cut the UP pulses
+   With the W=9 switch units and P18/N48 final stages behind the old P6/N3
+   first stages, the net charge of the code-21 pattern at cp 0.85 V went from
+   +1.79 to -23.2 fC at tt. That is what UP pulses about 20 ps shorter on all
+   sixteen cells would give, and the first stage now drove three times its old
+   load. First stages of P12/N6 gave -4.56 fC (design deck pump at tt,
+   schematic, in a working copy). On the committed design the deck gives
+   -7.33, -4.56 and +7.51 fC at cp 0.65, 0.85 and 1.05 V against -0.99, +1.79
+   and +10.64 fC before, a change of about 0.05 LSB at the 105 to 115 fC per
+   LSB that the pump bench finds at tt (design deck pump at tt on the designs
+   of commits 296357e and 317f8f1, schematic). The input capacitance of the UP
+   controls is now 17.2 and 21.5 fF against 8.6 and 10.8 fF at tt, which slows
+   the PFD output edges that drive them. The pump bench carries the PFD cells,
+   so its INL includes that effect (9.9).
+
+9.9 Rotation INL at slow after the wider switches (open)
+   With the W=9 switch units and the resized drivers the pump bench gave an
+   INL of 0.250, 0.350 and 0.223 LSB and a spur of -59.34, -63.45 and -57.44
+   dBc at tt, slow and fast (signoff sim of bench pump on the design of commit
+   296357e, extracted pump, samples left out), against 0.218, 0.225 and 0.257
+   LSB and -59.69, -64.09 and -57.61 dBc in the CI run on commit 0907e43,
+   whose pump is the same as that of commit 317f8f1. The rotation_inl row (0.6
+   LSB) is met at every corner, but the stretch row (0.3 LSB) is now missed at
+   slow, where the worst code is 7 at the 1.05 V end (0.12 LSB at 0.65 V).
+   With the old pumpdrv (P6/N3 first and P6/N16 final stages) behind the same
+   extracted pump the bench gave 0.356 LSB and -63.59 dBc at slow (same bench,
+   in a working copy), so the drivers are not the cause and the wider switches
+   are. Which of their effects bends the code characteristic has not been
+   found. Their gates inject three times the charge at each edge, and the sum
+   nodes carry three times the junction capacitance. The ten mismatch samples
+   at tt have not been run.
 
 10. Pump layout
 ===============
