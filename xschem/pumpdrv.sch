@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=upp_inv}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=upp}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {W=12/6  about 20 fF at the input. At W=6/3 the slow first stage cut each UP pulse by about 20 ps} 110 -10 0 0 0.2 0.2 {}
+T {W=12/6  about 20 fF at the input. W=6/3 is too slow for the W=18/48 stage and cuts each UP pulse by about 20 ps} 110 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 110 0 0 {name=MNUPPA L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 20 250 0 1 {name=l9 sig_type=std_logic lab=gupp}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l10 sig_type=std_logic lab=upp_inv}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {W=18/48  fast fall, slow rise, so the PMOS pair crosses low, three times the old size for the W=9 switch units} 110 210 0 0 0.2 0.2 {}
+T {W=18/48  fast fall, slow rise, so the PMOS pair crosses low, sized for sixteen W=9 switch units} 110 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 330 0 0 {name=MNUPPB L=0.15 W=48 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
