@@ -915,7 +915,7 @@ its fix, block by block. A failure whose fix is still open says so.
    0.18 percent at tt, slow and fast against 0.694, 1.774 and 0.405 in the CI
    run on commit 0907e43 (signoff run of signoff/pump.toml on the layout of
    commit 296357e, extracted, DRC-clean, LVS-matched and SIGNOFF PASS). The
-   rotation INL at slow rose (9.9).
+   rotation INL at slow rose (9.9), so the units are now W=6 (9.10).
 
 9.3 Preset levels follow the supply (open)
    The preset levels are fractions of vdd, so the calibration's 0.2 V step is
@@ -979,22 +979,72 @@ its fix, block by block. A failure whose fix is still open says so.
    the PFD output edges that drive them. The pump bench carries the PFD cells,
    so its INL includes that effect (9.9).
 
-9.9 Rotation INL at slow after the wider switches (open)
+9.9 Rotation INL at slow after the wider switches
    With the W=9 switch units and the resized drivers the pump bench gave an
    INL of 0.250, 0.350 and 0.223 LSB and a spur of -59.34, -63.45 and -57.44
    dBc at tt, slow and fast (signoff sim of bench pump on the design of commit
    296357e, extracted pump, samples left out), against 0.218, 0.225 and 0.257
    LSB and -59.69, -64.09 and -57.61 dBc in the CI run on commit 0907e43,
    whose pump is the same as that of commit 317f8f1. The rotation_inl row (0.6
-   LSB) is met at every corner, but the stretch row (0.3 LSB) is now missed at
+   LSB) is met at every corner, but the stretch row (0.3 LSB) was missed at
    slow, where the worst code is 7 at the 1.05 V end (0.12 LSB at 0.65 V).
    With the old pumpdrv (P6/N3 first and P6/N16 final stages) behind the same
-   extracted pump the bench gave 0.356 LSB and -63.59 dBc at slow (same bench,
-   in a working copy), so the drivers are not the cause and the wider switches
-   are. Which of their effects bends the code characteristic has not been
-   found. Their gates inject three times the charge at each edge, and the sum
-   nodes carry three times the junction capacitance. The ten mismatch samples
-   at tt have not been run.
+   extracted pump the bench gave 0.356 LSB and -63.59 dBc at slow, so the
+   drivers are not the cause.
+
+   The 1.05 V run of the bench at slow was repeated on the extracted pump of
+   commit 296357e with only the UP switch devices edited in its netlist, the
+   oscillator figures of the bench's own slow run, and the drivers of that
+   commit. The results are listed below.
+
+   ==========================================  =========  ===================
+   UP switch units and replica unit            INL (LSB)  Charge per LSB (fC)
+   ==========================================  =========  ===================
+   W=9, as drawn                               0.350      68.2
+   W=9, switch diffusion areas set to zero     0.347      68.7
+   W=6                                         0.272      73.5
+   W=3                                         0.204      82.4
+   W=9 on cp, W=3 on the dump node             0.271      73.0
+   ==========================================  =========  ===================
+
+   The bow of each coarse half (5.17) carries the whole change. Codes 7 and
+   8 sit +0.31 LSB from the end-point line at W=9 against +0.14 at W=3, and
+   code 23 +0.24 against +0.08. The junction capacitance of the sum nodes is
+   not the cause, because removing it left the INL unchanged. A waveform run
+   of codes 0 to 8 at W=9 shows the cause. vrep follows the 10 ns average of
+   cp, so in the quiet half it sits 4 mV below cp at code 0 and 37 mV below at
+   code 7. During the DN pulse of pump Q at code 7 cp falls to 0.978 V, so
+   when the UP switch of pump P turns on, vrep is 77 mV above cp. The PMOS
+   gates cross low (gupp at 0.78 V while gupbp is already at 0 V), so for a
+   few tens of picoseconds both switches of a pump conduct and connect vrep to
+   cp through upsum_p. The charge that passes grows with the switch width and
+   with vrep minus cp at the edge, which follows the cp ripple and so the code.
+   The channel charge of the switches has the same dependence and was not
+   separated from the overlap current. Dump switches narrower than the main
+   ones halve the change, but their larger drop moves every code by 1.16 to
+   1.82 LSB, because upsum then jumps at every switch-over, so they were not
+   kept.
+
+9.10 Pump switch units of W=6
+   The UP switch units MUP, MUPD, MUQ and MUQD and the replica unit MPRW are
+   now W=6, the drivers of 9.8 are kept, and the drawn switch row is 3 um
+   lower, so the cell is 403.0 x 124.8 um. The pump bench gave an INL of
+   0.195, 0.265 and 0.243 LSB and a spur of -59.39, -63.62 and -57.45 dBc at
+   tt, slow and fast (extracted pump, samples left out). The slow figure is
+   from signoff sim of bench pump on this design, and tt and fast from the
+   same bench run outside sign-off (tclsh benches/pump.tcl --corner C) on the
+   same extraction. The stretch row (0.3 LSB) is met at every corner, at slow
+   with 0.035 LSB of margin, and its worst code is still 7 at the 1.05 V end.
+   At cp 1.25 V eight cells give UP 2.42 and 1.70 percent above DN at ss_lowrc
+   and ff_hot against 3 percent, and the largest UP to DN figure at ff_hot is
+   still 2.665 percent with sixteen cells at cp 0.45 V (the current section of
+   the pump design deck, schematic, in a working copy). The drawn pump gives
+   a pump_window of 0.51, 1.08 and 0.24 percent at tt, slow and fast against
+   0.47, 0.98 and 0.18 at W=9 (signoff run of signoff/pump.toml on this
+   layout, extracted, DRC-clean, LVS-matched and SIGNOFF PASS). The narrower
+   switch narrows the margin of the crossing window. A larger margin for both needs
+   the PMOS gate overlap of 9.9 cut without the charge loss of 5.8, which has
+   not been tried. The ten mismatch samples at tt have not been run.
 
 10. Pump layout
 ===============

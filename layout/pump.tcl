@@ -24,19 +24,19 @@ set size(MNI)   [list $nfet     0.42  0.15  1]
 set size(MPRS)  [list $pfetlvt  80    2     8]
 set size(MPRC)  [list $pfetlvt  40    0.5   4]
 set size(MPRT)  [list $pfetlvt  20    0.35  2]
-set size(MPRW)  [list $pfet     9     0.15  1]
+set size(MPRW)  [list $pfet     6     0.15  1]
 set size(MNRW)  [list $nfet     2     0.15  1]
 set size(MNRT)  [list $nfet     8     0.15  1]
 set size(MNRC)  [list $nfet     16    0.5   2]
 set size(MNRS)  [list $nfet     16    2     2]
 
 # the switches are m=16 in the schematic, drawn here as 16 fingers
-set size(MUP)   [list $pfet     144   0.15  16]
-set size(MUPD)  [list $pfet     144   0.15  16]
+set size(MUP)   [list $pfet     96    0.15  16]
+set size(MUPD)  [list $pfet     96    0.15  16]
 set size(MDP)   [list $nfet     32    0.15  16]
 set size(MDPD)  [list $nfet     32    0.15  16]
-set size(MUQ)   [list $pfet     144   0.15  16]
-set size(MUQD)  [list $pfet     144   0.15  16]
+set size(MUQ)   [list $pfet     96    0.15  16]
+set size(MUQD)  [list $pfet     96    0.15  16]
 set size(MDQ)   [list $nfet     32    0.15  16]
 set size(MDQD)  [list $nfet     32    0.15  16]
 
@@ -62,16 +62,16 @@ set y(pring)    53.1
 set y(cp)       54.5
 set y(vrep)     56.2
 set y(nring)    57.6
-set y(SP)       64.1
-set y(B)        76.6
-set y(ntap)     83.2
-set y(Alow)     90.2
-set y(ntaplow)  96.6
-set y(A)        103.0
-set y(ntaphigh) 109.4
-set y(Ahigh)    115.8
-set y(MPI)      123.1
-set y(railp)    126.3
+set y(SP)       62.6
+set y(B)        73.6
+set y(ntap)     80.2
+set y(Alow)     87.2
+set y(ntaplow)  93.6
+set y(A)        100.0
+set y(ntaphigh) 106.4
+set y(Ahigh)    112.8
+set y(MPI)      120.1
+set y(railp)    123.3
 set rail_w      3.0
 set ring_w      1.0
 set height      [expr {$y(railp) + $rail_w / 2}]

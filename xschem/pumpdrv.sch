@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 20 250 0 1 {name=l9 sig_type=std_logic lab=gupp}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l10 sig_type=std_logic lab=upp_inv}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {W=18/48  fast fall, slow rise, so the PMOS pair crosses low, sized for sixteen W=9 switch units} 110 210 0 0 0.2 0.2 {}
+T {W=18/48  fast fall, slow rise, so the PMOS pair crosses low, sized for sixteen W=9 switch units and kept for W=6} 110 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 330 0 0 {name=MNUPPB L=0.15 W=48 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
