@@ -1007,23 +1007,23 @@ its fix, block by block. A failure whose fix is still open says so.
    W=9 on cp, W=3 on the dump node             0.271      73.0
    ==========================================  =========  ===================
 
-   The bow of each coarse half (5.17) carries the whole change. Codes 7 and
-   8 sit +0.31 LSB from the end-point line at W=9 against +0.14 at W=3, and
-   code 23 +0.24 against +0.08. The junction capacitance of the sum nodes is
-   not the cause, because removing it left the INL unchanged. A waveform run
-   of codes 0 to 8 at W=9 shows the cause. vrep follows the 10 ns average of
-   cp, so in the quiet half it sits 4 mV below cp at code 0 and 37 mV below at
-   code 7. During the DN pulse of pump Q at code 7 cp falls to 0.978 V, so
-   when the UP switch of pump P turns on, vrep is 77 mV above cp. The PMOS
-   gates cross low (gupp at 0.78 V while gupbp is already at 0 V), so for a
-   few tens of picoseconds both switches of a pump conduct and connect vrep to
-   cp through upsum_p. The charge that passes grows with the switch width and
-   with vrep minus cp at the edge, which follows the cp ripple and so the code.
-   The channel charge of the switches has the same dependence and was not
-   separated from the overlap current. Dump switches narrower than the main
-   ones halve the change, but their larger drop moves every code by 1.16 to
-   1.82 LSB, because upsum then jumps at every switch-over, so they were not
-   kept.
+   The change sits in the bow of each coarse half (5.17). The offset of code 7
+   is +0.31 LSB at W=9 against +0.13 at W=3, and that of code 23 +0.24 against
+   +0.08. The junction capacitance of the sum nodes is not the cause, because
+   removing it left the INL unchanged. The same deck run over codes 0 to 8 at
+   W=9 with the pump's nodes saved shows the cause. vrep follows the 10 ns
+   average of cp, so in the quiet half it sits 4 mV below cp at code 0 and 38
+   mV below at code 7. During the DN pulse of pump Q at code 7 cp falls to
+   0.978 V, so when the UP switch of pump P turns on, vrep is 77 mV above cp.
+   The PMOS gates cross low (gupp at 0.78 V while gupbp is already at 0 V), so
+   both switches of a pump conduct together for part of each edge and connect
+   vrep to cp through upsum_p. The charge that passes grows with the switch
+   width and with vrep minus cp at the edge, which follows the cp ripple and
+   so the code. The channel charge of the switches has the same dependence and
+   was not separated from the overlap current. Dump switches narrower than the
+   main ones halve the change, but their larger drop moves every code by 1.16
+   to 1.82 LSB, because upsum then jumps at every switch-over, so they were
+   not kept.
 
 9.10 Pump switch units of W=6
    The UP switch units MUP, MUPD, MUQ and MUQD and the replica unit MPRW are
@@ -1032,19 +1032,21 @@ its fix, block by block. A failure whose fix is still open says so.
    0.195, 0.265 and 0.243 LSB and a spur of -59.39, -63.62 and -57.45 dBc at
    tt, slow and fast (extracted pump, samples left out). The slow figure is
    from signoff sim of bench pump on this design, and tt and fast from the
-   same bench run outside sign-off (tclsh benches/pump.tcl --corner C) on the
-   same extraction. The stretch row (0.3 LSB) is met at every corner, at slow
+   same bench run outside sign-off (tclsh benches/pump.tcl --corner C) on an
+   extraction of the same layout. The stretch row (0.3 LSB) is met at every corner, at slow
    with 0.035 LSB of margin, and its worst code is still 7 at the 1.05 V end.
-   At cp 1.25 V eight cells give UP 2.42 and 1.70 percent above DN at ss_lowrc
-   and ff_hot against 3 percent, and the largest UP to DN figure at ff_hot is
-   still 2.665 percent with sixteen cells at cp 0.45 V (the current section of
-   the pump design deck, schematic, in a working copy). The drawn pump gives
-   a pump_window of 0.51, 1.08 and 0.24 percent at tt, slow and fast against
-   0.47, 0.98 and 0.18 at W=9 (signoff run of signoff/pump.toml on this
-   layout, extracted, DRC-clean, LVS-matched and SIGNOFF PASS). The narrower
-   switch narrows the margin of the crossing window. A larger margin for both needs
-   the PMOS gate overlap of 9.9 cut without the charge loss of 5.8, which has
-   not been tried. The ten mismatch samples at tt have not been run.
+   At cp 1.25 V eight cells give UP 0.49, 0.76, 1.70, 2.42 and 0.08 percent
+   above DN at tt, ss_cold, ff_hot, ss_lowrc and ff_highrc, and every UP to DN
+   figure of the deck is within 2.7 percent, the largest still 2.660 percent
+   at ff_hot with sixteen cells at cp 0.45 V (design deck pump at tt and the
+   four crossings, schematic, on the design of commit b665ce3, no failed
+   check). The drawn pump gives a pump_window of 0.51, 1.08 and 0.24 percent
+   at tt, slow and fast against 0.47, 0.98 and 0.18 at W=9 (signoff run of
+   signoff/pump.toml on this layout, extracted, DRC-clean, LVS-matched and
+   SIGNOFF PASS). The crossing window has less margin than at W=9 (2.42
+   against 1.35 percent at ss_lowrc). A larger margin for both needs the PMOS gate overlap of 9.9 cut
+   without the charge loss of 5.8, which has not been tried. The ten mismatch
+   samples at tt have not been run.
 
 10. Pump layout
 ===============
