@@ -1031,19 +1031,19 @@ its fix, block by block. A failure whose fix is still open says so.
    lower, so the cell is 403.0 x 124.8 um. The pump bench gave an INL of
    0.195, 0.265 and 0.243 LSB and a spur of -59.39, -63.62 and -57.45 dBc at
    tt, slow and fast (signoff sim of bench pump at each corner on the design
-   of commit b665ce3, extracted pump, samples left out, and the same to the
-   last digit from the bench run outside sign-off on an extraction of the same
-   layout). The stretch row (0.3 LSB) is met at every corner, at slow with
-   0.035 LSB of margin, and its worst code is still 7 at the 1.05 V end. At cp
-   1.25 V eight cells give UP 0.49, 0.76, 1.70, 2.42 and 0.08 percent above DN
-   at tt, ss_cold, ff_hot, ss_lowrc and ff_highrc, and every UP to DN figure
-   of the deck is within 2.7 percent, the largest still 2.660 percent at
-   ff_hot with sixteen cells at cp 0.45 V (design deck pump at tt and the four
-   crossings, schematic, on the design of commit b665ce3, no failed check).
-   The drawn pump gives a pump_window of 0.51, 1.08 and 0.24 percent at tt,
-   slow and fast against 0.47, 0.98 and 0.18 at W=9 (signoff run of
-   signoff/pump.toml on this layout, extracted, DRC-clean, LVS-matched and
-   SIGNOFF PASS). The crossing window has less margin than at W=9 (2.42
+   of commit b665ce3, extracted pump, samples left out). The bench run outside
+   sign-off on an extraction of the same layout gave the same tt and fast
+   figures to the last digit. The stretch row (0.3 LSB) is met at every
+   corner, at slow with 0.035 LSB of margin, and its worst code is still 7 at
+   the 1.05 V end. At cp 1.25 V eight cells give UP 0.49, 0.76, 1.70, 2.42 and
+   0.08 percent above DN at tt, ss_cold, ff_hot, ss_lowrc and ff_highrc, and
+   every UP to DN figure of the deck is within 2.7 percent, the largest still
+   2.660 percent at ff_hot with sixteen cells at cp 0.45 V (design deck pump
+   at tt and the four crossings, schematic, on the design of commit b665ce3,
+   no failed check). The drawn pump gives a pump_window of 0.51, 1.08 and 0.24
+   percent at tt, slow and fast against 0.47, 0.98 and 0.18 at W=9 (signoff
+   run of signoff/pump.toml on this layout, extracted, DRC-clean, LVS-matched
+   and SIGNOFF PASS). The crossing window has less margin than at W=9 (2.42
    against 1.35 percent at ss_lowrc). A larger margin for both needs the PMOS
    gate overlap of 9.9 cut without the charge loss of 5.8, which has not been
    tried. The ten mismatch samples at tt have not been run.
