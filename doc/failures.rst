@@ -1030,18 +1030,35 @@ its fix, block by block. A failure whose fix is still open says so.
    ibias fell from 295, 117 and 57 pA/sqrt(Hz) to 140, 55 and 25 at 10 kHz,
    100 kHz and 1 MHz.
 
-9.2 UP and DN apart at the top of the window (open)
-   On the cascoded pump, eight cells at cp 1.25 V give UP 3.2, 5.1 and 7.1
-   percent above DN at ss_cold, ff_hot and ss_lowrc, against 3 percent (1.9 at
-   tt). At 1.05 V, inside the lock window, ss_lowrc gives 2.8 percent (design
-   deck pump at the crossings, schematic). At 1.71 V and 125 C the shared
-   PMOS output switch drops 158 mV with sixteen cells and 90 mV with eight,
-   which leaves the cascode 50 to 70 mV and the source 0.22 to 0.28 V against
-   saturation voltages of 0.42 and 0.30 V (operating point at ss_lowrc,
-   schematic). The replica carries one cell through one switch unit, so it
-   matches sixteen cells only. No bias setting makes up about 0.4 V, so the
-   fix is in the drawn pump: far less switch drop at the top of the window,
-   or a lower top of the window. No attempt has been made.
+9.2 UP and DN apart at the top of the window
+   On the cascoded pump, eight cells at cp 1.25 V gave UP 3.17, 5.09 and 7.14
+   percent above DN at ss_cold, ff_hot and ss_lowrc, against 3 percent (1.90
+   at tt). At 1.05 V, inside the lock window, ss_lowrc gave 2.76 percent
+   (design deck pump at tt and the four crossings on commit 317f8f1,
+   schematic). At 1.71 V and 125 C the shared PMOS output switch dropped 158
+   mV with sixteen cells and 90 mV with eight, which left the cascode 50 to 70
+   mV and the source 0.22 to 0.28 V against saturation voltages of 0.42 and
+   0.30 V (operating point at ss_lowrc, schematic). The replica carries one
+   cell through one switch unit, so it matches sixteen cells only, and eight
+   cells saw more headroom than the replica. The switch units of MUP, MUQ and
+   their dump twins are now W=9 instead of W=3, and the replica's switch MPRW
+   is one such unit, so its current density still matches sixteen cells. A DC
+   sweep of the unit width at ss_lowrc gave 7.14, 1.35 and 0.92 percent at cp
+   1.25 V for W=3, 9 and 12 (the deck's current section alone, schematic, in a
+   working copy). The final stages of pumpdrv that drive the PMOS switches
+   grew with their load from P6/N16 to P18/N48 and the first stages from P6/N3
+   to P12/N6 (9.8). In the drawn pump the switch fingers are 9 um wide, so the
+   switch row is 6 um taller and the cell is 403.0 x 127.8 um instead of 403.0
+   x 121.8 um. Eight cells at cp 1.25 V now give 0.26, 0.39, 0.95, 1.35 and
+   0.05 percent at tt, ss_cold, ff_hot, ss_lowrc and ff_highrc, and every UP
+   to DN figure of the deck is within 2.7 percent (design deck pump at tt and
+   the four crossings, schematic, on the design of commit 296357e). The
+   largest, 2.662 percent at ff_hot with sixteen cells at cp 0.45 V, was 2.665
+   before the change. The drawn pump gives a pump_window of 0.47, 0.98 and
+   0.18 percent at tt, slow and fast against 0.694, 1.774 and 0.405 in the CI
+   run on commit 0907e43 (signoff run of signoff/pump.toml on the layout of
+   commit 296357e, extracted, DRC-clean, LVS-matched and SIGNOFF PASS). The
+   rotation INL at slow rose (9.9), so the units are now W=6 (9.10).
 
 9.3 Preset levels follow the supply (closed in the bias cell by 9.8)
    The preset levels were fractions of vdd, so the calibration's 0.2 V step
@@ -1075,16 +1092,108 @@ its fix, block by block. A failure whose fix is still open says so.
    on the charge has not been measured. The pump bench will run the four
    coarse steps.
 
-9.7 Pump deck edges at ss (open)
+9.7 Pump deck edges at ss
    At ss_cold and ss_lowrc the pump deck's 140 ps UP pulse of PFD Q (the 200
-   ps overlap less the 60 ps edge) does not take gupq, the gate of the UP Q
-   dump switch, to 90 percent of the supply, so the edge measure finds no
-   crossing and the deck fails. The PMOS switch gates rise in 100 to 153 ps
-   at every crossing (120 ps at tt), because pumpdrv's final stage is skewed
-   P6/N16 (5.8), so the dump switch stays partly on through a minimum pulse.
-   The deck's overlap is the PFD's minimum pulse at tt, while slow gives 271
-   ps. Either the deck takes each corner's minimum pulse, or the driver's
-   rising edge is made faster.
+   ps overlap less the 60 ps edge) did not take gupq, the gate of the UP Q
+   dump switch, to 90 percent of the supply, so the edge measure found no
+   crossing and the deck failed (design deck pump on commit 317f8f1). The PMOS
+   switch gates rose in 100 to 153 ps at every crossing (120 ps at tt),
+   because pumpdrv's final stage is skewed (5.8), so the dump switch stayed
+   partly on through a minimum pulse. The overlap was the PFD's minimum pulse
+   at tt. The deck now first runs a PFD instance alone with coincident inputs
+   and takes the shorter of its UP and DN pulses at mid-supply as the overlap
+   of every transient, so that no corner's value is typed in. The PFD gave 223
+   ps at tt and 281 ps at ss_cold, and the edge measure found every crossing,
+   with the slowest gate edge 105 ps at tt and 132 ps at ss_cold (design deck
+   pump, schematic, on the design of commit 296357e). The deck now runs at
+   every crossing, at ff_hot with a 225 ps pulse and a 114 ps edge, at
+   ss_lowrc with 288 and 126 ps and at ff_highrc with 175 ps, shorter than the
+   old fixed 200 ps, and 88 ps. The PFD alone drives 18 fF loads in the deck,
+   while an UP input of pumpdrv is now about 21 fF (9.8).
+
+9.8 Slow first driver stage cut the UP pulses
+   With the W=9 switch units and P18/N48 final stages behind the old P6/N3
+   first stages, the net charge of the code-21 pattern at cp 0.85 V went from
+   +1.79 to -23.2 fC at tt. That is what UP pulses about 20 ps shorter on all
+   sixteen cells would give, and the first stage now drove three times its old
+   load. First stages of P12/N6 gave -4.56 fC (design deck pump at tt,
+   schematic, in a working copy). On the committed design the deck gives
+   -7.33, -4.56 and +7.51 fC at cp 0.65, 0.85 and 1.05 V against -0.99, +1.79
+   and +10.64 fC before, a change of about 0.05 LSB at the 105 to 115 fC per
+   LSB that the pump bench finds at tt (design deck pump at tt on the designs
+   of commits 296357e and 317f8f1, schematic). The input capacitance of the UP
+   controls is now 17.2 and 21.5 fF against 8.6 and 10.8 fF at tt, which slows
+   the PFD output edges that drive them. The pump bench carries the PFD cells,
+   so its INL includes that effect (9.9).
+
+9.9 Rotation INL at slow after the wider switches
+   With the W=9 switch units and the resized drivers the pump bench gave an
+   INL of 0.250, 0.350 and 0.223 LSB and a spur of -59.34, -63.45 and -57.44
+   dBc at tt, slow and fast (signoff sim of bench pump on the design of commit
+   296357e, extracted pump, samples left out), against 0.218, 0.225 and 0.257
+   LSB and -59.69, -64.09 and -57.61 dBc in the CI run on commit 0907e43,
+   whose pump is the same as that of commit 317f8f1. The rotation_inl row (0.6
+   LSB) is met at every corner, but the stretch row (0.3 LSB) was missed at
+   slow, where the worst code is 7 at the 1.05 V end (0.12 LSB at 0.65 V).
+   With the old pumpdrv (P6/N3 first and P6/N16 final stages) behind the same
+   extracted pump the bench gave 0.356 LSB and -63.59 dBc at slow, so the
+   drivers are not the cause.
+
+   The 1.05 V run of the bench at slow was repeated on the extracted pump of
+   commit 296357e with only the UP switch devices edited in its netlist, the
+   oscillator figures of the bench's own slow run, and the drivers of that
+   commit. The results are listed below.
+
+   ==========================================  =========  ===================
+   UP switch units and replica unit            INL (LSB)  Charge per LSB (fC)
+   ==========================================  =========  ===================
+   W=9, as drawn                               0.350      68.2
+   W=9, switch diffusion areas set to zero     0.347      68.7
+   W=6                                         0.272      73.5
+   W=3                                         0.204      82.4
+   W=9 on cp, W=3 on the dump node             0.271      73.0
+   ==========================================  =========  ===================
+
+   The change sits in the bow of each coarse half (5.17). The offset of code 7
+   is +0.31 LSB at W=9 against +0.13 at W=3, and that of code 23 +0.24 against
+   +0.08. The junction capacitance of the sum nodes is not the cause, because
+   removing it left the INL unchanged. The same deck run over codes 0 to 8 at
+   W=9 with the pump's nodes saved shows the cause. vrep follows the 10 ns
+   average of cp, so in the quiet half it sits 4 mV below cp at code 0 and 38
+   mV below at code 7. During the DN pulse of pump Q at code 7 cp falls to
+   0.978 V, so when the UP switch of pump P turns on, vrep is 77 mV above cp.
+   The PMOS gates cross low (gupp at 0.78 V while gupbp is already at 0 V), so
+   both switches of a pump conduct together for part of each edge and connect
+   vrep to cp through upsum_p. The charge that passes grows with the switch
+   width and with vrep minus cp at the edge, which follows the cp ripple and
+   so the code. The channel charge of the switches has the same dependence and
+   was not separated from the overlap current. Dump switches narrower than the
+   main ones halve the change, but their larger drop moves every code by 1.16
+   to 1.82 LSB, because upsum then jumps at every switch-over, so they were
+   not kept.
+
+9.10 Pump switch units of W=6
+   The UP switch units MUP, MUPD, MUQ and MUQD and the replica unit MPRW are
+   now W=6, the drivers of 9.8 are kept, and the drawn switch row is 3 um
+   lower, so the cell is 403.0 x 124.8 um. The pump bench gave an INL of
+   0.195, 0.265 and 0.243 LSB and a spur of -59.39, -63.62 and -57.45 dBc at
+   tt, slow and fast (signoff sim of bench pump at each corner on the design
+   of commit b665ce3, extracted pump, samples left out). The bench run outside
+   sign-off on an extraction of the same layout gave the same tt and fast
+   figures to the last digit. The stretch row (0.3 LSB) is met at every
+   corner, at slow with 0.035 LSB of margin, and its worst code is still 7 at
+   the 1.05 V end. At cp 1.25 V eight cells give UP 0.49, 0.76, 1.70, 2.42 and
+   0.08 percent above DN at tt, ss_cold, ff_hot, ss_lowrc and ff_highrc, and
+   every UP to DN figure of the deck is within 2.7 percent, the largest still
+   2.660 percent at ff_hot with sixteen cells at cp 0.45 V (design deck pump
+   at tt and the four crossings, schematic, on the design of commit b665ce3,
+   no failed check). The drawn pump gives a pump_window of 0.51, 1.08 and 0.24
+   percent at tt, slow and fast against 0.47, 0.98 and 0.18 at W=9 (signoff
+   run of signoff/pump.toml on this layout, extracted, DRC-clean, LVS-matched
+   and SIGNOFF PASS). The crossing window has less margin than at W=9 (2.42
+   against 1.35 percent at ss_lowrc). A larger margin for both needs the PMOS
+   gate overlap of 9.9 cut without the charge loss of 5.8, which has not been
+   tried. The ten mismatch samples at tt have not been run.
 
 9.8 Ladder fed from a bandgap reference
    The six ladder units above t125 are gone, and t125 is fed by a
