@@ -307,10 +307,10 @@ until then.
      - medium
      - Each case is designed out. Eight of the oscillator's ten reference
        units come from a V/R share of the t115 tap (doc/failures.rst 9.1,
-       9.10). The ladder hangs from a current-mode bandgap reference, so the
-       presets and the pump reference hold over supply (9.3, 9.8). The pump's
+       9.13). The ladder hangs from a current-mode bandgap reference, so the
+       presets and the pump reference hold over supply (9.3, 9.11). The pump's
        output switch units are W=9, with the replica's unit and the UP
-       drivers sized to match (9.2). The pump design deck takes each
+       drivers sized to match (9.2, 9.10). The pump design deck takes each
        corner's own minimum PFD pulse from a PFD run of its own (9.7).
      - make crossings on the final design (doc/crossings.md); the bias deck's
        tap, supply-shift, step and tail-loop limits and the start-up deck on

@@ -835,7 +835,7 @@ its fix, block by block. A failure whose fix is still open says so.
    bandwidth and peaking rows are met at slow (bench model). Steps of 5
    percent in icp_scale would close it.
 
-   With the ladder on the bandgap reference (9.8) the slow presets sit at
+   With the ladder on the bandgap reference (9.11) the slow presets sit at
    0.848 and 1.048 V. The bias part of the slow plant (pump currents at each
    icp_scale and the preset levels, measured as the model bench does at the
    same lock voltage, with the drawn pump) was rerun on the new cell in a
@@ -1060,7 +1060,7 @@ its fix, block by block. A failure whose fix is still open says so.
    commit 296357e, extracted, DRC-clean, LVS-matched and SIGNOFF PASS). The
    rotation INL at slow rose (9.9), so the units are now W=6 (9.10).
 
-9.3 Preset levels follow the supply (closed in the bias cell by 9.8)
+9.3 Preset levels follow the supply (closed in the bias cell by 9.11)
    The preset levels were fractions of vdd, so the calibration's 0.2 V step
    was 5 percent short at 1.71 V and long at 1.89 V. The pump reference is a
    tap of the same ladder, so Icp x R followed the supply by the same
@@ -1069,7 +1069,7 @@ its fix, block by block. A failure whose fix is still open says so.
    and 0.998 V for the 0.85 and 1.05 V levels at slow, bias deck on commit
    317f8f1), so the bracket could lie 50 mV under the lock voltage, where the
    slope differs (the slow kvco_high case of 7.6). The ladder now hangs from
-   a bandgap reference (9.8), and the preset levels and the pump reference
+   a bandgap reference (9.11), and the preset levels and the pump reference
    hold their nominal values at every corner and crossing. The logic bench's
    plants still carry the old levels until the model bench is rerun on this
    cell (7.6, 7.10).
@@ -1195,7 +1195,7 @@ its fix, block by block. A failure whose fix is still open says so.
    gate overlap of 9.9 cut without the charge loss of 5.8, which has not been
    tried. The ten mismatch samples at tt have not been run.
 
-9.8 Ladder fed from a bandgap reference
+9.11 Ladder fed from a bandgap reference
    The six ladder units above t125 are gone, and t125 is fed by a
    current-mode bandgap reference in the bias cell (MPV1 to MNVS2). Each of
    its two branches carries Vbe/R1 plus dVbe/R0, with one and eight units of
@@ -1270,10 +1270,10 @@ its fix, block by block. A failure whose fix is still open says so.
    says, and the reference's loop was judged from the supply step alone, not
    from an AC analysis of its loop.
 
-9.9 Preset buffer offset at the top level at ss_lowrc (open)
+9.12 Preset buffer offset at the top level at ss_lowrc (open)
    With the top preset at 1.26 V at 1.71 V the preset buffer misses its input
    by 10.8 mV at ss_lowrc (preset_buffer_offset_max_mv, sel 7), against 5.4 mV
-   at 1.193 V before 9.8 and at most 2.4 mV at the other six runs (bias deck,
+   at 1.193 V before 9.11 and at most 2.4 mV at the other six runs (bias deck,
    schematic). The gap from sel 6 to sel 7 is then 106.7 mV. At the same
    process, supply and temperature the slow corner gives 1.3 mV, so the low
    resistor corner, which raises the beta multiplier's current and with it
@@ -1281,7 +1281,7 @@ its fix, block by block. A failure whose fix is still open says so.
    at the top level. This has not been confirmed and no attempt has been
    made.
 =======
-9.10 Tail share amplifier unstable with a Miller capacitor alone
+9.13 Tail share amplifier unstable with a Miller capacitor alone
    The share's PMOS works into 125 kOhm, so its gain is about 20 and the
    Miller capacitor's right-half-plane zero lies near the output pole. With
    CCTV at 1 pF and about 1 kOhm in series, the loop had -17 and -9 degrees
