@@ -835,17 +835,17 @@ its fix, block by block. A failure whose fix is still open says so.
    bandwidth and peaking rows are met at slow (bench model). Steps of 5
    percent in icp_scale would close it.
 
-   With the ladder on the bandgap reference (9.11) the slow presets sit at
+   With the ladder on the bandgap reference of 9.11 the slow presets sat at
    0.848 and 1.048 V. The bias part of the slow plant (pump currents at each
    icp_scale and the preset levels, measured as the model bench does at the
-   same lock voltage, with the drawn pump) was rerun on the new cell in a
-   scratch copy of the plant, and there kvco_high lands at 0.979 of nominal
-   with icp_scale 6 and passes (logic bench on the scratch plants of slow and
-   tt). The committed plants still come from the model bench on the old cell,
-   where signoff sim of bench logic gives 0 failures over 27 scenarios with
-   the one listed miss, so the miss stays until the model bench is rerun at
-   slow and tt.
-   The same scratch run moves the miss to cold_start_walk (7.10).
+   same lock voltage, with the drawn pump) was rerun on that cell in a
+   scratch copy of the plant, and there kvco_high landed at 0.979 of nominal
+   with icp_scale 6 and passed, while cold_start_walk (band 6, lock at 0.938
+   V) landed at 1.079 with icp_scale 5 against 1.029 on the old presets,
+   because the chord over 0.85 to 1.05 V reads under the slope at the lock
+   point and 10 percent steps then land one step high (logic bench on the
+   scratch plants of slow and tt, one failure over 18 scenarios). That
+   reference was withdrawn (9.11), so kvco_high stays the listed miss.
 
 7.7 Calibration product longer than a clk_ref4 cycle
    In CAL_SELECT one cycle held the difference of the two counts, its product
@@ -921,19 +921,6 @@ its fix, block by block. A failure whose fix is still open says so.
    +0.762 and +0.324 ns at slow and +2.705 and +0.123 ns at fast, and no route
    violation. Three of the four runs with the layer settings still needed one
    antenna repair, each with its own pin access.
-
-7.10 Loop gain of cold_start_walk at slow on the held presets (open)
-   On the scratch slow plant of 7.6 the cold_start_walk case (band 6, lock
-   at 0.938 V, Kvco 109.1 MHz/V) calibrates to icp_scale 5 and lands at 1.079
-   of nominal against its 6 percent target, where the presets of the old
-   ladder (0.808 and 0.998 V) gave 1.029. The slope falls toward the top of
-   the window at slow, so the chord over 0.85 to 1.05 V reads lower than the
-   slope at the lock point, and the 10 percent steps of icp_scale then land
-   one step high. The other cases at slow and every case at tt pass on the
-   scratch plants (one failure over 18 scenarios). Steps of 5 percent in
-   icp_scale would close it, as in 7.6. No attempt has been made, and once
-   the plants are regenerated the listed miss of the logic bench moves from
-   kvco_high to this case.
 
 8. Model
 ========
@@ -1030,6 +1017,16 @@ its fix, block by block. A failure whose fix is still open says so.
    ibias fell from 295, 117 and 57 pA/sqrt(Hz) to 140, 55 and 25 at 10 kHz,
    100 kHz and 1 MHz.
 
+   With the share and the bandgap-fed ladder of 9.11 in one cell, t115 no
+   longer follows the supply, and the bias deck gives ibias 96.6, 83.3,
+   115.3, 115.4 and 83.6 uA at tt, ss_cold, ff_hot, ss_lowrc and ff_highrc,
+   with the share's phase margin at least 85.9 degrees (design deck bias at
+   the crossings, schematic, commit 2e5baad). The start-up deck passed every
+   case at tt, ss_cold, ff_hot and ss_lowrc on that commit. Its run at
+   ff_highrc was stopped by a process kill aimed at another run and was not
+   repeated there; make crossings on the final design runs it again
+   (doc/crossings.md).
+
 9.2 UP and DN apart at the top of the window
    On the cascoded pump, eight cells at cp 1.25 V gave UP 3.17, 5.09 and 7.14
    percent above DN at ss_cold, ff_hot and ss_lowrc, against 3 percent (1.90
@@ -1060,19 +1057,18 @@ its fix, block by block. A failure whose fix is still open says so.
    commit 296357e, extracted, DRC-clean, LVS-matched and SIGNOFF PASS). The
    rotation INL at slow rose (9.9), so the units are now W=6 (9.10).
 
-9.3 Preset levels follow the supply (closed in the bias cell by 9.11)
-   The preset levels were fractions of vdd, so the calibration's 0.2 V step
-   was 5 percent short at 1.71 V and long at 1.89 V. The pump reference is a
-   tap of the same ladder, so Icp x R followed the supply by the same
-   fraction and the step's error cancelled in the loop gain (7.6). What
-   remained was the presets' place: at 1.71 V they sat 5 percent low (0.808
+9.3 Preset levels follow the supply (open, one attempt)
+   The preset levels are fractions of vdd, so the calibration's 0.2 V step
+   is 5 percent short at 1.71 V and long at 1.89 V. The pump reference is a
+   tap of the same ladder, so Icp x R follows the supply by the same
+   fraction and the step's error cancels in the loop gain (7.6). What
+   remains is the presets' place: at 1.71 V they sit 5 percent low (0.808
    and 0.998 V for the 0.85 and 1.05 V levels at slow, bias deck on commit
-   317f8f1), so the bracket could lie 50 mV under the lock voltage, where the
-   slope differs (the slow kvco_high case of 7.6). The ladder now hangs from
-   a bandgap reference (9.11), and the preset levels and the pump reference
-   hold their nominal values at every corner and crossing. The logic bench's
-   plants still carry the old levels until the model bench is rerun on this
-   cell (7.6, 7.10).
+   317f8f1), so the bracket can lie 50 mV under the lock voltage, where the
+   slope differs (the slow kvco_high case of 7.6). A first attempt hung the
+   ladder from a bandgap reference, which held the levels but raised the
+   loop's jitter estimate about six times (9.11), so it is not in the
+   design.
 
 9.4 Pump deck failed at every corner unseen
    A scalar in the pump design deck was indexed (``cin[0]``), which ngspice
@@ -1195,13 +1191,13 @@ its fix, block by block. A failure whose fix is still open says so.
    gate overlap of 9.9 cut without the charge loss of 5.8, which has not been
    tried. The ten mismatch samples at tt have not been run.
 
-9.11 Ladder fed from a bandgap reference
-   The six ladder units above t125 are gone, and t125 is fed by a
-   current-mode bandgap reference in the bias cell (MPV1 to MNVS2). Each of
-   its two branches carries Vbe/R1 plus dVbe/R0, with one and eight units of
-   pnp_05v5_W3p40L3p40 and every resistor of the ladder's own type
-   (xhigh_po), and MPV3 copies the branch current into the 12.5 ladder units
-   under t125. Every tap is then a ratio of resistors times Vbe and dVbe, so
+9.11 Ladder fed from a bandgap reference (first attempt, withdrawn)
+   The first attempt took away the six ladder units above t125 and fed t125
+   from a current-mode bandgap reference in the bias cell (MPV1 to MNVS2,
+   commit 55f0ad0). Each of its two branches carried Vbe/R1 plus dVbe/R0,
+   with one and eight units of pnp_05v5_W3p40L3p40 and every resistor of the
+   ladder's own type (xhigh_po), and MPV3 copied the branch current into the
+   12.5 ladder units under t125. Every tap is then a ratio of resistors times Vbe and dVbe, so
    it depends on neither the supply nor the resistor corner, and the pump
    reference at t095 holds with it. R1/R0 of 9.3 cancels the Vbe slope from
    -40 to 125 C. Five units in series with each PNP branch place the core
@@ -1261,8 +1257,8 @@ its fix, block by block. A failure whose fix is still open says so.
    from the amplifier's tail, which follows the supply through its resistor
    (3.2 mV with an ideal tail in the prototype deck). The crossings' limit on
    that shift was first 5 mV, which ff_hot and ss_lowrc missed (7.05 and
-   6.17 mV). It is now 10 mV, a twentieth of the calibration's 0.2 V preset
-   step, which the ladder meets at every run. The pump bench at tt
+   6.17 mV). It was raised to 10 mV, a twentieth of the calibration's 0.2 V
+   preset step. These tap limits went with the reference. The pump bench at tt
    gives an INL of 0.218 LSB and a spur of -59.67 dBc on this cell, as before
    (signoff sim of bench pump on the netlists of 55f0ad0, samples left out,
    pump from its extraction). The model, lock and top benches and the pump's
@@ -1270,18 +1266,33 @@ its fix, block by block. A failure whose fix is still open says so.
    says, and the reference's loop was judged from the supply step alone, not
    from an AC analysis of its loop.
 
-9.12 Preset buffer offset at the top level at ss_lowrc (open)
-   With the top preset at 1.26 V at 1.71 V the preset buffer misses its input
-   by 10.8 mV at ss_lowrc (preset_buffer_offset_max_mv, sel 7), against 5.4 mV
-   at 1.193 V before 9.11 and at most 2.4 mV at the other six runs (bias deck,
-   schematic). The gap from sel 6 to sel 7 is then 106.7 mV. At the same
-   process, supply and temperature the slow corner gives 1.3 mV, so the low
-   resistor corner, which raises the beta multiplier's current and with it
-   the buffer's tails, probably takes its PMOS pair's tail out of saturation
-   at the top level. This has not been confirmed and no attempt has been
-   made.
-=======
-9.13 Tail share amplifier unstable with a Miller capacitor alone
+   With that reference the preset buffer missed its input by 10.8 mV at
+   ss_lowrc at the top preset (1.26 V at 1.71 V), against 5.4 mV at 1.193 V
+   on the supply ladder and at most 2.4 mV at the other six runs (bias deck,
+   schematic), probably because the buffer's PMOS pair's tail leaves
+   saturation at the low resistor corner. This was not confirmed.
+
+   The model bench at tt on the cell with the reference and the tail share
+   of 9.1 then gave a jitter estimate of 3.12 ps against 1.5 (0.47 on commit
+   0907e43): 3.04 ps from the pumps (0.44 before) and 0.70 ps from the
+   oscillator (0.15 before), with bandwidth, peaking and settling met
+   (signoff sim of bench model at tt on commit c5936e3, extracted pump, other
+   cells schematic, estimate from .noise). The .noise of cp's current with
+   the pump sinking was 5.7e-10 A/sqrt(Hz) from 10 kHz to 3 MHz against
+   7e-11 at 1 MHz before, white and cut near the reference loop's own
+   bandwidth, so the reference's white noise reaches every cell through t095
+   and the oscillator's tail through t115. A capacitor from t125 to vss (the
+   ladder's 115 kOhm) cut the in-band noise power at cp to 5.2 and 2.1 times
+   the old one with 5 and 20 pF (pump noise deck of that run with the
+   capacitor added, tt, schematic), which scales the pumps' 0.44 ps to about
+   1.0 and 0.64 ps. The bias deck reads the start-up 3 us after the supply
+   ramp, so more than about 5 pF would also leave t125 short of its settled
+   value there. A lower-noise core (larger pair and branch currents) or a
+   filter that is bypassed during start-up would be needed, and neither was
+   tried in this attempt. The reference is withdrawn, the cell keeps the
+   supply ladder, and the case stays open with one attempt (9.3).
+
+9.12 Tail share amplifier unstable with a Miller capacitor alone
    The share's PMOS works into 125 kOhm, so its gain is about 20 and the
    Miller capacitor's right-half-plane zero lies near the output pole. With
    CCTV at 1 pF and about 1 kOhm in series, the loop had -17 and -9 degrees

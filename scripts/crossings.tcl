@@ -77,10 +77,6 @@ variable limits {
     pfdc         release_*_ns              range  {0.9 1.1}           {architecture section 1, release after the arming edge}
     bias         icp_r_v                   near   0.08                {architecture section 3, Icp times R within 8%}
     bias         startup_ibias_ua          ratio  {ibias_ua 0.9 1.1}  {deck, bias starts on a supply ramp}
-    bias         tap_error_max_mv          max    10                  {deck, ladder taps within 10 mV of 0.55 + 0.1 k V}
-    bias         tap_supply_shift_max_mv   max    10                  {deck, t125 and t095 within a twentieth of the 0.2 V preset step from 1.71 to 1.89 V}
-    bias         startup_t125_v            ratio  {tap_t125_v 0.99 1.01}  {deck, ladder reference starts on a supply ramp}
-    bias         step_t125_error_mv        max    5                   {deck, ladder reference settled 300 ns after a 5% supply step}
     bias         tail_loop_pm_deg          min    45                  {deck, oscillator tail share stable}
     bias         tail_loop_gain_margin_db  min    10                  {deck, oscillator tail share stable}
 }

@@ -106,8 +106,6 @@ test judge-ratio {a start-up current against the bias current of the same run} -
 
 test checks-ratio {ratio reads the other figure of the same run} -body {
     set figures [dict create ibias_ua {98.0 1} startup_ibias_ua {3.1 1} icp_r_v {1.90 1} \
-                     tap_error_max_mv {2.0 1} tap_supply_shift_max_mv {1.0 1} tap_t125_v {1.25 1} startup_t125_v {1.25 1} \
-                     step_t125_error_mv {1.0 1} \
                      tail_loop_pm_deg {109.5 1} tail_loop_gain_margin_db {24.6 1}]
     set reference [dict create icp_r_v {1.91 1} startup_ibias_ua {3.1 1}]
     names_failed [crossings::check_run bias $figures ok $reference]
@@ -115,36 +113,16 @@ test checks-ratio {ratio reads the other figure of the same run} -body {
 
 test checks-near-scale {icp_r_v twice the reference fails} -body {
     set figures [dict create ibias_ua {98.0 1} startup_ibias_ua {98.0 1} icp_r_v {3.8 1} \
-                     tap_error_max_mv {2.0 1} tap_supply_shift_max_mv {1.0 1} tap_t125_v {1.25 1} startup_t125_v {1.25 1} \
-                     step_t125_error_mv {1.0 1} \
                      tail_loop_pm_deg {109.5 1} tail_loop_gain_margin_db {24.6 1}]
     set reference [dict create icp_r_v {1.9 1}]
     names_failed [crossings::check_run bias $figures ok $reference]
 } -result {icp_r_v}
-
-test checks-taps {a tap 12 mV off, a 12 mV supply shift, a 6 mV step error and a low start fail} -body {
-    set figures [dict create ibias_ua {98.0 1} startup_ibias_ua {98.0 1} icp_r_v {1.90 1} \
-                     tail_loop_pm_deg {109.5 1} tail_loop_gain_margin_db {24.6 1} \
-                     tap_error_max_mv {12.0 1} tap_supply_shift_max_mv {12.0 1} tap_t125_v {1.25 1} \
-                     startup_t125_v {0.62 1} step_t125_error_mv {6.0 1}]
-    set reference [dict create icp_r_v {1.9 1}]
-    names_failed [crossings::check_run bias $figures ok $reference]
-} -result {tap_error_max_mv tap_supply_shift_max_mv startup_t125_v step_t125_error_mv}
-
-test checks-taps-missing {a run without the tap figures fails under their names} -body {
-    set figures [dict create ibias_ua {98.0 1} startup_ibias_ua {98.0 1} icp_r_v {1.90 1} \
-                     tail_loop_pm_deg {109.5 1} tail_loop_gain_margin_db {24.6 1}]
-    set reference [dict create icp_r_v {1.9 1}]
-    names_failed [crossings::check_run bias $figures ok $reference]
-} -result {tap_error_max_mv tap_supply_shift_max_mv startup_t125_v step_t125_error_mv}
 
 test checks-tail-loop {tail share margins under their limits fail, each alone} -body {
     set reference [dict create icp_r_v {1.9 1}]
     set result {}
     foreach {margin gain} {30.0 24.6 109.5 5.0 46.0 11.0} {
         set figures [dict create ibias_ua {96.4 1} startup_ibias_ua {96.4 1} icp_r_v {1.9 1} \
-                         tap_error_max_mv {2.0 1} tap_supply_shift_max_mv {1.0 1} tap_t125_v {1.25 1} startup_t125_v {1.25 1} \
-                         step_t125_error_mv {1.0 1} \
                          tail_loop_pm_deg [list $margin 1] tail_loop_gain_margin_db [list $gain 1]]
         lappend result [names_failed [crossings::check_run bias $figures ok $reference]]
     }
@@ -152,9 +130,7 @@ test checks-tail-loop {tail share margins under their limits fail, each alone} -
 } -result {tail_loop_pm_deg tail_loop_gain_margin_db {}}
 
 test checks-tail-loop-missing {a bias run without the tail loop figures fails} -body {
-    set figures [dict create ibias_ua {96.4 1} startup_ibias_ua {96.4 1} icp_r_v {1.9 1} \
-                     tap_error_max_mv {2.0 1} tap_supply_shift_max_mv {1.0 1} tap_t125_v {1.25 1} startup_t125_v {1.25 1} \
-                     step_t125_error_mv {1.0 1}]
+    set figures [dict create ibias_ua {96.4 1} startup_ibias_ua {96.4 1} icp_r_v {1.9 1}]
     names_failed [crossings::check_run bias $figures ok [dict create icp_r_v {1.9 1}]]
 } -result {tail_loop_pm_deg tail_loop_gain_margin_db}
 

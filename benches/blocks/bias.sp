@@ -60,8 +60,8 @@ xlt cpt vctrlt vmidt pret vdd vss lpf
 cvart vctrlt vss 1.9p
 .nodeset v(xlt.c1top)=0.85 v(cpt)=0.85 v(vctrlt)=0.85
 
-* ---- start-up copy on a ramped supply, then a 5% supply step up and down -----
-vsups vdds 0 dc 0 pwl(0 0 1u {vdd} 6u {vdd} {6u+1n} {1.05*vdd} 8u {1.05*vdd} {8u+1n} {vdd})
+* ---- start-up copy on a ramped supply ----------------------------------------
+vsups vdds 0 dc 0 pwl(0 0 1u {vdd})
 ecps cps 0 vdds 0 0.472
 xbs vdds vdds vss ibiass ibps ibns vreps cps vmids vdds vdds vss cps vcasps vcasns vdds vss bias
 vibs ibiass ibiasl 0
@@ -78,39 +78,6 @@ let isup = -i(vsupb)*1e6
 echo "bias_supply_ua = $&isup"
 let itail = @m.xb.xmptvo.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 echo "tail_share_ua = $&itail"
-
-* ---- ladder taps against 0.55 + 0.1 k V ---------------------------------------
-let tap_error = 0
-foreach tap 055 065 075 085 095 105 115 125
-  let level = v(xb.t$tap)
-  let error = abs(level - $tap/100)*1e3
-  echo "tap_t{$tap}_v = $&level"
-  if error > tap_error
-    let tap_error = error
-  end
-end
-echo "tap_error_max_mv = $&tap_error"
-
-* ---- taps at both ends of the supply range, the bias cell alone moved --------
-* Each end is its own operating point from the nominal one, so a failed
-* solution shows as a wrong tap, never as an old one.
-set t125_nominal = "$&v(xb.t125)"
-set t095_nominal = "$&v(xb.t095)"
-set supply_worst = 0
-foreach end 1.71 1.89
-  alter vsupb dc = $end
-  op
-  let shift = abs(v(xb.t125) - $t125_nominal)*1e3
-  let shift_r = abs(v(xb.t095) - $t095_nominal)*1e3
-  if shift > $supply_worst
-    set supply_worst = "$&shift"
-  end
-  if shift_r > $supply_worst
-    set supply_worst = "$&shift_r"
-  end
-end
-alter vsupb dc = $&vsupply
-echo "tap_supply_shift_max_mv = $supply_worst"
 
 * ---- filter resistor ---------------------------------------------------------
 * C2, the vctrl load and the wire loads (5.67 pF) are taken off the cp current.
@@ -272,23 +239,5 @@ echo "settle_drift_last_100ns_mv = $&drift_worst"
 meas tran ib_start find i(vibs) at=4u
 let ibs = ib_start*1e6
 echo "startup_ibias_ua = $&ibs"
-meas tran t125_start find v(xbs.t125) at=4u
-echo "startup_t125_v = $&t125_start"
-
-* ---- ladder reference through the supply steps -------------------------------
-* The worst distance of t125 from its start-up level, 300 ns after each edge
-* of a 1 ns step, shows a slow or ringing reference loop.
-meas tran step_up_max max v(xbs.t125) from=6.3u to=8u
-meas tran step_up_min min v(xbs.t125) from=6.3u to=8u
-meas tran step_down_max max v(xbs.t125) from=8.3u to=10.5u
-meas tran step_down_min min v(xbs.t125) from=8.3u to=10.5u
-let step_a = abs(step_up_max - t125_start)
-let step_b = abs(step_up_min - t125_start)
-let step_c = abs(step_down_max - t125_start)
-let step_d = abs(step_down_min - t125_start)
-let step_ab = (step_a + step_b + abs(step_a - step_b))/2
-let step_cd = (step_c + step_d + abs(step_c - step_d))/2
-let step_worst = (step_ab + step_cd + abs(step_ab - step_cd))/2*1e3
-echo "step_t125_error_mv = $&step_worst"
 .endc
 .end
