@@ -18,9 +18,7 @@ set corners {tt slow fast}
 
 # Listed misses: corner, scenario and the start of the failure message. Such
 # a failure is printed and counted apart, never in the failures figure.
-set misses {
-    {slow kvco_high {Icp x Kvco at }}
-}
+set misses {}
 set sources [concat [lsort [glob -directory rtl *.sv]] [list tb/plant.sv tb/logic_tb.sv]]
 
 # ---- options -------------------------------------------------------------------

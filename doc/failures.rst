@@ -818,7 +818,7 @@ its fix, block by block. A failure whose fix is still open says so.
    percent beyond reach of each plant, instead of fixed scale factors that
    left the fast corner's highest band still able to reach 2.0 GHz.
 
-7.6 Loop gain after calibration at the slow corner (open, listed miss)
+7.6 Loop gain after calibration at the slow corner
    On the slow corner's plant the calibration first seemed to land Icp x Kvco
    at 1.083 of nominal against its 6 percent target (logic bench,
    cold_start_walk on the slow plant). The bench's check took Icp relative to
@@ -845,7 +845,16 @@ its fix, block by block. A failure whose fix is still open says so.
    because the chord over 0.85 to 1.05 V reads under the slope at the lock
    point and 10 percent steps then land one step high (logic bench on the
    scratch plants of slow and tt, one failure over 18 scenarios). That
-   reference was withdrawn (9.11), so kvco_high stays the listed miss.
+   reference was withdrawn (9.11).
+
+   The plants themselves dated from the first drawn pump. Made again from
+   the model bench at each corner on the design with the W=6 pump switches
+   and the oscillator's tail share (commit ae3867e), they give kvco_high at
+   slow (band 6, lock at 0.965 V, Kvco 100.3 MHz/V) 1.028 of nominal with
+   icp_scale 6 and cold_start_walk 1.018 with icp_scale 5, and the logic
+   bench passes all 27 scenarios at the three corners with no failure
+   (signoff sim of bench logic). The presets still sit 5 percent low at 1.71
+   V (9.3). The miss is no longer listed.
 
 7.7 Calibration product longer than a clk_ref4 cycle
    In CAL_SELECT one cycle held the difference of the two counts, its product
