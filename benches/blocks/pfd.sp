@@ -14,7 +14,7 @@ vfb     fb_src  0        pulse(0 {vdd} {1n + (tedge - fb_edge)/2} {fb_edge} {fb_
 rref    ref_src ref      100
 rfb     fb_src  fb       100
 xdut    ref fb arm up upb dn dnb vdd 0   pfd
-* one pump switch pair (20 fF) and one pfdc input (2 fF), estimated
+* one pumpdrv input (about 20 fF) and one pfdc input (2 fF), estimated
 cup     up      0        22f
 cupb    upb     0        20f
 cdn     dn      0        22f
