@@ -8,18 +8,20 @@ pfdc bench: arming, strobe and pairing monitor with two detectors
 .param lsb   = 125p
 
 * ---- divider clocks -------------------------------------------------------------
-* div2 rises every 1 ns from 1 ns. Phi0 and Phi180 follow the div2 edges at
-* 1.1 ns and 3.1 ns (mod 4 ns), 100 ps being a divider flop's clock-to-output.
+* div2 rises every 1 ns from 1 ns. Phi0 and Phi180 follow the div2 edges by
+* phase_lag, a div4 flop's clock-to-output (100 ps) and its phase buffer (50
+* ps) at tt, which the PFDC's own div2 buffer is matched to.
+.param phase_lag = 150p
 vdd      vdd      0   {vdd}
 vdiv2    div2_src 0   pulse(0 {vdd} 1n {tedge} {tedge} 0.44n 1n)
-vphi0    phi0_src 0   pulse(0 {vdd} 1.1n {tedge} {tedge} {2n-tedge} 4n)
-vphi180  phi180_src 0 pulse({vdd} 0 1.1n {tedge} {tedge} {2n-tedge} 4n)
+vphi0    phi0_src 0   pulse(0 {vdd} {1n+phase_lag} {tedge} {tedge} {2n-tedge} 4n)
+vphi180  phi180_src 0 pulse({vdd} 0 {1n+phase_lag} {tedge} {tedge} {2n-tedge} 4n)
 
 * ---- one controller with its own reference and two detectors ----------------------
 .subckt scenario arm pair_error strobe vdd div2_src phi0_src phi180_src
 + params: code=0 enable_rise=1 enable_fall=1 coarse_step=1 missing=1 watching=1
 * the gate drops to zero while the reference is low, to remove one pulse
-vref     ref_pulse 0       pulse(0 {vdd} {1.1n+code*lsb} {tedge} {tedge} 1.9n 4n)
+vref     ref_pulse 0       pulse(0 {vdd} {1n+phase_lag+code*lsb} {tedge} {tedge} 1.9n 4n)
 vgate    ref_gate  0       pulse(1 0 {missing-1n} 100p 100p 3.3n 1)
 bref     ref_src   0       v = v(ref_pulse)*v(ref_gate)
 venable  en_src   0        pulse(0 {vdd} {enable_rise} {tedge} {tedge} {enable_fall-enable_rise} 1)
