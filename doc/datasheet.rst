@@ -757,25 +757,37 @@ sequencer state                     SEARCH_SETTLE   the settle before the first 
 Every block's design deck was run at tt and at four crossings of the
 specification's ranges: ss at 1.71 V and -40 C with high R and C, ff at
 1.71 V and 125 C with low R and C, ss at 1.71 V and 125 C with low R and C,
-and ff at 1.89 V and -40 C with high R and C (`make crossings`, schematic).
-doc/crossings.md holds every figure. Its runs read two versions of the
-netlists: 49 runs were made on commit 8552ee8, whose cells differ from the
-final ones only in div4's output stages, which only the clockpath deck holds,
-and clockpath, pfdc and one retime run (11 runs) on the final cells. Every block
-except the pump works at every crossing. The lowest and highest frequencies
-clear their rows at every crossing, the PFDC releases within 0.9 to 1.1 ns of
-its arming edge, and retime gives no torn code. Four cases are open and
-listed in signoff/pending (doc/failures.rst 9.1 to 9.3 and 9.7):
+and ff at 1.89 V and -40 C with high R and C (`make crossings` on commit
+364277c, schematic). doc/crossings.md holds every figure. Its runs read two
+versions of the netlists, which differ only in the bias cell, and the ten
+runs on the first version (vco and clockpath) do not contain that cell.
+The figures that the crossings set are given below.
 
-* The oscillator tail follows the beta multiplier's ibias, 63 to 157 uA, and
-  band 0 at 0.45 V on ss at 1.71 V needs at least 72 uA.
-* On the cascoded pump, UP and DN of eight cells differ by 3.2, 5.1 and 7.1
-  percent at cp 1.25 V at ss_cold, ff_hot and ss_lowrc against 3 percent,
-  because the shared output switch leaves the cascodes in triode at 1.71 V.
-  Inside the lock window the worst is 2.8 percent.
-* At 1.71 V the calibration presets sit 5 percent low.
-* At ss_cold and ss_lowrc the pump deck's shortest UP pulse leaves a dump
-  switch gate short of 90 percent of the supply, so its edge measure fails.
+===========================================  ===========  =======================
+Figure                                       Limit        tt, worst crossing
+===========================================  ===========  =======================
+lowest, highest frequency (GHz)              1.95, 2.05   1.817, 2.201; 1.907 (ss_lowrc), 2.086 (ff_highrc)
+smallest band overlap (MHz)                  10           38.1; 18.9 (ss_cold)
+oscillator bias current (uA)                              96.4; 79.2 (ss_cold) to 110.8
+tail share phase margin (deg)                45           109.5; 83.9 (ff_hot)
+start-up at band 0 and 7, 1.71 and 1.89 V    every case   every case
+UP to DN, 8 and 16 cells, cp 0.45 to 1.25 V  3 percent    0.49; 2.66 (ff_hot)
+PFD minimum pulse in the pump deck (ps)                   223; 175 to 288
+Phi0 to Phi180 (ps)                          2000 +/- 12  2000 at every run
+===========================================  ===========  =======================
+
+Three of the four cases that stood open are designed out. Eight of the
+oscillator's ten bias units come from a V/R share of the ladder's t115 tap,
+so its current no longer follows the beta multiplier's 1/R squared (63 to
+157 uA before, doc/failures.rst 9.1). The pump's output switch units are
+W=6 instead of W=3, which leaves the cascodes in saturation at the top of
+the window at 1.71 V (9.2, 9.10). The pump deck drives the switches with
+each corner's own minimum PFD pulse, which it measures in a PFD run of its
+own (9.7). The fourth case stands open in signoff/pending: the calibration
+presets are fractions of vdd and sit 5 percent low at 1.71 V. A bandgap-fed
+ladder held them within 3.6 mV at every corner and crossing, but its white
+noise raised the model's jitter estimate to 3.12 ps at tt, and it was
+withdrawn (9.3, 9.11).
 
 13. Open items
 ==============

@@ -305,17 +305,18 @@ until then.
        tail, shared pump output switch at 1.71 V, presets at 1.71 V, pump deck
        edges at ss).
      - medium
-     - Each case is designed out. Eight of the oscillator's ten reference
-       units come from a V/R share of the t115 tap (doc/failures.rst 9.1,
-       9.13). The ladder hangs from a current-mode bandgap reference, so the
-       presets and the pump reference hold over supply (9.3, 9.11). The pump's
-       output switch units are W=9, with the replica's unit and the UP
-       drivers sized to match (9.2, 9.10). The pump design deck takes each
-       corner's own minimum PFD pulse from a PFD run of its own (9.7).
-     - make crossings on the final design (doc/crossings.md); the bias deck's
-       tap, supply-shift, step and tail-loop limits and the start-up deck on
-       the bias cell's own ibias at every corner and crossing; the model,
-       pump and lock benches in CI
+     - Three cases are designed out. Eight of the oscillator's ten
+       reference units come from a V/R share of the t115 tap
+       (doc/failures.rst 9.1, 9.12). The pump's output switch units are
+       W=6, with the replica's unit and the UP drivers sized to match (9.2,
+       9.10). The pump design deck takes each corner's own minimum PFD pulse
+       from a PFD run of its own (9.7). The presets stay a fraction of vdd:
+       a bandgap-fed ladder held them over supply but raised the jitter
+       estimate to 3.12 ps, and was withdrawn after one attempt (9.3, 9.11).
+     - make crossings on the final design (doc/crossings.md); the bias
+       deck's tail-loop margins and the start-up deck on the bias cell's own
+       ibias at every corner and crossing; the model, pump and lock benches
+       in CI; the preset case stands in signoff/pending
    * - V5
      - The lock at code 21 sits 0.51 LSB from its place at slow against 0.6,
        because Phi0 and Phi180 rise four times slower than the reference at

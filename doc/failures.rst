@@ -964,7 +964,7 @@ its fix, block by block. A failure whose fix is still open says so.
 9. Crossings
 ============
 
-9.1 Oscillator tail follows the bias spread (designed out on the schematic)
+9.1 Oscillator tail follows the bias spread
    The bias cell's ibias came from ten units of the beta multiplier, 98 uA at
    tt and 63 to 157 uA over the crossings, while the oscillator decks fed a
    fixed 100 uA and passed at every crossing. A sweep of that current at ss,
@@ -1026,15 +1026,19 @@ its fix, block by block. A failure whose fix is still open says so.
    ibias fell from 295, 117 and 57 pA/sqrt(Hz) to 140, 55 and 25 at 10 kHz,
    100 kHz and 1 MHz.
 
-   With the share and the bandgap-fed ladder of 9.11 in one cell, t115 no
-   longer follows the supply, and the bias deck gives ibias 96.6, 83.3,
-   115.3, 115.4 and 83.6 uA at tt, ss_cold, ff_hot, ss_lowrc and ff_highrc,
-   with the share's phase margin at least 85.9 degrees (design deck bias at
-   the crossings, schematic, commit 2e5baad). The start-up deck passed every
-   case at tt, ss_cold, ff_hot and ss_lowrc on that commit. Its run at
-   ff_highrc was stopped by a process kill aimed at another run and was not
-   repeated there; make crossings on the final design runs it again
-   (doc/crossings.md).
+   Together with the bandgap-fed ladder of 9.11 the share's figures moved
+   little (ibias 83.3 to 115.4 uA over the crossings, bias deck, commit
+   2e5baad), and that ladder was withdrawn. On the final cell, the share on
+   the supply ladder, make crossings gives ibias 96.4, 79.2, 110.8, 110.8
+   and 87.7 uA at tt, ss_cold, ff_hot, ss_lowrc and ff_highrc, a phase
+   margin of at least 83.9 degrees and a gain margin of at least 22.8 dB,
+   and every start-up case passes, with 78.3 to 119.9 uA at the oscillator
+   (design decks bias and vco_startup, schematic, doc/crossings.md on commit
+   364277c). The model bench meets every row at the three corners on this
+   cell, with jitter estimates of 0.46, 0.57 and 0.50 ps, of which the
+   oscillator gives 0.11, 0.26 and 0.33 ps, against 0.15, 0.23 and 0.48 ps
+   before (signoff sim of bench model at each corner on commit ae3867e,
+   extracted pump, other cells schematic).
 
 9.2 UP and DN apart at the top of the window
    On the cascoded pump, eight cells at cp 1.25 V gave UP 3.17, 5.09 and 7.14
@@ -1311,6 +1315,19 @@ its fix, block by block. A failure whose fix is still open says so.
    come from ac runs on a copy of the cell outside the repository (schematic,
    new devices without junction areas), and the bias deck now prints the
    margins of the design at every corner (9.1).
+
+9.13 PFDC design deck's phase edges ahead of the buffered divider
+   With the phase buffers of 5.19 the PFDC's design deck released 1.107 and
+   1.105 ns after the arming edge at ss_cold and ss_lowrc against 1.1, and
+   1.063 at tt (make crossings on commit 364277c, schematic). The deck drives
+   Phi0 and Phi180 from sources 100 ps after div2, a divider flop's
+   clock-to-output, while the real phases now come about 50 ps later through
+   the phase buffer, which the PFDC's own div2 buffer is matched to. The
+   sign-off bench, which holds div4 itself, released within 1.011 to 1.036
+   ns at the three corners. With the sources 150 ps after div2 the deck
+   releases 1.013, 1.057, 1.005, 1.054 and 0.981 ns at tt and the four
+   crossings and passes every check (design deck pfdc at the crossings,
+   schematic, commit c8997af).
 
 10. Pump layout
 ===============

@@ -63,7 +63,7 @@ The lock run starts at code 21 at the lock position that two 40 ns open-loop run
 
 ![Lock transient at tt, transistors and model](doc/lock-tt.png)
 
-Part of the position error at code 21 comes from the divider's slow Phi edges, which delay the PFDs' DN by about 35 ps; a larger div4 output stage took it to +0.19 and +0.17 LSB at tt and fast but made the PFDC latch a pairing error at slow, so it was not kept (doc/failures.rst 5.18). The five planted faults (the filter resistor drawn at half width, two oscillator bank bits swapped, watch raised during acquisition, clkdiv4 dividing by two, and pump Q's DN wire in the drawn pump without its mirror) each turn their row or check from pass to fail in the same run. The logic bench lists one miss that does not count as a failure: in the kvco_high case on the slow corner's plant the calibration lands at 0.935 of nominal loop gain against its 6 percent target, because at 1.71 V the presets sit about 50 mV under the lock voltage (doc/failures.rst 7.6). The oscillator bench and the model bench also gave the figures below.
+Each div4 output flop drives a two-stage buffer whose last stage is refbuf's output stage scaled for the phase net's load, so both inputs of each PFD see the same edge (35 to 44 ps 20-80 percent rises in the lock runs), and the PFDC takes div2 through a matched buffer, so arm and the strobe move with the phase edges (doc/failures.rst 5.19). Before, Phi0 rose four times slower than ref_p and the PFDs' DN lagged by about 35 ps, which put the lock at code 21 0.32 to 0.45 LSB from its place. The five planted faults (the filter resistor drawn at half width, two oscillator bank bits swapped, watch raised during acquisition, clkdiv4 dividing by two, and pump Q's DN wire in the drawn pump without its mirror) each turn their row or check from pass to fail in the same run. The logic bench runs on plants made from the model bench at each corner on the current cells and lists no miss; the kvco_high case at slow, once a listed miss at 0.935 of nominal loop gain, calibrates to 1.028 on them (doc/failures.rst 7.6). The oscillator bench and the model bench also gave the figures below.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -102,7 +102,7 @@ make setup lock
 make setup test
 ```
 
-`make test` runs the Tcl and Python unit tests, synthesises the logic with Yosys (failing on any latch), draws and extracts the pump, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The project needs the `signoff` command, which judges every row of the specification. Only its last line `SIGNOFF PASS` is signed off. A failed row of the specification listed in `signoff/pending` turns that line into `SIGNOFF OPEN`. The project's own items in that file (today the four crossing cases, which are not rows of the limits) are printed by CI and are not judged by `signoff`, so they stay open although both configurations end in `SIGNOFF PASS`.
+`make test` runs the Tcl and Python unit tests, synthesises the logic with Yosys (failing on any latch), draws and extracts the pump, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The project needs the `signoff` command, which judges every row of the specification. Only its last line `SIGNOFF PASS` is signed off. A failed row of the specification listed in `signoff/pending` turns that line into `SIGNOFF OPEN`. The project's own items in that file (today the preset case of the crossings, which is not a row of the limits) are printed by CI and are not judged by `signoff`, so they stay open although both configurations end in `SIGNOFF PASS`.
 
 Other targets are listed below.
 
