@@ -135,7 +135,7 @@ The table below gives every row of the specification and the project's own
 rows at the three locked corners (tt: typical at 1.8 V and 27 C, slow: ss at
 1.71 V and 125 C with high R and C, fast: ff at 1.89 V and -40 C with low R
 and C). Every
-figure comes from the CI run of `.ci/run` on a clean clone of commit 0907e43
+figure comes from the CI run of `.ci/run` on a clean clone of commit 364277c
 with an empty HOME. The pump is simulated from its drawn layout (Magic's
 extraction, capacitance only) and every other circuit from its schematic. The
 model rows come from the phase-domain model with every parameter measured by
@@ -174,31 +174,31 @@ settling and ripple, not random jitter.
      - schematic, vco
    * - bandwidth_low, bandwidth_high: closed-loop bandwidth (MHz)
      - 5 to 12
-     - 7.36
-     - 7.79
-     - 7.25
+     - 7.38
+     - 7.78
+     - 7.22
      - model, model
    * - peaking: closed-loop peaking (dB)
      - at most 1.5
      - 1.18
-     - 1.23
+     - 1.21
      - 1.18
      - model, model
    * - jitter: 10 kHz to 100 MHz, estimate (ps rms)
      - at most 1.5
-     - 0.47
-     - 0.55
-     - 0.61
+     - 0.46
+     - 0.57
+     - 0.50
      - model, model
    * - jitter_stretch (stretch row)
      - at most 1.0
-     - 0.47
-     - 0.55
-     - 0.61
+     - 0.46
+     - 0.57
+     - 0.50
      - model, model
    * - step_settling: error 0.5 us after a one-LSB step, worst step (ps)
      - at most 12
-     - 5.66
+     - 5.64
      - 5.45
      - 4.96
      - model, model
@@ -210,57 +210,57 @@ settling and ripple, not random jitter.
      - model, model
    * - reference_spur: 250 MHz spur, worst code (dBc)
      - at most -40
-     - -59.69
-     - -64.09
-     - -57.61
+     - -59.38
+     - -62.97
+     - -57.49
      - extracted pump, pump
    * - rotation_inl: end-point INL over 32 codes, worst window end (LSB)
      - at most 0.6
-     - 0.218
-     - 0.225
-     - 0.257
+     - 0.195
+     - 0.265
+     - 0.244
      - extracted pump, pump
    * - rotation_inl_mismatch: ten mismatch samples at tt (LSB)
      - at most 0.6
-     - 0.152 to 0.241
+     - 0.134 to 0.255
      -
      -
      - extracted pump, pump
    * - rotation_inl_stretch (stretch row, LSB)
      - at most 0.3
-     - 0.218
-     - 0.225
-     - 0.257
+     - 0.195
+     - 0.265
+     - 0.244
      - extracted pump, pump
    * - pump_window (signoff/pump.toml): UP and DN change over cp 0.65 to 1.05 V (percent)
      - at most 2.5
-     - 0.69
-     - 1.77
-     - 0.40
+     - 0.51
+     - 1.08
+     - 0.24
      - extracted pump, pump_alone
    * - lock_typical, lock_corners: reference-to-Phi0 offset, last 100 ns, peak to peak (ps)
      - at most 12
-     - 1.00
-     - 2.14
-     - 3.15
+     - 1.42
+     - 3.90
+     - 3.72
      - extracted pump, lock
    * - lock_position_typical, lock_position_corners: reference place against code 21 (LSB)
      - at most 0.6
-     - 0.36
-     - 0.45
-     - 0.32
+     - 0.009
+     - 0.097
+     - 0.020
      - extracted pump, lock
    * - power: supply power in lock (mW)
      - at most 36
-     - 18.4
+     - 19.0
      -
      -
      - extracted pump, lock
    * - model_agreement: model against transistors after a one-LSB phase step in lock (percent of the step)
      - at most 20
-     - 11.21
-     - 13.51
-     - 9.86
+     - 14.28
+     - 17.24
+     - 12.63
      - extracted pump and model, lock
    * - logic_bench, logic_scenarios: failed self-checks, scenarios on the three corners' plants
      - 0, at least 5
@@ -306,9 +306,9 @@ settling and ripple, not random jitter.
      - schematic, retime
    * - pfdc_release_early, pfdc_release_late: PFD release after the arming edge (ns, project rows)
      - 0.9 to 1.1
-     - 1.012 to 1.015
-     - 0.996 to 0.999
-     - 1.015 to 1.017
+     - 1.030 to 1.031
+     - 1.011 to 1.012
+     - 1.035 to 1.036
      - schematic, pfdc
    * - pfdc_pairing_errors: wrong pairings over the coarse steps (project row)
      - 0
@@ -562,25 +562,25 @@ pump cells, because ngspice has no periodic noise analysis.
 Parameter                                              tt              slow            fast
 =====================================================  ==============  ==============  ==============
 lock band, lock vctrl (V)                              4, 0.802        6, 0.939        1, 0.977
-Kvco at lock (MHz/V)                                   119.9           109.4           115.4
-Kvco at 0.65 and 1.05 V (MHz/V)                        111.0, 121.5    111.6, 93.6     83.6, 115.9
-fast fraction of Kvco, slow time constant (ns)         0.885, 236.6    0.909, 165.9    0.860, 171.3
-vctrl node capacitance (pF)                            1.783           1.210           1.946
-Icp at icp_scale 3 (mA)                                1.206           0.951           1.517
-UP to DN mismatch (percent)                            +0.0001         -0.004          -0.001
-filter R with C1's channel, kit resistor alone (Ohm)   1816, 1600      2203, 1910      1508, 1340
-C1 (pF), C2 (pF), R3 (Ohm)                             200.8, 4.45,    186.8, 5.00,    213.4, 3.93,
+Kvco at lock (MHz/V)                                   120.0           107.7           114.3
+Kvco at 0.65 and 1.05 V (MHz/V)                        111.0, 121.7    111.5, 100.4    81.6, 115.5
+fast fraction of Kvco, slow time constant (ns)         0.885, 237.4    0.911, 153.4    0.863, 156.6
+vctrl node capacitance (pF)                            1.782           1.184           1.901
+Icp at icp_scale 3 (mA)                                1.209           0.955           1.521
+UP to DN mismatch (percent)                            +0.0000         -0.002          -0.000
+filter R with C1's channel, kit resistor alone (Ohm)   1816, 1600      2204, 1910      1508, 1340
+C1 (pF), C2 (pF), R3 (Ohm)                             200.8, 4.45,    186.5, 5.00,    213.3, 3.93,
                                                        4992            5943            4194
-PFD minimum pulse (ps)                                 207.0           271.5           161.4
-oscillator noise at 1 MHz (dBc/Hz), estimate           -113.0          -109.2          -101.4
-edge jitter of reference path and PFDs (fs), estimate  194             252             185
+PFD minimum pulse (ps)                                 207.0           271.3           161.5
+oscillator noise at 1 MHz (dBc/Hz), estimate           -117.9          -111.0          -107.6
+edge jitter of reference path and PFDs (fs), estimate  194             254             186
 icp_scale set by calibration                           3               5               3
-bandwidth (MHz)                                        7.36            7.79            7.25
-peaking (dB), phase margin (deg)                       1.18, 54.0      1.23, 52.6      1.18, 56.6
-unity gain (MHz)                                       4.17            4.39            4.19
-jitter 10 kHz to 100 MHz (ps rms), estimate            0.47            0.55            0.61
-of which oscillator, pump (ps rms)                     0.15, 0.44      0.23, 0.49      0.48, 0.37
-worst one-LSB step, error left after 0.5 us (ps)       5.66            5.45            4.96
+bandwidth (MHz)                                        7.38            7.78            7.22
+peaking (dB), phase margin (deg)                       1.18, 54.0      1.21, 52.9      1.18, 56.9
+unity gain (MHz)                                       4.18            4.38            4.19
+jitter 10 kHz to 100 MHz (ps rms), estimate            0.46            0.57            0.50
+of which oscillator, pump (ps rms)                     0.11, 0.44      0.26, 0.49      0.33, 0.37
+worst one-LSB step, error left after 0.5 us (ps)       5.64            5.45            4.96
 cycle slips over the steps                             0               0               0
 =====================================================  ==============  ==============  ==============
 
@@ -603,8 +603,8 @@ change of the coarse bit or a rise of enable. The table below gives its timing
 =================================================  ==============  ==============  ==============  ==========
 Figure                                             tt              slow            fast            Limit
 =================================================  ==============  ==============  ==============  ==========
-release after the arming edge (ns)                 1.012 to 1.015  0.996 to 0.999  1.015 to 1.017  0.9 to 1.1
-reference to release, reference 100 ps early (ns)  0.760           0.777           0.759
+release after the arming edge (ns)                 1.030 to 1.031  1.011 to 1.012  1.035 to 1.036  0.9 to 1.1
+reference to release, reference 100 ps early (ns)  0.745           0.763           0.740
 wrong pairings over the eight transitions          0               0               0               0
 =================================================  ==============  ==============  ==============  ==========
 
@@ -646,12 +646,12 @@ extracted layout).
 =====================================  ==========================================
 Parameter                              Value
 =====================================  ==========================================
-size                                   403.0 x 121.8 um (49,395 um2)
-extracted wiring capacitance           4,763 fF
+size                                   403.0 x 124.8 um (50,606 um2)
+extracted wiring capacitance           4,961 fF
 devices matched by LVS                 176 and 33 ports, 114 shorted dummies
 DRC                                    clean in the kit's KLayout deck and in
                                        Magic's full rules
-pump_window, tt / slow / fast          0.694 / 1.774 / 0.405 percent (limit 2.5)
+pump_window, tt / slow / fast          0.506 / 1.077 / 0.238 percent (limit 2.5)
 =====================================  ==========================================
 
 pump_window is the worst change of the UP and DN currents over cp 0.65 to
@@ -682,17 +682,17 @@ per LSB, taken from code 31 with the reference one LSB early. inl_lsb is the wor
 window ends, and spur_dbc is 20 log10(Kvco V1 / 2 fref) with V1 the 250 MHz
 component of vctrl over the measured cycle. The figures are given below
 (bench pump in the CI run named in section 5, extracted pump, other cells
-schematic). The ten mismatch samples at tt gave 0.152 to 0.241 LSB.
+schematic). The ten mismatch samples at tt gave 0.134 to 0.255 LSB.
 
 =====================================  ==============  ==============  ==============
 Figure                                 tt              slow            fast
 =====================================  ==============  ==============  ==============
-inl_lsb (worst code, window end)       0.218 (6,       0.225 (8,       0.257 (22,
-                                       0.65 V)         1.05 V)         0.65 V)
-spur_dbc (worst code, window end)      -59.69 (8,      -64.09 (8,      -57.61 (8,
+inl_lsb (worst code, window end)       0.195 (7,       0.265 (7,       0.244 (6,
+                                       1.05 V)         1.05 V)         0.65 V)
+spur_dbc (worst code, window end)      -59.38 (8,      -62.97 (8,      -57.49 (8,
                                        1.05 V)         1.05 V)         1.05 V)
-Kvco at 0.65 and 1.05 V (MHz/V)        111.0, 121.5    111.6, 93.6     83.6, 115.9
-CPU minutes                            11.8            11.4            12.9
+Kvco at 0.65 and 1.05 V (MHz/V)        111.0, 121.7    111.5, 100.4    81.6, 115.5
+CPU minutes                            11.7            11.2            12.2
 =====================================  ==============  ==============  ==============
 
 The first-cut pump (no cascodes, drivers inside the pump, commit f7d1371) gave
@@ -704,7 +704,11 @@ did not remove; its shape fits a parabola and a cubic in the code, as a
 difference between the UP and DN charge per unit of pulse width and a current
 that sags over long pulses would give. The pumps' pulses ripple cp on C2, and
 C2 at 4.4 pF instead of 3.5 took the INL at tt from 0.284 to 0.218 LSB, with
-the peaking held within 1.24 dB (doc/failures.rst 5.17).
+the peaking held within 1.24 dB (doc/failures.rst 5.17). The output switch units at W=6
+instead of W=3 keep the cascodes in saturation at the top of the window at
+1.71 V, and the charge that passes while a pump's main and dump switches
+conduct together grows with their width, which raised the INL at slow from
+0.225 to 0.265 LSB (doc/failures.rst 9.9, 9.10).
 
 .. image:: pump-inl-tt.png
 
@@ -758,9 +762,13 @@ Every block's design deck was run at tt and at four crossings of the
 specification's ranges: ss at 1.71 V and -40 C with high R and C, ff at
 1.71 V and 125 C with low R and C, ss at 1.71 V and 125 C with low R and C,
 and ff at 1.89 V and -40 C with high R and C (`make crossings` on commit
-364277c, schematic). doc/crossings.md holds every figure. Its runs read two
-versions of the netlists, which differ only in the bias cell, and the ten
-runs on the first version (vco and clockpath) do not contain that cell.
+364277c, schematic, with the PFDC deck run again on commit c8997af).
+doc/crossings.md holds every figure. Its runs read two versions of the
+netlists, which differ only in the bias cell, and the ten runs on the first
+version (vco and clockpath) do not contain that cell. The PFDC deck first
+missed its release window at ss_cold and ss_lowrc (1.107 and 1.105 ns),
+because its phase sources still followed div2 by the old flop's 100 ps
+without the phase buffer, and it passes with 150 ps (doc/failures.rst 9.13).
 The figures that the crossings set are given below.
 
 ===========================================  ===========  =======================
@@ -774,6 +782,7 @@ start-up at band 0 and 7, 1.71 and 1.89 V    every case   every case
 UP to DN, 8 and 16 cells, cp 0.45 to 1.25 V  3 percent    0.49; 2.66 (ff_hot)
 PFD minimum pulse in the pump deck (ps)                   223; 175 to 288
 Phi0 to Phi180 (ps)                          2000 +/- 12  2000 at every run
+PFDC release after the arming edge (ns)      0.9 to 1.1   1.013; 0.981 (ff_highrc) to 1.057 (ss_cold)
 ===========================================  ===========  =======================
 
 Three of the four cases that stood open are designed out. Eight of the
@@ -792,25 +801,20 @@ withdrawn (9.3, 9.11).
 13. Open items
 ==============
 
-The lock run ends +0.36, +0.45 and +0.32 LSB from its code-21 place at tt,
-slow and fast (limit 0.6). Most of the part beyond the pump bench's own
-offset of code 21 is the PFDs' DN rising about 35 ps late on the divider's
-slow Phi edges. A larger div4 output stage took the position to +0.19 and
-+0.17 LSB at tt and fast, but made the PFDC latch a pairing error at slow,
-because arm and the strobe are timed from the div2 pin to match the old
-output stage (doc/failures.rst 5.18). A faster Phi edge needs those paths
-moved with it.
+The calibration presets are fractions of vdd and sit 5 percent low at 1.71
+V, the one crossing case still open (section 12, doc/failures.rst 9.3). Its
+first attempt, a bandgap-fed ladder, held the presets but raised the jitter
+estimate to 3.12 ps at tt through the reference's white noise (9.11). On the
+current plants the logic bench's kvco_high case at slow calibrates to 1.028
+of nominal, so the bench lists no miss (7.6).
 
-CI took 73 minutes of wall time and 415 CPU minutes on 8 cores (section 5).
-The lock bench took 50.7, 45.3 and 53.1 CPU minutes at tt, slow and fast
-against its budget of 50 (doc/failures.rst 6.24). A 2-core machine would need
-about 210 minutes for the same run, against CI's 120.
-
-Four cases of the crossings are open (section 12). Inside the lock window
-adjacent bands leave gaps of up to 7.9 MHz at slow (doc/failures.rst 1.8).
-In the kvco_high case on the slow corner's plant the calibration
-sets the loop gain to 0.935 of nominal against its 6 percent target (logic
-bench, a listed miss, 7.6). The top level is shown from full supply with
-rst_n low, not from a supply ramp (11.1). Each item is recorded in
+CI took 72 minutes of wall time and 420 CPU minutes on 8 cores
+(section 5). The lock bench took 48.7, 45.6 and 51.4 CPU minutes at tt, slow
+and fast against its budget of 50 (doc/failures.rst 6.24). The lock at code
+21 now ends within 0.10 LSB of its place at every corner, but its hold wander
+at slow rose from 2.1 to 3.9 ps with the phase buffers (limit 12), which was
+not looked into. Inside the lock window adjacent bands leave gaps of up to
+7.9 MHz at slow (1.8). The top level is shown from full supply with rst_n
+low, not from a supply ramp (11.1). Each item is recorded in
 doc/failures.rst. The device counts of section 6 are read from the netlists
 that `make netlists` builds.

@@ -270,9 +270,9 @@ until then.
        logic scenario stops at its 20th failed check. CI aims at 75 minutes
        on 8 cores.
      - CI's printed wall time, CPU minutes and cores, recorded in the README
-       with the CPU minutes that every bench prints (73 minutes and 415 CPU
-       minutes on 8 cores on commit 0907e43); the lock bench is still over
-       its 50 CPU minutes at tt and fast (doc/failures.rst 6.24)
+       with the CPU minutes that every bench prints (72 minutes and 420 CPU
+       minutes on 8 cores on commit 364277c); the lock bench is still over
+       its 50 CPU minutes at fast (doc/failures.rst 6.24)
    * - V2
      - model_agreement compared a start from enable (PFDC arming, the pump's
        first pulses after idle), and the model was given the oscillator's
@@ -328,7 +328,8 @@ until then.
        load, and the PFDC takes div2 through a buffer of its own, so arm and
        the strobe move with the phase edges.
      - lock bench rows lock_position_typical and lock_position_corners
-       (position within 0.08 LSB at every corner, doc/failures.rst 5.19);
+       (0.009, 0.097 and 0.020 LSB at tt, slow and fast in the CI run on
+       commit 364277c, doc/failures.rst 5.19);
        pfdc rows at every corner, with a case of a late reference at enable
    * - V6
      - A spread profile of each instance's own breaks deskew between

@@ -780,6 +780,9 @@ its fix, block by block. A failure whose fix is still open says so.
    Search runs that read the frequency over 24 to 32 ns instead of 32 to 40
    would save about 2 CPU minutes a corner, just after the peak of the
    oscillator's start-up at tt and slow (6.18); this has not been run.
+   In the CI run on commit 364277c, with the phase buffers of 5.19, the bench
+   took 48.7, 45.6 and 51.4 CPU minutes (closed run 36.9, 35.8 and 38.8), so
+   fast is still over.
 
 7. Logic
 ========
@@ -1243,7 +1246,7 @@ its fix, block by block. A failure whose fix is still open says so.
    t125 from its start-up level from 300 ns after each edge of a 5 percent
    supply step.
 
-   ===================================  =========  =========  =========  =========  =========  =========  ==
+   ===================================  =========  =========  =========  =========  =========  =========  =========
    Figure                               tt         slow       fast       ss_cold    ff_hot     ss_lowrc   ff_highrc
    ===================================  =========  =========  =========  =========  =========  =========  =========
    preset sel 3, before (V)             0.850      0.808      0.892      0.807      0.807      0.808      0.892

@@ -20,28 +20,28 @@ minrot is a phase-rotating integer-N LC charge-pump PLL in SKY130 that clocks th
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 0907e43 with an empty HOME (8 cores). The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, the oscillator's tuning in its fast and slow parts included, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 364277c with an empty HOME (8 cores). The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, the oscillator's tuning in its fast and slow parts included, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
 
 | Row | Figure | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|---|
 | band_low | lowest frequency in the window (GHz) | at most 1.95 | 1.816 | 1.709 | 1.920 | schematic, vco |
 | band_high | highest frequency in the window (GHz) | at least 2.05 | 2.202 | 2.081 | 2.290 | schematic, vco |
 | band_overlap | smallest overlap of adjacent bands (MHz) | at least 10 | 38.1 | 20.6 | 44.2 | schematic, vco |
-| bandwidth_low, bandwidth_high | closed-loop bandwidth (MHz) | 5 to 12 | 7.36 | 7.79 | 7.25 | model, model |
-| peaking | closed-loop peaking (dB) | at most 1.5 | 1.18 | 1.23 | 1.18 | model, model |
-| jitter | integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 | 0.47 | 0.55 | 0.61 | model, model |
-| jitter_stretch | the same, stretch row | at most 1.0 | 0.47 | 0.55 | 0.61 | model, model |
-| step_settling | error left 0.5 us after a one-LSB step, worst of 64 and the shifted coarse steps (ps) | at most 12 | 5.66 | 5.45 | 4.96 | model, model |
+| bandwidth_low, bandwidth_high | closed-loop bandwidth (MHz) | 5 to 12 | 7.38 | 7.78 | 7.22 | model, model |
+| peaking | closed-loop peaking (dB) | at most 1.5 | 1.18 | 1.21 | 1.18 | model, model |
+| jitter | integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 | 0.46 | 0.57 | 0.50 | model, model |
+| jitter_stretch | the same, stretch row | at most 1.0 | 0.46 | 0.57 | 0.50 | model, model |
+| step_settling | error left 0.5 us after a one-LSB step, worst of 64 and the shifted coarse steps (ps) | at most 12 | 5.64 | 5.45 | 4.96 | model, model |
 | step_slips | cycle slips over the steps | 0 | 0 | 0 | 0 | model, model |
-| reference_spur | 250 MHz spur from the pump current through the filter and Kvco, worst code (dBc) | at most -40 | -59.69 | -64.09 | -57.61 | extracted pump, pump |
-| rotation_inl | end-point INL over the 32 codes, worst of both window ends (LSB) | at most 0.6 | 0.218 | 0.225 | 0.257 | extracted pump, pump |
-| rotation_inl_mismatch | the same over ten mismatch samples at tt (LSB) | at most 0.6 | 0.152 to 0.241 | | | extracted pump, pump |
-| rotation_inl_stretch | the same, stretch row (LSB) | at most 0.3 | 0.218 | 0.225 | 0.257 | extracted pump, pump |
-| pump_window (signoff/pump.toml) | change of the UP and DN currents over cp 0.65 to 1.05 V (percent) | at most 2.5 | 0.69 | 1.77 | 0.40 | extracted pump, pump_alone |
-| lock_typical, lock_corners | peak-to-peak reference-to-Phi0 offset, last 100 ns (ps) | at most 12 | 1.00 | 2.14 | 3.15 | extracted pump, lock |
-| lock_position_typical, lock_position_corners | reference place against code 21 (LSB) | at most 0.6 | 0.36 | 0.45 | 0.32 | extracted pump, lock |
-| power | supply power in lock (mW) | at most 36 | 18.4 | | | extracted pump, lock |
-| model_agreement | model against transistors after a one-LSB phase step in lock (percent of the step) | at most 20 | 11.21 | 13.51 | 9.86 | extracted pump and model, lock |
+| reference_spur | 250 MHz spur from the pump current through the filter and Kvco, worst code (dBc) | at most -40 | -59.38 | -62.97 | -57.49 | extracted pump, pump |
+| rotation_inl | end-point INL over the 32 codes, worst of both window ends (LSB) | at most 0.6 | 0.195 | 0.265 | 0.244 | extracted pump, pump |
+| rotation_inl_mismatch | the same over ten mismatch samples at tt (LSB) | at most 0.6 | 0.134 to 0.255 | | | extracted pump, pump |
+| rotation_inl_stretch | the same, stretch row (LSB) | at most 0.3 | 0.195 | 0.265 | 0.244 | extracted pump, pump |
+| pump_window (signoff/pump.toml) | change of the UP and DN currents over cp 0.65 to 1.05 V (percent) | at most 2.5 | 0.51 | 1.08 | 0.24 | extracted pump, pump_alone |
+| lock_typical, lock_corners | peak-to-peak reference-to-Phi0 offset, last 100 ns (ps) | at most 12 | 1.42 | 3.90 | 3.72 | extracted pump, lock |
+| lock_position_typical, lock_position_corners | reference place against code 21 (LSB) | at most 0.6 | 0.009 | 0.097 | 0.020 | extracted pump, lock |
+| power | supply power in lock (mW) | at most 36 | 19.0 | | | extracted pump, lock |
+| model_agreement | model against transistors after a one-LSB phase step in lock (percent of the step) | at most 20 | 14.28 | 17.24 | 12.63 | extracted pump and model, lock |
 | logic_bench, logic_scenarios | failed self-checks, scenarios run on the three corners' plants | 0, at least 5 | 0, 27 | | | RTL, logic |
 | logic_reset | outputs unknown after reset | 0 | 0 | | | RTL, reset |
 | flow_derate | on-chip variation derate, early and late (percent) | at least 5 | 5 | | | routed logic, flow |
@@ -49,11 +49,11 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone of commit
 | flow_setup_fast, flow_hold_fast | setup and hold slack at the fast corner (ns) | at least 0 | 2.705, 0.123 | | | routed logic, flow |
 | flow_routing | detailed-route violations | 0 | 0 | | | routed logic, flow |
 | retime_torn_codes, retime_glitches (project rows) | torn codes, glitches over the coarse and fine steps | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, retime |
-| pfdc_release_early, pfdc_release_late (project rows) | PFD release after the arming edge (ns) | 0.9 to 1.1 | 1.012 to 1.015 | 0.996 to 0.999 | 1.015 to 1.017 | schematic, pfdc |
+| pfdc_release_early, pfdc_release_late (project rows) | PFD release after the arming edge (ns) | 0.9 to 1.1 | 1.030 to 1.031 | 1.011 to 1.012 | 1.035 to 1.036 | schematic, pfdc |
 | pfdc_pairing_errors (project row) | wrong pairings over the four coarse steps, reference 100 ps either side | 0 | 0 | 0 | 0 | schematic, pfdc |
 | clkdiv4_division, clkdiv4_phase (project rows) | mid-cycle samples over twenty input cycles with a wrong division, with a wrong phase output | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, clkdiv4 |
 
-The pump is drawn in Magic (`layout/pump.tcl`): sixteen cascoded unit cells and the replica in one common-centroid row with dummy columns at its ends and dummy rows above and below each source row, 403.0 x 121.8 um, DRC-clean in the kit's KLayout deck and in Magic's full rules and matched by LVS under `signoff run signoff/pump.toml`. The INL against code at tt, before (first-cut pump on the schematic, commit f7d1371) and after (the CI run on commit 00f221d, whose pump figures the CI run named above repeats to the last digit), is shown below.
+The pump is drawn in Magic (`layout/pump.tcl`): sixteen cascoded unit cells and the replica in one common-centroid row with dummy columns at its ends and dummy rows above and below each source row, 403.0 x 124.8 um, DRC-clean in the kit's KLayout deck and in Magic's full rules and matched by LVS under `signoff run signoff/pump.toml`. The INL against code at tt, before (first-cut pump on the schematic, commit f7d1371) and after (the drawn pump with W=6 switch units, bench pump at tt in the CI run named above), is shown below.
 
 ![Layout of the pump](doc/pump-layout.png)
 
@@ -67,31 +67,31 @@ Each div4 output flop drives a two-stage buffer whose last stage is refbuf's out
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lock band, lock vctrl on the lock deck (V) | 4, 0.821 | 6, 0.961 | 1, 0.992 |
-| Kvco at 0.65 and 1.05 V (MHz/V) | 111, 121 | 112, 94 | 84, 116 |
-| Kvco at lock, DC (MHz/V), model bench | 119.9 | 109.4 | 115.4 |
-| fast fraction of the tuning, slow time constant (ns), model bench | 0.885, 237 | 0.909, 166 | 0.860, 171 |
-| the same, lock bench's own step run | 0.885, 228 | 0.894, 198 | 0.862, 166 |
-| vctrl node capacitance (pF) | 1.78 | 1.21 | 1.95 |
-| icp_scale set by the model's calibration, Icp there (mA) | 3, 1.21 | 5, 1.13 | 3, 1.52 |
-| phase margin (deg), unity gain (MHz) | 54.0, 4.17 | 52.6, 4.39 | 56.6, 4.19 |
-| jitter of oscillator and pumps, estimate (ps rms) | 0.15, 0.44 | 0.23, 0.49 | 0.48, 0.37 |
+| lock band, lock vctrl on the lock deck (V) | 4, 0.821 | 6, 0.980 | 1, 1.021 |
+| Kvco at 0.65 and 1.05 V (MHz/V) | 111, 121 | 112, 93 | 84, 116 |
+| Kvco at lock, DC (MHz/V), model bench | 120.0 | 107.7 | 114.3 |
+| fast fraction of the tuning, slow time constant (ns), model bench | 0.885, 237 | 0.911, 153 | 0.863, 157 |
+| the same, lock bench's own step run | 0.890, 216 | 0.910, 149 | 0.884, 112 |
+| vctrl node capacitance (pF) | 1.78 | 1.18 | 1.90 |
+| icp_scale set by the model's calibration, Icp there (mA) | 3, 1.21 | 5, 1.14 | 3, 1.52 |
+| phase margin (deg), unity gain (MHz) | 54.0, 4.18 | 52.9, 4.38 | 56.9, 4.19 |
+| jitter of oscillator and pumps, estimate (ps rms) | 0.11, 0.44 | 0.26, 0.49 | 0.33, 0.37 |
 
-The CPU minutes of each bench in that run are listed below. CI took 73 minutes of wall time and 415 CPU minutes on 8 cores (exit 0, SIGNOFF PASS for minrot and for the drawn pump, with the four crossing cases of `signoff/pending` printed as open project items). The longest run is the lock bench at fast (53.1 CPU minutes). The three lock corners, started first beside the flow, end the rows at 54 minutes; the faults take 16 more, most of it the filter fault's three model runs, and the drawn pump's own configuration about 2. The lock bench is over its budget of 50 CPU minutes a corner at tt and fast (doc/failures.rst 6.24), and every other bench is within architecture section 9. The flow came down from 65.3 to 18.2 CPU minutes with one free site beside each cell and more of met1 and met2 held back from global routing (7.9). A 2-core machine would need about 210 minutes for the same run; no 2-core run has been made.
+The CPU minutes of each bench in that run are listed below. CI took 72 minutes of wall time and 420 CPU minutes on 8 cores (exit 0, SIGNOFF PASS for minrot and for the drawn pump, with the one crossing case of `signoff/pending` printed as an open project item). The longest run is the lock bench at fast (51.4 CPU minutes). The three lock corners, started first beside the flow, end the rows at 52 minutes; the faults take 16 more, most of it the filter fault's three model runs, and the drawn pump's own configuration about 4. The lock bench is over its budget of 50 CPU minutes a corner at fast (doc/failures.rst 6.24), and every other bench is within architecture section 9. The pfdc bench takes about 5 CPU minutes a corner since it runs with a 10 ps step (5.19). A 2-core machine would need about 210 minutes for the same run; no 2-core run has been made.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| vco | 3.6 | 3.4 | 3.4 |
-| retime | 3.2 | 9.5 | 3.2 |
-| pfdc | 1.6 | 1.8 | 2.5 |
-| clkdiv4 | 0.1 | 0.1 | 0.1 |
-| model | 6.9 | 6.3 | 7.6 |
-| pump (ten samples at tt) | 11.7 (10.5 to 12.0) | 11.4 | 12.9 |
-| lock (closed run alone) | 50.7 (39.1) | 45.3 (35.3) | 53.1 (40.0) |
+| vco | 3.9 | 3.4 | 4.0 |
+| retime | 4.0 | 10.7 | 4.0 |
+| pfdc | 5.3 | 5.0 | 5.3 |
+| clkdiv4 | 0.2 | 0.1 | 0.1 |
+| model | 6.4 | 6.8 | 9.3 |
+| pump (ten samples at tt) | 11.7 (9.8 to 11.2) | 11.2 | 12.2 |
+| lock (closed run alone) | 48.7 (36.9) | 45.6 (35.8) | 51.4 (38.8) |
 | logic, reset | 1.2, under 0.1 | | |
-| flow (no corner) | 18.2 | | |
+| flow (no corner) | 17.2 | | |
 
-The closed-loop run takes over the 30 minutes that the specification allows for a run on transistors at every corner (35.3 to 40.0 CPU minutes for the closed run alone in the CI run named above). The specification's two-run scheme would keep cml2cmos and clkbuf on transistors at 2 GHz and save little, so the whole loop stays on transistors at every corner (architecture section 9).
+The closed-loop run takes over the 30 minutes that the specification allows for a run on transistors at every corner (35.8 to 38.8 CPU minutes for the closed run alone in the CI run named above). The specification's two-run scheme would keep cml2cmos and clkbuf on transistors at 2 GHz and save little, so the whole loop stays on transistors at every corner (architecture section 9).
 
 ## Running it
 
