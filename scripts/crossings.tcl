@@ -40,6 +40,7 @@ variable decks {
     lpf          benches/blocks/lpf.sp
     pfdc         benches/blocks/pfdc.sp
     bias         benches/blocks/bias.sp
+    presets      benches/blocks/presets.sp
 }
 
 # ---- limits -------------------------------------------------------------------
@@ -79,6 +80,8 @@ variable limits {
     bias         startup_ibias_ua          ratio  {ibias_ua 0.9 1.1}  {deck, bias starts on a supply ramp}
     bias         tail_loop_pm_deg          min    45                  {deck, oscillator tail share stable}
     bias         tail_loop_gain_margin_db  min    10                  {deck, oscillator tail share stable}
+    presets      preset_shift_max_mv       max    20                  {design review L6, presets follow the lock voltage over supply within a tenth of the 0.2 V step}
+    presets      oscillation_failures      max    0                   {deck, every run oscillates}
 }
 
 # ---- options ------------------------------------------------------------------
