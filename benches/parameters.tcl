@@ -1349,29 +1349,36 @@ proc parameters::hop_delays {from to} {
 
 # PFDC release after its arming edge, after enable (coarse 0, arming edge
 # Phi180) and after a coarse change (coarse 1, arming edge Phi0). The
-# monitor is masked (watch low), so only these two releases occur.
+# monitor is masked (watch low), so only these two releases occur. Phi0 and
+# Phi180 come from div4 on the div2 edges, through its phase buffers, as in
+# the sign-off pfdc bench (benches/pfdc.sp): its divider state and its
+# timeline of enable at 2.2 ns and the coarse step at 7.8 ns, with the
+# reference 0.625 ns after Phi0.
 proc parameters::pfdc_release {} {
     set lines {}
     lappend lines "vsup     vdd      0        {vdd}"
-    lappend lines "vdiv2    div2src  0        pulse(0 {vdd} 1n 60p 60p 0.44n 1n)"
-    lappend lines "vphi0    phi0src  0        pulse(0 {vdd} 1.1n 60p 60p 1.9n 4n)"
-    lappend lines "vphi180  phi180src 0       pulse({vdd} 0 1.1n 60p 60p 1.9n 4n)"
-    lappend lines "vref     refsrc   0        pulse(0 {vdd} 1.725n 60p 60p 1.9n 4n)"
-    lappend lines "venable  ensrc    0        pulse(0 {vdd} 2.27n 60p 60p 1 2)"
-    lappend lines "vcoarse  cosrc    0        pulse(0 {vdd} 10.5n 60p 60p 1 2)"
+    lappend lines "vdiv2    div2src  0        pulse(0 {vdd} 0.47n 60p 60p 0.44n 1n)"
+    lappend lines "vref     refsrc   0        pulse(0 {vdd} 1.245n 60p 60p 1.94n 4n)"
+    lappend lines "venable  ensrc    0        pulse(0 {vdd} 2.17n 60p 60p 1 2)"
+    lappend lines "vcoarse  cosrc    0        pulse(0 {vdd} 7.77n 60p 60p 1 2)"
     lappend lines "vwatch   watch    0        0"
-    foreach {source net} {div2src div2 phi0src phi0 phi180src phi180 refsrc ref ensrc enable cosrc coarse} {
-        lappend lines [format "r%-7s %-8s %-8s 100" $net $source $net]
+    foreach {source net value} {div2src div2 100 refsrc ref 100 ensrc enable 1k cosrc coarse 1k} {
+        lappend lines [format "r%-7s %-8s %-8s %s" $net $source $net $value]
     }
+    lappend lines [instance xdiv4 div4 {clk div2 phi0 phi0 phi180 phi180 vdd vdd vss 0}]
     lappend lines [instance xpfdp pfd {ref ref fb phi0 arm arm up upp upb upbp dn dnp dnb dnbp vdd vdd vss 0}]
     lappend lines [instance xpfdq pfd {ref ref fb phi180 arm arm up upq upb upbq dn dnq dnb dnbq vdd vdd vss 0}]
     lappend lines [instance xdut pfdc {phi0 phi0 phi180 phi180 div2 div2 coarse coarse enable enable watch watch
         upp upp dnp dnp upq upq dnq dnq arm arm strobe strobe pair_error pair_error vdd vdd vss 0}]
-    lappend lines "* one pump switch on each detector output, retime strobe inputs and the logic input, estimated"
-    foreach net {upp upbp dnp dnbp upq upbq dnq dnbq strobe} { lappend lines [format "c%-7s %-8s 0        20f" $net $net] }
-    lappend lines "cerror   pair_error 0      5f"
+    lappend lines "* loads of the sign-off pfdc bench: wires as in the core, the pump driver"
+    lappend lines "* inputs, the retime strobe inverter and one logic input, estimated"
+    foreach {net load} {div2 8f phi0 12f phi180 12f ref 18f arm 9f strobe 13f pair_error 5f
+        upp 16f upbp 16f dnp 16f dnbp 16f upq 16f upbq 16f dnq 16f dnbq 16f} {
+        lappend lines [format "c%-7s %-8s 0        %s" $net $net $load]
+    }
+    lappend lines ".ic v(xdiv4.a)={vdd} v(xdiv4.b)=0 v(xdiv4.an)=0 v(xdiv4.bn)={vdd} v(phi0)=0 v(phi180)={vdd}"
     lappend lines ".options method=trap"
-    lappend lines ".control" "tran 5p 20n 0 10p"
+    lappend lines ".control" "tran 5p 22.5n 0 10p"
     lappend lines "wrdata pfdc_release.dat v(phi0) v(phi180) v(coarse) v(arm)"
     lappend lines "quit" ".endc"
     run pfdc_release [join $lines \n]
