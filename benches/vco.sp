@@ -4,9 +4,10 @@ vco bench, band table, Kvco and vctrl capacitance
 * ------------------------------------------------------------------------------
 .include $ROOT/spice/coil.spice
 .options method=trap
+.param supply_run = {vdd}
 
 * ---- supply, coil and centre-tap ammeter -------------------------------------
-vsup    vdd      0        {vdd}
+vsup    vdd      0        {supply_run}
 vtail   vdd      ct       0
 xcoil   tankp    tankn    ct       0        coil
 
@@ -35,8 +36,11 @@ vtune   csrc     0        0.85
 vstep   cstep    csrc     pulse(0 20m 24n 50p 50p 1 2)
 rctrl   cstep    vctrl    1k
 
-* A small offset on the tank starts the oscillation at once.
-.ic v(tankp)={vdd+0.02} v(tankn)={vdd-0.02}
+* A small offset on the tank starts the oscillation at once. It is written from
+* the run's supply: an offset from another supply starts the tank off its
+* common mode, which the coupling capacitors carry onto the varactor nodes,
+* and the frequency read at 12 to 22 ns moves by about 9 MHz per 90 mV.
+.ic v(tankp)={supply_run+0.02} v(tankn)={supply_run-0.02}
 
 .control
 set num_threads=1
@@ -245,7 +249,9 @@ if lock_band >= 0
   destroy all
 
 * ---- pushing at the lock point, supply 5 % either way ------------------------
-* The band bits follow the supply, as the logic's outputs do.
+* The band bits follow the supply, as the logic's outputs do. Each supply is
+* set as the deck's parameter and the deck reset, so the tank's start follows
+* it; a reset drops every alter, so vctrl is set again.
   let f_push = vector(2)
   let k = 0
   while k < 2
@@ -253,7 +259,9 @@ if lock_band >= 0
     let level0 = bit0 * vpush
     let level1 = bit1 * vpush
     let level2 = bit2 * vpush
-    alter vsup dc = $&vpush
+    alterparam supply_run = $&vpush
+    reset
+    alter vtune dc = $&v_lock
     alter vband0 dc = $&level0
     alter vband1 dc = $&level1
     alter vband2 dc = $&level2
@@ -275,7 +283,7 @@ if lock_band >= 0
   end
   let pushing_mhz_per_v = (f_push[1] - f_push[0]) / (0.1 * vsupply) / 1e6
   echo pushing_mhz_per_v = $&pushing_mhz_per_v
-  alter vsup dc = $&vsupply
+  alterparam supply_run = $&vsupply
 end
 
 * ---- judged figures ----------------------------------------------------------
