@@ -4,9 +4,12 @@ vco start-up and swing at the band extremes over supply and temperature
 * ------------------------------------------------------------------------------
 .include $ROOT/spice/coil.spice
 .options method=trap
+.param supply_run = {vdd}
+.param tune = 0.45
+.param high_band = 0
 
 * ---- supply, coil and centre-tap ammeter -------------------------------------
-vsup    vdd      0        {vdd}
+vsup    vdd      0        {supply_run}
 vtail   vdd      ct       0
 xcoil   tankp    tankn    ct       0        coil
 
@@ -19,8 +22,8 @@ cfabric clk_out  0        200f
 cdiv    div      0        10f
 
 * ---- bias cell with the pump as its load, icp_scale 3, preset 3, cp held -----
-vk0     icp_scale0 0      {vdd}
-vk1     icp_scale1 0      {vdd}
+vk0     icp_scale0 0      {supply_run}
+vk1     icp_scale1 0      {supply_run}
 vk2     icp_scale2 0      0
 vcp     cp       0        0.85
 xb      icp_scale0 icp_scale1 icp_scale2 ibiasb ibp ibn vrep cp vmid icp_scale0 icp_scale1
@@ -30,17 +33,18 @@ xp      vdd 0 0 vdd 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 vibias  ibiasb   ibias    0
 
 * ---- band bits and vctrl through source resistors ----------------------------
-vband0  bsrc0    0        0
-vband1  bsrc1    0        0
-vband2  bsrc2    0        0
+vband0  bsrc0    0        {high_band*supply_run}
+vband1  bsrc1    0        {high_band*supply_run}
+vband2  bsrc2    0        {high_band*supply_run}
 rband0  bsrc0    band0    1k
 rband1  bsrc1    band1    1k
 rband2  bsrc2    band2    1k
-vtune   csrc     0        0.45
+vtune   csrc     0        {tune}
 rctrl   csrc     vctrl    1k
 
-* A small offset on the tank starts the oscillation at once.
-.ic v(tankp)={vdd+0.02} v(tankn)={vdd-0.02}
+* A small offset on the tank starts the oscillation at once, written from the
+* run's own supply so that the tank starts on its common mode (benches/vco.sp).
+.ic v(tankp)={supply_run+0.02} v(tankn)={supply_run-0.02}
 
 .control
 set num_threads=1
@@ -59,23 +63,22 @@ let temperatures[1] = 125
 let failures = 0
 let case = 0
 
+* Supply, band and vctrl are the deck's parameters, set before a reset of the
+* deck, so the tank's start follows the supply; the temperature is set after
+* the reset.
 let band_case = 0
 while band_case < 2
   let tune = 0.45 + 0.8 * band_case
-  alter vtune dc = $&tune
   let s = 0
   while s < 2
     let supply = supplies[$&s]
-    alter vsup dc = $&supply
-    alter vk0 dc = $&supply
-    alter vk1 dc = $&supply
-    let level = supply * band_case
-    alter vband0 dc = $&level
-    alter vband1 dc = $&level
-    alter vband2 dc = $&level
     let t = 0
     while t < 2
       let temperature = temperatures[$&t]
+      alterparam supply_run = $&supply
+      alterparam high_band = $&band_case
+      alterparam tune = $&tune
+      reset
       option temp = $&temperature
 
 * ---- one case ----------------------------------------------------------------
