@@ -762,7 +762,9 @@ Every block's design deck was run at tt and at four crossings of the
 specification's ranges: ss at 1.71 V and -40 C with high R and C, ff at
 1.71 V and 125 C with low R and C, ss at 1.71 V and 125 C with low R and C,
 and ff at 1.89 V and -40 C with high R and C (`make crossings` on commit
-364277c, schematic, with the PFDC deck run again on commit c8997af).
+364277c, schematic, with the PFDC deck run again on commit c8997af, the
+oscillator and start-up decks on commits c622925 and 19eb6ff, and the
+presets deck on commit 236ccf1).
 doc/crossings.md holds every figure. Its runs read two versions of the
 netlists, which differ only in the bias cell, and the ten runs on the first
 version (vco and clockpath) do not contain that cell. The PFDC deck first
@@ -783,30 +785,32 @@ UP to DN, 8 and 16 cells, cp 0.45 to 1.25 V  3 percent    0.49; 2.66 (ff_hot)
 PFD minimum pulse in the pump deck (ps)                   223; 175 to 288
 Phi0 to Phi180 (ps)                          2000 +/- 12  2000 at every run
 PFDC release after the arming edge (ns)      0.9 to 1.1   1.013; 0.981 (ff_highrc) to 1.057 (ss_cold)
+presets' shift over 1.71 to 1.89 V (mV)      20           13.9; 18.2 (ss_cold)
 ===========================================  ===========  =======================
 
-Three of the four cases that stood open are designed out. Eight of the
-oscillator's ten bias units come from a V/R share of the ladder's t115 tap,
-so its current no longer follows the beta multiplier's 1/R squared (63 to
-157 uA before, doc/failures.rst 9.1). The pump's output switch units are
-W=6 instead of W=3, which leaves the cascodes in saturation at the top of
-the window at 1.71 V (9.2, 9.10). The pump deck drives the switches with
-each corner's own minimum PFD pulse, which it measures in a PFD run of its
-own (9.7). The fourth case stands open in signoff/pending: the calibration
-presets are fractions of vdd and sit 5 percent low at 1.71 V. A bandgap-fed
-ladder held them within 3.6 mV at every corner and crossing, but its white
-noise raised the model's jitter estimate to 3.12 ps at tt, and it was
-withdrawn (9.3, 9.11).
+The four cases that stood open are closed. Eight of the oscillator's ten
+bias units come from a V/R share of the ladder's t115 tap, so its current
+no longer follows the beta multiplier's 1/R squared (63 to 157 uA before,
+doc/failures.rst 9.1). The pump's output switch units are W=6 instead of
+W=3, which leaves the cascodes in saturation at the top of the window at
+1.71 V (9.2, 9.10). The pump deck drives the switches with each corner's
+own minimum PFD pulse, which it measures in a PFD run of its own (9.7). The
+calibration presets are fractions of vdd, and so are the oscillator's
+varactor bias levels, so the lock voltage moves with the supply by 6.7
+percent and the presets by 5: the presets deck (benches/blocks/presets.sp,
+make crossings on commit 236ccf1) finds the frequency at each preset within
+18.2 mV of vctrl of its 1.8 V value from 1.71 to 1.89 V, where levels fixed
+in volts would leave about 54 mV (9.3). A bandgap-fed ladder, tried first,
+fixed the presets in volts and raised the jitter estimate to 3.12 ps at tt
+through its white noise (9.11).
 
 13. Open items
 ==============
 
-The calibration presets are fractions of vdd and sit 5 percent low at 1.71
-V, the one crossing case still open (section 12, doc/failures.rst 9.3). Its
-first attempt, a bandgap-fed ladder, held the presets but raised the jitter
-estimate to 3.12 ps at tt through the reference's white noise (9.11). On the
-current plants the logic bench's kvco_high case at slow calibrates to 1.028
-of nominal, so the bench lists no miss (7.6).
+Nothing of the specification is open. The presets and the varactor levels
+share the supply as their reference; when the oscillator's varactor ladder
+moves to a quiet reference (design review L5), the presets must move with
+it, and the presets deck shows it if they part (doc/failures.rst 9.3).
 
 CI took 72 minutes of wall time and 420 CPU minutes on 8 cores
 (section 5). The lock bench took 48.7, 45.6 and 51.4 CPU minutes at tt, slow

@@ -212,7 +212,10 @@ what stood between that loop and the rest of the specification.
        pushed by -130 to -170 MHz/V of supply, which no row sees.
      - low
      - The oscillator bench prints its pushing. The ladder moves to a quiet
-       reference when the oscillator is next changed.
+       reference when the oscillator is next changed. The bench first read
+       -156 to -177 MHz/V from tanks started off their common mode; started
+       on it, the pushing is -65 to -73 MHz/V at tt and the crossings
+       (doc/failures.rst 1.9). The presets must move with the ladder (9.3).
      - vco bench prints pushing_mhz_per_v (no row); the ladder is not moved
        yet
    * - L6
@@ -305,18 +308,21 @@ until then.
        tail, shared pump output switch at 1.71 V, presets at 1.71 V, pump deck
        edges at ss).
      - medium
-     - Three cases are designed out. Eight of the oscillator's ten
-       reference units come from a V/R share of the t115 tap
-       (doc/failures.rst 9.1, 9.12). The pump's output switch units are
-       W=6, with the replica's unit and the UP drivers sized to match (9.2,
-       9.10). The pump design deck takes each corner's own minimum PFD pulse
-       from a PFD run of its own (9.7). The presets stay a fraction of vdd:
-       a bandgap-fed ladder held them over supply but raised the jitter
-       estimate to 3.12 ps, and was withdrawn after one attempt (9.3, 9.11).
+     - All four are closed. Eight of the oscillator's ten reference units
+       come from a V/R share of the t115 tap (doc/failures.rst 9.1, 9.12).
+       The pump's output switch units are W=6, with the replica's unit and
+       the UP drivers sized to match (9.2, 9.10). The pump design deck takes
+       each corner's own minimum PFD pulse from a PFD run of its own (9.7).
+       The presets stay a fraction of vdd, because the oscillator's varactor
+       levels are one too and the lock voltage moves 6.7 percent with the
+       supply: the presets follow it within 18.2 mV, where levels fixed in
+       volts would leave about 54 mV. A bandgap-fed ladder, tried first,
+       fixed them in volts and raised the jitter estimate to 3.12 ps (9.3,
+       9.11).
      - make crossings on the final design (doc/crossings.md); the bias
        deck's tail-loop margins and the start-up deck on the bias cell's own
-       ibias at every corner and crossing; the model, pump and lock benches
-       in CI; the preset case stands in signoff/pending
+       ibias at every corner and crossing; the presets deck's shift at
+       every corner and crossing; the model, pump and lock benches in CI
    * - V5
      - The lock at code 21 sits 0.51 LSB from its place at slow against 0.6,
        because Phi0 and Phi180 rise four times slower than the reference at

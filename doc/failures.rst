@@ -93,6 +93,28 @@ its fix, block by block. A failure whose fix is still open says so.
    varactor or a finer bank would close the gaps, at the cost of Kvco or of
    a fourth bank bit.
 
+1.9 Pushing read from a tank started off its common mode
+   The vco bench measured the pushing by altering the supply 5 percent
+   either way, but each run's tank started from an offset written from the
+   header's supply. At the other supply the tank then starts 90 mV off its
+   common mode, the coupling capacitors carry that step onto the varactor
+   nodes, which settle through their bias resistors over tens of
+   nanoseconds, and the frequency read at 12 to 22 ns moved by about 9 MHz
+   at 1.71 V (a scratch deck of the presets deck at tt, preset 0.85 V: 2.0168
+   GHz from the header's offset, 2.0077 and 2.0073 GHz from an offset or a
+   current pulse at the run's own supply). The bench printed -168.7 MHz/V at
+   tt and -155.8 to -177.4 at the crossings. Its pushing runs now set the
+   supply as the deck's parameter and reset the deck, so the start follows
+   it: -71.3 MHz/V at tt and -65.5 (ss_cold) to -72.6 (ff_highrc) at the
+   crossings (make crossings, deck vco, commit c622925), and -71.6 at tt
+   under signoff sim. The band table and the rows do not move, since they run
+   at the corner's own supply. vco_startup altered the supply the same way;
+   it now sets supply, band and vctrl as parameters and resets the deck
+   before each case too, and every case passes at tt and the four
+   crossings with 78.3 to 119.9 uA at the oscillator and at least 0.20 V of
+   swing (ss_cold), as before (make crossings, deck vco_startup, commit
+   19eb6ff).
+
 2. Clock path and dividers
 ==========================
 
@@ -856,8 +878,14 @@ its fix, block by block. A failure whose fix is still open says so.
    slow (band 6, lock at 0.965 V, Kvco 100.3 MHz/V) 1.028 of nominal with
    icp_scale 6 and cold_start_walk 1.018 with icp_scale 5, and the logic
    bench passes all 27 scenarios at the three corners with no failure
-   (signoff sim of bench logic). The presets still sit 5 percent low at 1.71
-   V (9.3). The miss is no longer listed.
+   (signoff sim of bench logic). The presets sit 5 percent low at 1.71 V,
+   and the lock voltage moves further with the supply (9.3). The miss is no
+   longer listed. The plants were made once more after the model's PFDC
+   release came from div4 with the sign-off pfdc bench's loads (1.030,
+   1.012 and 1.035 ns where phase sources 100 ps after div2 gave 1.103,
+   1.145 and 1.071 ns; signoff sim of bench model at each corner on commit
+   e8374f0); only those three figures changed, and the logic bench passes
+   its 27 scenarios with no failure (signoff sim of bench logic).
 
 7.7 Calibration product longer than a clk_ref4 cycle
    In CAL_SELECT one cycle held the difference of the two counts, its product
@@ -1073,18 +1101,51 @@ its fix, block by block. A failure whose fix is still open says so.
    commit 296357e, extracted, DRC-clean, LVS-matched and SIGNOFF PASS). The
    rotation INL at slow rose (9.9), so the units are now W=6 (9.10).
 
-9.3 Preset levels follow the supply (open, one attempt)
-   The preset levels are fractions of vdd, so the calibration's 0.2 V step
-   is 5 percent short at 1.71 V and long at 1.89 V. The pump reference is a
-   tap of the same ladder, so Icp x R follows the supply by the same
-   fraction and the step's error cancels in the loop gain (7.6). What
-   remains is the presets' place: at 1.71 V they sit 5 percent low (0.808
-   and 0.998 V for the 0.85 and 1.05 V levels at slow, bias deck on commit
-   317f8f1), so the bracket can lie 50 mV under the lock voltage, where the
-   slope differs (the slow kvco_high case of 7.6). A first attempt hung the
-   ladder from a bandgap reference, which held the levels but raised the
-   loop's jitter estimate about six times (9.11), so it is not in the
-   design.
+9.3 Preset levels follow the supply (closed)
+   The preset levels are fractions of vdd, so at 1.71 V they sit 5 percent
+   low (0.808 and 0.998 V for the 0.85 and 1.05 V levels at slow, bias deck
+   on commit 317f8f1). The case was opened on the view that the bracket then
+   lies 50 mV under the lock voltage. It does not, because the lock voltage
+   moves with the supply too: the oscillator's three varactor groups are
+   biased from a ladder of vdd inside the cell (R30 to R33), so its tuning
+   curve is a function of vctrl less a fraction of vdd. A sweep of band 4 at
+   tt with the tail current in proportion to the supply (scratch deck, not
+   kept) put 2.0 GHz at 0.744, 0.798 and 0.851 V of vctrl at 1.71, 1.8 and
+   1.89 V, 6.7 percent either way against the presets' 5. Levels fixed in
+   volts would leave the bracket about 54 mV off at either end of the
+   supply, and the fractions of vdd leave 14 mV. The first attempt (9.11)
+   was therefore wrong in this respect as well as in its noise: on its fixed
+   presets the logic bench's cold_start_walk at slow landed at 1.079 of
+   nominal against 1.029 (7.6).
+
+   benches/blocks/presets.sp now holds vctrl at each of the eight levels as
+   fractions of the supply, with the tail current in proportion to it, runs
+   1.71, 1.8 and 1.89 V on each corner's process, temperature and passives,
+   and prints the frequency shift at each level in millivolts of vctrl,
+   through the slope at 1.8 V. make crossings holds it to 20 mV, a tenth of
+   the calibration's 0.2 V step, which by the curvature of design review L6
+   (10 percent of slope over 0.18 V) costs about 1 percent of the measured
+   slope. The bracket's own placement in 0.1 V steps already leaves its
+   centre up to 50 mV from the lock voltage at any supply.
+
+   ==================  ======  =======  ======  ========  =========
+   Figure              tt      ss_cold  ff_hot  ss_lowrc  ff_highrc
+   ==================  ======  =======  ======  ========  =========
+   shift, worst (mV)   13.9    18.2     9.2     15.8      17.5
+   slope at 0.85 V     118.2   91.2     147.0   118.7     112.2
+   (MHz/V)
+   ==================  ======  =======  ======  ========  =========
+
+   (make crossings, deck presets, schematic oscillator, commit 236ccf1.)
+   The worst case, ss_cold, is 1.8 mV inside the limit. The first version of
+   the deck started each run's tank from an offset written from the
+   header's supply, which at the other two supplies starts the tank off its
+   common mode and moved the frequency read at 1.71 V by 9 MHz; the offset
+   is now written from the run's own supply. The presets and the varactor
+   levels must keep one reference: a varactor ladder moved to a
+   supply-independent reference needs the presets moved with it, and the
+   deck shows it when they part. The logic bench's kvco_high case at slow
+   calibrates to 1.028 of nominal on the plants of 7.6.
 
 9.4 Pump deck failed at every corner unseen
    A scalar in the pump design deck was indexed (``cin[0]``), which ngspice
@@ -1330,7 +1391,16 @@ its fix, block by block. A failure whose fix is still open says so.
    ns at the three corners. With the sources 150 ps after div2 the deck
    releases 1.013, 1.057, 1.005, 1.054 and 0.981 ns at tt and the four
    crossings and passes every check (design deck pfdc at the crossings,
-   schematic, commit c8997af).
+   schematic, commit c8997af). The model's own PFDC run
+   (parameters::pfdc_release) had the same 100 ps stand-in and gave 1.103,
+   1.145 and 1.071 ns at tt, slow and fast. It now holds div4 on the div2
+   edges with the sign-off bench's state, timeline and loads, and gives
+   1.030, 1.012 and 1.035 ns, as the sign-off bench does (bench model on
+   commit e8374f0); before the bench's wire and input loads were added
+   (arm, strobe, reference and detector outputs) it read 0.96, 0.93 and
+   0.97 ns. Bandwidth, peaking, jitter and step settling at the three
+   corners read as in the README from the CI run on commit 364277c, to the
+   digits given there.
 
 10. Pump layout
 ===============

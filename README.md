@@ -102,7 +102,7 @@ make setup lock
 make setup test
 ```
 
-`make test` runs the Tcl and Python unit tests, synthesises the logic with Yosys (failing on any latch), draws and extracts the pump, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The project needs the `signoff` command, which judges every row of the specification. Only its last line `SIGNOFF PASS` is signed off. A failed row of the specification listed in `signoff/pending` turns that line into `SIGNOFF OPEN`. The project's own items in that file (today the preset case of the crossings, which is not a row of the limits) are printed by CI and are not judged by `signoff`, so they stay open although both configurations end in `SIGNOFF PASS`.
+`make test` runs the Tcl and Python unit tests, synthesises the logic with Yosys (failing on any latch), draws and extracts the pump, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The project needs the `signoff` command, which judges every row of the specification. Only its last line `SIGNOFF PASS` is signed off. A failed row of the specification listed in `signoff/pending` turns that line into `SIGNOFF OPEN`. The project's own items in that file, which are not rows of the limits, are printed by CI and are not judged by `signoff`; today the file holds none.
 
 Other targets are listed below.
 
@@ -115,7 +115,7 @@ Other targets are listed below.
 | `make lock-behavioural` | the same lock bench on behavioural blocks (loop values only) |
 | `make model CORNER=fast` | the block runs at one corner, then the model's rows and its phase-noise plot |
 | `make logic`, `make reset`, `make synth` | the logic's scenarios, its reset test in Icarus, its synthesis |
-| `make crossings` | every block's design deck at tt and at the four crossings, two at a time, into `build/crossings/results.md` (about 2.5 CPU hours, outside CI) |
+| `make crossings` | every block's design deck at tt and at the four crossings, two at a time, into `build/crossings/results.md` (about 2.8 CPU hours, outside CI) |
 | `make tuning` | every band's frequency against vctrl at tt, slow and fast into `doc/tuning-curves.png` and `doc/tuning_curves.txt` (about 38 CPU minutes, outside CI) |
 | `make top` | the top level (`spice/minrot.spice`) at tt from power-on to the first band word, the logic in Icarus through d_cosim (about 54 CPU minutes, outside CI) |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd, timed at slow and fast with a 5 percent derate (bench flow) |
