@@ -766,8 +766,8 @@ and ff at 1.89 V and -40 C with high R and C (`make crossings` on commit
 oscillator and start-up decks on commits c622925 and 19eb6ff, and the
 presets deck on commit 236ccf1).
 doc/crossings.md holds every figure. Its runs read two versions of the
-netlists, which differ only in the bias cell, and the ten runs on the first
-version (vco and clockpath) do not contain that cell. The PFDC deck first
+netlists, which differ only in the bias cell, and the five runs on the
+first version (clockpath) do not contain that cell. The PFDC deck first
 missed its release window at ss_cold and ss_lowrc (1.107 and 1.105 ns),
 because its phase sources still followed div2 by the old flop's 100 ps
 without the phase buffer, and it passes with 150 ps (doc/failures.rst 9.13).

@@ -115,7 +115,7 @@ Other targets are listed below.
 | `make lock-behavioural` | the same lock bench on behavioural blocks (loop values only) |
 | `make model CORNER=fast` | the block runs at one corner, then the model's rows and its phase-noise plot |
 | `make logic`, `make reset`, `make synth` | the logic's scenarios, its reset test in Icarus, its synthesis |
-| `make crossings` | every block's design deck at tt and at the four crossings, two at a time, into `build/crossings/results.md` (about 2.8 CPU hours, outside CI) |
+| `make crossings` | every block's design deck at tt and at the four crossings, two at a time, into `build/crossings/results.md` (about 4 CPU hours, outside CI) |
 | `make tuning` | every band's frequency against vctrl at tt, slow and fast into `doc/tuning-curves.png` and `doc/tuning_curves.txt` (about 38 CPU minutes, outside CI) |
 | `make top` | the top level (`spice/minrot.spice`) at tt from power-on to the first band word, the logic in Icarus through d_cosim (about 54 CPU minutes, outside CI) |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd, timed at slow and fast with a 5 percent derate (bench flow) |
