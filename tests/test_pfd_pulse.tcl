@@ -7,52 +7,22 @@ namespace import -force tcltest::test
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
+source [file join $root tests stubdeck.tcl]
 
 # ---- the deck's own pulse section on a stand-in PFD ------------------------------
-proc pulse_section {} {
-    global root
-    set file [open [file join $root benches blocks pump.sp]]
-    set text [read $file]
-    close $file
-    set first [string first "* ---- minimum PFD pulse" $text]
-    set last [string first "* ---- quiescent power" $text]
-    if {$first < 0 || $last < $first} {
-        error "no PFD pulse section in pump.sp"
-    }
-    return [string range $text $first [expr {$last - 1}]]
-}
-
 # Runs the stand-in with the deck's section and prints the overlap that the
 # section leaves, through a resistor of overlap in ps as Ohm. Returns a dict of
 # the printed figures and the count of ngspice error lines.
 proc run_stub {name} {
     global root cases
-    set folder [file join $root build work tests pfd_pulse]
-    file mkdir $folder
-    set deck [file join $folder $name.sp]
-    set stub [open [file join $cases pfd_pulse_$name.cir]]
-    set body [read $stub]
-    close $stub
-    set out [open $deck w]
-    puts $out "pump deck PFD pulse on $name"
-    puts $out $body
-    puts $out ".control"
-    puts $out [pulse_section]
-    puts $out "op"
-    puts $out "let overlap_ohm = @rov\[resistance\]"
-    puts $out "echo \"overlap_ohm = \$&overlap_ohm\""
-    puts $out ".endc"
-    puts $out ".end"
-    close $out
-    catch {exec ngspice -b $deck 2>@1} output
-    set figures [dict create errors 0]
-    foreach line [split $output "\n"] {
-        if {[regexp -nocase {^\s*error} $line]} {dict incr figures errors}
-        if {[regexp {^(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)\s*$} $line -> key value]} {
-            dict set figures $key $value
-        }
-    }
-    return $figures
+    set channel [open [file join $cases pfd_pulse_$name.cir]]
+    set body [read $channel]
+    close $channel
+    set section [stubdeck::section [file join $root benches blocks pump.sp] \
+                     "* ---- minimum PFD pulse" "* ---- quiescent power"]
+    stubdeck::run [file join $root build work tests pfd_pulse] $name \
+        [list "pump deck PFD pulse on $name" $body .control $section op \
+             {let overlap_ohm = @rov[resistance]} {echo "overlap_ohm = $&overlap_ohm"} .endc .end]
 }
 
 proc close_to {value expected tolerance} {
