@@ -794,7 +794,7 @@ its fix, block by block. A failure whose fix is still open says so.
    The largest part of what is left is the deck's slower rise just after the
    step and its deeper undershoot (6.21).
 
-6.24 Lock bench over its CPU budget (open)
+6.24 Lock bench at its CPU budget (open)
    The lock bench took 50.7, 45.3 and 53.1 CPU minutes at tt, slow and fast
    against the 50 a corner of architecture section 9 (CI run on commit
    0907e43). The closed run took 35.3 to 40.0 of them, the two 40 ns search
@@ -804,7 +804,13 @@ its fix, block by block. A failure whose fix is still open says so.
    oscillator's start-up at tt and slow (6.18); this has not been run.
    In the CI run on commit 364277c, with the phase buffers of 5.19, the bench
    took 48.7, 45.6 and 51.4 CPU minutes (closed run 36.9, 35.8 and 38.8), so
-   fast is still over.
+   fast is still over. In the CI run on commit 2c6a21a, whose lock deck and
+   netlists are those of 364277c (the lock figures agree to every printed
+   digit), it took 45.5, 43.0 and 48.5 (closed run 34.7, 33.6 and 37.1);
+   the other corner benches ran 3 to 26 percent faster than in the run
+   before and the flow 6 percent slower. The 1.5 minutes to spare at fast
+   are inside that spread, so the item stays open until the search runs are
+   shortened.
 
 7. Logic
 ========
@@ -1398,9 +1404,10 @@ its fix, block by block. A failure whose fix is still open says so.
    1.030, 1.012 and 1.035 ns, as the sign-off bench does (bench model on
    commit e8374f0); before the bench's wire and input loads were added
    (arm, strobe, reference and detector outputs) it read 0.96, 0.93 and
-   0.97 ns. Bandwidth, peaking, jitter and step settling at the three
-   corners read as in the README from the CI run on commit 364277c, to the
-   digits given there.
+   0.97 ns. In the CI run on commit 2c6a21a, which carries the change,
+   bandwidth, peaking, jitter and step settling at the three corners read as
+   in the CI run on commit 364277c before it, to the digits given in the
+   README.
 
 10. Pump layout
 ===============

@@ -20,7 +20,7 @@ minrot is a phase-rotating integer-N LC charge-pump PLL in SKY130 that clocks th
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 364277c with an empty HOME (8 cores). The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, the oscillator's tuning in its fast and slow parts included, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 2c6a21a with an empty HOME (8 cores). The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, the oscillator's tuning in its fast and slow parts included, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
 
 | Row | Figure | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|---|
@@ -77,21 +77,21 @@ Each div4 output flop drives a two-stage buffer whose last stage is refbuf's out
 | phase margin (deg), unity gain (MHz) | 54.0, 4.18 | 52.9, 4.38 | 56.9, 4.19 |
 | jitter of oscillator and pumps, estimate (ps rms) | 0.11, 0.44 | 0.26, 0.49 | 0.33, 0.37 |
 
-The CPU minutes of each bench in that run are listed below. CI took 72 minutes of wall time and 420 CPU minutes on 8 cores (exit 0, SIGNOFF PASS for minrot and for the drawn pump, with the one crossing case of `signoff/pending` printed as an open project item). The longest run is the lock bench at fast (51.4 CPU minutes). The three lock corners, started first beside the flow, end the rows at 52 minutes; the faults take 16 more, most of it the filter fault's three model runs, and the drawn pump's own configuration about 4. The lock bench is over its budget of 50 CPU minutes a corner at fast (doc/failures.rst 6.24), and every other bench is within architecture section 9. The pfdc bench takes about 5 CPU minutes a corner since it runs with a 10 ps step (5.19). A 2-core machine would need about 210 minutes for the same run; no 2-core run has been made.
+The CPU minutes of each bench in that run are listed below. CI took 66 minutes of wall time and 380 CPU minutes on 8 cores (exit 0, SIGNOFF PASS for minrot and for the drawn pump, with `signoff/pending` printed and holding no item). The longest run is the lock bench at fast (48.5 CPU minutes). The three lock corners, started first beside the flow, end the rows at 49 minutes; the faults take 14 more, most of it the filter fault's three model runs, and the drawn pump's own configuration about 4. Every bench is within architecture section 9 in this run, but the lock bench at fast only just: the same lock deck took 51.4 CPU minutes in the CI run on commit 364277c, and the other corner benches ran 3 to 26 percent slower in that run, so the 1.5 minutes to spare are inside the machine's run-to-run spread (doc/failures.rst 6.24). The pfdc bench takes about 4 CPU minutes a corner since it runs with a 10 ps step (5.19). A 2-core machine would need about 190 minutes for the same run; no 2-core run has been made.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| vco | 3.9 | 3.4 | 4.0 |
-| retime | 4.0 | 10.7 | 4.0 |
-| pfdc | 5.3 | 5.0 | 5.3 |
-| clkdiv4 | 0.2 | 0.1 | 0.1 |
-| model | 6.4 | 6.8 | 9.3 |
-| pump (ten samples at tt) | 11.7 (9.8 to 11.2) | 11.2 | 12.2 |
-| lock (closed run alone) | 48.7 (36.9) | 45.6 (35.8) | 51.4 (38.8) |
-| logic, reset | 1.2, under 0.1 | | |
-| flow (no corner) | 17.2 | | |
+| vco | 3.0 | 3.0 | 3.7 |
+| retime | 3.2 | 8.8 | 3.0 |
+| pfdc | 3.9 | 3.9 | 4.4 |
+| clkdiv4 | 0.1 | 0.1 | 0.1 |
+| model | 6.2 | 5.8 | 7.4 |
+| pump (ten samples at tt) | 9.8 (8.7 to 10.1) | 9.4 | 10.4 |
+| lock (closed run alone) | 45.5 (34.7) | 43.0 (33.6) | 48.5 (37.1) |
+| logic, reset | 1.1, under 0.1 | | |
+| flow (no corner) | 18.2 | | |
 
-The closed-loop run takes over the 30 minutes that the specification allows for a run on transistors at every corner (35.8 to 38.8 CPU minutes for the closed run alone in the CI run named above). The specification's two-run scheme would keep cml2cmos and clkbuf on transistors at 2 GHz and save little, so the whole loop stays on transistors at every corner (architecture section 9).
+The closed-loop run takes over the 30 minutes that the specification allows for a run on transistors at every corner (33.6 to 37.1 CPU minutes for the closed run alone in the CI run named above). The specification's two-run scheme would keep cml2cmos and clkbuf on transistors at 2 GHz and save little, so the whole loop stays on transistors at every corner (architecture section 9).
 
 ## Running it
 
