@@ -283,7 +283,6 @@ if lock_band >= 0
   end
   let pushing_mhz_per_v = (f_push[1] - f_push[0]) / (0.1 * vsupply) / 1e6
   echo pushing_mhz_per_v = $&pushing_mhz_per_v
-  alterparam supply_run = $&vsupply
 end
 
 * ---- judged figures ----------------------------------------------------------

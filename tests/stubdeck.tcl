@@ -8,12 +8,18 @@
 
 namespace eval stubdeck {}
 
-# Text of FILE from the line that starts with FIRST up to the line that starts
-# with LAST, which is left out. A missing marker is an error.
-proc stubdeck::section {file first last} {
+# Whole text of FILE.
+proc stubdeck::text {file} {
     set channel [open $file]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Text of FILE from the line that starts with FIRST up to the line that starts
+# with LAST, which is left out. A missing marker is an error.
+proc stubdeck::section {file first last} {
+    set text [stubdeck::text $file]
     set from [string first $first $text]
     set to [string first $last $text]
     if {$from < 0 || $to < $from} {

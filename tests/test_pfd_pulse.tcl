@@ -15,9 +15,7 @@ source [file join $root tests stubdeck.tcl]
 # the printed figures and the count of ngspice error lines.
 proc run_stub {name} {
     global root cases
-    set channel [open [file join $cases pfd_pulse_$name.cir]]
-    set body [read $channel]
-    close $channel
+    set body [stubdeck::text [file join $cases pfd_pulse_$name.cir]]
     set section [stubdeck::section [file join $root benches blocks pump.sp] \
                      "* ---- minimum PFD pulse" "* ---- quiescent power"]
     stubdeck::run [file join $root build work tests pfd_pulse] $name \

@@ -15,9 +15,7 @@ source [file join $root tests stubdeck.tcl]
 # point of a stub circuit, since ngspice in batch mode needs an analysis.
 proc run_case {name} {
     global root cases
-    set channel [open [file join $cases presets_$name.ngc]]
-    set body [read $channel]
-    close $channel
+    set body [stubdeck::text [file join $cases presets_$name.ngc]]
     set section [stubdeck::section [file join $root benches blocks presets.sp] \
                      "* ---- shift at each preset" "echo oscillation_failures"]
     stubdeck::run [file join $root build work tests presets] $name \

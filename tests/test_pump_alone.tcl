@@ -7,13 +7,12 @@ namespace import -force tcltest::test
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
+source [file join $root tests stubdeck.tcl]
 
 # ---- the bench's own control block on a stand-in pump ----------------------------
 proc control_block {} {
     global root
-    set file [open [file join $root benches pump_alone.sp]]
-    set text [read $file]
-    close $file
+    set text [stubdeck::text [file join $root benches pump_alone.sp]]
     if {![regexp {(?w)^\.control$.*?^\.endc$} $text block]} {
         error "no control block in pump_alone.sp"
     }
@@ -24,28 +23,11 @@ proc control_block {} {
 # printed figures and the key errors (the count of ngspice error lines).
 proc run_stub {name} {
     global root cases
-    set folder [file join $root build work tests pump_alone]
-    file mkdir $folder
-    set deck [file join $folder $name.sp]
-    set stub [open [file join $cases pump_stub_$name.cir]]
-    set body [read $stub]
-    close $stub
-    set out [open $deck w]
-    puts $out "pump window measurement on $name"
-    puts $out $body
+    set body [stubdeck::text [file join $cases pump_stub_$name.cir]]
     # sign-off gives the deck ROOT, the project's folder
-    puts $out [string map [list ".control\n" ".control\nsetcs ROOT = $root\n"] [control_block]]
-    puts $out ".end"
-    close $out
-    catch {exec ngspice -b $deck 2>@1} output
-    set figures [dict create errors 0]
-    foreach line [split $output "\n"] {
-        if {[regexp {^Error} $line]} {dict incr figures errors}
-        if {[regexp {^(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)\s*$} $line -> key value]} {
-            dict set figures $key $value
-        }
-    }
-    return $figures
+    set block [string map [list ".control\n" ".control\nsetcs ROOT = $root\n"] [control_block]]
+    stubdeck::run [file join $root build work tests pump_alone] $name \
+        [list "pump window measurement on $name" $body $block .end]
 }
 
 proc close_to {value expected tolerance} {

@@ -52,8 +52,9 @@ set num_threads=1
 
 * ---- runs --------------------------------------------------------------------
 * Each preset at each supply is its own operating point, from a reset of the
-* deck with both parameters set, and a 22 ns run at 5 ps steps; the frequency is read over 15 periods after 12 ns, and a run
-* fails unless the swing at its end is above 50 mV and has not decayed.
+* deck with both parameters set, and a 22 ns run at 5 ps steps. The frequency
+* is read over 15 periods after 12 ns, and a run fails unless the swing at its
+* end is above 50 mV and has not decayed.
 let supplies = vector(3)
 let supplies[0] = 1.71
 let supplies[1] = 1.8
