@@ -135,7 +135,7 @@ The table below gives every row of the specification and the project's own
 rows at the three locked corners (tt: typical at 1.8 V and 27 C, slow: ss at
 1.71 V and 125 C with high R and C, fast: ff at 1.89 V and -40 C with low R
 and C). Every
-figure comes from the CI run of `.ci/run` on a clean clone of commit 2c6a21a
+figure comes from the CI run of `.ci/run` on a clean clone of commit 21aa7d1
 with an empty HOME. The pump is simulated from its drawn layout (Magic's
 extraction, capacitance only) and every other circuit from its schematic. The
 model rows come from the phase-domain model with every parameter measured by
@@ -692,7 +692,7 @@ inl_lsb (worst code, window end)       0.195 (7,       0.265 (7,       0.244 (6,
 spur_dbc (worst code, window end)      -59.38 (8,      -62.97 (8,      -57.49 (8,
                                        1.05 V)         1.05 V)         1.05 V)
 Kvco at 0.65 and 1.05 V (MHz/V)        111.0, 121.7    111.5, 100.4    81.6, 115.5
-CPU minutes                            9.8             9.4             10.4
+CPU minutes                            9.4             9.2             10.1
 =====================================  ==============  ==============  ==============
 
 The first-cut pump (no cascodes, drivers inside the pump, commit f7d1371) gave
@@ -812,11 +812,11 @@ share the supply as their reference; when the oscillator's varactor ladder
 moves to a quiet reference (design review L5), the presets must move with
 it, and the presets deck shows it if they part (doc/failures.rst 9.3).
 
-CI took 66 minutes of wall time and 380 CPU minutes on 8 cores
-(section 5). The lock bench took 45.5, 43.0 and 48.5 CPU minutes at tt, slow
-and fast against its budget of 50; the same deck took 51.4 at fast in the CI
-run on commit 364277c, so the margin is inside the machine's run-to-run
-spread (doc/failures.rst 6.24). The lock at code
+CI took 69 minutes of wall time and 398 CPU minutes on 8 cores
+(section 5). The lock bench took 46.7, 43.7 and 50.4 CPU minutes at tt, slow
+and fast against its budget of 50; the same deck took 51.4 and 48.5 at fast
+in the CI runs on commits 364277c and 2c6a21a, so it sits at the budget
+within the machine's run-to-run spread (doc/failures.rst 6.24). The lock at code
 21 now ends within 0.10 LSB of its place at every corner, but its hold wander
 at slow rose from 2.1 to 3.9 ps with the phase buffers (limit 12), which was
 not looked into. Inside the lock window adjacent bands leave gaps of up to

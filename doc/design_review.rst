@@ -273,10 +273,10 @@ until then.
        logic scenario stops at its 20th failed check. CI aims at 75 minutes
        on 8 cores.
      - CI's printed wall time, CPU minutes and cores, recorded in the README
-       with the CPU minutes that every bench prints (66 minutes and 380 CPU
-       minutes on 8 cores on commit 2c6a21a); the lock bench at fast took
-       48.5 of its 50 CPU minutes there and 51.4 in the run before on the
-       same deck (doc/failures.rst 6.24)
+       with the CPU minutes that every bench prints (69 minutes and 398 CPU
+       minutes on 8 cores on commit 21aa7d1); the lock bench at fast took
+       50.4 CPU minutes there against its 50, and 51.4 and 48.5 in the two
+       runs before on the same deck (doc/failures.rst 6.24)
    * - V2
      - model_agreement compared a start from enable (PFDC arming, the pump's
        first pulses after idle), and the model was given the oscillator's
@@ -336,7 +336,7 @@ until then.
        the strobe move with the phase edges.
      - lock bench rows lock_position_typical and lock_position_corners
        (0.009, 0.097 and 0.020 LSB at tt, slow and fast in the CI run on
-       commit 2c6a21a, doc/failures.rst 5.19);
+       commit 21aa7d1, doc/failures.rst 5.19);
        pfdc rows at every corner, with a case of a late reference at enable
    * - V6
      - A spread profile of each instance's own breaks deskew between

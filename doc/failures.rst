@@ -794,7 +794,7 @@ its fix, block by block. A failure whose fix is still open says so.
    The largest part of what is left is the deck's slower rise just after the
    step and its deeper undershoot (6.21).
 
-6.24 Lock bench at its CPU budget (open)
+6.24 Lock bench at and over its CPU budget (open)
    The lock bench took 50.7, 45.3 and 53.1 CPU minutes at tt, slow and fast
    against the 50 a corner of architecture section 9 (CI run on commit
    0907e43). The closed run took 35.3 to 40.0 of them, the two 40 ns search
@@ -808,9 +808,11 @@ its fix, block by block. A failure whose fix is still open says so.
    netlists are those of 364277c (the lock figures agree to every printed
    digit), it took 45.5, 43.0 and 48.5 (closed run 34.7, 33.6 and 37.1);
    the other corner benches ran 3 to 26 percent faster than in the run
-   before and the flow 6 percent slower. The 1.5 minutes to spare at fast
-   are inside that spread, so the item stays open until the search runs are
-   shortened.
+   before and the flow 6 percent slower. In the CI run on commit 21aa7d1,
+   again on the same lock deck, it took 46.7, 43.7 and 50.4 (closed run
+   36.0, 34.7 and 38.7). The bench at fast sits at its budget within the
+   machine's run-to-run spread, so the item stays open until the search
+   runs are shortened.
 
 7. Logic
 ========

@@ -20,7 +20,7 @@ minrot is a phase-rotating integer-N LC charge-pump PLL in SKY130 that clocks th
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 2c6a21a with an empty HOME (8 cores). The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, the oscillator's tuning in its fast and slow parts included, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 21aa7d1 with an empty HOME (8 cores). The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, the oscillator's tuning in its fast and slow parts included, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
 
 | Row | Figure | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|---|
@@ -77,21 +77,21 @@ Each div4 output flop drives a two-stage buffer whose last stage is refbuf's out
 | phase margin (deg), unity gain (MHz) | 54.0, 4.18 | 52.9, 4.38 | 56.9, 4.19 |
 | jitter of oscillator and pumps, estimate (ps rms) | 0.11, 0.44 | 0.26, 0.49 | 0.33, 0.37 |
 
-The CPU minutes of each bench in that run are listed below. CI took 66 minutes of wall time and 380 CPU minutes on 8 cores (exit 0, SIGNOFF PASS for minrot and for the drawn pump, with `signoff/pending` printed and holding no item). The longest run is the lock bench at fast (48.5 CPU minutes). The three lock corners, started first beside the flow, end the rows at 49 minutes; the faults take 14 more, most of it the filter fault's three model runs, and the drawn pump's own configuration about 4. Every bench is within architecture section 9 in this run, but the lock bench at fast only just: the same lock deck took 51.4 CPU minutes in the CI run on commit 364277c, and the other corner benches ran 3 to 26 percent slower in that run, so the 1.5 minutes to spare are inside the machine's run-to-run spread (doc/failures.rst 6.24). The pfdc bench takes about 4 CPU minutes a corner since it runs with a 10 ps step (5.19). A 2-core machine would need about 190 minutes for the same run; no 2-core run has been made.
+The CPU minutes of each bench in that run are listed below. CI took 69 minutes of wall time and 398 CPU minutes on 8 cores (exit 0, SIGNOFF PASS for minrot and for the drawn pump, with `signoff/pending` printed and holding no item). The longest run is the lock bench at fast (50.4 CPU minutes). The three lock corners, started first beside the flow, end the rows at 51 minutes; the faults take 15 more, most of it the filter fault's three model runs, and the drawn pump's own configuration about 4. The lock bench at fast is just over its budget of 50 CPU minutes a corner; the same lock deck took 51.4 and 48.5 CPU minutes in the CI runs on commits 364277c and 2c6a21a, so it sits at the budget within the machine's run-to-run spread (doc/failures.rst 6.24). Every other bench is within architecture section 9. The pfdc bench takes about 5 CPU minutes a corner since it runs with a 10 ps step (5.19). A 2-core machine would need about 200 minutes for the same run; no 2-core run has been made.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| vco | 3.0 | 3.0 | 3.7 |
-| retime | 3.2 | 8.8 | 3.0 |
-| pfdc | 3.9 | 3.9 | 4.4 |
+| vco | 3.3 | 3.4 | 4.3 |
+| retime | 3.5 | 10.0 | 3.5 |
+| pfdc | 4.8 | 4.6 | 4.8 |
 | clkdiv4 | 0.1 | 0.1 | 0.1 |
-| model | 6.2 | 5.8 | 7.4 |
-| pump (ten samples at tt) | 9.8 (8.7 to 10.1) | 9.4 | 10.4 |
-| lock (closed run alone) | 45.5 (34.7) | 43.0 (33.6) | 48.5 (37.1) |
+| model | 6.7 | 6.7 | 8.5 |
+| pump (ten samples at tt) | 9.4 (9.1 to 10.7) | 9.2 | 10.1 |
+| lock (closed run alone) | 46.7 (36.0) | 43.7 (34.7) | 50.4 (38.7) |
 | logic, reset | 1.1, under 0.1 | | |
-| flow (no corner) | 18.2 | | |
+| flow (no corner) | 18.4 | | |
 
-The closed-loop run takes over the 30 minutes that the specification allows for a run on transistors at every corner (33.6 to 37.1 CPU minutes for the closed run alone in the CI run named above). The specification's two-run scheme would keep cml2cmos and clkbuf on transistors at 2 GHz and save little, so the whole loop stays on transistors at every corner (architecture section 9).
+The closed-loop run takes over the 30 minutes that the specification allows for a run on transistors at every corner (34.7 to 38.7 CPU minutes for the closed run alone in the CI run named above). The specification's two-run scheme would keep cml2cmos and clkbuf on transistors at 2 GHz and save little, so the whole loop stays on transistors at every corner (architecture section 9).
 
 ## Running it
 
