@@ -67,6 +67,10 @@ if {[catch {
     set vctrl_step [parameters::vctrl_step $lock_band $lock_vctrl 1 $kvco]
     set cvctrl [dict get $vctrl_step capacitance_f]
 
+    # supply pushing at the lock point
+    set pushing [parameters::supply_pushing $lock_band $lock_vctrl]
+    lassign [dict get $pushing bias_a] pushing_bias_low pushing_bias_high
+
     # pump through the bias cell, presets and filter at the lock voltage
     set run [parameters::bias_run {0 1 2 3 4 5 6 7} $lock_vctrl]
     set icp_scale {}
@@ -119,6 +123,8 @@ lappend lines "  \"cvctrl_f\": [number $cvctrl],"
 lappend lines "  \"kvco_step_hz_per_v\": [number [dict get $vctrl_step fast_hz_per_v]],"
 lappend lines "  \"kvco_fast_fraction\": [number [dict get $vctrl_step fast_fraction]],"
 lappend lines "  \"kvco_slow_tau_s\": [number [dict get $vctrl_step slow_tau_s]],"
+lappend lines "  \"supply_pushing_hz_per_v\": [number [dict get $pushing pushing_hz_per_v]],"
+lappend lines "  \"supply_pushing_fast_hz_per_v\": [number [dict get $pushing fast_hz_per_v]],"
 lappend lines "  \"oscillator_bias_a\": [number [parameters::bias_current]],"
 lappend lines "  \"icp_scale_a\": [numbers $icp_scale],"
 lappend lines "  \"icp_a\": [number $icp], \"icp_scale_in_use\": $nominal_scale,"
@@ -178,6 +184,10 @@ puts [format "kvco_step_mhz_per_v = %.2f" [expr {[dict get $vctrl_step fast_hz_p
 puts [format "kvco_fast_fraction = %.4f" [dict get $vctrl_step fast_fraction]]
 puts [format "kvco_slow_tau_ns = %.1f" [expr {[dict get $vctrl_step slow_tau_s] * 1e9}]]
 puts [format "kvco_step_fit_rms_khz = %.2f" [expr {[dict get $vctrl_step fit_rms_hz] / 1e3}]]
+puts [format "supply_pushing_mhz_per_v = %.2f" [expr {[dict get $pushing pushing_hz_per_v] / 1e6}]]
+puts [format "supply_pushing_fast_mhz_per_v = %.2f" [expr {[dict get $pushing fast_hz_per_v] / 1e6}]]
+puts [format "supply_pushing_bias_low_ua = %.2f" [expr {$pushing_bias_low * 1e6}]]
+puts [format "supply_pushing_bias_high_ua = %.2f" [expr {$pushing_bias_high * 1e6}]]
 puts [format "icp_nominal_ma = %.4f" [expr {$icp * 1e3}]]
 puts [format "up_dn_mismatch_pct = %.4f" [expr {$mismatch * 100}]]
 puts [format "filter_r_ohm = %.1f" [dict get $filter r_ohm]]

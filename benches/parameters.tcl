@@ -544,6 +544,129 @@ proc parameters::tail_sensitivity {band vctrl {plain ""}} {
     return [expr {($stepped - $plain) / -$tail_step_a}]
 }
 
+# ---- supply pushing ------------------------------------------------------------------------
+# Frequency against supply at one vctrl, from three oscillators in one deck.
+# Oscillators 0 and 1 sit on their own supplies a fraction either side of
+# vdd, with the varactor ladder inside the cell, the band bits and the tail
+# current following each supply, the tail from the bias cell's own current
+# at that supply. Their difference is the static pushing. Oscillator 2 starts
+# as oscillator 0 and its supply ramps to the high one at step_time, so the
+# two differ only after the ramp. Read just after it, that difference is the
+# fast pushing: the varactors' far plates follow the tank's common mode
+# through their coupling capacitors at once and reach the ladder's share only
+# with the tuning's slow time constant. The tail of oscillator 2 stays at the
+# low supply's current through the ramp.
+#
+# Each tank starts from an offset about its own supply, since a start off
+# the tank's common mode reaches the far plates and settles only over tens
+# of nanoseconds. vctrl is held, as the loop filter holds it against a fast
+# supply change.
+proc parameters::supply_pushing {band vctrl {fraction 0.05}} {
+    set step_time 12e-9
+    set static_window {12e-9 22e-9}
+    set fast_window [list [expr {$step_time + 1.5e-9}] [expr {$step_time + 5.5e-9}]]
+    set low [expr {$parameters::vdd * (1.0 - $fraction)}]
+    set high [expr {$parameters::vdd * (1.0 + $fraction)}]
+    lassign [supply_bias_currents [list $low $high]] low_current high_current
+
+    set ramp [format "pwl(0 %.6f %.6e %.6f %.6e %.6f)" $low $step_time $low [expr {$step_time + 1e-9}] $high]
+    set lines {}
+    set ics {}
+    foreach k {0 1 2} supply [list $low $high $ramp] start [list $low $high $low] \
+        current [list $low_current $high_current $low_current] {
+        lappend lines "" "* ---- oscillator $k, coil and clock path load"
+        lappend lines "vsup$k    vdd$k     0        $supply"
+        set nets [list tankp tankp$k tankn tankn$k vctrl vctrl$k ibias ibias$k vdd vdd$k vss 0]
+        foreach bit {0 1 2} level [bits $band 3] {
+            lappend lines [format "eband%d%d  bsrc%d%d   0        vdd%d     0        %d" $bit $k $bit $k $k $level]
+            lappend lines [format "rband%d%d  bsrc%d%d   band%d%d   1k" $bit $k $bit $k $bit $k]
+            lappend nets band$bit band$bit$k
+        }
+        lappend lines "xcoil$k   tankp$k   tankn$k   vdd$k     0        coil"
+        lappend lines [instance xvco$k vco $nets]
+        lappend lines [instance xc2c$k cml2cmos [list inp tankp$k inn tankn$k out clk$k vdd vdd$k vss 0]]
+        lappend lines [instance xbuf$k clkbuf [list in clk$k out clk_out$k div div$k vdd vdd$k vss 0]]
+        lappend lines "cfabric$k clk_out$k 0       200f"
+        lappend lines "cdiv$k    div$k     0       10f"
+        lappend lines [format "ibias%d   vdd%d     ibias%d   %.6e" $k $k $k $current]
+        lappend lines [format "vtune%d   tune%d    0        %s" $k $k $vctrl]
+        lappend lines [format "rtune%d   tune%d    vctrl%d   50" $k $k $k]
+        lappend ics [format "v(tankp%d)=%.6f v(tankn%d)=%.6f" $k [expr {$start + 0.02}] $k [expr {$start - 0.02}]]
+    }
+    lappend lines "" ".ic [join $ics { }]"
+    lappend lines ".options method=trap"
+    lappend lines ".control"
+    lappend lines "tran $parameters::oscillator_step [lindex $static_window 1] 0 $parameters::oscillator_step"
+    lappend lines "let vd0 = v(tankp0) - v(tankn0)" "let vd1 = v(tankp1) - v(tankn1)" "let vd2 = v(tankp2) - v(tankn2)"
+    lappend lines "wrdata supply_pushing.dat vd0 vd1 vd2"
+    lappend lines "quit" ".endc"
+    run supply_pushing [join $lines \n]
+    set result [pushing_figures [table supply_pushing {vd0 vd1 vd2}] [list $low $high] $static_window $fast_window]
+    return [dict merge $result [dict create bias_a [list $low_current $high_current]]]
+}
+
+# Bias cell's oscillator current at each supply, as bias_current gives it at
+# vdd: every level of the deck is written from the vdd parameter, so the
+# supply is set as that parameter and the deck reset before each point.
+proc parameters::supply_bias_currents {supplies} {
+    set lines [bias_lines 0.85 4 3]
+    lappend lines "vhp      tankp    0        {vdd}"
+    lappend lines "vhn      tankn    0        {vdd}"
+    lappend lines "vtune    vctrl    0        0.85"
+    lappend lines "vbias    ibias    ibiasv   0"
+    lappend lines [instance xvco vco {tankp tankp tankn tankn vctrl vctrl band0 0 band1 0 band2 0 ibias ibiasv vdd vdd vss 0}]
+    lappend lines ".control"
+    set index 0
+    foreach supply $supplies {
+        lappend lines [format "alterparam vdd = %.6f" $supply] "reset" "op"
+        lappend lines "let supply_current_$index = i(vbias)" "print supply_current_$index"
+        incr index
+    }
+    lappend lines "quit" ".endc"
+    set values [figures [run supply_bias [join $lines \n]]]
+    set currents {}
+    for {set index 0} {$index < [llength $supplies]} {incr index} {
+        set current [figure $values supply_current_$index]
+        if {$current <= 0} {
+            error "parameters: the bias cell gives the oscillator [format %.3g $current] A at [lindex $supplies $index] V"
+        }
+        lappend currents $current
+    }
+    return $currents
+}
+
+# Static pushing from oscillators 0 and 1 (vd0 on the low supply, vd1 on the
+# high one) over the static window, and fast pushing from oscillator 2 (vd2,
+# ramped from the low supply to the high one) against oscillator 0 over the
+# fast window.
+proc parameters::pushing_figures {table supplies static_window fast_window} {
+    if {[llength $supplies] != 2} {
+        error "parameters: pushing needs two supplies, not [llength $supplies]"
+    }
+    lassign $supplies low high
+    if {$high == $low} {
+        error "parameters: pushing needs two different supplies"
+    }
+    foreach column {vd0 vd1 vd2} {
+        if {![dict exists $table $column]} {
+            error "parameters: the pushing run has no $column"
+        }
+        set rising($column) [crossings [dict get $table time] [dict get $table $column]]
+    }
+    set static {}
+    foreach column {vd0 vd1} {
+        lappend static [frequency $rising($column) {*}$static_window]
+    }
+    set fast {}
+    foreach column {vd0 vd2} {
+        lappend fast [frequency $rising($column) {*}$fast_window]
+    }
+    set span [expr {$high - $low}]
+    return [dict create pushing_hz_per_v [expr {([lindex $static 1] - [lindex $static 0]) / $span}] \
+                fast_hz_per_v [expr {([lindex $fast 1] - [lindex $fast 0]) / $span}] \
+                supplies_v $supplies frequencies_hz $static]
+}
+
 # Small-signal capacitance of the vctrl node from the charge that a 20 mV
 # step draws, and the oscillator's response to the step in its two parts.
 # Charge is summed over whole periods on each side of the step, so the tank

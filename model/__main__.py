@@ -82,6 +82,22 @@ def command_rows(arguments):
                    f"Phase noise by source, model at corner {parameters.corner}, icp_scale {icp_scale}\n"
                    f"estimate from simulated device noise, parameters {os.path.basename(arguments.params)}")
 
+    # supply tone through the oscillator's pushing
+    print("note: supply_tone_jitter_fs is the rms time deviation at clk_out for a "
+          f"{noise.SUPPLY_TONE_V * 1e3:g} mV supply tone through the oscillator's pushing (static, and fast above "
+          "the tuning's slow corner) and the loop's error transfer; only the oscillator's path is carried, "
+          "not the pumps', the bias cell's or the presets'")
+    if parameters.supply_pushing_hz_per_v is None:
+        failures.append("the parameter file holds no supply_pushing_hz_per_v, so the supply tone jitter is not known")
+    else:
+        for tone in noise.SUPPLY_TONES_HZ:
+            pushing = noise.supply_pushing(parameters.supply_pushing_hz_per_v,
+                                           parameters.supply_pushing_fast_hz_per_v,
+                                           parameters.kvco_slow_tau_s, tone)
+            value = noise.supply_tone(loop, pushing, noise.SUPPLY_TONE_V, tone,
+                                      parameters.reference_hz * parameters.divide)
+            say(f"supply_tone_jitter_fs_{tone * 1e-6:g}mhz", value * 1e15, "{:.1f}")
+
     # every code settled, then the one-LSB steps
     settings = events.Settings.from_parameters(parameters, icp, kvco)
     settled = runs.settle_all(settings, lock_v)

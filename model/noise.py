@@ -17,6 +17,9 @@ GRID_POINTS = 2001
 # of the pump cells). ngspice's devices are silent in transient.
 SOURCES = ["vco", "pump", "resistor_r", "resistor_r3", "reference"]
 
+SUPPLY_TONE_V   = 10e-3
+SUPPLY_TONES_HZ = [1e6, 10e6, 100e6]
+
 
 def _log_interpolate(offsets, values, frequency):
     """Straight lines on log-log axes, extended with the end slopes."""
@@ -72,6 +75,53 @@ def jitter(loop, parameters, low_hz=LOW_HZ, high_hz=HIGH_HZ):
         by_source[name] = np.sqrt(power) / (2.0 * np.pi * output_hz)
     total = float(np.sqrt(sum(value ** 2 for value in by_source.values())))
     return SimpleNamespace(total_s=total, by_source=by_source, frequency=frequency)
+
+
+def _finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+        raise ValueError(f"supply {name} of {value!r} is not a finite number")
+    return value
+
+
+def supply_pushing(static_hz_per_v, fast_hz_per_v, slow_tau_s, tone_hz):
+    """Oscillator pushing (Hz/V, complex) for a supply tone.
+
+    A supply change moves the varactors' far plates with the tank's common
+    mode at once, and they settle to the ladder's share with the tuning's
+    slow time constant, so the pushing goes from the fast value above that
+    corner to the static value below it.
+    """
+    static = _finite("static pushing", static_hz_per_v)
+    fast = _finite("fast pushing", fast_hz_per_v)
+    tau = _finite("slow time constant", slow_tau_s)
+    tone = _finite("tone", tone_hz)
+    if tone <= 0:
+        raise ValueError(f"supply tone of {tone} Hz is not positive")
+    if fast == static:
+        return complex(static)
+    if tau <= 0:
+        raise ValueError("a fast pushing apart from the static one needs a positive slow time constant")
+    s = 1j * 2.0 * np.pi * tone
+    return static + (fast - static) * s * tau / (1.0 + s * tau)
+
+
+def supply_tone(loop, pushing_hz_per_v, amplitude_v, tone_hz, output_hz):
+    """rms jitter at clk_out (s) of a supply tone through the oscillator's pushing.
+
+    The tone moves the free oscillator's phase by pushing x amplitude / tone
+    (rad, peak), which the closed loop shapes by its error transfer.
+    """
+    if pushing_hz_per_v is None:
+        raise ValueError("no supply pushing is given")
+    if isinstance(pushing_hz_per_v, bool) or not isinstance(pushing_hz_per_v, (int, float, complex)) \
+            or not np.isfinite(pushing_hz_per_v):
+        raise ValueError(f"supply pushing of {pushing_hz_per_v!r} is not a finite number")
+    for name, value in (("amplitude", amplitude_v), ("tone", tone_hz), ("output", output_hz)):
+        _finite(name, value)
+    if amplitude_v < 0 or tone_hz <= 0 or output_hz <= 0:
+        raise ValueError("supply tone amplitude must not be negative, and tone and output must be positive")
+    peak = abs(pushing_hz_per_v) * amplitude_v / tone_hz * abs(complex(loop.error(tone_hz)))
+    return peak / np.sqrt(2.0) / (2.0 * np.pi * output_hz)
 
 
 def plot(loop, parameters, path, title):

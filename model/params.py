@@ -21,6 +21,7 @@ FULL_KEYS     = RESPONSE_KEYS + [
     "pfd_min_pulse_s", "pfdc_release_s",
 ]
 TUNING_KEYS   = ["kvco_fast_fraction", "kvco_slow_tau_s"]
+SUPPLY_KEYS   = ["supply_pushing_hz_per_v", "supply_pushing_fast_hz_per_v"]
 BANDS         = 8
 LEVELS        = 8
 
@@ -122,6 +123,15 @@ def load(path, full=True):
     else:
         values["kvco_fast_fraction"] = 1.0
         values["kvco_slow_tau_s"] = 0.0
+
+    # Static and fast pushing, both keys or neither. The rows command fails
+    # without them, since the supply tone figures rest on them, but the other
+    # commands do not need them.
+    present = [key for key in SUPPLY_KEYS if key in data]
+    if len(present) == 1:
+        _fail(path, f"key '{present[0]}' needs '{(set(SUPPLY_KEYS) - set(present)).pop()}' beside it")
+    for key in SUPPLY_KEYS:
+        values[key] = number(path, data, key) if present else None
 
     # Optional in a response file, where the plan's values stand in.
     if not full:

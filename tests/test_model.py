@@ -129,6 +129,95 @@ class NoiseTest(unittest.TestCase):
         self.assertAlmostEqual(density / ((2.0 * math.pi * 2.0e9) ** 2 * timing), 1.0, delta=1e-3)
 
 
+class SupplyToneTest(unittest.TestCase):
+
+    def free(self, pushing, amplitude, tone):
+        return abs(pushing) * amplitude / tone / math.sqrt(2.0) / (2.0 * math.pi * 2.0e9)
+
+    def loop(self):
+        parameters = params.load(case("supply_pushing.json"))
+        return parameters, linear.Loop.from_parameters(parameters, 1.2e-3, parameters.kvco_hz_per_v)
+
+    def test_flat_error_known(self):
+        # 70 MHz/V and 10 mV at 10 MHz: 70 mrad peak, 3.939 ps rms at 2 GHz.
+        flat = SimpleNamespace(error=lambda frequency: 1.0)
+        result = noise.supply_tone(flat, -70e6, 10e-3, 10e6, 2.0e9)
+        self.assertAlmostEqual(result / 3.9389e-12, 1.0, delta=1e-4)
+        self.assertEqual(noise.supply_tone(flat, 70e6, 10e-3, 10e6, 2.0e9), result)
+        self.assertAlmostEqual(noise.supply_tone(flat, -70e6, 10e-3, 100e6, 2.0e9) / result, 0.1, delta=1e-9)
+
+    def test_pushing_static_fast_and_corner(self):
+        tau = 200e-9
+        corner = 1.0 / (2.0 * math.pi * tau)
+        low = noise.supply_pushing(-70e6, -105e6, tau, 1.0)
+        high = noise.supply_pushing(-70e6, -105e6, tau, 1e10)
+        middle = noise.supply_pushing(-70e6, -105e6, tau, corner)
+        self.assertAlmostEqual(low.real / -70e6, 1.0, delta=1e-5)
+        self.assertAlmostEqual(high.real / -105e6, 1.0, delta=1e-5)
+        # -70 - 35 j / (1 + j) at the corner
+        self.assertAlmostEqual(middle.real / -87.5e6, 1.0, delta=1e-9)
+        self.assertAlmostEqual(middle.imag / -17.5e6, 1.0, delta=1e-9)
+        self.assertEqual(noise.supply_pushing(-70e6, -70e6, 0.0, 1e6), -70e6)
+
+    def test_pushing_bad_values(self):
+        for static, fast, tau in ((float("nan"), -105e6, 2e-7), (-70e6, None, 2e-7), (-70e6, -105e6, 0.0),
+                                  (-70e6, -105e6, float("inf"))):
+            with self.assertRaises(ValueError, msg=repr((static, fast, tau))):
+                noise.supply_pushing(static, fast, tau, 1e6)
+        with self.assertRaises(ValueError):
+            noise.supply_pushing(-70e6, -105e6, 2e-7, 0.0)
+
+    def test_loop_far_above_bandwidth(self):
+        parameters, loop = self.loop()
+        result = noise.supply_tone(loop, -105e6, 10e-3, 1e9, 2.0e9)
+        self.assertAlmostEqual(result / self.free(-105e6, 10e-3, 1e9), 1.0, delta=0.01)
+
+    def test_loop_in_band_suppressed(self):
+        parameters, loop = self.loop()
+        result = noise.supply_tone(loop, -71.6e6, 10e-3, 1e4, 2.0e9)
+        self.assertLess(result / self.free(-71.6e6, 10e-3, 1e4), 1e-3)
+
+    def test_bad_tone_arguments(self):
+        flat = SimpleNamespace(error=lambda frequency: 1.0)
+        for pushing in (None, float("nan"), complex(float("inf"), 0.0), "-70e6"):
+            with self.assertRaises(ValueError, msg=repr(pushing)):
+                noise.supply_tone(flat, pushing, 10e-3, 10e6, 2.0e9)
+        with self.assertRaises(ValueError):
+            noise.supply_tone(flat, -70e6, 10e-3, 0.0, 2.0e9)
+
+    def test_keys_read(self):
+        parameters = params.load(case("supply_pushing.json"))
+        self.assertEqual(parameters.supply_pushing_hz_per_v, -7.16e7)
+        self.assertEqual(parameters.supply_pushing_fast_hz_per_v, -1.05e8)
+        self.assertIsNone(params.load(case("readme_figures.json")).supply_pushing_hz_per_v)
+        with self.assertRaisesRegex(params.ParameterError, "supply_pushing_fast_hz_per_v' beside it"):
+            params.load(case("supply_pushing_only.json"))
+
+    def test_nan_pushing_fails(self):
+        with self.assertRaisesRegex(params.ParameterError, "supply_pushing_hz_per_v' holds nan"):
+            params.load(case("supply_pushing_nan.json"))
+        status, output, errors = quiet(["rows", case("supply_pushing_nan.json")])
+        self.assertEqual(status, 1)
+        self.assertNotIn("supply_tone_jitter_fs_1", output)
+
+    def test_missing_pushing_fails(self):
+        status, output, errors = quiet(["rows", case("readme_figures.json")])
+        self.assertEqual(status, 1)
+        self.assertIn("supply_pushing_hz_per_v", errors)
+        self.assertNotIn("supply_tone_jitter_fs_1", output)
+
+    def test_rows_print_tones(self):
+        # Far above both the loop and the slow corner the fast pushing counts.
+        status, output, errors = quiet(["rows", case("supply_pushing.json")])
+        self.assertEqual(status, 0, errors)
+        printed = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+        for name in ("1mhz", "10mhz", "100mhz"):
+            self.assertIn(f"supply_tone_jitter_fs_{name}", printed)
+        far = float(printed["supply_tone_jitter_fs_100mhz"]) * 1e-15
+        self.assertAlmostEqual(far / self.free(-105e6, 10e-3, 100e6), 1.0, delta=0.1)
+        self.assertLess(float(printed["supply_tone_jitter_fs_1mhz"]) * 1e-15, self.free(-105e6, 10e-3, 1e6))
+
+
 # ---- exact filter ------------------------------------------------------------
 class ExactFilterTest(unittest.TestCase):
 

@@ -89,6 +89,57 @@ test crossings-uneven {times and values of different lengths fail} -body {
     parameters::crossings {0 1 2} {-1 1}
 } -returnCodes error -match glob -result {*differ in length*}
 
+# ---- supply pushing ----------------------------------------------------------------------------
+# vd0 and vd1 on the low and high supply; vd2 runs with vd0 until 12 ns and
+# at its own frequency after, phase-continuous.
+proc pushing_table {low_hz high_hz fast_hz} {
+    lassign [sine_wave $low_hz 22e-9] times low
+    lassign [sine_wave $high_hz 22e-9] times high
+    set pi [expr {acos(-1)}]
+    set ramped {}
+    foreach time $times {
+        if {$time < 12e-9} {
+            set phase [expr {2 * $pi * $low_hz * $time}]
+        } else {
+            set phase [expr {2 * $pi * ($low_hz * 12e-9 + $fast_hz * ($time - 12e-9))}]
+        }
+        lappend ramped [expr {0.6 * sin($phase)}]
+    }
+    return [dict create time $times vd0 $low vd1 $high vd2 $ramped]
+}
+
+proc pushing {table {supplies {1.71 1.89}} {static {12e-9 22e-9}}} {
+    parameters::pushing_figures $table $supplies $static {13.5e-9 17.5e-9}
+}
+
+test pushing-known {-70 MHz/V static from 2.0063 and 1.9937 GHz at 1.71 and 1.89 V, -105 fast} -body {
+    set result [pushing [pushing_table 2.0063e9 1.9937e9 1.9874e9]]
+    list [near [dict get $result pushing_hz_per_v] -70e6 0.1e6] [near [dict get $result fast_hz_per_v] -105e6 0.3e6]
+} -result {1 1}
+
+test pushing-swapped {the frequencies the other way round give +70 and +105 MHz/V} -body {
+    set result [pushing [pushing_table 1.9937e9 2.0063e9 2.0126e9]]
+    list [near [dict get $result pushing_hz_per_v] 70e6 0.1e6] [near [dict get $result fast_hz_per_v] 105e6 0.3e6]
+} -result {1 1}
+
+test pushing-missing {a run without the ramped oscillator fails} -body {
+    pushing [dict remove [pushing_table 2.0063e9 1.9937e9 1.9874e9] vd2]
+} -returnCodes error -match glob -result {*has no vd2*}
+
+test pushing-same-supply {two equal supplies fail} -body {
+    pushing [pushing_table 2.0063e9 1.9937e9 1.9874e9] {1.8 1.8}
+} -returnCodes error -match glob -result {*two different supplies*}
+
+test pushing-short {a run that ends before the window fails} -body {
+    pushing [pushing_table 2.0063e9 1.9937e9 1.9874e9] {1.71 1.89} {21.9e-9 30e-9}
+} -returnCodes error -match glob -result {*need four or more*}
+
+test pushing-garbled {a column shorter than the time axis fails} -body {
+    set table [pushing_table 2.0063e9 1.9937e9 1.9874e9]
+    dict set table vd1 [lrange [dict get $table vd1] 0 end-1]
+    pushing $table
+} -returnCodes error -match glob -result {*differ in length*}
+
 # ---- vctrl node capacitance ---------------------------------------------------------------------
 # A 20 mV step at 12 ns charges the node with a smooth current pulse of
 # 100 ps time constant, under a ripple at twice the tank frequency and a
