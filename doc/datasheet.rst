@@ -593,6 +593,83 @@ simulated device noise, and the oscillator's DC gain alone, before the
 tuning's slow part entered the model). That run gave 8.14 MHz, 1.15 dB and
 0.484 ps rms.
 
+8.1 Supply sensitivity
+----------------------
+
+The oscillator's three varactor groups are biased from a ladder of vdd inside
+the cell, and the calibration presets are fractions of vdd as well, so the
+presets follow the lock voltage over supply (doc/failures.rst 9.3) and the
+oscillator is pushed by its supply. No row of the specification covers the
+supply, so the figures below are printed and not judged.
+
+Bench model measures the pushing at its own lock band and lock voltage in one
+deck of three oscillators with vctrl held. Two of them sit on 0.95 and 1.05
+of the corner's supply, each with its band bits, its varactor ladder and its
+tail current following that supply, the tail from the bias cell's own
+current there, and each tank is started about its own supply (doc/failures.rst
+1.9). Their frequency difference over 12 to 22 ns gives the static pushing.
+The third starts as the low one, and its supply ramps to the high one over
+1 ns at 12 ns with its tail current held. Its difference from the low one
+over 1.5 to 5.5 ns after the ramp starts gives the fast pushing. A supply
+change reaches the varactors' far plates through their coupling capacitors
+at once but reaches the ladder's share only through their bias resistors, as
+a vctrl step does, so a fast change pushes harder (doc/failures.rst 8.5). The
+deck and the bias cell's two operating points take 20 to 23 CPU seconds a
+corner.
+
+The model gives the output's jitter for a sinusoidal supply tone of 10 mV.
+The pushing moves from its static to its fast value with the tuning's slow
+time constant, the tone moves the free oscillator's phase by the pushing
+times the amplitude over the tone frequency, and the closed loop's error
+transfer shapes that phase. The figure is the rms time deviation of clk_out,
+and its peak is 1.41 times larger. Only the oscillator's own path is carried.
+The supply's paths through the pumps' currents, the bias cell's other outputs
+and the presets are not, and neither is the delay with which the tail current
+follows a fast supply change.
+
+The table below gives the pushing and the tone jitter. The vco bench's row
+comes from the CI run named in section 5 (commit 21aa7d1, schematic, at its
+own lock point with a fixed 100 uA tail bias). Every other row comes from bench
+model at each corner under `signoff sim` on commit 0695b86 (model, with block
+parameters from the schematics and the pump extracted from its layout), at
+that bench's lock points (band 4 at 0.802 V, band 6 at 0.958 V and band 1 at
+1.007 V).
+
+=====================================================  ==============  ==============  ==============
+Figure                                                 tt              slow            fast
+=====================================================  ==============  ==============  ==============
+static pushing, vco bench (MHz/V)                      -71.6           -80.2           -71.6
+static pushing, model bench (MHz/V)                    -69.13          -74.55          -89.05
+oscillator bias at 0.95 and 1.05 of the supply (uA)    90.7, 100.1     76.5, 84.0      110.4, 122.3
+fast pushing, model bench (MHz/V)                      -108.90         -97.49          -105.26
+jitter for 10 mV at 1 MHz (ps rms)                     12.01           9.92            11.54
+jitter for 10 mV at 10 MHz (ps rms)                    8.32            7.61            7.89
+jitter for 10 mV at 100 MHz (ps rms)                   0.613           0.549           0.593
+=====================================================  ==============  ==============  ==============
+
+The two static rows differ by the tail current. With the tail held at the
+bias cell's current at the corner's own supply, the model bench's deck gives
+-71.7, -79.9 and -72.4 MHz/V at tt, slow and fast (the same deck run outside
+the bench on commit 0695b86 with the tail held, schematic), close to the vco
+bench. The bias
+cell's current rises about 10 percent over the 10 percent of supply, and the
+oscillator's frequency rises with its tail current at tt and slow but falls
+at fast (the bench's tail sensitivity of +1.06, +2.62 and -4.62 GHz/A), which
+moves the static pushing by +2.6, +5.3 and -16.6 MHz/V.
+
+The 10 MHz tone lies near the loop's bandwidth, where the error transfer is
+1.36 at tt, so it passes through the loop amplified. At 1 MHz the loop takes
+the phase down to about a fifth, but the phase of a slow tone is large to
+begin with. A 10 mV tone between 1 and 10 MHz therefore moves clk_out by 8 to
+12 ps rms, more than ten times the random jitter estimate of section 5, so
+the oscillator's supply must be kept quiet in that band.
+
+The slow time constant that the model uses (237, 153 and 157 ns) comes from
+the vctrl step run. A 100 ns supply step at tt with the tail held (a deck
+outside the bench, not kept, schematic, commit da603c4) decayed toward the
+static value with about 160 ns, which would put the 1 MHz figure at tt about
+7 percent lower. At 10 and 100 MHz the fast pushing alone counts.
+
 9. PFD controller
 =================
 

@@ -1000,6 +1000,23 @@ its fix, block by block. A failure whose fix is still open says so.
    within about 3 percent (bench model at each corner on commits b9cb819 and
    44fbc57), so the run stops 80 ns after the step.
 
+8.5 Supply tone through the static pushing alone
+   The supply tone figures first moved the oscillator by its static pushing
+   at every tone frequency. A 90 mV supply step at 1.8 V against a held twin
+   (a deck outside the bench at tt, tail current held, schematic, commit
+   da603c4, not kept) moved the frequency by -104.3 MHz/V within 1.5 ns, and
+   the shift decayed to -90.3 MHz/V 96 ns later toward the static -71.7. The
+   varactors' far plates follow the tank's common mode through their coupling
+   capacitors at once and reach the ladder's share of the supply only through
+   their bias resistors (1.7). Above about 1 MHz the static figure alone put
+   the tone jitter 36 percent low at tt (5.29 against 8.32 ps at 10 MHz, the
+   model on the tt parameter file of the run below with the fast pushing set
+   to the static one). The model bench now also reads a fast pushing just
+   after a supply ramp, -108.90, -97.49 and -105.26 MHz/V at tt, slow and
+   fast against static values of -69.13, -74.55 and -89.05, and the model
+   moves between the two with the tuning's slow time constant (bench model
+   at each corner on commit 0695b86, schematic with the pump extracted).
+
 9. Crossings
 ============
 
