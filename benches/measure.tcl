@@ -30,7 +30,8 @@ proc measure::read_table {path names} {
             error "measure: line [expr {$count + 1}] of $path has [llength $fields] fields, not [expr {2 * $columns}]"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            # Tcl reads nan and inf as doubles
+            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
                 error "measure: line [expr {$count + 1}] of $path holds '$field', not a number"
             }
         }

@@ -368,6 +368,10 @@ test table-garbled {a garbled number fails} -body {
     measure::read_table [file join $cases garbled.dat] {a b}
 } -returnCodes error -match glob -result {*not a number*}
 
+test table-nan {a sample of nan fails} -body {
+    measure::read_table [file join $cases nan_sample.dat] {a b}
+} -returnCodes error -match glob -result {*not a number*}
+
 test table-short-line {a cut line fails} -body {
     measure::read_table [file join $cases short_line.dat] {a b}
 } -returnCodes error -match glob -result {*fields*}
