@@ -22,6 +22,7 @@ set kicks         24
 set kick_charge   20e-15
 set bias_points   16
 set pump_span     {1e3 1e8}
+set gain_codes    {5 21}
 
 # ---- options -------------------------------------------------------------------
 set corner ""
@@ -104,6 +105,18 @@ if {[catch {
 proc number {value} { format %.6e $value }
 proc numbers {values} { return "\[[join [lmap value $values {number $value}] {, }]\]" }
 
+proc fail {message} {
+    puts stderr "model.tcl: $message"
+    puts [format "cpu_minutes = %.2f" [expr {[parameters::cpu_seconds] / 60.0}]]
+    exit 1
+}
+
+proc write_lines {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
 set rows {}
 foreach band $bands { lappend rows "    [numbers [dict get $table $band]]" }
 set lines [list "\{"]
@@ -144,10 +157,29 @@ lappend lines "    \"pump_a2_hz\": [numbers [dict get $pump_noise a2_hz]],"
 lappend lines "    \"edge_jitter_s\": [number $edge_jitter]"
 lappend lines "  \}"
 lappend lines "\}"
+
+# ---- pump gain ----------------------------------------------------------------------
+# The gain is measured at the icp_scale that the model's calibration picks
+# from the file without it, since the loop runs there.
 set parameter_file [file join $folder parameters_$corner.json]
-set channel [open $parameter_file w]
-puts $channel [join $lines \n]
-close $channel
+write_lines $parameter_file $lines
+cd $root
+if {[catch {exec python3 -m model scale $parameter_file 2>@1} output]
+    || ![regexp -line {^icp_scale = (\d+)$} $output -> gain_scale]} {
+    fail "the model's calibration picked no icp_scale: $output"
+}
+set gains {}
+if {[catch {
+    foreach code $gain_codes {
+        dict set gains $code [parameters::pump_gain $code $gain_scale $lock_vctrl $cvctrl]
+    }
+} message]} {
+    fail $message
+}
+set gain_line [format {  "pump_gain": {"code": [%s], "gain": %s, "gain_first": %s, "icp_scale": %d, "vctrl_v": %s},} \
+                   [join $gain_codes {, }] [numbers [lmap code $gain_codes {dict get $gains $code gain}]] \
+                   [numbers [lmap code $gain_codes {dict get $gains $code gain_first}]] $gain_scale [number $lock_vctrl]]
+write_lines $parameter_file [linsert $lines [lsearch -glob $lines {  "pfd_min_pulse_s"*}] $gain_line]
 
 # ---- model -----------------------------------------------------------------------------
 set command [list python3 -m model rows $parameter_file]
@@ -185,6 +217,12 @@ puts [format "filter_resistor_ohm = %.1f" [dict get $filter resistor_ohm]]
 puts [format "filter_c1_pf = %.2f" [expr {[dict get $filter c1_f] * 1e12}]]
 puts [format "filter_c2_pf = %.3f" [expr {[dict get $filter c2_f] * 1e12}]]
 puts [format "filter_r3_ohm = %.1f" [dict get $filter r3_ohm]]
+puts [format "pump_gain_scale = %d" $gain_scale]
+dict for {code gain} $gains {
+    puts [format "pump_gain_first_c%02d = %.4f" $code [dict get $gain gain_first]]
+    puts [format "pump_gain_rms_c%02d_fc = %.3f" $code [expr {[dict get $gain rms_c] * 1e15}]]
+    puts [format "pump_gain_icp_c%02d_ma = %.4f" $code [expr {[dict get $gain icp_a] * 1e3}]]
+}
 puts [format "pfd_min_pulse_ps = %.1f" [expr {[dict get $pfd min_pulse_s] * 1e12}]]
 puts [format "pfdc_release_ns = %.3f" [expr {[dict get $pfdc release_s] * 1e9}]]
 puts [format "estimated_vco_isf_rms_rad_per_pc = %.4f" [expr {$isf_rms * 1e-12}]]

@@ -5,6 +5,7 @@
 package require Tcl 8.6
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] pumpmeasure.tcl]
 
 namespace eval parameters {
     variable folder  ""
@@ -1132,6 +1133,254 @@ proc parameters::pump_current {scale vctrl} {
 
 proc parameters::preset_levels {vctrl} {
     dict get [bias_run {} $vctrl] presets
+}
+
+# ---- pump gain ---------------------------------------------------------------------------------
+# pump_gain code scale vctrl ?capacitance? -> dict gain gain_first slope_a icp_a errors_s charges_c rms_c
+#
+# Pumps' net charge per reference cycle into the filter against the phase
+# error about the place of a code, at an icp_scale and a lock vctrl, over the
+# DC current at the same scale and vctrl: the loop's pump gain, settled
+# (gain) and in the first cycle after each step of the error (gain_first).
+# The PFDs, pump drivers, pump, bias cell and filter are wired as in the
+# core, with the vctrl node's capacitance on vctrl, an estimate unless given.
+# The reference goes through refbuf (37 ps 20-80 percent rise at tt, 46 ps
+# at slow), and Phi0 and Phi180 come from 60 ps source ramps (36 ps).
+#
+# The charge a cycle settles over tens of nanoseconds after the pumps start
+# and after each step, with the filter's R and C2 and the bias cell, so every
+# error is held for ten cycles and the first for twenty. The errors step up
+# by equal amounts, so the part of each step still unsettled adds about the
+# same charge to every point and leaves the slope alone. A maximum step of
+# 40 ps gave about 2 fC of noise on a cycle's charge at slow.
+namespace eval parameters {
+    variable gain_errors     {-40e-12 -20e-12 0.0 20e-12 40e-12}
+    variable gain_first      20
+    variable gain_cycles     10
+    variable gain_period     4e-9
+    variable gain_edge       60e-12
+    variable gain_phi0_first 1e-9
+    variable gain_max_step   20p
+    variable gain_refbuf     95e-12
+}
+
+proc parameters::pump_gain {code scale vctrl {capacitance 1.6e-12}} {
+    variable gain_errors
+    variable gain_first
+    variable gain_cycles
+    variable gain_period
+    variable gain_edge
+    variable gain_phi0_first
+    variable gain_max_step
+    variable gain_refbuf
+    variable vdd
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        error "parameters: code '$code' is not 0 to 31"
+    }
+    if {![string is integer -strict $scale] || $scale < 0 || $scale > 7} {
+        error "parameters: icp_scale '$scale' is not 0 to 7"
+    }
+    set lsb [expr {$gain_period / 32.0}]
+    set coarse [expr {$code >= 16}]
+
+    # busy half opens at Phi0 (coarse 0) or Phi180 (coarse 1); arm a nanosecond before
+    set busy [expr {$gain_phi0_first + ($coarse ? $gain_period / 2 : $gain_period)}]
+    set arm [expr {$busy - 1e-9}]
+    set places {}
+    set windows {}
+    set firsts {}
+    set cycle 0
+    foreach error $gain_errors {
+        if {$cycle} {
+            set start [expr {$arm + $cycle * $gain_period}]
+            lappend firsts [list $start [expr {$start + $gain_period}]]
+        }
+        set count [expr {$cycle ? $gain_cycles : $gain_first}]
+        for {set index 0} {$index < $count} {incr index} {
+            lappend places [expr {$busy + $cycle * $gain_period + ($code % 16) * $lsb + $error}]
+            incr cycle
+        }
+        set start [expr {$arm + ($cycle - 1) * $gain_period}]
+        lappend windows [list $start [expr {$start + $gain_period}]]
+    }
+    set stop [expr {$arm + $cycle * $gain_period + 0.1e-9}]
+
+    set reference [list 0 0]
+    foreach place $places {
+        set rise [expr {$place - $gain_refbuf}]
+        lappend reference [expr {$rise - $gain_edge / 2}] 0 [expr {$rise + $gain_edge / 2}] $vdd
+        lappend reference [expr {$rise + $gain_period / 2 - $gain_edge / 2}] $vdd \
+            [expr {$rise + $gain_period / 2 + $gain_edge / 2}] 0
+    }
+    set ramp [lmap value $reference {format %.6e $value}]
+
+    set lines {}
+    lappend lines "vsup     vdd      0        {vdd}"
+    lappend lines "" "* ---- reference, divider outputs and arm through their source impedances"
+    lappend lines "vref     refsrc   0        pwl([join $ramp { }])"
+    lappend lines "rref     refsrc   ref      50"
+    set low [expr {$gain_phi0_first - $gain_edge / 2}]
+    set high [expr {$gain_period / 2 - $gain_edge}]
+    lappend lines [format "vphi0    p0src    0        pulse(0 {vdd} %.6e %.6e %.6e %.6e %.6e)" \
+                       $low $gain_edge $gain_edge $high $gain_period]
+    lappend lines [format "vphi180  p1src    0        pulse({vdd} 0 %.6e %.6e %.6e %.6e %.6e)" \
+                       $low $gain_edge $gain_edge $high $gain_period]
+    lappend lines [format "varm     armsrc   0        pwl(0 0 %.6e 0 %.6e {vdd})" \
+                       [expr {$arm - $gain_edge / 2}] [expr {$arm + $gain_edge / 2}]]
+    lappend lines "rphi0    p0src    phi0     100"
+    lappend lines "rphi180  p1src    phi180   100"
+    lappend lines "rarm     armsrc   arm      100"
+
+    lappend lines "" "* ---- logic levels through a gate's impedance"
+    set levels [dict create preset 0 preset_sel0 0 preset_sel1 0 preset_sel2 0]
+    foreach bit {0 1 2} level [bits $scale 3] { dict set levels icp_scale$bit $level }
+    dict for {net level} $levels {
+        lappend lines [format "v%-11s s%-11s 0 %s" $net $net [expr {$level ? "{vdd}" : "0"}]]
+        lappend lines [format "r%-11s s%-11s %s 1k" $net $net $net]
+    }
+    lappend lines "" "* ---- cell selects, each from an inverter about the strength of decode's OAI21"
+    for {set cell 0} {$cell < 16} {incr cell} {
+        set select [expr {$code < 16 ? $cell < $code : $cell >= $code - 16}]
+        lappend lines [format "vs%-9s ss%-9s 0 %s" $cell $cell [expr {$select ? "0" : "{vdd}"}]]
+        lappend lines [format "xsp%-8s sel%-8s ss%s vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26" $cell $cell $cell]
+        lappend lines [format "xsn%-8s sel%-8s ss%s 0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=0.84" $cell $cell $cell]
+    }
+
+    lappend lines "" "* ---- reference path and detectors"
+    lappend lines [instance xrefbuf refbuf {ref ref out_p ref_p out_q ref_q out_r ref_r vdd vdd vss 0}]
+    lappend lines [instance xpfdp pfd {ref ref_p fb phi0 arm arm up upp upb upbp dn dnp dnb dnbp vdd vdd vss 0}]
+    lappend lines [instance xpfdq pfd {ref ref_q fb phi180 arm arm up upq upb upbq dn dnq dnb dnbq vdd vdd vss 0}]
+    lappend lines "* estimated wire loads, as in the core"
+    foreach {net value} {ref_p 9f ref_q 9f ref_r 9f arm 9f phi0 12f phi180 12f
+                         upp 6f upbp 6f dnp 6f dnbp 6f upq 6f upbq 6f dnq 6f dnbq 6f} {
+        lappend lines [format "cw%-10s %-11s 0 %s" $net $net $value]
+    }
+    lappend lines "* inputs left out of this deck, estimated: retime and clkdiv4 on ref_r, the"
+    lappend lines "* PFDC on Phi0, Phi180 and on UP and DN of both detectors"
+    foreach {net value} {ref_r 8f phi0 3f phi180 3f upp 2f dnp 2f upq 2f dnq 2f} {
+        lappend lines [format "cin%-9s %-11s 0 %s" $net $net $value]
+    }
+
+    lappend lines "" "* ---- pump drivers, pumps, bias and filter"
+    set drive {upp upbp dnp dnbp upq upbq dnq dnbq}
+    set gates {gupp gupbp gdnp gdnbp gupq gupbq gdnq gdnbq}
+    set nets [dict create vdd vdd vss 0]
+    foreach net [concat $drive $gates] { dict set nets $net $net }
+    lappend lines [instance xpumpdrv pumpdrv $nets]
+    lappend lines "* estimated wire loads, the switch gates outside the drawn pump"
+    foreach net $gates { lappend lines [format "cw%-10s %-11s 0 10f" $net $net] }
+    set nets [dict create cp cp vrep vrep ibp ibp ibn ibn vcasp vcasp vcasn vcasn repmid repmid vdd vdd vss 0]
+    foreach net $gates { dict set nets $net $net }
+    for {set cell 0} {$cell < 16} {incr cell} { dict set nets sel$cell sel$cell }
+    lappend lines [instance xpump pump $nets]
+    set nets [dict create ibias ibias ibp ibp ibn ibn vrep vrep cp cp vmid vmid repmid repmid \
+                  vcasp vcasp vcasn vcasn vdd vdd vss 0]
+    foreach bit {0 1 2} {
+        dict set nets icp_scale$bit icp_scale$bit
+        dict set nets preset_sel$bit preset_sel$bit
+    }
+    lappend lines [instance xbias bias $nets]
+    lappend lines "* vmeas carries the pumps' charge into the filter"
+    lappend lines "vmeas    cp       cpf      0"
+    lappend lines [instance xlpf lpf {cp cpf vctrl vctrl vmid vmid preset preset vdd vdd vss 0}]
+    lappend lines [format "cvco     vctrl    0        %.6e" $capacitance]
+    lappend lines "* stand-in for the oscillator's diode-connected tail reference, estimated"
+    lappend lines "xload    ibias    ibias 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5"
+
+    # The same nodesets as the pump bench, for its bias cell and filter varactor.
+    lappend lines "" "* ---- start at the lock voltage"
+    lappend lines ".param vcp=$vctrl"
+    lappend lines ".ic v(cp)={vcp} v(cpf)={vcp} v(xlpf.c1top)={vcp} v(vctrl)={vcp}"
+    lappend lines ".nodeset v(cp)={vcp} v(cpf)={vcp} v(vctrl)={vcp} v(xlpf.c1top)={vcp}"
+    lappend lines ".nodeset v(xlpf.xc1b.p2)={vcp} v(xlpf.xr1.rb)={vcp} v(xlpf.xr3.rb)={vcp}"
+    lappend lines ".nodeset v(vrep)={vcp} v(repmid)={vcp} v(ibp)=1.07 v(ibn)=0.82 v(ibias)=0.8"
+    lappend lines ".options method=trap rshunt=1e12 klu"
+    set name pump_gain_c${code}_s$scale
+    lappend lines ".control"
+    lappend lines "save v(ref_p) v(phi0) i(vmeas)"
+    lappend lines [format "tran 2p %.6e 0 %s" $stop $gain_max_step]
+    lappend lines "wrdata $name.dat v(ref_p) v(phi0) i(vmeas)"
+    lappend lines "quit" ".endc"
+    run $name [join $lines \n]
+
+    set table [table $name {ref_p phi0 charge}]
+    set points [gain_points $table $code $windows $vdd]
+    set errors [lmap point $points {lindex $point 0}]
+    set charges [lmap point $points {lindex $point 1}]
+    set current [pump_current $scale $vctrl]
+    set icp [expr {0.5 * ([dict get $current up_a] + [dict get $current dn_a])}]
+    set result [gain_fit $errors $charges $icp]
+
+    # first cycle after each step against the settled cycle before it
+    set first {}
+    foreach point [gain_points $table $code $firsts $vdd] error [lrange $errors 0 end-1] charge [lrange $charges 0 end-1] {
+        lappend first [expr {-([lindex $point 1] - $charge) / ([lindex $point 0] - $error) / $icp}]
+    }
+    dict set result gain_first [expr {[tcl::mathop::+ {*}$first] / double([llength $first])}]
+    return $result
+}
+
+# Phase error and net charge of each window {start stop}: the one reference
+# edge inside it, less the last Phi0 edge and the code's place, and the
+# integral of the current into the filter (positive for UP).
+proc parameters::gain_points {table code windows vdd {period 4e-9}} {
+    set times [dict get $table time]
+    set half [expr {$vdd / 2.0}]
+    set reference [measure::rising_edges $times [dict get $table ref_p] $half]
+    set phi0 [measure::rising_edges $times [dict get $table phi0] $half]
+    set place [expr {$code * $period / 32.0}]
+    set points {}
+    foreach window $windows {
+        lassign $window start stop
+        set inside [measure::offsets $reference $phi0 $start $stop]
+        if {[llength $inside] != 1} {
+            error "parameters: [llength $inside] reference edges after a Phi0 edge in \[[format %.4g $start], [format %.4g $stop]\] s, not one"
+        }
+        set error [expr {[lindex $inside 0 1] - $place}]
+        if {abs($error) > $period / 8} {
+            error "parameters: a reference [format %.4g $error] s from the place of code $code"
+        }
+        lappend points [list $error [pumpmeasure::charge $times [dict get $table charge] $start $stop]]
+    }
+    return $points
+}
+
+# Least-squares line of charge against phase error. A later reference must
+# give less charge, so the slope is negative; the gain is its size over the
+# DC current. Returns gain, slope_a, icp_a, errors_s, charges_c and the
+# residual's rms_c.
+proc parameters::gain_fit {errors charges icp} {
+    if {[llength $errors] != [llength $charges] || [llength $errors] < 3} {
+        error "parameters: [llength $errors] phase errors and [llength $charges] charges, need three or more of each"
+    }
+    foreach value [concat $errors $charges [list $icp]] {
+        pumpmeasure::number $value "a pump gain point"
+    }
+    if {$icp <= 0} {
+        error "parameters: a DC pump current of [format %.3g $icp] A"
+    }
+    set count [llength $errors]
+    set mean_error [expr {[tcl::mathop::+ {*}$errors] / double($count)}]
+    set mean_charge [expr {[tcl::mathop::+ {*}$charges] / double($count)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach error $errors charge $charges {
+        set sxx [expr {$sxx + ($error - $mean_error) ** 2}]
+        set sxy [expr {$sxy + ($error - $mean_error) * ($charge - $mean_charge)}]
+    }
+    if {$sxx <= 0} {
+        error "parameters: the phase errors are all equal"
+    }
+    set slope [expr {$sxy / $sxx}]
+    if {$slope >= 0} {
+        error [format "parameters: the charge rose by %.4g C/s as the reference came later" $slope]
+    }
+    set sum 0.0
+    foreach error $errors charge $charges {
+        set sum [expr {$sum + ($charge - $mean_charge - $slope * ($error - $mean_error)) ** 2}]
+    }
+    return [dict create gain [expr {-$slope / $icp}] slope_a $slope icp_a $icp errors_s $errors \
+                charges_c $charges rms_c [expr {sqrt($sum / $count)}]]
 }
 
 # One-sided current noise density at cp in lock, estimated. At code 8 (eight

@@ -6,6 +6,7 @@ import argparse
 import os
 import sys
 import time
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -26,6 +27,28 @@ def say(name, value, form="{:.4f}"):
 
 
 # ---- rows --------------------------------------------------------------------
+def worst_cases(cases):
+    """The case that is worse for each row: the lower bandwidth (and the upper
+    one beside it), the higher peaking, the smaller margin and the higher
+    jitter. The first of equal ones is taken."""
+    cases = list(cases)
+    if not cases:
+        raise ModelFailure("no pump gain to build the loop from")
+
+    def pick(key, larger):
+        best = cases[0]
+        for case in cases[1:]:
+            if (key(case) > key(best)) if larger else (key(case) < key(best)):
+                best = case
+        return best
+
+    return (pick(lambda case: case.figures.bandwidth_hz, False),
+            pick(lambda case: case.figures.bandwidth_hz, True),
+            pick(lambda case: case.figures.peaking_db, True),
+            pick(lambda case: case.figures.phase_margin_deg, False),
+            pick(lambda case: case.jitter.total_s, True))
+
+
 def command_rows(arguments):
     from model import linear, logic, noise, oscillator, runs
 
@@ -62,39 +85,59 @@ def command_rows(arguments):
     say("kvco_mhz_per_v", kvco * 1e-6, "{:.3f}")
     say("loop_gain_ratio", icp * kvco / (ICP_NOMINAL_A * KVCO_NOMINAL))
 
-    # linear loop
-    loop = linear.Loop.from_parameters(parameters, icp, kvco)
-    figures = linear.figures(loop)
-    say("bandwidth_mhz", figures.bandwidth_hz * 1e-6)
-    say("peaking_db", figures.peaking_db)
-    say("phase_margin_deg", figures.phase_margin_deg, "{:.2f}")
-    say("unity_gain_mhz", figures.unity_gain_hz * 1e-6)
+    # linear loop at each code's pump gain
+    cases = {}
+    for code, gain in sorted(parameters.pump_gain.items()):
+        loop = linear.Loop.from_parameters(parameters, icp * gain, kvco)
+        cases[code] = SimpleNamespace(code=code, gain=gain, loop=loop, figures=linear.figures(loop),
+                                      jitter=noise.jitter(loop, parameters))
+        say(f"pump_gain_c{code:02d}", gain)
+        say(f"bandwidth_c{code:02d}_mhz", cases[code].figures.bandwidth_hz * 1e-6)
+        say(f"peaking_c{code:02d}_db", cases[code].figures.peaking_db)
+        say(f"phase_margin_c{code:02d}_deg", cases[code].figures.phase_margin_deg, "{:.2f}")
+        say(f"unity_gain_c{code:02d}_mhz", cases[code].figures.unity_gain_hz * 1e-6)
+        say(f"jitter_c{code:02d}_ps", cases[code].jitter.total_s * 1e12)
+
+    low, high, peak, margin, noisy = worst_cases(cases.values())
+    print(f"note: the loop takes Icp times the pump gain; bandwidth from code {low.code}, peaking from "
+          f"code {peak.code}, phase margin from code {margin.code}, jitter from code {noisy.code}")
+    say("pump_gain_low", low.gain)
+    say("bandwidth_mhz", low.figures.bandwidth_hz * 1e-6)
+    say("bandwidth_upper_mhz", high.figures.bandwidth_hz * 1e-6)
+    say("peaking_db", peak.figures.peaking_db)
+    say("phase_margin_deg", margin.figures.phase_margin_deg, "{:.2f}")
+    say("unity_gain_mhz", low.figures.unity_gain_hz * 1e-6)
 
     # jitter by source, an estimate from simulated device noise
-    jitter = noise.jitter(loop, parameters)
+    jitter = noisy.jitter
     print("note: jitter_ps is an estimate from simulated device noise (oscillator .noise weighted by its "
           "impulse sensitivity, pump .noise, filter resistors, edge jitter), 10 kHz to 100 MHz at clk_out")
     say("jitter_ps", jitter.total_s * 1e12)
     for name in noise.SOURCES:
         say(f"jitter_{name}_ps", jitter.by_source[name] * 1e12)
     if arguments.plot:
-        noise.plot(loop, parameters, arguments.plot,
-                   f"Phase noise by source, model at corner {parameters.corner}, icp_scale {icp_scale}\n"
+        noise.plot(noisy.loop, parameters, arguments.plot,
+                   f"Phase noise by source, model at corner {parameters.corner}, icp_scale {icp_scale}, "
+                   f"pump gain {noisy.gain:.3f} (code {noisy.code})\n"
                    f"estimate from simulated device noise, parameters {os.path.basename(arguments.params)}")
 
-    # every code settled, then the one-LSB steps
-    settings = events.Settings.from_parameters(parameters, icp, kvco)
-    settled = runs.settle_all(settings, lock_v)
+    # every code settled, then the one-LSB steps, at each pump gain
+    trials = []
+    for case in cases.values():
+        settings = events.Settings.from_parameters(parameters, icp * case.gain, kvco)
+        settled = runs.settle_all(settings, lock_v)
+        trials.append((case, settings, settled, runs.all_steps(settled)))
+    case, settings, settled, steps = max(trials, key=lambda trial: runs.worst_residual(trial[3]).residual_s)
     offsets = [offset for _, offset in settled]
     say("settled_offset_min_ps", min(offsets) * 1e12, "{:.3f}")
     say("settled_offset_max_ps", max(offsets) * 1e12, "{:.3f}")
 
-    steps = runs.all_steps(settled)
+    say("step_gain_code", case.code, "{:d}")
     plain = [result for result in steps if result.shift_s == 0.0]
     shifted = [result for result in steps if result.shift_s != 0.0]
     worst = runs.worst_residual(steps)
     say("step_residual_ps", worst.residual_s * 1e12, "{:.3f}")
-    say("step_slips", sum(result.slips for result in steps), "{:d}")
+    say("step_slips", sum(result.slips for trial in trials for result in trial[3]), "{:d}")
     say("step_residual_plain_ps", runs.worst_residual(plain).residual_s * 1e12, "{:.3f}")
     say("step_residual_shifted_ps", runs.worst_residual(shifted).residual_s * 1e12, "{:.3f}")
     say("step_worst_from", worst.old, "{:d}")
@@ -103,37 +146,58 @@ def command_rows(arguments):
     say("step_pair_errors", sum(int(result.pair_error) for result in steps), "{:d}")
     say("step_count", len(steps), "{:d}")
 
-    # one missing reference pulse
-    for code in runs.MISSING_CODES:
-        caught = runs.missing_pulse(settled, code)
-        unwatched = runs.missing_pulse(settled, code, monitor=False)
-        prefix = f"missing_pulse_code{code}"
-        say(f"{prefix}_pair_error", int(caught.pair_error), "{:d}")
-        say(f"{prefix}_rearms", caught.rearms, "{:d}")
-        say(f"{prefix}_relocked", int(caught.relocked), "{:d}")
-        if caught.relock_s is not None:
-            say(f"{prefix}_relock_us", caught.relock_s * 1e6)
-        say(f"{prefix}_final_error_ps", caught.final_error_s * 1e12, "{:.3f}")
-        say(f"{prefix}_unmonitored_error_lsb", unwatched.final_error_s / settings.lsb, "{:.2f}")
-        if not caught.pair_error:
-            failures.append(f"the missing pulse at code {code} was not caught by the pairing monitor")
-        if not caught.relocked:
-            failures.append(f"the loop did not relock at code {code} after a missing pulse")
+    # one missing reference pulse, at every pump gain, printed for the step's
+    for trial, trial_settings, trial_settled, _ in trials:
+        shown = trial is case
+        for code in runs.MISSING_CODES:
+            caught = runs.missing_pulse(trial_settled, code)
+            unwatched = runs.missing_pulse(trial_settled, code, monitor=False)
+            prefix = f"missing_pulse_code{code}"
+            if shown:
+                say(f"{prefix}_pair_error", int(caught.pair_error), "{:d}")
+                say(f"{prefix}_rearms", caught.rearms, "{:d}")
+                say(f"{prefix}_relocked", int(caught.relocked), "{:d}")
+                if caught.relock_s is not None:
+                    say(f"{prefix}_relock_us", caught.relock_s * 1e6)
+                say(f"{prefix}_final_error_ps", caught.final_error_s * 1e12, "{:.3f}")
+                say(f"{prefix}_unmonitored_error_lsb", unwatched.final_error_s / trial_settings.lsb, "{:.2f}")
+            if not caught.pair_error:
+                failures.append(f"the missing pulse at code {code} was not caught by the pairing monitor "
+                                f"(pump gain of code {trial.code})")
+            if not caught.relocked:
+                failures.append(f"the loop did not relock at code {code} after a missing pulse "
+                                f"(pump gain of code {trial.code})")
 
-    # acquisition at code 0 from the search preset
+    # acquisition at code 0 from the search preset, at every pump gain
     preset_v = parameters.preset_v[logic.SEARCH_PRESET]
     error = generator.uniform(-0.5, 0.5) * settings.period
-    acquisition = runs.acquire(settings, preset_v, curves.frequency(band, preset_v), lock_v, error, offsets[0])
     say("cold_start_reference_error_ns", error * 1e9, "{:.3f}")
-    if acquisition.lock_s is None or abs(acquisition.final_error_s) > 1e-12:
-        failures.append(f"no lock within {runs.ACQUIRE_SPAN_S * 1e6:.0f} us after calibration")
-    else:
-        say("cold_start_acquire_us", acquisition.lock_s * 1e6, "{:.3f}")
-    say("cold_start_flips", acquisition.flips, "{:d}")
+    for trial, trial_settings, trial_settled, _ in trials:
+        acquisition = runs.acquire(trial_settings, preset_v, curves.frequency(band, preset_v), lock_v, error,
+                                   trial_settled[0][1])
+        if acquisition.lock_s is None or abs(acquisition.final_error_s) > 1e-12:
+            failures.append(f"no lock within {runs.ACQUIRE_SPAN_S * 1e6:.0f} us after calibration "
+                            f"(pump gain of code {trial.code})")
+        elif trial is case:
+            say("cold_start_acquire_us", acquisition.lock_s * 1e6, "{:.3f}")
+        if trial is case:
+            say("cold_start_flips", acquisition.flips, "{:d}")
 
     say("cpu_seconds", time.process_time() - started, "{:.1f}")
     if failures:
         raise ModelFailure("; ".join(failures))
+    return 0
+
+
+# ---- calibration -------------------------------------------------------------
+def command_scale(arguments):
+    from model import logic, oscillator
+
+    parameters = params.load(arguments.params, gain=False)
+    start = logic.cold_start(oscillator.Oscillator(parameters), parameters, np.random.default_rng(SEED))
+    if start.cal_fail:
+        raise ModelFailure("calibration failed (cal_fail), so it picks no icp_scale")
+    say("icp_scale", start.calibration.icp_scale, "{:d}")
     return 0
 
 
@@ -146,7 +210,17 @@ def command_response(arguments):
         raise ModelFailure("--span-s must be positive")
     if not 0 <= arguments.code < events.CODES:
         raise ModelFailure(f"--code must be 0 to {events.CODES - 1}")
-    settings = events.Settings.from_parameters(parameters, parameters.icp_a, parameters.kvco_hz_per_v)
+    # A response file without the pump gain models the DC current, and says so.
+    gain = 1.0
+    if parameters.pump_gain:
+        if arguments.code not in parameters.pump_gain:
+            raise ModelFailure(f"{arguments.params} gives the pump gain at codes "
+                               f"{sorted(parameters.pump_gain)}, not at code {arguments.code}")
+        gain = parameters.pump_gain[arguments.code]
+    else:
+        print(f"model: {arguments.params} holds no pump_gain, so the loop takes the DC pump current",
+              file=sys.stderr)
+    settings = events.Settings.from_parameters(parameters, parameters.icp_a * gain, parameters.kvco_hz_per_v)
     rows = response.phase_step(settings, arguments.code, arguments.vctrl_v, arguments.frequency_error_hz,
                                arguments.phase_error_s, arguments.step_s, arguments.step_edge, arguments.span_s)
 
@@ -160,7 +234,7 @@ def command_response(arguments):
 # ---- plant -------------------------------------------------------------------
 def command_plant(arguments):
     from model import plant
-    parameters = params.load(arguments.params)
+    parameters = params.load(arguments.params, gain=False)
     plant.write(parameters, arguments.params, arguments.output)
     return 0
 
@@ -174,6 +248,10 @@ def main(argv=None):
     rows.add_argument("params")
     rows.add_argument("--plot", help="PNG of the phase noise by source")
     rows.set_defaults(run=command_rows)
+
+    scale = commands.add_parser("scale", help="icp_scale that the cold start's calibration picks")
+    scale.add_argument("params")
+    scale.set_defaults(run=command_scale)
 
     response = commands.add_parser("response", help="phase step in lock, one line per reference edge")
     response.add_argument("params")

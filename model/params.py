@@ -23,6 +23,8 @@ FULL_KEYS     = RESPONSE_KEYS + [
 TUNING_KEYS   = ["kvco_fast_fraction", "kvco_slow_tau_s"]
 BANDS         = 8
 LEVELS        = 8
+CODES         = 32
+GAIN_LIMIT    = 2.0
 
 
 def _fail(path, message):
@@ -68,9 +70,39 @@ def _ascending(path, name, values):
     return values
 
 
+# ---- pump gain ---------------------------------------------------------------
+def pump_gain(path, data):
+    """Pump gain at each code measured, as a dict of code to gain.
+
+    The gain is the pumps' charge per second of phase error over their DC
+    current at the same icp_scale and vctrl, from the block run.
+    """
+    if "pump_gain" not in data:
+        _fail(path, "key 'pump_gain' is missing")
+    block = data["pump_gain"]
+    if not isinstance(block, dict):
+        _fail(path, "key 'pump_gain' must be an object with lists 'code' and 'gain'")
+    gains = number_list(path, block, "gain", where="pump_gain.")
+    codes = number_list(path, block, "code", length=len(gains), where="pump_gain.")
+    result = {}
+    for index, (code, gain) in enumerate(zip(codes, gains)):
+        if code != int(code) or not 0 <= code < CODES:
+            _fail(path, f"key 'pump_gain.code[{index}]' must be a code from 0 to {CODES - 1}, not {code}")
+        if int(code) in result:
+            _fail(path, f"key 'pump_gain.code' holds code {int(code)} twice")
+        if not 0.0 < gain < GAIN_LIMIT:
+            _fail(path, f"key 'pump_gain.gain[{index}]' of {gain} is not a gain between 0 and {GAIN_LIMIT}")
+        result[int(code)] = gain
+    return result
+
+
 # ---- reader ------------------------------------------------------------------
-def load(path, full=True):
-    """Reads a parameter file and checks every key that the command uses."""
+def load(path, full=True, gain=True):
+    """Reads a parameter file and checks every key that the command uses.
+
+    The pump gain is required in a full file unless gain is false, which only
+    the calibration command asks for, and optional in a response file.
+    """
     try:
         with open(path) as handle:
             text = handle.read()
@@ -122,6 +154,10 @@ def load(path, full=True):
     else:
         values["kvco_fast_fraction"] = 1.0
         values["kvco_slow_tau_s"] = 0.0
+
+    values["pump_gain"] = {}
+    if (full and gain) or "pump_gain" in data:
+        values["pump_gain"] = pump_gain(path, data)
 
     # Optional in a response file, where the plan's values stand in.
     if not full:

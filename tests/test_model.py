@@ -4,6 +4,7 @@
 
 import contextlib
 import io
+import json
 import math
 import os
 import sys
@@ -18,7 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model import events, filter as exact, linear, logic, noise, params, runs  # noqa: E402
-from model.__main__ import main  # noqa: E402
+from model.__main__ import ModelFailure, main, worst_cases  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -70,6 +71,124 @@ class ParameterFileTest(unittest.TestCase):
             params.load(case("response_only.json"))
         parameters = params.load(case("response_only.json"), full=False)
         self.assertEqual(parameters.up_dn_mismatch, 0.0)
+
+
+# ---- pump gain ---------------------------------------------------------------
+def edited(folder, name, change):
+    """A copy of a case file with change applied to its JSON object."""
+    with open(case(name)) as handle:
+        data = json.load(handle)
+    change(data)
+    path = os.path.join(folder, f"edited_{name}")
+    with open(path, "w") as handle:
+        json.dump(data, handle)
+    return path
+
+
+def figures_of(output):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in output.splitlines() if "=" in line and not line.startswith("note"))}
+
+
+class PumpGainTest(unittest.TestCase):
+
+    def test_read(self):
+        parameters = params.load(case("readme_figures.json"))
+        self.assertEqual(parameters.pump_gain, {5: 0.93, 21: 0.88})
+
+    def test_required_in_a_full_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = edited(folder, "readme_figures.json", lambda data: data.pop("pump_gain"))
+            with self.assertRaisesRegex(params.ParameterError, "pump_gain' is missing"):
+                params.load(path)
+            self.assertEqual(params.load(path, gain=False).pump_gain, {})
+            status, output, errors = quiet(["rows", path])
+            self.assertEqual(status, 1)
+            self.assertNotIn("bandwidth_mhz", output)
+
+    def test_bad_entries(self):
+        for block, message in (({"code": [21], "gain": [0.0]}, "not a gain between"),
+                               ({"code": [21], "gain": [-0.8]}, "not a gain between"),
+                               ({"code": [21], "gain": [2.5]}, "not a gain between"),
+                               ({"code": [32], "gain": [0.8]}, "a code from 0 to 31"),
+                               ({"code": [20.5], "gain": [0.8]}, "a code from 0 to 31"),
+                               ({"code": [21, 21], "gain": [0.8, 0.9]}, "code 21 twice"),
+                               ({"code": [5, 21], "gain": [0.8]}, "holds 2 values, not 1"),
+                               ({"code": [21], "gain": ["0.8"]}, "not a number"),
+                               ({"code": [21], "gain": []}, "fewer than 1"),
+                               ([0.8, 0.9], "must be an object")):
+            with self.subTest(block=block), tempfile.TemporaryDirectory() as folder:
+                path = edited(folder, "readme_figures.json", lambda data: data.update(pump_gain=block))
+                with self.assertRaisesRegex(params.ParameterError, message):
+                    params.load(path)
+
+    def test_rows_take_icp_times_gain(self):
+        # Half the gain must give what half the DC current gives at a gain of
+        # one, and differ from the full gain.
+        def halved(data):
+            data["icp_scale_a"] = [0.5 * value for value in data["icp_scale_a"]]
+            data["pump_gain"] = {"code": [21], "gain": [1.0]}
+        with tempfile.TemporaryDirectory() as folder:
+            runs_of = {}
+            for name, change in (("gain", lambda data: data.update(pump_gain={"code": [21], "gain": [0.5]})),
+                                 ("current", halved),
+                                 ("full", lambda data: data.update(pump_gain={"code": [21], "gain": [1.0]}))):
+                path = edited(folder, "readme_figures.json", change)
+                os.rename(path, os.path.join(folder, f"{name}.json"))
+                status, output, errors = quiet(["rows", os.path.join(folder, f"{name}.json")])
+                self.assertEqual(status, 0, errors)
+                runs_of[name] = figures_of(output)
+        for figure in ("bandwidth_mhz", "peaking_db", "phase_margin_deg", "jitter_ps", "jitter_pump_ps",
+                       "step_residual_ps"):
+            self.assertEqual(runs_of["gain"][figure], runs_of["current"][figure], figure)
+        self.assertLess(runs_of["gain"]["bandwidth_mhz"], 0.8 * runs_of["full"]["bandwidth_mhz"])
+
+    def test_rows_name_each_code(self):
+        status, output, errors = quiet(["rows", case("readme_figures.json")])
+        self.assertEqual(status, 0, errors)
+        figures = figures_of(output)
+        self.assertEqual(figures["pump_gain_low"], 0.88)
+        self.assertEqual(figures["bandwidth_mhz"], figures["bandwidth_c21_mhz"])
+        self.assertEqual(figures["bandwidth_upper_mhz"], figures["bandwidth_c05_mhz"])
+        self.assertLess(figures["bandwidth_c21_mhz"], figures["bandwidth_c05_mhz"])
+        self.assertEqual(figures["peaking_db"], max(figures["peaking_c05_db"], figures["peaking_c21_db"]))
+        self.assertIn("bandwidth from code 21", output)
+
+    def test_scale_command(self):
+        # The calibration's pick from a file that has no pump gain yet, at
+        # the oscillator's own slope and at 0.8 of it, where it picks 6.
+        def flatter(data):
+            data.pop("pump_gain")
+            data["band_frequency_hz"] = [[2e9 + 0.8 * (value - 2e9) for value in row]
+                                         for row in data["band_frequency_hz"]]
+            data["kvco_window_hz_per_v"] = [0.8 * value for value in data["kvco_window_hz_per_v"]]
+            data["kvco_hz_per_v"] *= 0.8
+        with tempfile.TemporaryDirectory() as folder:
+            path = edited(folder, "readme_figures.json", lambda data: data.pop("pump_gain"))
+            status, output, errors = quiet(["scale", path])
+            self.assertEqual(status, 0, errors)
+            _, rows, _ = quiet(["rows", case("readme_figures.json")])
+            self.assertEqual(figures_of(output)["icp_scale"], figures_of(rows)["icp_scale"])
+            status, output, errors = quiet(["scale", edited(folder, "readme_figures.json", flatter)])
+            self.assertEqual(status, 0, errors)
+            self.assertEqual(figures_of(output)["icp_scale"], 6)
+        for name in ("missing_key.json", "string_figure.json"):
+            status, output, errors = quiet(["scale", case(name)])
+            self.assertEqual(status, 1, name)
+            self.assertNotIn("icp_scale", output)
+
+    def test_worst_cases_both_orders(self):
+        def one(code, bandwidth, peaking, margin, jitter):
+            return SimpleNamespace(code=code, jitter=SimpleNamespace(total_s=jitter),
+                                   figures=SimpleNamespace(bandwidth_hz=bandwidth, peaking_db=peaking,
+                                                           phase_margin_deg=margin))
+        first = one(5, 7e6, 1.1, 52.0, 0.6e-12)
+        second = one(21, 6e6, 1.3, 55.0, 0.5e-12)
+        for order in ([first, second], [second, first]):
+            low, high, peak, margin, noisy = worst_cases(order)
+            self.assertEqual((low.code, high.code, peak.code, margin.code, noisy.code), (21, 5, 21, 5, 5))
+        with self.assertRaises(ModelFailure):
+            worst_cases([])
 
 
 # ---- linear loop -------------------------------------------------------------

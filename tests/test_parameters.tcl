@@ -611,3 +611,117 @@ test tuning-fit-held-gain-garbled {a held gain that is not a number fails} -body
     lassign [tuning_case 110e6 0.88 250e-9] stepped twin
     parameters::tuning_fit $stepped $twin 15e-9 0.02 110MHz
 } -returnCodes error -match glob -result {*DC gain of '110MHz'*}
+
+# ---- pump gain -----------------------------------------------------------------------------------
+# Reference and Phi0 at code 21 with the reference error_k from its place in
+# cycle k, and a 1 ns current pulse of current_k in the window of cycle k,
+# which holds I (1 ns + one 5 ps step) of charge.
+proc gain_table {errors currents {code 21}} {
+    set times [sample_times 22e-9 5e-12]
+    set references {}
+    set phi0 {}
+    set pulses {}
+    set edge 1e-9
+    foreach error $errors current $currents {
+        lappend phi0 [list $edge 2e-9]
+        lappend references [list [expr {$edge + $code * 125e-12 + $error}] 2e-9]
+        lappend pulses [list [expr {$edge + 2e-9}] $current]
+        set edge [expr {$edge + 4e-9}]
+    }
+    set charge {}
+    foreach time $times {
+        set value 0.0
+        foreach pulse $pulses {
+            lassign $pulse start current
+            if {$time >= $start - 1e-15 && $time <= $start + 1e-9 + 1e-15} { set value $current }
+        }
+        lappend charge $value
+    }
+    return [dict create time $times ref_p [logic_wave $times $references] phi0 [logic_wave $times $phi0] \
+                charge $charge]
+}
+
+# quiet middle to quiet middle, one window a cycle
+proc gain_windows {count} {
+    set windows {}
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        lappend windows [list [expr {$cycle * 4e-9 + 2e-9}] [expr {$cycle * 4e-9 + 6e-9}]]
+    }
+    return $windows
+}
+
+test gain-points-known {phase error and charge of each cycle} -body {
+    set table [gain_table {-20e-12 0 30e-12} {2e-5 1e-5 -1.5e-5}]
+    set result {}
+    foreach point [parameters::gain_points $table 21 [gain_windows 3] 1.8] {
+        lassign $point error charge
+        lappend result [format "%.2f %.3f" [expr {$error * 1e12}] [expr {$charge * 1e15}]]
+    }
+    set result
+} -result {{-20.00 20.100} {0.00 10.050} {30.00 -15.075}}
+
+test gain-points-code {the same edges read against code 20 are one LSB late} -body {
+    set table [gain_table {0 0 0} {0 0 0}]
+    format %.2f [expr {[lindex [parameters::gain_points $table 20 [gain_windows 3] 1.8] 0 0] * 1e12}]
+} -result 125.00
+
+test gain-points-swapped {reference and Phi0 exchanged fails} -body {
+    set table [gain_table {0 0 0} {0 0 0}]
+    dict with table {
+        set swapped [dict create time $time ref_p $phi0 phi0 $ref_p charge $charge]
+    }
+    parameters::gain_points $swapped 21 [gain_windows 3] 1.8
+} -returnCodes error -match glob -result {*from the place of code 21*}
+
+test gain-points-no-edge {a window without a reference edge fails} -body {
+    set table [gain_table {0 0 0} {0 0 0}]
+    parameters::gain_points $table 21 [list {13e-9 13.5e-9}] 1.8
+} -returnCodes error -match glob -result {*0 reference edges*}
+
+test gain-points-short {a window past the waveform fails} -body {
+    set table [gain_table {0 0 0} {0 0 0}]
+    parameters::gain_points $table 21 [list {10e-9 30e-9}] 1.8
+} -returnCodes error -match glob -result {*does not cover*}
+
+# charge of 0.8 of 1.2 mA per second of error, about a lock point 10 ps late
+proc gain_charges {errors gain} {
+    lmap error $errors {expr {-$gain * 1.2e-3 * ($error - 10e-12)}}
+}
+
+test gain-fit-known {a gain of 0.8 at 1.2 mA} -body {
+    set errors {-40e-12 -20e-12 0 20e-12 40e-12}
+    set fit [parameters::gain_fit $errors [gain_charges $errors 0.8] 1.2e-3]
+    list [format %.4f [dict get $fit gain]] [format %.4e [dict get $fit slope_a]] [expr {[dict get $fit rms_c] < 1e-20}]
+} -result {0.8000 -9.6000e-04 1}
+
+test gain-fit-half {half the charge is half the gain} -body {
+    set errors {-40e-12 -20e-12 0 20e-12 40e-12}
+    format %.4f [dict get [parameters::gain_fit $errors [gain_charges $errors 0.4] 1.2e-3] gain]
+} -result 0.4000
+
+test gain-fit-order {points in reverse order give the same gain} -body {
+    set errors {-40e-12 -20e-12 0 20e-12 40e-12}
+    set charges [gain_charges $errors 0.8]
+    lset charges 1 [expr {[lindex $charges 1] + 1e-15}]
+    set forward [dict get [parameters::gain_fit $errors $charges 1.2e-3] gain]
+    set backward [dict get [parameters::gain_fit [lreverse $errors] [lreverse $charges] 1.2e-3] gain]
+    list [format %.4f $forward] [expr {abs($forward - $backward) < 1e-12}]
+} -result {0.8042 1}
+
+test gain-fit-sign {charge that rises as the reference comes later fails} -body {
+    set errors {-40e-12 -20e-12 0 20e-12 40e-12}
+    parameters::gain_fit $errors [gain_charges $errors -0.8] 1.2e-3
+} -returnCodes error -match glob -result {*charge rose*}
+
+test gain-fit-garbled {a charge that is not a number fails} -body {
+    parameters::gain_fit {-20e-12 0 20e-12} {2e-14 nan -2e-14} 1.2e-3
+} -returnCodes error -match glob -result {*'nan'*not a number*}
+
+test gain-fit-missing {two points, or uneven lists, fail} -body {
+    list [catch {parameters::gain_fit {-20e-12 20e-12} {2e-14 -2e-14} 1.2e-3} first] \
+        [catch {parameters::gain_fit {-20e-12 0 20e-12} {2e-14 -2e-14} 1.2e-3} second] $second
+} -result {1 1 {parameters: 3 phase errors and 2 charges, need three or more of each}}
+
+test gain-fit-current {a DC current that is not positive fails} -body {
+    parameters::gain_fit {-20e-12 0 20e-12} {2e-14 0 -2e-14} 0
+} -returnCodes error -match glob -result {*DC pump current*}

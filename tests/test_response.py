@@ -185,6 +185,27 @@ class ResponseCommandTest(unittest.TestCase):
         self.assertIn("reference edge 1 or later", errors)
 
 
+    def test_pump_gain_scales_the_current(self):
+        # 0.6 of 2.0 mA must step exactly as 1.2 mA with the DC current does.
+        status, errors, gained = self.run_command(case("response_gain.json"))
+        self.assertEqual(status, 0, errors)
+        self.assertNotIn("DC pump current", errors)
+        status, errors, plain = self.run_command(case("response_only.json"))
+        self.assertEqual(status, 0, errors)
+        self.assertIn("holds no pump_gain", errors)
+        self.assertEqual(gained, plain)
+
+    def test_pump_gain_other_code_fails(self):
+        status, errors, text = self.run_command(case("response_gain.json"), "--code", "5")
+        self.assertEqual(status, 1)
+        self.assertIn("not at code 5", errors)
+        self.assertEqual(text, "")
+
+    def test_pump_gain_garbled_fails(self):
+        status, errors, text = self.run_command(case("response_gain_garbled.json"))
+        self.assertEqual(status, 1)
+        self.assertIn("pump_gain.gain[0]' holds '0.6', not a number", errors)
+
     def test_missing_step_fails(self):
         with self.assertRaises(SystemExit) as caught:
             quiet(["response", case("response_only.json"), "--code", "21", "--phase-error-s", "0",
