@@ -584,6 +584,32 @@ worst one-LSB step, error left after 0.5 us (ps)       5.64            5.45     
 cycle slips over the steps                             0               0               0
 =====================================================  ==============  ==============  ==============
 
+The pumps' gain is their settled charge per second of phase error over their
+DC current at the same icp_scale and vctrl. A block run of the PFDs, pump
+drivers, pump, bias cell and filter measures it at codes 5 and 21 at the
+icp_scale that the model's calibration picks, and the model multiplies Icp by
+it in the linear loop, in the event-driven runs and for the pumps' noise at
+the output (doc/failures.rst 8.4). Each row takes the code that is worse for
+it, and the bandwidth row the lower gain. The table above comes from the CI
+run before the gain entered the model. The table below gives the gain and the
+model's figures with it (model, from the schematics with the pump extracted
+from its layout, signoff sim of bench model at each corner on commit 8e7b8ce).
+
+=====================================================  ==============  ==============  ==============
+Figure                                                 tt              slow            fast
+=====================================================  ==============  ==============  ==============
+pump gain, codes 5 and 21                              0.935, 0.934    0.904, 0.906    0.933, 0.931
+pump gain in the first cycle after a step, the same    0.792, 0.793    0.763, 0.765    0.776, 0.777
+icp_scale of the gain run                              3               5               3
+bandwidth, lower and higher gain (MHz)                 6.92, 6.93      7.10, 7.11      6.72, 6.74
+peaking (dB), phase margin (deg)                       1.15, 55.1      1.10, 54.6      1.20, 57.7
+unity gain (MHz)                                       3.94            4.02            3.93
+jitter 10 kHz to 100 MHz (ps rms), estimate            0.48            0.59            0.51
+of which oscillator, pump (ps rms)                     0.11, 0.46      0.27, 0.52      0.33, 0.38
+worst one-LSB step, error left after 0.5 us (ps)       6.12            6.13            5.40
+cycle slips over the steps                             0               0               0
+=====================================================  ==============  ==============  ==============
+
 .. image:: phase-noise-tt.png
 
 The figure above shows the phase noise by source at tt (model, with the

@@ -1000,6 +1000,51 @@ its fix, block by block. A failure whose fix is still open says so.
    within about 3 percent (bench model at each corner on commits b9cb819 and
    44fbc57), so the run stops 80 ns after the step.
 
+8.4 Loop gain from the DC pump current
+   The model took the pumps' DC current as their charge per unit of phase
+   error, while the transistor loop, split at vctrl, showed 0.85 of it at tt
+   and fast and 0.80 with more lag at slow (design review 5.1). A block run
+   of the PFDs, pump drivers, extracted pump, bias cell and filter now steps
+   the reference from -40 to +40 ps about the place of a code and reads each
+   cycle's charge into the filter (parameters::pump_gain). The charge does
+   not settle at once. After each 20 ps step the first cycle gives 0.76 to
+   0.79 of the DC current, the next cycles dip a little lower and the charge
+   then rises over 20 to 40 ns, through the filter's R and C2 and the bias
+   cell, to 0.90 to 0.93. The pumps' start rings for about 100 ns in the
+   same way, so the first error is held for 20 cycles and each later one
+   for 10. With 16 and 8 cycles the gain read 2.8 percent low at tt against
+   24 and 12 cycles, with 20 and 10 it read 0.4 percent low, and at slow 16
+   and 8 cycles read 3.6 percent below 20 and 10 (code 21, the block run
+   outside the bench). A 40 ps maximum step left about 2 fC of noise on a
+   cycle's charge at slow, so the run keeps 20 ps. It takes 72 to 79 CPU
+   seconds a code.
+
+   The table below gives the gains (bench model at each corner on commit
+   8e7b8ce, extracted pump, every other cell schematic).
+
+   ============================================  ==============  ==============  ==============
+   Figure                                        tt              slow            fast
+   ============================================  ==============  ==============  ==============
+   icp_scale of the calibration, Icp (mA)        3, 1.209        5, 1.144        3, 1.521
+   pump gain settled, codes 5 and 21             0.935, 0.934    0.904, 0.906    0.933, 0.931
+   pump gain in the first cycle, codes 5 and 21  0.792, 0.793    0.763, 0.765    0.776, 0.777
+   ============================================  ==============  ==============  ==============
+
+   At slow, code 21, the settled gain was 0.888, 0.898 and 0.902 at
+   icp_scale 3, 5 and 7 (the same block run outside the bench), within 2
+   percent, and the bench measures at the scale that the model's
+   calibration picks. The model now multiplies Icp by the settled gain in
+   its linear loop, its event-driven runs and the pumps' noise at the output,
+   and each row takes the worse of the two codes. Bandwidth fell from 7.38,
+   7.78 and 7.22 MHz to 6.92, 7.10 and 6.72 MHz at tt, slow and fast, and
+   peaking went from 1.18, 1.21 and 1.18 dB to 1.15, 1.10 and 1.20 dB. With
+   the first-cycle gain instead, the linear loop gives 5.89, 6.02 and 5.57
+   MHz and 1.17, 1.05 and 1.28 dB (the same parameter files, computed outside
+   the bench), so the rows hold between the two readings. The settled gain
+   lies above the 0.80 to 0.85 that the split found, so part of that deficit
+   is still not in the model. The pumps' slow settling is a lag near the
+   loop's crossover that a single gain leaves out (open).
+
 9. Crossings
 ============
 
