@@ -52,6 +52,8 @@ cwarm    arm       0         9f
 cwstrobe strobe    0         9f
 * retime strobe inverter (1.68/0.84) and one logic input, estimated
 cstrobe  strobe    0         4f
+* decode strobe inverter (1.68/0.84) and 20 um of met2 on to it, estimated
+cdecode  strobe    0         7f
 cerror   pair_error 0        5f
 * pump driver input (10 fF) and 40 um of met2 (6 fF) on each detector output, estimated
 cupp     upp       0         16f

@@ -97,9 +97,10 @@ proc segments {} {
 
 # Application time of every segment and the end of the last one. Codes below
 # 16 change in the quiet middle before Phi0, the others 2 ns later, so the
-# first coarse 1 segment is 2 ns longer. The selects follow the strobe by the
-# retime delay; decode's own delay is left out, as they change in the quiet
-# half either way.
+# first coarse 1 segment is 2 ns longer. The code follows the strobe by the
+# retime delay. decode loads the selects one strobe later, but the deck moves
+# them with the reference place, which stands for the lock position that they
+# set; at a coarse step the PFDC holds both detectors past that strobe.
 proc timeline {segments} {
     global period retime_delay
     set times {}
@@ -143,7 +144,7 @@ proc reference_wave {segments times stop} {
 }
 
 # Inverted select of one cell, for the inverter that stands in for decode's
-# output gate.
+# output stage.
 proc select_wave {segments times cell} {
     global edge vdd
     set level {}
@@ -207,7 +208,7 @@ proc deck {name vcp capacitance segments times stop} {
         lappend lines [format "r%-11s s%-11s %s 1k" $net $net $net]
     }
 
-    lappend lines "" "* ---- cell selects, each from an inverter about the strength of decode's OAI21"
+    lappend lines "" "* ---- cell selects, each from an inverter the size of decode's output stage"
     for {set cell 0} {$cell < 16} {incr cell} {
         lappend lines [format "vs%-9s ss%-9s 0 %s" $cell $cell [select_wave $segments $times $cell]]
         lappend lines [format "xsp%-8s sel%-8s ss%s vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26" $cell $cell $cell]

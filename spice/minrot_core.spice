@@ -34,8 +34,10 @@ cwdnbq   dnbq   vss  6f
 * ---- code path -----------------------------------------------------------------
 xretime  code0 code1 code2 code3 code4 ref_r phase strobe q0 q1 q2 q3 coarse
 +        vdd vss                                                       retime
-xdecode  q0 q1 q2 q3 coarse sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9
-+        sel10 sel11 sel12 sel13 sel14 sel15 vdd vss                   decode
+xdecode  q0 q1 q2 q3 coarse strobe sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
++        sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd vss              decode
+* estimated wire load, 20 um of met2 from retime's strobe pin on to decode
+cwstrobed strobe vss 3f
 
 * ---- pumps, bias and filter ----------------------------------------------------
 xpumpdrv upp upbp dnp dnbp upq upbq dnq dnbq gupp gupbp gdnp gdnbp gupq gupbq

@@ -5,10 +5,16 @@ decode bench: every code up and down, select count, pattern, delay and steady sw
 * ------------------------------------------------------------------------------
 
 .options method=trap
-.param tcode=4n tedge=80p t0=2n
+.param tcode=4n tedge=80p t0=2n lead=150p swidth=540p
 
 * ---- supply -------------------------------------------------------------------
 vdd    vdd    0    {vdd}
+
+* ---- strobe, 540 ps wide, every 4 ns ---------------------------------------------
+* Each code step comes 150 ps after a strobe, as from retime's second rank, and
+* decode loads its selects on the strobe after that.
+vstrobe sstrobe 0  pulse(0 {vdd} {t0-lead-tedge/2} {tedge} {tedge} {swidth-tedge} {tcode})
+rstrobe sstrobe strobe 500
 
 * ---- code, one step every 4 ns ---------------------------------------------------
 * The up bank counts 0 to 31 and wraps to 0. The down bank is the up bank one
@@ -43,11 +49,13 @@ xn3    code3  s3  0   0    sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
 xp4    code4  s4  vdd vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.68
 xn4    code4  s4  0   0    sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
 
-xdut   code0 code1 code2 code3 code4
+xdut   code0 code1 code2 code3 code4 strobe
 +      sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 +      vdd 0  decode
 
 * ---- loads, two steering-switch gates each (estimate) ----------------------------
+* retime's strobe inverter and the wire between the two cells (estimate)
+clstrobe strobe 0  7f
 cl0    sel0   0    10f
 cl1    sel1   0    10f
 cl2    sel2   0    10f
@@ -67,11 +75,12 @@ cl15   sel15  0    10f
 
 .control
 set num_threads=1
-tran 2p 264n 0 10p
+tran 2p 268n 0 10p
 
 let vhalf = vecmax(v(vdd)) / 2
 let tcode = 4n
 let t0 = 2n
+let lead = 150p
 let pattern_errors = 0
 let count_errors = 0
 let missing = 0
@@ -83,10 +92,13 @@ let glitch_31_0 = -1
 let glitch_0_31 = -1
 
 * ---- one code a step: 0 to 31, 0, then 31 down to 0 -------------------------------
-* Delay runs from code0, which changes at every step, to the last crossing of each
-* select that changes. A select that keeps its level can still pulse at the steps
-* 15 to 16, 16 to 15, 31 to 0 and 0 to 31, where all five bits change, and the
-* largest swing of such a select over every step is steady_glitch_worst_mv.
+* The selects of a step are loaded on the strobe after its code change, so each
+* step is watched from just before that strobe to just before the next, which
+* takes in the next code change too. Delay runs from the strobe to the last
+* crossing of each select that changes. The largest swing of a select that keeps
+* its level, over every step, is steady_glitch_worst_mv. The steps 15 to 16,
+* 16 to 15, 31 to 0 and 0 to 31, where all five code bits change, are also
+* printed alone.
 let k = 0
 while k lt 65
   let turn = k - 32 * floor(k / 32)
@@ -97,9 +109,9 @@ while k lt 65
   let coarse = floor(code / 16)
   let previous_fine = previous - 16 * floor(previous / 16)
   let previous_coarse = floor(previous / 16)
-  let edge = t0 + k * tcode
-  let start = edge - 0.3n
-  let sample = edge + 3.5n
+  let load = t0 + (k + 1) * tcode - lead
+  let start = load - 0.3n
+  let sample = load + 3.5n
   let high = 0
   let step_glitch = 0
   foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -115,7 +127,7 @@ while k lt 65
       if expect ne before
         let first = -1
         let last = -1
-        meas tran first when v(code0)=$&vhalf cross=LAST from=$&start to=$&sample > /dev/null
+        meas tran first when v(strobe)=$&vhalf rise=1 from=$&start to=$&sample > /dev/null
         meas tran last when v(sel$i)=$&vhalf cross=LAST from=$&start to=$&sample > /dev/null
         let missing = missing + (first lt 0) + (last lt 0)
         let delay = last - first

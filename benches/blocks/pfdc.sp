@@ -46,8 +46,8 @@ cupq     upq      0   20f
 cupbq    upbq     0   20f
 cdnq     dnq      0   20f
 cdnbq    dnbq     0   20f
-* retime strobe inputs (20 fF) and the logic input (5 fF), estimated
-cstrobe  strobe   0   20f
+* retime's strobe inputs (20 fF) and decode's strobe inverter with its wire (7 fF), estimated
+cstrobe  strobe   0   27f
 cerror   pair_error 0 5f
 .ends scenario
 

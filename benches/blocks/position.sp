@@ -69,8 +69,12 @@ xcp3     code3  s3  vdd vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.68
 xcn3     code3  s3  vss vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
 xcp4     code4  s4  vdd vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.68
 xcn4     code4  s4  vss vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
-xdecode  code0 code1 code2 code3 code4 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+        sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd vss        decode
+* decode loads its selects on a strobe in each quiet middle, every 2 ns so that
+* both coarse values are served, 350 ps after each segment's code is applied
+vstrobe  sstrobe 0 pulse(0 {vdd} {4n-tedge/2} {tedge} {tedge} {540p-tedge} 2n)
+rstrobe  sstrobe strobe 500
+xdecode  code0 code1 code2 code3 code4 strobe sel0 sel1 sel2 sel3 sel4 sel5 sel6
++        sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd vss   decode
 
 * ---- pump, bias and filter ---------------------------------------------------
 * vmeas carries the pump's charge into the filter. icp_scale is 3 and the
