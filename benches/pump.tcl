@@ -24,6 +24,7 @@ set settle        1
 set first_extra   3
 set coarse_extra  4
 set calibration   6
+set step_cycles   4
 set max_step      20p
 set edge          60e-12
 set phi0_first    1e-9
@@ -80,18 +81,22 @@ proc fail {message} {
 # shifts by tens of millivolts and the pumps' charge follows with the filter's
 # time constants (about 20 ns). Offsets and charge per LSB are both taken once
 # cp has followed, so that this open-loop gain cancels in their ratio. The
-# calibration comes last because its large charge would disturb the codes
-# after it.
+# calibration comes after the codes because its large charge would disturb
+# them. The coarse steps 31 to 0, 0 to 31 and 16 to 15 come last, with code 16
+# reached by a one-cycle jump from 31; step 15 to 16 is the codes' own.
 proc segments {} {
-    global settle first_extra coarse_extra calibration
+    global settle first_extra coarse_extra calibration step_cycles
     set result {}
     for {set code 0} {$code < 32} {incr code} {
         set cycles [expr {$settle + 1}]
         if {$code == 0} { incr cycles $first_extra }
         if {$code == 16} { incr cycles $coarse_extra }
-        lappend result [dict create code $code shift 0 cycles $cycles]
+        lappend result [dict create code $code shift 0 cycles $cycles extra 0]
     }
-    lappend result [dict create code 31 shift -1 cycles $calibration]
+    lappend result [dict create code 31 shift -1 cycles $calibration extra 0]
+    foreach {code cycles} [list 0 $step_cycles 31 $step_cycles 16 1 15 $step_cycles] {
+        lappend result [dict create code $code shift 0 cycles $cycles extra 1]
+    }
     return $result
 }
 
@@ -378,16 +383,32 @@ foreach vcp $window_ends capacitance $capacitances kvco_end $kvco {
             lappend ripple [pumpmeasure::fourier $time [dict get $table vctrl] $start $end $reference_hz]
         }
 
-        # charge per LSB from the moved copy of code 31
-        set slope [pumpmeasure::charge_per_lsb [lindex $charges end-1] [lindex $charges end] \
-                       [expr {[lindex $places end] - [lindex $places end-1]}]]
-        set calibration_step [expr {([lindex $charges end] - [lindex $settling end]) / $slope}]
+        # charge per LSB from the moved copy of code 31, which follows code 31
+        set moved [lsearch -exact [lmap segment $segments {dict get $segment shift}] -1]
+        set slope [pumpmeasure::charge_per_lsb [lindex $charges $moved-1] [lindex $charges $moved] \
+                       [expr {[lindex $places $moved] - [lindex $places $moved-1]}]]
+        set calibration_step [expr {([lindex $charges $moved] - [lindex $settling $moved]) / $slope}]
+
+        # extra charge of the first step_cycles cycles after each coarse step
+        set coarse_steps {}
+        set previous {}
+        foreach segment $segments applied $times {
+            set code [dict get $segment code]
+            if {$previous ne "" && ($code >= 16) != ($previous >= 16)} {
+                set extra [pumpmeasure::step_charge $time [dict get $table charge] $applied $step_cycles $period]
+                dict set coarse_steps [format c%02d_c%02d $previous $code] $extra
+            }
+            set previous $code
+        }
+        if {[dict size $coarse_steps] != 4} {
+            error "[dict size $coarse_steps] coarse steps in the run, not 4"
+        }
 
         set offsets {}
         set steps {}
         set spurs {}
         foreach segment $segments charge $charges early $settling place $places amplitude $ripple {
-            if {[dict get $segment shift]} continue
+            if {[dict get $segment shift] || [dict get $segment extra]} continue
             set key [format c%02d [dict get $segment code]]
             lappend offsets [pumpmeasure::offset $place $charge $slope]
             dict set steps $key [expr {($charge - $early) / $slope}]
@@ -398,7 +419,8 @@ foreach vcp $window_ends capacitance $capacitances kvco_end $kvco {
         foreach value $inl key [dict keys $steps] { dict set inl_codes $key $value }
         dict set results $tag [dict create offsets $offsets slope $slope kvco $kvco_end capacitance $capacitance \
                                    inl [pumpmeasure::worst $inl_codes 1] spur [pumpmeasure::worst $spurs] \
-                                   settle [pumpmeasure::worst $steps 1] calibration_step $calibration_step]
+                                   settle [pumpmeasure::worst $steps 1] calibration_step $calibration_step \
+                                   coarse_steps $coarse_steps]
     } message]} {
         fail "$name: $message"
     }
@@ -432,6 +454,10 @@ dict for {tag result} $results {
     puts [format "charge_per_lsb_%s_fc = %.2f" $tag [expr {[dict get $result slope] * 1e15}]]
     puts [format "kvco_%s_mhz_per_v = %.2f" $tag [expr {[dict get $result kvco] / 1e6}]]
     puts [format "cvctrl_%s_pf = %.4f" $tag [expr {[dict get $result capacitance] * 1e12}]]
+    dict for {key value} [dict get $result coarse_steps] {
+        puts [format "step_charge_%s_%s_fc = %.2f" $tag $key [expr {$value * 1e15}]]
+        puts [format "step_charge_%s_%s_lsb = %.4f" $tag $key [expr {$value / [dict get $result slope]}]]
+    }
 }
 dict for {tag result} $results {
     set code 0

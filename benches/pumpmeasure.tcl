@@ -75,6 +75,30 @@ proc pumpmeasure::charge {times values start stop} {
     return $total
 }
 
+# Extra charge of the cycles after a step: the charge of each of cycles
+# reference periods from start, less the charge of the last of them, summed.
+# The last cycle stands for the steady charge of the new code.
+proc pumpmeasure::step_charge {times values start cycles period} {
+    if {![string is integer -strict $cycles] || $cycles < 2} {
+        error "pumpmeasure: $cycles cycles after the step, need two or more"
+    }
+    number $period period
+    if {$period <= 0} {
+        error "pumpmeasure: period $period is not positive"
+    }
+    set charges {}
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        lappend charges [charge $times $values [expr {$start + $cycle * $period}] \
+                             [expr {$start + ($cycle + 1) * $period}]]
+    }
+    set steady [lindex $charges end]
+    set total 0.0
+    foreach value [lrange $charges 0 end-1] {
+        set total [expr {$total + $value - $steady}]
+    }
+    return $total
+}
+
 # ---- Fourier component -------------------------------------------------------------
 # Peak amplitude of the component at frequency over [start, stop], which must
 # hold whole cycles. The line through the window's two ends is removed first,

@@ -56,6 +56,53 @@ test pump-charge-not-covered {a window past the waveform fails} -body {
     pumpmeasure::charge {0 1e-9 2e-9} {0 1e-3 1e-3} 0.5e-9 3e-9
 } -returnCodes error -match glob -result {*does not cover*}
 
+# ---- charge after a step -------------------------------------------------------------
+# Pulses of 1 mA for 1 ns with 10 ps edges, one in each 4 ns cycle from 1 ns on.
+proc pulses {heights} {
+    set times {0}
+    set values {0}
+    set cycle 0
+    foreach height $heights {
+        set rise [expr {$cycle * 4e-9 + 1e-9}]
+        lappend times $rise [expr {$rise + 10e-12}] [expr {$rise + 1.01e-9}] [expr {$rise + 1.02e-9}]
+        lappend values 0 [expr {$height * 1e-3}] [expr {$height * 1e-3}] 0
+        incr cycle
+    }
+    lappend times [expr {$cycle * 4e-9}]
+    lappend values 0
+    return [list $times $values]
+}
+
+test pump-step-charge-first {half a pulse more in the first of four cycles is 0.505 pC} -body {
+    lassign [pulses {1.5 1 1 1}] times values
+    near [pumpmeasure::step_charge $times $values 0 4 4e-9] 0.505e-12 1e-18
+} -result 1
+
+test pump-step-charge-second {the same extra in the second cycle} -body {
+    lassign [pulses {1 1.5 1 1}] times values
+    near [pumpmeasure::step_charge $times $values 0 4 4e-9] 0.505e-12 1e-18
+} -result 1
+
+test pump-step-charge-missing-pulse {a cycle without its pulse is one pulse short} -body {
+    lassign [pulses {0 1 1 1}] times values
+    near [pumpmeasure::step_charge $times $values 0 4 4e-9] -1.01e-12 1e-18
+} -result 1
+
+test pump-step-charge-steady-last {the last cycle sets the steady charge} -body {
+    lassign [pulses {1 1 1 2}] times values
+    near [pumpmeasure::step_charge $times $values 0 4 4e-9] -3.03e-12 1e-18
+} -result 1
+
+test pump-step-charge-past-run {cycles past the waveform fail} -body {
+    lassign [pulses {1 1 1}] times values
+    pumpmeasure::step_charge $times $values 0 4 4e-9
+} -returnCodes error -match glob -result {*does not cover*}
+
+test pump-step-charge-one-cycle {one cycle has no steady cycle to compare with} -body {
+    lassign [pulses {1 1}] times values
+    pumpmeasure::step_charge $times $values 0 1 4e-9
+} -returnCodes error -match glob -result {*need two or more*}
+
 # ---- Fourier component -------------------------------------------------------------
 # 3 mV at 250 MHz on 0.65 V, with a 2 mV drift over the cycle and 1 mV at
 # 500 MHz. Only the 3 mV may come out.
