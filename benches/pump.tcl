@@ -82,8 +82,8 @@ proc fail {message} {
 # time constants (about 20 ns). Offsets and charge per LSB are both taken once
 # cp has followed, so that this open-loop gain cancels in their ratio. The
 # calibration comes after the codes because its large charge would disturb
-# them. The coarse steps 31 to 0, 0 to 31 and 16 to 15 come last, with code 16
-# reached by a one-cycle jump from 31; step 15 to 16 is the codes' own.
+# them. Code 31 in place and then code 0 come last, so that step 31 to 0
+# follows two cycles of its old code as step 15 to 16 does among the codes.
 proc segments {} {
     global settle first_extra coarse_extra calibration step_cycles
     set result {}
@@ -94,7 +94,7 @@ proc segments {} {
         lappend result [dict create code $code shift 0 cycles $cycles extra 0]
     }
     lappend result [dict create code 31 shift -1 cycles $calibration extra 0]
-    foreach {code cycles} [list 0 $step_cycles 31 $step_cycles 16 1 15 $step_cycles] {
+    foreach {code cycles} [list 31 [expr {$settle + 1}] 0 $step_cycles] {
         lappend result [dict create code $code shift 0 cycles $cycles extra 1]
     }
     return $result
@@ -361,9 +361,14 @@ foreach vcp $window_ends capacitance $capacitances kvco_end $kvco {
         set places {}
         set ripple {}
         set count [llength $segments]
+        # The coarse-step segments at the end are read only for their step charge.
         for {set index 0} {$index < $count} {incr index} {
             set segment [lindex $segments $index]
+            if {[dict get $segment extra]} break
             set end [expr {$index + 1 < $count ? [lindex $times [expr {$index + 1}]] : $stop}]
+            if {$index + 1 < $count && [dict get [lindex $segments $index+1] extra]} {
+                set end [expr {[lindex $times $index] + [dict get $segment cycles] * $period}]
+            }
             set start [expr {$end - $period}]
             set before [expr {$start - $period}]
             set armed {}
@@ -400,8 +405,8 @@ foreach vcp $window_ends capacitance $capacitances kvco_end $kvco {
             }
             set previous $code
         }
-        if {[dict size $coarse_steps] != 4} {
-            error "[dict size $coarse_steps] coarse steps in the run, not 4"
+        if {[dict size $coarse_steps] != 2} {
+            error "[dict size $coarse_steps] coarse steps in the run, not 2"
         }
 
         set offsets {}
