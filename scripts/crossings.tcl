@@ -67,6 +67,7 @@ variable limits {
     retime       glitches_total            max    0                   {project row retime_glitches}
     decode       pattern_errors            max    0                   {deck, select pattern}
     decode       count_errors              max    0                   {deck, select count}
+    decode       steady_glitch_worst_mv    max    180                 {project row decode_steady_swing}
     pfd          held_peak_mv              max    171                 {deck, arm low holds outputs low}
     pump         updn_*_pct                abs    3                   {architecture sections 4 and 5, UP to DN within 3% over the tuning window}
     pfdc         pair_error_code*          max    0.5                 {deck, no flag in normal operation}
