@@ -304,6 +304,18 @@ settling and ripple, not random jitter.
      - 0, 0
      - 0, 0
      - schematic, retime
+   * - decode_steady_swing: worst swing of a select that keeps its level over every code step (mV, project row, signoff sim on commit 8caa3da, section 6.1)
+     - at most 180
+     - 2.95
+     - 2.65
+     - 3.15
+     - schematic, decode
+   * - decode_pattern: selects at the wrong level after the 65 code steps (project row, signoff sim on commit 8caa3da)
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, decode
    * - pfdc_release_early, pfdc_release_late: PFD release after the arming edge (ns, project rows)
      - 0.9 to 1.1
      - 1.030 to 1.031
@@ -362,7 +374,8 @@ pfd        58       6           two static flops, AOI reset
 pfdc       262      6           coarse synchroniser, arming flop on the div2 pin,
                                 strobe, pairing monitor, pair_error latch
 retime     246      4           two ranks with a synchronised load flag
-decode     176      2           mirrored thermometer, one OAI21 a select
+decode     374      4           mirrored thermometer, one OAI21 a select,
+                                sixteen select flops on the strobe
 pumpdrv    32       0           eight two-inverter chains with skewed final
                                 stages, so each switch pair makes before it breaks
 pump       176      drawn       sixteen cascoded 75 uA cells steered to two
@@ -388,6 +401,61 @@ they leave gaps of up to 7.9 MHz inside the window (doc/failures.rst 1.8).
 The sweep takes about 38 CPU minutes.
 
 .. image:: tuning-curves.png
+
+6.1 Decode
+----------
+
+decode turns the retimed code into the sixteen cell selects. Select i is
+high when the code lies in i + 1 to i + 16, modulo 32, which is the
+thermometer of code[3:0] XOR code4, and one OAI21 a select forms it from row
+and column predecode. Every select is held in a flop on the PFDC strobe. The
+flop loads it one strobe after retime's second rank has loaded the code, so
+the decoder has a whole reference cycle to settle and a select that keeps its
+level does not move at a step. Without the flops a select swung at every
+step where more than one code bit changes, by up to 1.8 V at 31 to 0, and
+no decoder of the binary code can avoid that (doc/failures.rst 3.4 and 9.6).
+The flops' masters hold only while the strobe is high and have no keeper.
+Their slaves are static.
+
+The code therefore reaches the pumps one reference cycle later than before.
+At a coarse step the PFDC holds both detectors until 1 ns after the second
+arming edge that follows the coarse change (9.7 ns after it in bench pfdc's
+timeline), so the selects change 4 ns after the coarse bit while no pulse can
+flow.
+
+The decode bench (benches/blocks/decode.sp) steps the code from 0 to 31,
+wraps to 0, steps to 31 and counts down to 0, one step every 4 ns, each step
+150 ps after a 540 ps strobe. A step is watched from just before the strobe
+that loads it to just before the next, which takes in the next code change.
+The table below gives its figures (schematic, `signoff sim` of bench decode
+at each corner on commit 8caa3da, and on commit ea402d1 for the combinational
+decode).
+
+=================================================  ======================  ======================  ======================  ===========
+Figure                                             tt                      slow                    fast                    Limit
+=================================================  ======================  ======================  ======================  ===========
+worst swing of a select that keeps its level (mV)  2.95                    2.65                    3.15                    at most 180
+the same at 15-16, 16-15, 31-0 and 0-31 (mV)       2.73, 2.74, 1.81, 2.20  2.43, 2.44, 1.85, 2.21  2.85, 2.87, 1.85, 2.26
+worst swing, combinational decode (mV)             1612                    1298                    1798
+selects at the wrong level                         0                       0                       0                       0
+select delay from the strobe (ps)                  325                     424                     252
+CPU minutes                                        1.73                    1.51                    1.91
+=================================================  ======================  ======================  ======================  ===========
+
+Bench retime and bench pfdc were run again at every corner on commit 8caa3da,
+with decode's strobe inverter in the pfdc deck's load. They give no torn code
+and no glitch, releases of 1.030 to 1.031, 1.011 to 1.012 and 1.035 to 1.036
+ns and no wrong pairing, as in the CI run of section 5. Bench lock at tt on
+the same commit gives a hold wander of 1.413 ps, a position of 0.0089 LSB,
+19.05 mW and a model agreement of 14.16 percent, against 1.42, 0.009, 19.0 and
+14.28 in that CI run. The operating point leaves the select flops in any
+state. In this deck every select stood high until the first strobe loaded code
+21 at 3.2 ns, long before enable at 16 ns (a 12 ns copy of the closed deck
+that saves the selects). The flops add 198 devices to the closed-loop deck,
+and its first 60 ns took 5 percent more CPU time than the same deck with the
+combinational decode (164 against 156 CPU seconds at tt on one host). The lock
+bench at fast, 50.4 CPU minutes in the CI run, would then take about 53. Bench
+lock was not run at slow or fast.
 
 7. Logic
 ========
@@ -728,6 +796,25 @@ fast, 0.65 V      0.36                         0.20
 fast, 1.05 V      0.25                         0.14
 ================  ===========================  ===========================
 
+The table was made before decode loaded its selects on the strobe, and the
+position deck has not been run since it got decode's strobe input.
+
+After its calibration the pump bench steps from code 31 to 0, and it prints
+the extra charge of the four cycles after each coarse step against the last
+of them. The table below gives it at tt (extracted pump, `signoff sim` of
+bench pump on commit 61e4928, whose INL and spur are those of the CI run).
+Steps 16 to 15 and 0 to 31 are not measured, because the deck's reference
+cannot move back across a Phi0 edge (doc/failures.rst 3.5). The added 26 ns
+took the bench from 3.6 to 3.97 CPU minutes at tt on one host, which would
+put it near 10.3 against the 9.4 of the CI run.
+
+=========  =====================  =====================
+Step       cp 0.65 V (fC, LSB)    cp 1.05 V (fC, LSB)
+=========  =====================  =====================
+15 to 16   -16.1, -0.139          -28.5, -0.258
+31 to 0    8.6, 0.075             -8.2, -0.074
+=========  =====================  =====================
+
 11. Top level
 =============
 
@@ -823,4 +910,6 @@ not looked into. Inside the lock window adjacent bands leave gaps of up to
 7.9 MHz at slow (1.8). The top level is shown from full supply with rst_n
 low, not from a supply ramp (11.1). Each item is recorded in
 doc/failures.rst. The device counts of section 6 are read from the netlists
-that `make netlists` builds.
+that `make netlists` builds. The select flops of decode (section 6.1) and
+the coarse steps of the pump bench add about 5 and 10 percent to those
+benches' CPU time, which has not yet been measured in a CI run.

@@ -154,6 +154,34 @@ its fix, block by block. A failure whose fix is still open says so.
    flag from the first rank has passed two strobe flops, so its data has been
    stable for a full strobe period.
 
+3.4 Steady selects glitch at every multi-bit step
+   With the decode deck stepping down as well as up, a select that keeps its
+   level swung at every step where more than one code bit changes, not only
+   at the coarse steps: 389 mV at 3 to 4, 601 mV at 12 to 11, 960 mV at 15 to
+   16 and 1612 mV at 31 to 0 at tt (bench decode with every step printed,
+   schematic, commit ea402d1). It is a hazard of the function, not of the
+   gates. At 15 to 16 every code one bit away from 16 turns sel0 off, so sel0
+   falls on the way whatever order the five bits arrive in, and no
+   gate-level decoder of the binary code can avoid it. decode now holds each
+   select in a flop on the PFDC strobe and loads it one strobe after retime
+   has loaded the code, so the decoder has 4 ns to settle (9.6, datasheet
+   section 6.1).
+
+3.5 Downward coarse steps on the pump bench
+   The pump bench was first given the steps 31 to 0, 0 to 31 and 16 to 15
+   after its calibration, with code 16 reached by a one-cycle jump from 31.
+   It gave -209 and -324 fC at 0 to 31 and +361 and +392 fC at 16 to 15 at
+   the two window ends, against -16 to -29 fC at 15 to 16 (bench pump at tt,
+   extracted pump, a working copy between commits 7df9268 and 61e4928).
+   Neither is the pumps' doing. The deck places each reference edge a cycle
+   from Phi0 at its code's place, so at 0 to 31 the edge moves by 31 LSB
+   instead of back by one and one reference edge is skipped (reference edges
+   at 324.998 and 332.86 ns). The jump from 31 to 16 moves 15 LSB of charge,
+   which had not settled when 16 to 15 began. The bench now runs only 31 to 0
+   after two cycles of code 31 in place, like 15 to 16 among the codes, and
+   prints those two steps. The downward steps need a reference that moves
+   back across the Phi0 edge, which the deck does not have yet.
+
 4. Phase detectors and controller
 =================================
 
@@ -1165,13 +1193,24 @@ its fix, block by block. A failure whose fix is still open says so.
    crossing the Phi180 pass took the Phi0 branch. The deck now counts its
    passes.
 
-9.6 Steady selects glitch at the coarse steps (open)
-   At the steps 15 to 16 and 31 to 0 a select that keeps its level swings by
+9.6 Steady selects glitch at the coarse steps (closed)
+   At the steps 15 to 16 and 31 to 0 a select that keeps its level swung by
    1.3 to 1.8 V at every corner, tt included (design deck decode,
-   steady_glitch_worst_mv). The selects change in the quiet half, when no
-   pump pulse flows, and the lock bench does not step the code, so its effect
-   on the charge has not been measured. The pump bench will run the four
-   coarse steps.
+   steady_glitch_worst_mv). The selects changed in the quiet half, when no
+   pump pulse flows, but a cell's steering could flip for a moment and its
+   charge on cp and the pumps' bias was never measured. The cause is a
+   hazard of the binary code itself, which no combinational decoder avoids
+   (3.4). The selects are now loaded into sixteen flops on the PFDC strobe,
+   one strobe after retime, and bench decode is a sign-off bench with the
+   row decode_steady_swing (at most 180 mV) over 65 steps up and down, the
+   four coarse steps included. The worst swing went from 1612, 1298 and 1798
+   mV to 2.95, 2.65 and 3.15 mV at tt, slow and fast (signoff sim of
+   bench decode, schematic, commits ea402d1 and 8caa3da). The pump bench
+   prints the extra charge of the four cycles after steps 15 to 16 and 31 to
+   0, -16.1 and 8.6 fC at cp 0.65 V and -28.5 and -8.2 fC at 1.05 V at tt, at
+   most 0.26 of the charge per LSB (bench pump at tt, extracted pump, commit
+   61e4928). Steps 16 to 15 and 0 to 31 are
+   not measured (3.5).
 
 9.7 Pump deck edges at ss
    At ss_cold and ss_lowrc the pump deck's 140 ps UP pulse of PFD Q (the 200

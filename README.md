@@ -49,6 +49,7 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone of commit
 | flow_setup_fast, flow_hold_fast | setup and hold slack at the fast corner (ns) | at least 0 | 2.705, 0.123 | | | routed logic, flow |
 | flow_routing | detailed-route violations | 0 | 0 | | | routed logic, flow |
 | retime_torn_codes, retime_glitches (project rows) | torn codes, glitches over the coarse and fine steps | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, retime |
+| decode_steady_swing, decode_pattern (project rows) | worst swing of a select that keeps its level over 65 code steps up and down, the four coarse steps included (mV); selects at the wrong level | at most 180, 0 | 2.95, 0 | 2.65, 0 | 3.15, 0 | schematic, decode (`signoff sim` on commit 8caa3da, not the CI run) |
 | pfdc_release_early, pfdc_release_late (project rows) | PFD release after the arming edge (ns) | 0.9 to 1.1 | 1.030 to 1.031 | 1.011 to 1.012 | 1.035 to 1.036 | schematic, pfdc |
 | pfdc_pairing_errors (project row) | wrong pairings over the four coarse steps, reference 100 ps either side | 0 | 0 | 0 | 0 | schematic, pfdc |
 | clkdiv4_division, clkdiv4_phase (project rows) | mid-cycle samples over twenty input cycles with a wrong division, with a wrong phase output | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, clkdiv4 |
@@ -84,6 +85,7 @@ The CPU minutes of each bench in that run are listed below. CI took 69 minutes o
 | vco | 3.3 | 3.4 | 4.3 |
 | retime | 3.5 | 10.0 | 3.5 |
 | pfdc | 4.8 | 4.6 | 4.8 |
+| decode (`signoff sim` on commit 8caa3da on a host that ran bench retime 2.7 to 3.0 times faster than the CI run did) | 1.7 | 1.5 | 1.9 |
 | clkdiv4 | 0.1 | 0.1 | 0.1 |
 | model | 6.7 | 6.7 | 8.5 |
 | pump (ten samples at tt) | 9.4 (9.1 to 10.7) | 9.2 | 10.1 |
