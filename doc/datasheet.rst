@@ -796,8 +796,10 @@ fast, 0.65 V      0.36                         0.20
 fast, 1.05 V      0.25                         0.14
 ================  ===========================  ===========================
 
-The table was made before decode loaded its selects on the strobe, and the
-position deck has not been run since it got decode's strobe input.
+The table was made before decode loaded its selects on the strobe. With
+decode's strobe input the deck gives spreads of 0.12 and 0.14 LSB at tt at
+0.65 and 1.05 V (schematic, scripts/run_block.tcl on commit 743aae0). It was
+not run again at slow or fast.
 
 After its calibration the pump bench steps from code 31 to 0, and it prints
 the extra charge of the four cycles after each coarse step against the last
