@@ -24,6 +24,7 @@ set settle        1
 set first_extra   3
 set coarse_extra  4
 set calibration   6
+set step_cycles   4
 set max_step      20p
 set edge          60e-12
 set phi0_first    1e-9
@@ -80,26 +81,31 @@ proc fail {message} {
 # shifts by tens of millivolts and the pumps' charge follows with the filter's
 # time constants (about 20 ns). Offsets and charge per LSB are both taken once
 # cp has followed, so that this open-loop gain cancels in their ratio. The
-# calibration comes last because its large charge would disturb the codes
-# after it.
+# calibration comes after the codes because its large charge would disturb
+# them. Code 31 in place and then code 0 come last, so that step 31 to 0
+# follows two cycles of its old code as step 15 to 16 does among the codes.
 proc segments {} {
-    global settle first_extra coarse_extra calibration
+    global settle first_extra coarse_extra calibration step_cycles
     set result {}
     for {set code 0} {$code < 32} {incr code} {
         set cycles [expr {$settle + 1}]
         if {$code == 0} { incr cycles $first_extra }
         if {$code == 16} { incr cycles $coarse_extra }
-        lappend result [dict create code $code shift 0 cycles $cycles]
+        lappend result [dict create code $code shift 0 cycles $cycles extra 0]
     }
-    lappend result [dict create code 31 shift -1 cycles $calibration]
+    lappend result [dict create code 31 shift -1 cycles $calibration extra 0]
+    foreach {code cycles} [list 31 [expr {$settle + 1}] 0 $step_cycles] {
+        lappend result [dict create code $code shift 0 cycles $cycles extra 1]
+    }
     return $result
 }
 
 # Application time of every segment and the end of the last one. Codes below
 # 16 change in the quiet middle before Phi0, the others 2 ns later, so the
-# first coarse 1 segment is 2 ns longer. The selects follow the strobe by the
-# retime delay; decode's own delay is left out, as they change in the quiet
-# half either way.
+# first coarse 1 segment is 2 ns longer. The code follows the strobe by the
+# retime delay. decode loads the selects one strobe later, but the deck moves
+# them with the reference place, which stands for the lock position that they
+# set; at a coarse step the PFDC holds both detectors past that strobe.
 proc timeline {segments} {
     global period retime_delay
     set times {}
@@ -143,7 +149,7 @@ proc reference_wave {segments times stop} {
 }
 
 # Inverted select of one cell, for the inverter that stands in for decode's
-# output gate.
+# output stage.
 proc select_wave {segments times cell} {
     global edge vdd
     set level {}
@@ -207,7 +213,7 @@ proc deck {name vcp capacitance segments times stop} {
         lappend lines [format "r%-11s s%-11s %s 1k" $net $net $net]
     }
 
-    lappend lines "" "* ---- cell selects, each from an inverter about the strength of decode's OAI21"
+    lappend lines "" "* ---- cell selects, each from an inverter the size of decode's output stage"
     for {set cell 0} {$cell < 16} {incr cell} {
         lappend lines [format "vs%-9s ss%-9s 0 %s" $cell $cell [select_wave $segments $times $cell]]
         lappend lines [format "xsp%-8s sel%-8s ss%s vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26" $cell $cell $cell]
@@ -355,9 +361,14 @@ foreach vcp $window_ends capacitance $capacitances kvco_end $kvco {
         set places {}
         set ripple {}
         set count [llength $segments]
+        # The coarse-step segments at the end are read only for their step charge.
         for {set index 0} {$index < $count} {incr index} {
             set segment [lindex $segments $index]
+            if {[dict get $segment extra]} break
             set end [expr {$index + 1 < $count ? [lindex $times [expr {$index + 1}]] : $stop}]
+            if {$index + 1 < $count && [dict get [lindex $segments $index+1] extra]} {
+                set end [expr {[lindex $times $index] + [dict get $segment cycles] * $period}]
+            }
             set start [expr {$end - $period}]
             set before [expr {$start - $period}]
             set armed {}
@@ -377,16 +388,32 @@ foreach vcp $window_ends capacitance $capacitances kvco_end $kvco {
             lappend ripple [pumpmeasure::fourier $time [dict get $table vctrl] $start $end $reference_hz]
         }
 
-        # charge per LSB from the moved copy of code 31
-        set slope [pumpmeasure::charge_per_lsb [lindex $charges end-1] [lindex $charges end] \
-                       [expr {[lindex $places end] - [lindex $places end-1]}]]
-        set calibration_step [expr {([lindex $charges end] - [lindex $settling end]) / $slope}]
+        # charge per LSB from the moved copy of code 31, which follows code 31
+        set moved [lsearch -exact [lmap segment $segments {dict get $segment shift}] -1]
+        set slope [pumpmeasure::charge_per_lsb [lindex $charges $moved-1] [lindex $charges $moved] \
+                       [expr {[lindex $places $moved] - [lindex $places $moved-1]}]]
+        set calibration_step [expr {([lindex $charges $moved] - [lindex $settling $moved]) / $slope}]
+
+        # extra charge of the first step_cycles cycles after each coarse step
+        set coarse_steps {}
+        set previous {}
+        foreach segment $segments applied $times {
+            set code [dict get $segment code]
+            if {$previous ne "" && ($code >= 16) != ($previous >= 16)} {
+                set extra [pumpmeasure::step_charge $time [dict get $table charge] $applied $step_cycles $period]
+                dict set coarse_steps [format c%02d_c%02d $previous $code] $extra
+            }
+            set previous $code
+        }
+        if {[dict size $coarse_steps] != 2} {
+            error "[dict size $coarse_steps] coarse steps in the run, not 2"
+        }
 
         set offsets {}
         set steps {}
         set spurs {}
         foreach segment $segments charge $charges early $settling place $places amplitude $ripple {
-            if {[dict get $segment shift]} continue
+            if {[dict get $segment shift] || [dict get $segment extra]} continue
             set key [format c%02d [dict get $segment code]]
             lappend offsets [pumpmeasure::offset $place $charge $slope]
             dict set steps $key [expr {($charge - $early) / $slope}]
@@ -397,7 +424,8 @@ foreach vcp $window_ends capacitance $capacitances kvco_end $kvco {
         foreach value $inl key [dict keys $steps] { dict set inl_codes $key $value }
         dict set results $tag [dict create offsets $offsets slope $slope kvco $kvco_end capacitance $capacitance \
                                    inl [pumpmeasure::worst $inl_codes 1] spur [pumpmeasure::worst $spurs] \
-                                   settle [pumpmeasure::worst $steps 1] calibration_step $calibration_step]
+                                   settle [pumpmeasure::worst $steps 1] calibration_step $calibration_step \
+                                   coarse_steps $coarse_steps]
     } message]} {
         fail "$name: $message"
     }
@@ -431,6 +459,10 @@ dict for {tag result} $results {
     puts [format "charge_per_lsb_%s_fc = %.2f" $tag [expr {[dict get $result slope] * 1e15}]]
     puts [format "kvco_%s_mhz_per_v = %.2f" $tag [expr {[dict get $result kvco] / 1e6}]]
     puts [format "cvctrl_%s_pf = %.4f" $tag [expr {[dict get $result capacitance] * 1e12}]]
+    dict for {key value} [dict get $result coarse_steps] {
+        puts [format "step_charge_%s_%s_fc = %.2f" $tag $key [expr {$value * 1e15}]]
+        puts [format "step_charge_%s_%s_lsb = %.4f" $tag $key [expr {$value / [dict get $result slope]}]]
+    }
 }
 dict for {tag result} $results {
     set code 0
