@@ -339,6 +339,20 @@ and model_agreement is the largest difference of the two responses from the
 step, each about its own settled value, as a percent of the step. The hold
 rows are read in the last 100 ns.
 
+The deck's step is also fitted with the model's linear loop (model/fit.py,
+`python3 -m model fit`), built from the same block parameters with the pump
+current scaled by a free gain (0.5 to 1.2) and a free loop delay (0 to 20 ns),
+each response taken about its own settled value as for model_agreement. The
+fitted gain and delay, the rms residual, the fitted loop's peaking and
+bandwidth, the lowest and highest peaking of every grid fit within 20 percent
+of the best rms, and the undershoot of the deck and of the model are printed
+as figures (fit_ and undershoot_ lines) and judge no row. In a fit of one step
+the gain trades against the delay, and two loop structures that fit the same
+step differ by 0.2 to 0.6 dB of peaking (minrot design review, section 5.1), so the
+peaking and bandwidth rows stay with the model built from block runs. The
+fit's own tests are in tests/test_fit.py, and no lock run has printed the
+fit yet.
+
 6. Blocks
 =========
 

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import sys
 import time
@@ -157,6 +158,42 @@ def command_response(arguments):
     return 0
 
 
+# ---- fit ---------------------------------------------------------------------
+def command_fit(arguments):
+    from model import fit, linear
+
+    started = time.process_time()
+    parameters = params.load(arguments.params, full=False)
+    step = arguments.step_s
+    if not math.isfinite(step) or step == 0.0:
+        raise ModelFailure(f"--step-s must be a non-zero number, not {step}")
+    window = (arguments.settled_from_s, arguments.settled_to_s)
+    if not all(math.isfinite(value) for value in window) or not 0.0 < window[0] < window[1]:
+        raise ModelFailure("the settled window must lie after the step and run forward")
+
+    # both files are checked before the fit
+    deck = fit.after_step(arguments.deck, step, window)
+    modelled = fit.after_step(arguments.model, step, window) if arguments.model else None
+
+    loop = linear.Loop.from_parameters(parameters, parameters.icp_a, parameters.kvco_hz_per_v)
+    result = fit.fit(loop, deck, step)
+    print("note: the fit_ figures come from the linear loop with a free gain and delay fitted to the "
+          "deck's own step, and judge no row")
+    say("fit_gain", result.gain, "{:.3f}")
+    say("fit_delay_ns", result.delay_s * 1e9, "{:.2f}")
+    say("fit_rms_ps", result.rms_s * 1e12, "{:.3f}")
+    say("fit_peaking_db", result.figures.peaking_db, "{:.3f}")
+    say("fit_bandwidth_mhz", result.figures.bandwidth_hz * 1e-6, "{:.3f}")
+    say("fit_peaking_spread_low_db", result.peaking_low_db, "{:.3f}")
+    say("fit_peaking_spread_high_db", result.peaking_high_db, "{:.3f}")
+    say("fit_at_grid_edge", int(result.at_edge), "{:d}")
+    say("undershoot_deck_ps", fit.undershoot(deck, step) * 1e12, "{:.3f}")
+    if modelled is not None:
+        say("undershoot_model_ps", fit.undershoot(modelled, step) * 1e12, "{:.3f}")
+    say("fit_cpu_seconds", time.process_time() - started, "{:.1f}")
+    return 0
+
+
 # ---- plant -------------------------------------------------------------------
 def command_plant(arguments):
     from model import plant
@@ -190,6 +227,16 @@ def main(argv=None):
                           help="reference edge that the shift reaches first, counted from 0")
     response.add_argument("--out", required=True)
     response.set_defaults(run=command_response)
+
+    fitting = commands.add_parser("fit", help="linear loop with a free gain and delay fitted to a phase step")
+    fitting.add_argument("params", help="the lock bench's response_parameters.json")
+    fitting.add_argument("--deck", required=True,
+                         help="time_ns,offset_error_ps at each reference edge, time from the step's edge")
+    fitting.add_argument("--model", help="the model's trajectory in the same form, for its undershoot")
+    fitting.add_argument("--step-s", type=float, required=True, help="reference step, positive when later")
+    fitting.add_argument("--settled-from-s", type=float, required=True, help="settled window, from the step")
+    fitting.add_argument("--settled-to-s", type=float, required=True)
+    fitting.set_defaults(run=command_fit)
 
     plant = commands.add_parser("plant", help="SystemVerilog include of the logic bench's plant")
     plant.add_argument("params")

@@ -18,7 +18,7 @@ class Loop:
     """
 
     def __init__(self, icp_a, kvco_hz_per_v, divide, r_ohm, c1_f, c2_f, r3_ohm, c3_f,
-                 fast_fraction=1.0, slow_tau_s=0.0):
+                 fast_fraction=1.0, slow_tau_s=0.0, delay_s=None):
         if not 0.0 < fast_fraction <= 1.0:
             raise ValueError(f"fast fraction {fast_fraction} is not in (0, 1]")
         if fast_fraction < 1.0 and slow_tau_s <= 0.0:
@@ -33,6 +33,7 @@ class Loop:
         self.c2 = c2_f
         self.r3 = r3_ohm
         self.c3 = c3_f
+        self.delay = delay_s
 
     @classmethod
     def from_parameters(cls, parameters, icp_a, kvco_hz_per_v):
@@ -73,9 +74,15 @@ class Loop:
         return 1.0 / (self._third_pole(s) + s * self.c3 / others)
 
     # ---- loop ----------------------------------------------------------------
+    def loop_gain(self, s):
+        """Open-loop gain at a complex frequency, behind the loop delay if one is given."""
+        gain = self.icp_a * self.impedance(s) * self.tuning_gain(s) / (self.divide * s)
+        if self.delay is not None:
+            gain = gain * np.exp(-s * self.delay)
+        return gain
+
     def open_loop(self, frequency_hz):
-        s = 1j * TWO_PI * np.asarray(frequency_hz, dtype=float)
-        return self.icp_a * self.impedance(s) * self.tuning_gain(s) / (self.divide * s)
+        return self.loop_gain(1j * TWO_PI * np.asarray(frequency_hz, dtype=float))
 
     def closed_loop(self, frequency_hz):
         """Output phase over reference phase, divided by N (1 at DC)."""
@@ -134,7 +141,9 @@ def figures(loop):
     start = crossings[-1]
     unity = 10.0 ** brentq(lambda log_f: 20.0 * np.log10(abs(loop.open_loop(10.0 ** log_f))),
                            np.log10(grid[start]), np.log10(grid[start + 1]), xtol=1e-12)
-    margin = 180.0 + np.degrees(np.angle(loop.open_loop(unity)))
+    # The delay's lag is taken apart, so that a lag past 180 degrees is not wrapped.
+    lag = 0.0 if loop.delay is None else TWO_PI * unity * loop.delay
+    margin = 180.0 + np.degrees(np.angle(loop.open_loop(unity) * np.exp(1j * lag)) - lag)
 
     return SimpleNamespace(bandwidth_hz=10.0 ** bandwidth, peaking_db=peaking,
                            unity_gain_hz=unity, phase_margin_deg=float(margin))
