@@ -5,6 +5,8 @@
 # usage: tclsh benches/lock.tcl                      (from signoff, per corner)
 #        tclsh benches/lock.tcl --corner tt [--behavioural] [--dir FOLDER] [--verbose]
 #        tclsh benches/lock.tcl --plot FILE ...      (also writes a lock-transient plot)
+#        tclsh benches/lock.tcl --icp-scale N ...    (closes the loop at N, not the rule's)
+#        tclsh benches/lock.tcl --step-lsb -1 ...    (steps the other way)
 
 package require Tcl 8.6
 
@@ -14,15 +16,17 @@ source [file join $root benches parameters.tcl]
 
 # ---- settings ------------------------------------------------------------------
 set code          21
-set step_lsb      1
 set period        4e-9
 set lsb           125e-12
 set search_centre 0.85
+set search_preset 3
+set search_scale  3
 set search_low    0.55
 set search_high   1.15
 set nominal_slope 120e6
+set nominal_icp   1.2e-3
 set enable_time   16e-9
-set open_stop     40e-9
+set open_stop     32e-9
 set open_window   8e-9
 set closed_span   400e-9
 set step_after    40e-9
@@ -31,7 +35,6 @@ set hold_span     100e-9
 set max_step      10p
 set reference_mid 30e-12
 set start_margin  0.25
-set icp_scale     3
 set reference_hz  250e6
 set divide        8
 set target_freq   [expr {$reference_hz * $divide}]
@@ -40,12 +43,19 @@ set target_freq   [expr {$reference_hz * $divide}]
 # moves to a neighbour when the two open-loop points do not bracket it.
 set band_guess    {tt 4 slow 6 fast 1}
 
+# Direction of the one-LSB reference step at each corner. Where both
+# directions of the reversed-step runs meet the agreement row, the worse one
+# is kept here.
+set step_direction {tt 1 slow 1 fast 1}
+
 # ---- options -------------------------------------------------------------------
 set behavioural 0
 set verbose 0
 set corner ""
 set folder ""
 set plot ""
+set icp_scale ""
+set step_lsb ""
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set option [lindex $argv $index]
     switch -- $option {
@@ -54,6 +64,8 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         --corner      { set corner [lindex $argv [incr index]] }
         --dir         { set folder [lindex $argv [incr index]] }
         --plot        { set plot [file normalize [lindex $argv [incr index]]] }
+        --icp-scale   { set icp_scale [lindex $argv [incr index]] }
+        --step-lsb    { set step_lsb [lindex $argv [incr index]] }
         default {
             puts stderr "lock.tcl: unknown option $option"
             exit 2
@@ -71,10 +83,21 @@ dict with session {}
 if {!$signoff} {
     parameters::startup_file $folder $root
 }
-if {![dict exists $band_guess $corner]} {
-    puts stderr "lock.tcl: no band guess for corner $corner"
+if {![dict exists $band_guess $corner] || ![dict exists $step_direction $corner]} {
+    puts stderr "lock.tcl: no band guess or step direction for corner $corner"
     exit 2
 }
+if {$icp_scale ne "" && !([string is integer -strict $icp_scale] && $icp_scale >= 0 && $icp_scale <= 7)} {
+    puts stderr "lock.tcl: --icp-scale $icp_scale is not 0 to 7"
+    exit 2
+}
+if {$step_lsb eq ""} {
+    set step_lsb [dict get $step_direction $corner]
+} elseif {$step_lsb ni {1 -1 +1}} {
+    puts stderr "lock.tcl: --step-lsb $step_lsb is not +1 or -1"
+    exit 2
+}
+set step_lsb [expr {int($step_lsb)}]
 
 set cpu_total 0.0
 
@@ -214,7 +237,7 @@ proc write_deck {name vinit band stop enable reference_delay {step_index ""}} {
     }
     lappend lines "ren      ensrc   enable  1k"
     set levels [dict create watch 1 preset 0 phase 1 preset_sel0 1 preset_sel1 1 preset_sel2 0]
-    for {set index 0} {$index < 3} {incr index} { dict set levels icp_scale$index [bit $::icp_scale $index] }
+    for {set index 0} {$index < 3} {incr index} { dict set levels icp_scale$index [bit $::deck_scale $index] }
     for {set index 0} {$index < 5} {incr index} { dict set levels code$index [bit $code $index] }
     for {set index 0} {$index < 3} {incr index} { dict set levels band$index [bit $band $index] }
     dict for {net level} $levels {
@@ -292,20 +315,64 @@ proc open_frequency {table} {
     return [list $late [expr {$late - $earlier}]]
 }
 
-# ---- lock voltage, open loop ---------------------------------------------------------
-# The first run sits at the window's centre. The second goes to the voltage
-# that the nominal oscillator gain predicts, and the slope between the two
-# refines the start voltage. A band whose prediction leaves the tuning window
+# ---- preset levels ---------------------------------------------------------------------
+# The logic's presets as the bias cell gives them at this corner's supply,
+# with cp held at the window's centre. The block runs for the model share the
+# folder and the CPU count.
+if {[catch {
+    parameters::configure [file join $folder parameters] $header $netlist $vdd $root
+    set presets [parameters::preset_levels $search_centre]
+} message]} {
+    puts stderr "lock.tcl: $message"
+    exit 1
+}
+
+# ---- open-loop runs at the presets ---------------------------------------------------------
+# The logic holds icp_scale at its reset value until calibration ends.
+set deck_scale $search_scale
+
+# Frequency, drift and edges of an open-loop run of the deck at one preset.
+proc open_run {band preset} {
+    global presets open_stop
+    set vinit [lindex $presets $preset]
+    lassign [run open_b${band}_p$preset $vinit $band $open_stop] table
+    lassign [open_frequency $table] frequency drift
+    return [dict create vctrl $vinit frequency $frequency drift $drift \
+                phi0 [edges $table phi0] ref_p [edges $table ref_p]]
+}
+
+# The logic's calibration rule, as the model carries it, on the deck's
+# frequencies. Returns the figures that the model prints.
+proc calibration_rule {band search_hz preset_runs} {
+    global root reference_hz divide
+    set command [list python3 -m model calibrate --band $band --search-hz [format %.9e $search_hz] \
+                     --reference-hz $reference_hz --divide $divide]
+    if {[dict size $preset_runs]} {
+        lappend command --preset
+        dict for {preset result} $preset_runs {
+            lappend command [format "%d=%.9e" $preset [dict get $result frequency]]
+        }
+    }
+    if {[catch {exec sh -c "cd '$root' && exec [join $command { }]" 2>@1} output]} {
+        puts stderr "lock.tcl: the calibration rule failed: $output"
+        exit 1
+    }
+    return [parameters::figures $output]
+}
+
+# ---- band, search window and preset pair ----------------------------------------------------
+# The first run sits at the search preset, as the logic's band-search window
+# does. A band whose lock voltage at the nominal gain leaves the tuning window
 # is exchanged for its neighbour.
 set band [dict get $band_guess $corner]
 set tried {}
 while 1 {
     lappend tried $band
-    lassign [run open_b${band}_centre $search_centre $band $open_stop] table
-    lassign [open_frequency $table] frequency_centre
-    set vguess [expr {$search_centre + ($target_freq - $frequency_centre) / $nominal_slope}]
-    say [format "lock: band %d gives %.2f MHz, next %.4f V" $band \
-             [expr {$frequency_centre * 1e-6}] $vguess]
+    set search [open_run $band $search_preset]
+    set frequency_search [dict get $search frequency]
+    set vguess [expr {[dict get $search vctrl] + ($target_freq - $frequency_search) / $nominal_slope}]
+    say [format "lock: band %d gives %.2f MHz at the search preset, lock near %.4f V" $band \
+             [expr {$frequency_search * 1e-6}] $vguess]
     if {$vguess < $search_low && $band > 0 && [lsearch $tried [expr {$band - 1}]] < 0} {
         incr band -1
         continue
@@ -320,34 +387,56 @@ if {$vguess < 0.45 || $vguess > 1.25} {
     puts stderr [format "lock.tcl: lock voltage %.3f V lies outside the tuning window" $vguess]
     exit 1
 }
-lassign [run open_b${band}_lock $vguess $band $open_stop] table
-lassign [open_frequency $table] frequency_lock open_drift
-if {abs($vguess - $search_centre) < 1e-3} {
-    set slope $nominal_slope
-} else {
-    set slope [expr {($frequency_lock - $frequency_centre) / ($vguess - $search_centre)}]
+
+# The search count picks the pair, and the pair's counts pick icp_scale. A
+# pair that holds the search preset reuses its run.
+set pair [calibration_rule $band $frequency_search {}]
+set preset_low [dict get $pair preset_low]
+set preset_high [dict get $pair preset_high]
+set open_runs {}
+foreach preset [list $preset_low $preset_high] {
+    dict set open_runs $preset [expr {$preset == $search_preset ? $search : [open_run $band $preset]}]
 }
+set rule [calibration_rule $band $frequency_search $open_runs]
+set rule_scale [dict get $rule icp_scale]
+if {$icp_scale eq ""} {
+    set icp_scale $rule_scale
+}
+say [format "lock: presets %d and %d, icp_scale %d by the rule, %d in the closed run" \
+         $preset_low $preset_high $rule_scale $icp_scale]
+
+# ---- start voltage and slope -----------------------------------------------------------------
+# The pair brackets the lock voltage, so the start voltage lies between its
+# two runs, and so does the phase that the closed run reaches by enable.
+set low_run [dict get $open_runs $preset_low]
+set high_run [dict get $open_runs $preset_high]
+set frequency_low [dict get $low_run frequency]
+set frequency_high [dict get $high_run frequency]
+set slope [expr {($frequency_high - $frequency_low) / ([dict get $high_run vctrl] - [dict get $low_run vctrl])}]
 if {$slope <= 0} {
     puts stderr "lock.tcl: the oscillator does not rise with vctrl in band $band"
     exit 1
 }
-set vstart [expr {$vguess + ($target_freq - $frequency_lock) / $slope}]
-say [format "lock: %.2f MHz at %.4f V, start at %.4f V" [expr {$frequency_lock * 1e-6}] $vguess $vstart]
+set weight [expr {($target_freq - $frequency_low) / ($frequency_high - $frequency_low)}]
+set vstart [expr {[dict get $low_run vctrl] + $weight * ([dict get $high_run vctrl] - [dict get $low_run vctrl])}]
+set open_drift [dict get [expr {$weight < 0.5 ? $low_run : $high_run}] drift]
+say [format "lock: %.2f and %.2f MHz at %.4f and %.4f V, start at %.4f V" [expr {$frequency_low * 1e-6}] \
+         [expr {$frequency_high * 1e-6}] [dict get $low_run vctrl] [dict get $high_run vctrl] $vstart]
 
 # ---- reference placement ------------------------------------------------------------------
 # The open-loop runs start from the same divider state as the closed run, so
-# the last Phi0 edge before enable in the second one gives the phase at enable.
-# The open-loop reference has no delay, so its edges at the PFD give the
-# latency of the reference path, which is taken off.
+# their Phi0 edges before enable, taken between the pair's runs, give the
+# phase at enable. The open-loop reference has no delay, so its edges at the
+# PFD give the latency of the reference path, which is taken off.
 set lock_position [expr {$code * $lsb}]
 set step_size [expr {$step_lsb * $lsb}]
-set latency [measure::latency [edges $table ref_p] $reference_mid $period]
-set phi0_open {}
-foreach edge [edges $table phi0] {
-    if {$edge <= $enable_time} { lappend phi0_open $edge }
+set latency [measure::latency [dict get $low_run ref_p] $reference_mid $period]
+if {[catch {measure::between_runs [dict get $low_run phi0] [dict get $high_run phi0] $weight $enable_time} phi0_open]} {
+    puts stderr "lock.tcl: $phi0_open"
+    exit 1
 }
 set reference_delay [measure::start_delay $phi0_open $lock_position [expr {$latency + $reference_mid}] \
-                         $period $frequency_lock $target_freq]
+                         $period $target_freq $target_freq]
 say [format "lock: reference path %.1f ps, source delay %.1f ps" [expr {$latency * 1e12}] [expr {$reference_delay * 1e12}]]
 
 # The reference steps at the first source edge after the settling wait.
@@ -360,11 +449,15 @@ set step_source [expr {$reference_delay + $step_index * $period + $step_size + $
 # gain that the model takes, because 80 ns of record cannot fit it freely
 # (doc/failures.rst 8.3).
 if {!$behavioural} {
-    parameters::configure [file join $folder parameters] $header $netlist $vdd $root
-    set tuning [parameters::vctrl_step $band $vstart 1 $slope]
-    set pump [parameters::pump_current $icp_scale $vstart]
-    set filter [parameters::filter $vstart]
-    set cpu_total [expr {$cpu_total + [parameters::cpu_seconds]}]
+    if {[catch {
+        set tuning [parameters::vctrl_step $band $vstart 1 $slope]
+        set pump [parameters::pump_current $icp_scale $vstart]
+        set filter [parameters::filter $vstart]
+    } message]} {
+        puts stderr "lock.tcl: $message"
+        exit 1
+    }
+    set icp [expr {0.5 * ([dict get $pump up_a] + [dict get $pump dn_a])}]
 
     set two_part [lmap key {fast_fraction slow_tau_s} {dict exists $tuning $key}]
     if {$two_part eq {1 0} || $two_part eq {0 1}} {
@@ -374,6 +467,7 @@ if {!$behavioural} {
 }
 
 # ---- closed loop ------------------------------------------------------------------------
+set deck_scale $icp_scale
 set stop [expr {$enable_time + $closed_span}]
 lassign [run closed $vstart $band $stop $enable_time $reference_delay $step_index] table closed_seconds
 
@@ -409,6 +503,16 @@ foreach pair $errors {
     lassign $pair time error
     if {$time >= $step_time} { lappend measured [list [expr {$time - $step_time}] $error] }
 }
+# The deck's step from its edge on, in the model's form, for the fit and the
+# reversed-step comparison.
+set channel [open [file join $folder step_offsets.csv] w]
+puts $channel "time_ns,offset_error_ps"
+foreach pair $measured {
+    lassign $pair time offset
+    puts $channel [format "%.4f,%.3f" [expr {$time * 1e9}] [expr {$offset * 1e12}]]
+}
+close $channel
+
 set hold_from [expr {$hold_start - $step_time}]
 set hold_to [expr {$stop - $step_time}]
 set settled_measured [measure::pair_mean $measured $hold_from $hold_to]
@@ -461,31 +565,83 @@ if {!$behavioural} {
         set model_settled [measure::pair_mean $modelled $hold_from $hold_to]
     }
     set agreement [measure::agreement $measured $modelled $hold_from $hold_to $step_size]
+
+    # linear loop fitted to the deck's own step, figures only
+    if {[catch {
+        exec sh -c "cd '$root' && exec python3 -m model fit '[file join $folder response_parameters.json]' \
+            --deck '[file join $folder step_offsets.csv]' --model '[file join $folder model_offsets.csv]' \
+            --step-s=$step_size --settled-from-s=$hold_from --settled-to-s=$hold_to" 2>@1
+    } fit_output]} {
+        puts stderr "lock.tcl: the step fit failed: $fit_output"
+        exit 1
+    }
 }
 
 # ---- figures -----------------------------------------------------------------------------
-puts [format "hold_wander_ps = %.3f" [expr {$wander * 1e12}]]
+# Every printed figure also goes to figures.txt in the run folder, which the
+# reversed-step comparison reads.
+set printed {}
+proc report {name form value} {
+    set line [format "%s = $form" $name $value]
+    puts $line
+    lappend ::printed $line
+}
+
+set cpu_total [expr {$cpu_total + [parameters::cpu_seconds]}]
+report hold_wander_ps %.3f [expr {$wander * 1e12}]
 # The row bounds the size of the error, and its sign is printed apart.
-puts [format "position_error_lsb = %.4f" [expr {abs($position)}]]
-puts [format "position_offset_lsb = %.4f" $position]
-puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
+report position_error_lsb %.4f [expr {abs($position)}]
+report position_offset_lsb %.4f $position
+report power_mw %.3f [expr {$power * 1e3}]
 if {!$behavioural} {
-    puts [format "agreement_pct = %.2f" $agreement]
+    report agreement_pct %.2f $agreement
 }
-puts [format "cpu_minutes = %.2f" [expr {$cpu_total / 60.0}]]
-puts [format "closed_cpu_minutes = %.2f" [expr {$closed_seconds / 60.0}]]
-puts [format "lock_band = %d" $band]
-puts [format "lock_vctrl_v = %.4f" $vstart]
-puts [format "start_error_lsb = %.3f" $start_error]
-puts [format "pair_errors = %d" $pair_errors]
-puts [format "open_drift_khz = %.1f" [expr {$open_drift * 1e-3}]]
-puts [format "step_time_ns = %.3f" [expr {$step_time * 1e9}]]
-puts [format "step_start_offset_ps = %.3f" [expr {($before_offset - $settled_measured) * 1e12}]]
-puts [format "step_frequency_error_khz = %.1f" [expr {$frequency_error * 1e-3}]]
+report cpu_minutes %.2f [expr {$cpu_total / 60.0}]
+report closed_cpu_minutes %.2f [expr {$closed_seconds / 60.0}]
+report lock_band %d $band
+report lock_vctrl_v %.4f $vstart
+report start_error_lsb %.3f $start_error
+report pair_errors %d $pair_errors
+report open_drift_khz %.1f [expr {$open_drift * 1e-3}]
+report step_lsb %d $step_lsb
+report step_time_ns %.3f [expr {$step_time * 1e9}]
+report step_hold_from_ns %.3f [expr {$hold_from * 1e9}]
+report step_hold_to_ns %.3f [expr {$hold_to * 1e9}]
+report step_start_offset_ps %.3f [expr {($before_offset - $settled_measured) * 1e12}]
+report step_frequency_error_khz %.1f [expr {$frequency_error * 1e-3}]
 if {!$behavioural && [dict exists $tuning fast_fraction]} {
-    puts [format "kvco_fast_fraction = %.4f" [dict get $tuning fast_fraction]]
-    puts [format "kvco_slow_tau_ns = %.1f" [expr {[dict get $tuning slow_tau_s] * 1e9}]]
+    report kvco_fast_fraction %.4f [dict get $tuning fast_fraction]
+    report kvco_slow_tau_ns %.1f [expr {[dict get $tuning slow_tau_s] * 1e9}]
 }
+
+# calibration rule on the deck's frequencies
+report icp_scale %d $icp_scale
+report icp_scale_rule %d $rule_scale
+report preset_low %d $preset_low
+report preset_high %d $preset_high
+report preset_low_v %.4f [dict get $low_run vctrl]
+report preset_high_v %.4f [dict get $high_run vctrl]
+report search_count %d [dict get $rule search_count]
+report cal_count_low %d [dict get $rule cal_count_low]
+report cal_count_high %d [dict get $rule cal_count_high]
+report cal_slope_mhz_per_v %.3f [dict get $rule cal_slope_mhz_per_v]
+report open_slope_mhz_per_v %.3f [expr {$slope * 1e-6}]
+report pair_margin_counts %.3f [dict get $rule pair_margin_counts]
+report scale_margin_counts %.3f [dict get $rule scale_margin_counts]
+if {[dict exists $rule icp_scale_neighbour]} {
+    report icp_scale_neighbour %d [dict get $rule icp_scale_neighbour]
+}
+if {!$behavioural} {
+    report icp_ma %.4f [expr {$icp * 1e3}]
+    report loop_gain_ratio %.4f [expr {$icp * $slope / ($nominal_icp * $nominal_slope)}]
+    dict for {name value} [parameters::figures $fit_output] {
+        report $name %s $value
+    }
+}
+
+set channel [open [file join $folder figures.txt] w]
+puts $channel [join $printed \n]
+close $channel
 
 # ---- lock transient for the plot ---------------------------------------------------------
 set channel [open [file join $folder closed_offsets.csv] w]

@@ -200,6 +200,35 @@ proc measure::start_delay {phi0_edges offset latency period frequency_run freque
     return [expr {$delay - $period * floor($delay / $period)}]
 }
 
+# Phi0 edges of a run between two runs that start from the same divider state,
+# each edge interpolated by index with weight 0 at the first run and 1 at the
+# second, up to limit. Edges of the same index must lie within a tenth of
+# their spacing of each other, otherwise the runs have lost their pairing.
+proc measure::between_runs {first_edges second_edges weight limit} {
+    if {![string is double -strict $weight]} {
+        error "measure: a weight of '$weight'"
+    }
+    set edges {}
+    foreach first $first_edges second $second_edges {
+        if {$first eq "" || $second eq ""} break
+        set edge [expr {$first + $weight * ($second - $first)}]
+        if {[llength $edges]} {
+            set spacing [expr {$first - $previous}]
+            if {abs($second - $first) > 0.1 * $spacing} {
+                error [format "measure: Phi0 edges at %.3f and %.3f ns do not pair" \
+                           [expr {$first * 1e9}] [expr {$second * 1e9}]]
+            }
+        }
+        set previous $first
+        if {$edge > $limit} break
+        lappend edges $edge
+    }
+    if {[llength $edges] < 2} {
+        error "measure: [llength $edges] paired Phi0 edges before [format %.3f [expr {$limit * 1e9}]] ns, need two or more"
+    }
+    return $edges
+}
+
 # Offset of the first reference edge after enable from the Phi0 edge before it,
 # against the lock position, in LSB.
 proc measure::start_error {reference_edges phi0_edges enable period lock_position lsb} {

@@ -194,6 +194,64 @@ def command_fit(arguments):
     return 0
 
 
+# ---- calibration -------------------------------------------------------------
+def command_calibrate(arguments):
+    from model import calibration, logic
+
+    if not math.isfinite(arguments.reference_hz) or arguments.reference_hz <= 0:
+        raise ModelFailure(f"--reference-hz {arguments.reference_hz} is not a frequency")
+    if arguments.divide < 2 or arguments.divide % 2:
+        raise ModelFailure(f"--divide {arguments.divide} is not an even whole number")
+    preset_hz = {}
+    for preset, value in arguments.preset or []:
+        if not 0 <= preset < logic.PRESETS:
+            raise ModelFailure(f"--preset {preset} is not 0 to {logic.PRESETS - 1}")
+        if preset in preset_hz:
+            raise ModelFailure(f"--preset {preset} is given twice")
+        preset_hz[preset] = value
+
+    # the model's counter start phases, as in its cold start
+    generator = calibration.RecordedGenerator(np.random.default_rng(SEED))
+    counter = logic.Counter(arguments.reference_hz, arguments.divide, generator)
+    try:
+        if preset_hz:
+            result = calibration.calibrate(arguments.band, arguments.search_hz, preset_hz, counter)
+            found = result.search
+        else:
+            result = None
+            found = calibration.search(arguments.band, arguments.search_hz, counter)
+    except calibration.CalibrationError as error:
+        raise ModelFailure(str(error)) from None
+
+    say("search_count", found.count, "{:d}")
+    say("search_exact_count", found.exact, "{:.3f}")
+    say("search_windows", found.windows, "{:d}")
+    say("predicted_vctrl_v", found.predicted_vctrl)
+    say("preset_low", found.presets[0], "{:d}")
+    say("preset_high", found.presets[1], "{:d}")
+    say("pair_margin_counts", found.margin, "{:.3f}")
+    if found.failed:
+        raise ModelFailure(f"the search count {found.count} misses its target by more than "
+                           f"{logic.SEARCH_MISS} (cal_fail), so the loop stays open")
+    if result is None:
+        return 0
+
+    rule = result.calibration
+    say("cal_count_low", rule.counts[0], "{:d}")
+    say("cal_count_high", rule.counts[1], "{:d}")
+    say("cal_slope_mhz_per_v", rule.slope_hz_per_v * 1e-6, "{:.3f}")
+    if rule.lock_vctrl_v is not None:
+        say("cal_lock_vctrl_v", rule.lock_vctrl_v)
+    say("icp_scale", rule.icp_scale, "{:d}")
+    say("scale_margin_counts", result.margin, "{:.3f}")
+    if result.neighbour is not None:
+        say("icp_scale_neighbour", result.neighbour, "{:d}")
+    say("cal_fail", int(rule.failed), "{:d}")
+    if rule.failed:
+        raise ModelFailure("calibration failed (cal_fail), so the loop stays open")
+    return 0
+
+
 # ---- plant -------------------------------------------------------------------
 def command_plant(arguments):
     from model import plant
@@ -203,6 +261,16 @@ def command_plant(arguments):
 
 
 # ---- command line ------------------------------------------------------------
+def preset_pair(text):
+    preset, separator, value = text.partition("=")
+    try:
+        if not separator:
+            raise ValueError
+        return int(preset), float(value)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not SEL=HZ") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model", description="minrot phase-domain model")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -237,6 +305,17 @@ def main(argv=None):
     fitting.add_argument("--settled-from-s", type=float, required=True, help="settled window, from the step")
     fitting.add_argument("--settled-to-s", type=float, required=True)
     fitting.set_defaults(run=command_fit)
+
+    calibrate = commands.add_parser("calibrate", help="the logic's band-search window and calibration "
+                                                     "on a deck's frequencies")
+    calibrate.add_argument("--band", type=int, required=True)
+    calibrate.add_argument("--search-hz", type=float, required=True,
+                           help="the deck's frequency in its band at the search preset")
+    calibrate.add_argument("--preset", type=preset_pair, nargs="+", metavar="SEL=HZ",
+                           help="the deck's frequency at each preset run; without it only the pair is chosen")
+    calibrate.add_argument("--reference-hz", type=float, default=250e6)
+    calibrate.add_argument("--divide", type=int, default=8)
+    calibrate.set_defaults(run=command_calibrate)
 
     plant = commands.add_parser("plant", help="SystemVerilog include of the logic bench's plant")
     plant.add_argument("params")

@@ -184,6 +184,39 @@ test start-no-reference {no reference edge after enable fails} -body {
     measure::start_error [train 0.1e-9 4e-9 3] [train 1.375e-9 4e-9 8] 14e-9 4e-9 [expr {21 * 125e-12}] 125e-12
 } -returnCodes error -match glob -result {*no reference edge*}
 
+# ---- start between two runs ------------------------------------------------------------
+# Phi0 every 4 ns from 1 ns in the first run and every 4.04 ns from 1.1 ns in
+# the second, so the edge at index k lies 0.1 + 0.04 k ns apart.
+set first_run [train 1e-9 4e-9 5]
+set second_run [train 1.1e-9 4.04e-9 5]
+
+test between-runs-known {a quarter of the way between the runs} -body {
+    set edges [measure::between_runs $first_run $second_run 0.25 16e-9]
+    list [llength $edges] [close_to [lindex $edges 0] 1.025e-9 1e-16] [close_to [lindex $edges 3] 13.055e-9 1e-16]
+} -result {4 1 1}
+
+test between-runs-both-orders {the runs swapped with the weight's complement agree} -body {
+    set forward [measure::between_runs $first_run $second_run 0.25 16e-9]
+    set backward [measure::between_runs $second_run $first_run 0.75 16e-9]
+    expr {max(abs([lindex $forward end] - [lindex $backward end]), abs([lindex $forward 0] - [lindex $backward 0])) < 1e-18}
+} -result 1
+
+test between-runs-extrapolates {a weight past the second run extrapolates} -body {
+    close_to [lindex [measure::between_runs $first_run $second_run 1.5 16e-9] 1] 5.21e-9 1e-16
+} -result 1
+
+test between-runs-lost-pairing {a run with an extra first edge fails} -body {
+    measure::between_runs $first_run [concat 0.2e-9 $second_run] 0.5 16e-9
+} -returnCodes error -match glob -result {*do not pair*}
+
+test between-runs-too-few {one edge before the limit fails} -body {
+    measure::between_runs $first_run $second_run 0.5 3e-9
+} -returnCodes error -match glob -result {*1 paired Phi0 edges*}
+
+test between-runs-garbled-weight {a weight that is not a number fails} -body {
+    measure::between_runs $first_run $second_run half 16e-9
+} -returnCodes error -match glob -result {*weight of 'half'*}
+
 # ---- model agreement -----------------------------------------------------------------
 # A one-LSB step decaying from +125 ps with 50 ns, settling at +40 ps, one point
 # per reference edge.
