@@ -40,6 +40,35 @@ clean:
 lock: netlists extracted
 	tclsh benches/lock.tcl --corner $(CORNER) --verbose --plot build/lock-$(CORNER).png
 
+# ---- closed loop at another icp_scale than the rule's, outside CI --------------
+# make lock-scale CORNER=slow SCALE=6
+.PHONY: lock-scale
+lock-scale: netlists extracted
+	@test -n "$(SCALE)" || { echo "give SCALE=0 to 7"; exit 1; }
+	@mkdir -p build/lock-scale
+	set -o pipefail; tclsh benches/lock.tcl --corner $(CORNER) --icp-scale $(SCALE) --verbose \
+	    --dir build/lock-scale/$(CORNER)-$(SCALE) | tee build/lock-scale/$(CORNER)-$(SCALE).txt
+
+# ---- closed loop stepped both ways, side by side, outside CI --------------------
+# PLUS=FOLDER takes the +1 run from a finished lock run's folder instead of
+# running it again.
+.PHONY: reversed-step
+REVERSED := build/reversed-step/$(CORNER)
+
+reversed-step: netlists extracted
+	@mkdir -p $(REVERSED)
+	@status=0; plus="$(PLUS)"; \
+	if [ -z "$$plus" ]; then \
+	    plus=$(REVERSED)/plus; \
+	    tclsh benches/lock.tcl --corner $(CORNER) --step-lsb 1 --dir $$plus > $(REVERSED)/plus.txt & \
+	    running=$$!; \
+	fi; \
+	tclsh benches/lock.tcl --corner $(CORNER) --step-lsb -1 --dir $(REVERSED)/minus > $(REVERSED)/minus.txt || status=1; \
+	if [ -n "$$running" ]; then wait $$running || status=1; fi; \
+	[ $$status = 0 ] || { echo "a lock run failed, see $(REVERSED)"; exit 1; }; \
+	python3 scripts/reversed_step.py $$plus $(REVERSED)/minus | tee $(REVERSED)/figures.txt; \
+	exit $${PIPESTATUS[0]}
+
 # ---- closed loop on behavioural blocks (loop values, not sign-off) -------------
 lock-behavioural: netlists extracted
 	tclsh benches/lock.tcl --behavioural --corner $(CORNER) --verbose
