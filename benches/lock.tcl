@@ -453,6 +453,7 @@ if {!$behavioural} {
         set tuning [parameters::vctrl_step $band $vstart 1 $slope]
         set pump [parameters::pump_current $icp_scale $vstart]
         set filter [parameters::filter $vstart]
+        set gain [parameters::pump_gain $code $icp_scale $vstart [dict get $tuning capacitance_f]]
     } message]} {
         puts stderr "lock.tcl: $message"
         exit 1
@@ -523,7 +524,8 @@ say [format "lock: step at %.3f ns, %.2f ps from the settled offset before it, %
 # Only what the phase-step response depends on is measured: Kvco from the
 # open-loop runs, the oscillator's tuning in two parts where the step run
 # gives them, the vctrl node, the pump current at the lock voltage with the
-# icp_scale in use, and the filter. The model starts in lock at the deck's
+# icp_scale in use, the pumps' gain at the code, that scale and voltage, and
+# the filter. The model starts in lock at the deck's
 # last edge before the step, as far from its own settled offset as the deck
 # is from its own, with the deck's frequency error. Its settled offset is only
 # known once it has run, so it runs twice.
@@ -541,6 +543,8 @@ if {!$behavioural} {
     puts $channel [format {  "icp_a": %.6e, "icp_up_a": %.6e, "icp_dn_a": %.6e,} \
                        [expr {0.5 * ([dict get $pump up_a] + [dict get $pump dn_a])}] \
                        [dict get $pump up_a] [dict get $pump dn_a]]
+    puts $channel [format {  "pump_gain": {"code": [%d], "gain": [%.6f], "gain_first": [%.6f], "icp_scale": %d, "vctrl_v": %.6f},} \
+                       $code [dict get $gain gain] [dict get $gain gain_first] $icp_scale $vstart]
     puts $channel [format {  "filter": {"r_ohm": %.6e, "c1_f": %.6e, "c2_f": %.6e, "r3_ohm": %.6e, "c3_f": %.6e}} \
                        {*}[lmap key {r_ohm c1_f c2_f r3_ohm c3_f} {dict get $filter $key}]]
     puts $channel "\}"
@@ -633,6 +637,8 @@ if {[dict exists $rule icp_scale_neighbour]} {
 }
 if {!$behavioural} {
     report icp_ma %.4f [expr {$icp * 1e3}]
+    report pump_gain %.4f [dict get $gain gain]
+    report pump_gain_first %.4f [dict get $gain gain_first]
     report loop_gain_ratio %.4f [expr {$icp * $slope / ($nominal_icp * $nominal_slope)}]
     dict for {name value} [parameters::figures $fit_output] {
         report $name %s $value
