@@ -327,9 +327,17 @@ settling and ripple, not random jitter.
 
 The figure above shows the lock run at tt from that CI run (bench lock,
 plotted from its run folder by scripts/plot_lock.py), with the model's
-response to the same step. Two 40 ns open-loop runs on the same deck find the
-band and the lock voltage, reading the frequency over 32 to 40 ns, after the
-oscillator's start-up. The closed run starts at code 21 at that lock
+response to the same step. Open-loop runs of 32 ns on the same deck find the
+band and the lock voltage, reading the frequency over 24 to 32 ns, after the
+oscillator's start-up. The first sits at the search preset, and its count
+over the logic's 512-cycle window picks the preset pair as the logic does.
+Runs at that pair give the two calibration counts, the logic's rule (run by
+`python3 -m model calibrate` on the model's own code, with the model's
+counter start phase) gives icp_scale, and the loop is closed at that scale.
+The presets are those that the bias cell gives at the corner's supply, so at
+slow the rule sees their 5 percent short span as the product does. The
+start voltage and the divider's phase at enable are taken between the
+pair's two runs. The closed run starts at code 21 at that lock
 position, with the divider and both retime ranks set by initial conditions,
 and runs 400 ns after enable with trap and steps of at most 10 ps. 40 ns
 after enable the reference source steps one LSB (125 ps) later. The model
@@ -350,8 +358,15 @@ as figures (fit_ and undershoot_ lines) and judge no row. In a fit of one step
 the gain trades against the delay, and two loop structures that fit the same
 step differ by 0.2 to 0.6 dB of peaking (minrot design review, section 5.1), so the
 peaking and bandwidth rows stay with the model built from block runs. The
-fit's own tests are in tests/test_fit.py, and no lock run has printed the
-fit yet.
+fit's own tests are in tests/test_fit.py. The lock runs at the calibrated
+scale (doc/failures.rst 6.25) gave a gain of 0.90, 0.80 and 0.93 with 2.9,
+7.8 and 2.1 ns of delay and 1.36, 2.04 and 1.32 dB of peaking at tt, slow
+and fast (signoff sim of bench lock on commit c4c0768, extracted pump,
+other cells schematic).
+
+The lock bench also measures the pumps' gain at code 21, at its icp_scale
+and start voltage (parameters::pump_gain), and the model's step response
+takes Icp times that gain (0.933, 0.898 and 0.933 in the same runs).
 
 6. Blocks
 =========

@@ -811,8 +811,180 @@ its fix, block by block. A failure whose fix is still open says so.
    before and the flow 6 percent slower. In the CI run on commit 21aa7d1,
    again on the same lock deck, it took 46.7, 43.7 and 50.4 (closed run
    36.0, 34.7 and 38.7). The bench at fast sits at its budget within the
-   machine's run-to-run spread, so the item stays open until the search
-   runs are shortened.
+   machine's run-to-run spread.
+
+   The search runs now stop at 32 ns and read the frequency over 24 to 32
+   ns. The calibration rule of 6.25 adds a third open-loop run where the
+   preset pair does not hold the search preset (at tt and slow), and the
+   pump-gain block run adds about 1.2 to 1.3 CPU minutes. Run one bench at a
+   time beside other work on the machine (signoff sim of bench lock at each
+   corner on commit c4c0768, extracted pump, other cells schematic), the
+   bench took 23.2, 21.9 and 23.3 CPU minutes at tt, slow and fast, with the
+   closed run at 15.6, 14.9 and 16.3 and each 32 ns open-loop run at 1.4 to
+   2.3. The same closed deck took 34.7 to 38.7 minutes in CI, where every
+   core is busy, so these figures do not compare with CI's. The item stays
+   open until a CI run on this bench gives its figures.
+
+6.25 Lock bench at a loop gain that the product never runs
+   The lock bench closed the loop at icp_scale 3 at every corner, while the
+   logic's calibration ends on 5 at slow, so the lock rows and
+   model_agreement at slow judged a loop at about 0.72 of nominal gain. At
+   1.71 V the presets sit 5 percent low (preset_sel 4 and 6 at 0.903 and
+   1.094 V) while the logic divides the count step by the nominal 0.2 V, and
+   that short span is part of what moves the choice (7.6). The bench now
+   takes the rule's inputs as the logic does. An open-loop run at the search
+   preset, at the level that the bias cell gives at the corner's supply,
+   gives the 512-cycle count, which picks the preset pair. Runs at the pair
+   give the two 8192-cycle counts, and ``python3 -m model calibrate`` (the
+   logic's own functions in model/logic.py, with the model's counter start
+   phases) gives icp_scale. The loop is closed at that scale, and the pump
+   current and pump gain for the model are measured there. The bench prints
+   the margin of each decision in counts, the distance from the unrounded
+   count to the nearest count that changes the pair or the scale. The table
+   below gives the result (signoff sim of bench lock at each corner on
+   commit c4c0768, extracted pump, other cells schematic).
+
+   ==========================================  ========  ========  ========
+   Figure                                      tt        slow      fast
+   ==========================================  ========  ========  ========
+   band, search count (512 cycles)             4, 512    6, 507    1, 509
+   preset pair, their levels (V)               2, 4      4, 6      3, 5
+                                               0.749,    0.903,    0.892,
+                                               0.950     1.094     1.102
+   calibration counts (8192 cycles)            8156,     8158,     8133,
+                                               8254      8238      8231
+   slope read by the rule, open-loop slope     119.6,    97.7,     119.6,
+   (MHz/V)                                     118.7     101.8     113.5
+   icp_scale, Icp there (mA)                   3, 1.209  5, 1.142  3, 1.521
+   pump gain at code 21                        0.933     0.898     0.933
+   loop_gain_ratio                             0.996     0.808     1.199
+   margin to the next pair (counts)            1.08      0.47      1.31
+   margin to the next scale (counts), that     4.80, 4   1.56, 6   4.25, 4
+   scale
+   hold wander (ps)                            1.353     5.020     4.111
+   position (LSB)                              +0.011    +0.141    +0.010
+   power (mW)                                  18.97     16.69     23.07
+   agreement (percent of the step)             10.95     20.00     9.41
+   start voltage (V)                           0.8217    0.9834    1.0184
+   ==========================================  ========  ========  ========
+
+   The scale is 3 at tt and fast as before, and 5 at slow, as in the model
+   bench's cold start. Every row is met, but model_agreement at slow reads
+   20.00 percent against its limit of 20, with no margin (6.26). At slow the
+   rule reads 97.7 MHz/V where the open-loop runs give 101.8, the presets'
+   short span and the count rounding, and both slopes choose 5. At fast the
+   presets sit 5 percent high and the rule reads 119.6 MHz/V against 113.5,
+   so it chooses 3 where the true slope would choose 4. The loop_gain_ratio
+   takes the absolute Icp, which the bias sets through Icp x R (7.5), so it
+   reads 0.81 at slow and 1.20 at fast while the scale factor times the
+   open-loop slope is 1.02 and 0.95 of nominal. The margins to the next pair
+   are under two counts at every corner, and the margin to the next scale
+   is under two counts at slow, so the closed run at slow was repeated at
+   icp_scale 4 and 6 (6.28).
+
+6.26 Model agreement at slow over its limit at the calibrated scale
+   The first runs at the calibrated scale gave the model the pumps' DC
+   current. At slow, with icp_scale 5, model_agreement read 21.23 percent
+   against its limit of 20 (signoff sim of bench lock at slow on commit
+   979ed07, extracted pump, other cells schematic), with the hold wander,
+   position and power of 6.25 to every printed digit. The deck undershoots
+   34.7 ps after the step and the model 14.8. The pumps deliver less charge
+   per unit of phase error than their DC current gives (minrot design
+   review, section 5.1), and the pump-gain block run measures 0.898 of it at
+   code 21, icp_scale 5 and the start voltage at slow. With the model's
+   pump current taken as Icp times that gain, the same closed deck reads
+   20.00 percent (6.25), and the model's undershoot 12.2 ps. The row is met
+   with no margin. The linear loop fitted to the deck's own step gives a
+   gain of 0.80 of the DC current with 7.8 ns of delay and 2.04 dB of
+   peaking (1.01 to 3.45 dB over the fits within 20 percent of the best),
+   printed figures that judge no row; at tt and fast the fit gives 0.90 and
+   0.93 with 2.9 and 2.1 ns and 1.36 and 1.32 dB.
+
+6.27 Model agreement at slow over its limit with the step reversed (open)
+   The closed deck was run at each corner with the reference step one LSB
+   earlier (``make reversed-step``, the later step taken from the run of
+   6.25), at the calibrated scale and with the pump gain in the model. At
+   slow the earlier step reads 24.96 percent against the limit of 20, so
+   the row is met only in the direction that CI steps, as in the minrot
+   design review (W8, 21.01 percent at icp_scale 3). The table below gives
+   the figures (bench lock on commit c4c0768, extracted pump, other cells
+   schematic; the later step under signoff sim, the earlier one from the
+   make target, both on the same netlists). The half difference of the two
+   runs is the loop's response to a later step with the drift and the start
+   state cancelled, and the half sum is what the deck does without a step.
+
+   ==========================================  ========  ========  ========
+   Figure                                      tt        slow      fast
+   ==========================================  ========  ========  ========
+   icp_scale                                   3         5         3
+   agreement, later and earlier step           10.95,    20.00,    9.41,
+   (percent)                                   9.71      24.96     5.91
+   half difference against the model's         7.70      22.48     6.00
+   (percent of the step)
+   half difference 40 ns after the step,       75.1,     77.4,     67.9,
+   deck and model (ps)                         65.9      63.6      60.7
+   undershoot of the later step, deck and      22.2,     34.7,     21.0,
+   model (ps)                                  15.7      12.2      15.1
+   undershoot of the earlier step, deck and    26.0,     44.9,     18.8,
+   model (ps)                                  14.0      16.8      11.8
+   undershoot of the half difference, deck     24.1,     39.8,     19.8,
+   and model (ps)                              14.8      14.5      13.4
+   half sum at the step, 40 ns later and in    -3.4,     7.3,      -5.4,
+   the hold window (ps)                        3.7, 7.0  16.8,     1.8, 7.4
+                                                         19.6
+   position, later and earlier step (LSB)      +0.011,   +0.141,   +0.010,
+                                               +0.103    +0.175    +0.110
+   hold wander, later and earlier step (ps)    1.35,     5.02,     4.11,
+                                               0.37      6.62      0.28
+   fit of the earlier step: gain, delay (ns),  0.88,     0.79,     0.87,
+   peaking (dB)                                6.3, 1.84 12.2,     5.1, 1.55
+                                                         3.17
+   whole bench, earlier step (CPU minutes)     24.0      22.7      23.8
+   ==========================================  ========  ========  ========
+
+   The hold and position rows are met in both directions, and power is the
+   same. At tt and fast both directions meet the agreement row and the later
+   step is the worse, so CI keeps stepping later there. At slow the earlier
+   step misses the row, so the step direction stays as it is and the row is
+   not met in both directions. The deck's loop at slow undershoots 2.7 times
+   as deep as the model's, with more lag (a fitted delay of 8 to 12 ns
+   against 2 to 6 at tt and fast), which the block runs do not yet carry.
+   No limit was eased.
+
+6.28 Model agreement at slow at the neighbouring scales
+   At slow the rule's count step lies 1.56 counts from the step that would
+   choose icp_scale 6, and the other preset pair, 0.47 counts away in the
+   search count, chooses 5 with 1.39 counts to 4 (its open-loop runs at the
+   missing presets were made apart from the bench, from the run's own
+   decks). At tt and fast the other pair keeps the scale at 3. The closed run
+   at slow was repeated at icp_scale 4 and 6 (``make lock-scale``, bench
+   lock on commit c4c0768, extracted pump, other cells schematic, later step
+   only). The table below gives the result.
+
+   ==========================================  ========  ========  ========
+   Figure                                      4         5         6
+   ==========================================  ========  ========  ========
+   Icp (mA), pump gain at code 21              1.049,    1.142,    1.235,
+                                               0.894     0.898     0.901
+   loop_gain_ratio                             0.742     0.808     0.873
+   hold wander (ps)                            2.71      5.02      7.17
+   position (LSB)                              +0.133    +0.141    +0.147
+   power (mW)                                  16.51     16.69     16.88
+   agreement (percent of the step)             18.92     20.00     20.76
+   undershoot, deck and model (ps)             32.6,     34.7,     36.3,
+                                               10.4      12.2      13.9
+   fit: gain, delay (ns), peaking (dB)         0.82,     0.80,     0.79,
+                                               8.6, 1.92 7.8, 2.04 7.3, 2.18
+   whole bench (CPU minutes)                   24.7      21.9      22.8
+   ==========================================  ========  ========  ========
+
+   The hold, position and power rows are met at all three scales, and
+   model_agreement is missed at icp_scale 6, which a change of about two
+   counts (0.5 MHz at slow) in the deck would make the product choose. The
+   gap grows with the loop gain, as the deck's undershoot grows three times
+   faster than the model's, so the cause is the same as in 6.27. No limit was
+   eased, and the row stays met in CI only at the scale that the rule gives
+   today.
 
 7. Logic
 ========
