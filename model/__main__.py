@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import sys
 import time
@@ -247,6 +248,100 @@ def command_response(arguments):
     return 0
 
 
+# ---- fit ---------------------------------------------------------------------
+def command_fit(arguments):
+    from model import fit, linear
+
+    started = time.process_time()
+    parameters = params.load(arguments.params, full=False)
+    step = arguments.step_s
+    if not math.isfinite(step) or step == 0.0:
+        raise ModelFailure(f"--step-s must be a non-zero number, not {step}")
+    window = (arguments.settled_from_s, arguments.settled_to_s)
+    if not all(math.isfinite(value) for value in window) or not 0.0 < window[0] < window[1]:
+        raise ModelFailure("the settled window must lie after the step and run forward")
+
+    # both files are checked before the fit
+    deck = fit.after_step(arguments.deck, step, window)
+    modelled = fit.after_step(arguments.model, step, window) if arguments.model else None
+
+    loop = linear.Loop.from_parameters(parameters, parameters.icp_a, parameters.kvco_hz_per_v)
+    result = fit.fit(loop, deck, step)
+    print("note: the fit_ figures come from the linear loop with a free gain and delay fitted to the "
+          "deck's own step, and judge no row")
+    say("fit_gain", result.gain, "{:.3f}")
+    say("fit_delay_ns", result.delay_s * 1e9, "{:.2f}")
+    say("fit_rms_ps", result.rms_s * 1e12, "{:.3f}")
+    say("fit_peaking_db", result.figures.peaking_db, "{:.3f}")
+    say("fit_bandwidth_mhz", result.figures.bandwidth_hz * 1e-6, "{:.3f}")
+    say("fit_peaking_spread_low_db", result.peaking_low_db, "{:.3f}")
+    say("fit_peaking_spread_high_db", result.peaking_high_db, "{:.3f}")
+    say("fit_at_grid_edge", int(result.at_edge), "{:d}")
+    say("undershoot_deck_ps", fit.undershoot(deck, step) * 1e12, "{:.3f}")
+    if modelled is not None:
+        say("undershoot_model_ps", fit.undershoot(modelled, step) * 1e12, "{:.3f}")
+    say("fit_cpu_seconds", time.process_time() - started, "{:.1f}")
+    return 0
+
+
+# ---- calibration -------------------------------------------------------------
+def command_calibrate(arguments):
+    from model import calibration, logic
+
+    if not math.isfinite(arguments.reference_hz) or arguments.reference_hz <= 0:
+        raise ModelFailure(f"--reference-hz {arguments.reference_hz} is not a frequency")
+    if arguments.divide < 2 or arguments.divide % 2:
+        raise ModelFailure(f"--divide {arguments.divide} is not an even whole number")
+    preset_hz = {}
+    for preset, value in arguments.preset or []:
+        if not 0 <= preset < logic.PRESETS:
+            raise ModelFailure(f"--preset {preset} is not 0 to {logic.PRESETS - 1}")
+        if preset in preset_hz:
+            raise ModelFailure(f"--preset {preset} is given twice")
+        preset_hz[preset] = value
+
+    # the model's counter start phases, as in its cold start
+    generator = calibration.RecordedGenerator(np.random.default_rng(SEED))
+    counter = logic.Counter(arguments.reference_hz, arguments.divide, generator)
+    try:
+        if preset_hz:
+            result = calibration.calibrate(arguments.band, arguments.search_hz, preset_hz, counter)
+            found = result.search
+        else:
+            result = None
+            found = calibration.search(arguments.band, arguments.search_hz, counter)
+    except calibration.CalibrationError as error:
+        raise ModelFailure(str(error)) from None
+
+    say("search_count", found.count, "{:d}")
+    say("search_exact_count", found.exact, "{:.3f}")
+    say("search_windows", found.windows, "{:d}")
+    say("predicted_vctrl_v", found.predicted_vctrl)
+    say("preset_low", found.presets[0], "{:d}")
+    say("preset_high", found.presets[1], "{:d}")
+    say("pair_margin_counts", found.margin, "{:.3f}")
+    if found.failed:
+        raise ModelFailure(f"the search count {found.count} misses its target by more than "
+                           f"{logic.SEARCH_MISS} (cal_fail), so the loop stays open")
+    if result is None:
+        return 0
+
+    rule = result.calibration
+    say("cal_count_low", rule.counts[0], "{:d}")
+    say("cal_count_high", rule.counts[1], "{:d}")
+    say("cal_slope_mhz_per_v", rule.slope_hz_per_v * 1e-6, "{:.3f}")
+    if rule.lock_vctrl_v is not None:
+        say("cal_lock_vctrl_v", rule.lock_vctrl_v)
+    say("icp_scale", rule.icp_scale, "{:d}")
+    say("scale_margin_counts", result.margin, "{:.3f}")
+    if result.neighbour is not None:
+        say("icp_scale_neighbour", result.neighbour, "{:d}")
+    say("cal_fail", int(rule.failed), "{:d}")
+    if rule.failed:
+        raise ModelFailure("calibration failed (cal_fail), so the loop stays open")
+    return 0
+
+
 # ---- plant -------------------------------------------------------------------
 def command_plant(arguments):
     from model import plant
@@ -256,6 +351,16 @@ def command_plant(arguments):
 
 
 # ---- command line ------------------------------------------------------------
+def preset_pair(text):
+    preset, separator, value = text.partition("=")
+    try:
+        if not separator:
+            raise ValueError
+        return int(preset), float(value)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not SEL=HZ") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model", description="minrot phase-domain model")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -284,6 +389,27 @@ def main(argv=None):
                           help="reference edge that the shift reaches first, counted from 0")
     response.add_argument("--out", required=True)
     response.set_defaults(run=command_response)
+
+    fitting = commands.add_parser("fit", help="linear loop with a free gain and delay fitted to a phase step")
+    fitting.add_argument("params", help="the lock bench's response_parameters.json")
+    fitting.add_argument("--deck", required=True,
+                         help="time_ns,offset_error_ps at each reference edge, time from the step's edge")
+    fitting.add_argument("--model", help="the model's trajectory in the same form, for its undershoot")
+    fitting.add_argument("--step-s", type=float, required=True, help="reference step, positive when later")
+    fitting.add_argument("--settled-from-s", type=float, required=True, help="settled window, from the step")
+    fitting.add_argument("--settled-to-s", type=float, required=True)
+    fitting.set_defaults(run=command_fit)
+
+    calibrate = commands.add_parser("calibrate", help="the logic's band-search window and calibration "
+                                                     "on a deck's frequencies")
+    calibrate.add_argument("--band", type=int, required=True)
+    calibrate.add_argument("--search-hz", type=float, required=True,
+                           help="the deck's frequency in its band at the search preset")
+    calibrate.add_argument("--preset", type=preset_pair, nargs="+", metavar="SEL=HZ",
+                           help="the deck's frequency at each preset run; without it only the pair is chosen")
+    calibrate.add_argument("--reference-hz", type=float, default=250e6)
+    calibrate.add_argument("--divide", type=int, default=8)
+    calibrate.set_defaults(run=command_calibrate)
 
     plant = commands.add_parser("plant", help="SystemVerilog include of the logic bench's plant")
     plant.add_argument("params")
