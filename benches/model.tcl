@@ -182,9 +182,13 @@ if {[catch {
 } message]} {
     fail $message
 }
-set gain_line [format {  "pump_gain": {"code": [%s], "gain": %s, "gain_first": %s, "icp_scale": %d, "vctrl_v": %s},} \
+# The fit's fast part is taken against the settled slope, which the record
+# still rises toward at its end.
+set fractions [lmap code $gain_codes {expr {[dict get $gains $code gain_fast] / [dict get $gains $code gain]}}]
+set gain_line [format {  "pump_gain": {"code": [%s], "gain": %s, "gain_first": %s, "fast_fraction": %s, "tau_s": %s, "icp_scale": %d, "vctrl_v": %s},} \
                    [join $gain_codes {, }] [numbers [lmap code $gain_codes {dict get $gains $code gain}]] \
-                   [numbers [lmap code $gain_codes {dict get $gains $code gain_first}]] $gain_scale [number $lock_vctrl]]
+                   [numbers [lmap code $gain_codes {dict get $gains $code gain_first}]] [numbers $fractions] \
+                   [numbers [lmap code $gain_codes {dict get $gains $code tau_s}]] $gain_scale [number $lock_vctrl]]
 write_lines $parameter_file [linsert $lines [lsearch -glob $lines {  "pfd_min_pulse_s"*}] $gain_line]
 
 # ---- model -----------------------------------------------------------------------------
@@ -232,6 +236,16 @@ dict for {code gain} $gains {
     puts [format "pump_gain_first_c%02d = %.4f" $code [dict get $gain gain_first]]
     puts [format "pump_gain_rms_c%02d_fc = %.3f" $code [expr {[dict get $gain rms_c] * 1e15}]]
     puts [format "pump_gain_icp_c%02d_ma = %.4f" $code [expr {[dict get $gain icp_a] * 1e3}]]
+    puts [format "pump_gain_fit_settled_c%02d = %.4f" $code [dict get $gain gain_settled]]
+    puts [format "pump_gain_fit_fast_c%02d = %.4f" $code [dict get $gain gain_fast]]
+    puts [format "pump_gain_fit_first_c%02d = %.4f" $code [dict get $gain gain_first_fit]]
+    puts [format "pump_gain_fit_tau_c%02d_ns = %.2f" $code [expr {[dict get $gain tau_s] * 1e9}]]
+    puts [format "pump_gain_fit_rms_c%02d_fc = %.3f" $code [expr {[dict get $gain dynamic_rms_c] * 1e15}]]
+    set cycle 0
+    foreach value [dict get $gain cycle_gains] {
+        puts [format "pump_gain_cycle%d_c%02d = %.4f" $cycle $code $value]
+        incr cycle
+    }
 }
 puts [format "pfd_min_pulse_ps = %.1f" [expr {[dict get $pfd min_pulse_s] * 1e12}]]
 puts [format "pfdc_release_ns = %.3f" [expr {[dict get $pfdc release_s] * 1e9}]]

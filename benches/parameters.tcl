@@ -1285,6 +1285,7 @@ namespace eval parameters {
     variable gain_phi0_first 1e-9
     variable gain_max_step   20p
     variable gain_refbuf     95e-12
+    variable gain_tau_range  {1e-9 200e-9}
 }
 
 proc parameters::pump_gain {code scale vctrl {capacitance 1.6e-12}} {
@@ -1296,6 +1297,7 @@ proc parameters::pump_gain {code scale vctrl {capacitance 1.6e-12}} {
     variable gain_phi0_first
     variable gain_max_step
     variable gain_refbuf
+    variable gain_tau_range
     variable vdd
     if {![string is integer -strict $code] || $code < 0 || $code > 31} {
         error "parameters: code '$code' is not 0 to 31"
@@ -1327,6 +1329,13 @@ proc parameters::pump_gain {code scale vctrl {capacitance 1.6e-12}} {
         lappend windows [list $start [expr {$start + $gain_period}]]
     }
     set stop [expr {$arm + $cycle * $gain_period + 0.1e-9}]
+
+    # every cycle from the last one before the first step
+    set every {}
+    for {set index [expr {$gain_first - 1}]} {$index < $cycle} {incr index} {
+        set start [expr {$arm + $index * $gain_period}]
+        lappend every [list $start [expr {$start + $gain_period}]]
+    }
 
     set reference [list 0 0]
     foreach place $places {
@@ -1440,7 +1449,13 @@ proc parameters::pump_gain {code scale vctrl {capacitance 1.6e-12}} {
         lappend first [expr {-([lindex $point 1] - $charge) / ([lindex $point 0] - $error) / $icp}]
     }
     dict set result gain_first [expr {[tcl::mathop::+ {*}$first] / double([llength $first])}]
-    return $result
+
+    # per-cycle record after the steps and its two-part fit
+    set record [gain_points $table $code $every $vdd]
+    set place [expr {$busy + ($code % 16) * $lsb - $arm}]
+    set dynamics [gain_dynamics [lmap point $record {lindex $point 0}] [lmap point $record {lindex $point 1}] \
+                      $icp $gain_period $place $gain_tau_range]
+    return [dict merge $result $dynamics]
 }
 
 # Phase error and net charge of each window {start stop}: the one reference
@@ -1504,6 +1519,185 @@ proc parameters::gain_fit {errors charges icp} {
     }
     return [dict create gain [expr {-$slope / $icp}] slope_a $slope icp_a $icp errors_s $errors \
                 charges_c $charges rms_c [expr {sqrt($sum / $count)}]]
+}
+
+# Two-part fit of the per-cycle record: the pumps' charge per unit of
+# error settles as P(s) = g_settled (f + (1 - f) / (1 + s tau)), each cycle's
+# pulse feeding the slow part from its place in the cycle on. With a = exp(-T
+# / tau) cycle k after a step then gives g_settled (1 - (1 - f) a^(k + 1 -
+# place / T)), and the record is the sum of that over every change of the
+# error. For each tau the constant, g_settled and g_settled (1 - f) are a
+# linear least-squares fit; tau is searched on a log grid, then refined.
+# Returns gain_settled, gain_fast (f g_settled), fast_fraction, tau_s,
+# gain_first_fit, the residual's dynamic_rms_c and cycle_gains, the mean
+# over the steps of each cycle's charge change over error change and current.
+proc parameters::gain_dynamics {errors charges icp period place {tau_range {1e-9 200e-9}}} {
+    if {[llength $errors] != [llength $charges]} {
+        error "parameters: [llength $errors] phase errors and [llength $charges] charges in the pump's record"
+    }
+    foreach value [concat $errors $charges [list $icp $period $place]] {
+        pumpmeasure::number $value "a pump record point"
+    }
+    if {$icp <= 0} {
+        error "parameters: a DC pump current of [format %.3g $icp] A"
+    }
+    if {$period <= 0 || $place < 0 || $place >= $period} {
+        error "parameters: a pulse [format %.3g $place] s into a cycle of [format %.3g $period] s"
+    }
+
+    # steps: changes over half the largest one
+    set changes {}
+    foreach previous [lrange $errors 0 end-1] error [lrange $errors 1 end] {
+        lappend changes [expr {$error - $previous}]
+    }
+    set largest 0.0
+    foreach change $changes {
+        set largest [expr {max($largest, abs($change))}]
+    }
+    set steps {}
+    set index 1
+    foreach change $changes {
+        if {$largest > 0 && abs($change) > 0.5 * $largest} { lappend steps $index }
+        incr index
+    }
+    if {[llength $steps] < 2 || [lindex $steps 0] != 1} {
+        error "parameters: the pump's record holds [llength $steps] steps of the error, or does not open with one"
+    }
+    set held [llength $errors]
+    foreach start $steps end [concat [lrange $steps 1 end] [list [llength $errors]]] {
+        set held [expr {min($held, $end - $start)}]
+    }
+    if {$held < 4} {
+        error "parameters: a step of the pump's record is held for $held cycles, fewer than 4"
+    }
+
+    # record over the steps, against the cycle before each
+    set cycle_gains {}
+    for {set k 0} {$k < $held} {incr k} {
+        set sum 0.0
+        foreach start $steps {
+            set base [expr {$start - 1}]
+            set change [expr {[lindex $errors [expr {$start + $k}]] - [lindex $errors $base]}]
+            set sum [expr {$sum - ([lindex $charges [expr {$start + $k}]] - [lindex $charges $base]) / $change / $icp}]
+        }
+        lappend cycle_gains [expr {$sum / [llength $steps]}]
+    }
+
+    # search over tau, then golden-section refinement between the neighbours
+    lassign $tau_range low high
+    set count 96
+    set grid {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend grid [expr {$low * ($high / $low) ** ($index / double($count))}]
+    }
+    set best 0
+    set fits {}
+    foreach tau $grid {
+        lappend fits [gain_dynamics_at $errors $charges $icp $period $place $tau]
+    }
+    foreach fit $fits index [lsearch -all $grid *] {
+        if {[dict get $fit rms] < [dict get [lindex $fits $best] rms]} { set best $index }
+    }
+    if {$best == 0 || $best == $count} {
+        error [format "parameters: the pump's time constant lies at the end of the range, %.3g s" [lindex $grid $best]]
+    }
+    set left [expr {log([lindex $grid [expr {$best - 1}]])}]
+    set right [expr {log([lindex $grid [expr {$best + 1}]])}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set iteration 0} {$iteration < 40} {incr iteration} {
+        set inner [expr {$right - $ratio * ($right - $left)}]
+        set outer [expr {$left + $ratio * ($right - $left)}]
+        set inner_rms [dict get [gain_dynamics_at $errors $charges $icp $period $place [expr {exp($inner)}]] rms]
+        set outer_rms [dict get [gain_dynamics_at $errors $charges $icp $period $place [expr {exp($outer)}]] rms]
+        if {$inner_rms < $outer_rms} { set right $outer } else { set left $inner }
+    }
+    set tau [expr {exp(0.5 * ($left + $right))}]
+    set fit [gain_dynamics_at $errors $charges $icp $period $place $tau]
+
+    set settled [dict get $fit settled]
+    if {$settled <= 0} {
+        error [format "parameters: the settled charge rose by %.4g C/s as the reference came later" [expr {-$settled * $icp}]]
+    }
+    set fraction [expr {1.0 - [dict get $fit slow] / $settled}]
+    if {$fraction <= 0} {
+        error [format "parameters: the pump's fast part of %.4g of the settled gain is not positive" $fraction]
+    }
+    set lag [expr {exp(-($period - $place) / $tau)}]
+    return [dict create gain_settled $settled gain_fast [expr {$fraction * $settled}] fast_fraction $fraction \
+                tau_s $tau gain_first_fit [expr {$settled - [dict get $fit slow] * $lag}] \
+                dynamic_rms_c [dict get $fit rms] cycle_gains $cycle_gains]
+}
+
+# Linear part of the two-part fit at one tau: constant, settled and slow
+# (g_settled (1 - f)) by the normal equations, and the residual's rms. The
+# columns are scaled to unit size first, since they differ by 1e14.
+proc parameters::gain_dynamics_at {errors charges icp period place tau} {
+    set decay [expr {exp(-$period / $tau)}]
+    set lag [expr {exp(-($period - $place) / $tau)}]
+    set base [lindex $errors 0]
+    set memory 0.0
+    set previous $base
+    set rows {}
+    foreach error $errors {
+        set memory [expr {$decay * $memory + ($error - $previous)}]
+        set previous $error
+        lappend rows [list 1.0 [expr {-$icp * ($error - $base)}] [expr {$icp * $lag * $memory}]]
+    }
+    set sizes {0.0 0.0 0.0}
+    foreach row $rows {
+        set sizes [lmap size $sizes value $row {expr {max($size, abs($value))}}]
+    }
+    if {[lsearch -exact [lmap size $sizes {expr {$size > 0}}] 0] >= 0} {
+        error "parameters: the pump's record does not separate a settled and a slow part"
+    }
+    set normal [lrepeat 3 [lrepeat 3 0.0]]
+    set right {0.0 0.0 0.0}
+    foreach row $rows charge $charges {
+        set row [lmap value $row size $sizes {expr {$value / $size}}]
+        for {set i 0} {$i < 3} {incr i} {
+            lset right $i [expr {[lindex $right $i] + [lindex $row $i] * $charge}]
+            for {set j 0} {$j < 3} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+        }
+    }
+    set solution [solve3 $normal $right]
+    if {$solution eq ""} {
+        error "parameters: the pump's record does not separate a settled and a slow part"
+    }
+    set solution [lmap value $solution size $sizes {expr {$value / $size}}]
+    set sum 0.0
+    foreach row $rows charge $charges {
+        set model 0.0
+        foreach x $row value $solution { set model [expr {$model + $x * $value}] }
+        set sum [expr {$sum + ($charge - $model) ** 2}]
+    }
+    lassign $solution constant settled slow
+    return [dict create constant $constant settled $settled slow $slow rms [expr {sqrt($sum / [llength $charges])}]]
+}
+
+# 3 x 3 linear system by Cramer's rule, or empty when it is near singular
+# against the product of its diagonal.
+proc parameters::solve3 {matrix right} {
+    set determinant [determinant3 $matrix]
+    set diagonal [expr {abs([lindex $matrix 0 0] * [lindex $matrix 1 1] * [lindex $matrix 2 2])}]
+    if {abs($determinant) <= 1e-12 * $diagonal} {
+        return {}
+    }
+    set solution {}
+    for {set column 0} {$column < 3} {incr column} {
+        set replaced $matrix
+        for {set row 0} {$row < 3} {incr row} { lset replaced $row $column [lindex $right $row] }
+        lappend solution [expr {[determinant3 $replaced] / $determinant}]
+    }
+    return $solution
+}
+
+proc parameters::determinant3 {m} {
+    lassign $m a b c
+    expr {[lindex $a 0] * ([lindex $b 1] * [lindex $c 2] - [lindex $b 2] * [lindex $c 1])
+          - [lindex $a 1] * ([lindex $b 0] * [lindex $c 2] - [lindex $b 2] * [lindex $c 0])
+          + [lindex $a 2] * ([lindex $b 0] * [lindex $c 1] - [lindex $b 1] * [lindex $c 0])}
 }
 
 # One-sided current noise density at cp in lock, estimated. At code 8 (eight

@@ -88,10 +88,13 @@ def command_rows(arguments):
     # linear loop at each code's pump gain
     cases = {}
     for code, gain in sorted(parameters.pump_gain.items()):
-        loop = linear.Loop.from_parameters(parameters, icp * gain, kvco)
-        cases[code] = SimpleNamespace(code=code, gain=gain, loop=loop, figures=linear.figures(loop),
+        lag = parameters.pump_lag[code]
+        loop = linear.Loop.from_parameters(parameters, icp * gain, kvco, lag)
+        cases[code] = SimpleNamespace(code=code, gain=gain, lag=lag, loop=loop, figures=linear.figures(loop),
                                       jitter=noise.jitter(loop, parameters))
         say(f"pump_gain_c{code:02d}", gain)
+        say(f"pump_fast_fraction_c{code:02d}", lag[0])
+        say(f"pump_tau_c{code:02d}_ns", lag[1] * 1e9, "{:.2f}")
         say(f"bandwidth_c{code:02d}_mhz", cases[code].figures.bandwidth_hz * 1e-6)
         say(f"peaking_c{code:02d}_db", cases[code].figures.peaking_db)
         say(f"phase_margin_c{code:02d}_deg", cases[code].figures.phase_margin_deg, "{:.2f}")
@@ -99,7 +102,7 @@ def command_rows(arguments):
         say(f"jitter_c{code:02d}_ps", cases[code].jitter.total_s * 1e12)
 
     low, high, peak, margin, noisy = worst_cases(cases.values())
-    print(f"note: the loop takes Icp times the pump gain; bandwidth from code {low.code}, peaking from "
+    print(f"note: the loop takes Icp times the pump gain, fast part and slow part; bandwidth from code {low.code}, peaking from "
           f"code {peak.code}, phase margin from code {margin.code}, jitter from code {noisy.code}")
     say("pump_gain_low", low.gain)
     say("bandwidth_mhz", low.figures.bandwidth_hz * 1e-6)
@@ -140,7 +143,7 @@ def command_rows(arguments):
     # every code settled, then the one-LSB steps, at each pump gain
     trials = []
     for case in cases.values():
-        settings = events.Settings.from_parameters(parameters, icp * case.gain, kvco)
+        settings = events.Settings.from_parameters(parameters, icp * case.gain, kvco, case.lag)
         settled = runs.settle_all(settings, lock_v)
         trials.append((case, settings, settled, runs.all_steps(settled)))
     case, settings, settled, steps = max(trials, key=lambda trial: runs.worst_residual(trial[3]).residual_s)
@@ -236,7 +239,9 @@ def command_response(arguments):
     else:
         print(f"model: {arguments.params} holds no pump_gain, so the loop takes the DC pump current",
               file=sys.stderr)
-    settings = events.Settings.from_parameters(parameters, parameters.icp_a * gain, parameters.kvco_hz_per_v)
+    lag = parameters.pump_lag.get(arguments.code, (1.0, 0.0))
+    settings = events.Settings.from_parameters(parameters, parameters.icp_a * gain, parameters.kvco_hz_per_v,
+                                               lag)
     rows = response.phase_step(settings, arguments.code, arguments.vctrl_v, arguments.frequency_error_hz,
                                arguments.phase_error_s, arguments.step_s, arguments.step_edge, arguments.span_s)
 

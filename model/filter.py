@@ -31,15 +31,25 @@ class ExactFilter:
     With a slow tuning part the oscillator's far-plate state x follows vctrl
     as dx/dt = (vctrl - x) / tau and is a fourth state of the same system. The
     tuning voltage a vctrl + (1 - a) x then sets the frequency.
+
+    With a slow pump part the pump current i reaches C2 as f i + (1 - f) z,
+    where z follows i as dz/dt = (i - z) / tau_p, the last state.
     """
 
-    def __init__(self, r_ohm, c1_f, c2_f, r3_ohm, c3_f, fast_fraction=1.0, slow_tau_s=0.0):
+    def __init__(self, r_ohm, c1_f, c2_f, r3_ohm, c3_f, fast_fraction=1.0, slow_tau_s=0.0,
+                 pump_fast_fraction=1.0, pump_tau_s=0.0):
         if not 0.0 < fast_fraction <= 1.0:
             raise ValueError(f"fast fraction {fast_fraction} is not in (0, 1]")
         slow = fast_fraction < 1.0
         if slow and slow_tau_s <= 0.0:
             raise ValueError("a slow tuning part needs a positive time constant")
-        size = 4 if slow else 3
+        if not pump_fast_fraction > 0.0:
+            raise ValueError(f"pump fast fraction {pump_fast_fraction} is not positive")
+        lag = pump_fast_fraction != 1.0
+        if lag and pump_tau_s <= 0.0:
+            raise ValueError("a slow pump part needs a positive time constant")
+        voltages = 4 if slow else 3
+        size = voltages + 1 if lag else voltages
         matrix = np.zeros((size, size))
         matrix[:3, :3] = [
             [-1.0 / (r_ohm * c1_f), 1.0 / (r_ohm * c1_f), 0.0],
@@ -49,23 +59,29 @@ class ExactFilter:
         if slow:
             matrix[3, 2] = 1.0 / slow_tau_s
             matrix[3, 3] = -1.0 / slow_tau_s
+        drive = np.zeros(size)
+        drive[1] = 1.0 / c2_f
+        if lag:
+            drive[1] = pump_fast_fraction / c2_f
+            drive[voltages] = 1.0 / pump_tau_s
+            matrix[voltages, voltages] = -1.0 / pump_tau_s
+            matrix[1, voltages] = (1.0 - pump_fast_fraction) / c2_f
         eigenvalues, vectors = np.linalg.eig(matrix)
         if np.max(np.abs(eigenvalues.imag)) > 1e-6 * np.max(np.abs(eigenvalues.real)):
             raise ValueError("the filter's modes are not real")
         # A slow pole on top of a filter pole leaves too few modes.
         if np.linalg.cond(vectors) > 1e8:
-            raise ValueError("the slow tuning pole coincides with a filter pole")
+            raise ValueError("a slow tuning or pump pole coincides with a filter pole")
         eigenvalues = eigenvalues.real
         vectors = vectors.real
         scale = np.max(np.abs(eigenvalues))
         eigenvalues[np.abs(eigenvalues) < 1e-9 * scale] = 0.0
         inverse = np.linalg.inv(vectors)
         self.size = size
+        self.voltage_states = voltages
         self.vectors = vectors
         self.inverse = inverse
         self.eigenvalues = [float(value) for value in eigenvalues]
-        drive = np.zeros(size)
-        drive[1] = 1.0 / c2_f
         self.input = [float(value) for value in inverse @ drive]
         self.output = [float(value) for value in vectors[2]]
         tuning = vectors[2] if not slow else fast_fraction * vectors[2] + (1.0 - fast_fraction) * vectors[3]
@@ -74,15 +90,27 @@ class ExactFilter:
 
     # ---- conversions ---------------------------------------------------------
     def modal(self, capacitor_voltages):
-        """Modes from the voltages on C1, C2 and C3, and x when there is one."""
+        """Modes from the voltages on C1, C2 and C3, and x when there is one.
+
+        The pumps' slow current, when there is one, is given last or starts at
+        rest.
+        """
         voltages = list(capacitor_voltages)
-        if len(voltages) == 3 and self.size == 4:
+        if len(voltages) == 3 and self.voltage_states == 4:
             voltages.append(voltages[2])
+        if len(voltages) == self.voltage_states and self.size > self.voltage_states:
+            voltages.append(0.0)
         return [float(value) for value in self.inverse @ np.asarray(voltages, dtype=float)]
 
     def voltages(self, modes):
-        """Voltages on C1, C2 and C3, and x when there is one, from the modes."""
+        """Voltages on C1, C2 and C3, x when there is one, and the pumps' slow current last."""
         return [float(value) for value in self.vectors @ np.asarray(modes, dtype=float)]
+
+    def shifted(self, modes, shift_v):
+        """Modes with every voltage moved by shift_v and the pumps' slow current kept."""
+        states = self.voltages(modes)
+        moved = [value + shift_v for value in states[:self.voltage_states]] + states[self.voltage_states:]
+        return self.modal(moved)
 
     # ---- exact solution over an interval -------------------------------------
     def advance(self, modes, current, step):

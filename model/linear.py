@@ -18,11 +18,17 @@ class Loop:
     """
 
     def __init__(self, icp_a, kvco_hz_per_v, divide, r_ohm, c1_f, c2_f, r3_ohm, c3_f,
-                 fast_fraction=1.0, slow_tau_s=0.0):
+                 fast_fraction=1.0, slow_tau_s=0.0, pump_fast_fraction=1.0, pump_tau_s=0.0):
         if not 0.0 < fast_fraction <= 1.0:
             raise ValueError(f"fast fraction {fast_fraction} is not in (0, 1]")
         if fast_fraction < 1.0 and slow_tau_s <= 0.0:
             raise ValueError("a slow tuning part needs a positive time constant")
+        if not pump_fast_fraction > 0.0:
+            raise ValueError(f"pump fast fraction {pump_fast_fraction} is not positive")
+        if pump_fast_fraction != 1.0 and pump_tau_s <= 0.0:
+            raise ValueError("a slow pump part needs a positive time constant")
+        self.pump_fast_fraction = pump_fast_fraction
+        self.pump_tau = pump_tau_s
         self.icp_a = icp_a
         self.kvco = kvco_hz_per_v
         self.fast_fraction = fast_fraction
@@ -35,11 +41,19 @@ class Loop:
         self.c3 = c3_f
 
     @classmethod
-    def from_parameters(cls, parameters, icp_a, kvco_hz_per_v):
+    def from_parameters(cls, parameters, icp_a, kvco_hz_per_v, pump_lag=(1.0, 0.0)):
         loop_filter = parameters.filter
         return cls(icp_a, kvco_hz_per_v, parameters.divide, loop_filter["r_ohm"], loop_filter["c1_f"],
                    loop_filter["c2_f"], loop_filter["r3_ohm"], parameters.cvctrl_f + loop_filter["c3_f"],
-                   parameters.kvco_fast_fraction, parameters.kvco_slow_tau_s)
+                   parameters.kvco_fast_fraction, parameters.kvco_slow_tau_s, *pump_lag)
+
+    # ---- pumps ---------------------------------------------------------------
+    def pump_transfer(self, s):
+        """Pump charge per unit of error over the settled one, fast part and slow part."""
+        slow = 1.0 - self.pump_fast_fraction
+        if slow == 0.0:
+            return np.ones_like(s)
+        return self.pump_fast_fraction + slow / (1.0 + s * self.pump_tau)
 
     # ---- oscillator ----------------------------------------------------------
     def tuning_gain(self, s):
@@ -75,7 +89,7 @@ class Loop:
     # ---- loop ----------------------------------------------------------------
     def open_loop(self, frequency_hz):
         s = 1j * TWO_PI * np.asarray(frequency_hz, dtype=float)
-        return self.icp_a * self.impedance(s) * self.tuning_gain(s) / (self.divide * s)
+        return self.icp_a * self.pump_transfer(s) * self.impedance(s) * self.tuning_gain(s) / (self.divide * s)
 
     def closed_loop(self, frequency_hz):
         """Output phase over reference phase, divided by N (1 at DC)."""

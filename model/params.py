@@ -22,6 +22,7 @@ FULL_KEYS     = RESPONSE_KEYS + [
 ]
 TUNING_KEYS   = ["kvco_fast_fraction", "kvco_slow_tau_s"]
 SUPPLY_KEYS   = ["supply_pushing_hz_per_v", "supply_pushing_fast_hz_per_v"]
+PUMP_LAG_KEYS = ["fast_fraction", "tau_s"]
 BANDS         = 8
 LEVELS        = 8
 CODES         = 32
@@ -97,12 +98,42 @@ def pump_gain(path, data):
     return result
 
 
+def pump_lag(path, data, required):
+    """Two-part pump transfer at each code of the pump gain, as a dict of code
+    to (fast fraction, time constant).
+
+    The pumps' charge per unit of error settles as gain (f + (1 - f) / (1 +
+    s tau)). Without the keys, where they may be left out, every code's pump
+    is all fast.
+    """
+    block = data["pump_gain"]
+    codes = [int(code) for code in block["code"]]
+    present = [key for key in PUMP_LAG_KEYS if key in block]
+    if len(present) == 1:
+        _fail(path, f"key 'pump_gain.{present[0]}' needs "
+                    f"'pump_gain.{(set(PUMP_LAG_KEYS) - set(present)).pop()}' beside it")
+    if not present:
+        if required:
+            _fail(path, f"key 'pump_gain.{PUMP_LAG_KEYS[0]}' is missing")
+        return {code: (1.0, 0.0) for code in codes}
+    fractions = number_list(path, block, "fast_fraction", length=len(codes), where="pump_gain.")
+    taus = number_list(path, block, "tau_s", length=len(codes), where="pump_gain.")
+    result = {}
+    for index, (code, fraction, tau) in enumerate(zip(codes, fractions, taus)):
+        if not 0.0 < fraction < GAIN_LIMIT:
+            _fail(path, f"key 'pump_gain.fast_fraction[{index}]' of {fraction} is not between 0 and {GAIN_LIMIT}")
+        _positive(path, f"pump_gain.tau_s[{index}]", tau)
+        result[code] = (fraction, tau)
+    return result
+
+
 # ---- reader ------------------------------------------------------------------
 def load(path, full=True, gain=True):
     """Reads a parameter file and checks every key that the command uses.
 
-    The pump gain is required in a full file unless gain is false, which only
-    the calibration command asks for, and optional in a response file.
+    The pump gain and its two-part transfer are required in a full file unless
+    gain is false, which only the calibration command asks for, and optional in
+    a response file.
     """
     try:
         with open(path) as handle:
@@ -166,8 +197,10 @@ def load(path, full=True, gain=True):
         values[key] = number(path, data, key) if present else None
 
     values["pump_gain"] = {}
+    values["pump_lag"] = {}
     if (full and gain) or "pump_gain" in data:
         values["pump_gain"] = pump_gain(path, data)
+        values["pump_lag"] = pump_lag(path, data, full and gain)
 
     # Optional in a response file, where the plan's values stand in.
     if not full:

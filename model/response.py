@@ -71,7 +71,7 @@ def phase_step(settings, code, vctrl, frequency_error_hz, offset_s, step_s, step
     loop.reference_start += offset_s - settled
     shift = frequency_error_hz / settings.kvco
     network = settings.filter
-    loop.modes = network.modal([value + shift for value in network.voltages(loop.modes)])
+    loop.modes = network.shifted(loop.modes, shift)
 
     start = loop.reference_time(first)
     loop.run(loop.reference_time(first + step_edge) - 0.5 * settings.period)

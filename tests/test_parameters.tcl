@@ -776,3 +776,85 @@ test gain-fit-missing {two points, or uneven lists, fail} -body {
 test gain-fit-current {a DC current that is not positive fails} -body {
     parameters::gain_fit {-20e-12 0 20e-12} {2e-14 0 -2e-14} 0
 } -returnCodes error -match glob -result {*DC pump current*}
+
+# ---- pump gain dynamics ----------------------------------------------------------------------------
+# Per-cycle record of the two-part pump: a cycle at -40 ps, then four steps
+# of 20 ps held for the given cycles, each pulse 1.625 ns into its 4 ns cycle,
+# 1.2 mA and a constant of 3 fC.
+proc dynamic_record {settled fraction tau {held 10} {steps 4}} {
+    set period 4e-9
+    set place 1.625e-9
+    set decay [expr {exp(-$period / $tau)}]
+    set lag [expr {exp(-($period - $place) / $tau)}]
+    set errors [list -40e-12]
+    for {set step 1} {$step <= $steps} {incr step} {
+        lappend errors {*}[lrepeat $held [expr {-40e-12 + $step * 20e-12}]]
+    }
+    set charges {}
+    set memory 0.0
+    set previous -40e-12
+    foreach error $errors {
+        set memory [expr {$decay * $memory + $error - $previous}]
+        set previous $error
+        lappend charges [expr {3e-15 - 1.2e-3 * $settled * ($error + 40e-12)
+                               + 1.2e-3 * $settled * (1.0 - $fraction) * $lag * $memory}]
+    }
+    return [list $errors $charges]
+}
+
+proc dynamics_of {record} {
+    lassign $record errors charges
+    parameters::gain_dynamics $errors $charges 1.2e-3 4e-9 1.625e-9
+}
+
+test gain-dynamics-known {0.92 settled, 0.82 of it fast, 12 ns} -body {
+    set fit [dynamics_of [dynamic_record 0.92 0.82 12e-9]]
+    list [format %.4f [dict get $fit gain_settled]] [format %.4f [dict get $fit gain_fast]] \
+        [format %.4f [dict get $fit fast_fraction]] [format %.2f [expr {[dict get $fit tau_s] * 1e9}]] \
+        [expr {[dict get $fit dynamic_rms_c] < 1e-21}]
+} -result {0.9200 0.7544 0.8200 12.00 1}
+
+test gain-dynamics-record {each cycle's gain after a step, held until the last step has settled} -body {
+    set fit [dynamics_of [dynamic_record 0.92 0.82 12e-9 30]]
+    set lag [expr {exp(-2.375 / 12.0)}]
+    set decay [expr {exp(-4.0 / 12.0)}]
+    set gains [dict get $fit cycle_gains]
+    list [llength $gains] [near [lindex $gains 0] [expr {0.92 * (1 - 0.18 * $lag)}] 1e-5] \
+        [near [lindex $gains 3] [expr {0.92 * (1 - 0.18 * $lag * $decay ** 3)}] 1e-5] \
+        [near [dict get $fit gain_first_fit] [lindex $gains 0] 1e-5] [format %.4f [lindex $gains 0]]
+} -result {30 1 1 1 0.7841}
+
+test gain-dynamics-unsettled {a step held ten cycles reads the last step's rest in its first cycle} -body {
+    set fit [dynamics_of [dynamic_record 0.92 0.82 12e-9]]
+    list [format %.4f [lindex [dict get $fit cycle_gains] 0]] [format %.4f [dict get $fit gain_first_fit]]
+} -result {0.7856 0.7841}
+
+test gain-dynamics-slow {a time constant of 40 ns and half fast} -body {
+    set fit [dynamics_of [dynamic_record 0.90 0.5 40e-9]]
+    list [format %.4f [dict get $fit fast_fraction]] [format %.1f [expr {[dict get $fit tau_s] * 1e9}]]
+} -result {0.5000 40.0}
+
+test gain-dynamics-sign {charge that rises as the reference comes later fails} -body {
+    lassign [dynamic_record 0.92 0.82 12e-9] errors charges
+    parameters::gain_dynamics $errors [lmap charge $charges {expr {-$charge}}] 1.2e-3 4e-9 1.625e-9
+} -returnCodes error -match glob -result {*settled charge rose*}
+
+test gain-dynamics-garbled {a charge that is not a number fails} -body {
+    lassign [dynamic_record 0.92 0.82 12e-9] errors charges
+    lset charges 7 nan
+    parameters::gain_dynamics $errors $charges 1.2e-3 4e-9 1.625e-9
+} -returnCodes error -match glob -result {*'nan'*not a number*}
+
+test gain-dynamics-short {steps held for three cycles, or a single step, fail} -body {
+    list [catch {dynamics_of [dynamic_record 0.92 0.82 12e-9 3]} first] $first \
+        [catch {dynamics_of [dynamic_record 0.92 0.82 12e-9 10 1]} second] $second
+} -result {1 {parameters: a step of the pump's record is held for 3 cycles, fewer than 4} 1 {parameters: the pump's record holds 1 steps of the error, or does not open with one}}
+
+test gain-dynamics-uneven {uneven lists fail} -body {
+    lassign [dynamic_record 0.92 0.82 12e-9] errors charges
+    parameters::gain_dynamics $errors [lrange $charges 0 end-1] 1.2e-3 4e-9 1.625e-9
+} -returnCodes error -match glob -result {*41 phase errors and 40 charges*}
+
+test gain-dynamics-no-lag {a pump without a slow part is all fast} -body {
+    format %.4f [dict get [dynamics_of [dynamic_record 0.92 1.0 12e-9]] fast_fraction]
+} -result 1.0000
