@@ -1285,7 +1285,7 @@ namespace eval parameters {
     variable gain_phi0_first 1e-9
     variable gain_max_step   20p
     variable gain_refbuf     95e-12
-    variable gain_tau_range  {1e-9 200e-9}
+    variable gain_tau_range  {1e-9 2e-6}
 }
 
 proc parameters::pump_gain {code scale vctrl {capacitance 1.6e-12}} {

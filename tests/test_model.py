@@ -196,6 +196,91 @@ class PumpGainTest(unittest.TestCase):
             worst_cases([])
 
 
+# ---- pump lag ----------------------------------------------------------------
+class PumpLagTest(unittest.TestCase):
+    """Pump transfer gain (f + (1 - f) / (1 + s tau))."""
+
+    def setUp(self):
+        self.parameters = params.load(case("readme_figures.json"))
+
+    def test_read(self):
+        self.assertEqual(self.parameters.pump_lag, {5: (1.0, 3e-8), 21: (1.0, 3e-8)})
+
+    def test_all_fast_is_unchanged(self):
+        plain = linear.Loop.from_parameters(self.parameters, 1.2e-3 * 0.88, 115e6)
+        fast = linear.Loop.from_parameters(self.parameters, 1.2e-3 * 0.88, 115e6, (1.0, 3e-8))
+        self.assertEqual(vars(linear.figures(plain)), vars(linear.figures(fast)))
+        self.assertEqual(noise.jitter(plain, self.parameters).total_s, noise.jitter(fast, self.parameters).total_s)
+        settled = [runs.settle(events.Settings.from_parameters(self.parameters, 1.2e-3 * 0.88, 115e6, lag), 5,
+                               0.85)[1] for lag in ((1.0, 0.0), (1.0, 3e-8))]
+        self.assertEqual(settled[0], settled[1])
+
+    def test_rows_all_fast_unchanged(self):
+        with tempfile.TemporaryDirectory() as folder:
+            def other_tau(data):
+                data["pump_gain"]["tau_s"] = [1e-9, 1e-9]
+            status, first, errors = quiet(["rows", case("readme_figures.json")])
+            self.assertEqual(status, 0, errors)
+            status, second, errors = quiet(["rows", edited(folder, "readme_figures.json", other_tau)])
+            self.assertEqual(status, 0, errors)
+        drop = ("cpu_seconds", "pump_tau_c05_ns", "pump_tau_c21_ns")
+        self.assertEqual({key: value for key, value in figures_of(first).items() if key not in drop},
+                         {key: value for key, value in figures_of(second).items() if key not in drop})
+
+    def test_open_loop_lag(self):
+        # At 1 / (2 pi tau) a pump 0.7 fast lags by atan(0.15 / 0.85), 10.01 degrees.
+        plain = linear.Loop.from_parameters(self.parameters, 1.2e-3, 115e6)
+        lagged = linear.Loop.from_parameters(self.parameters, 1.2e-3, 115e6, (0.7, 30e-9))
+        frequency = 1.0 / (2.0 * math.pi * 30e-9)
+        ratio = lagged.open_loop(frequency) / plain.open_loop(frequency)
+        self.assertAlmostEqual(math.degrees(np.angle(ratio)), -10.0080, delta=1e-3)
+        self.assertAlmostEqual(abs(ratio), math.hypot(0.85, 0.15), delta=1e-12)
+        self.assertAlmostEqual(abs(lagged.open_loop(1e9) / plain.open_loop(1e9)), 0.7, delta=1e-3)
+        self.assertAlmostEqual(abs(lagged.open_loop(1e3) / plain.open_loop(1e3)), 1.0, delta=1e-3)
+        self.assertLess(linear.figures(lagged).phase_margin_deg, linear.figures(plain).phase_margin_deg)
+
+    def test_filter_charge(self):
+        # A constant current from rest puts i (t - (1 - f) tau (1 - exp(-t / tau))) on the capacitors.
+        c1, c2, c3 = 200e-12, 3.5e-12, 1.8e-12
+        network = exact.ExactFilter(1600.0, c1, c2, 5000.0, c3, 1.0, 0.0, 0.7, 30e-9)
+        current, time = 1e-4, 50e-9
+        voltages = network.voltages(network.advance(network.modal([0.0, 0.0, 0.0]), current, time))
+        charge = c1 * voltages[0] + c2 * voltages[1] + c3 * voltages[2]
+        expected = current * (time - 0.3 * 30e-9 * (1.0 - math.exp(-time / 30e-9)))
+        self.assertAlmostEqual(charge / expected, 1.0, delta=1e-9)
+        self.assertAlmostEqual(voltages[3], current * (1.0 - math.exp(-time / 30e-9)), delta=1e-12)
+        shifted = network.voltages(network.shifted(network.modal(voltages), 0.1))
+        self.assertAlmostEqual(shifted[1], voltages[1] + 0.1, delta=1e-9)
+        self.assertAlmostEqual(shifted[3], voltages[3], delta=1e-12)
+
+    def test_required_in_a_full_file(self):
+        def without(*keys):
+            return lambda data: [data["pump_gain"].pop(key) for key in keys]
+        with tempfile.TemporaryDirectory() as folder:
+            for change, message in ((without("fast_fraction", "tau_s"), "pump_gain.fast_fraction' is missing"),
+                                    (without("tau_s"), "needs 'pump_gain.tau_s'"),
+                                    (without("fast_fraction"), "needs 'pump_gain.fast_fraction'")):
+                with self.subTest(message=message):
+                    with self.assertRaisesRegex(params.ParameterError, message):
+                        params.load(edited(folder, "readme_figures.json", change))
+            self.assertEqual(params.load(edited(folder, "readme_figures.json", without("fast_fraction", "tau_s")),
+                                         gain=False).pump_lag, {5: (1.0, 0.0), 21: (1.0, 0.0)})
+
+    def test_bad_entries(self):
+        for fractions, taus, message in (([float("nan"), 1.0], [3e-8, 3e-8], "not a finite number"),
+                                         ([0.7, 1.0], [float("inf"), 3e-8], "not a finite number"),
+                                         (["0.7", 1.0], [3e-8, 3e-8], "not a number"),
+                                         ([0.0, 1.0], [3e-8, 3e-8], "not between 0 and"),
+                                         ([0.7, 1.0], [0.0, 3e-8], "must be positive"),
+                                         ([0.7], [3e-8], "holds 1 values, not 2")):
+            def change(data):
+                data["pump_gain"]["fast_fraction"] = fractions
+                data["pump_gain"]["tau_s"] = taus
+            with self.subTest(fractions=fractions, taus=taus), tempfile.TemporaryDirectory() as folder:
+                with self.assertRaisesRegex(params.ParameterError, message):
+                    params.load(edited(folder, "readme_figures.json", change))
+
+
 # ---- linear loop -------------------------------------------------------------
 class SecondOrderLoopTest(unittest.TestCase):
     """R and C1 alone give the textbook type-II loop."""

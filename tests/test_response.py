@@ -195,6 +195,15 @@ class ResponseCommandTest(unittest.TestCase):
         self.assertIn("holds no pump_gain", errors)
         self.assertEqual(gained, plain)
 
+    def test_pump_lag_used_when_present(self):
+        # The same gain with a slow pump part must step otherwise, and both
+        # must come to the same place.
+        status, errors, plain = self.run_command(case("response_gain.json"))
+        self.assertEqual(status, 0, errors)
+        status, errors, lagged = self.run_command(case("response_gain_lag.json"))
+        self.assertEqual(status, 0, errors)
+        self.assertNotEqual(plain, lagged)
+
     def test_pump_gain_other_code_fails(self):
         status, errors, text = self.run_command(case("response_gain.json"), "--code", "5")
         self.assertEqual(status, 1)
