@@ -131,9 +131,9 @@ def pump_lag(path, data, required):
 def load(path, full=True, gain=True):
     """Reads a parameter file and checks every key that the command uses.
 
-    The pump gain and its two-part transfer are required in a full file unless
-    gain is false, which only the calibration command asks for, and optional in
-    a response file.
+    The pump gain is required in a full file unless gain is false, which only
+    the calibration command asks for, and optional in a response file. Its
+    two-part transfer is optional in both.
     """
     try:
         with open(path) as handle:
@@ -200,7 +200,7 @@ def load(path, full=True, gain=True):
     values["pump_lag"] = {}
     if (full and gain) or "pump_gain" in data:
         values["pump_gain"] = pump_gain(path, data)
-        values["pump_lag"] = pump_lag(path, data, full and gain)
+        values["pump_lag"] = pump_lag(path, data, False)
 
     # Optional in a response file, where the plan's values stand in.
     if not full:

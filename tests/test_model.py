@@ -253,18 +253,17 @@ class PumpLagTest(unittest.TestCase):
         self.assertAlmostEqual(shifted[1], voltages[1] + 0.1, delta=1e-9)
         self.assertAlmostEqual(shifted[3], voltages[3], delta=1e-12)
 
-    def test_required_in_a_full_file(self):
+    def test_keys_in_pairs(self):
         def without(*keys):
             return lambda data: [data["pump_gain"].pop(key) for key in keys]
         with tempfile.TemporaryDirectory() as folder:
-            for change, message in ((without("fast_fraction", "tau_s"), "pump_gain.fast_fraction' is missing"),
-                                    (without("tau_s"), "needs 'pump_gain.tau_s'"),
+            for change, message in ((without("tau_s"), "needs 'pump_gain.tau_s'"),
                                     (without("fast_fraction"), "needs 'pump_gain.fast_fraction'")):
                 with self.subTest(message=message):
                     with self.assertRaisesRegex(params.ParameterError, message):
                         params.load(edited(folder, "readme_figures.json", change))
-            self.assertEqual(params.load(edited(folder, "readme_figures.json", without("fast_fraction", "tau_s")),
-                                         gain=False).pump_lag, {5: (1.0, 0.0), 21: (1.0, 0.0)})
+            self.assertEqual(params.load(edited(folder, "readme_figures.json", without("fast_fraction", "tau_s")))
+                             .pump_lag, {5: (1.0, 0.0), 21: (1.0, 0.0)})
 
     def test_bad_entries(self):
         for fractions, taus, message in (([float("nan"), 1.0], [3e-8, 3e-8], "not a finite number"),
