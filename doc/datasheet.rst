@@ -600,6 +600,8 @@ Figure                                                 tt              slow     
 =====================================================  ==============  ==============  ==============
 pump gain, codes 5 and 21                              0.935, 0.934    0.904, 0.906    0.933, 0.931
 pump gain in the first cycle after a step, the same    0.792, 0.793    0.763, 0.765    0.776, 0.777
+fitted fast part over the settled gain, the same (*)   0.730, 0.731    0.726, 0.728    0.727, 0.730
+fitted time constant of the slow part (ns), same (*)   32.7, 32.6      198.9, 173.1    15.1, 14.6
 icp_scale of the gain run                              3               5               3
 bandwidth, lower and higher gain (MHz)                 6.92, 6.93      7.10, 7.11      6.72, 6.74
 peaking (dB), phase margin (deg)                       1.15, 55.1      1.10, 54.6      1.20, 57.7
@@ -609,6 +611,11 @@ of which oscillator, pump (ps rms)                     0.11, 0.46      0.27, 0.5
 worst one-LSB step, error left after 0.5 us (ps)       6.12            6.13            5.40
 cycle slips over the steps                             0               0               0
 =====================================================  ==============  ==============  ==============
+
+The rows marked (*) come from bench model on commit 549196b at tt and 291ce90
+at slow and fast. The model does not yet carry this lag, because with it the
+peaking reaches 1.93, 1.77 and 1.47 dB at tt, slow and fast (doc/failures.rst
+8.4).
 
 .. image:: phase-noise-tt.png
 

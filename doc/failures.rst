@@ -1045,6 +1045,46 @@ its fix, block by block. A failure whose fix is still open says so.
    is still not in the model. The pumps' slow settling is a lag near the
    loop's crossover that a single gain leaves out (open).
 
+   The block run now also returns each cycle's charge after the steps and fits
+   it to P(s) = g_settled (f + (1 - f) / (1 + s tau)) (parameters::gain_dynamics).
+   At code 21 the record reads 0.793, 0.712, 0.725, 0.777 and then 0.929 in
+   the tenth cycle at tt, and 0.765, 0.660, 0.645 and 0.897 at slow, which is
+   still rising at the end of the record. The table below gives the fit and
+   the model with the lag carried (bench model on commit 549196b at tt and
+   291ce90 at slow and fast, model, schematic with the pump extracted). The
+   model takes f as the fit's fast gain over the settled slope of the table
+   above.
+
+   =================================================  ==============  ==============  ==============
+   Figure, codes 5 and 21                             tt              slow            fast
+   =================================================  ==============  ==============  ==============
+   fitted fast gain                                   0.682, 0.682    0.656, 0.660    0.678, 0.679
+   fitted settled gain                                0.963, 0.962    1.337, 1.268    0.947, 0.944
+   fitted time constant (ns)                          32.7, 32.6      198.9, 173.1    15.1, 14.6
+   residual of the fit (fC rms)                       0.95, 0.95      1.17, 1.16      0.97, 0.97
+   f taken by the model                               0.730, 0.731    0.726, 0.728    0.727, 0.730
+   bandwidth (MHz)                                    6.31            5.38            6.74
+   peaking (dB), phase margin (deg)                   1.93, 48.3      1.77, 53.2      1.47, 52.8
+   unity gain (MHz), jitter (ps rms, estimate)        3.64, 0.52      3.11, 0.67      3.84, 0.54
+   worst one-LSB step after 0.5 us (ps), slips        5.79, 0         5.28, 0         5.27, 0
+   =================================================  ==============  ==============  ==============
+
+   With the lag, peaking misses its 1.5 dB limit at tt and slow and comes
+   within 0.04 dB of it at fast, so the bench prints the fit but does not
+   write it into the parameter file, and the model's rows stay on the single
+   settled gain. A first-order form does not hold the dip of the second and
+   third cycles. Two time constants fit the code 21 record to 0.26 fC at tt
+   and 0.15 fC at slow (4.2 ns with a negative part and 32 ns at slow, a
+   numpy fit outside the bench), and at slow the 40 ns record is too short to
+   fix the settled gain, so the fit runs to 0.27 to 0.34 above the settled
+   slope and puts tau at 170 to 200 ns. On the linear loop with the same
+   parameter files, R3 at half its value with C2 held gives 1.40, 1.53 and
+   1.19 dB at tt, slow and fast, and R3 at 0.3 gives 1.25, 1.47 and 1.12 dB
+   with 6.09, 5.05 and 6.38 MHz (computed outside the bench, noise and the
+   third pole's attenuation not rerun). No circuit is changed. A second-order
+   fit and a longer record at slow are needed before the lag enters the
+   model (open).
+
 8.5 Supply tone through the static pushing alone
    The supply tone figures first moved the oscillator by its static pushing
    at every tone frequency. A 90 mV supply step at 1.8 V against a held twin
