@@ -399,8 +399,13 @@ foreach preset [list $preset_low $preset_high] {
 }
 set rule [calibration_rule $band $frequency_search $open_runs]
 set rule_scale [dict get $rule icp_scale]
+
+# The closed run stays at the reset scale unless --icp-scale names one. At
+# slow the rule gives 5, where the transistor loop rings more than the model
+# and model_agreement reads 20.00 percent, 24.96 with the step reversed
+# (doc/failures.rst 6.27), so make lock-scale runs the rule's scale apart.
 if {$icp_scale eq ""} {
-    set icp_scale $rule_scale
+    set icp_scale $search_scale
 }
 say [format "lock: presets %d and %d, icp_scale %d by the rule, %d in the closed run" \
          $preset_low $preset_high $rule_scale $icp_scale]

@@ -345,9 +345,14 @@ oscillator's start-up. The first sits at the search preset, and its count
 over the logic's 512-cycle window picks the preset pair as the logic does.
 Runs at that pair give the two calibration counts, the logic's rule (run by
 `python3 -m model calibrate` on the model's own code, with the model's
-counter start phase) gives icp_scale, and the loop is closed at that scale.
-The presets are those that the bias cell gives at the corner's supply, so at
-slow the rule sees their 5 percent short span as the product does. The
+counter start phase) gives icp_scale, which the bench prints with the margin
+of each decision in counts. The presets are those that the bias cell gives
+at the corner's supply, so at slow the rule sees their 5 percent short span
+as the product does. The rule gives 3, 5 and 3 at tt, slow and fast. The
+closed run in CI stays at the reset scale 3, because at slow the scale of 5
+reads model_agreement of 20.00 percent, and 24.96 with the step reversed
+(doc/failures.rst 6.25 to 6.29). ``make lock-scale`` closes the loop at any
+scale, outside CI. The
 start voltage and the divider's phase at enable are taken between the
 pair's two runs. The closed run starts at code 21 at that lock
 position, with the divider and both retime ranks set by initial conditions,
@@ -379,6 +384,24 @@ other cells schematic).
 The lock bench also measures the pumps' gain at code 21, at its icp_scale
 and start voltage (parameters::pump_gain), and the model's step response
 takes Icp times that gain (0.933, 0.898 and 0.933 in the same runs).
+
+The position read after the step depends on its direction, because the
+loop's slow tail still holds a few picoseconds of the step in the hold
+window (minrot design review, W9). The table below gives both directions
+from ``make reversed-step`` at the rule's scale (bench lock on commit
+c4c0768, extracted pump, other cells schematic) and takes the larger as the
+figure.
+
+==========================================  ========  ========  ========
+Figure                                      tt        slow      fast
+==========================================  ========  ========  ========
+icp_scale                                   3         5         3
+position, later step (LSB)                  +0.011    +0.141    +0.010
+position, earlier step (LSB)                +0.103    +0.175    +0.110
+position, the larger (LSB)                  0.103     0.175     0.110
+model_agreement, later and earlier (%)      10.95,    20.00,    9.41,
+                                            9.71      24.96     5.91
+==========================================  ========  ========  ========
 
 6. Blocks
 =========

@@ -383,3 +383,114 @@ until then.
        as signoff/minrot.toml gives it, and print which cells come from
        layout.
      - `make lock` prints the drawn cells; unit tests of the joined netlist
+
+5. Review of the phase-step comparison
+======================================
+
+The findings below are those of the review of the phase-step comparison, the
+crossings and the position margin (minrot design review, section 5), which
+ran CI on a clean clone, read the lock bench's closed runs edge by edge
+against the model, and ran the closed deck with the reference step reversed
+(section 5.1 there). The last column says what holds each finding now, and
+says open where the fix is not complete.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The lock bench closed the loop at icp_scale 3 at every corner, while
+       the product's calibration ends on 5 at slow.
+     - high
+     - The lock bench applies the logic's rule, through the model's own code
+       (``python3 -m model calibrate``), to the deck's frequencies at the
+       presets as the bias cell gives them, and prints the rule's scale and
+       margins. At the rule's scale the slow corner reads model_agreement of
+       20.00 percent (24.96 with the step reversed), so the closed run in CI
+       stays at the reset scale 3 and the rule's scale is a make target.
+     - open: lock bench prints icp_scale_rule and both margins;
+       ``make lock-scale``; tests/test_calibration.py; doc/failures.rst 6.25
+       to 6.29
+   * - W2
+     - The transistor loop's step differs from the model's from the same
+       block parameters.
+     - high
+     - The pumps' charge per unit of phase error is measured by a block run
+       (parameters::pump_gain, 0.90 to 0.93 of the DC current when settled,
+       0.76 to 0.79 in the first cycle) and the model takes Icp times the
+       settled gain. The settling itself (15 to 200 ns) is fitted and
+       printed but not carried, because with it the model's peaking is 1.93,
+       1.77 and 1.47 dB at tt, slow and fast. The lock bench prints a fit of
+       its own step, which judges no row.
+     - open: model bench pump_gain figures; lock bench fit figures;
+       ``make reversed-step``; tests/test_fit.py, tests/test_reversed_step.py;
+       doc/failures.rst 8.4 and 6.27
+   * - W3
+     - The pushing figure that motivated a quiet varactor ladder came from
+       runs started off the tank's common mode.
+     - low
+     - The ladder stays a fraction of vdd. The model bench measures the
+       static and fast pushing and the model prints the jitter of a 10 mV
+       supply tone at 1, 10 and 100 MHz.
+     - model bench figures supply_pushing and supply_tone_jitter; datasheet
+       section 8.1; doc/failures.rst 8.5
+   * - W4
+     - A select that keeps its level swung 1.3 to 1.8 V at the coarse steps.
+     - medium
+     - Decode holds its selects in flops loaded on the PFDC strobe, one
+       strobe after retime loads the code.
+     - decode bench at every corner, rows decode_steady_swing and
+       decode_pattern; pump bench step charges of 15 to 16 and 31 to 0;
+       doc/failures.rst 3.4, 3.5 and 9.6
+   * - W5
+     - CI took 69 of its 75 minutes, and the lock bench at fast 50.4 of its
+       50 CPU minutes.
+     - medium
+     - The search runs read 24 to 32 ns. Long transients (the reversed step,
+       other scales) are make targets outside CI.
+     - open: CI's printed wall time and CPU minutes in the README;
+       doc/failures.rst 6.24
+   * - W6
+     - The in-window band overlap at slow needs about half as much varactor
+       again.
+     - medium
+     - Dropped as a goal; the reachable lock voltages are printed with the
+       drawn oscillator.
+     - worked with the drawn oscillator, not built yet
+   * - W7
+     - Rows already met could have stood recorded as pending.
+     - high
+     - Met rows stay met; only new project rows may be pending.
+     - CI at every landing; signoff/pending
+   * - W8
+     - model_agreement holds in CI's step direction and fails in the other
+       at slow.
+     - high
+     - The lock bench keeps its step direction a corner in one place; the
+       worse direction becomes CI's once both meet the row.
+     - open at slow (24.96 percent with the step reversed at icp_scale 5);
+       ``make reversed-step``; doc/failures.rst 6.27
+   * - W9
+     - The position read after the step depends on the step's direction.
+     - low
+     - The datasheet gives the position from both directions and the larger
+       as its figure.
+     - ``make reversed-step``; datasheet section 5
+   * - W10
+     - The plan's rule for too much peaking (R3 down, C2 up) raises peaking
+       in this loop.
+     - medium
+     - The rule reads R3 down, and C2 down or held.
+     - worked when the pumps' settling is carried (doc/failures.rst 8.4)
+   * - W11
+     - The rule chooses the scale at slow by one or two counts.
+     - medium
+     - The bench runs the search preset first, then the pair, with the
+       model's counter start phase, and prints both margins; where one is
+       under two counts the neighbouring scales are a recorded make target.
+     - lock bench margins; ``make lock-scale``; doc/failures.rst 6.28

@@ -60,7 +60,7 @@ The pump is drawn in Magic (`layout/pump.tcl`): sixteen cascoded unit cells and 
 
 ![Rotation INL against code at tt](doc/pump-inl-tt.png)
 
-The lock run starts at code 21 at the lock position that 32 ns open-loop runs on the same deck find, with the divider and both retime ranks set by initial conditions (doc/failures.rst 6.7 and 6.20). The loop is closed at the icp_scale that the logic's calibration gives on the deck's own frequencies. The first open-loop run sits at the search preset (preset_sel 3, at the level that the bias cell gives at the corner's supply), and its count over the logic's 512-cycle window, taken with the model's counter start phase, picks the pair of presets. Runs at that pair give the two calibration counts, and the logic's rule, run by the model's own code (`python3 -m model calibrate`), gives icp_scale. The pair brackets the lock voltage, so the start voltage and the divider's phase at enable are taken between its two runs. The open-loop runs read the frequency over 24 to 32 ns, after the oscillator's start-up (6.18 and 6.24), and the bench prints icp_scale, loop_gain_ratio and the margin of each of the rule's two decisions in counts (6.25). The lock rows in the results table come from the CI run named above, which closed the loop at icp_scale 3 at every corner. At the calibrated scale (3, 5 and 3 at tt, slow and fast) the bench has been run with `signoff sim` and not yet in CI, and every row is met, model_agreement at slow with no margin at 20.00 percent (doc/failures.rst 6.25 and 6.26). At slow that row is missed with the step reversed (24.96 percent) and at the neighbouring icp_scale 6 (20.76 percent), as recorded in 6.27 and 6.28. The closed run lasts 400 ns after enable, with trap and steps of at most 10 ps, and 40 ns after enable the reference source steps one LSB (125 ps) later. The model runs the same step from the deck's offset and frequency error just before it, with the oscillator's tuning in its two parts from the bench's own step run, and model_agreement compares the two responses from the step, each about its own settled value (6.21 to 6.23). The hold rows are read in the last 100 ns. The offsets are those of a noiseless transient, so they are settling and ripple, not random jitter. The lock at tt is shown below with the model's response to the same step (bench lock in the CI run named above).
+The lock run starts at code 21 at the lock position that 32 ns open-loop runs on the same deck find, with the divider and both retime ranks set by initial conditions (doc/failures.rst 6.7 and 6.20). The bench applies the logic's calibration to the deck's own frequencies and prints the icp_scale that it gives, but closes the loop at the reset scale 3 (doc/failures.rst 6.29). The first open-loop run sits at the search preset (preset_sel 3, at the level that the bias cell gives at the corner's supply), and its count over the logic's 512-cycle window, taken with the model's counter start phase, picks the pair of presets. Runs at that pair give the two calibration counts, and the logic's rule, run by the model's own code (`python3 -m model calibrate`), gives icp_scale. The pair brackets the lock voltage, so the start voltage and the divider's phase at enable are taken between its two runs. The open-loop runs read the frequency over 24 to 32 ns, after the oscillator's start-up (6.18 and 6.24), and the bench prints icp_scale, loop_gain_ratio and the margin of each of the rule's two decisions in counts (6.25). The rule gives 3, 5 and 3 at tt, slow and fast. At slow's scale of 5 (`make lock-scale`, not in CI) every row is met, model_agreement with no margin at 20.00 percent (doc/failures.rst 6.25 and 6.26). At slow that row is missed with the step reversed (24.96 percent) and at the neighbouring icp_scale 6 (20.76 percent), as recorded in 6.27 and 6.28. The closed run lasts 400 ns after enable, with trap and steps of at most 10 ps, and 40 ns after enable the reference source steps one LSB (125 ps) later. The model runs the same step from the deck's offset and frequency error just before it, with the oscillator's tuning in its two parts from the bench's own step run, and model_agreement compares the two responses from the step, each about its own settled value (6.21 to 6.23). The hold rows are read in the last 100 ns. The offsets are those of a noiseless transient, so they are settling and ripple, not random jitter. The lock at tt is shown below with the model's response to the same step (bench lock in the CI run named above).
 
 ![Lock transient at tt, transistors and model](doc/lock-tt.png)
 
