@@ -1023,7 +1023,7 @@ its fix, block by block. A failure whose fix is still open says so.
    closes the loop at the reset scale 3 unless --icp-scale names another,
    and ``make lock-scale`` runs the rule's scale outside CI. On the merged
    tree with decode's select flops (signoff sim of bench lock at each corner
-   on commit 0d6b9a2, extracted pump, other cells schematic) the bench gave
+   on commit 66e3691, extracted pump, other cells schematic) the bench gave
    1.375, 3.633 and 4.137 ps of hold wander, 0.0097, 0.1143 and 0.0085 LSB
    of position, 19.05 mW at tt and 10.83, 17.41 and 9.30 percent of
    agreement at tt, slow and fast, with the rule's scale 3, 5 and 3. The
