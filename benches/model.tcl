@@ -234,6 +234,10 @@ dict for {code gain} $gains {
     puts [format "pump_gain_first_c%02d = %.4f" $code [dict get $gain gain_first]]
     puts [format "pump_gain_rms_c%02d_fc = %.3f" $code [expr {[dict get $gain rms_c] * 1e15}]]
     puts [format "pump_gain_icp_c%02d_ma = %.4f" $code [expr {[dict get $gain icp_a] * 1e3}]]
+    if {[dict exists $gain dynamics_error]} {
+        puts stderr "model.tcl: no two-part fit of the pump gain at code $code: [dict get $gain dynamics_error]"
+        continue
+    }
     puts [format "pump_gain_fit_fraction_c%02d = %.4f" $code [expr {[dict get $gain gain_fast] / [dict get $gain gain]}]]
     puts [format "pump_gain_fit_settled_c%02d = %.4f" $code [dict get $gain gain_settled]]
     puts [format "pump_gain_fit_fast_c%02d = %.4f" $code [dict get $gain gain_fast]]

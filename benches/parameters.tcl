@@ -1453,8 +1453,12 @@ proc parameters::pump_gain {code scale vctrl {capacitance 1.6e-12}} {
     # per-cycle record after the steps and its two-part fit
     set record [gain_points $table $code $every $vdd]
     set place [expr {$busy + ($code % 16) * $lsb - $arm}]
-    set dynamics [gain_dynamics [lmap point $record {lindex $point 0}] [lmap point $record {lindex $point 1}] \
-                      $icp $gain_period $place $gain_tau_range]
+    # The fit is printed and not carried in the model, so a fit that finds no
+    # time constant inside its range is reported, not fatal.
+    if {[catch {gain_dynamics [lmap point $record {lindex $point 0}] [lmap point $record {lindex $point 1}] \
+                    $icp $gain_period $place $gain_tau_range} dynamics]} {
+        set dynamics [dict create dynamics_error $dynamics]
+    }
     return [dict merge $result $dynamics]
 }
 
