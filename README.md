@@ -20,28 +20,29 @@ minrot is a phase-rotating integer-N LC charge-pump PLL in SKY130 that clocks th
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 21aa7d1 with an empty HOME (8 cores). The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, the oscillator's tuning in its fast and slow parts included, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 6a1a8c5 with an empty HOME (8 cores); the commits after it change the filter fault's handling of a failed pump-settling fit and the documents, not a row. The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, the oscillator's tuning in its fast and slow parts included, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
 
 | Row | Figure | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|---|
 | band_low | lowest frequency in the window (GHz) | at most 1.95 | 1.816 | 1.709 | 1.920 | schematic, vco |
 | band_high | highest frequency in the window (GHz) | at least 2.05 | 2.202 | 2.081 | 2.290 | schematic, vco |
 | band_overlap | smallest overlap of adjacent bands (MHz) | at least 10 | 38.1 | 20.6 | 44.2 | schematic, vco |
-| bandwidth_low, bandwidth_high | closed-loop bandwidth (MHz) | 5 to 12 | 7.38 | 7.78 | 7.22 | model, model |
-| peaking | closed-loop peaking (dB) | at most 1.5 | 1.18 | 1.21 | 1.18 | model, model |
-| jitter | integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 | 0.46 | 0.57 | 0.50 | model, model |
-| jitter_stretch | the same, stretch row | at most 1.0 | 0.46 | 0.57 | 0.50 | model, model |
-| step_settling | error left 0.5 us after a one-LSB step, worst of 64 and the shifted coarse steps (ps) | at most 12 | 5.64 | 5.45 | 4.96 | model, model |
+| bandwidth_low, bandwidth_high | closed-loop bandwidth, Icp times the pumps' settled gain (MHz) | 5 to 12 | 6.92 | 7.10 | 6.72 | model, model |
+| peaking | closed-loop peaking (dB) | at most 1.5 | 1.15 | 1.10 | 1.20 | model, model |
+| jitter | integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 | 0.48 | 0.59 | 0.51 | model, model |
+| jitter_stretch | the same, stretch row | at most 1.0 | 0.48 | 0.59 | 0.51 | model, model |
+| step_settling | error left 0.5 us after a one-LSB step, worst of 64 and the shifted coarse steps (ps) | at most 12 | 6.12 | 6.13 | 5.40 | model, model |
 | step_slips | cycle slips over the steps | 0 | 0 | 0 | 0 | model, model |
 | reference_spur | 250 MHz spur from the pump current through the filter and Kvco, worst code (dBc) | at most -40 | -59.38 | -62.97 | -57.49 | extracted pump, pump |
 | rotation_inl | end-point INL over the 32 codes, worst of both window ends (LSB) | at most 0.6 | 0.195 | 0.265 | 0.244 | extracted pump, pump |
 | rotation_inl_mismatch | the same over ten mismatch samples at tt (LSB) | at most 0.6 | 0.134 to 0.255 | | | extracted pump, pump |
 | rotation_inl_stretch | the same, stretch row (LSB) | at most 0.3 | 0.195 | 0.265 | 0.244 | extracted pump, pump |
-| pump_window (signoff/pump.toml) | change of the UP and DN currents over cp 0.65 to 1.05 V (percent) | at most 2.5 | 0.51 | 1.08 | 0.24 | extracted pump, pump_alone |
-| lock_typical, lock_corners | peak-to-peak reference-to-Phi0 offset, last 100 ns (ps) | at most 12 | 1.42 | 3.90 | 3.72 | extracted pump, lock |
-| lock_position_typical, lock_position_corners | reference place against code 21 (LSB) | at most 0.6 | 0.009 | 0.097 | 0.020 | extracted pump, lock |
+| pump_window (signoff/pump.toml) | change of the UP and DN currents over cp 0.65 to 1.05 V, worst corner (percent) | at most 2.5 | 1.08 (worst of the three corners) | | | extracted pump, pump_alone |
+| lock_typical, lock_corners | peak-to-peak reference-to-Phi0 offset, last 100 ns (ps) | at most 12 | 1.38 | 3.63 | 4.14 | extracted pump, lock |
+| lock_position_typical, lock_position_corners | reference place against code 21 (LSB) | at most 0.6 | 0.010 | 0.114 | 0.009 | extracted pump, lock |
 | power | supply power in lock (mW) | at most 36 | 19.0 | | | extracted pump, lock |
-| model_agreement | model against transistors after a one-LSB phase step in lock (percent of the step) | at most 20 | 14.28 | 17.24 | 12.63 | extracted pump and model, lock |
+| model_agreement | model against transistors after a one-LSB phase step in lock, icp_scale 3 (percent of the step) | at most 20 | 10.83 | 17.41 | 9.30 | extracted pump and model, lock |
+| lock_agreement_project (project row, pending) | the same figure held to 10 percent | at most 10 | 10.83 | 17.41 | 9.30 | extracted pump and model, lock |
 | logic_bench, logic_scenarios | failed self-checks, scenarios run on the three corners' plants | 0, at least 5 | 0, 27 | | | RTL, logic |
 | logic_reset | outputs unknown after reset | 0 | 0 | | | RTL, reset |
 | flow_derate | on-chip variation derate, early and late (percent) | at least 5 | 5 | | | routed logic, flow |
@@ -49,7 +50,7 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone of commit
 | flow_setup_fast, flow_hold_fast | setup and hold slack at the fast corner (ns) | at least 0 | 2.705, 0.123 | | | routed logic, flow |
 | flow_routing | detailed-route violations | 0 | 0 | | | routed logic, flow |
 | retime_torn_codes, retime_glitches (project rows) | torn codes, glitches over the coarse and fine steps | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, retime |
-| decode_steady_swing, decode_pattern (project rows) | worst swing of a select that keeps its level over 65 code steps up and down, the four coarse steps included (mV); selects at the wrong level | at most 180, 0 | 2.95, 0 | 2.65, 0 | 3.15, 0 | schematic, decode (`signoff sim` on commit 8caa3da, not the CI run) |
+| decode_steady_swing, decode_pattern (project rows) | worst swing of a select that keeps its level over 65 code steps up and down, the four coarse steps included (mV); selects at the wrong level | at most 180, 0 | 2.95, 0 | 2.65, 0 | 3.15, 0 | schematic, decode |
 | pfdc_release_early, pfdc_release_late (project rows) | PFD release after the arming edge (ns) | 0.9 to 1.1 | 1.030 to 1.031 | 1.011 to 1.012 | 1.035 to 1.036 | schematic, pfdc |
 | pfdc_pairing_errors (project row) | wrong pairings over the four coarse steps, reference 100 ps either side | 0 | 0 | 0 | 0 | schematic, pfdc |
 | clkdiv4_division, clkdiv4_phase (project rows) | mid-cycle samples over twenty input cycles with a wrong division, with a wrong phase output | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, clkdiv4 |
@@ -75,25 +76,30 @@ Each div4 output flop drives a two-stage buffer whose last stage is refbuf's out
 | the same, lock bench's own step run | 0.890, 216 | 0.910, 149 | 0.884, 112 |
 | vctrl node capacitance (pF) | 1.78 | 1.18 | 1.90 |
 | icp_scale set by the model's calibration, Icp there (mA) | 3, 1.21 | 5, 1.14 | 3, 1.52 |
-| phase margin (deg), unity gain (MHz) | 54.0, 4.18 | 52.9, 4.38 | 56.9, 4.19 |
-| jitter of oscillator and pumps, estimate (ps rms) | 0.11, 0.44 | 0.26, 0.49 | 0.33, 0.37 |
+| pumps' settled gain at code 21, model bench (charge per unit of phase error over the DC current) | 0.934 | 0.906 | 0.931 |
+| icp_scale of the lock bench's closed run, the rule's scale on the lock deck | 3, 3 | 3, 5 | 3, 3 |
+| fit of the lock step: gain, delay (ns), peaking (dB), printed only | 0.90, 3.0, 1.38 | 0.83, 9.6, 1.81 | 0.93, 2.2, 1.32 |
+| static and fast supply pushing, model bench (MHz/V) | -69.1, -108.9 | -74.6, -97.5 | -89.1, -105.3 |
+| jitter of a 10 mV supply tone at 1, 10 and 100 MHz, model (ps rms) | 12.9, 8.1, 0.61 | 11.1, 7.4, 0.55 | 12.5, 7.7, 0.59 |
+| phase margin (deg), unity gain (MHz) | 55.1, 3.94 | 54.6, 4.02 | 57.7, 3.93 |
+| jitter of oscillator and pumps, estimate (ps rms) | 0.11, 0.46 | 0.27, 0.52 | 0.33, 0.38 |
 
-The CPU minutes of each bench in that run are listed below. CI took 69 minutes of wall time and 398 CPU minutes on 8 cores (exit 0, SIGNOFF PASS for minrot and for the drawn pump, with `signoff/pending` printed and holding no item). The longest run is the lock bench at fast (50.4 CPU minutes). The three lock corners, started first beside the flow, end the rows at 51 minutes; the faults take 15 more, most of it the filter fault's three model runs, and the drawn pump's own configuration about 4. The lock bench at fast is just over its budget of 50 CPU minutes a corner; the same lock deck took 51.4 and 48.5 CPU minutes in the CI runs on commits 364277c and 2c6a21a, so it sits at the budget within the machine's run-to-run spread (doc/failures.rst 6.24). Every other bench is within architecture section 9. The pfdc bench takes about 5 CPU minutes a corner since it runs with a 10 ps step (5.19). A 2-core machine would need about 200 minutes for the same run; no 2-core run has been made.
+The CPU minutes of each bench in that run are listed below. CI took 55 minutes of wall time and 273 CPU minutes on 8 cores, with SIGNOFF PASS for the drawn pump. The minrot configuration ended in SIGNOFF FAIL in that run: every row was met except the pending project row lock_agreement_project, but the filter fault's model run at slow stopped on the pump-settling fit, which found no time constant inside its range (doc/failures.rst 8.4). The fit is printed and not carried, so it now reports that case instead of stopping the bench (commit 14269c0), and `signoff run --only faults` on a clean clone of that commit judged the faults again (see below). The longest run is the lock bench at fast (36.8 CPU minutes), within the 50 a corner of architecture section 9. A 2-core machine would need about 140 minutes for the same run; no 2-core run has been made.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| vco | 3.3 | 3.4 | 4.3 |
-| retime | 3.5 | 10.0 | 3.5 |
-| pfdc | 4.8 | 4.6 | 4.8 |
-| decode (`signoff sim` on commit 8caa3da on a host that ran bench retime 2.7 to 3.0 times faster than the CI run did) | 1.7 | 1.5 | 1.9 |
+| vco | 2.1 | 2.3 | 2.6 |
+| retime | 1.5 | 4.8 | 1.8 |
+| pfdc | 2.1 | 2.1 | 2.3 |
+| decode | 2.1 | 1.7 | 1.8 |
 | clkdiv4 | 0.1 | 0.1 | 0.1 |
-| model | 6.7 | 6.7 | 8.5 |
-| pump (ten samples at tt) | 9.4 (9.1 to 10.7) | 9.2 | 10.1 |
-| lock (closed run alone) | 46.7 (36.0) | 43.7 (34.7) | 50.4 (38.7) |
-| logic, reset | 1.1, under 0.1 | | |
-| flow (no corner) | 18.4 | | |
+| model | 8.1 | 8.0 | 9.8 |
+| pump (ten samples at tt) | 4.7 (4.5 to 5.8) | 4.2 | 4.6 |
+| lock (closed run alone) | 35.5 (25.5) | 32.8 (23.1) | 36.8 (27.7) |
+| logic, reset | 0.5, under 0.1 | | |
+| flow (no corner) | 8.6 | | |
 
-The closed-loop run takes over the 30 minutes that the specification allows for a run on transistors at every corner (34.7 to 38.7 CPU minutes for the closed run alone in the CI run named above). The specification's two-run scheme would keep cml2cmos and clkbuf on transistors at 2 GHz and save little, so the whole loop stays on transistors at every corner (architecture section 9).
+The closed-loop run takes over the 30 minutes that the specification allows for a run on transistors at every corner (23.1 to 27.7 CPU minutes for the closed run alone in the CI run named above, 34.7 to 38.7 in earlier, busier CI runs). The specification's two-run scheme would keep cml2cmos and clkbuf on transistors at 2 GHz and save little, so the whole loop stays on transistors at every corner (architecture section 9).
 
 ## Running it
 
@@ -104,7 +110,7 @@ make setup lock
 make setup test
 ```
 
-`make test` runs the Tcl and Python unit tests, synthesises the logic with Yosys (failing on any latch), draws and extracts the pump, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The project needs the `signoff` command, which judges every row of the specification. Only its last line `SIGNOFF PASS` is signed off. A failed row of the specification listed in `signoff/pending` turns that line into `SIGNOFF OPEN`. The project's own items in that file, which are not rows of the limits, are printed by CI and are not judged by `signoff`; today the file holds none.
+`make test` runs the Tcl and Python unit tests, synthesises the logic with Yosys (failing on any latch), draws and extracts the pump, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The project needs the `signoff` command, which judges every row of the specification. Only its last line `SIGNOFF PASS` is signed off. A failed row listed in `signoff/pending` turns that line into `SIGNOFF OPEN`, which is not signed off. Today the file holds one row, the project row lock_agreement_project (the lock bench's agreement held to 10 percent), so the minrot configuration ends in `SIGNOFF OPEN` until that row is met.
 
 Other targets are listed below.
 
