@@ -135,7 +135,7 @@ The table below gives every row of the specification and the project's own
 rows at the three locked corners (tt: typical at 1.8 V and 27 C, slow: ss at
 1.71 V and 125 C with high R and C, fast: ff at 1.89 V and -40 C with low R
 and C). Every
-figure comes from the CI run of `.ci/run` on a clean clone of commit 21aa7d1
+figure comes from the CI run of `.ci/run` on a clean clone of commit 6a1a8c5
 with an empty HOME. The pump is simulated from its drawn layout (Magic's
 extraction, capacitance only) and every other circuit from its schematic. The
 model rows come from the phase-domain model with every parameter measured by
@@ -174,33 +174,33 @@ settling and ripple, not random jitter.
      - schematic, vco
    * - bandwidth_low, bandwidth_high: closed-loop bandwidth (MHz)
      - 5 to 12
-     - 7.38
-     - 7.78
-     - 7.22
+     - 6.92
+     - 7.10
+     - 6.72
      - model, model
    * - peaking: closed-loop peaking (dB)
      - at most 1.5
-     - 1.18
-     - 1.21
-     - 1.18
+     - 1.15
+     - 1.10
+     - 1.20
      - model, model
    * - jitter: 10 kHz to 100 MHz, estimate (ps rms)
      - at most 1.5
-     - 0.46
-     - 0.57
-     - 0.50
+     - 0.48
+     - 0.59
+     - 0.51
      - model, model
    * - jitter_stretch (stretch row)
      - at most 1.0
-     - 0.46
-     - 0.57
-     - 0.50
+     - 0.48
+     - 0.59
+     - 0.51
      - model, model
    * - step_settling: error 0.5 us after a one-LSB step, worst step (ps)
      - at most 12
-     - 5.64
-     - 5.45
-     - 4.96
+     - 6.12
+     - 6.13
+     - 5.40
      - model, model
    * - step_slips: cycle slips over the steps
      - 0
@@ -240,15 +240,15 @@ settling and ripple, not random jitter.
      - extracted pump, pump_alone
    * - lock_typical, lock_corners: reference-to-Phi0 offset, last 100 ns, peak to peak (ps)
      - at most 12
-     - 1.42
-     - 3.90
-     - 3.72
+     - 1.38
+     - 3.63
+     - 4.14
      - extracted pump, lock
    * - lock_position_typical, lock_position_corners: reference place against code 21 (LSB)
      - at most 0.6
+     - 0.010
+     - 0.114
      - 0.009
-     - 0.097
-     - 0.020
      - extracted pump, lock
    * - power: supply power in lock (mW)
      - at most 36
@@ -258,9 +258,9 @@ settling and ripple, not random jitter.
      - extracted pump, lock
    * - model_agreement: model against transistors after a one-LSB phase step in lock (percent of the step)
      - at most 20
-     - 14.28
-     - 17.24
-     - 12.63
+     - 10.83
+     - 17.41
+     - 9.30
      - extracted pump and model, lock
    * - logic_bench, logic_scenarios: failed self-checks, scenarios on the three corners' plants
      - 0, at least 5
@@ -781,7 +781,7 @@ and the presets are not, and neither is the delay with which the tail current
 follows a fast supply change.
 
 The table below gives the pushing and the tone jitter. The vco bench's row
-comes from the CI run named in section 5 (commit 21aa7d1, schematic, at its
+comes from the CI runs on commits 21aa7d1 and 6a1a8c5, which agree (schematic, at its
 own lock point with a fixed 100 uA tail bias). Every other row comes from bench
 model at each corner under `signoff sim` on commit 0695b86 (model, with block
 parameters from the schematics and the pump extracted from its layout), at
