@@ -1304,6 +1304,14 @@ its fix, block by block. A failure whose fix is still open says so.
    fit and a longer record at slow are needed before the lag enters the
    model (open).
 
+   In the CI run on commit 6a1a8c5 the filter fault (R at half width) made
+   the settling fit at slow find no time constant inside its 2 us range, and
+   the error stopped the model bench, so the fault's peaking run at slow gave
+   no value and the fault check failed. The fit is printed and not carried,
+   so parameters::pump_gain now returns that case as a reported error and
+   the model bench prints it on stderr in place of the fit's figures (commit
+   14269c0).
+
 8.5 Supply tone through the static pushing alone
    The supply tone figures first moved the oscillator by its static pushing
    at every tone frequency. A 90 mV supply step at 1.8 V against a held twin
