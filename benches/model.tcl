@@ -175,6 +175,7 @@ if {[catch {exec python3 -m model scale $parameter_file 2>@1} output]
     fail "the model's calibration picked no icp_scale: $output"
 }
 set gains {}
+set dumps {}
 if {[catch {
     foreach code $gain_codes {
         dict set gains $code [parameters::pump_gain $code $gain_scale $lock_vctrl $cvctrl]
@@ -182,12 +183,30 @@ if {[catch {
 } message]} {
     fail $message
 }
+# The dump node's figures are printed beside the rows and not carried in
+# them (failure 8.6), so a dump run that fails is reported, not fatal.
+set dump_error ""
+if {[catch {
+    foreach code $gain_codes {
+        dict set dumps $code [parameters::dump_charge $code $gain_scale $lock_vctrl $cvctrl]
+    }
+    set tracking [parameters::dump_tracking $gain_scale $lock_vctrl]
+} message]} {
+    set dump_error $message
+    set dumps {}
+}
 # The two-part fit is printed but not yet written as fast_fraction and tau_s,
 # because with it the model's peaking at tt exceeds its limit (failure 8.4).
 set gain_line [format {  "pump_gain": {"code": [%s], "gain": %s, "gain_first": %s, "icp_scale": %d, "vctrl_v": %s},} \
                    [join $gain_codes {, }] [numbers [lmap code $gain_codes {dict get $gains $code gain}]] \
                    [numbers [lmap code $gain_codes {dict get $gains $code gain_first}]] $gain_scale [number $lock_vctrl]]
-write_lines $parameter_file [linsert $lines [lsearch -glob $lines {  "pfd_min_pulse_s"*}] $gain_line]
+set added [list $gain_line]
+if {$dump_error eq ""} {
+    lappend added [format {  "dump": {"code": [%s], "charge_f": %s, "delay_s": %s},} \
+                       [join $gain_codes {, }] [numbers [lmap code $gain_codes {dict get $dumps $code charge_f}]] \
+                       [number [dict get $tracking delay_s]]]
+}
+write_lines $parameter_file [linsert $lines [lsearch -glob $lines {  "pfd_min_pulse_s"*}] {*}$added]
 
 # ---- model -----------------------------------------------------------------------------
 set command [list python3 -m model rows $parameter_file]
@@ -249,6 +268,17 @@ dict for {code gain} $gains {
         puts [format "pump_gain_cycle%d_c%02d = %.4f" $cycle $code $value]
         incr cycle
     }
+}
+if {$dump_error ne ""} {
+    puts stderr "model.tcl: no dump node figures: $dump_error"
+}
+dict for {code dump} $dumps {
+    puts [format "dump_charge_c%02d_pf = %.4f" $code [expr {[dict get $dump charge_f] * 1e12}]]
+    puts [format "dump_charge_high_c%02d_pf = %.4f" $code [expr {[dict get $dump high_f] * 1e12}]]
+    puts [format "dump_charge_low_c%02d_pf = %.4f" $code [expr {[dict get $dump low_f] * 1e12}]]
+}
+if {$dump_error eq ""} {
+    puts [format "dump_delay_ns = %.3f" [expr {[dict get $tracking delay_s] * 1e9}]]
 }
 puts [format "pfd_min_pulse_ps = %.1f" [expr {[dict get $pfd min_pulse_s] * 1e12}]]
 puts [format "pfdc_release_ns = %.3f" [expr {[dict get $pfdc release_s] * 1e9}]]

@@ -1288,16 +1288,19 @@ namespace eval parameters {
     variable gain_tau_range  {1e-9 2e-6}
 }
 
-proc parameters::pump_gain {code scale vctrl {capacitance 1.6e-12}} {
-    variable gain_errors
-    variable gain_first
-    variable gain_cycles
+# Lines of the pump-gain deck: the reference at each error of the list, the
+# first held for FIRST cycles and each later one for CYCLES. With a dump
+# offset the pumps' dump node is taken from the bias cell's buffer and driven
+# by an ideal follower of the bias cell's average of cp plus that offset.
+# Returns name, lines, windows (the last cycle of each error), firsts (the
+# first cycle after each step), every (each cycle from the last before the
+# first step), busy, arm and stop.
+proc parameters::pump_gain_deck {code scale vctrl capacitance errors first cycles {dump ""}} {
     variable gain_period
     variable gain_edge
     variable gain_phi0_first
     variable gain_max_step
     variable gain_refbuf
-    variable gain_tau_range
     variable vdd
     if {![string is integer -strict $code] || $code < 0 || $code > 31} {
         error "parameters: code '$code' is not 0 to 31"
@@ -1315,12 +1318,12 @@ proc parameters::pump_gain {code scale vctrl {capacitance 1.6e-12}} {
     set windows {}
     set firsts {}
     set cycle 0
-    foreach error $gain_errors {
+    foreach error $errors {
         if {$cycle} {
             set start [expr {$arm + $cycle * $gain_period}]
             lappend firsts [list $start [expr {$start + $gain_period}]]
         }
-        set count [expr {$cycle ? $gain_cycles : $gain_first}]
+        set count [expr {$cycle ? $cycles : $first}]
         for {set index 0} {$index < $count} {incr index} {
             lappend places [expr {$busy + $cycle * $gain_period + ($code % 16) * $lsb + $error}]
             incr cycle
@@ -1332,7 +1335,7 @@ proc parameters::pump_gain {code scale vctrl {capacitance 1.6e-12}} {
 
     # every cycle from the last one before the first step
     set every {}
-    for {set index [expr {$gain_first - 1}]} {$index < $cycle} {incr index} {
+    for {set index [expr {$first - 1}]} {$index < $cycle} {incr index} {
         set start [expr {$arm + $index * $gain_period}]
         lappend every [list $start [expr {$start + $gain_period}]]
     }
@@ -1401,10 +1404,17 @@ proc parameters::pump_gain {code scale vctrl {capacitance 1.6e-12}} {
     lappend lines [instance xpumpdrv pumpdrv $nets]
     lappend lines "* estimated wire loads, the switch gates outside the drawn pump"
     foreach net $gates { lappend lines [format "cw%-10s %-11s 0 10f" $net $net] }
-    set nets [dict create cp cp vrep vrep ibp ibp ibn ibn vcasp vcasp vcasn vcasn repmid repmid vdd vdd vss 0]
+    set dumped [expr {$dump eq "" ? "vrep" : "vrepd"}]
+    set nets [dict create cp cp vrep $dumped ibp ibp ibn ibn vcasp vcasp vcasn vcasn repmid repmid vdd vdd vss 0]
     foreach net $gates { dict set nets $net $net }
     for {set cell 0} {$cell < 16} {incr cell} { dict set nets sel$cell sel$cell }
     lappend lines [instance xpump pump $nets]
+    if {$dump ne ""} {
+        pumpmeasure::number $dump "a dump node offset"
+        lappend lines "* dump node: an ideal follower of the bias cell's cp average, offset"
+        lappend lines "edump    vrepd    vdofs    xbias.cpavg 0 1"
+        lappend lines [format "vdofs    vdofs    0        %.6e" $dump]
+    }
     set nets [dict create ibias ibias ibp ibp ibn ibn vrep vrep cp cp vmid vmid repmid repmid \
                   vcasp vcasp vcasn vcasn vdd vdd vss 0]
     foreach bit {0 1 2} {
@@ -1428,11 +1438,26 @@ proc parameters::pump_gain {code scale vctrl {capacitance 1.6e-12}} {
     lappend lines ".nodeset v(vrep)={vcp} v(repmid)={vcp} v(ibp)=1.07 v(ibn)=0.82 v(ibias)=0.8"
     lappend lines ".options method=trap rshunt=1e12 klu"
     set name pump_gain_c${code}_s$scale
+    if {$dump ne ""} { append name [format _d%+.0fmv [expr {$dump * 1e3}]] }
     lappend lines ".control"
     lappend lines "save v(ref_p) v(phi0) i(vmeas)"
     lappend lines [format "tran 2p %.6e 0 %s" $stop $gain_max_step]
     lappend lines "wrdata $name.dat v(ref_p) v(phi0) i(vmeas)"
     lappend lines "quit" ".endc"
+    return [dict create name $name lines $lines windows $windows firsts $firsts every $every \
+                busy $busy arm $arm stop $stop]
+}
+
+proc parameters::pump_gain {code scale vctrl {capacitance 1.6e-12}} {
+    variable gain_errors
+    variable gain_first
+    variable gain_cycles
+    variable gain_period
+    variable gain_tau_range
+    variable vdd
+    set lsb [expr {$gain_period / 32.0}]
+    set deck [pump_gain_deck $code $scale $vctrl $capacitance $gain_errors $gain_first $gain_cycles]
+    dict with deck {}
     run $name [join $lines \n]
 
     set table [table $name {ref_p phi0 charge}]
@@ -1460,6 +1485,145 @@ proc parameters::pump_gain {code scale vctrl {capacitance 1.6e-12}} {
         set dynamics [dict create dynamics_error $dynamics]
     }
     return [dict merge $result $dynamics]
+}
+
+# ---- dump node ----------------------------------------------------------------
+# Between its pulses each pump steers its current into the dump node vrep,
+# which the bias cell's buffer holds at cp averaged over about 10 ns. The
+# switches' common nodes move between cp and vrep, so every pulse carries
+# their charge, and the pumps' charge per cycle depends on vrep - cp. The
+# model needs two block figures for it: that charge per volt, and the mean
+# delay with which vrep follows cp.
+namespace eval parameters {
+    variable dump_offset   0.01
+    variable dump_cycles   20
+    variable dump_average  10
+    variable dump_step_v   0.02
+    variable dump_settle   100e-9
+    variable dump_span     300e-9
+}
+
+# dump_charge code scale vctrl ?capacitance? -> dict charge_f high_f low_f
+#
+# The pumps' charge per cycle per volt of vrep above cp: the pump-gain deck at
+# zero error, with the dump node driven by an ideal follower of the bias
+# cell's average of cp, offset by plus and then minus dump_offset. Each run's
+# charge is the mean over the last dump_average of dump_cycles cycles;
+# charge_f is the central difference, high_f and low_f the two one-sided ones.
+proc parameters::dump_charge {code scale vctrl {capacitance 1.6e-12}} {
+    variable dump_offset
+    variable dump_cycles
+    variable dump_average
+    variable gain_period
+    variable vdd
+    set charges {}
+    foreach offset [list $dump_offset 0.0 [expr {-$dump_offset}]] {
+        set deck [pump_gain_deck $code $scale $vctrl $capacitance {0.0} $dump_cycles 0 $offset]
+        set arm [dict get $deck arm]
+        run [dict get $deck name] [join [dict get $deck lines] \n]
+        set table [table [dict get $deck name] {ref_p phi0 charge}]
+        set windows {}
+        for {set index [expr {$dump_cycles - $dump_average}]} {$index < $dump_cycles} {incr index} {
+            set start [expr {$arm + $index * $gain_period}]
+            lappend windows [list $start [expr {$start + $gain_period}]]
+        }
+        set points [gain_points $table $code $windows $vdd]
+        lappend charges [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 1}]] / double([llength $points])}]
+    }
+    return [dump_sensitivity $charges $dump_offset]
+}
+
+# Charge per volt from the mean charges at +offset, zero and -offset.
+proc parameters::dump_sensitivity {charges offset} {
+    if {[llength $charges] != 3} {
+        error "parameters: [llength $charges] dump node charges, need three"
+    }
+    foreach value [concat $charges [list $offset]] {
+        pumpmeasure::number $value "a dump node charge"
+    }
+    if {$offset <= 0} {
+        error "parameters: a dump node offset of [format %.3g $offset] V"
+    }
+    lassign $charges high zero low
+    set central [expr {($high - $low) / (2.0 * $offset)}]
+    if {$central <= 0} {
+        error [format "parameters: the pumps' charge fell by %.4g C/V as the dump node rose" [expr {-$central}]]
+    }
+    return [dict create charge_f $central high_f [expr {($high - $zero) / $offset}] \
+                low_f [expr {($zero - $low) / $offset}]]
+}
+
+# dump_tracking scale vctrl -> dict delay_s settled_v
+#
+# Mean delay with which vrep follows a dump_step_v step of cp: the bias cell
+# and pump with cp from a source and every pulse off, so that both currents
+# go to vrep, and the step after dump_settle.
+proc parameters::dump_tracking {scale vctrl} {
+    variable dump_step_v
+    variable dump_settle
+    variable dump_span
+    set lines [bias_lines $vctrl $scale 3]
+    set index [lsearch -glob $lines {vcp *}]
+    if {$index < 0} {
+        error "parameters: the bias lines hold no cp source"
+    }
+    set high [expr {$vctrl + $dump_step_v}]
+    lset lines $index [format "vcp      cp       0        pwl(0 %.6f %.6e %.6f %.6e %.6f)" \
+                           $vctrl $dump_settle $vctrl [expr {$dump_settle + 10e-12}] $high]
+    lappend lines ".control" "save v(cp) v(vrep)"
+    lappend lines [format "tran 20p %.6e 0 100p" [expr {$dump_settle + $dump_span}]]
+    lappend lines "wrdata dump_tracking_s$scale.dat v(cp) v(vrep)" "quit" ".endc"
+    run dump_tracking_s$scale [join $lines \n]
+    set table [table dump_tracking_s$scale {cp vrep}]
+    return [response_delay [dict get $table time] [dict get $table vrep] $dump_settle $dump_step_v]
+}
+
+# Mean delay of a step response: the area between the settled step and the
+# response after the step at t0, over the step's size. The settled level is
+# the mean over the record's last tenth, which must lie within a tenth of the
+# step size of the level before the step plus the step. Returns delay_s and
+# settled_v.
+proc parameters::response_delay {times values t0 step} {
+    if {[llength $times] != [llength $values] || [llength $times] < 20} {
+        error "parameters: a step response of [llength $times] times and [llength $values] values"
+    }
+    foreach value [concat $times $values [list $t0 $step]] {
+        pumpmeasure::number $value "a step response point"
+    }
+    if {$step == 0} {
+        error "parameters: a step of zero"
+    }
+    set end [lindex $times end]
+    if {$t0 <= [lindex $times 0] || $t0 >= $end} {
+        error [format "parameters: a step at %.4g s outside the record" $t0]
+    }
+    set before [interpolate $times $values $t0]
+    set tail [expr {$end - 0.1 * ($end - $t0)}]
+    set sum 0.0
+    set count 0
+    foreach time $times value $values {
+        if {$time >= $tail} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    set settled [expr {$sum / $count}]
+    if {abs($settled - $before - $step) > 0.1 * abs($step)} {
+        error [format "parameters: the response settled %.4g V from its start, not near the step of %.4g V" \
+                   [expr {$settled - $before}] $step]
+    }
+    set area 0.0
+    set last_time ""
+    foreach time $times value $values {
+        if {$time < $t0} { continue }
+        set gap [expr {($settled - $value) / ($settled - $before)}]
+        if {$last_time ne ""} {
+            set area [expr {$area + 0.5 * ($gap + $last_gap) * ($time - $last_time)}]
+        }
+        set last_time $time
+        set last_gap $gap
+    }
+    return [dict create delay_s $area settled_v $settled]
 }
 
 # Phase error and net charge of each window {start stop}: the one reference

@@ -737,6 +737,32 @@ at slow and fast. The model does not yet carry this lag, because with it the
 peaking reaches 1.93, 1.77 and 1.47 dB at tt, slow and fast (doc/failures.rst
 8.4).
 
+The lag comes from the pumps' dump node (doc/failures.rst 8.6). The switches'
+common nodes carry a charge S (vrep - cp) into cp at each pulse, and vrep
+follows cp only after the mean delay d of the bias cell's cp average and
+buffer, which adds (S / T) s d / (1 + s d) to the cp node. The model bench
+measures S and d by block runs and prints the loop with them beside the rows;
+the rows do not carry them yet. The table gives those figures (model, from the
+schematics with the pump extracted, signoff sim of bench model at each corner
+on the working tree after commit ba5b974) and the peaking fitted to the
+transistor loop's step (lock bench, CI run on commit 6a1a8c5).
+
+=====================================================  ==============  ==============  ==============
+Figure                                                 tt              slow            fast
+=====================================================  ==============  ==============  ==============
+dump node charge per volt S, codes 5 and 21 (pF)       0.998, 0.993    1.488, 1.459    0.960, 0.940
+mean delay of vrep behind cp d (ns)                    17.65           22.62           13.10
+peaking with the dump node (dB), model                 1.67            2.13            1.45
+bandwidth with the dump node (MHz), model              6.11            5.43            6.32
+peaking without it, the row (dB), model                1.15            1.10            1.20
+peaking fitted to the transistor step (dB)             1.38            1.81            1.32
+=====================================================  ==============  ==============  ==============
+
+With the dump node the model misses the 1.5 dB peaking limit at tt and slow.
+The peaking fitted to the transistor loop lies between the two models, and
+over 1.5 dB at slow. The peaking row, met on the model without the dump node,
+is therefore not yet shown on the transistor loop at slow.
+
 .. image:: phase-noise-tt.png
 
 The figure above shows the phase noise by source at tt (model, with the

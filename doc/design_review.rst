@@ -426,10 +426,16 @@ says open where the fix is not complete.
        settled gain. The settling itself (15 to 200 ns) is fitted and
        printed but not carried, because with it the model's peaking is 1.93,
        1.77 and 1.47 dB at tt, slow and fast. The lock bench prints a fit of
-       its own step, which judges no row.
-     - open: model bench pump_gain figures; lock bench fit figures;
-       ``make reversed-step``; tests/test_fit.py, tests/test_reversed_step.py;
-       doc/failures.rst 8.4 and 6.27
+       its own step, which judges no row. The settling comes from the pumps'
+       dump node: the switches' common nodes take S (cp - vrep) a cycle
+       from cp and vrep follows cp after a mean delay d. The model bench
+       measures S (0.94 to 1.49 pF) and d (13 to 23 ns) by block runs and
+       prints the loop with them, peaking 1.67, 2.13 and 1.45 dB, against
+       step fits of 1.38, 1.81 and 1.32 dB; the rows do not carry it yet.
+     - open: model bench pump_gain and dump figures; lock bench fit figures;
+       ``make reversed-step``; tests/test_fit.py, tests/test_reversed_step.py,
+       DumpNodeTest in tests/test_model.py, dump tests in
+       tests/test_parameters.tcl; doc/failures.rst 8.4, 8.6 and 6.27
    * - W3
      - The pushing figure that motivated a quiet varactor ladder came from
        runs started off the tank's common mode.

@@ -1302,7 +1302,8 @@ its fix, block by block. A failure whose fix is still open says so.
    with 6.09, 5.05 and 6.38 MHz (computed outside the bench, noise and the
    third pole's attenuation not rerun). No circuit is changed. A second-order
    fit and a longer record at slow are needed before the lag enters the
-   model (open).
+   model. The cause of the settling was then found in the pumps' dump node
+   (8.6), which replaces this fit as the lag to carry (open).
 
    In the CI run on commit 6a1a8c5 the filter fault (R at half width) made
    the settling fit at slow find no time constant inside its 2 us range, and
@@ -1328,6 +1329,87 @@ its fix, block by block. A failure whose fix is still open says so.
    fast against static values of -69.13, -74.55 and -89.05, and the model
    moves between the two with the tuning's slow time constant (bench model
    at each corner on commit 0695b86, schematic with the pump extracted).
+
+8.6 The pumps' dump node
+   Each pump steers its current into cp during its pulse and into the dump
+   node vrep between pulses. The bias cell's buffer holds vrep at cp averaged
+   over about 10 ns (RCA and CCA). The common nodes of the switches (upsum
+   and dnsum, with every selected cell's cascode drain behind its select
+   switch) follow cp in a pulse and vrep outside it, so each pulse carries
+   their charge, C (vrep - cp) at the pulse's end. Around the loop's
+   crossover vrep lags cp, so the pumps take S (cp - vrep) a cycle from cp
+   and the filter sees an added admittance Y = (S / T) s d / (1 + s d), with
+   S the charge per volt, T the reference period and d the mean delay of
+   vrep behind cp. That is a capacitance S d / T at low frequency (4.4 pF at
+   tt, beside C2's 4.4 pF) and a conductance S / T above 1 / (2 pi d).
+
+   Scratch variants of the pump-gain deck located it (decks outside the
+   repository, not kept; edits of the code 21 decks that an earlier model
+   bench run wrote at tt, icp_scale 3 and 0.829 V, and at slow, icp_scale 5
+   and 0.958 V; extracted pump, other cells schematic). The first-cycle and
+   tenth-cycle gains after each step, averaged over the four steps, read:
+
+   ============================================  ==============  ==============
+   Variant                                       tt              slow
+   ============================================  ==============  ==============
+   as built                                      0.793, 0.929    0.765, 0.896
+   replica amplifier's ibn held                  0.815, 0.857    0.763, 0.776
+   ibp, vcasp and vcasn held                     0.794, 0.930    0.765, 0.898
+   vrep an ideal copy of cp                      0.858, 0.933    not run
+   vrep an ideal copy of the cp average          0.806, 0.948    0.886, 0.930
+   the same, 5 ns later                          0.803, 0.931    0.791, 0.933
+   the same, 20 ns later                         0.799, 0.858    0.786, 0.826
+   the same, 80 ns later                         0.791, 0.710    0.775, 0.651
+   2, 6 or 20 pF more on vrep                    0.793 to 0.796  0.766 to 0.775
+   ============================================  ==============  ==============
+
+   Holding the cascode bias changes nothing and holding the replica's loop
+   makes the record slower, so neither is the cause. Capacitance on vrep
+   changes nothing, so the pulses' kicks on vrep are not the cause either.
+   How late vrep follows cp decides the record.
+
+   Three changes to the bias cell were tried on the same decks: RCA at a
+   quarter (2.5 ns), that with the buffer's tails four times, and that with
+   CCD at a quarter. They raise the tenth-cycle gain to 0.97 to 1.04 and
+   shorten the two-part fit's time constant to 15 to 11 ns at tt and 39 to
+   21 ns at slow, but they lower the first cycle to 0.71 to 0.73, since vrep
+   then follows the ripple on cp more closely. None was kept. Reducing S
+   means a smaller common node in the drawn pump; reducing d means a faster
+   dump path. Both are open.
+
+   The model bench now measures both figures by block runs.
+   parameters::dump_charge runs the pump-gain deck at zero error with the
+   dump node driven by an ideal copy of the bias cell's cp average, offset
+   by +10, 0 and -10 mV, and takes the central difference of the mean charge
+   over cycles 10 to 19. parameters::dump_tracking steps cp by 20 mV on the
+   bias cell and pump with every pulse off and reads the mean delay of vrep
+   (the area method of parameters::response_delay). The model adds Y to cp
+   and prints the loop's figures with it beside the rows, which stay on the
+   settled gain alone (bench model at each corner on the working tree after
+   commit ba5b974, model, schematic with the pump extracted):
+
+   ============================================  ==============  ==============  ==============
+   Figure                                        tt              slow            fast
+   ============================================  ==============  ==============  ==============
+   charge per volt S, codes 5 and 21 (pF)        0.998, 0.993    1.488, 1.459    0.960, 0.940
+   mean delay of vrep d (ns)                     17.65           22.62           13.10
+   peaking with the dump node (dB)               1.67            2.13            1.45
+   bandwidth with the dump node (MHz)            6.11            5.43            6.32
+   phase margin with the dump node (deg)         50.6            47.9            53.9
+   peaking without it, the row (dB)              1.15            1.10            1.20
+   fitted transistor peaking, CI on 6a1a8c5 (dB) 1.38            1.81            1.32
+   ============================================  ==============  ==============  ==============
+
+   The dump node accounts for the transistor loop's extra peaking and for
+   its order over the corners (slow worst, fast least), and it overshoots the
+   step fits by 0.13 to 0.32 dB. It also gives the record's shape: a step of
+   the error moves cp at once by about the step's current through R, vrep
+   follows d later, and meanwhile the pumps lose S times that difference, so
+   the second and third cycles dip and the gain recovers over d. With the
+   dump node the model misses peaking at tt and slow, so the rows do not
+   carry it yet. The fix belongs in the pump and the bias cell (smaller S,
+   shorter d), with the filter's R3 the fallback, and every row rerun on the
+   corrected model (open).
 
 9. Crossings
 ============

@@ -112,6 +112,26 @@ def command_rows(arguments):
     say("phase_margin_deg", margin.figures.phase_margin_deg, "{:.2f}")
     say("unity_gain_mhz", low.figures.unity_gain_hz * 1e-6)
 
+    # the same loops with the pumps' dump node, as figures beside the rows
+    dumped = {}
+    for code, case in cases.items():
+        charge, delay = parameters.dump[code]
+        if charge == 0.0:
+            continue
+        loop = linear.Loop.from_parameters(parameters, icp * case.gain, kvco, case.lag, (charge, delay))
+        dumped[code] = SimpleNamespace(code=code, figures=linear.figures(loop))
+        say(f"bandwidth_dump_c{code:02d}_mhz", dumped[code].figures.bandwidth_hz * 1e-6)
+        say(f"peaking_dump_c{code:02d}_db", dumped[code].figures.peaking_db)
+    if dumped:
+        print("note: the dump figures add the pumps' dump node at cp, admittance (S / T) s d / (1 + s d) "
+              "from the block runs' charge per volt S and delay d; the rows do not carry it yet")
+        low_dump = min(dumped.values(), key=lambda case: case.figures.bandwidth_hz)
+        peak_dump = max(dumped.values(), key=lambda case: case.figures.peaking_db)
+        margin_dump = min(dumped.values(), key=lambda case: case.figures.phase_margin_deg)
+        say("bandwidth_dump_mhz", low_dump.figures.bandwidth_hz * 1e-6)
+        say("peaking_dump_db", peak_dump.figures.peaking_db)
+        say("phase_margin_dump_deg", margin_dump.figures.phase_margin_deg, "{:.2f}")
+
     # jitter by source, an estimate from simulated device noise
     jitter = noisy.jitter
     print("note: jitter_ps is an estimate from simulated device noise (oscillator .noise weighted by its "

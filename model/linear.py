@@ -18,7 +18,8 @@ class Loop:
     """
 
     def __init__(self, icp_a, kvco_hz_per_v, divide, r_ohm, c1_f, c2_f, r3_ohm, c3_f,
-                 fast_fraction=1.0, slow_tau_s=0.0, pump_fast_fraction=1.0, pump_tau_s=0.0, delay_s=None):
+                 fast_fraction=1.0, slow_tau_s=0.0, pump_fast_fraction=1.0, pump_tau_s=0.0, delay_s=None,
+                 dump=(0.0, 0.0), period_s=4e-9):
         if not 0.0 < fast_fraction <= 1.0:
             raise ValueError(f"fast fraction {fast_fraction} is not in (0, 1]")
         if fast_fraction < 1.0 and slow_tau_s <= 0.0:
@@ -27,6 +28,14 @@ class Loop:
             raise ValueError(f"pump fast fraction {pump_fast_fraction} is not positive")
         if pump_fast_fraction != 1.0 and pump_tau_s <= 0.0:
             raise ValueError("a slow pump part needs a positive time constant")
+        dump_charge, dump_delay = dump
+        if dump_charge < 0.0 or (dump_charge > 0.0 and not dump_delay > 0.0):
+            raise ValueError(f"a dump node of {dump_charge} F per cycle needs a positive delay, not {dump_delay}")
+        if not period_s > 0.0:
+            raise ValueError(f"a reference period of {period_s} s")
+        self.dump_charge = dump_charge
+        self.dump_delay = dump_delay
+        self.period = period_s
         self.pump_fast_fraction = pump_fast_fraction
         self.pump_tau = pump_tau_s
         self.icp_a = icp_a
@@ -42,11 +51,12 @@ class Loop:
         self.delay = delay_s
 
     @classmethod
-    def from_parameters(cls, parameters, icp_a, kvco_hz_per_v, pump_lag=(1.0, 0.0)):
+    def from_parameters(cls, parameters, icp_a, kvco_hz_per_v, pump_lag=(1.0, 0.0), dump=(0.0, 0.0)):
         loop_filter = parameters.filter
         return cls(icp_a, kvco_hz_per_v, parameters.divide, loop_filter["r_ohm"], loop_filter["c1_f"],
                    loop_filter["c2_f"], loop_filter["r3_ohm"], parameters.cvctrl_f + loop_filter["c3_f"],
-                   parameters.kvco_fast_fraction, parameters.kvco_slow_tau_s, *pump_lag)
+                   parameters.kvco_fast_fraction, parameters.kvco_slow_tau_s, *pump_lag,
+                   dump=dump, period_s=1.0 / parameters.reference_hz)
 
     # ---- pumps ---------------------------------------------------------------
     def pump_transfer(self, s):
@@ -71,8 +81,18 @@ class Loop:
     def _third_pole(self, s):
         return 1.0 + s * self.r3 * self.c3
 
+    def _dump_admittance(self, s):
+        """The pumps' dump node seen from cp: each cycle the pumps take Q = S
+        (cp - vrep) from cp, and vrep follows cp after its mean delay d, so
+        that Y = (S / T) s d / (1 + s d), a capacitance S d / T at low
+        frequency and a conductance S / T at high."""
+        if self.dump_charge == 0.0:
+            return np.zeros_like(s)
+        return self.dump_charge / self.period * s * self.dump_delay / (1.0 + s * self.dump_delay)
+
     def _cp_admittance(self, s):
-        return s * self.c2 + self._series_branch(s) + s * self.c3 / self._third_pole(s)
+        return (s * self.c2 + self._series_branch(s) + s * self.c3 / self._third_pole(s)
+                + self._dump_admittance(s))
 
     def impedance(self, s):
         """vctrl over pump current (ohm)."""
@@ -84,7 +104,7 @@ class Loop:
 
     def resistor_r3_to_vctrl(self, s):
         """vctrl over a voltage source in series with R3."""
-        others = s * self.c2 + self._series_branch(s)
+        others = s * self.c2 + self._series_branch(s) + self._dump_admittance(s)
         return 1.0 / (self._third_pole(s) + s * self.c3 / others)
 
     # ---- loop ----------------------------------------------------------------

@@ -127,6 +127,32 @@ def pump_lag(path, data, required):
     return result
 
 
+def dump(path, data, codes):
+    """Dump node of each code, as a dict of code to (charge per volt, delay).
+
+    The pumps' charge per cycle per volt of the dump node above cp, at each
+    code of the pump gain, and the mean delay with which the dump node follows
+    cp, from block runs. Without the key every code has none.
+    """
+    if "dump" not in data:
+        return {code: (0.0, 0.0) for code in codes}
+    block = data["dump"]
+    if not isinstance(block, dict):
+        _fail(path, "key 'dump' must be an object with lists 'code' and 'charge_f' and a number 'delay_s'")
+    charges = number_list(path, block, "charge_f", where="dump.")
+    dump_codes = number_list(path, block, "code", length=len(charges), where="dump.")
+    delay = _positive(path, "dump.delay_s", number(path, block, "delay_s", "dump."))
+    result = {}
+    for index, (code, charge) in enumerate(zip(dump_codes, charges)):
+        if code != int(code) or int(code) in result:
+            _fail(path, f"key 'dump.code[{index}]' of {code} is not a code, or is there twice")
+        _positive(path, f"dump.charge_f[{index}]", charge)
+        result[int(code)] = (charge, delay)
+    if sorted(result) != sorted(codes):
+        _fail(path, f"key 'dump.code' holds codes {sorted(result)}, not the pump gain's {sorted(codes)}")
+    return result
+
+
 # ---- reader ------------------------------------------------------------------
 def load(path, full=True, gain=True):
     """Reads a parameter file and checks every key that the command uses.
@@ -201,6 +227,7 @@ def load(path, full=True, gain=True):
     if (full and gain) or "pump_gain" in data:
         values["pump_gain"] = pump_gain(path, data)
         values["pump_lag"] = pump_lag(path, data, False)
+    values["dump"] = dump(path, data, sorted(values["pump_gain"]))
 
     # Optional in a response file, where the plan's values stand in.
     if not full:

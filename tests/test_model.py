@@ -280,6 +280,91 @@ class PumpLagTest(unittest.TestCase):
                     params.load(edited(folder, "readme_figures.json", change))
 
 
+class DumpNodeTest(unittest.TestCase):
+    """The pumps' dump node at cp, admittance (S / T) s d / (1 + s d)."""
+
+    def setUp(self):
+        self.parameters = params.load(case("readme_figures.json"))
+
+    def with_dump(self, folder, codes=(5, 21), charges=(1.0e-12, 1.4e-12), delay=20e-9):
+        def change(data):
+            data["dump"] = {"code": list(codes), "charge_f": list(charges), "delay_s": delay}
+        return edited(folder, "readme_figures.json", change)
+
+    def test_absent_is_none(self):
+        self.assertEqual(self.parameters.dump, {5: (0.0, 0.0), 21: (0.0, 0.0)})
+        plain = linear.Loop.from_parameters(self.parameters, 1.2e-3, 115e6)
+        none = linear.Loop.from_parameters(self.parameters, 1.2e-3, 115e6, dump=(0.0, 0.0))
+        self.assertEqual(vars(linear.figures(plain)), vars(linear.figures(none)))
+
+    def test_read(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(params.load(self.with_dump(folder)).dump, {5: (1.0e-12, 20e-9), 21: (1.4e-12, 20e-9)})
+
+    def test_admittance_known(self):
+        # At 1 / (2 pi d) the admittance is (S / T) j / (1 + j): S / T / sqrt(2) at 45 degrees.
+        loop = linear.Loop.from_parameters(self.parameters, 1.2e-3, 115e6, dump=(1.0e-12, 20e-9))
+        s = 1j / 20e-9
+        value = loop._dump_admittance(s)
+        self.assertAlmostEqual(abs(value), 1.0e-12 / 4e-9 / math.sqrt(2.0), delta=1e-12)
+        self.assertAlmostEqual(math.degrees(np.angle(value)), 45.0, delta=1e-9)
+        # far below, a capacitance S d / T; far above, a conductance S / T
+        low = loop._dump_admittance(1j * 2.0 * math.pi * 1e3)
+        self.assertAlmostEqual(low.imag / (2.0 * math.pi * 1e3), 1.0e-12 * 20e-9 / 4e-9, delta=1e-16)
+        self.assertAlmostEqual(loop._dump_admittance(1j * 1e13).real, 1.0e-12 / 4e-9, delta=1e-9)
+
+    def test_dump_lowers_the_margin(self):
+        plain = linear.figures(linear.Loop.from_parameters(self.parameters, 1.2e-3, 115e6))
+        dumped = linear.figures(linear.Loop.from_parameters(self.parameters, 1.2e-3, 115e6, dump=(1.0e-12, 20e-9)))
+        self.assertLess(dumped.phase_margin_deg, plain.phase_margin_deg)
+        self.assertGreater(dumped.peaking_db, plain.peaking_db)
+
+    def test_rows_print_dump_figures_and_keep_rows(self):
+        with tempfile.TemporaryDirectory() as folder:
+            status, plain, errors = quiet(["rows", case("readme_figures.json")])
+            self.assertEqual(status, 0, errors)
+            status, dumped, errors = quiet(["rows", self.with_dump(folder)])
+            self.assertEqual(status, 0, errors)
+        plain, dumped = figures_of(plain), figures_of(dumped)
+        self.assertNotIn("peaking_dump_db", plain)
+        # the worse code for peaking is the one with the larger charge per volt
+        self.assertEqual(dumped["peaking_dump_db"], dumped["peaking_dump_c21_db"])
+        self.assertGreater(dumped["peaking_dump_c21_db"], dumped["peaking_dump_c05_db"])
+        self.assertGreater(dumped["peaking_dump_db"], dumped["peaking_db"])
+        drop = {key for key in dumped if "dump" in key} | {"cpu_seconds"}
+        self.assertEqual({key: value for key, value in dumped.items() if key not in drop},
+                         {key: value for key, value in plain.items() if key != "cpu_seconds"})
+
+    def test_worse_code_in_both_orders(self):
+        with tempfile.TemporaryDirectory() as folder:
+            status, output, errors = quiet(["rows", self.with_dump(folder, charges=(1.4e-12, 1.0e-12))])
+            self.assertEqual(status, 0, errors)
+        values = figures_of(output)
+        self.assertEqual(values["peaking_dump_db"], values["peaking_dump_c05_db"])
+
+    def test_bad_entries(self):
+        for codes, charges, delay, message in (((5, 21), (1e-12, float("nan")), 2e-8, "not a finite number"),
+                                               ((5, 21), (1e-12, -1e-12), 2e-8, "must be positive"),
+                                               ((5, 21), (1e-12, 1e-12), 0.0, "must be positive"),
+                                               ((5, 21), (1e-12, "1e-12"), 2e-8, "not a number"),
+                                               ((5,), (1e-12,), 2e-8, "not the pump gain's"),
+                                               ((5, 5), (1e-12, 1e-12), 2e-8, "or is there twice"),
+                                               ((5, 21), (1e-12,), 2e-8, "holds 2 values, not 1")):
+            with self.subTest(codes=codes, charges=charges, delay=delay), \
+                    tempfile.TemporaryDirectory() as folder:
+                with self.assertRaisesRegex(params.ParameterError, message):
+                    params.load(self.with_dump(folder, codes, charges, delay))
+        with tempfile.TemporaryDirectory() as folder:
+            def garbled(data):
+                data["dump"] = [1e-12]
+            with self.assertRaisesRegex(params.ParameterError, "must be an object"):
+                params.load(edited(folder, "readme_figures.json", garbled))
+
+    def test_loop_refuses_a_dump_without_delay(self):
+        with self.assertRaisesRegex(ValueError, "needs a positive delay"):
+            linear.Loop.from_parameters(self.parameters, 1.2e-3, 115e6, dump=(1e-12, 0.0))
+
+
 # ---- linear loop -------------------------------------------------------------
 class SecondOrderLoopTest(unittest.TestCase):
     """R and C1 alone give the textbook type-II loop."""

@@ -858,3 +858,64 @@ test gain-dynamics-uneven {uneven lists fail} -body {
 test gain-dynamics-no-lag {a pump without a slow part is all fast} -body {
     format %.4f [dict get [dynamics_of [dynamic_record 0.92 1.0 12e-9]] fast_fraction]
 } -result 1.0000
+
+# ---- dump node ----------------------------------------------------------------------
+# First-order step response of delay tau, stepped by size at t0.
+proc lag_response {tau size t0 stop {step 20e-12} {start 0.8}} {
+    set times {}
+    set values {}
+    for {set index 0} {$index * $step <= $stop} {incr index} {
+        set time [expr {$index * $step}]
+        lappend times $time
+        lappend values [expr {$time < $t0 ? $start : $start + $size * (1.0 - exp(-($time - $t0) / $tau))}]
+    }
+    return [list $times $values]
+}
+
+test response-delay-known {a 20 ns lag gives 20 ns, a 5 ns one 5 ns} -body {
+    lassign [lag_response 20e-9 0.02 100e-9 400e-9] times values
+    set slow [dict get [parameters::response_delay $times $values 100e-9 0.02] delay_s]
+    lassign [lag_response 5e-9 0.02 100e-9 400e-9] times values
+    set fast [dict get [parameters::response_delay $times $values 100e-9 0.02] delay_s]
+    list [near $slow 20e-9 0.1e-9] [near $fast 5e-9 0.05e-9]
+} -result {1 1}
+
+test response-delay-falling {a falling step gives the same delay} -body {
+    lassign [lag_response 20e-9 -0.02 100e-9 400e-9] times values
+    expr {[near [dict get [parameters::response_delay $times $values 100e-9 -0.02] delay_s] 20e-9 0.1e-9]}
+} -result 1
+
+test response-delay-wrong-sign {a response that moves against the step fails} -body {
+    lassign [lag_response 20e-9 -0.02 100e-9 400e-9] times values
+    parameters::response_delay $times $values 100e-9 0.02
+} -returnCodes error -match glob -result {*not near the step*}
+
+test response-delay-unsettled {a record that ends before the response settles fails} -body {
+    lassign [lag_response 200e-9 0.02 100e-9 200e-9] times values
+    parameters::response_delay $times $values 100e-9 0.02
+} -returnCodes error -match glob -result {*not near the step*}
+
+test response-delay-garbled {a value that is not a number fails} -body {
+    lassign [lag_response 20e-9 0.02 100e-9 400e-9] times values
+    lset values 30 nan
+    parameters::response_delay $times $values 100e-9 0.02
+} -returnCodes error -match glob -result {*'nan'*not a number*}
+
+test response-delay-outside {a step outside the record fails} -body {
+    lassign [lag_response 20e-9 0.02 100e-9 400e-9] times values
+    parameters::response_delay $times $values 500e-9 0.02
+} -returnCodes error -match glob -result {*outside the record*}
+
+test dump-sensitivity-known {10 fC more at +10 mV and 8 fC less at -10 mV: 0.9 pF, 1.0 and 0.8 each side} -body {
+    set result [parameters::dump_sensitivity {60e-15 50e-15 42e-15} 0.01]
+    lmap key {charge_f high_f low_f} {format %.3f [expr {[dict get $result $key] * 1e12}]}
+} -result {0.900 1.000 0.800}
+
+test dump-sensitivity-swapped {charges in the other order fail} -body {
+    parameters::dump_sensitivity {42e-15 50e-15 60e-15} 0.01
+} -returnCodes error -match glob -result {*charge fell*}
+
+test dump-sensitivity-garbled {a missing or garbled charge fails} -body {
+    list [catch {parameters::dump_sensitivity {60e-15 50e-15} 0.01} first] $first \
+        [catch {parameters::dump_sensitivity {60e-15 x 42e-15} 0.01} second] [string match {*not a number*} $second]
+} -result {1 {parameters: 2 dump node charges, need three} 1 1}
