@@ -459,6 +459,8 @@ if {!$behavioural} {
         set pump [parameters::pump_current $icp_scale $vstart]
         set filter [parameters::filter $vstart]
         set gain [parameters::pump_gain $code $icp_scale $vstart [dict get $tuning capacitance_f]]
+        set dump [parameters::dump_charge $code $icp_scale $vstart [dict get $tuning capacitance_f]]
+        set tracking [parameters::dump_tracking $icp_scale $vstart]
     } message]} {
         puts stderr "lock.tcl: $message"
         exit 1
@@ -550,6 +552,8 @@ if {!$behavioural} {
                        [dict get $pump up_a] [dict get $pump dn_a]]
     puts $channel [format {  "pump_gain": {"code": [%d], "gain": [%.6f], "gain_first": [%.6f], "icp_scale": %d, "vctrl_v": %.6f},} \
                        $code [dict get $gain gain] [dict get $gain gain_first] $icp_scale $vstart]
+    puts $channel [format {  "dump": {"code": [%d], "charge_f": [%.6e], "delay_s": %.6e},} \
+                       $code [dict get $dump charge_f] [dict get $tracking delay_s]]
     puts $channel [format {  "filter": {"r_ohm": %.6e, "c1_f": %.6e, "c2_f": %.6e, "r3_ohm": %.6e, "c3_f": %.6e}} \
                        {*}[lmap key {r_ohm c1_f c2_f r3_ohm c3_f} {dict get $filter $key}]]
     puts $channel "\}"
@@ -644,6 +648,8 @@ if {!$behavioural} {
     report icp_ma %.4f [expr {$icp * 1e3}]
     report pump_gain %.4f [dict get $gain gain]
     report pump_gain_first %.4f [dict get $gain gain_first]
+    report dump_charge_pf %.4f [expr {[dict get $dump charge_f] * 1e12}]
+    report dump_delay_ns %.3f [expr {[dict get $tracking delay_s] * 1e9}]
     report loop_gain_ratio %.4f [expr {$icp * $slope / ($nominal_icp * $nominal_slope)}]
     dict for {name value} [parameters::figures $fit_output] {
         report $name %s $value

@@ -261,8 +261,9 @@ def command_response(arguments):
         print(f"model: {arguments.params} holds no pump_gain, so the loop takes the DC pump current",
               file=sys.stderr)
     lag = parameters.pump_lag.get(arguments.code, (1.0, 0.0))
+    dump = parameters.dump.get(arguments.code, (0.0, 0.0))
     settings = events.Settings.from_parameters(parameters, parameters.icp_a * gain, parameters.kvco_hz_per_v,
-                                               lag)
+                                               lag, dump)
     rows = response.phase_step(settings, arguments.code, arguments.vctrl_v, arguments.frequency_error_hz,
                                arguments.phase_error_s, arguments.step_s, arguments.step_edge, arguments.span_s)
 

@@ -32,12 +32,15 @@ class ExactFilter:
     as dx/dt = (vctrl - x) / tau and is a fourth state of the same system. The
     tuning voltage a vctrl + (1 - a) x then sets the frequency.
 
+    With the pumps' dump node, the pumps take G (v2 - r) from the C2 node,
+    where r follows v2 as dr/dt = (v2 - r) / d, a voltage state after x.
+
     With a slow pump part the pump current i reaches C2 as f i + (1 - f) z,
     where z follows i as dz/dt = (i - z) / tau_p, the last state.
     """
 
     def __init__(self, r_ohm, c1_f, c2_f, r3_ohm, c3_f, fast_fraction=1.0, slow_tau_s=0.0,
-                 pump_fast_fraction=1.0, pump_tau_s=0.0):
+                 pump_fast_fraction=1.0, pump_tau_s=0.0, dump_conductance_s=0.0, dump_delay_s=0.0):
         if not 0.0 < fast_fraction <= 1.0:
             raise ValueError(f"fast fraction {fast_fraction} is not in (0, 1]")
         slow = fast_fraction < 1.0
@@ -48,7 +51,10 @@ class ExactFilter:
         lag = pump_fast_fraction != 1.0
         if lag and pump_tau_s <= 0.0:
             raise ValueError("a slow pump part needs a positive time constant")
-        voltages = 4 if slow else 3
+        if dump_conductance_s < 0.0 or (dump_conductance_s > 0.0 and not dump_delay_s > 0.0):
+            raise ValueError("a dump node needs a positive delay")
+        dump = dump_conductance_s > 0.0
+        voltages = 3 + slow + dump
         size = voltages + 1 if lag else voltages
         matrix = np.zeros((size, size))
         matrix[:3, :3] = [
@@ -59,6 +65,12 @@ class ExactFilter:
         if slow:
             matrix[3, 2] = 1.0 / slow_tau_s
             matrix[3, 3] = -1.0 / slow_tau_s
+        if dump:
+            node = 3 + slow
+            matrix[1, 1] -= dump_conductance_s / c2_f
+            matrix[1, node] = dump_conductance_s / c2_f
+            matrix[node, 1] = 1.0 / dump_delay_s
+            matrix[node, node] = -1.0 / dump_delay_s
         drive = np.zeros(size)
         drive[1] = 1.0 / c2_f
         if lag:
@@ -79,6 +91,8 @@ class ExactFilter:
         inverse = np.linalg.inv(vectors)
         self.size = size
         self.voltage_states = voltages
+        self.slow = slow
+        self.dump = dump
         self.vectors = vectors
         self.inverse = inverse
         self.eigenvalues = [float(value) for value in eigenvalues]
@@ -90,20 +104,22 @@ class ExactFilter:
 
     # ---- conversions ---------------------------------------------------------
     def modal(self, capacitor_voltages):
-        """Modes from the voltages on C1, C2 and C3, and x when there is one.
+        """Modes from the voltages on C1, C2 and C3, then x and r when there
+        are any. Given the three capacitors alone, x starts at vctrl and r at
+        the C2 node.
 
         The pumps' slow current, when there is one, is given last or starts at
         rest.
         """
         voltages = list(capacitor_voltages)
-        if len(voltages) == 3 and self.voltage_states == 4:
-            voltages.append(voltages[2])
+        if len(voltages) == 3:
+            voltages += [voltages[2]] * self.slow + [voltages[1]] * self.dump
         if len(voltages) == self.voltage_states and self.size > self.voltage_states:
             voltages.append(0.0)
         return [float(value) for value in self.inverse @ np.asarray(voltages, dtype=float)]
 
     def voltages(self, modes):
-        """Voltages on C1, C2 and C3, x when there is one, and the pumps' slow current last."""
+        """Voltages on C1, C2 and C3, x and r when there are any, and the pumps' slow current last."""
         return [float(value) for value in self.vectors @ np.asarray(modes, dtype=float)]
 
     def shifted(self, modes, shift_v):

@@ -360,6 +360,30 @@ class DumpNodeTest(unittest.TestCase):
             with self.assertRaisesRegex(params.ParameterError, "must be an object"):
                 params.load(edited(folder, "readme_figures.json", garbled))
 
+    def test_exact_filter_ramp(self):
+        # A constant current ramps every node at i / (C1 + C2 + C3 + G d) once
+        # the filter and the dump node have settled, G d being the dump node's
+        # capacitance at low frequency; r trails the C2 node by the ramp times d.
+        c1, c2, c3, g, d = 200e-12, 3.5e-12, 1.8e-12, 0.25e-3, 20e-9
+        network = exact.ExactFilter(1600.0, c1, c2, 5000.0, c3, dump_conductance_s=g, dump_delay_s=d)
+        current = 1e-4
+        modes = network.advance(network.modal([0.0, 0.0, 0.0]), current, 20e-6)
+        later = network.advance(modes, current, 1e-6)
+        slope = (network.vctrl(later) - network.vctrl(modes)) / 1e-6
+        self.assertAlmostEqual(slope * (c1 + c2 + c3 + g * d) / current, 1.0, delta=1e-6)
+        voltages = network.voltages(later)
+        self.assertEqual(len(voltages), 4)
+        self.assertAlmostEqual((voltages[1] - voltages[3]) / (slope * d), 1.0, delta=1e-4)
+        plain = exact.ExactFilter(1600.0, c1, c2, 5000.0, c3)
+        self.assertEqual(len(plain.voltages(plain.modal([0.0, 0.0, 0.0]))), 3)
+        # r starts at the C2 node and moves with the others in a shift
+        start = network.voltages(network.modal([0.1, 0.2, 0.3]))
+        self.assertAlmostEqual(start[3], 0.2, delta=1e-12)
+        self.assertAlmostEqual(network.voltages(network.shifted(network.modal([0.1, 0.2, 0.3]), 0.05))[3], 0.25,
+                               delta=1e-12)
+        with self.assertRaisesRegex(ValueError, "needs a positive delay"):
+            exact.ExactFilter(1600.0, c1, c2, 5000.0, c3, dump_conductance_s=g, dump_delay_s=0.0)
+
     def test_loop_refuses_a_dump_without_delay(self):
         with self.assertRaisesRegex(ValueError, "needs a positive delay"):
             linear.Loop.from_parameters(self.parameters, 1.2e-3, 115e6, dump=(1e-12, 0.0))

@@ -204,6 +204,19 @@ class ResponseCommandTest(unittest.TestCase):
         self.assertEqual(status, 0, errors)
         self.assertNotEqual(plain, lagged)
 
+    def test_dump_node_used_when_present(self):
+        # The pumps' dump node adds capacitance at cp below 1 / (2 pi d), so
+        # the same step undershoots further (-24.0 against -17.6 ps).
+        status, errors, plain = self.run_command(case("response_gain.json"), "--span-s", "4e-7")
+        self.assertEqual(status, 0, errors)
+        status, errors, dumped = self.run_command(case("response_gain_dump.json"), "--span-s", "4e-7")
+        self.assertEqual(status, 0, errors)
+        self.assertNotEqual(plain, dumped)
+
+        def deepest(text):
+            return min(float(line.split(",")[1]) for line in text.split()[1:])
+        self.assertLess(deepest(dumped), deepest(plain))
+
     def test_pump_gain_other_code_fails(self):
         status, errors, text = self.run_command(case("response_gain.json"), "--code", "5")
         self.assertEqual(status, 1)
