@@ -274,8 +274,6 @@ if {$dump_error ne ""} {
 }
 dict for {code dump} $dumps {
     puts [format "dump_charge_c%02d_pf = %.4f" $code [expr {[dict get $dump charge_f] * 1e12}]]
-    puts [format "dump_charge_high_c%02d_pf = %.4f" $code [expr {[dict get $dump high_f] * 1e12}]]
-    puts [format "dump_charge_low_c%02d_pf = %.4f" $code [expr {[dict get $dump low_f] * 1e12}]]
 }
 if {$dump_error eq ""} {
     puts [format "dump_delay_ns = %.3f" [expr {[dict get $tracking delay_s] * 1e9}]]

@@ -1503,13 +1503,13 @@ namespace eval parameters {
     variable dump_span     300e-9
 }
 
-# dump_charge code scale vctrl ?capacitance? -> dict charge_f high_f low_f
+# dump_charge code scale vctrl ?capacitance? -> dict charge_f
 #
 # The pumps' charge per cycle per volt of vrep above cp: the pump-gain deck at
 # zero error, with the dump node driven by an ideal follower of the bias
 # cell's average of cp, offset by plus and then minus dump_offset. Each run's
-# charge is the mean over the last dump_average of dump_cycles cycles;
-# charge_f is the central difference, high_f and low_f the two one-sided ones.
+# charge is the mean over the last dump_average of dump_cycles cycles, and
+# charge_f is their difference over twice the offset.
 proc parameters::dump_charge {code scale vctrl {capacitance 1.6e-12}} {
     variable dump_offset
     variable dump_cycles
@@ -1517,7 +1517,7 @@ proc parameters::dump_charge {code scale vctrl {capacitance 1.6e-12}} {
     variable gain_period
     variable vdd
     set charges {}
-    foreach offset [list $dump_offset 0.0 [expr {-$dump_offset}]] {
+    foreach offset [list $dump_offset [expr {-$dump_offset}]] {
         set deck [pump_gain_deck $code $scale $vctrl $capacitance {0.0} $dump_cycles 0 $offset]
         set arm [dict get $deck arm]
         run [dict get $deck name] [join [dict get $deck lines] \n]
@@ -1533,10 +1533,10 @@ proc parameters::dump_charge {code scale vctrl {capacitance 1.6e-12}} {
     return [dump_sensitivity $charges $dump_offset]
 }
 
-# Charge per volt from the mean charges at +offset, zero and -offset.
+# Charge per volt from the mean charges at +offset and -offset.
 proc parameters::dump_sensitivity {charges offset} {
-    if {[llength $charges] != 3} {
-        error "parameters: [llength $charges] dump node charges, need three"
+    if {[llength $charges] != 2} {
+        error "parameters: [llength $charges] dump node charges, need two"
     }
     foreach value [concat $charges [list $offset]] {
         pumpmeasure::number $value "a dump node charge"
@@ -1544,13 +1544,12 @@ proc parameters::dump_sensitivity {charges offset} {
     if {$offset <= 0} {
         error "parameters: a dump node offset of [format %.3g $offset] V"
     }
-    lassign $charges high zero low
+    lassign $charges high low
     set central [expr {($high - $low) / (2.0 * $offset)}]
     if {$central <= 0} {
         error [format "parameters: the pumps' charge fell by %.4g C/V as the dump node rose" [expr {-$central}]]
     }
-    return [dict create charge_f $central high_f [expr {($high - $zero) / $offset}] \
-                low_f [expr {($zero - $low) / $offset}]]
+    return [dict create charge_f $central]
 }
 
 # dump_tracking scale vctrl -> dict delay_s settled_v

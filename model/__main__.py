@@ -86,13 +86,14 @@ def command_rows(arguments):
     say("kvco_mhz_per_v", kvco * 1e-6, "{:.3f}")
     say("loop_gain_ratio", icp * kvco / (ICP_NOMINAL_A * KVCO_NOMINAL))
 
-    # linear loop at each code's pump gain
+    # linear loop at each code's pump gain, with the pumps' dump node
     cases = {}
     for code, gain in sorted(parameters.pump_gain.items()):
         lag = parameters.pump_lag[code]
-        loop = linear.Loop.from_parameters(parameters, icp * gain, kvco, lag)
-        cases[code] = SimpleNamespace(code=code, gain=gain, lag=lag, loop=loop, figures=linear.figures(loop),
-                                      jitter=noise.jitter(loop, parameters))
+        dump = parameters.dump[code]
+        loop = linear.Loop.from_parameters(parameters, icp * gain, kvco, lag, dump)
+        cases[code] = SimpleNamespace(code=code, gain=gain, lag=lag, dump=dump, loop=loop,
+                                      figures=linear.figures(loop), jitter=noise.jitter(loop, parameters))
         say(f"pump_gain_c{code:02d}", gain)
         say(f"pump_fast_fraction_c{code:02d}", lag[0])
         say(f"pump_tau_c{code:02d}_ns", lag[1] * 1e9, "{:.2f}")
@@ -112,25 +113,15 @@ def command_rows(arguments):
     say("phase_margin_deg", margin.figures.phase_margin_deg, "{:.2f}")
     say("unity_gain_mhz", low.figures.unity_gain_hz * 1e-6)
 
-    # the same loops with the pumps' dump node, as figures beside the rows
-    dumped = {}
-    for code, case in cases.items():
-        charge, delay = parameters.dump[code]
-        if charge == 0.0:
-            continue
-        loop = linear.Loop.from_parameters(parameters, icp * case.gain, kvco, case.lag, (charge, delay))
-        dumped[code] = SimpleNamespace(code=code, figures=linear.figures(loop))
-        say(f"bandwidth_dump_c{code:02d}_mhz", dumped[code].figures.bandwidth_hz * 1e-6)
-        say(f"peaking_dump_c{code:02d}_db", dumped[code].figures.peaking_db)
-    if dumped:
-        print("note: the dump figures add the pumps' dump node at cp, admittance (S / T) s d / (1 + s d) "
-              "from the block runs' charge per volt S and delay d; the rows do not carry it yet")
-        low_dump = min(dumped.values(), key=lambda case: case.figures.bandwidth_hz)
-        peak_dump = max(dumped.values(), key=lambda case: case.figures.peaking_db)
-        margin_dump = min(dumped.values(), key=lambda case: case.figures.phase_margin_deg)
-        say("bandwidth_dump_mhz", low_dump.figures.bandwidth_hz * 1e-6)
-        say("peaking_dump_db", peak_dump.figures.peaking_db)
-        say("phase_margin_dump_deg", margin_dump.figures.phase_margin_deg, "{:.2f}")
+    # the same loops without the pumps' dump node, as figures beside the rows
+    if any(case.dump[0] > 0.0 for case in cases.values()):
+        print("note: the rows carry the pumps' dump node at cp, admittance (S / T) s d / (1 + s d) from the "
+              "block runs' charge per volt S and delay d; the figures without_dump leave it out")
+        bare = [SimpleNamespace(code=case.code, figures=linear.figures(
+            linear.Loop.from_parameters(parameters, icp * case.gain, kvco, case.lag))) for case in cases.values()]
+        say("bandwidth_without_dump_mhz", min(case.figures.bandwidth_hz for case in bare) * 1e-6)
+        say("peaking_without_dump_db", max(case.figures.peaking_db for case in bare))
+        say("phase_margin_without_dump_deg", min(case.figures.phase_margin_deg for case in bare), "{:.2f}")
 
     # jitter by source, an estimate from simulated device noise
     jitter = noisy.jitter
@@ -164,7 +155,7 @@ def command_rows(arguments):
     # every code settled, then the one-LSB steps, at each pump gain
     trials = []
     for case in cases.values():
-        settings = events.Settings.from_parameters(parameters, icp * case.gain, kvco, case.lag)
+        settings = events.Settings.from_parameters(parameters, icp * case.gain, kvco, case.lag, case.dump)
         settled = runs.settle_all(settings, lock_v)
         trials.append((case, settings, settled, runs.all_steps(settled)))
     case, settings, settled, steps = max(trials, key=lambda trial: runs.worst_residual(trial[3]).residual_s)

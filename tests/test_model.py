@@ -319,28 +319,28 @@ class DumpNodeTest(unittest.TestCase):
         self.assertLess(dumped.phase_margin_deg, plain.phase_margin_deg)
         self.assertGreater(dumped.peaking_db, plain.peaking_db)
 
-    def test_rows_print_dump_figures_and_keep_rows(self):
+    def test_rows_carry_the_dump_node(self):
         with tempfile.TemporaryDirectory() as folder:
             status, plain, errors = quiet(["rows", case("readme_figures.json")])
             self.assertEqual(status, 0, errors)
             status, dumped, errors = quiet(["rows", self.with_dump(folder)])
             self.assertEqual(status, 0, errors)
         plain, dumped = figures_of(plain), figures_of(dumped)
-        self.assertNotIn("peaking_dump_db", plain)
-        # the worse code for peaking is the one with the larger charge per volt
-        self.assertEqual(dumped["peaking_dump_db"], dumped["peaking_dump_c21_db"])
-        self.assertGreater(dumped["peaking_dump_c21_db"], dumped["peaking_dump_c05_db"])
-        self.assertGreater(dumped["peaking_dump_db"], dumped["peaking_db"])
-        drop = {key for key in dumped if "dump" in key} | {"cpu_seconds"}
-        self.assertEqual({key: value for key, value in dumped.items() if key not in drop},
-                         {key: value for key, value in plain.items() if key != "cpu_seconds"})
+        self.assertNotIn("peaking_without_dump_db", plain)
+        self.assertEqual(dumped["peaking_without_dump_db"], plain["peaking_db"])
+        self.assertEqual(dumped["bandwidth_without_dump_mhz"], plain["bandwidth_mhz"])
+        self.assertGreater(dumped["peaking_db"], plain["peaking_db"])
+        self.assertLess(dumped["phase_margin_deg"], plain["phase_margin_deg"])
+        self.assertNotEqual(dumped["step_residual_ps"], plain["step_residual_ps"])
 
     def test_worse_code_in_both_orders(self):
-        with tempfile.TemporaryDirectory() as folder:
-            status, output, errors = quiet(["rows", self.with_dump(folder, charges=(1.4e-12, 1.0e-12))])
-            self.assertEqual(status, 0, errors)
-        values = figures_of(output)
-        self.assertEqual(values["peaking_dump_db"], values["peaking_dump_c05_db"])
+        # the code with the larger charge per volt peaks higher, in either order
+        for charges, worse in (((1.0e-12, 1.4e-12), "c21"), ((1.4e-12, 1.0e-12), "c05")):
+            with self.subTest(charges=charges), tempfile.TemporaryDirectory() as folder:
+                status, output, errors = quiet(["rows", self.with_dump(folder, charges=charges)])
+                self.assertEqual(status, 0, errors)
+                values = figures_of(output)
+                self.assertEqual(values["peaking_db"], values[f"peaking_{worse}_db"])
 
     def test_bad_entries(self):
         for codes, charges, delay, message in (((5, 21), (1e-12, float("nan")), 2e-8, "not a finite number"),

@@ -906,16 +906,17 @@ test response-delay-outside {a step outside the record fails} -body {
     parameters::response_delay $times $values 500e-9 0.02
 } -returnCodes error -match glob -result {*outside the record*}
 
-test dump-sensitivity-known {10 fC more at +10 mV and 8 fC less at -10 mV: 0.9 pF, 1.0 and 0.8 each side} -body {
-    set result [parameters::dump_sensitivity {60e-15 50e-15 42e-15} 0.01]
-    lmap key {charge_f high_f low_f} {format %.3f [expr {[dict get $result $key] * 1e12}]}
-} -result {0.900 1.000 0.800}
+test dump-sensitivity-known {60 fC at +10 mV and 42 fC at -10 mV: 0.9 pF; 20 mV apart: 0.45 pF} -body {
+    list [format %.3f [expr {[dict get [parameters::dump_sensitivity {60e-15 42e-15} 0.01] charge_f] * 1e12}]] \
+        [format %.3f [expr {[dict get [parameters::dump_sensitivity {60e-15 42e-15} 0.02] charge_f] * 1e12}]]
+} -result {0.900 0.450}
 
 test dump-sensitivity-swapped {charges in the other order fail} -body {
-    parameters::dump_sensitivity {42e-15 50e-15 60e-15} 0.01
+    parameters::dump_sensitivity {42e-15 60e-15} 0.01
 } -returnCodes error -match glob -result {*charge fell*}
 
-test dump-sensitivity-garbled {a missing or garbled charge fails} -body {
-    list [catch {parameters::dump_sensitivity {60e-15 50e-15} 0.01} first] $first \
-        [catch {parameters::dump_sensitivity {60e-15 x 42e-15} 0.01} second] [string match {*not a number*} $second]
-} -result {1 {parameters: 2 dump node charges, need three} 1 1}
+test dump-sensitivity-garbled {a missing or garbled charge, or no offset, fails} -body {
+    list [catch {parameters::dump_sensitivity {60e-15} 0.01} first] $first \
+        [catch {parameters::dump_sensitivity {60e-15 x} 0.01} second] [string match {*not a number*} $second] \
+        [catch {parameters::dump_sensitivity {60e-15 42e-15} 0.0} third] $third
+} -result {1 {parameters: 1 dump node charges, need two} 1 1 1 {parameters: a dump node offset of 0 V}}
