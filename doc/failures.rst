@@ -1380,13 +1380,13 @@ its fix, block by block. A failure whose fix is still open says so.
    The model bench now measures both figures by block runs.
    parameters::dump_charge runs the pump-gain deck at zero error with the
    dump node driven by an ideal copy of the bias cell's cp average, offset
-   by +10, 0 and -10 mV, and takes the central difference of the mean charge
-   over cycles 10 to 19. parameters::dump_tracking steps cp by 20 mV on the
-   bias cell and pump with every pulse off and reads the mean delay of vrep
-   (the area method of parameters::response_delay). The model adds Y to cp
-   and prints the loop's figures with it beside the rows, which stay on the
-   settled gain alone (bench model at each corner on the working tree after
-   commit ba5b974, model, schematic with the pump extracted):
+   by +10 and -10 mV, and takes the difference of the mean charge over
+   cycles 10 to 19. parameters::dump_tracking steps cp by 20 mV on the bias
+   cell and pump with every pulse off and reads the mean delay of vrep (the
+   area method of parameters::response_delay). The model adds Y to cp. The
+   table gives the figures on the cells before the change below (bench model
+   at each corner on commit 09ce5a4, which also ran the 0 mV offset; model,
+   schematic with the pump extracted):
 
    ============================================  ==============  ==============  ==============
    Figure                                        tt              slow            fast
@@ -1406,10 +1406,56 @@ its fix, block by block. A failure whose fix is still open says so.
    the error moves cp at once by about the step's current through R, vrep
    follows d later, and meanwhile the pumps lose S times that difference, so
    the second and third cycles dip and the gain recovers over d. With the
-   dump node the model misses peaking at tt and slow, so the rows do not
-   carry it yet. The fix belongs in the pump and the bias cell (smaller S,
-   shorter d), with the filter's R3 the fallback, and every row rerun on the
-   corrected model (open).
+   dump node the model misses peaking at tt and slow.
+
+   The fix. S is set by the drawn pump's common nodes, so the change went
+   into d. The dump buffer now takes cp through its own 2.5 kOhm and 1 pF
+   (RCF and CCF, 2.5 ns) instead of the replica amplifier's 10 ns average,
+   which the replica keeps, and its tails carry four times their current
+   (40 uA each), which puts its unity gain near 75 MHz. On a 20 mV step of
+   cp the buffer then overshoots by 18, 9 and 24 percent at tt, slow and fast
+   (scratch runs of parameters::dump_tracking on the same buffer with the
+   shared average shortened instead, not kept). The faster dump node also
+   takes the pumps' settled gain from 0.91 to 0.93 up to 0.96 to 1.03, so the
+   loop gains bandwidth. The model with the dump node then needed more phase
+   at the held crossover, and the filter's R3 fell in two steps:
+
+   ==================================================  ==============  ==============  ==============
+   Attempt                                             tt              slow            fast
+   ==================================================  ==============  ==============  ==============
+   R3 at 0.7, C2 at 0.8: INL (LSB), pump bench         not run         0.295           0.289
+   R3 at 0.6, C2 held: INL (LSB), pump bench           not run         0.274           0.223
+   R3 at 0.6, C2 held: peaking (dB), model             1.08            1.44            1.11
+   R3 at 0.42, C2 held: peaking (dB), model            1.00            1.27            1.06
+   R3 at 0.42, C2 held: bandwidth (MHz), model         6.84            7.17            6.58
+   R3 at 0.42, C2 held: INL (LSB), spur (dBc), pump    not run         0.269, -56.6    0.220, -51.4
+   dump node S at code 21 (pF), d (ns), model bench    0.989, 5.36     1.428, 6.92     0.929, 3.96
+   settled pump gain at code 21, model bench           0.973           1.031           0.958
+   ==================================================  ==============  ==============  ==============
+
+   The first two rows come from bench pump at slow and fast on branches not
+   kept (R3 at 0.7 with C2 at 0.8, and R3 at 0.6), the third from bench model
+   at each corner on commit 63316b1, and the rest from bench model and bench
+   pump on the final cells before CI (signoff sim at each corner, model and
+   extracted pump, other cells schematic); the CI run in the README gives the
+   final rows.
+
+   With C2 at 0.8 of its value the INL at slow came within 0.005 LSB of the
+   0.3 LSB stretch row (branch not kept), so C2 stays 4.4 pF. With R3 at 0.6
+   the peaking at slow came within 0.06 dB of its limit (commit 63316b1,
+   bench model at each corner). R3 is now 0.42 of its old value (2.1 kOhm
+   at tt), and the third pole moves from about 18 to 43 MHz, which raises
+   the spur at fast from -57.5 to -51.4 dBc against its -40 dBc limit. The
+   model's rows now carry the dump node; without it the same loop would read
+   0.92, 0.86 and 1.02 dB of peaking.
+
+   On the intermediate cells (R3 at 0.7, C2 at 0.8, branch not kept) the lock
+   bench at slow, with its model comparison carrying the dump node, gave
+   model_agreement of 10.91 percent against 17.41 in the last CI run, and its
+   step fit read a gain of 0.94, a delay of 6.4 ns and 1.13 dB of peaking
+   against 0.83, 9.6 ns and 1.81 dB (signoff sim of bench lock at slow on
+   commit 8e79f31 of that branch, icp_scale 3). The lock runs at tt and fast
+   on those cells were stopped unfinished to free the machine.
 
 9. Crossings
 ============
