@@ -436,7 +436,7 @@ pump       176      drawn       sixteen cascoded 75 uA cells steered to two
 bias       127      1           beta multiplier, V/R pump reference, replica
                                 amplifier, dump buffer, cascode bias, cp average,
                                 eight-level preset ladder and buffer
-lpf        11       2           1.6 kOhm, 200 pF varactor C1, 4.4 pF, 5 kOhm
+lpf        11       2           1.6 kOhm, 200 pF varactor C1, 4.4 pF, 2.1 kOhm
 =========  =======  ==========  ==================================================
 
 The coil (spice/coil.spice) is a pi model of 2.0 nH with a Q of 8 at 2 GHz
@@ -739,29 +739,28 @@ peaking reaches 1.93, 1.77 and 1.47 dB at tt, slow and fast (doc/failures.rst
 
 The lag comes from the pumps' dump node (doc/failures.rst 8.6). The switches'
 common nodes carry a charge S (vrep - cp) into cp at each pulse, and vrep
-follows cp only after the mean delay d of the bias cell's cp average and
-buffer, which adds (S / T) s d / (1 + s d) to the cp node. The model bench
-measures S and d by block runs and prints the loop with them beside the rows;
-the rows do not carry them yet. The table gives those figures (model, from the
-schematics with the pump extracted, signoff sim of bench model at each corner
-on the working tree after commit ba5b974) and the peaking fitted to the
-transistor loop's step (lock bench, CI run on commit 6a1a8c5).
+follows cp only after the mean delay d of the dump buffer and its input,
+which adds (S / T) s d / (1 + s d) to the cp node. The model bench and the
+lock bench measure S and d by block runs, and the model's rows and the lock
+bench's comparison carry them. On the old cells (10 ns cp average at the
+buffer's input, R3 of 5 kOhm) the model with the dump node put peaking at
+1.67, 2.13 and 1.45 dB at tt, slow and fast, against 1.38, 1.81 and 1.32 dB
+fitted to the transistor loop's step (signoff sim of bench model on commit
+09ce5a4; lock bench in the CI run on commit 6a1a8c5). The dump buffer now
+takes cp through its own 2.5 ns input with four times its tail current, and
+R3 is 2.1 kOhm. The table gives the figures on the final cells (CI run named
+in the README; model, from the schematics with the pump extracted).
 
 =====================================================  ==============  ==============  ==============
 Figure                                                 tt              slow            fast
 =====================================================  ==============  ==============  ==============
-dump node charge per volt S, codes 5 and 21 (pF)       0.998, 0.993    1.488, 1.459    0.960, 0.940
-mean delay of vrep behind cp d (ns)                    17.65           22.62           13.10
-peaking with the dump node (dB), model                 1.67            2.13            1.45
-bandwidth with the dump node (MHz), model              6.11            5.43            6.32
-peaking without it, the row (dB), model                1.15            1.10            1.20
-peaking fitted to the transistor step (dB)             1.38            1.81            1.32
+dump node charge per volt S at code 21 (pF)            CI_S
+mean delay of vrep behind cp d (ns)                    CI_D
+peaking with the dump node, the row (dB), model        CI_PK
+peaking without it (dB), model                         CI_PK0
+bandwidth with the dump node, the row (MHz), model     CI_BW
+peaking fitted to the transistor step (dB), lock       CI_FIT
 =====================================================  ==============  ==============  ==============
-
-With the dump node the model misses the 1.5 dB peaking limit at tt and slow.
-The peaking fitted to the transistor loop lies between the two models, and
-over 1.5 dB at slow. The peaking row, met on the model without the dump node,
-is therefore not yet shown on the transistor loop at slow.
 
 .. image:: phase-noise-tt.png
 
@@ -877,11 +876,15 @@ switches of a pair are both on at every transition (PMOS gates cross at
 the middle of the array, and the bias cell's replica amplifier sets the sink
 gate ibn so that the replica's midpoint equals cp. The dump buffer holds vrep
 within 7 mV of cp over the lock window while it carries 1.2 mA (schematic, a
-DC deck at tt and slow that is not kept in the repository). The cascode gates
+DC deck at tt and slow that is not kept in the repository, on the buffer
+before its tails were raised; not rerun). The cascode gates
 vcasp and vcasn come from the bias cell and place each source about 0.1 V
-above saturation. The replica and dump amplifiers take cp through a 10 kOhm,
-1 pF average (10 ns), which takes the 250 MHz ripple down 16 times and
-follows cp within the loop's response (doc/failures.rst 5.14 and 5.16).
+above saturation. The replica amplifier takes cp through a 10 kOhm, 1 pF
+average (10 ns), which takes the 250 MHz ripple down 16 times and follows cp
+within the loop's response (doc/failures.rst 5.14 and 5.16). The dump buffer
+takes cp through its own 2.5 kOhm and 1 pF (2.5 ns) and has 40 uA tails, so
+that vrep follows cp within a few nanoseconds: the switches' common nodes
+carry their charge between cp and vrep at every pulse (doc/failures.rst 8.6).
 
 10.1 Layout
 -----------

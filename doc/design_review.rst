@@ -428,14 +428,18 @@ says open where the fix is not complete.
        1.77 and 1.47 dB at tt, slow and fast. The lock bench prints a fit of
        its own step, which judges no row. The settling comes from the pumps'
        dump node: the switches' common nodes take S (cp - vrep) a cycle
-       from cp and vrep follows cp after a mean delay d. The model bench
-       measures S (0.94 to 1.49 pF) and d (13 to 23 ns) by block runs and
-       prints the loop with them, peaking 1.67, 2.13 and 1.45 dB, against
-       step fits of 1.38, 1.81 and 1.32 dB; the rows do not carry it yet.
-     - open: model bench pump_gain and dump figures; lock bench fit figures;
+       from cp and vrep follows cp after a mean delay d. The model bench and
+       the lock bench measure S and d by block runs, and the model's rows
+       and the lock bench's comparison carry them. On the old cells (d 13 to
+       23 ns) the model gave 1.67, 2.13 and 1.45 dB of peaking against step
+       fits of 1.38, 1.81 and 1.32 dB. The dump buffer now takes cp through
+       2.5 ns with four times its tail current (d 4 to 7 ns) and R3 is 0.42
+       of its old value, so the rows meet peaking with the dump node carried.
+     - model bench pump_gain and dump figures; lock bench dump and fit figures;
        ``make reversed-step``; tests/test_fit.py, tests/test_reversed_step.py,
-       DumpNodeTest in tests/test_model.py, dump tests in
-       tests/test_parameters.tcl; doc/failures.rst 8.4, 8.6 and 6.27
+       DumpNodeTest in tests/test_model.py, the dump test in
+       tests/test_response.py, dump tests in tests/test_parameters.tcl;
+       doc/failures.rst 8.4, 8.6 and 6.27
    * - W3
      - The pushing figure that motivated a quiet varactor ladder came from
        runs started off the tank's common mode.
@@ -492,7 +496,9 @@ says open where the fix is not complete.
        in this loop.
      - medium
      - The rule reads R3 down, and C2 down or held.
-     - worked when the pumps' settling is carried (doc/failures.rst 8.4)
+     - R3 went to 0.6 and then 0.42 of its old value with C2 held; C2 at 0.8
+       bowed the INL at slow to 0.295 LSB against the 0.3 stretch row
+       (doc/failures.rst 8.6)
    * - W11
      - The rule chooses the scale at slow by one or two counts.
      - medium

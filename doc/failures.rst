@@ -1033,6 +1033,18 @@ its fix, block by block. A failure whose fix is still open says so.
    to the rule's scale once the model carries that settling and the loop
    meets the peaking row with it.
 
+   The model now carries the pumps' dump node, the source of that settling,
+   and the loop meets peaking with it (8.6). On those cells ``make
+   lock-scale CORNER=slow SCALE=5`` (commit 43a2a36, extracted pump, other
+   cells schematic) gave model_agreement of 11.57 percent against 20.00
+   before, hold wander of 1.92 ps, a position of 0.092 LSB and 16.86 mW, with
+   the rule's scale 5 and margins of 0.46 and 1.55 counts. Its step fit read
+   a gain of 0.93, a delay of 6.8 ns and 1.63 dB of peaking (1.14 to 2.22
+   over the fits within 20 percent of the best), where the model's row reads
+   1.27 dB. This result came after the CI run of that commit had started, so
+   CI's closed run is still at the reset scale 3; moving it to the rule's
+   scale is the next change (open).
+
 7. Logic
 ========
 
