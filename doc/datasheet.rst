@@ -135,12 +135,12 @@ The table below gives every row of the specification and the project's own
 rows at the three locked corners (tt: typical at 1.8 V and 27 C, slow: ss at
 1.71 V and 125 C with high R and C, fast: ff at 1.89 V and -40 C with low R
 and C). Every
-figure comes from the CI run of `.ci/run` on a clean clone of commit 6a1a8c5
+figure comes from the CI run of `.ci/run` on a clean clone of commit 43a2a36
 with an empty HOME. The pump is simulated from its drawn layout (Magic's
 extraction, capacitance only) and every other circuit from its schematic. The
 model rows come from the phase-domain model with every parameter measured by
 block runs at the same corner, the oscillator's tuning in its fast and slow
-parts included, and its jitter is an estimate from simulated device noise.
+parts and the pumps' dump node included, and its jitter is an estimate from simulated device noise.
 The lock figures come from a noiseless transient, so they are
 settling and ripple, not random jitter.
 
@@ -174,33 +174,33 @@ settling and ripple, not random jitter.
      - schematic, vco
    * - bandwidth_low, bandwidth_high: closed-loop bandwidth (MHz)
      - 5 to 12
-     - 6.92
-     - 7.10
-     - 6.72
+     - 6.84
+     - 7.17
+     - 6.58
      - model, model
    * - peaking: closed-loop peaking (dB)
      - at most 1.5
-     - 1.15
-     - 1.10
-     - 1.20
+     - 1.00
+     - 1.27
+     - 1.06
      - model, model
    * - jitter: 10 kHz to 100 MHz, estimate (ps rms)
      - at most 1.5
-     - 0.48
-     - 0.59
-     - 0.51
+     - 0.46
+     - 0.53
+     - 0.49
      - model, model
    * - jitter_stretch (stretch row)
      - at most 1.0
-     - 0.48
-     - 0.59
-     - 0.51
+     - 0.46
+     - 0.53
+     - 0.49
      - model, model
    * - step_settling: error 0.5 us after a one-LSB step, worst step (ps)
      - at most 12
-     - 6.12
-     - 6.13
-     - 5.40
+     - 5.94
+     - 5.30
+     - 5.34
      - model, model
    * - step_slips: cycle slips over the steps
      - 0
@@ -210,27 +210,27 @@ settling and ripple, not random jitter.
      - model, model
    * - reference_spur: 250 MHz spur, worst code (dBc)
      - at most -40
-     - -59.38
-     - -62.97
-     - -57.49
+     - -53.09
+     - -56.58
+     - -51.36
      - extracted pump, pump
    * - rotation_inl: end-point INL over 32 codes, worst window end (LSB)
      - at most 0.6
-     - 0.195
-     - 0.265
-     - 0.244
+     - 0.187
+     - 0.269
+     - 0.220
      - extracted pump, pump
    * - rotation_inl_mismatch: ten mismatch samples at tt (LSB)
      - at most 0.6
-     - 0.134 to 0.255
+     - 0.134 to 0.248
      -
      -
      - extracted pump, pump
    * - rotation_inl_stretch (stretch row, LSB)
      - at most 0.3
-     - 0.195
-     - 0.265
-     - 0.244
+     - 0.187
+     - 0.269
+     - 0.220
      - extracted pump, pump
    * - pump_window (signoff/pump.toml): UP and DN change over cp 0.65 to 1.05 V (percent)
      - at most 2.5
@@ -240,27 +240,33 @@ settling and ripple, not random jitter.
      - extracted pump, pump_alone
    * - lock_typical, lock_corners: reference-to-Phi0 offset, last 100 ns, peak to peak (ps)
      - at most 12
-     - 1.38
-     - 3.63
-     - 4.14
+     - 2.92
+     - 1.01
+     - 4.93
      - extracted pump, lock
    * - lock_position_typical, lock_position_corners: reference place against code 21 (LSB)
      - at most 0.6
-     - 0.010
-     - 0.114
      - 0.009
+     - 0.073
+     - 0.005
      - extracted pump, lock
    * - power: supply power in lock (mW)
      - at most 36
-     - 19.0
+     - 19.1
      -
      -
      - extracted pump, lock
    * - model_agreement: model against transistors after a one-LSB phase step in lock (percent of the step)
      - at most 20
-     - 10.83
-     - 17.41
-     - 9.30
+     - 9.03
+     - 9.83
+     - 7.76
+     - extracted pump and model, lock
+   * - lock_agreement_project: the same figure held to 10 percent (project row)
+     - at most 10
+     - 9.03
+     - 9.83
+     - 7.76
      - extracted pump and model, lock
    * - logic_bench, logic_scenarios: failed self-checks, scenarios on the three corners' plants
      - 0, at least 5
@@ -748,18 +754,21 @@ buffer's input, R3 of 5 kOhm) the model with the dump node put peaking at
 fitted to the transistor loop's step (signoff sim of bench model on commit
 09ce5a4; lock bench in the CI run on commit 6a1a8c5). The dump buffer now
 takes cp through its own 2.5 ns input with four times its tail current, and
-R3 is 2.1 kOhm. The table gives the figures on the final cells (CI run named
-in the README; model, from the schematics with the pump extracted).
+R3 is 2.1 kOhm. The table gives the figures on the final cells (CI run on
+commit 43a2a36; model, from the schematics with the pump extracted, and the
+lock bench's step fit on the same run). The model and the transistor loop now
+agree within 0.12 dB of peaking, and model_agreement reads 9.03, 9.83 and
+7.76 percent.
 
 =====================================================  ==============  ==============  ==============
 Figure                                                 tt              slow            fast
 =====================================================  ==============  ==============  ==============
-dump node charge per volt S at code 21 (pF)            CI_S
-mean delay of vrep behind cp d (ns)                    CI_D
-peaking with the dump node, the row (dB), model        CI_PK
-peaking without it (dB), model                         CI_PK0
-bandwidth with the dump node, the row (MHz), model     CI_BW
-peaking fitted to the transistor step (dB), lock       CI_FIT
+dump node charge per volt S at code 21 (pF)            0.989           1.428           0.929
+mean delay of vrep behind cp d (ns)                    5.36            6.92            3.96
+peaking with the dump node, the row (dB), model        1.00            1.27            1.06
+peaking without it (dB), model                         0.92            0.86            1.02
+bandwidth with the dump node, the row (MHz), model     6.84            7.17            6.58
+peaking fitted to the transistor step (dB), lock       1.01            1.15            1.06
 =====================================================  ==============  ==============  ==============
 
 .. image:: phase-noise-tt.png
