@@ -87,7 +87,7 @@ Each div4 output flop drives a two-stage buffer whose last stage is refbuf's out
 | phase margin (deg), unity gain (MHz) | 58.2, 4.08 | 53.2, 4.28 | 61.4, 4.06 |
 | jitter of oscillator and pumps, estimate (ps rms) | 0.11, 0.44 | 0.26, 0.46 | 0.32, 0.37 |
 
-The CPU minutes of each bench in that run are listed below. CI took 53 minutes of wall time and 237 CPU minutes on 8 cores, with SIGNOFF PASS for the drawn pump. Every row of the minrot configuration was met and every fault turned its check from pass to fail; the run ended in SIGNOFF FAIL for one reason only, that the project row lock_agreement_project still stood in `signoff/pending` although it was met, and signoff asks for a met row to leave that file. Commit c0ed515 removes it, and its CI run is given below the table. The longest run is the lock bench at fast (29.9 CPU minutes), within the 50 a corner of architecture section 9. A 2-core machine would need about 120 minutes for the same run; no 2-core run has been made.
+The CPU minutes of each bench in that run are listed below. CI took 53 minutes of wall time and 237 CPU minutes on 8 cores, with SIGNOFF PASS for the drawn pump. Every row of the minrot configuration was met and every fault turned its check from pass to fail; the run ended in SIGNOFF FAIL for one reason only, that the project row lock_agreement_project still stood in `signoff/pending` although it was met, and signoff asks for a met row to leave that file. Commit c0ed515 removes it. CI on a clean clone of c0ed515 with an empty HOME then took 50 minutes of wall time and 222 CPU minutes on 8 cores and ended green: SIGNOFF PASS for minrot (every row met, the four faults caught) and SIGNOFF PASS for the drawn pump. Only SIGNOFF PASS is signed off. The longest run is the lock bench at fast (29.9 CPU minutes), within the 50 a corner of architecture section 9. A 2-core machine would need about 120 minutes for the same run; no 2-core run has been made.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
