@@ -401,9 +401,10 @@ set rule [calibration_rule $band $frequency_search $open_runs]
 set rule_scale [dict get $rule icp_scale]
 
 # The closed run stays at the reset scale unless --icp-scale names one. At
-# slow the rule gives 5, where the transistor loop rings more than the model
-# and model_agreement reads 20.00 percent, 24.96 with the step reversed
-# (doc/failures.rst 6.27), so make lock-scale runs the rule's scale apart.
+# slow the rule gives 5. Before the dump node's fix model_agreement read
+# 20.00 percent there, 24.96 with the step reversed (doc/failures.rst 6.27);
+# on the present cells make lock-scale reads 11.57 (6.29), and the closed run
+# moves to the rule's scale next.
 if {$icp_scale eq ""} {
     set icp_scale $search_scale
 }

@@ -183,8 +183,9 @@ if {[catch {
 } message]} {
     fail $message
 }
-# The dump node's figures are printed beside the rows and not carried in
-# them (failure 8.6), so a dump run that fails is reported, not fatal.
+# A dump run that fails is reported on stderr and the model then runs
+# without the dump node. The rows now carry it (failure 8.6), so such a run
+# should stop the bench; that change waits for a check of the faults' runs.
 set dump_error ""
 if {[catch {
     foreach code $gain_codes {
