@@ -45,8 +45,9 @@ set band_guess    {tt 4 slow 6 fast 1}
 
 # Direction of the one-LSB reference step at each corner. Where both
 # directions of the reversed-step runs meet the agreement row, the worse one
-# is kept here.
-set step_direction {tt 1 slow 1 fast 1}
+# is kept here: the earlier step at tt and slow, the later at fast, on the
+# cells of doc/failures.rst 8.7 (6.30).
+set step_direction {tt -1 slow -1 fast 1}
 
 # ---- options -------------------------------------------------------------------
 set behavioural 0
@@ -400,13 +401,10 @@ foreach preset [list $preset_low $preset_high] {
 set rule [calibration_rule $band $frequency_search $open_runs]
 set rule_scale [dict get $rule icp_scale]
 
-# The closed run stays at the reset scale unless --icp-scale names one. At
-# slow the rule gives 5. Before the dump node's fix model_agreement read
-# 20.00 percent there, 24.96 with the step reversed (doc/failures.rst 6.27);
-# on the present cells make lock-scale reads 11.57 (6.29), and the closed run
-# moves to the rule's scale next.
+# The closed run takes the rule's scale unless --icp-scale names another, as
+# the product's calibration leaves it (doc/failures.rst 6.29).
 if {$icp_scale eq ""} {
-    set icp_scale $search_scale
+    set icp_scale $rule_scale
 }
 say [format "lock: presets %d and %d, icp_scale %d by the rule, %d in the closed run" \
          $preset_low $preset_high $rule_scale $icp_scale]
@@ -555,6 +553,11 @@ if {!$behavioural} {
                        $code [dict get $gain gain] [dict get $gain gain_first] $icp_scale $vstart]
     puts $channel [format {  "dump": {"code": [%d], "charge_f": [%.6e], "delay_s": %.6e},} \
                        $code [dict get $dump charge_f] [dict get $tracking delay_s]]
+    set load [dict get $tracking cp_load]
+    puts $channel [format {  "cp_load": {"capacitance_f": %.6e, "load_f": [%s], "tau_s": [%s]},} \
+                       [dict get $load capacitance_f] \
+                       [join [lmap value [dict get $load load_f] {format %.6e $value}] {, }] \
+                       [join [lmap value [dict get $load tau_s] {format %.6e $value}] {, }]]
     puts $channel [format {  "filter": {"r_ohm": %.6e, "c1_f": %.6e, "c2_f": %.6e, "r3_ohm": %.6e, "c3_f": %.6e}} \
                        {*}[lmap key {r_ohm c1_f c2_f r3_ohm c3_f} {dict get $filter $key}]]
     puts $channel "\}"
@@ -651,6 +654,8 @@ if {!$behavioural} {
     report pump_gain_first %.4f [dict get $gain gain_first]
     report dump_charge_pf %.4f [expr {[dict get $dump charge_f] * 1e12}]
     report dump_delay_ns %.3f [expr {[dict get $tracking delay_s] * 1e9}]
+    report cp_node_pf %.4f [expr {[dict get $load capacitance_f] * 1e12}]
+    report cp_load_pf %.4f [expr {[tcl::mathop::+ {*}[dict get $load load_f]] * 1e12}]
     report loop_gain_ratio %.4f [expr {$icp * $slope / ($nominal_icp * $nominal_slope)}]
     dict for {name value} [parameters::figures $fit_output] {
         report $name %s $value

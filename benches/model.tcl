@@ -183,18 +183,15 @@ if {[catch {
 } message]} {
     fail $message
 }
-# A dump run that fails is reported on stderr and the model then runs
-# without the dump node. The rows now carry it (failure 8.6), so such a run
-# should stop the bench; that change waits for a check of the faults' runs.
-set dump_error ""
+# The rows carry the dump node and the loads on cp (failures 8.6 and 8.7),
+# so a run of either that fails stops the bench.
 if {[catch {
     foreach code $gain_codes {
         dict set dumps $code [parameters::dump_charge $code $gain_scale $lock_vctrl $cvctrl]
     }
     set tracking [parameters::dump_tracking $gain_scale $lock_vctrl]
 } message]} {
-    set dump_error $message
-    set dumps {}
+    fail $message
 }
 # The two-part fit is printed but not yet written as fast_fraction and tau_s,
 # because with it the model's peaking at tt exceeds its limit (failure 8.4).
@@ -202,11 +199,13 @@ set gain_line [format {  "pump_gain": {"code": [%s], "gain": %s, "gain_first": %
                    [join $gain_codes {, }] [numbers [lmap code $gain_codes {dict get $gains $code gain}]] \
                    [numbers [lmap code $gain_codes {dict get $gains $code gain_first}]] $gain_scale [number $lock_vctrl]]
 set added [list $gain_line]
-if {$dump_error eq ""} {
-    lappend added [format {  "dump": {"code": [%s], "charge_f": %s, "delay_s": %s},} \
-                       [join $gain_codes {, }] [numbers [lmap code $gain_codes {dict get $dumps $code charge_f}]] \
-                       [number [dict get $tracking delay_s]]]
-}
+lappend added [format {  "dump": {"code": [%s], "charge_f": %s, "delay_s": %s},} \
+                   [join $gain_codes {, }] [numbers [lmap code $gain_codes {dict get $dumps $code charge_f}]] \
+                   [number [dict get $tracking delay_s]]]
+set load [dict get $tracking cp_load]
+lappend added [format {  "cp_load": {"capacitance_f": %s, "load_f": %s, "tau_s": %s},} \
+                   [number [dict get $load capacitance_f]] [numbers [dict get $load load_f]] \
+                   [numbers [dict get $load tau_s]]]
 write_lines $parameter_file [linsert $lines [lsearch -glob $lines {  "pfd_min_pulse_s"*}] {*}$added]
 
 # ---- model -----------------------------------------------------------------------------
@@ -270,14 +269,16 @@ dict for {code gain} $gains {
         incr cycle
     }
 }
-if {$dump_error ne ""} {
-    puts stderr "model.tcl: no dump node figures: $dump_error"
-}
 dict for {code dump} $dumps {
     puts [format "dump_charge_c%02d_pf = %.4f" $code [expr {[dict get $dump charge_f] * 1e12}]]
 }
-if {$dump_error eq ""} {
-    puts [format "dump_delay_ns = %.3f" [expr {[dict get $tracking delay_s] * 1e9}]]
+puts [format "dump_delay_ns = %.3f" [expr {[dict get $tracking delay_s] * 1e9}]]
+puts [format "cp_node_pf = %.4f" [expr {[dict get $load capacitance_f] * 1e12}]]
+set index 0
+foreach value [dict get $load load_f] tau [dict get $load tau_s] {
+    incr index
+    puts [format "cp_load%d_pf = %.4f" $index [expr {$value * 1e12}]]
+    puts [format "cp_load%d_tau_ns = %.3f" $index [expr {$tau * 1e9}]]
 }
 puts [format "pfd_min_pulse_ps = %.1f" [expr {[dict get $pfd min_pulse_s] * 1e12}]]
 puts [format "pfdc_release_ns = %.3f" [expr {[dict get $pfdc release_s] * 1e9}]]

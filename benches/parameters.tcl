@@ -1569,12 +1569,187 @@ proc parameters::dump_tracking {scale vctrl} {
     set high [expr {$vctrl + $dump_step_v}]
     lset lines $index [format "vcp      cp       0        pwl(0 %.6f %.6e %.6f %.6e %.6f)" \
                            $vctrl $dump_settle $vctrl [expr {$dump_settle + 10e-12}] $high]
-    lappend lines ".control" "save v(cp) v(vrep)"
+    lappend lines ".control" "save v(cp) v(vrep) i(vcp)"
     lappend lines [format "tran 20p %.6e 0 100p" [expr {$dump_settle + $dump_span}]]
-    lappend lines "wrdata dump_tracking_s$scale.dat v(cp) v(vrep)" "quit" ".endc"
+    lappend lines "wrdata dump_tracking_s$scale.dat v(cp) v(vrep) i(vcp)" "quit" ".endc"
     run dump_tracking_s$scale [join $lines \n]
-    set table [table dump_tracking_s$scale {cp vrep}]
-    return [response_delay [dict get $table time] [dict get $table vrep] $dump_settle $dump_step_v]
+    set table [table dump_tracking_s$scale {cp vrep current}]
+    set result [response_delay [dict get $table time] [dict get $table vrep] $dump_settle $dump_step_v]
+    dict set result cp_load [cp_load [dict get $table time] [dict get $table current] $dump_settle $dump_step_v]
+    return $result
+}
+
+# ---- loads on cp -------------------------------------------------------------------------
+# The bias cell takes cp into two averaging networks, the replica's and the
+# dump buffer's, each a capacitor behind a resistor, beside the node's own
+# capacitance. The same step of cp that dump_tracking makes, with the pulses
+# off, draws their charge: C0 at once and each load's C through its time
+# constant. The model carries them beside C2.
+namespace eval parameters {
+    variable load_before  20e-9
+    variable load_grid    0.2e-9
+    variable load_span    150e-9
+    variable load_taus    30
+    variable load_tau_low 0.3e-9
+    variable load_tau_high 60e-9
+    variable load_rms     0.02
+}
+
+# cp_load times currents t0 step -> dict capacitance_f load_f tau_s rms_f
+#
+# times and currents are the cp source's record (ngspice's sign: current into
+# the source's positive terminal), the step of step volts at t0. The charge
+# per volt after the step, Q(t), is fitted by C0 + C1 (1 - e^-t/tau1) + C2
+# (1 - e^-t/tau2) over a grid of time-constant pairs, with every capacitance
+# at least zero. A load of zero is left out. The record must have settled: Q
+# may move by at most a fiftieth of its value over the record's last tenth.
+proc parameters::cp_load {times currents t0 step} {
+    variable load_before
+    variable load_grid
+    variable load_span
+    variable load_taus
+    variable load_tau_low
+    variable load_tau_high
+    variable load_rms
+    if {[llength $times] != [llength $currents] || [llength $times] < 20} {
+        error "parameters: a cp load record of [llength $times] times and [llength $currents] currents"
+    }
+    foreach value [concat $times $currents [list $t0 $step]] {
+        pumpmeasure::number $value "a cp load point"
+    }
+    if {$step == 0} {
+        error "parameters: a cp load step of zero"
+    }
+    set end [lindex $times end]
+    if {$t0 - $load_before < [lindex $times 0] || $t0 + $load_span > $end} {
+        error [format "parameters: a cp load step at %.4g s leaves less than %.4g s before it or %.4g s after it" \
+                   $t0 $load_before $load_span]
+    }
+    # current before the step, the sources' quiescent draw
+    set sum 0.0
+    set count 0
+    foreach time $times current $currents {
+        if {$time >= $t0 - $load_before && $time < $t0} {
+            set sum [expr {$sum + $current}]
+            incr count
+        }
+    }
+    if {$count < 2} {
+        error "parameters: $count points before the cp load step"
+    }
+    set base [expr {$sum / $count}]
+
+    # charge per volt drawn since the step
+    set charge_times {0.0}
+    set charges {0.0}
+    set total 0.0
+    set last_time ""
+    foreach time $times current $currents {
+        if {$time < $t0} { continue }
+        set drawn [expr {-($current - $base) / $step}]
+        if {$last_time ne ""} {
+            set total [expr {$total + 0.5 * ($drawn + $last_drawn) * ($time - $last_time)}]
+            lappend charge_times [expr {$time - $t0}]
+            lappend charges $total
+        }
+        set last_time $time
+        set last_drawn $drawn
+    }
+    if {$total <= 0} {
+        error [format "parameters: the cp step drew %.4g F, not a positive capacitance" $total]
+    }
+    set tail [interpolate $charge_times $charges [expr {0.9 * ($end - $t0)}]]
+    if {abs($total - $tail) > 0.02 * $total} {
+        error [format "parameters: the cp load still charged by %.3g of its %.4g F over the record's last tenth" \
+                   [expr {($total - $tail) / $total}] $total]
+    }
+
+    # on a uniform grid, against every pair of time constants
+    set grid {}
+    set values {}
+    for {set time $load_grid} {$time <= $load_span} {set time [expr {$time + $load_grid}]} {
+        lappend grid $time
+        lappend values [interpolate $charge_times $charges $time]
+    }
+    set ratio [expr {pow($load_tau_high / $load_tau_low, 1.0 / ($load_taus - 1))}]
+    set taus {}
+    for {set index 0} {$index < $load_taus} {incr index} {
+        lappend taus [expr {$load_tau_low * pow($ratio, $index)}]
+    }
+    set best ""
+    foreach first $taus {
+        foreach second $taus {
+            if {$second <= $first} { continue }
+            set best [load_better $best [load_pair $grid $values $first $second]]
+        }
+    }
+    if {$best eq ""} {
+        error "parameters: no pair of time constants fits the cp load with capacitances of zero or more"
+    }
+    # then an eighth of a grid step about the best pair
+    lassign $best - - - coarse_first - coarse_second
+    set fine [expr {pow($ratio, 0.125)}]
+    for {set i -8} {$i <= 8} {incr i} {
+        for {set j -8} {$j <= 8} {incr j} {
+            set first [expr {$coarse_first * pow($fine, $i)}]
+            set second [expr {$coarse_second * pow($fine, $j)}]
+            if {$second <= $first} { continue }
+            set best [load_better $best [load_pair $grid $values $first $second]]
+        }
+    }
+    lassign $best rms c0 c1 tau1 c2 tau2
+    if {$rms > $load_rms * $total} {
+        error [format "parameters: the cp load fit leaves %.4g F rms of %.4g F, more than %.0f percent" \
+                   $rms $total [expr {$load_rms * 100}]]
+    }
+    set loads {}
+    set load_taus_out {}
+    foreach load [list $c1 $c2] tau [list $tau1 $tau2] {
+        if {$load > 0} {
+            lappend loads $load
+            lappend load_taus_out $tau
+        }
+    }
+    if {![llength $loads]} {
+        error "parameters: the cp load fit holds no load behind a resistance"
+    }
+    return [dict create capacitance_f $c0 load_f $loads tau_s $load_taus_out rms_f $rms]
+}
+
+# Least-squares C0, C1, C2 of C0 + C1 (1 - e^-t/tau1) + C2 (1 - e^-t/tau2)
+# against values on grid: {rms c0 c1 tau1 c2 tau2}, or {} where a capacitance
+# would be negative or the system is singular.
+proc parameters::load_pair {grid values tau1 tau2} {
+    set a [lmap time $grid {expr {1.0 - exp(-$time / $tau1)}}]
+    set b [lmap time $grid {expr {1.0 - exp(-$time / $tau2)}}]
+    lassign {0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0} sa sb saa sab sbb sq saq sbq
+    foreach x $a y $b q $values {
+        set sa [expr {$sa + $x}]
+        set sb [expr {$sb + $y}]
+        set saa [expr {$saa + $x * $x}]
+        set sab [expr {$sab + $x * $y}]
+        set sbb [expr {$sbb + $y * $y}]
+        set sq [expr {$sq + $q}]
+        set saq [expr {$saq + $x * $q}]
+        set sbq [expr {$sbq + $y * $q}]
+    }
+    set points [llength $grid]
+    set solution [solve3 [list [list $points $sa $sb] [list $sa $saa $sab] [list $sb $sab $sbb]] \
+                      [list $sq $saq $sbq]]
+    if {$solution eq ""} { return {} }
+    lassign $solution c0 c1 c2
+    if {$c0 < 0 || $c1 < 0 || $c2 < 0} { return {} }
+    set error 0.0
+    foreach x $a y $b q $values {
+        set error [expr {$error + ($c0 + $c1 * $x + $c2 * $y - $q) ** 2}]
+    }
+    return [list [expr {sqrt($error / $points)}] $c0 $c1 $tau1 $c2 $tau2]
+}
+
+proc parameters::load_better {best candidate} {
+    if {$candidate eq ""} { return $best }
+    if {$best eq "" || [lindex $candidate 0] < [lindex $best 0]} { return $candidate }
+    return $best
 }
 
 # Mean delay of a step response: the area between the settled step and the

@@ -377,7 +377,7 @@ each response taken about its own settled value as for model_agreement. The
 fitted gain and delay, the rms residual, the fitted loop's peaking and
 bandwidth, the lowest and highest peaking of every grid fit within 20 percent
 of the best rms, and the undershoot of the deck and of the model are printed
-as figures (fit_ and undershoot_ lines) and judge no row. In a fit of one step
+as figures (the fit and undershoot lines) and judge no row. In a fit of one step
 the gain trades against the delay, and two loop structures that fit the same
 step differ by 0.2 to 0.6 dB of peaking (minrot design review, section 5.1), so the
 peaking and bandwidth rows stay with the model built from block runs. The

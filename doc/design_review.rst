@@ -410,12 +410,13 @@ says open where the fix is not complete.
      - The lock bench applies the logic's rule, through the model's own code
        (``python3 -m model calibrate``), to the deck's frequencies at the
        presets as the bias cell gives them, and prints the rule's scale and
-       margins. At the rule's scale the slow corner reads model_agreement of
-       20.00 percent (24.96 with the step reversed), so the closed run in CI
-       stays at the reset scale 3 and the rule's scale is a make target.
-     - open: lock bench prints icp_scale_rule and both margins;
-       ``make lock-scale``; tests/test_calibration.py; doc/failures.rst 6.25
-       to 6.29
+       margins. The closed run takes the rule's scale (3, 5 and 3 at tt,
+       slow and fast) since the model carries the dump node and the loads on
+       cp; on the cells before them the slow corner read model_agreement of
+       20.00 percent there (24.96 with the step reversed).
+     - lock bench prints icp_scale, icp_scale_rule and both margins;
+       ``make lock-scale`` for other scales; tests/test_calibration.py;
+       doc/failures.rst 6.25 to 6.29 and 8.7
    * - W2
      - The transistor loop's step differs from the model's from the same
        block parameters.
@@ -433,13 +434,19 @@ says open where the fix is not complete.
        and the lock bench's comparison carry them. On the old cells (d 13 to
        23 ns) the model gave 1.67, 2.13 and 1.45 dB of peaking against step
        fits of 1.38, 1.81 and 1.32 dB. The dump buffer now takes cp through
-       2.5 ns with four times its tail current (d 4 to 7 ns) and R3 is 0.42
-       of its old value, so the rows meet peaking with the dump node carried.
-     - model bench pump_gain and dump figures; lock bench dump and fit figures;
+       2.5 ns with four times its tail current (d 4 to 7 ns). The bias
+       cell's two cp averages also hung about 1 pF each on cp behind their
+       resistors; a block run of a cp step measures them, the model carries
+       them, and their capacitors are now a quarter of the size. R3 is 0.24
+       of its old value (1.2 kOhm at tt), so the rows meet peaking with both
+       carried.
+     - model bench pump_gain, dump and cp_load figures; lock bench dump, cp
+       load and fit figures;
        ``make reversed-step``; tests/test_fit.py, tests/test_reversed_step.py,
        DumpNodeTest in tests/test_model.py, the dump test in
-       tests/test_response.py, dump tests in tests/test_parameters.tcl;
-       doc/failures.rst 8.4, 8.6 and 6.27
+       tests/test_response.py, CpLoadTest in tests/test_model.py, dump and
+       cp load tests in tests/test_parameters.tcl; doc/failures.rst 8.4,
+       8.6, 8.7 and 6.27
    * - W3
      - The pushing figure that motivated a quiet varactor ladder came from
        runs started off the tank's common mode.
@@ -496,9 +503,9 @@ says open where the fix is not complete.
        in this loop.
      - medium
      - The rule reads R3 down, and C2 down or held.
-     - R3 went to 0.6 and then 0.42 of its old value with C2 held; C2 at 0.8
-       bowed the INL at slow to 0.295 LSB against the 0.3 stretch row
-       (doc/failures.rst 8.6)
+     - R3 went to 0.6, 0.42 and then 0.24 of its old value with C2 held; C2
+       at 0.8 bowed the INL at slow to 0.295 LSB against the 0.3 stretch row
+       (doc/failures.rst 8.6 and 8.7)
    * - W11
      - The rule chooses the scale at slow by one or two counts.
      - medium

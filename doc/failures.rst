@@ -965,8 +965,8 @@ its fix, block by block. A failure whose fix is still open says so.
    hold wander, later and earlier step (ps)    1.35,     5.02,     4.11,
                                                0.37      6.62      0.28
    fit of the earlier step: gain, delay (ns),  0.88,     0.79,     0.87,
-   peaking (dB)                                6.3, 1.84 12.2,     5.1, 1.55
-                                                         3.17
+   peaking (dB)                                6.3,      12.2,     5.1,
+                                               1.84      3.17      1.55
    whole bench, earlier step (CPU minutes)     24.0      22.7      23.8
    ==========================================  ========  ========  ========
 
@@ -1002,7 +1002,8 @@ its fix, block by block. A failure whose fix is still open says so.
    undershoot, deck and model (ps)             32.6,     34.7,     36.3,
                                                10.4      12.2      13.9
    fit: gain, delay (ns), peaking (dB)         0.82,     0.80,     0.79,
-                                               8.6, 1.92 7.8, 2.04 7.3, 2.18
+                                               8.6,      7.8,      7.3,
+                                               1.92      2.04      2.18
    whole bench (CPU minutes)                   24.7      21.9      22.8
    ==========================================  ========  ========  ========
 
@@ -1409,7 +1410,7 @@ its fix, block by block. A failure whose fix is still open says so.
    bandwidth with the dump node (MHz)            6.11            5.43            6.32
    phase margin with the dump node (deg)         50.6            47.9            53.9
    peaking without it, the row (dB)              1.15            1.10            1.20
-   fitted transistor peaking, CI on 6a1a8c5 (dB) 1.38            1.81            1.32
+   fitted transistor peaking, CI 6a1a8c5 (dB)    1.38            1.81            1.32
    ============================================  ==============  ==============  ==============
 
    The dump node accounts for the transistor loop's extra peaking and for
@@ -1468,6 +1469,83 @@ its fix, block by block. A failure whose fix is still open says so.
    against 0.83, 9.6 ns and 1.81 dB (signoff sim of bench lock at slow on
    commit 8e79f31 of that branch, icp_scale 3). The lock runs at tt and fast
    on those cells were stopped unfinished to free the machine.
+
+8.7 Loads on cp from the bias cell
+   With the dump node carried, the closed run at slow at the rule's scale of
+   5 still lagged the model (``make lock-scale CORNER=slow SCALE=5`` on
+   commit 43a2a36, extracted pump, other cells schematic): its step fit read
+   a delay of 6.8 ns against 2.3 and 1.5 ns at tt and fast, and after the
+   step its vctrl moved at about 0.65 of the model's rate in the first
+   cycles and reached its lowest point 41 ns after the step against the
+   model's 29 ns, for the same total swing.
+
+   Three scratch block runs on the decks of that run (not kept) located it:
+
+   - The pump-gain deck's record at code 21 after each 20 ps step of the
+     error read 0.71, 0.63, 0.68, 0.75, 0.82, 0.87, 0.91, 0.95, 0.99 and
+     1.01 of the DC current over ten cycles. The model with the dump node
+     gave 0.88, 0.85, 0.86, 0.88, 0.90, 0.92, 0.94, 0.95, 0.97 and 0.98 for
+     the same deck.
+   - The same deck at zero error with cp driven by a source stepped by 10
+     mV: the pumps and bias cell drew 2.82 pF in the step's cycle and 1.37
+     and 0.23 pF in the next two, then gave back up to 0.69 pF a cycle over
+     cycles 4 to 9 while the replica's mid node followed cp with about 17
+     MHz of ringing.
+   - The dump-tracking deck (pulses off) with the cp source's current
+     recorded: a step of cp drew 0.17 pF at once, 1.04 pF through 3.1 ns and
+     1.15 pF through 13.0 ns, 2.36 pF in all. Those are the dump buffer's
+     input network (RCF and CCF) and the replica's cp average (RCA and CCA):
+     each a 1 pF capacitor that hangs on cp behind its resistor, beside C2's
+     4.4 pF, and the model had none of them.
+
+   The linear loop of that run's parameters, fitted to the deck's step with
+   a free gain and delay (model.fit, scratch), needed 3.5 ns of delay and
+   gave a gain of 0.97 without the loads, and 0.6 ns and 1.03 with them. With
+   the loads the model's peaking at slow on those cells read 1.69 dB against
+   the 1.25 that it printed.
+
+   The model now carries them. parameters::dump_tracking records the cp
+   source's current, and parameters::cp_load fits the charge that the step
+   draws with C0 + C1 (1 - e^-t/tau1) + C2 (1 - e^-t/tau2) over a grid of
+   time-constant pairs and then an eighth of a grid step about the best
+   pair. The model puts C0 beside C2 and each load, s C / (1 + s tau), on
+   cp, in the linear loop and as states of the exact filter, so that the
+   event runs and the lock bench's comparison carry them too. The rows
+   print the loop without them as the without_cp_load figures.
+
+   The fix. Both averages keep their time constants with a quarter of the
+   capacitance: CCA and CCF are 11 by 11 um (about 0.25 pF) and RCA and RCF
+   four times as long (40 and 10 kOhm). The loads fall to 0.49, 0.55 and
+   0.43 pF at tt, slow and fast, beside 0.13 to 0.16 pF of node. On those
+   cells with R3 at 0.8 of its value the model read 1.02, 1.39 and 1.07 dB
+   of peaking, within 0.2 dB of the limit at slow, so R3 fell again, to 0.7
+   of that (1.2 kOhm at tt, L=3.34):
+
+   ==================================================  ==============  ==============  ==============
+   Attempt                                             tt              slow            fast
+   ==================================================  ==============  ==============  ==============
+   quarter caps, R3 1.7 kOhm: peaking (dB), model      1.02            1.39            1.07
+   the same: agreement (%), lock at the rule's scale   6.78            8.88            6.12
+   the same: fitted transistor peaking (dB)            0.92            1.45            1.00
+   the same: fitted gain and delay (ns)                0.98, 0.0       1.00, 4.55      0.98, 0.0
+   R3 1.2 kOhm: peaking (dB), model                    0.98            1.30            1.04
+   R3 1.2 kOhm: bandwidth (MHz), model                 6.70            7.07            6.47
+   R3 1.2 kOhm: peaking without the loads (dB)         0.94            1.18            1.01
+   cp node's own capacitance C0 (pF)                   0.15            0.16            0.14
+   first load on cp: C (pF), tau (ns)                  0.25, 2.1       0.26, 2.6       0.22, 1.4
+   second load on cp: C (pF), tau (ns)                 0.24, 11.1      0.29, 13.6      0.21, 8.2
+   ==================================================  ==============  ==============  ==============
+
+   The first four rows come from bench model and bench lock on the cells
+   with R3 at 1.7 kOhm (signoff sim at each corner on the working tree of
+   this change, not committed; extracted pump, other cells schematic), the
+   rest from bench model on the final cells (signoff sim at each corner,
+   model). The CI run in the README gives the final rows.
+
+   At slow the transistor step still fits a delay of about 4.5 ns that the
+   model lacks. The pulses-on record above gives charge back over cycles 4
+   to 9 through the replica's loop, which the loads do not hold; that part
+   is not carried (open).
 
 9. Crossings
 ============

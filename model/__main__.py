@@ -123,6 +123,19 @@ def command_rows(arguments):
         say("peaking_without_dump_db", max(case.figures.peaking_db for case in bare))
         say("phase_margin_without_dump_deg", min(case.figures.phase_margin_deg for case in bare), "{:.2f}")
 
+    # the same loops without the loads on cp, as figures beside the rows
+    node_f, loads = parameters.cp_load
+    if node_f > 0.0 or loads:
+        print("note: the rows carry the cp node's own capacitance beside C2 and the bias cell's loads on cp, "
+              "each s C / (1 + s tau), from a block run's step of cp; the figures without_cp_load leave them out")
+        unloaded = SimpleNamespace(**{**vars(parameters), "cp_load": (0.0, ())})
+        bare = [SimpleNamespace(code=case.code, figures=linear.figures(
+            linear.Loop.from_parameters(unloaded, icp * case.gain, kvco, case.lag, case.dump)))
+            for case in cases.values()]
+        say("bandwidth_without_cp_load_mhz", min(case.figures.bandwidth_hz for case in bare) * 1e-6)
+        say("peaking_without_cp_load_db", max(case.figures.peaking_db for case in bare))
+        say("phase_margin_without_cp_load_deg", min(case.figures.phase_margin_deg for case in bare), "{:.2f}")
+
     # jitter by source, an estimate from simulated device noise
     jitter = noisy.jitter
     print("note: jitter_ps is an estimate from simulated device noise (oscillator .noise weighted by its "

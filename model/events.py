@@ -30,7 +30,7 @@ class Settings:
 
     def __init__(self, reference_hz, divide, icp_a, kvco_hz_per_v, loop_filter, cvctrl_f,
                  up_dn_mismatch, pfd_min_pulse_s, pfdc_release_s, fast_fraction=1.0, slow_tau_s=0.0,
-                 pump_fast_fraction=1.0, pump_tau_s=0.0, dump=(0.0, 0.0)):
+                 pump_fast_fraction=1.0, pump_tau_s=0.0, dump=(0.0, 0.0), cp_load=(0.0, ())):
         self.reference_hz = reference_hz
         self.period = 1.0 / reference_hz
         self.divide = divide
@@ -46,17 +46,20 @@ class Settings:
         self.up_dn_mismatch = up_dn_mismatch
         self.reset_s = pfd_min_pulse_s
         self.release_s = pfdc_release_s
-        self.filter = ExactFilter(loop_filter["r_ohm"], loop_filter["c1_f"], loop_filter["c2_f"],
+        # The cp node's own capacitance sits beside C2, its loads behind
+        # their resistances are states of the filter.
+        node_f, loads = cp_load
+        self.filter = ExactFilter(loop_filter["r_ohm"], loop_filter["c1_f"], loop_filter["c2_f"] + node_f,
                                   loop_filter["r3_ohm"], cvctrl_f + loop_filter["c3_f"],
                                   fast_fraction, slow_tau_s, pump_fast_fraction, pump_tau_s,
-                                  dump[0] / self.period, dump[1])
+                                  dump[0] / self.period, dump[1], loads)
 
     @classmethod
     def from_parameters(cls, parameters, icp_a, kvco_hz_per_v, pump_lag=(1.0, 0.0), dump=(0.0, 0.0)):
         return cls(parameters.reference_hz, parameters.divide, icp_a, kvco_hz_per_v, parameters.filter,
                    parameters.cvctrl_f, parameters.up_dn_mismatch, parameters.pfd_min_pulse_s,
                    parameters.pfdc_release_s, parameters.kvco_fast_fraction, parameters.kvco_slow_tau_s,
-                   *pump_lag, dump=dump)
+                   *pump_lag, dump=dump, cp_load=parameters.cp_load)
 
 
 class Detector:

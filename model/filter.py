@@ -34,13 +34,16 @@ class ExactFilter:
 
     With the pumps' dump node, the pumps take G (v2 - r) from the C2 node,
     where r follows v2 as dr/dt = (v2 - r) / d, a voltage state after x.
+    Each load on cp, a capacitance C behind a resistance C / G, has the same
+    form with d = C / G, and adds a voltage state after the dump node's.
 
     With a slow pump part the pump current i reaches C2 as f i + (1 - f) z,
     where z follows i as dz/dt = (i - z) / tau_p, the last state.
     """
 
     def __init__(self, r_ohm, c1_f, c2_f, r3_ohm, c3_f, fast_fraction=1.0, slow_tau_s=0.0,
-                 pump_fast_fraction=1.0, pump_tau_s=0.0, dump_conductance_s=0.0, dump_delay_s=0.0):
+                 pump_fast_fraction=1.0, pump_tau_s=0.0, dump_conductance_s=0.0, dump_delay_s=0.0,
+                 loads=()):
         if not 0.0 < fast_fraction <= 1.0:
             raise ValueError(f"fast fraction {fast_fraction} is not in (0, 1]")
         slow = fast_fraction < 1.0
@@ -53,7 +56,12 @@ class ExactFilter:
             raise ValueError("a slow pump part needs a positive time constant")
         if dump_conductance_s < 0.0 or (dump_conductance_s > 0.0 and not dump_delay_s > 0.0):
             raise ValueError("a dump node needs a positive delay")
-        dump = dump_conductance_s > 0.0
+        branches = [(dump_conductance_s, dump_delay_s)] if dump_conductance_s > 0.0 else []
+        for capacitance, tau in loads:
+            if not (capacitance > 0.0 and tau > 0.0):
+                raise ValueError(f"a load of {capacitance} F behind a time constant of {tau} s on cp")
+            branches.append((capacitance / tau, tau))
+        dump = len(branches)
         voltages = 3 + slow + dump
         size = voltages + 1 if lag else voltages
         matrix = np.zeros((size, size))
@@ -65,12 +73,12 @@ class ExactFilter:
         if slow:
             matrix[3, 2] = 1.0 / slow_tau_s
             matrix[3, 3] = -1.0 / slow_tau_s
-        if dump:
-            node = 3 + slow
-            matrix[1, 1] -= dump_conductance_s / c2_f
-            matrix[1, node] = dump_conductance_s / c2_f
-            matrix[node, 1] = 1.0 / dump_delay_s
-            matrix[node, node] = -1.0 / dump_delay_s
+        for index, (conductance, delay) in enumerate(branches):
+            node = 3 + slow + index
+            matrix[1, 1] -= conductance / c2_f
+            matrix[1, node] = conductance / c2_f
+            matrix[node, 1] = 1.0 / delay
+            matrix[node, node] = -1.0 / delay
         drive = np.zeros(size)
         drive[1] = 1.0 / c2_f
         if lag:
@@ -104,9 +112,9 @@ class ExactFilter:
 
     # ---- conversions ---------------------------------------------------------
     def modal(self, capacitor_voltages):
-        """Modes from the voltages on C1, C2 and C3, then x and r when there
-        are any. Given the three capacitors alone, x starts at vctrl and r at
-        the C2 node.
+        """Modes from the voltages on C1, C2 and C3, then x and the dump and
+        load states when there are any. Given the three capacitors alone, x
+        starts at vctrl and the others at the C2 node.
 
         The pumps' slow current, when there is one, is given last or starts at
         rest.
@@ -119,7 +127,7 @@ class ExactFilter:
         return [float(value) for value in self.inverse @ np.asarray(voltages, dtype=float)]
 
     def voltages(self, modes):
-        """Voltages on C1, C2 and C3, x and r when there are any, and the pumps' slow current last."""
+        """Voltages on C1, C2 and C3, x, the dump and load states when there are any, and the pumps' slow current last."""
         return [float(value) for value in self.vectors @ np.asarray(modes, dtype=float)]
 
     def shifted(self, modes, shift_v):

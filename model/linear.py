@@ -19,7 +19,7 @@ class Loop:
 
     def __init__(self, icp_a, kvco_hz_per_v, divide, r_ohm, c1_f, c2_f, r3_ohm, c3_f,
                  fast_fraction=1.0, slow_tau_s=0.0, pump_fast_fraction=1.0, pump_tau_s=0.0, delay_s=None,
-                 dump=(0.0, 0.0), period_s=4e-9):
+                 dump=(0.0, 0.0), period_s=4e-9, loads=()):
         if not 0.0 < fast_fraction <= 1.0:
             raise ValueError(f"fast fraction {fast_fraction} is not in (0, 1]")
         if fast_fraction < 1.0 and slow_tau_s <= 0.0:
@@ -33,6 +33,10 @@ class Loop:
             raise ValueError(f"a dump node of {dump_charge} F per cycle needs a positive delay, not {dump_delay}")
         if not period_s > 0.0:
             raise ValueError(f"a reference period of {period_s} s")
+        for capacitance, tau in loads:
+            if not (capacitance > 0.0 and tau > 0.0):
+                raise ValueError(f"a load of {capacitance} F behind a time constant of {tau} s on cp")
+        self.loads = tuple(loads)
         self.dump_charge = dump_charge
         self.dump_delay = dump_delay
         self.period = period_s
@@ -52,11 +56,15 @@ class Loop:
 
     @classmethod
     def from_parameters(cls, parameters, icp_a, kvco_hz_per_v, pump_lag=(1.0, 0.0), dump=(0.0, 0.0)):
+        """The loop of a parameter file. The cp node's own capacitance from the
+        pumps and bias cell sits beside C2, and its loads behind their
+        resistances are carried as they are."""
         loop_filter = parameters.filter
+        node_f, loads = parameters.cp_load
         return cls(icp_a, kvco_hz_per_v, parameters.divide, loop_filter["r_ohm"], loop_filter["c1_f"],
-                   loop_filter["c2_f"], loop_filter["r3_ohm"], parameters.cvctrl_f + loop_filter["c3_f"],
+                   loop_filter["c2_f"] + node_f, loop_filter["r3_ohm"], parameters.cvctrl_f + loop_filter["c3_f"],
                    parameters.kvco_fast_fraction, parameters.kvco_slow_tau_s, *pump_lag,
-                   dump=dump, period_s=1.0 / parameters.reference_hz)
+                   dump=dump, period_s=1.0 / parameters.reference_hz, loads=loads)
 
     # ---- pumps ---------------------------------------------------------------
     def pump_transfer(self, s):
@@ -90,9 +98,17 @@ class Loop:
             return np.zeros_like(s)
         return self.dump_charge / self.period * s * self.dump_delay / (1.0 + s * self.dump_delay)
 
+    def _load_admittance(self, s):
+        """Loads on cp from the bias cell's averaging networks, each a
+        capacitance C behind a resistance: s C / (1 + s tau)."""
+        total = np.zeros_like(s)
+        for capacitance, tau in self.loads:
+            total = total + s * capacitance / (1.0 + s * tau)
+        return total
+
     def _cp_admittance(self, s):
         return (s * self.c2 + self._series_branch(s) + s * self.c3 / self._third_pole(s)
-                + self._dump_admittance(s))
+                + self._dump_admittance(s) + self._load_admittance(s))
 
     def impedance(self, s):
         """vctrl over pump current (ohm)."""
@@ -104,7 +120,7 @@ class Loop:
 
     def resistor_r3_to_vctrl(self, s):
         """vctrl over a voltage source in series with R3."""
-        others = s * self.c2 + self._series_branch(s) + self._dump_admittance(s)
+        others = s * self.c2 + self._series_branch(s) + self._dump_admittance(s) + self._load_admittance(s)
         return 1.0 / (self._third_pole(s) + s * self.c3 / others)
 
     # ---- loop ----------------------------------------------------------------

@@ -153,6 +153,30 @@ def dump(path, data, codes):
     return result
 
 
+def cp_load(path, data):
+    """The cp node's own capacitance and its loads, as (capacitance, ((C, tau), ...)).
+
+    From a block run of the bias cell and pumps with cp stepped by a source
+    and the pulses off: the charge that the step draws is the node's own
+    capacitance at once and each load's C through its time constant tau.
+    Without the key the node has none.
+    """
+    if "cp_load" not in data:
+        return (0.0, ())
+    block = data["cp_load"]
+    if not isinstance(block, dict):
+        _fail(path, "key 'cp_load' must be an object with a number 'capacitance_f' and lists 'load_f' and 'tau_s'")
+    node = number(path, block, "capacitance_f", "cp_load.")
+    if node < 0.0:
+        _fail(path, f"key 'cp_load.capacitance_f' of {node} is negative")
+    loads = number_list(path, block, "load_f", where="cp_load.")
+    taus = number_list(path, block, "tau_s", length=len(loads), where="cp_load.")
+    for index, (load, tau) in enumerate(zip(loads, taus)):
+        _positive(path, f"cp_load.load_f[{index}]", load)
+        _positive(path, f"cp_load.tau_s[{index}]", tau)
+    return (node, tuple(zip(loads, taus)))
+
+
 # ---- reader ------------------------------------------------------------------
 def load(path, full=True, gain=True):
     """Reads a parameter file and checks every key that the command uses.
@@ -228,6 +252,7 @@ def load(path, full=True, gain=True):
         values["pump_gain"] = pump_gain(path, data)
         values["pump_lag"] = pump_lag(path, data, False)
     values["dump"] = dump(path, data, sorted(values["pump_gain"]))
+    values["cp_load"] = cp_load(path, data)
 
     # Optional in a response file, where the plan's values stand in.
     if not full:

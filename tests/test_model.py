@@ -389,6 +389,98 @@ class DumpNodeTest(unittest.TestCase):
             linear.Loop.from_parameters(self.parameters, 1.2e-3, 115e6, dump=(1e-12, 0.0))
 
 
+class CpLoadTest(unittest.TestCase):
+    """The cp node's own capacitance beside C2 and the bias cell's loads on cp, s C / (1 + s tau)."""
+
+    def setUp(self):
+        self.parameters = params.load(case("readme_figures.json"))
+
+    def with_load(self, folder, node=0.2e-12, loads=(1.0e-12, 1.2e-12), taus=(3e-9, 13e-9)):
+        def change(data):
+            data["cp_load"] = {"capacitance_f": node, "load_f": list(loads), "tau_s": list(taus)}
+        return edited(folder, "readme_figures.json", change)
+
+    def test_absent_is_none(self):
+        self.assertEqual(self.parameters.cp_load, (0.0, ()))
+
+    def test_read(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(params.load(self.with_load(folder)).cp_load,
+                             (0.2e-12, ((1.0e-12, 3e-9), (1.2e-12, 13e-9))))
+
+    def test_admittance_known(self):
+        # At 1 / tau a load's admittance is C / tau j / (1 + j): C / tau / sqrt(2) at 45 degrees.
+        loop = linear.Loop(1.2e-3, 115e6, 8, 1600.0, 200e-12, 4e-12, 2000.0, 1.2e-12, loads=((1.0e-12, 3e-9),))
+        value = loop._load_admittance(np.array([1j / 3e-9]))[0]
+        self.assertAlmostEqual(abs(value), 1.0e-12 / 3e-9 / math.sqrt(2.0), delta=1e-9)
+        self.assertAlmostEqual(math.degrees(np.angle(value)), 45.0, delta=1e-9)
+        # far below, the capacitance itself
+        low = loop._load_admittance(np.array([1j * 2.0 * math.pi * 1e3]))[0]
+        self.assertAlmostEqual(low.imag / (2.0 * math.pi * 1e3), 1.0e-12, delta=1e-17)
+
+    def test_node_beside_c2(self):
+        with tempfile.TemporaryDirectory() as folder:
+            loaded = params.load(self.with_load(folder))
+        loop = linear.Loop.from_parameters(loaded, 1.2e-3, 115e6)
+        plain = linear.Loop.from_parameters(self.parameters, 1.2e-3, 115e6)
+        self.assertAlmostEqual(loop.c2 - plain.c2, 0.2e-12, delta=1e-18)
+        self.assertEqual(loop.loads, ((1.0e-12, 3e-9), (1.2e-12, 13e-9)))
+        settings = events.Settings.from_parameters(loaded, 1.2e-3, 115e6)
+        self.assertEqual(len(settings.filter.voltages(settings.filter.modal([0.0, 0.0, 0.0]))),
+                         3 + (self.parameters.kvco_fast_fraction < 1.0) + 2)
+
+    def test_load_is_a_dump_branch(self):
+        # A load C behind tau is the dump node's form with G = C / tau and d = tau.
+        c1, c2, c3 = 200e-12, 3.5e-12, 1.8e-12
+        loaded = exact.ExactFilter(1600.0, c1, c2, 5000.0, c3, loads=((1.0e-12, 5e-9),))
+        dumped = exact.ExactFilter(1600.0, c1, c2, 5000.0, c3, dump_conductance_s=0.2e-3, dump_delay_s=5e-9)
+        self.assertEqual(sorted(round(value, 3) for value in loaded.eigenvalues),
+                         sorted(round(value, 3) for value in dumped.eigenvalues))
+        # a constant current ramps every node at i / (C1 + C2 + C3 + C)
+        current = 1e-4
+        modes = loaded.advance(loaded.modal([0.0, 0.0, 0.0]), current, 20e-6)
+        later = loaded.advance(modes, current, 1e-6)
+        slope = (loaded.vctrl(later) - loaded.vctrl(modes)) / 1e-6
+        self.assertAlmostEqual(slope * (c1 + c2 + c3 + 1.0e-12) / current, 1.0, delta=1e-6)
+        for load in ((0.0, 5e-9), (1e-12, 0.0), (-1e-12, 5e-9)):
+            with self.assertRaisesRegex(ValueError, "behind a time constant"):
+                exact.ExactFilter(1600.0, c1, c2, 5000.0, c3, loads=(load,))
+            with self.assertRaisesRegex(ValueError, "behind a time constant"):
+                linear.Loop(1.2e-3, 115e6, 8, 1600.0, c1, c2, 2000.0, c3, loads=(load,))
+
+    def test_loads_lower_the_margin(self):
+        with tempfile.TemporaryDirectory() as folder:
+            status, plain, errors = quiet(["rows", case("readme_figures.json")])
+            self.assertEqual(status, 0, errors)
+            status, loaded, errors = quiet(["rows", self.with_load(folder)])
+            self.assertEqual(status, 0, errors)
+            status, doubled, errors = quiet(["rows", self.with_load(folder, 0.4e-12, (2.0e-12, 2.4e-12))])
+            self.assertEqual(status, 0, errors)
+        plain, loaded, doubled = figures_of(plain), figures_of(loaded), figures_of(doubled)
+        self.assertNotIn("peaking_without_cp_load_db", plain)
+        self.assertEqual(loaded["peaking_without_cp_load_db"], plain["peaking_db"])
+        self.assertEqual(loaded["bandwidth_without_cp_load_mhz"], plain["bandwidth_mhz"])
+        self.assertGreater(loaded["peaking_db"], plain["peaking_db"])
+        self.assertGreater(doubled["peaking_db"], loaded["peaking_db"])
+        self.assertLess(loaded["phase_margin_deg"], plain["phase_margin_deg"])
+
+    def test_bad_entries(self):
+        for node, loads, taus, message in ((-1e-13, (1e-12,), (3e-9,), "is negative"),
+                                           (0.0, (1e-12, -1e-12), (3e-9, 13e-9), "must be positive"),
+                                           (0.0, (1e-12,), (0.0,), "must be positive"),
+                                           (0.0, (1e-12, 1e-12), (3e-9,), "holds 1 values, not 2"),
+                                           (0.0, (float("nan"),), (3e-9,), "not a finite number"),
+                                           ("0", (1e-12,), (3e-9,), "not a number")):
+            with self.subTest(node=node, loads=loads, taus=taus), tempfile.TemporaryDirectory() as folder:
+                with self.assertRaisesRegex(params.ParameterError, message):
+                    params.load(self.with_load(folder, node, loads, taus))
+        with tempfile.TemporaryDirectory() as folder:
+            def garbled(data):
+                data["cp_load"] = [1e-12]
+            with self.assertRaisesRegex(params.ParameterError, "must be an object"):
+                params.load(edited(folder, "readme_figures.json", garbled))
+
+
 # ---- linear loop -------------------------------------------------------------
 class SecondOrderLoopTest(unittest.TestCase):
     """R and C1 alone give the textbook type-II loop."""

@@ -920,3 +920,74 @@ test dump-sensitivity-garbled {a missing or garbled charge, or no offset, fails}
         [catch {parameters::dump_sensitivity {60e-15 x} 0.01} second] [string match {*not a number*} $second] \
         [catch {parameters::dump_sensitivity {60e-15 42e-15} 0.0} third] $third
 } -result {1 {parameters: 1 dump node charges, need two} 1 1 1 {parameters: a dump node offset of 0 V}}
+
+# ---- loads on cp ---------------------------------------------------------------------
+# The cp source's current for a step of size at t0 into a node of c0 with
+# loads {C tau ...}: the node's charge in the first sample, each load's
+# through its time constant, on a quiescent draw of base.
+proc load_record {c0 loads size t0 stop {base -5e-6} {step 20e-12}} {
+    set times {}
+    set currents {}
+    for {set index 0} {$index * $step <= $stop} {incr index} {
+        set time [expr {$index * $step}]
+        set drawn 0.0
+        if {$time > $t0} {
+            set since [expr {$time - $t0}]
+            if {$since <= $step} { set drawn [expr {$c0 / $step}] }
+            foreach {load tau} $loads {
+                set drawn [expr {$drawn + $load / $tau * exp(-$since / $tau)}]
+            }
+        }
+        lappend times $time
+        lappend currents [expr {$base - $size * $drawn}]
+    }
+    return [list $times $currents]
+}
+
+proc load_figures {result} {
+    list [format %.2f [expr {[dict get $result capacitance_f] * 1e12}]] \
+        {*}[lmap value [dict get $result load_f] tau [dict get $result tau_s] {
+            list [format %.2f [expr {$value * 1e12}]] [format %.1f [expr {$tau * 1e9}]]
+        }]
+}
+
+test cp-load-known {0.2 pF with 1 pF behind 3 ns and 1.2 pF behind 13 ns comes back} -body {
+    lassign [load_record 0.2e-12 {1.0e-12 3e-9 1.2e-12 13e-9} 0.02 100e-9 400e-9] times currents
+    set result [parameters::cp_load $times $currents 100e-9 0.02]
+    lassign [dict get $result load_f] first second
+    lassign [dict get $result tau_s] fast slow
+    list [near [dict get $result capacitance_f] 0.2e-12 0.04e-12] [near $first 1.0e-12 0.06e-12] \
+        [near $second 1.2e-12 0.06e-12] [near $fast 3e-9 0.4e-9] [near $slow 13e-9 1.6e-9]
+} -result {1 1 1 1 1}
+
+test cp-load-other-order {the loads given slow first come back fast first, and a falling step gives the same} -body {
+    lassign [load_record 0.2e-12 {1.2e-12 13e-9 1.0e-12 3e-9} 0.02 100e-9 400e-9] times currents
+    set rising [load_figures [parameters::cp_load $times $currents 100e-9 0.02]]
+    lassign [load_record 0.2e-12 {1.0e-12 3e-9 1.2e-12 13e-9} -0.02 100e-9 400e-9] times currents
+    set falling [load_figures [parameters::cp_load $times $currents 100e-9 -0.02]]
+    list [expr {$rising eq $falling}] [lindex $rising 1 1] [lindex $rising 2 1]
+} -result {1 3.0 13.0}
+
+test cp-load-doubled {twice the loads read twice} -body {
+    lassign [load_record 0.4e-12 {2.0e-12 3e-9 2.4e-12 13e-9} 0.02 100e-9 400e-9] times currents
+    load_figures [parameters::cp_load $times $currents 100e-9 0.02]
+} -result {0.39 {2.00 3.0} {2.40 13.0}}
+
+test cp-load-wrong-sign {a current against the step fails} -body {
+    lassign [load_record 0.2e-12 {1.0e-12 3e-9 1.2e-12 13e-9} -0.02 100e-9 400e-9] times currents
+    parameters::cp_load $times $currents 100e-9 0.02
+} -returnCodes error -match glob -result {*not a positive capacitance*}
+
+test cp-load-unsettled {a load still charging at the record's end fails} -body {
+    lassign [load_record 0.2e-12 {1.0e-12 3e-9 1.2e-12 200e-9} 0.02 100e-9 400e-9] times currents
+    parameters::cp_load $times $currents 100e-9 0.02
+} -returnCodes error -match glob -result {*still charged*}
+
+test cp-load-garbled {a value that is not a number, a short record or no step fails} -body {
+    lassign [load_record 0.2e-12 {1.0e-12 3e-9} 0.02 100e-9 400e-9] times currents
+    set garbled $currents
+    lset garbled 300 nan
+    list [catch {parameters::cp_load $times $garbled 100e-9 0.02} first] [string match {*'nan'*not a number*} $first] \
+        [catch {parameters::cp_load $times $currents 300e-9 0.02} second] [string match {*less than*after it*} $second] \
+        [catch {parameters::cp_load $times $currents 100e-9 0.0} third] $third
+} -result {1 1 1 1 1 {parameters: a cp load step of zero}}

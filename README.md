@@ -61,7 +61,7 @@ The pump is drawn in Magic (`layout/pump.tcl`): sixteen cascoded unit cells and 
 
 ![Rotation INL against code at tt](doc/pump-inl-tt.png)
 
-The lock run starts at code 21 at the lock position that 32 ns open-loop runs on the same deck find, with the divider and both retime ranks set by initial conditions (doc/failures.rst 6.7 and 6.20). The bench applies the logic's calibration to the deck's own frequencies and prints the icp_scale that it gives, but closes the loop at the reset scale 3 (doc/failures.rst 6.29). The first open-loop run sits at the search preset (preset_sel 3, at the level that the bias cell gives at the corner's supply), and its count over the logic's 512-cycle window, taken with the model's counter start phase, picks the pair of presets. Runs at that pair give the two calibration counts, and the logic's rule, run by the model's own code (`python3 -m model calibrate`), gives icp_scale. The pair brackets the lock voltage, so the start voltage and the divider's phase at enable are taken between its two runs. The open-loop runs read the frequency over 24 to 32 ns, after the oscillator's start-up (6.18 and 6.24), and the bench prints icp_scale, loop_gain_ratio and the margin of each of the rule's two decisions in counts (6.25). The rule gives 3, 5 and 3 at tt, slow and fast. On the cells before the dump node's fix, slow's scale of 5 (`make lock-scale`, not in CI) read model_agreement of 20.00 percent, 24.96 with the step reversed and 20.76 at icp_scale 6 (doc/failures.rst 6.25 to 6.28). On the present cells the same target at slow's scale of 5 gave 11.57 percent, 1.92 ps of hold wander and 0.092 LSB of position (commit 43a2a36, outside CI); the closed run in CI moves to the rule's scale next (6.29). The closed run lasts 400 ns after enable, with trap and steps of at most 10 ps, and 40 ns after enable the reference source steps one LSB (125 ps) later. The model runs the same step from the deck's offset and frequency error just before it, with the oscillator's tuning in its two parts from the bench's own step run and the pumps' dump node from its own block runs, and model_agreement compares the two responses from the step, each about its own settled value (6.21 to 6.23). The hold rows are read in the last 100 ns. The offsets are those of a noiseless transient, so they are settling and ripple, not random jitter. The lock at tt is shown below with the model's response to the same step (bench lock in the CI run named above).
+The lock run starts at code 21 at the lock position that 32 ns open-loop runs on the same deck find, with the divider and both retime ranks set by initial conditions (doc/failures.rst 6.7 and 6.20). The bench applies the logic's calibration to the deck's own frequencies and closes the loop at the icp_scale that it gives, as the product's calibration leaves it (doc/failures.rst 6.29). The first open-loop run sits at the search preset (preset_sel 3, at the level that the bias cell gives at the corner's supply), and its count over the logic's 512-cycle window, taken with the model's counter start phase, picks the pair of presets. Runs at that pair give the two calibration counts, and the logic's rule, run by the model's own code (`python3 -m model calibrate`), gives icp_scale. The pair brackets the lock voltage, so the start voltage and the divider's phase at enable are taken between its two runs. The open-loop runs read the frequency over 24 to 32 ns, after the oscillator's start-up (6.18 and 6.24), and the bench prints icp_scale, loop_gain_ratio and the margin of each of the rule's two decisions in counts (6.25). The rule gives 3, 5 and 3 at tt, slow and fast. On the cells before the dump node's fix, slow's scale of 5 (`make lock-scale`, not in CI) read model_agreement of 20.00 percent, 24.96 with the step reversed and 20.76 at icp_scale 6 (doc/failures.rst 6.25 to 6.28), and on the cells before the loads on cp were carried, 11.57 percent (commit 43a2a36, 8.7). The closed run lasts 400 ns after enable, with trap and steps of at most 10 ps, and 40 ns after enable the reference source steps one LSB (125 ps) later. The model runs the same step from the deck's offset and frequency error just before it, with the oscillator's tuning in its two parts from the bench's own step run and the pumps' dump node and the loads on cp from its own block runs, and model_agreement compares the two responses from the step, each about its own settled value (6.21 to 6.23). The hold rows are read in the last 100 ns. The offsets are those of a noiseless transient, so they are settling and ripple, not random jitter. The lock at tt is shown below with the model's response to the same step (bench lock in the CI run named above).
 
 ![Lock transient at tt, transistors and model](doc/lock-tt.png)
 
