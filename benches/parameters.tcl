@@ -1611,15 +1611,7 @@ proc parameters::cp_load {times currents t0 step} {
     variable load_tau_low
     variable load_tau_high
     variable load_rms
-    if {[llength $times] != [llength $currents] || [llength $times] < 20} {
-        error "parameters: a cp load record of [llength $times] times and [llength $currents] currents"
-    }
-    foreach value [concat $times $currents [list $t0 $step]] {
-        pumpmeasure::number $value "a cp load point"
-    }
-    if {$step == 0} {
-        error "parameters: a cp load step of zero"
-    }
+    step_record $times $currents $t0 $step "a cp load record"
     set end [lindex $times end]
     if {$t0 - $load_before < [lindex $times 0] || $t0 + $load_span > $end} {
         error [format "parameters: a cp load step at %.4g s leaves less than %.4g s before it or %.4g s after it" \
@@ -1752,21 +1744,27 @@ proc parameters::load_better {best candidate} {
     return $best
 }
 
+# A stepped record: times and values of one length, at least 20, every one a
+# number, and a step that is not zero.
+proc parameters::step_record {times values t0 step record} {
+    if {[llength $times] != [llength $values] || [llength $times] < 20} {
+        error "parameters: $record of [llength $times] times and [llength $values] values"
+    }
+    foreach value [concat $times $values [list $t0 $step]] {
+        pumpmeasure::number $value "$record point"
+    }
+    if {$step == 0} {
+        error "parameters: $record with a step of zero"
+    }
+}
+
 # Mean delay of a step response: the area between the settled step and the
 # response after the step at t0, over the step's size. The settled level is
 # the mean over the record's last tenth, which must lie within a tenth of the
 # step size of the level before the step plus the step. Returns delay_s and
 # settled_v.
 proc parameters::response_delay {times values t0 step} {
-    if {[llength $times] != [llength $values] || [llength $times] < 20} {
-        error "parameters: a step response of [llength $times] times and [llength $values] values"
-    }
-    foreach value [concat $times $values [list $t0 $step]] {
-        pumpmeasure::number $value "a step response point"
-    }
-    if {$step == 0} {
-        error "parameters: a step of zero"
-    }
+    step_record $times $values $t0 $step "a step response"
     set end [lindex $times end]
     if {$t0 <= [lindex $times 0] || $t0 >= $end} {
         error [format "parameters: a step at %.4g s outside the record" $t0]

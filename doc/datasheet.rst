@@ -354,19 +354,23 @@ Runs at that pair give the two calibration counts, the logic's rule (run by
 counter start phase) gives icp_scale, which the bench prints with the margin
 of each decision in counts. The presets are those that the bias cell gives
 at the corner's supply, so at slow the rule sees their 5 percent short span
-as the product does. The rule gives 3, 5 and 3 at tt, slow and fast. The
-closed run in CI stays at the reset scale 3, because at slow the scale of 5
-reads model_agreement of 20.00 percent, and 24.96 with the step reversed
-(doc/failures.rst 6.25 to 6.29). ``make lock-scale`` closes the loop at any
-scale, outside CI. The
+as the product does. The rule gives 3, 5 and 3 at tt, slow and fast, and
+the closed run takes it, as the product's calibration leaves it. On the
+cells before the dump node and the loads on cp were carried, slow's scale of
+5 read model_agreement of 20.00 percent, and 24.96 with the step reversed
+(doc/failures.rst 6.25 to 6.29 and 8.7). ``make lock-scale`` closes the loop
+at any other scale, outside CI. The
 start voltage and the divider's phase at enable are taken between the
 pair's two runs. The closed run starts at code 21 at that lock
 position, with the divider and both retime ranks set by initial conditions,
 and runs 400 ns after enable with trap and steps of at most 10 ps. 40 ns
-after enable the reference source steps one LSB (125 ps) later. The model
-runs the same step from the deck's offset and frequency error just before
-it, with the oscillator's tuning in two parts from the bench's own step run,
-and model_agreement is the largest difference of the two responses from the
+after enable the reference source steps one LSB (125 ps), earlier at tt and
+slow and later at fast, the worse direction at each corner in the
+reversed-step runs (doc/failures.rst 6.30). The model runs the same step
+from the deck's offset and frequency error just before it, with the
+oscillator's tuning in two parts from the bench's own step run and the
+pumps' dump node and the loads on cp from its block runs, and
+model_agreement is the largest difference of the two responses from the
 step, each about its own settled value, as a percent of the step. The hold
 rows are read in the last 100 ns.
 
@@ -394,19 +398,23 @@ takes Icp times that gain (0.933, 0.898 and 0.933 in the same runs).
 The position read after the step depends on its direction, because the
 loop's slow tail still holds a few picoseconds of the step in the hold
 window (minrot design review, W9). The table below gives both directions
-from ``make reversed-step`` at the rule's scale (bench lock on commit
-c4c0768, extracted pump, other cells schematic) and takes the larger as the
-figure.
+from ``make reversed-step`` at the rule's scale on the present cells (the
+later step from signoff sim of bench lock, the earlier from the make
+target's run, on the tree of commit be6b640 before it was committed,
+extracted pump, other cells schematic; doc/failures.rst 6.30) and takes the
+larger as the figure. The same target on commit c4c0768, before the dump
+node and the loads on cp, gave 0.103, 0.175 and 0.110 LSB and agreement of
+9.71 to 24.96 percent (6.27).
 
 ==========================================  ========  ========  ========
 Figure                                      tt        slow      fast
 ==========================================  ========  ========  ========
 icp_scale                                   3         5         3
-position, later step (LSB)                  +0.011    +0.141    +0.010
-position, earlier step (LSB)                +0.103    +0.175    +0.110
-position, the larger (LSB)                  0.103     0.175     0.110
-model_agreement, later and earlier (%)      10.95,    20.00,    9.41,
-                                            9.71      24.96     5.91
+position, later step (LSB)                  -0.007    +0.097    -0.002
+position, earlier step (LSB)                +0.096    +0.190    +0.106
+position, the larger (LSB)                  0.096     0.190     0.106
+model_agreement, later and earlier (%)      6.50,     8.62,     5.77,
+                                            8.45      9.89      5.25
 ==========================================  ========  ========  ========
 
 6. Blocks
@@ -442,7 +450,7 @@ pump       176      drawn       sixteen cascoded 75 uA cells steered to two
 bias       127      1           beta multiplier, V/R pump reference, replica
                                 amplifier, dump buffer, cascode bias, cp average,
                                 eight-level preset ladder and buffer
-lpf        11       2           1.6 kOhm, 200 pF varactor C1, 4.4 pF, 2.1 kOhm
+lpf        11       2           1.6 kOhm, 200 pF varactor C1, 4.4 pF, 1.5 kOhm
 =========  =======  ==========  ==================================================
 
 The coil (spice/coil.spice) is a pi model of 2.0 nH with a Q of 8 at 2 GHz
@@ -753,22 +761,41 @@ buffer's input, R3 of 5 kOhm) the model with the dump node put peaking at
 1.67, 2.13 and 1.45 dB at tt, slow and fast, against 1.38, 1.81 and 1.32 dB
 fitted to the transistor loop's step (signoff sim of bench model on commit
 09ce5a4; lock bench in the CI run on commit 6a1a8c5). The dump buffer now
-takes cp through its own 2.5 ns input with four times its tail current, and
-R3 is 2.1 kOhm. The table gives the figures on the final cells (CI run on
-commit 43a2a36; model, from the schematics with the pump extracted, and the
-lock bench's step fit on the same run). The model and the transistor loop now
-agree within 0.12 dB of peaking, and model_agreement reads 9.03, 9.83 and
-7.76 percent.
+takes cp through its own 2.5 ns input with four times its tail current.
+
+The bias cell's two averages of cp, the replica's 10 ns and the dump
+buffer's 2.5 ns, each hung a capacitor on cp behind its resistor, about 1 pF
+each beside C2's 4.4 pF (doc/failures.rst 8.7). parameters::cp_load reads
+them from the dump-tracking run, where cp is stepped by a source with the
+pulses off: the charge that the step draws is the node's own capacitance at
+once and each load's C through its time constant. The model puts the first
+beside C2 and each load, s C / (1 + s tau), on cp. Both capacitors are now a
+quarter of their size with four times the resistance, and R3 is 1.46 kOhm at
+tt. The table gives the figures on the final cells (CI run on commit
+be6b640; model, from the schematics with the pump extracted, and the lock
+bench's step fit on the same run, at the rule's scale and in the step
+direction of section 5; the other direction from ``make reversed-step``,
+doc/failures.rst 6.30). At tt and fast the model and the fits agree within
+0.1 dB. At slow the two directions' fits differ by 1 dB and the earlier
+step's lies 1.0 dB above the model's row: the slow corner keeps a lag that
+the model does not carry (doc/failures.rst 8.7, open). The fits judge no
+row.
 
 =====================================================  ==============  ==============  ==============
 Figure                                                 tt              slow            fast
 =====================================================  ==============  ==============  ==============
-dump node charge per volt S at code 21 (pF)            0.989           1.428           0.929
-mean delay of vrep behind cp d (ns)                    5.36            6.92            3.96
-peaking with the dump node, the row (dB), model        1.00            1.27            1.06
-peaking without it (dB), model                         0.92            0.86            1.02
-bandwidth with the dump node, the row (MHz), model     6.84            7.17            6.58
-peaking fitted to the transistor step (dB), lock       1.01            1.15            1.06
+dump node charge per volt S at code 21 (pF)            1.001           1.471           0.938
+mean delay of vrep behind cp d (ns)                    5.42            7.06            3.99
+cp node's own capacitance (pF)                         0.149           0.162           0.139
+loads on cp, C (pF) behind tau (ns)                    0.25, 2.1;      0.26, 2.6;      0.22, 1.4;
+                                                       0.24, 11.1      0.29, 13.6      0.21, 8.2
+peaking, the row (dB), model                           0.98            1.30            1.04
+peaking without the dump node (dB), model              0.90            0.87            1.00
+peaking without the loads on cp (dB), model            0.94            1.18            1.01
+bandwidth, the row (MHz), model                        6.70            7.07            6.47
+peaking fitted to the transistor step (dB), lock       1.01            2.33            0.98
+the same, step in the other direction (dB)             0.90            1.33            1.08
+model_agreement (%), lock                              8.45            9.89            5.77
 =====================================================  ==============  ==============  ==============
 
 .. image:: phase-noise-tt.png

@@ -438,8 +438,8 @@ says open where the fix is not complete.
        cell's two cp averages also hung about 1 pF each on cp behind their
        resistors; a block run of a cp step measures them, the model carries
        them, and their capacitors are now a quarter of the size. R3 is 0.24
-       of its old value (1.2 kOhm at tt), so the rows meet peaking with both
-       carried.
+       of its first length (1.46 kOhm at tt, from 4.99), so the rows meet
+       peaking with both carried.
      - model bench pump_gain, dump and cp_load figures; lock bench dump, cp
        load and fit figures;
        ``make reversed-step``; tests/test_fit.py, tests/test_reversed_step.py,
@@ -470,8 +470,9 @@ says open where the fix is not complete.
      - medium
      - The search runs read 24 to 32 ns. Long transients (the reversed step,
        other scales) are make targets outside CI.
-     - open: CI's printed wall time and CPU minutes in the README;
-       doc/failures.rst 6.24
+     - CI's printed wall time and CPU minutes in the README (58 minutes
+       and 276 CPU minutes on 8 cores on commit be6b640, the lock bench 32
+       to 35 CPU minutes a corner); doc/failures.rst 6.24
    * - W6
      - The in-window band overlap at slow needs about half as much varactor
        again.
@@ -490,8 +491,10 @@ says open where the fix is not complete.
      - high
      - The lock bench keeps its step direction a corner in one place; the
        worse direction becomes CI's once both meet the row.
-     - open at slow (24.96 percent with the step reversed at icp_scale 5);
-       ``make reversed-step``; doc/failures.rst 6.27
+     - both directions meet 20 and 10 percent at every corner on the
+       present cells (worst 9.89 percent, slow, earlier step); the lock bench
+       steps earlier at tt and slow and later at fast (step_direction);
+       ``make reversed-step``; doc/failures.rst 6.27 and 6.30
    * - W9
      - The position read after the step depends on the step's direction.
      - low
@@ -503,7 +506,7 @@ says open where the fix is not complete.
        in this loop.
      - medium
      - The rule reads R3 down, and C2 down or held.
-     - R3 went to 0.6, 0.42 and then 0.24 of its old value with C2 held; C2
+     - R3 went to 0.6, 0.42 and then 0.24 of its first length with C2 held; C2
        at 0.8 bowed the INL at slow to 0.295 LSB against the 0.3 stretch row
        (doc/failures.rst 8.6 and 8.7)
    * - W11

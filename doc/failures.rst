@@ -928,7 +928,7 @@ its fix, block by block. A failure whose fix is still open says so.
    printed figures that judge no row; at tt and fast the fit gives 0.90 and
    0.93 with 2.9 and 2.1 ns and 1.36 and 1.32 dB.
 
-6.27 Model agreement at slow over its limit with the step reversed (open)
+6.27 Model agreement at slow over its limit with the step reversed (closed in 6.30)
    The closed deck was run at each corner with the reference step one LSB
    earlier (``make reversed-step``, the later step taken from the run of
    6.25), at the calibrated scale and with the pump gain in the model. At
@@ -1015,7 +1015,7 @@ its fix, block by block. A failure whose fix is still open says so.
    eased, and the row stays met in CI only at the scale that the rule gives
    today.
 
-6.29 Closed run kept at the reset scale (open)
+6.29 Closed run kept at the reset scale (closed)
    With model_agreement at slow at 20.00 percent at the rule's scale of 5,
    24.96 with the step reversed and 20.76 at the neighbouring scale of 6
    (6.25 to 6.28), and decode's select flops still to come into the same
@@ -1044,7 +1044,71 @@ its fix, block by block. A failure whose fix is still open says so.
    over the fits within 20 percent of the best), where the model's row reads
    1.27 dB. This result came after the CI run of that commit had started, so
    CI's closed run is still at the reset scale 3; moving it to the rule's
-   scale is the next change (open).
+   scale is the next change.
+
+   With the loads on cp carried and cut as well (8.7), the closed run takes
+   the rule's scale at every corner: 3, 5 and 3 at tt, slow and fast. The
+   bench then read 6.50, 8.62 and 5.77 percent of agreement with the later
+   step, 2.92, 2.37 and 4.70 ps of hold wander, 0.007, 0.097 and 0.002 LSB
+   of position and 19.14 mW at tt (signoff sim of bench lock at each corner
+   on the tree of commit be6b640 before it was committed; extracted pump,
+   other cells schematic). 6.30 gives both step directions.
+
+6.30 Reversed step on the corrected model
+   ``make reversed-step`` was run again at each corner on the cells of 8.7
+   at the rule's scale (the later step from the signoff sim of bench lock
+   named in 6.29, the earlier one from ``tclsh benches/lock.tcl --step-lsb
+   -1`` on the same netlists, and scripts/reversed_step.py on the two
+   folders; tree of commit be6b640 before it was committed, extracted pump,
+   other cells schematic). The runs before the change are those of 6.27.
+
+   ==========================================  ========  ========  ========
+   Figure                                      tt        slow      fast
+   ==========================================  ========  ========  ========
+   icp_scale                                   3         5         3
+   agreement, later and earlier step           6.50,     8.62,     5.77,
+   (percent)                                   8.45      9.89      5.25
+   half difference against the model's         5.11      7.99      3.23
+   (percent of the step)
+   half difference 40 ns after the step,       56.7,     62.5,     50.5,
+   deck and model (ps)                         58.5      56.6      53.8
+   undershoot of the later step, deck and      6.4,      21.4,     9.1,
+   model (ps)                                  11.8      16.7      9.2
+   undershoot of the earlier step, deck and    8.2,      30.2,     6.4,
+   model (ps)                                  11.2      21.5      10.9
+   undershoot of the half difference, deck     7.3,      25.8,     7.7,
+   and model (ps)                              11.5      19.1      10.0
+   half sum at the step, 40 ns later and in    -4.8,     5.6,      -5.9,
+   the hold window (ps)                        5.2, 5.7  17.5,     4.6, 6.6
+                                                         18.2
+   position, later and earlier step (LSB)      -0.007,   +0.097,   -0.002,
+                                               +0.096    +0.190    +0.106
+   hold wander, later and earlier step (ps)    2.92,     2.37,     4.70,
+                                               2.07      2.85      1.46
+   fit of the later step: gain, delay (ns),    0.99,     1.00,     0.99,
+   peaking (dB)                                0.0,      4.5,      0.0,
+                                               0.90      1.33      0.98
+   fit of the earlier step: gain, delay (ns),  0.97,     1.04,     0.93,
+   peaking (dB)                                2.9,      7.9,      2.1,
+                                               1.01      2.33      1.08
+   whole bench, earlier step (CPU minutes)     38.1      35.7      39.1
+   ==========================================  ========  ========  ========
+
+   Both directions now meet the specification's 20 percent and the project
+   row's 10 at every corner, and the model follows the half difference
+   within 8 percent of the step, where it missed it by 22.48 percent at
+   slow before. The earlier step is the worse at tt and slow and the later
+   at fast, so the lock bench now steps earlier at tt and slow (its
+   step_direction), and CI judges every lock row in the worse direction. At
+   slow that direction reads 9.89 percent against the project row's 10,
+   the least margin of any row. The slow corner's transistor loop still
+   undershoots deeper than the model, 30.2 against 21.5 ps on the earlier
+   step, and the fit of that step puts its peaking at 2.33 dB (1.92 to 2.75
+   over the fits within 20 percent of the best) where the later step's fit
+   gives 1.33 and the model's row 1.30. The fits judge no row, and the two
+   directions' fits differ by 1 dB, but the part of the slow corner's lag
+   that the model lacks (8.7) is open. The CPU minutes are from a machine
+   running three pump benches beside these runs, about a quarter above CI's.
 
 7. Logic
 ========
@@ -1517,30 +1581,45 @@ its fix, block by block. A failure whose fix is still open says so.
    capacitance: CCA and CCF are 11 by 11 um (about 0.25 pF) and RCA and RCF
    four times as long (40 and 10 kOhm). The loads fall to 0.49, 0.55 and
    0.43 pF at tt, slow and fast, beside 0.13 to 0.16 pF of node. On those
-   cells with R3 at 0.8 of its value the model read 1.02, 1.39 and 1.07 dB
-   of peaking, within 0.2 dB of the limit at slow, so R3 fell again, to 0.7
-   of that (1.2 kOhm at tt, L=3.34):
+   cells with R3 at 0.8 of its length (L=4.77) the model read 1.02, 1.39
+   and 1.07 dB of peaking, within 0.2 dB of the limit at slow, so R3 fell
+   again, to 0.7 of that length (L=3.34, 1.46 kOhm at tt by the filter's
+   block run):
 
    ==================================================  ==============  ==============  ==============
    Attempt                                             tt              slow            fast
    ==================================================  ==============  ==============  ==============
-   quarter caps, R3 1.7 kOhm: peaking (dB), model      1.02            1.39            1.07
+   quarter caps, R3 L=4.77: peaking (dB), model        1.02            1.39            1.07
    the same: agreement (%), lock at the rule's scale   6.78            8.88            6.12
    the same: fitted transistor peaking (dB)            0.92            1.45            1.00
    the same: fitted gain and delay (ns)                0.98, 0.0       1.00, 4.55      0.98, 0.0
-   R3 1.2 kOhm: peaking (dB), model                    0.98            1.30            1.04
-   R3 1.2 kOhm: bandwidth (MHz), model                 6.70            7.07            6.47
-   R3 1.2 kOhm: peaking without the loads (dB)         0.94            1.18            1.01
+   R3 L=3.34: peaking (dB), model                      0.98            1.30            1.04
+   R3 L=3.34: bandwidth (MHz), model                   6.70            7.07            6.47
+   R3 L=3.34: peaking without the loads (dB)           0.94            1.18            1.01
    cp node's own capacitance C0 (pF)                   0.15            0.16            0.14
    first load on cp: C (pF), tau (ns)                  0.25, 2.1       0.26, 2.6       0.22, 1.4
    second load on cp: C (pF), tau (ns)                 0.24, 11.1      0.29, 13.6      0.21, 8.2
    ==================================================  ==============  ==============  ==============
 
    The first four rows come from bench model and bench lock on the cells
-   with R3 at 1.7 kOhm (signoff sim at each corner on the working tree of
+   with R3 at L=4.77 (signoff sim at each corner on the working tree of
    this change, not committed; extracted pump, other cells schematic), the
    rest from bench model on the final cells (signoff sim at each corner,
    model). The CI run in the README gives the final rows.
+
+   The smaller capacitors cost INL at slow. Bench pump at slow gave 0.294
+   LSB on the final cells against 0.269 on those of 8.6, 0.006 LSB inside
+   the 0.3 LSB stretch row (signoff sim on the tree of commit be6b640 before
+   it was committed, extracted pump). Two variants told the two capacitors
+   apart (bench pump at slow run directly on copies of that tree, not kept):
+   with CCA and RCA as before and CCF at a quarter the INL read 0.282, and
+   with CCF and RCF as before and CCA at a quarter 0.270, with the spur at
+   -52.9 dBc in both. The dump buffer's smaller input capacitor accounts for
+   most of it, likely through the buffer's input pair kicking cpd at the
+   pulses' edges. Keeping CCF at 1 pF would put back about 0.8 pF of load on
+   cp and about 0.15 dB of peaking at slow (linear loop with the loads of the
+   first block run, scratch), so the quarter stays and the INL margin is the
+   one left thin (open).
 
    At slow the transistor step still fits a delay of about 4.5 ns that the
    model lacks. The pulses-on record above gives charge back over cycles 4

@@ -990,4 +990,4 @@ test cp-load-garbled {a value that is not a number, a short record or no step fa
     list [catch {parameters::cp_load $times $garbled 100e-9 0.02} first] [string match {*'nan'*not a number*} $first] \
         [catch {parameters::cp_load $times $currents 300e-9 0.02} second] [string match {*less than*after it*} $second] \
         [catch {parameters::cp_load $times $currents 100e-9 0.0} third] $third
-} -result {1 1 1 1 1 {parameters: a cp load step of zero}}
+} -result {1 1 1 1 1 {parameters: a cp load record with a step of zero}}

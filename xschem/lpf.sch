@@ -36,7 +36,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=R3 W=1 L=3.34 model=res_high_po
 C {devices/lab_pin.sym} 0 410 0 1 {name=l12 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 0 470 0 1 {name=l13 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {1.2 kOhm  third pole with the varactors, phase for the dump node and the loads on cp (8.6, 8.7)} 110 430 0 0 0.2 0.2 {}
+T {1.5 kOhm  third pole with the varactors, phase for the dump node and the loads on cp (8.6, 8.7)} 110 430 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 550 0 0 {name=CWCP m=1 value=50f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 0 520 0 1 {name=l15 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 0 580 0 1 {name=l16 sig_type=std_logic lab=vss}

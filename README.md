@@ -20,29 +20,29 @@ minrot is a phase-rotating integer-N LC charge-pump PLL in SKY130 that clocks th
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 43a2a36 with an empty HOME (8 cores); the commits after it remove the met project row from `signoff/pending` and change the documents, not a circuit or bench. The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, the oscillator's tuning in its fast and slow parts and the pumps' dump node included, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit be6b640 with an empty HOME (8 cores); the commit after it changes the documents and the plots and shares one input check of two block measurements (parameters::step_record), with no change to a circuit, a deck or a figure. The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, the oscillator's tuning in its fast and slow parts, the pumps' dump node and the bias cell's loads on cp included, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
 
 | Row | Figure | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|---|
 | band_low | lowest frequency in the window (GHz) | at most 1.95 | 1.816 | 1.709 | 1.920 | schematic, vco |
 | band_high | highest frequency in the window (GHz) | at least 2.05 | 2.202 | 2.081 | 2.290 | schematic, vco |
 | band_overlap | smallest overlap of adjacent bands (MHz) | at least 10 | 38.1 | 20.6 | 44.2 | schematic, vco |
-| bandwidth_low, bandwidth_high | closed-loop bandwidth, Icp times the pumps' settled gain, with their dump node (MHz) | 5 to 12 | 6.84 | 7.17 | 6.58 | model, model |
-| peaking | closed-loop peaking (dB) | at most 1.5 | 1.00 | 1.27 | 1.06 | model, model |
-| jitter | integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 | 0.46 | 0.53 | 0.49 | model, model |
-| jitter_stretch | the same, stretch row | at most 1.0 | 0.46 | 0.53 | 0.49 | model, model |
-| step_settling | error left 0.5 us after a one-LSB step, worst of 64 and the shifted coarse steps (ps) | at most 12 | 5.94 | 5.30 | 5.34 | model, model |
+| bandwidth_low, bandwidth_high | closed-loop bandwidth, Icp times the pumps' settled gain, with their dump node and the loads on cp (MHz) | 5 to 12 | 6.70 | 7.07 | 6.47 | model, model |
+| peaking | closed-loop peaking (dB); beside it, fitted to the lock bench's transistor step, printed only | at most 1.5 | 0.98; 1.01 | 1.30; 2.33 | 1.04; 0.98 | model, model; extracted pump, lock |
+| jitter | integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 | 0.45 | 0.52 | 0.49 | model, model |
+| jitter_stretch | the same, stretch row | at most 1.0 | 0.45 | 0.52 | 0.49 | model, model |
+| step_settling | error left 0.5 us after a one-LSB step, worst of 64 and the shifted coarse steps (ps) | at most 12 | 5.90 | 5.14 | 5.32 | model, model |
 | step_slips | cycle slips over the steps | 0 | 0 | 0 | 0 | model, model |
-| reference_spur | 250 MHz spur from the pump current through the filter and Kvco, worst code (dBc) | at most -40 | -53.09 | -56.58 | -51.36 | extracted pump, pump |
-| rotation_inl | end-point INL over the 32 codes, worst of both window ends (LSB) | at most 0.6 | 0.187 | 0.269 | 0.220 | extracted pump, pump |
-| rotation_inl_mismatch | the same over ten mismatch samples at tt (LSB) | at most 0.6 | 0.134 to 0.248 | | | extracted pump, pump |
-| rotation_inl_stretch | the same, stretch row (LSB) | at most 0.3 | 0.187 | 0.269 | 0.220 | extracted pump, pump |
+| reference_spur | 250 MHz spur from the pump current through the filter and Kvco, worst code (dBc) | at most -40 | -49.34 | -52.86 | -47.59 | extracted pump, pump |
+| rotation_inl | end-point INL over the 32 codes, worst of both window ends (LSB) | at most 0.6 | 0.203 | 0.294 | 0.224 | extracted pump, pump |
+| rotation_inl_mismatch | the same over ten mismatch samples at tt (LSB) | at most 0.6 | 0.147 to 0.261 | | | extracted pump, pump |
+| rotation_inl_stretch | the same, stretch row (LSB) | at most 0.3 | 0.203 | 0.294 | 0.224 | extracted pump, pump |
 | pump_window (signoff/pump.toml) | change of the UP and DN currents over cp 0.65 to 1.05 V, worst corner (percent) | at most 2.5 | 1.08 (worst of the three corners) | | | extracted pump, pump_alone |
-| lock_typical, lock_corners | peak-to-peak reference-to-Phi0 offset, last 100 ns (ps) | at most 12 | 2.92 | 1.01 | 4.93 | extracted pump, lock |
-| lock_position_typical, lock_position_corners | reference place against code 21 (LSB) | at most 0.6 | 0.009 | 0.073 | 0.005 | extracted pump, lock |
+| lock_typical, lock_corners | peak-to-peak reference-to-Phi0 offset, last 100 ns, step in the worse direction (ps) | at most 12 | 2.07 | 2.85 | 4.70 | extracted pump, lock |
+| lock_position_typical, lock_position_corners | reference place against code 21 (LSB) | at most 0.6 | 0.096 | 0.190 | 0.002 | extracted pump, lock |
 | power | supply power in lock (mW) | at most 36 | 19.1 | | | extracted pump, lock |
-| model_agreement | model against transistors after a one-LSB phase step in lock, icp_scale 3 (percent of the step) | at most 20 | 9.03 | 9.83 | 7.76 | extracted pump and model, lock |
-| lock_agreement_project (project row) | the same figure held to 10 percent | at most 10 | 9.03 | 9.83 | 7.76 | extracted pump and model, lock |
+| model_agreement | model against transistors after a one-LSB phase step in lock at the rule's icp_scale (3, 5, 3), the step earlier at tt and slow and later at fast (percent of the step) | at most 20 | 8.45 | 9.89 | 5.77 | extracted pump and model, lock |
+| lock_agreement_project (project row) | the same figure held to 10 percent | at most 10 | 8.45 | 9.89 | 5.77 | extracted pump and model, lock |
 | logic_bench, logic_scenarios | failed self-checks, scenarios run on the three corners' plants | 0, at least 5 | 0, 27 | | | RTL, logic |
 | logic_reset | outputs unknown after reset | 0 | 0 | | | RTL, reset |
 | flow_derate | on-chip variation derate, early and late (percent) | at least 5 | 5 | | | routed logic, flow |
@@ -61,7 +61,7 @@ The pump is drawn in Magic (`layout/pump.tcl`): sixteen cascoded unit cells and 
 
 ![Rotation INL against code at tt](doc/pump-inl-tt.png)
 
-The lock run starts at code 21 at the lock position that 32 ns open-loop runs on the same deck find, with the divider and both retime ranks set by initial conditions (doc/failures.rst 6.7 and 6.20). The bench applies the logic's calibration to the deck's own frequencies and closes the loop at the icp_scale that it gives, as the product's calibration leaves it (doc/failures.rst 6.29). The first open-loop run sits at the search preset (preset_sel 3, at the level that the bias cell gives at the corner's supply), and its count over the logic's 512-cycle window, taken with the model's counter start phase, picks the pair of presets. Runs at that pair give the two calibration counts, and the logic's rule, run by the model's own code (`python3 -m model calibrate`), gives icp_scale. The pair brackets the lock voltage, so the start voltage and the divider's phase at enable are taken between its two runs. The open-loop runs read the frequency over 24 to 32 ns, after the oscillator's start-up (6.18 and 6.24), and the bench prints icp_scale, loop_gain_ratio and the margin of each of the rule's two decisions in counts (6.25). The rule gives 3, 5 and 3 at tt, slow and fast. On the cells before the dump node's fix, slow's scale of 5 (`make lock-scale`, not in CI) read model_agreement of 20.00 percent, 24.96 with the step reversed and 20.76 at icp_scale 6 (doc/failures.rst 6.25 to 6.28), and on the cells before the loads on cp were carried, 11.57 percent (commit 43a2a36, 8.7). The closed run lasts 400 ns after enable, with trap and steps of at most 10 ps, and 40 ns after enable the reference source steps one LSB (125 ps) later. The model runs the same step from the deck's offset and frequency error just before it, with the oscillator's tuning in its two parts from the bench's own step run and the pumps' dump node and the loads on cp from its own block runs, and model_agreement compares the two responses from the step, each about its own settled value (6.21 to 6.23). The hold rows are read in the last 100 ns. The offsets are those of a noiseless transient, so they are settling and ripple, not random jitter. The lock at tt is shown below with the model's response to the same step (bench lock in the CI run named above).
+The lock run starts at code 21 at the lock position that 32 ns open-loop runs on the same deck find, with the divider and both retime ranks set by initial conditions (doc/failures.rst 6.7 and 6.20). The bench applies the logic's calibration to the deck's own frequencies and closes the loop at the icp_scale that it gives, as the product's calibration leaves it (doc/failures.rst 6.29). The first open-loop run sits at the search preset (preset_sel 3, at the level that the bias cell gives at the corner's supply), and its count over the logic's 512-cycle window, taken with the model's counter start phase, picks the pair of presets. Runs at that pair give the two calibration counts, and the logic's rule, run by the model's own code (`python3 -m model calibrate`), gives icp_scale. The pair brackets the lock voltage, so the start voltage and the divider's phase at enable are taken between its two runs. The open-loop runs read the frequency over 24 to 32 ns, after the oscillator's start-up (6.18 and 6.24), and the bench prints icp_scale, loop_gain_ratio and the margin of each of the rule's two decisions in counts (6.25). The rule gives 3, 5 and 3 at tt, slow and fast. On the cells before the dump node's fix, slow's scale of 5 (`make lock-scale`, not in CI) read model_agreement of 20.00 percent, 24.96 with the step reversed and 20.76 at icp_scale 6 (doc/failures.rst 6.25 to 6.28), and on the cells before the loads on cp were carried, 11.57 percent (commit 43a2a36, 8.7). The closed run lasts 400 ns after enable, with trap and steps of at most 10 ps, and 40 ns after enable the reference source steps one LSB (125 ps), earlier at tt and slow and later at fast, the worse direction at each corner in the reversed-step runs (doc/failures.rst 6.30). The model runs the same step from the deck's offset and frequency error just before it, with the oscillator's tuning in its two parts from the bench's own step run and the pumps' dump node and the loads on cp from its own block runs, and model_agreement compares the two responses from the step, each about its own settled value (6.21 to 6.23). The hold rows are read in the last 100 ns. The offsets are those of a noiseless transient, so they are settling and ripple, not random jitter. The lock at tt is shown below with the model's response to the same step (bench lock in the CI run named above).
 
 ![Lock transient at tt, transistors and model](doc/lock-tt.png)
 
@@ -73,36 +73,39 @@ Each div4 output flop drives a two-stage buffer whose last stage is refbuf's out
 | Kvco at 0.65 and 1.05 V (MHz/V) | 111, 121 | 112, 93 | 84, 116 |
 | Kvco at lock, DC (MHz/V), model bench | 120.0 | 107.7 | 114.3 |
 | fast fraction of the tuning, slow time constant (ns), model bench | 0.885, 237 | 0.911, 153 | 0.863, 157 |
-| the same, lock bench's own step run | 0.890, 216 | 0.910, 149 | 0.884, 112 |
+| the same, lock bench's own step run | 0.890, 221 | 0.955, 37 | 0.867, 140 |
 | vctrl node capacitance (pF) | 1.78 | 1.18 | 1.90 |
 | icp_scale set by the model's calibration, Icp there (mA) | 3, 1.21 | 5, 1.14 | 3, 1.52 |
-| pumps' settled gain at code 21, model bench (charge per unit of phase error over the DC current) | 0.973 | 1.031 | 0.958 |
-| pumps' dump node at code 21: charge per volt S (pF), mean delay d of vrep (ns), model bench | 0.989, 5.36 | 1.428, 6.92 | 0.929, 3.96 |
-| peaking (dB) and bandwidth (MHz) of the same loop without the dump node, model | 0.92, 6.98 | 0.86, 7.79 | 1.02, 6.57 |
-| icp_scale of the lock bench's closed run, the rule's scale on the lock deck | 3, 3 | 3, 5 | 3, 3 |
-| fit of the lock step: gain, delay (ns), peaking (dB), printed only | 0.95, 2.3, 1.01 | 0.94, 6.5, 1.15 | 0.96, 1.5, 1.06 |
+| pumps' settled gain at code 21, model bench (charge per unit of phase error over the DC current) | 0.984 | 1.061 | 0.966 |
+| pumps' dump node at code 21: charge per volt S (pF), mean delay d of vrep (ns), model bench | 1.001, 5.42 | 1.471, 7.06 | 0.938, 3.99 |
+| peaking (dB) and bandwidth (MHz) of the same loop without the dump node, model | 0.90, 6.84 | 0.87, 7.69 | 1.00, 6.46 |
+| cp node's own capacitance (pF); loads on cp, C (pF) behind tau (ns), model bench | 0.15; 0.25, 2.1; 0.24, 11.1 | 0.16; 0.26, 2.6; 0.29, 13.6 | 0.14; 0.22, 1.4; 0.21, 8.2 |
+| peaking (dB) and bandwidth (MHz) of the same loop without the loads on cp, model | 0.94, 6.75 | 1.18, 7.20 | 1.01, 6.46 |
+| icp_scale of the lock bench's closed run, the rule's scale on the lock deck | 3, 3 | 5, 5 | 3, 3 |
+| fit of the lock step in CI's direction: gain, delay (ns), peaking (dB), printed only | 0.97, 2.9, 1.01 | 1.04, 7.9, 2.33 | 0.99, 0.0, 0.98 |
+| the same in the other direction (`make reversed-step`, doc/failures.rst 6.30) | 0.99, 0.0, 0.90 | 1.00, 4.5, 1.33 | 0.93, 2.1, 1.08 |
 | the same before the dump node's fix (CI on commit 6a1a8c5) | 0.90, 3.0, 1.38 | 0.83, 9.6, 1.81 | 0.93, 2.2, 1.32 |
 | static and fast supply pushing, model bench (MHz/V) | -69.1, -108.9 | -74.6, -97.5 | -89.1, -105.3 |
-| jitter of a 10 mV supply tone at 1, 10 and 100 MHz, model (ps rms) | 12.4, 7.9, 0.61 | 9.8, 7.2, 0.55 | 12.1, 7.5, 0.59 |
-| phase margin (deg), unity gain (MHz) | 58.2, 4.08 | 53.2, 4.28 | 61.4, 4.06 |
-| jitter of oscillator and pumps, estimate (ps rms) | 0.11, 0.44 | 0.26, 0.46 | 0.32, 0.37 |
+| jitter of a 10 mV supply tone at 1, 10 and 100 MHz, model (ps rms) | 12.3, 7.8, 0.61 | 9.5, 7.1, 0.55 | 12.0, 7.4, 0.59 |
+| phase margin (deg), unity gain (MHz) | 59.0, 4.08 | 53.2, 4.30 | 62.3, 4.08 |
+| jitter of oscillator and pumps, estimate (ps rms) | 0.11, 0.43 | 0.25, 0.44 | 0.31, 0.37 |
 
-The CPU minutes of each bench in that run are listed below. CI took 53 minutes of wall time and 237 CPU minutes on 8 cores, with SIGNOFF PASS for the drawn pump. Every row of the minrot configuration was met and every fault turned its check from pass to fail; the run ended in SIGNOFF FAIL for one reason only, that the project row lock_agreement_project still stood in `signoff/pending` although it was met, and signoff asks for a met row to leave that file. Commit c0ed515 removes it. CI on a clean clone of c0ed515 with an empty HOME then took 50 minutes of wall time and 222 CPU minutes on 8 cores and ended green: SIGNOFF PASS for minrot (every row met, the four faults caught) and SIGNOFF PASS for the drawn pump. Only SIGNOFF PASS is signed off. The longest run is the lock bench at fast (29.9 CPU minutes), within the 50 a corner of architecture section 9. A 2-core machine would need about 120 minutes for the same run; no 2-core run has been made.
+The CPU minutes of each bench in that run are listed below. CI took 58 minutes of wall time and 276 CPU minutes on 8 cores and ended green: SIGNOFF PASS for minrot (37 of 37 rows met, the four faults caught) and SIGNOFF PASS for the drawn pump. Only SIGNOFF PASS is signed off. The longest run is the lock bench at fast (34.9 CPU minutes), within the 50 a corner of architecture section 9. A 2-core machine would need about 140 minutes for the same run; no 2-core run has been made.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| vco | 2.2 | 2.0 | 1.9 |
-| retime | 1.1 | 3.4 | 1.1 |
-| pfdc | 1.9 | 1.7 | 1.9 |
-| decode | 1.5 | 1.4 | 1.6 |
+| vco | 2.1 | 2.1 | 2.2 |
+| retime | 1.3 | 4.4 | 1.5 |
+| pfdc | 1.8 | 1.6 | 1.9 |
+| decode | 1.8 | 1.7 | 1.8 |
 | clkdiv4 | 0.1 | 0.1 | 0.1 |
-| model | 8.5 | 8.4 | 9.1 |
-| pump (ten samples at tt) | 4.7 (3.9 to 4.8) | 4.5 | 5.0 |
-| lock (closed run alone) | 28.3 (18.3) | 26.7 (17.2) | 29.9 (20.6) |
-| logic, reset | 0.4, under 0.1 | | |
-| flow (no corner) | 7.4 | | |
+| model | 9.7 | 9.3 | 10.5 |
+| pump (ten samples at tt) | 6.1 (4.5 to 6.3) | 6.2 | 6.0 |
+| lock (closed run alone) | 33.8 (21.9) | 32.3 (21.3) | 34.9 (24.3) |
+| logic, reset | 0.5, under 0.1 | | |
+| flow (no corner) | 8.7 | | | | |
 
-The closed-loop run took 17.2 to 20.6 CPU minutes alone in the CI run named above, within the 30 minutes that the specification allows for a run on transistors, but 23.1 to 38.7 in earlier CI runs of the same deck on a busier machine. The specification's two-run scheme would keep cml2cmos and clkbuf on transistors at 2 GHz and save little, so the whole loop stays on transistors at every corner (architecture section 9).
+The closed-loop run took 21.3 to 24.3 CPU minutes alone in the CI run named above, within the 30 minutes that the specification allows for a run on transistors, but 23.1 to 38.7 in earlier CI runs of the same deck on a busier machine. The specification's two-run scheme would keep cml2cmos and clkbuf on transistors at 2 GHz and save little, so the whole loop stays on transistors at every corner (architecture section 9).
 
 ## Running it
 
