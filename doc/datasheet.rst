@@ -844,7 +844,7 @@ follows a fast supply change.
 The table below gives the pushing and the tone jitter. The vco bench's row
 comes from the CI runs on commits 21aa7d1 and 6a1a8c5, which agree (schematic, at its
 own lock point with a fixed 100 uA tail bias). Every other row comes from bench
-model at each corner under `signoff sim` on commit 0695b86 (model, with block
+model at each corner in the CI run on commit be6b640 (model, with block
 parameters from the schematics and the pump extracted from its layout), at
 that bench's lock points (band 4 at 0.802 V, band 6 at 0.958 V and band 1 at
 1.007 V).
@@ -856,9 +856,9 @@ static pushing, vco bench (MHz/V)                      -71.6           -80.2    
 static pushing, model bench (MHz/V)                    -69.13          -74.55          -89.05
 oscillator bias at 0.95 and 1.05 of the supply (uA)    90.7, 100.1     76.5, 84.0      110.4, 122.3
 fast pushing, model bench (MHz/V)                      -108.90         -97.49          -105.26
-jitter for 10 mV at 1 MHz (ps rms)                     12.01           9.92            11.54
-jitter for 10 mV at 10 MHz (ps rms)                    8.32            7.61            7.89
-jitter for 10 mV at 100 MHz (ps rms)                   0.613           0.549           0.593
+jitter for 10 mV at 1 MHz (ps rms)                     12.31           9.54            12.02
+jitter for 10 mV at 10 MHz (ps rms)                    7.81            7.08            7.37
+jitter for 10 mV at 100 MHz (ps rms)                   0.615           0.550           0.595
 =====================================================  ==============  ==============  ==============
 
 The two static rows differ by the tail current. With the tail held at the
@@ -872,7 +872,8 @@ at fast (the bench's tail sensitivity of +1.06, +2.62 and -4.62 GHz/A), which
 moves the static pushing by +2.6, +5.3 and -16.6 MHz/V.
 
 The 10 MHz tone lies near the loop's bandwidth, where the error transfer is
-1.36 at tt, so it passes through the loop amplified. At 1 MHz the loop takes
+1.28 at tt (the linear loop of that run's tt parameters), so it passes
+through the loop amplified. At 1 MHz the loop takes
 the phase down to about a fifth, but the phase of a slow tone is large to
 begin with. A 10 mV tone between 1 and 10 MHz therefore moves clk_out by 8 to
 12 ps rms, more than ten times the random jitter estimate of section 5, so
