@@ -503,6 +503,7 @@ if {!$behavioural} {
         set gain [parameters::pump_gain $code $icp_scale $vstart [dict get $tuning capacitance_f]]
         set dump [parameters::dump_charge $code $icp_scale $vstart [dict get $tuning capacitance_f]]
         set tracking [parameters::dump_tracking $icp_scale $vstart]
+        set step_record [parameters::pump_step $code $icp_scale $vstart [dict get $tuning capacitance_f]]
     } message]} {
         puts stderr "lock.tcl: $message"
         exit 1
@@ -533,6 +534,9 @@ if {!$behavioural} {
                        $code [dict get $gain gain] [dict get $gain gain_first] $icp_scale $vstart]
     puts $channel [format {  "dump": {"code": [%d], "charge_f": [%.6e], "delay_s": %.6e},} \
                        $code [dict get $dump charge_f] [dict get $tracking delay_s]]
+    puts $channel [format {  "pump_step": {"code": [%d], "pulse_s": [%.6e], "gains": [[%s]]},} \
+                       $code [dict get $step_record pulse_s] \
+                       [join [lmap value [dict get $step_record gains] {format %.6f $value}] {, }]]
     set load [dict get $tracking cp_load]
     puts $channel [format {  "cp_load": {"capacitance_f": %.6e, "load_f": [%s], "tau_s": [%s]},} \
                        [dict get $load capacitance_f] \

@@ -174,20 +174,18 @@ if {[catch {exec python3 -m model scale $parameter_file 2>@1} output]
     || ![regexp -line {^icp_scale = (\d+)$} $output -> gain_scale]} {
     fail "the model's calibration picked no icp_scale: $output"
 }
+# The rows carry the pumps' step record with the pulses on, which holds the
+# dump node and the loads on cp as the loop meets them (failure 8.8). The
+# pump gain, dump node and loads with the pulses off give the loop printed
+# beside the rows. A run that fails stops the bench.
 set gains {}
 set dumps {}
+set steps {}
 if {[catch {
     foreach code $gain_codes {
         dict set gains $code [parameters::pump_gain $code $gain_scale $lock_vctrl $cvctrl]
-    }
-} message]} {
-    fail $message
-}
-# The rows carry the dump node and the loads on cp (failures 8.6 and 8.7),
-# so a run of either that fails stops the bench.
-if {[catch {
-    foreach code $gain_codes {
         dict set dumps $code [parameters::dump_charge $code $gain_scale $lock_vctrl $cvctrl]
+        dict set steps $code [parameters::pump_step $code $gain_scale $lock_vctrl $cvctrl]
     }
     set tracking [parameters::dump_tracking $gain_scale $lock_vctrl]
 } message]} {
@@ -202,6 +200,12 @@ set added [list $gain_line]
 lappend added [format {  "dump": {"code": [%s], "charge_f": %s, "delay_s": %s},} \
                    [join $gain_codes {, }] [numbers [lmap code $gain_codes {dict get $dumps $code charge_f}]] \
                    [number [dict get $tracking delay_s]]]
+set records [lmap code $gain_codes {
+    format {[%s]} [join [lmap value [dict get $steps $code gains] {format %.6f $value}] {, }]
+}]
+lappend added [format {  "pump_step": {"code": [%s], "pulse_s": %s, "gains": [%s]},} \
+                   [join $gain_codes {, }] [numbers [lmap code $gain_codes {dict get $steps $code pulse_s}]] \
+                   [join $records {, }]]
 set load [dict get $tracking cp_load]
 lappend added [format {  "cp_load": {"capacitance_f": %s, "load_f": %s, "tau_s": %s},} \
                    [number [dict get $load capacitance_f]] [numbers [dict get $load load_f]] \
@@ -266,6 +270,15 @@ dict for {code gain} $gains {
     set cycle 0
     foreach value [dict get $gain cycle_gains] {
         puts [format "pump_gain_cycle%d_c%02d = %.4f" $cycle $code $value]
+        incr cycle
+    }
+}
+dict for {code step} $steps {
+    set cycle 0
+    foreach value [dict get $step gains] {
+        if {$cycle < 12 || $cycle % 10 == 9} {
+            puts [format "pump_step_cycle%d_c%02d = %.4f" $cycle $code $value]
+        }
         incr cycle
     }
 }

@@ -1626,6 +1626,111 @@ proc parameters::dump_tracking {scale vctrl} {
     return $result
 }
 
+# ---- pump step -----------------------------------------------------------------
+# With the pulses on, the dump node, the bias cell's loads and cp's own
+# capacitance take part of every pulse's charge, and how much depends on
+# how cp and the dump node moved over the cycles before. Runs with the
+# pulses off (dump_charge, dump_tracking) leave that out, so the model takes
+# the pump half's own record: the pump-gain deck, filter and oscillator
+# node as in the loop, with the reference stepped once by plus and once by
+# minus step_error after step_before cycles, and the charge into the filter
+# of every cycle after the step over the two steps' difference.
+namespace eval parameters {
+    variable step_error  20e-12
+    variable step_before 5
+    variable step_after  80
+}
+
+# pump_step code scale vctrl ?capacitance? -> dict gains pulse_s icp_a
+#
+# gains holds each cycle's charge into the filter after the step over Icp
+# and the step, from the first cycle after it; pulse_s is the reference
+# edge's mean place in its cycle's window, which the model needs to turn
+# the record into a transfer.
+proc parameters::pump_step {code scale vctrl {capacitance 1.6e-12}} {
+    variable step_error
+    variable step_before
+    variable step_after
+    variable gain_period
+    variable vdd
+    set records {}
+    set places {}
+    foreach sign {1 -1} {
+        set deck [pump_gain_deck $code $scale $vctrl $capacitance \
+                      [list 0.0 [expr {$sign * $step_error}]] $step_before $step_after]
+        set name pump_step_c${code}_s${scale}_[expr {$sign > 0 ? "up" : "down"}]
+        set lines [lmap line [dict get $deck lines] {string map [list [dict get $deck name].dat $name.dat] $line}]
+        run $name [join $lines \n]
+        set table [table $name {ref_p phi0 charge}]
+        set arm [dict get $deck arm]
+        set windows {}
+        for {set index 0} {$index < $step_before + $step_after} {incr index} {
+            set start [expr {$arm + $index * $gain_period}]
+            lappend windows [list $start [expr {$start + $gain_period}]]
+        }
+        lappend records [gain_points $table $code [lrange $windows $step_before end] $vdd]
+        lappend places [edge_place [measure::rising_edges [dict get $table time] [dict get $table ref_p] \
+                                        [expr {$vdd / 2.0}]] [lrange $windows $step_before end]]
+    }
+    set current [pump_current $scale $vctrl]
+    set icp [expr {0.5 * ([dict get $current up_a] + [dict get $current dn_a])}]
+    set result [step_gains {*}$records $icp]
+    dict set result pulse_s [expr {[tcl::mathop::+ {*}$places] / double([llength $places])}]
+    dict set result icp_a $icp
+    return $result
+}
+
+# edge_place edges windows -> the mean time of the one edge in each window
+# {start stop} after its start
+proc parameters::edge_place {edges windows} {
+    if {![llength $windows]} {
+        error "parameters: no window to place an edge in"
+    }
+    set places {}
+    foreach window $windows {
+        lassign $window start stop
+        set inside [lmap edge $edges {expr {$edge >= $start && $edge < $stop ? $edge - $start : [continue]}}]
+        if {[llength $inside] != 1} {
+            error "parameters: [llength $inside] edges in \[[format %.4g $start], [format %.4g $stop]\] s, not one"
+        }
+        lappend places [lindex $inside 0]
+    }
+    return [expr {[tcl::mathop::+ {*}$places] / double([llength $places])}]
+}
+
+# step_gains up down icp -> dict gains
+#
+# up and down are the {error charge} points of the cycles after a step of
+# the reference by plus and by minus the same error. Each cycle's gain is
+# the charge's change over the error's, over icp: a later reference gives
+# less charge, so the gains are positive.
+proc parameters::step_gains {up down icp} {
+    if {[llength $up] != [llength $down] || [llength $up] < 2} {
+        error "parameters: step records of [llength $up] and [llength $down] cycles"
+    }
+    pumpmeasure::number $icp "the pump current"
+    if {$icp <= 0} {
+        error "parameters: a pump current of [format %.3g $icp] A"
+    }
+    set gains {}
+    foreach high $up low $down {
+        if {[llength $high] != 2 || [llength $low] != 2} {
+            error "parameters: a step record's cycle is '$high' and '$low', not an error and a charge"
+        }
+        foreach value [concat $high $low] { pumpmeasure::number $value "a step record's value" }
+        set error [expr {[lindex $high 0] - [lindex $low 0]}]
+        if {$error <= 0} {
+            error [format "parameters: the two steps' errors differ by %.4g s, not a later reference in the first" $error]
+        }
+        set gain [expr {-([lindex $high 1] - [lindex $low 1]) / $error / $icp}]
+        if {$gain <= 0} {
+            error [format "parameters: a step's cycle gives a gain of %.4g, not positive" $gain]
+        }
+        lappend gains $gain
+    }
+    return [dict create gains $gains]
+}
+
 # ---- loads on cp -------------------------------------------------------------------------
 # The bias cell takes cp into two averaging networks, the replica's and the
 # dump buffer's, each a capacitor behind a resistor, beside the node's own

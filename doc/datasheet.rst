@@ -454,7 +454,7 @@ pump       176      drawn       sixteen cascoded 75 uA cells steered to two
 bias       127      1           beta multiplier, V/R pump reference, replica
                                 amplifier, dump buffer, cascode bias, cp average,
                                 eight-level preset ladder and buffer
-lpf        11       2           1.6 kOhm, 200 pF varactor C1, 4.4 pF, 1.5 kOhm
+lpf        11       2           1.6 kOhm, 200 pF varactor C1, 3.5 pF, 0.75 kOhm
 =========  =======  ==========  ==================================================
 
 The coil (spice/coil.spice) is a pi model of 2.0 nH with a Q of 8 at 2 GHz
@@ -831,11 +831,25 @@ Its cp average is now 0.5 us (section 10). At tt and fast the transistors
 now follow the model within 0.47 and 0.31 dB at every tone. At slow they
 have up to 1.02 dB more between 3.5 and 5.5 MHz and their highest tone
 reads 1.86 dB at 3.5 MHz, over the 1.5 dB limit that the model's 1.15 dB
-meets: the pump half lags the model by 4 to 9 degrees, which the pump
-half's block runs put in the pumps' dump node, and that lag is open
-(doc/failures.rst 8.8). The peaking, bandwidth, jitter and settling rows
-are judged on the model, which at slow is optimistic by about 0.7 dB of
-peaking.
+meets: the pump half lagged the model by 4 to 9 degrees, which the pump
+half's block runs put in the pumps' dump node with the pulses on.
+
+The model now takes that from a block run with the pulses on:
+``parameters::pump_step`` steps the reference by plus and minus 20 ps in
+the pump-gain deck, filter and oscillator node as in the loop, and records
+the charge into the filter of each of 80 cycles after the step. The model
+fits it as a fast part and three lags over the bare filter
+(model/pumpstep.py), since the record holds what the dump node, the bias
+cell's loads and cp's own capacitance take. With the records of scratch
+runs in the closed runs' block parameters, that model follows the
+transistors' nine tones within 0.19, 0.35 and 0.20 dB at tt, slow and
+fast, and peaks at 1.57 dB at slow, over the limit. By the filter's rule
+(design review W10: R3 down, C2 down or held) R3 is now half its length and
+C2 0.8 of its value, as far as either was to go, and the model with the
+record peaks at 0.88,
+1.23 and 0.99 dB (signoff sim of bench model on the changed cells,
+doc/failures.rst 8.8). The plot below is of the runs before the filter
+changed.
 
 .. image:: jitter-transfer.png
 

@@ -579,11 +579,14 @@ the fix is not complete.
        two attempts at its source; the replica's cp average is now 0.5 us
        (commit abde6cb), and tt and fast agree within 0.47 and 0.31 dB;
        tests/test_transfer.py, tests/test_jitter_transfer.py and
-       tests/test_pump_half.py. Open at slow: the pump half lags the model
-       by 4 to 9 degrees, which its variant with an ideal dump node removes,
-       the gap is 1.02 dB and the transistors' highest tone 1.86 dB, after
-       three recorded attempts (the third, a faster dump buffer, cut the
-       lag in the deck and the model alike)
+       tests/test_pump_half.py. At slow the pump half lagged the model by 4
+       to 9 degrees after three recorded attempts at the source; the model
+       now takes the pump half's step record with the pulses on
+       (parameters::pump_step, model/pumpstep.py, tests/test_pumpstep.py),
+       which follows the closed runs within 0.35 dB at every tone and
+       corner and put the peaking at slow at 1.57 dB, so R3 and C2 went to
+       their bounds (half and 0.8), and the model peaks at 0.88, 1.23 and
+       0.99 dB (doc/failures.rst 8.8)
    * - X5
      - Halving R3 moved the spur at fast from -57.5 to -47.6 dBc with no
        record of the trade.

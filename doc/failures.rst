@@ -1861,11 +1861,92 @@ its fix, block by block. A failure whose fix is still open says so.
    The gap is therefore in how the model carries the dump node rather than
    in the size of d: the charge S (vrep - cp) that the model moves at each
    pulse, with S and d from runs with the pulses off, does not hold what the
-   pulses do to the dump node. Measuring the dump node's response with the
-   pulses on, and carrying it in the model from that block run, is the
-   next step. The note stays open after three attempts, and the model rows
-   are still judged on a model whose peaking at slow is 0.7 dB under the
-   transistors'.
+   pulses do to the dump node.
+
+   The dump node with the pulses on. Scratch decks on the tree of commit
+   abde6cb at slow, with the block parameters of the slow closed run1
+   (pump-gain deck at code 21, icp_scale 5; working copy, run folders not
+   kept), measured it three ways:
+
+   - cp held by a source and stepped by plus and minus 10 mV at a quiet
+     time of the cycle, the charge per cycle of the pumps and bias cell
+     over 50 and 260 cycles: 2.04 pF in the first cycle against the
+     pulses-off model's 1.63, 3.57 pF by 12 ns against 2.78, and then a
+     steady return of 0.05 to 0.06 pF a cycle for the whole microsecond
+     (0.045 to 0.054 at tt, 0.11 at fast). With the pulses on, cp sees a
+     negative conductance of about 15, 12 and 28 uS at slow, tt and fast,
+     which the runs with the pulses off cannot show: there vrep follows a
+     20 mV step of cp with a gain of 1.005. Carried as cp's admittance
+     instead of S and d, this record removes only 1.6 to 3.1 degrees of
+     the pump half's 4.1 to 6.7 degree lag, and 3.0 to 4.0 degrees when the
+     step comes 0.3 ns after the pulses: the answer depends on where in the
+     cycle cp moves, so a held cp cannot stand for the loop's own.
+   - The reference stepped by plus and minus 20 ps with cp held: the
+     pumps' charge per unit of error is 0.976 of the DC current in the
+     first cycle and 0.997 from the third on, so the pumps' own charge
+     settles at once and the lag is the cp node's.
+   - The pump-gain deck as the loop has it, filter and oscillator node
+     included, with the reference stepped once by plus and once by minus
+     20 ps, and the charge into the filter of each of 100 cycles after the
+     step over the two steps' difference: 0.757, 0.681, 0.710, 0.766 and
+     0.810 of the DC current in the first five cycles, 1.00 after 20 and
+     1.07 after 100 (tt: 0.831, 0.795 and 0.97 at 20; fast: 0.798, 0.801
+     and 0.96). Taken as a transfer from cycle to cycle over the bare
+     filter, this record gives the pump half at slow within 0.03 dB and
+     +0.2, -0.7 and -1.0 degrees of the deck at 3.5, 5.5 and 8 MHz, as
+     close as the variant with an ideal dump node came to its own model.
+
+   The dump node's first-order form does not hold that record: S, d and a
+   conductance fitted to it left 0.46 dB and 1.8 to 3.3 degrees over 0.5 to
+   15 MHz. So the model now takes the record itself
+   (``parameters::pump_step``, in the model and lock benches): the pumps'
+   transfer is gain (f0 + sum f_j / (1 + s tau_j)) with three lags, fitted
+   by model/pumpstep.py to the cycles of the record, over the bare filter,
+   since the record holds what the dump node, the bias cell's loads and
+   cp's own capacitance take. The runs with the pulses off still run and
+   print their loop beside the rows (``peaking_pulses_off_db``). With the
+   scratch records at code 21 in the closed runs' block parameters, the
+   model with the record follows the nine tones of the closed runs after
+   the change within 0.19, 0.35 and 0.20 dB at tt, slow and fast (the
+   deck over the model: +0.02 to +0.19, +0.13 to +0.35 and +0.04 to +0.20
+   dB), inside 0.5 dB at every corner, and peaks at 0.97, 1.57 and 1.07
+   dB. At slow that is over the 1.5 dB peaking limit, which the model with
+   the pulses-off runs had met at 1.15 dB.
+
+   The filter within its bounds. At a held crossover the filter can add
+   phase by R3 down (its pole with the varactors moves up) and C2 down
+   (the pole of R and C2 moves up), with R3 not below half its length and C2
+   not below 0.8 of its value. An estimate with the slow record carried
+   over each filter put the peaking at 1.56 dB with R3 halved, 1.49 with C2
+   at 0.8 and 1.32 with both, so both went to their bounds: R3 at L=1.67
+   (0.75 kOhm) and C2 at MF 4 (3.5 pF). signoff sim on the changed cells
+   (working copies, extracted pump, other cells schematic):
+
+   ======================================  ==============  ==============  ==============
+   Figure                                  tt              slow            fast
+   ======================================  ==============  ==============  ==============
+   peaking (dB), model with the record     0.88            1.23            0.99
+   peaking (dB), pulses-off runs beside    0.90            0.97            0.98
+   bandwidth (MHz), model with the record  6.69            6.95            6.19
+   phase margin (degrees)                  61.8            54.2            64.9
+   record's fit over the band (dB; deg)    0.07; 0.46      0.11; 1.25      0.04; 0.73
+   step_settling (ps)                      6.06            5.15            5.52
+   jitter (ps)                             0.47            0.58            0.49
+   rotation_inl (LSB), pump bench          not run         0.258           0.257
+   reference_spur (dBc), pump bench        not run         -48.12          -43.09
+   ======================================  ==============  ==============  ==============
+
+   The spur at fast moves from -47.64 to -43.09 dBc with R3 halved, 3.1 dB
+   inside its -40 dBc limit, and the INL at slow from 0.252 to 0.258 LSB,
+   0.042 LSB inside the 0.3 LSB stretch row; the ten mismatch samples at
+   slow and fast gave at most 0.342 and 0.311 LSB. The model judges codes 5
+   and 21 and the table gives the worse of the two; the fit's figures are
+   the largest difference between the fitted transfer and the record's own
+   at 2 to 12 MHz. The model figures come from bench model's parameter
+   files rerun by ``python3 -m model rows`` with the lags at least a factor
+   of two apart (model/pumpstep.py), which the benches' own runs, made
+   before that rule, did not have; at tt and slow the fit is the same. The
+   CI run in the README gives every row on these cells.
 
 9. Crossings
 ============

@@ -11,7 +11,7 @@ from types import SimpleNamespace
 
 import numpy as np
 
-from model import events, params
+from model import events, params, pumpstep
 
 SEED              = 20261220
 ICP_NOMINAL_A     = 1.2e-3
@@ -86,17 +86,26 @@ def command_rows(arguments):
     say("kvco_mhz_per_v", kvco * 1e-6, "{:.3f}")
     say("loop_gain_ratio", icp * kvco / (ICP_NOMINAL_A * KVCO_NOMINAL))
 
-    # linear loop at each code's pump gain, with the pumps' dump node
+    # linear loop at each code's pumps: from the step record where there is
+    # one, otherwise the pump gain with the pumps' dump node
     cases = {}
-    for code, gain in sorted(parameters.pump_gain.items()):
-        lag = parameters.pump_lag[code]
-        dump = parameters.dump[code]
-        loop = linear.Loop.from_parameters(parameters, icp * gain, kvco, lag, dump)
-        cases[code] = SimpleNamespace(code=code, gain=gain, lag=lag, dump=dump, loop=loop,
+    for code in sorted(parameters.pump_gain):
+        carried = pumpstep.carried(parameters, code)
+        gain = carried.gain
+        loop = linear.Loop.from_carried(parameters, icp, kvco, carried)
+        cases[code] = SimpleNamespace(code=code, gain=gain, carried=carried, loop=loop,
                                       figures=linear.figures(loop), jitter=noise.jitter(loop, parameters))
         say(f"pump_gain_c{code:02d}", gain)
-        say(f"pump_fast_fraction_c{code:02d}", lag[0])
-        say(f"pump_tau_c{code:02d}_ns", lag[1] * 1e9, "{:.2f}")
+        say(f"pump_fast_fraction_c{code:02d}", loop.pump_fast_fraction)
+        for index, (fraction, tau) in enumerate(carried.parts, start=1):
+            say(f"pump_part{index}_c{code:02d}", fraction)
+            say(f"pump_part{index}_tau_c{code:02d}_ns", tau * 1e9, "{:.2f}")
+        if carried.fit is not None:
+            deviation_db, deviation_deg = pumpstep.band_deviation(carried.fit)
+            say(f"pump_step_settled_c{code:02d}", parameters.pump_gain[code])
+            say(f"pump_step_fit_rms_c{code:02d}", carried.fit.rms, "{:.5f}")
+            say(f"pump_step_fit_band_db_c{code:02d}", deviation_db, "{:.3f}")
+            say(f"pump_step_fit_band_deg_c{code:02d}", deviation_deg, "{:.2f}")
         say(f"bandwidth_c{code:02d}_mhz", cases[code].figures.bandwidth_hz * 1e-6)
         say(f"peaking_c{code:02d}_db", cases[code].figures.peaking_db)
         say(f"phase_margin_c{code:02d}_deg", cases[code].figures.phase_margin_deg, "{:.2f}")
@@ -113,24 +122,39 @@ def command_rows(arguments):
     say("phase_margin_deg", margin.figures.phase_margin_deg, "{:.2f}")
     say("unity_gain_mhz", low.figures.unity_gain_hz * 1e-6)
 
+    # with a step record, the loops of the runs with the pulses off beside the rows
+    if any(case.carried.fit is not None for case in cases.values()):
+        print("note: the rows carry the pumps' step record with the pulses on (the charge into the filter of "
+              "each cycle after a step of the reference), fitted as a fast part and three lags over the bare "
+              "filter; the figures pulses_off take the pump gain, dump node and loads on cp of the runs with "
+              "the pulses off instead")
+        off = [SimpleNamespace(code=case.code, figures=linear.figures(linear.Loop.from_parameters(
+            parameters, icp * parameters.pump_gain[case.code], kvco, parameters.pump_lag[case.code],
+            parameters.dump[case.code]))) for case in cases.values()]
+        say("bandwidth_pulses_off_mhz", min(case.figures.bandwidth_hz for case in off) * 1e-6)
+        say("peaking_pulses_off_db", max(case.figures.peaking_db for case in off))
+        say("phase_margin_pulses_off_deg", min(case.figures.phase_margin_deg for case in off), "{:.2f}")
+
     # the same loops without the pumps' dump node, as figures beside the rows
-    if any(case.dump[0] > 0.0 for case in cases.values()):
+    elif any(case.carried.dump[0] > 0.0 for case in cases.values()):
         print("note: the rows carry the pumps' dump node at cp, admittance (S / T) s d / (1 + s d) from the "
               "block runs' charge per volt S and delay d; the figures without_dump leave it out")
         bare = [SimpleNamespace(code=case.code, figures=linear.figures(
-            linear.Loop.from_parameters(parameters, icp * case.gain, kvco, case.lag))) for case in cases.values()]
+            linear.Loop.from_parameters(parameters, icp * case.gain, kvco, pump_parts=case.carried.parts)))
+            for case in cases.values()]
         say("bandwidth_without_dump_mhz", min(case.figures.bandwidth_hz for case in bare) * 1e-6)
         say("peaking_without_dump_db", max(case.figures.peaking_db for case in bare))
         say("phase_margin_without_dump_deg", min(case.figures.phase_margin_deg for case in bare), "{:.2f}")
 
     # the same loops without the loads on cp, as figures beside the rows
     node_f, loads = parameters.cp_load
-    if node_f > 0.0 or loads:
+    if not parameters.pump_step and (node_f > 0.0 or loads):
         print("note: the rows carry the cp node's own capacitance beside C2 and the bias cell's loads on cp, "
               "each s C / (1 + s tau), from a block run's step of cp; the figures without_cp_load leave them out")
         unloaded = SimpleNamespace(**{**vars(parameters), "cp_load": (0.0, ())})
         bare = [SimpleNamespace(code=case.code, figures=linear.figures(
-            linear.Loop.from_parameters(unloaded, icp * case.gain, kvco, case.lag, case.dump)))
+            linear.Loop.from_parameters(unloaded, icp * case.gain, kvco, dump=case.carried.dump,
+                                        pump_parts=case.carried.parts)))
             for case in cases.values()]
         say("bandwidth_without_cp_load_mhz", min(case.figures.bandwidth_hz for case in bare) * 1e-6)
         say("peaking_without_cp_load_db", max(case.figures.peaking_db for case in bare))
@@ -168,7 +192,7 @@ def command_rows(arguments):
     # every code settled, then the one-LSB steps, at each pump gain
     trials = []
     for case in cases.values():
-        settings = events.Settings.from_parameters(parameters, icp * case.gain, kvco, case.lag, case.dump)
+        settings = events.Settings.from_carried(parameters, icp, kvco, case.carried)
         settled = runs.settle_all(settings, lock_v)
         trials.append((case, settings, settled, runs.all_steps(settled)))
     case, settings, settled, steps = max(trials, key=lambda trial: runs.worst_residual(trial[3]).residual_s)
@@ -264,10 +288,11 @@ def command_response(arguments):
     else:
         print(f"model: {arguments.params} holds no pump_gain, so the loop takes the DC pump current",
               file=sys.stderr)
-    lag = parameters.pump_lag.get(arguments.code, (1.0, 0.0))
-    dump = parameters.dump.get(arguments.code, (0.0, 0.0))
-    settings = events.Settings.from_parameters(parameters, parameters.icp_a * gain, parameters.kvco_hz_per_v,
-                                               lag, dump)
+    if parameters.pump_gain:
+        settings = events.Settings.from_carried(parameters, parameters.icp_a, parameters.kvco_hz_per_v,
+                                                pumpstep.carried(parameters, arguments.code))
+    else:
+        settings = events.Settings.from_parameters(parameters, parameters.icp_a * gain, parameters.kvco_hz_per_v)
     rows = response.phase_step(settings, arguments.code, arguments.vctrl_v, arguments.frequency_error_hz,
                                arguments.phase_error_s, arguments.step_s, arguments.step_edge, arguments.span_s)
 
@@ -326,10 +351,8 @@ def command_transfer(arguments):
     parameters = params.load(arguments.params, full=False)
     if arguments.code not in parameters.pump_gain:
         raise ModelFailure(f"{arguments.params} gives no pump gain at code {arguments.code}")
-    gain = parameters.pump_gain[arguments.code]
-    lag = parameters.pump_lag.get(arguments.code, (1.0, 0.0))
-    dump = parameters.dump.get(arguments.code, (0.0, 0.0))
-    loop = linear.Loop.from_parameters(parameters, parameters.icp_a * gain, parameters.kvco_hz_per_v, lag, dump)
+    loop = linear.Loop.from_carried(parameters, parameters.icp_a, parameters.kvco_hz_per_v,
+                                    pumpstep.carried(parameters, arguments.code))
     period = 1.0 / parameters.reference_hz
     tones = np.array(arguments.tones_hz, dtype=float)
     enable = arguments.enable_s

@@ -30,7 +30,7 @@ class Settings:
 
     def __init__(self, reference_hz, divide, icp_a, kvco_hz_per_v, loop_filter, cvctrl_f,
                  up_dn_mismatch, pfd_min_pulse_s, pfdc_release_s, fast_fraction=1.0, slow_tau_s=0.0,
-                 pump_fast_fraction=1.0, pump_tau_s=0.0, dump=(0.0, 0.0), cp_load=(0.0, ())):
+                 pump_fast_fraction=1.0, pump_tau_s=0.0, dump=(0.0, 0.0), cp_load=(0.0, ()), pump_parts=None):
         self.reference_hz = reference_hz
         self.period = 1.0 / reference_hz
         self.divide = divide
@@ -52,7 +52,7 @@ class Settings:
         self.filter = ExactFilter(loop_filter["r_ohm"], loop_filter["c1_f"], loop_filter["c2_f"] + node_f,
                                   loop_filter["r3_ohm"], cvctrl_f + loop_filter["c3_f"],
                                   fast_fraction, slow_tau_s, pump_fast_fraction, pump_tau_s,
-                                  dump[0] / self.period, dump[1], loads)
+                                  dump[0] / self.period, dump[1], loads, pump_parts)
 
     @classmethod
     def from_parameters(cls, parameters, icp_a, kvco_hz_per_v, pump_lag=(1.0, 0.0), dump=(0.0, 0.0)):
@@ -60,6 +60,14 @@ class Settings:
                    parameters.cvctrl_f, parameters.up_dn_mismatch, parameters.pfd_min_pulse_s,
                    parameters.pfdc_release_s, parameters.kvco_fast_fraction, parameters.kvco_slow_tau_s,
                    *pump_lag, dump=dump, cp_load=parameters.cp_load)
+
+    @classmethod
+    def from_carried(cls, parameters, icp_a, kvco_hz_per_v, carried):
+        """Settings with the pumps as pumpstep.carried gives them."""
+        return cls(parameters.reference_hz, parameters.divide, icp_a * carried.gain, kvco_hz_per_v,
+                   parameters.filter, parameters.cvctrl_f, parameters.up_dn_mismatch, parameters.pfd_min_pulse_s,
+                   parameters.pfdc_release_s, parameters.kvco_fast_fraction, parameters.kvco_slow_tau_s,
+                   dump=carried.dump, cp_load=carried.cp_load, pump_parts=carried.parts)
 
 
 class Detector:

@@ -21,6 +21,26 @@ def _second(x):
     return (math.expm1(x) - x) / (x * x)
 
 
+def pump_lags(fast_fraction, tau_s, parts=None):
+    """The pumps' fast fraction and slow parts ((fraction, tau), ...), from
+    the parts when given, else from one slow part of 1 - fast_fraction
+    behind tau_s. The fractions sum to one and the fast one is positive."""
+    if parts is None:
+        if not fast_fraction > 0.0:
+            raise ValueError(f"pump fast fraction {fast_fraction} is not positive")
+        if fast_fraction != 1.0 and tau_s <= 0.0:
+            raise ValueError("a slow pump part needs a positive time constant")
+        parts = () if fast_fraction == 1.0 else ((1.0 - fast_fraction, tau_s),)
+    parts = tuple((float(fraction), float(tau)) for fraction, tau in parts)
+    for fraction, tau in parts:
+        if not tau > 0.0:
+            raise ValueError(f"a pump part of {fraction} behind a time constant of {tau} s")
+    fast = 1.0 - sum(fraction for fraction, _ in parts)
+    if not fast > 0.0:
+        raise ValueError(f"pump fast fraction {fast} is not positive")
+    return fast, parts
+
+
 class ExactFilter:
     """R in series with C1, C2 across them, then R3 to the vctrl node C3.
 
@@ -37,23 +57,20 @@ class ExactFilter:
     Each load on cp, a capacitance C behind a resistance C / G, has the same
     form with d = C / G, and adds a voltage state after the dump node's.
 
-    With a slow pump part the pump current i reaches C2 as f i + (1 - f) z,
-    where z follows i as dz/dt = (i - z) / tau_p, the last state.
+    With slow pump parts the pump current i reaches C2 as f0 i + sum f_j z_j,
+    where each z_j follows i as dz_j/dt = (i - z_j) / tau_j, the last states.
+    One slow part (pump_fast_fraction f, pump_tau_s) is f0 = f, f_1 = 1 - f.
     """
 
     def __init__(self, r_ohm, c1_f, c2_f, r3_ohm, c3_f, fast_fraction=1.0, slow_tau_s=0.0,
                  pump_fast_fraction=1.0, pump_tau_s=0.0, dump_conductance_s=0.0, dump_delay_s=0.0,
-                 loads=()):
+                 loads=(), pump_parts=None):
         if not 0.0 < fast_fraction <= 1.0:
             raise ValueError(f"fast fraction {fast_fraction} is not in (0, 1]")
         slow = fast_fraction < 1.0
         if slow and slow_tau_s <= 0.0:
             raise ValueError("a slow tuning part needs a positive time constant")
-        if not pump_fast_fraction > 0.0:
-            raise ValueError(f"pump fast fraction {pump_fast_fraction} is not positive")
-        lag = pump_fast_fraction != 1.0
-        if lag and pump_tau_s <= 0.0:
-            raise ValueError("a slow pump part needs a positive time constant")
+        pump_fast_fraction, pump_parts = pump_lags(pump_fast_fraction, pump_tau_s, pump_parts)
         if dump_conductance_s < 0.0 or (dump_conductance_s > 0.0 and not dump_delay_s > 0.0):
             raise ValueError("a dump node needs a positive delay")
         branches = [(dump_conductance_s, dump_delay_s)] if dump_conductance_s > 0.0 else []
@@ -63,7 +80,7 @@ class ExactFilter:
             branches.append((capacitance / tau, tau))
         dump = len(branches)
         voltages = 3 + slow + dump
-        size = voltages + 1 if lag else voltages
+        size = voltages + len(pump_parts)
         matrix = np.zeros((size, size))
         matrix[:3, :3] = [
             [-1.0 / (r_ohm * c1_f), 1.0 / (r_ohm * c1_f), 0.0],
@@ -81,11 +98,12 @@ class ExactFilter:
             matrix[node, node] = -1.0 / delay
         drive = np.zeros(size)
         drive[1] = 1.0 / c2_f
-        if lag:
-            drive[1] = pump_fast_fraction / c2_f
-            drive[voltages] = 1.0 / pump_tau_s
-            matrix[voltages, voltages] = -1.0 / pump_tau_s
-            matrix[1, voltages] = (1.0 - pump_fast_fraction) / c2_f
+        drive[1] = pump_fast_fraction / c2_f
+        for index, (fraction, tau) in enumerate(pump_parts):
+            state = voltages + index
+            drive[state] = 1.0 / tau
+            matrix[state, state] = -1.0 / tau
+            matrix[1, state] = fraction / c2_f
         eigenvalues, vectors = np.linalg.eig(matrix)
         if np.max(np.abs(eigenvalues.imag)) > 1e-6 * np.max(np.abs(eigenvalues.real)):
             raise ValueError("the filter's modes are not real")
@@ -116,22 +134,22 @@ class ExactFilter:
         load states when there are any. Given the three capacitors alone, x
         starts at vctrl and the others at the C2 node.
 
-        The pumps' slow current, when there is one, is given last or starts at
-        rest.
+        The pumps' slow currents, when there are any, are given last or start
+        at rest.
         """
         voltages = list(capacitor_voltages)
         if len(voltages) == 3:
             voltages += [voltages[2]] * self.slow + [voltages[1]] * self.dump
         if len(voltages) == self.voltage_states and self.size > self.voltage_states:
-            voltages.append(0.0)
+            voltages += [0.0] * (self.size - self.voltage_states)
         return [float(value) for value in self.inverse @ np.asarray(voltages, dtype=float)]
 
     def voltages(self, modes):
-        """Voltages on C1, C2 and C3, x, the dump and load states when there are any, and the pumps' slow current last."""
+        """Voltages on C1, C2 and C3, x, the dump and load states when there are any, and the pumps' slow currents last."""
         return [float(value) for value in self.vectors @ np.asarray(modes, dtype=float)]
 
     def shifted(self, modes, shift_v):
-        """Modes with every voltage moved by shift_v and the pumps' slow current kept."""
+        """Modes with every voltage moved by shift_v and the pumps' slow currents kept."""
         states = self.voltages(modes)
         moved = [value + shift_v for value in states[:self.voltage_states]] + states[self.voltage_states:]
         return self.modal(moved)

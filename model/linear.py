@@ -7,6 +7,8 @@ from types import SimpleNamespace
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
+from model.filter import pump_lags
+
 TWO_PI = 2.0 * np.pi
 
 
@@ -19,15 +21,12 @@ class Loop:
 
     def __init__(self, icp_a, kvco_hz_per_v, divide, r_ohm, c1_f, c2_f, r3_ohm, c3_f,
                  fast_fraction=1.0, slow_tau_s=0.0, pump_fast_fraction=1.0, pump_tau_s=0.0, delay_s=None,
-                 dump=(0.0, 0.0), period_s=4e-9, loads=()):
+                 dump=(0.0, 0.0), period_s=4e-9, loads=(), pump_parts=None):
         if not 0.0 < fast_fraction <= 1.0:
             raise ValueError(f"fast fraction {fast_fraction} is not in (0, 1]")
         if fast_fraction < 1.0 and slow_tau_s <= 0.0:
             raise ValueError("a slow tuning part needs a positive time constant")
-        if not pump_fast_fraction > 0.0:
-            raise ValueError(f"pump fast fraction {pump_fast_fraction} is not positive")
-        if pump_fast_fraction != 1.0 and pump_tau_s <= 0.0:
-            raise ValueError("a slow pump part needs a positive time constant")
+        pump_fast_fraction, pump_parts = pump_lags(pump_fast_fraction, pump_tau_s, pump_parts)
         dump_charge, dump_delay = dump
         if dump_charge < 0.0 or (dump_charge > 0.0 and not dump_delay > 0.0):
             raise ValueError(f"a dump node of {dump_charge} F per cycle needs a positive delay, not {dump_delay}")
@@ -41,7 +40,7 @@ class Loop:
         self.dump_delay = dump_delay
         self.period = period_s
         self.pump_fast_fraction = pump_fast_fraction
-        self.pump_tau = pump_tau_s
+        self.pump_parts = pump_parts
         self.icp_a = icp_a
         self.kvco = kvco_hz_per_v
         self.fast_fraction = fast_fraction
@@ -55,24 +54,34 @@ class Loop:
         self.delay = delay_s
 
     @classmethod
-    def from_parameters(cls, parameters, icp_a, kvco_hz_per_v, pump_lag=(1.0, 0.0), dump=(0.0, 0.0)):
+    def from_parameters(cls, parameters, icp_a, kvco_hz_per_v, pump_lag=(1.0, 0.0), dump=(0.0, 0.0),
+                        pump_parts=None, cp_load=None):
         """The loop of a parameter file. The cp node's own capacitance from the
         pumps and bias cell sits beside C2, and its loads behind their
-        resistances are carried as they are."""
+        resistances are carried as they are, unless cp_load is given: a
+        step record of the pumps holds them, and carries (0, ())."""
         loop_filter = parameters.filter
-        node_f, loads = parameters.cp_load
+        node_f, loads = parameters.cp_load if cp_load is None else cp_load
         return cls(icp_a, kvco_hz_per_v, parameters.divide, loop_filter["r_ohm"], loop_filter["c1_f"],
                    loop_filter["c2_f"] + node_f, loop_filter["r3_ohm"], parameters.cvctrl_f + loop_filter["c3_f"],
                    parameters.kvco_fast_fraction, parameters.kvco_slow_tau_s, *pump_lag,
-                   dump=dump, period_s=1.0 / parameters.reference_hz, loads=loads)
+                   dump=dump, period_s=1.0 / parameters.reference_hz, loads=loads, pump_parts=pump_parts)
+
+    @classmethod
+    def from_carried(cls, parameters, icp_a, kvco_hz_per_v, carried):
+        """The loop with the pumps as pumpstep.carried gives them: icp_a
+        times their gain, their lags, and the cp node they leave."""
+        return cls.from_parameters(parameters, icp_a * carried.gain, kvco_hz_per_v, dump=carried.dump,
+                                   pump_parts=carried.parts, cp_load=carried.cp_load)
 
     # ---- pumps ---------------------------------------------------------------
     def pump_transfer(self, s):
-        """Pump charge per unit of error over the settled one, fast part and slow part."""
-        slow = 1.0 - self.pump_fast_fraction
-        if slow == 0.0:
-            return np.ones_like(s)
-        return self.pump_fast_fraction + slow / (1.0 + s * self.pump_tau)
+        """Pump charge per unit of error over the settled one, fast part and
+        the parts behind their lags."""
+        total = self.pump_fast_fraction * np.ones_like(s)
+        for fraction, tau in self.pump_parts:
+            total = total + fraction / (1.0 + s * tau)
+        return total
 
     # ---- oscillator ----------------------------------------------------------
     def tuning_gain(self, s):

@@ -127,6 +127,39 @@ def pump_lag(path, data, required):
     return result
 
 
+def pump_step(path, data, codes):
+    """The pump half's step records, as a dict of code to (pulse_s, gains).
+
+    Each record is the charge into the filter of every cycle after a step of
+    the reference, over Icp and the step, and pulse_s the reference edge's
+    place in its cycle. Optional: without the key the dict is empty.
+    """
+    if "pump_step" not in data:
+        return {}
+    block = data["pump_step"]
+    if not isinstance(block, dict):
+        _fail(path, "key 'pump_step' must be an object with lists 'code', 'pulse_s' and 'gains'")
+    step_codes = number_list(path, block, "code", where="pump_step.")
+    pulses = number_list(path, block, "pulse_s", length=len(step_codes), where="pump_step.")
+    if "gains" not in block or not isinstance(block["gains"], list) or len(block["gains"]) != len(step_codes):
+        _fail(path, f"key 'pump_step.gains' must hold one list of gains for each of {len(step_codes)} codes")
+    result = {}
+    for index, (code, pulse) in enumerate(zip(step_codes, pulses)):
+        if code != int(code) or not 0 <= code < CODES or int(code) in result:
+            _fail(path, f"key 'pump_step.code[{index}]' of {code} is not a code, or is there twice")
+        if not 0.0 <= pulse < 1.0 / number(path, data, "reference_hz"):
+            _fail(path, f"key 'pump_step.pulse_s[{index}]' of {pulse} s is not inside a reference cycle")
+        gains = number_list(path, {f"gains[{index}]": block["gains"][index]}, f"gains[{index}]",
+                            minimum_length=8, where="pump_step.")
+        for cycle, gain in enumerate(gains):
+            if not 0.0 < gain < GAIN_LIMIT:
+                _fail(path, f"key 'pump_step.gains[{index}][{cycle}]' of {gain} is not a gain between 0 and {GAIN_LIMIT}")
+        result[int(code)] = (pulse, tuple(gains))
+    if codes and sorted(result) != sorted(codes):
+        _fail(path, f"key 'pump_step.code' holds codes {sorted(result)}, not the pump gain's {sorted(codes)}")
+    return result
+
+
 def dump(path, data, codes):
     """Dump node of each code, as a dict of code to (charge per volt, delay).
 
@@ -252,6 +285,7 @@ def load(path, full=True, gain=True):
         values["pump_gain"] = pump_gain(path, data)
         values["pump_lag"] = pump_lag(path, data, False)
     values["dump"] = dump(path, data, sorted(values["pump_gain"]))
+    values["pump_step"] = pump_step(path, data, sorted(values["pump_gain"]))
     values["cp_load"] = cp_load(path, data)
 
     # Optional in a response file, where the plan's values stand in.

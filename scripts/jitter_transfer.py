@@ -157,13 +157,12 @@ def plot(corner, folder, rows, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    from model import linear, params
+    from model import linear, params, pumpstep
 
     parameters = params.load(os.path.join(folder, "response_parameters.json"), full=False)
     code = sorted(parameters.pump_gain)[0]
-    loop = linear.Loop.from_parameters(parameters, parameters.icp_a * parameters.pump_gain[code],
-                                       parameters.kvco_hz_per_v, parameters.pump_lag.get(code, (1.0, 0.0)),
-                                       parameters.dump.get(code, (0.0, 0.0)))
+    loop = linear.Loop.from_carried(parameters, parameters.icp_a, parameters.kvco_hz_per_v,
+                                    pumpstep.carried(parameters, code))
     closed = loop.closed_loop(GRID_HZ)
     tones = np.array(list(rows))
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.6))

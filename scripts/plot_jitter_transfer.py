@@ -27,7 +27,7 @@ def main(argv):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    from model import linear, params
+    from model import linear, params, pumpstep
 
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
     for item in argv[1:]:
@@ -41,9 +41,8 @@ def main(argv):
             print(f"plot_jitter_transfer.py: {corner}: {error or 'no run folder'}", file=sys.stderr)
             return 1
         code = sorted(parameters.pump_gain)[0]
-        loop = linear.Loop.from_parameters(parameters, parameters.icp_a * parameters.pump_gain[code],
-                                           parameters.kvco_hz_per_v, parameters.pump_lag.get(code, (1.0, 0.0)),
-                                           parameters.dump.get(code, (0.0, 0.0)))
+        loop = linear.Loop.from_carried(parameters, parameters.icp_a, parameters.kvco_hz_per_v,
+                                        pumpstep.carried(parameters, code))
         colour = COLOURS.get(corner, "black")
         axis.semilogx(jitter_transfer.GRID_HZ * 1e-6, 20 * np.log10(np.abs(loop.closed_loop(jitter_transfer.GRID_HZ))),
                       color=colour, label=f"{corner}, model")

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model import linear, params, transfer  # noqa: E402
+from model import linear, params, pumpstep, transfer  # noqa: E402
 
 VARIANTS = ("asbuilt", "vrep_cp", "vrep_average", "vrep_input", "ibn_held", "no_cp_loads")
 SCALES   = 8
@@ -64,11 +64,17 @@ def model_loop(parameters, code, variant):
     the dump node leaves no dump admittance. A follower of one of the bias
     cell's two averages of cp leaves the dump node behind that average's time
     constant (the replica's average is the longer load, the dump buffer's
-    input the shorter). Without the bias cell on cp its loads go."""
+    input the shorter). Without the bias cell on cp its loads go. The cell
+    as built takes the pumps' step record where the file holds one; the
+    variants take the pulses-off structure, from which an element can be
+    taken out."""
     if variant not in VARIANTS:
         raise PumpHalfError(f"variant '{variant}' is not one of {', '.join(VARIANTS)}")
     if code not in parameters.pump_gain:
         raise PumpHalfError(f"no pump gain at code {code}")
+    if variant == "asbuilt":
+        return linear.Loop.from_carried(parameters, parameters.icp_a, parameters.kvco_hz_per_v,
+                                        pumpstep.carried(parameters, code))
     gain = parameters.pump_gain[code]
     lag = parameters.pump_lag.get(code, (1.0, 0.0))
     dump = parameters.dump.get(code, (0.0, 0.0))

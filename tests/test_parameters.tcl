@@ -921,6 +921,51 @@ test dump-sensitivity-garbled {a missing or garbled charge, or no offset, fails}
         [catch {parameters::dump_sensitivity {60e-15 42e-15} 0.0} third] $third
 } -result {1 {parameters: 1 dump node charges, need two} 1 1 1 {parameters: a dump node offset of 0 V}}
 
+# ---- pump step -----------------------------------------------------------------------
+# Two cycles after steps of +20 and -20 ps at 1.2 mA: 38.4 fC apart is 0.8 of
+# the current, 43.2 fC apart 0.9.
+set step_up   {{22e-12 -10e-15} {22e-12 -12e-15}}
+set step_down {{-18e-12 28.4e-15} {-18e-12 31.2e-15}}
+
+test step-gains-known {0.8 and 0.9 of the current from 40 ps apart} -body {
+    lmap gain [dict get [parameters::step_gains $step_up $step_down 1.2e-3] gains] {format %.3f $gain}
+} -result {0.800 0.900}
+
+test step-gains-half {twice the current reads half the gain} -body {
+    lmap gain [dict get [parameters::step_gains $step_up $step_down 2.4e-3] gains] {format %.3f $gain}
+} -result {0.400 0.450}
+
+test step-gains-swapped {the steps in the other order fail} -body {
+    parameters::step_gains $step_down $step_up 1.2e-3
+} -returnCodes error -match glob -result {*not a later reference in the first}
+
+test step-gains-sign {charge that rises with a later reference fails} -body {
+    parameters::step_gains {{22e-12 30e-15} {22e-12 30e-15}} {{-18e-12 10e-15} {-18e-12 10e-15}} 1.2e-3
+} -returnCodes error -match glob -result {*not positive}
+
+test step-gains-garbled {records of unequal length, a garbled value or no current fail} -body {
+    list [catch {parameters::step_gains $step_up [lrange $step_down 0 0] 1.2e-3} first] $first \
+        [catch {parameters::step_gains {{22e-12 x} {22e-12 -12e-15}} $step_down 1.2e-3} second] \
+        [string match {*not a number*} $second] \
+        [catch {parameters::step_gains {{22e-12} {22e-12 -12e-15}} $step_down 1.2e-3} third] \
+        [string match {*not an error and a charge*} $third] \
+        [catch {parameters::step_gains $step_up $step_down 0.0} fourth] $fourth
+} -result {1 {parameters: step records of 2 and 1 cycles} 1 1 1 1 1 {parameters: a pump current of 0 A}}
+
+test edge-place-known {edges 1.6 and 1.7 ns into their windows place at 1.65 ns} -body {
+    format %.3e [parameters::edge_place {1.6e-9 5.7e-9} {{0 4e-9} {4e-9 8e-9}}]
+} -result {1.650e-09}
+
+test edge-place-late {the same edges against windows 1 ns earlier place 1 ns later} -body {
+    format %.3e [parameters::edge_place {1.6e-9 5.7e-9} {{-1e-9 3e-9} {3e-9 7e-9}}]
+} -result {2.650e-09}
+
+test edge-place-missing {a window with no edge or two fails} -body {
+    list [catch {parameters::edge_place {1.6e-9} {{0 4e-9} {4e-9 8e-9}}} first] $first \
+        [catch {parameters::edge_place {1.6e-9 2.0e-9} {{0 4e-9}}} second] [string match {*2 edges*} $second] \
+        [catch {parameters::edge_place {1.6e-9} {}} third] $third
+} -result {1 {parameters: 0 edges in [4e-09, 8e-09] s, not one} 1 1 1 {parameters: no window to place an edge in}}
+
 # ---- loads on cp ---------------------------------------------------------------------
 # The cp source's current for a step of size at t0 into a node of c0 with
 # loads {C tau ...}: the node's charge in the first sample, each load's
