@@ -135,15 +135,14 @@ The table below gives every row of the specification and the project's own
 rows at the three locked corners (tt: typical at 1.8 V and 27 C, slow: ss at
 1.71 V and 125 C with high R and C, fast: ff at 1.89 V and -40 C with low R
 and C). Every
-figure comes from the CI run of `.ci/run` on a clean clone of commit abde6cb
+figure comes from the CI run of `.ci/run` on a clean clone of commit a8a014f
 with an empty HOME, copied by hand from that run's values.csv and the pump
-configuration's table, except pump_window at tt, which is from the CI run on
-commit 43a2a36 (this run's table gives only its worst, 1.08 at slow, and
-least, 0.24, both as before). The pump is simulated from its drawn layout (Magic's
+configuration's values.csv. The pump is simulated from its drawn layout (Magic's
 extraction, capacitance only) and every other circuit from its schematic. The
 model rows come from the phase-domain model with every parameter measured by
 block runs at the same corner, the oscillator's tuning in its fast and slow
-parts and the pumps' dump node included, and its jitter is an estimate from simulated device noise.
+parts and the pumps' transfer from their step record with the pulses on
+included, and its jitter is an estimate from simulated device noise.
 The lock figures come from a noiseless transient, so they are
 settling and ripple, not random jitter.
 
@@ -177,33 +176,33 @@ settling and ripple, not random jitter.
      - schematic, vco
    * - bandwidth_low, bandwidth_high: closed-loop bandwidth (MHz)
      - 5 to 12
-     - 6.58
-     - 6.68
-     - 6.40
+     - 6.69
+     - 6.96
+     - 6.20
      - model, model
    * - peaking: closed-loop peaking (dB)
      - at most 1.5
-     - 0.97
-     - 1.19
-     - 1.04
+     - 0.88
+     - 1.23
+     - 0.99
      - model, model
    * - jitter: 10 kHz to 100 MHz, estimate (ps rms)
      - at most 1.5
-     - 0.46
-     - 0.54
+     - 0.47
+     - 0.58
      - 0.49
      - model, model
    * - jitter_stretch (stretch row)
      - at most 1.0
-     - 0.46
-     - 0.54
+     - 0.47
+     - 0.58
      - 0.49
      - model, model
    * - step_settling: error 0.5 us after a one-LSB step, worst step (ps)
      - at most 12
-     - 6.10
-     - 5.64
-     - 5.41
+     - 6.06
+     - 5.15
+     - 5.52
      - model, model
    * - step_slips: cycle slips over the steps
      - 0
@@ -213,45 +212,45 @@ settling and ripple, not random jitter.
      - model, model
    * - reference_spur: 250 MHz spur, worst code (dBc)
      - at most -40
-     - -49.40
-     - -52.91
-     - -47.64
+     - -44.66
+     - -48.12
+     - -43.09
      - extracted pump, pump
    * - rotation_inl: end-point INL over 32 codes, worst window end (LSB)
      - at most 0.6
-     - 0.179
-     - 0.252
-     - 0.208
+     - 0.202
+     - 0.258
+     - 0.257
      - extracted pump, pump
    * - rotation_inl_mismatch: ten mismatch samples at tt (LSB)
      - at most 0.6
-     - 0.129 to 0.240
+     - 0.124 to 0.243
      -
      -
      - extracted pump, pump
    * - rotation_inl_stretch (stretch row, LSB)
      - at most 0.3
-     - 0.179
-     - 0.252
-     - 0.208
+     - 0.202
+     - 0.258
+     - 0.257
      - extracted pump, pump
    * - pump_window (signoff/pump.toml): UP and DN change over cp 0.65 to 1.05 V (percent)
      - at most 2.5
-     - 0.51 (43a2a36)
+     - 0.51
      - 1.08
      - 0.24
      - extracted pump, pump_alone
    * - lock_typical, lock_corners: reference-to-Phi0 offset, last 100 ns, peak to peak (ps)
      - at most 12
-     - 1.78
-     - 0.88
-     - 4.74
+     - 2.20
+     - 0.85
+     - 4.41
      - extracted pump, lock
    * - lock_position_typical, lock_position_corners: reference place against code 21 (LSB)
      - at most 0.6
-     - 0.093
-     - 0.186
-     - 0.002
+     - 0.127
+     - 0.206
+     - 0.014
      - extracted pump, lock
    * - power: supply power in lock (mW)
      - at most 36
@@ -261,15 +260,15 @@ settling and ripple, not random jitter.
      - extracted pump, lock
    * - model_agreement: model against transistors after a one-LSB phase step in lock (percent of the step)
      - at most 20
-     - 3.39
-     - 7.67
-     - 4.09
+     - 1.20
+     - 2.23
+     - 3.56
      - extracted pump and model, lock
    * - lock_agreement_project: the same figure held to 10 percent (project row)
      - at most 10
-     - 3.39
-     - 7.67
-     - 4.09
+     - 1.20
+     - 2.23
+     - 3.56
      - extracted pump and model, lock
    * - logic_bench, logic_scenarios: failed self-checks, scenarios on the three corners' plants
      - 0, at least 5
@@ -454,7 +453,7 @@ pump       176      drawn       sixteen cascoded 75 uA cells steered to two
 bias       127      1           beta multiplier, V/R pump reference, replica
                                 amplifier, dump buffer, cascode bias, cp average,
                                 eight-level preset ladder and buffer
-lpf        11       2           1.6 kOhm, 200 pF varactor C1, 3.5 pF, 0.75 kOhm
+lpf        11       2           1.6 kOhm, 200 pF varactor C1, 3.6 pF, 0.92 kOhm
 =========  =======  ==========  ==================================================
 
 The coil (spice/coil.spice) is a pi model of 2.0 nH with a Q of 8 at 2 GHz
@@ -774,36 +773,42 @@ them from the dump-tracking run, where cp is stepped by a source with the
 pulses off: the charge that the step draws is the node's own capacitance at
 once and each load's C through its time constant. The model puts the first
 beside C2 and each load, s C / (1 + s tau), on cp. Both capacitors are now a
-quarter of their size, R3 is 1.46 kOhm at tt, and the replica's resistor is
+quarter of their size, R3 is 0.92 kOhm at tt, and the replica's resistor is
 about 2 MOhm, which puts its average at 0.5 us, below the loop's band
 (doc/failures.rst 8.8), so cp sees its capacitor only below about 0.3
-MHz. The table gives the figures on the final cells (CI run on commit
-abde6cb; model, from the schematics with the pump extracted, and the lock
+MHz. Those runs with the pulses off now give the loop printed beside the
+rows, and the rows take the pumps' step record, which holds what the dump
+node and loads take with the pulses on (section 8 below, doc/failures.rst
+8.8). The table gives the figures on the final cells (CI run on commit
+a8a014f; model, from the schematics with the pump extracted, and the lock
 bench's step fit on the same run, at the rule's scale and in the step
 direction of section 5; the other direction from ``make reversed-step`` on
-commit be6b640, before the replica's slower average, not rerun,
-doc/failures.rst 6.30). At tt and fast the fits' peaking lies within 0.12
-dB of the model's. At slow the step's fit lies 0.7 dB
-above the model's row, as the jitter transfer does: the slow corner keeps
-a lag that the model does not carry (doc/failures.rst 8.8, open). The fits
-judge no row. The second load's time constant is now that of the replica's
-0.5 us average, so its capacitor reaches cp only below the band.
+commit be6b640, before the replica's slower average and the step record,
+not rerun, doc/failures.rst 6.30). The fits' peaking lies within 0.12 dB
+of the model's at tt and fast and 0.27 dB above it at slow, where it lay
+0.7 dB above before the model took the step record. The fits judge no row.
 
 =====================================================  ==============  ==============  ==============
 Figure                                                 tt              slow            fast
 =====================================================  ==============  ==============  ==============
-dump node charge per volt S at code 21 (pF)            0.996           1.480           0.946
+step record at code 21, cycles 0, 1 and 10             0.816, 0.779,   0.757, 0.683,   0.790, 0.791,
+                                                       0.960           0.954           0.937
+the same, cycle 79                                     0.961           1.055           0.937
+record's fit: gain; fast fraction                      0.958; 1.094    1.092; 1.026    0.938; 1.116
+record's fit: lags, fraction at tau (ns)               -0.449 at 2.0;  -0.558 at 2.0;  -0.683 at 2.0;
+                                                       0.371 at 11.7;  0.438 at 18.2;  0.474 at 4.8;
+                                                       -0.017 at 206   0.095 at 320    0.093 at 11.7
+dump node charge per volt S at code 21 (pF)            0.979           1.474           0.919
 mean delay of vrep behind cp d (ns)                    5.43            7.15            4.00
 cp node's own capacitance (pF)                         0.193           0.220           0.176
 loads on cp, C (pF) behind tau (ns)                    0.24, 1.9;      0.27, 2.7;      0.21, 1.3;
                                                        0.30, 651       0.35, 833       0.26, 475
-peaking, the row (dB), model                           0.97            1.19            1.04
-peaking without the dump node (dB), model              0.90            0.84            1.00
-peaking without the loads on cp (dB), model            0.95            1.11            1.02
-bandwidth, the row (MHz), model                        6.58            6.68            6.40
-peaking fitted to the transistor step (dB), lock       1.09            1.91            1.03
+peaking, the row (dB), model with the step record      0.88            1.23            0.99
+peaking of the loop from the pulses-off runs (dB)      0.90            0.97            0.98
+bandwidth, the row (MHz), model                        6.69            6.96            6.20
+peaking fitted to the transistor step (dB), lock       1.00            1.51            0.97
 the same, step in the other direction (dB), be6b640    0.90            1.33            1.08
-model_agreement (%), lock                              3.39            7.67            4.09
+model_agreement (%), lock                              1.20            2.23            3.56
 =====================================================  ==============  ==============  ==============
 
 .. image:: phase-noise-tt.png
@@ -848,8 +853,13 @@ fast, and peaks at 1.57 dB at slow, over the limit. By the filter's rule
 C2 0.8 of its value, as far as either was to go, and the model with the
 record peaks at 0.88,
 1.23 and 0.99 dB (signoff sim of bench model on the changed cells,
-doc/failures.rst 8.8). The plot below is of the runs before the filter
-changed.
+doc/failures.rst 8.8). A closed run at slow on the changed filter (run1's
+tones, 3.5, 5.5 and 8 MHz, tree of commit a8a014f, outside CI) reads
++1.48, -0.16 and -4.89 dB against the model's +1.19, -0.40 and -4.98, and
+its pump half follows the model within 0.10 dB and 1.7 degrees. Tones
+under 3.5 MHz, where the model puts its peak, need longer runs, and tt and
+fast were not run on this filter. The plot below is of the runs before
+the filter changed, with the model of that time (pulses-off runs).
 
 .. image:: jitter-transfer.png
 
@@ -890,7 +900,7 @@ follows a fast supply change.
 The table below gives the pushing and the tone jitter. The vco bench's row
 comes from the CI runs on commits 21aa7d1 and 6a1a8c5, which agree (schematic, at its
 own lock point with a fixed 100 uA tail bias). Every other row comes from bench
-model at each corner in the CI run on commit abde6cb (model, with block
+model at each corner in the CI run on commit a8a014f (model, with block
 parameters from the schematics and the pump extracted from its layout), at
 that bench's lock points (band 4 at 0.802 V, band 6 at 0.958 V and band 1 at
 1.007 V).
@@ -902,9 +912,9 @@ static pushing, vco bench (MHz/V)                      -71.6           -80.2    
 static pushing, model bench (MHz/V)                    -69.13          -74.55          -89.05
 oscillator bias at 0.95 and 1.05 of the supply (uA)    90.7, 100.1     76.5, 84.0      110.4, 122.3
 fast pushing, model bench (MHz/V)                      -108.90         -97.49          -105.26
-jitter for 10 mV at 1 MHz (ps rms)                     12.65           10.37           12.16
-jitter for 10 mV at 10 MHz (ps rms)                    7.78            6.96            7.36
-jitter for 10 mV at 100 MHz (ps rms)                   0.614           0.550           0.595
+jitter for 10 mV at 1 MHz (ps rms)                     12.27           9.83            12.23
+jitter for 10 mV at 10 MHz (ps rms)                    7.73            7.02            7.19
+jitter for 10 mV at 100 MHz (ps rms)                   0.616           0.551           0.596
 =====================================================  ==============  ==============  ==============
 
 The two static rows differ by the tail current. With the tail held at the
@@ -1172,20 +1182,23 @@ through its white noise (9.11).
 13. Open items
 ==============
 
-Every row of the specification is met, but at slow the transistor loop's
-jitter transfer reaches 1.86 dB at 3.5 MHz against the 1.5 dB limit and
-lies up to 1.02 dB above the model that judges peaking, bandwidth, jitter
-and settling (section 8, doc/failures.rst 8.8). The replica amplifier's
-loop, the element that the pump half's block run found, now averages cp
-below the band, and tt and fast agree within 0.5 dB; the phase lag that
-remains at slow is open. The presets and the varactor levels
+Every row of the specification is met. The model takes the pumps' step
+record with the pulses on and follows the closed transistor runs within
+0.35 dB at every measured tone; with R3 halved and C2 at 0.8 the
+transistors' highest tone at slow reads 1.48 dB at 3.5 MHz against the
+1.5 dB limit, and the model peaks at 1.23 dB (section 8, doc/failures.rst
+8.8). The transistors' peak itself, below 3.5 MHz, and tt and fast on
+this filter were not run, and the oscillator half keeps 1.2 to 2.0
+degrees of lag at slow that the model does not carry. The presets and the varactor levels
 share the supply as their reference; when the oscillator's varactor ladder
 moves to a quiet reference (design review L5), the presets must move with
 it, and the presets deck shows it if they part (doc/failures.rst 9.3).
 
-CI on commit abde6cb took 55 minutes of wall time and 254 CPU minutes on 8
-cores, and the lock bench 31.1, 29.3 and 30.6 CPU minutes at tt, slow and
-fast against its budget of 50 (README); in the CI runs on commits 364277c
+CI on commit a8a014f took 91 minutes of wall time and 352 CPU minutes on 8
+cores, over the 75 minutes of architecture section 9 (README: a closed run
+outside CI shared the machine, and the filter fault runs the model bench,
+now about 20 CPU minutes, at every corner), and the lock bench 39.3, 36.9
+and 39.6 CPU minutes at tt, slow and fast against its budget of 50; in the CI runs on commits 364277c
 and 2c6a21a the same bench took 51.4 and 48.5 at fast, before its search
 runs were shortened (doc/failures.rst 6.24). The lock at code
 21 now ends within 0.10 LSB of its place at every corner, but its hold wander

@@ -586,7 +586,9 @@ the fix is not complete.
        which follows the closed runs within 0.35 dB at every tone and
        corner and put the peaking at slow at 1.57 dB, so R3 and C2 went to
        their bounds (half and 0.8), and the model peaks at 0.88, 1.23 and
-       0.99 dB (doc/failures.rst 8.8)
+       0.99 dB; a closed run at slow on that filter reads 1.48 dB at 3.5
+       MHz, 0.28 dB over the model, with the pump half within 1.7 degrees
+       (doc/failures.rst 8.8)
    * - X5
      - Halving R3 moved the spur at fast from -57.5 to -47.6 dBc with no
        record of the trade.

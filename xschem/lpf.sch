@@ -31,12 +31,12 @@ T {VM stays 1 because the symbol passes VM as both vm and m, which squares it} 0
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 330 0 0 {name=C2 model=cap_mim_m3_1 W=20.8 L=20.8 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 0 300 0 1 {name=l10 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 0 360 0 1 {name=l11 sig_type=std_logic lab=vss}
-T {3.5 pF, 0.8 of 4.4  phase at the crossover for the pump step record (8.8); less bows the INL with pump ripple on cp} 110 320 0 0 0.2 0.2 {}
+T {3.6 pF at tt, 0.8 of 4.4  phase at the crossover for the pump step record (8.8); less bows the INL with pump ripple on cp} 110 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=R3 W=1 L=1.67 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 410 0 1 {name=l12 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 0 470 0 1 {name=l13 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {0.75 kOhm, half of 1.5  third pole with the varactors, phase for the pump step record (8.8); shorter raises the spur at fast} 110 430 0 0 0.2 0.2 {}
+T {0.92 kOhm at tt, half the length of 1.46  third pole with the varactors, phase for the pump step record (8.8); shorter raises the spur at fast} 110 430 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 550 0 0 {name=CWCP m=1 value=50f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 0 520 0 1 {name=l15 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 0 580 0 1 {name=l16 sig_type=std_logic lab=vss}

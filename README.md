@@ -20,29 +20,29 @@ minrot is a phase-rotating integer-N LC charge-pump PLL in SKY130 that clocks th
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit abde6cb with an empty HOME (8 cores), where the replica amplifier's cp average became 0.5 us (doc/failures.rst 8.8); the commits after it change the documents, the plots and comments in signoff/minrot.toml and xschem/bias.sch (the netlists are identical), with no change to a circuit, a deck or a figure. The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, the oscillator's tuning in its fast and slow parts, the pumps' dump node and the bias cell's loads on cp included, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit a8a014f with an empty HOME (8 cores), where the model took the pumps' step record with the pulses on and R3 and C2 went to half and 0.8 of their values (doc/failures.rst 8.8); the commits after it change the documents only. The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, the oscillator's tuning in its fast and slow parts and the pumps' transfer from their step record with the pulses on (which holds the dump node and the bias cell's loads on cp) included, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
 
 | Row | Figure | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|---|
 | band_low | lowest frequency in the window (GHz) | at most 1.95 | 1.816 | 1.709 | 1.920 | schematic, vco |
 | band_high | highest frequency in the window (GHz) | at least 2.05 | 2.202 | 2.081 | 2.290 | schematic, vco |
 | band_overlap | smallest overlap of adjacent bands (MHz) | at least 10 | 38.1 | 20.6 | 44.2 | schematic, vco |
-| bandwidth_low, bandwidth_high | closed-loop bandwidth, Icp times the pumps' settled gain, with their dump node and the loads on cp (MHz) | 5 to 12 | 6.58 | 6.68 | 6.40 | model, model |
-| peaking | closed-loop peaking (dB); beside it, fitted to the lock bench's transistor step, printed only | at most 1.5 | 0.97; 1.09 | 1.19; 1.91 | 1.04; 1.03 | model, model; extracted pump, lock |
-| jitter | integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 | 0.46 | 0.54 | 0.49 | model, model |
-| jitter_stretch | the same, stretch row | at most 1.0 | 0.46 | 0.54 | 0.49 | model, model |
-| step_settling | error left 0.5 us after a one-LSB step, worst of 64 and the shifted coarse steps (ps) | at most 12 | 6.10 | 5.64 | 5.41 | model, model |
+| bandwidth_low, bandwidth_high | closed-loop bandwidth, Icp times the pumps' transfer from their step record over the bare filter (MHz) | 5 to 12 | 6.69 | 6.96 | 6.20 | model, model |
+| peaking | closed-loop peaking (dB); beside it, fitted to the lock bench's transistor step, printed only | at most 1.5 | 0.88; 1.00 | 1.23; 1.51 | 0.99; 0.97 | model, model; extracted pump, lock |
+| jitter | integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 | 0.47 | 0.58 | 0.49 | model, model |
+| jitter_stretch | the same, stretch row | at most 1.0 | 0.47 | 0.58 | 0.49 | model, model |
+| step_settling | error left 0.5 us after a one-LSB step, worst of 64 and the shifted coarse steps (ps) | at most 12 | 6.06 | 5.15 | 5.52 | model, model |
 | step_slips | cycle slips over the steps | 0 | 0 | 0 | 0 | model, model |
-| reference_spur | 250 MHz spur from the pump current through the filter and Kvco, worst code (dBc) | at most -40 | -49.40 | -52.91 | -47.64 | extracted pump, pump |
-| rotation_inl | end-point INL over the 32 codes, worst of both window ends (LSB) | at most 0.6 | 0.179 | 0.252 | 0.208 | extracted pump, pump |
-| rotation_inl_mismatch | the same over ten mismatch samples at tt (LSB) | at most 0.6 | 0.129 to 0.240 | | | extracted pump, pump |
-| rotation_inl_stretch | the same, stretch row (LSB) | at most 0.3 | 0.179 | 0.252 | 0.208 | extracted pump, pump |
+| reference_spur | 250 MHz spur from the pump current through the filter and Kvco, worst code (dBc) | at most -40 | -44.66 | -48.12 | -43.09 | extracted pump, pump |
+| rotation_inl | end-point INL over the 32 codes, worst of both window ends (LSB) | at most 0.6 | 0.202 | 0.258 | 0.257 | extracted pump, pump |
+| rotation_inl_mismatch | the same over ten mismatch samples at tt (LSB) | at most 0.6 | 0.124 to 0.243 | | | extracted pump, pump |
+| rotation_inl_stretch | the same, stretch row (LSB) | at most 0.3 | 0.202 | 0.258 | 0.257 | extracted pump, pump |
 | pump_window (signoff/pump.toml) | change of the UP and DN currents over cp 0.65 to 1.05 V, worst corner (percent) | at most 2.5 | 1.08 (worst of the three corners) | | | extracted pump, pump_alone |
-| lock_typical, lock_corners | peak-to-peak reference-to-Phi0 offset, last 100 ns, step in the worse direction (ps) | at most 12 | 1.78 | 0.88 | 4.74 | extracted pump, lock |
-| lock_position_typical, lock_position_corners | reference place against code 21 (LSB) | at most 0.6 | 0.093 | 0.186 | 0.002 | extracted pump, lock |
+| lock_typical, lock_corners | peak-to-peak reference-to-Phi0 offset, last 100 ns, step in the worse direction (ps) | at most 12 | 2.20 | 0.85 | 4.41 | extracted pump, lock |
+| lock_position_typical, lock_position_corners | reference place against code 21 (LSB) | at most 0.6 | 0.127 | 0.206 | 0.014 | extracted pump, lock |
 | power | supply power in lock (mW) | at most 36 | 19.1 | | | extracted pump, lock |
-| model_agreement | model against transistors after a one-LSB phase step in lock at the rule's icp_scale (3, 5, 3), the step earlier at tt and slow and later at fast (percent of the step) | at most 20 | 3.39 | 7.67 | 4.09 | extracted pump and model, lock |
-| lock_agreement_project (project row) | the same figure held to 10 percent | at most 10 | 3.39 | 7.67 | 4.09 | extracted pump and model, lock |
+| model_agreement | model against transistors after a one-LSB phase step in lock at the rule's icp_scale (3, 5, 3), the step earlier at tt and slow and later at fast (percent of the step) | at most 20 | 1.20 | 2.23 | 3.56 | extracted pump and model, lock |
+| lock_agreement_project (project row) | the same figure held to 10 percent | at most 10 | 1.20 | 2.23 | 3.56 | extracted pump and model, lock |
 | logic_bench, logic_scenarios | failed self-checks, scenarios run on the three corners' plants | 0, at least 5 | 0, 27 | | | RTL, logic |
 | logic_reset | outputs unknown after reset | 0 | 0 | | | RTL, reset |
 | flow_derate | on-chip variation derate, early and late (percent) | at least 5 | 5 | | | routed logic, flow |
@@ -76,46 +76,49 @@ Each div4 output flop drives a two-stage buffer whose last stage is refbuf's out
 | the same, lock bench's own step run | 0.890, 221 | 0.955, 37 | 0.867, 140 |
 | vctrl node capacitance (pF) | 1.78 | 1.18 | 1.90 |
 | icp_scale set by the model's calibration, Icp there (mA) | 3, 1.21 | 5, 1.14 | 3, 1.52 |
-| pumps' settled gain at code 21, model bench (charge per unit of phase error over the DC current) | 0.959 | 0.981 | 0.955 |
-| pumps' dump node at code 21: charge per volt S (pF), mean delay d of vrep (ns), model bench | 0.996, 5.43 | 1.480, 7.15 | 0.946, 4.00 |
-| peaking (dB) and bandwidth (MHz) of the same loop without the dump node, model | 0.90, 6.69 | 0.84, 7.22 | 1.00, 6.39 |
+| pumps' step record at code 21, model bench: charge into the filter in cycles 0, 1, 10 and 79 after a 20 ps step, over the DC current times the step | 0.816, 0.779, 0.960, 0.961 | 0.757, 0.683, 0.954, 1.055 | 0.790, 0.791, 0.937, 0.937 |
+| the record's fit at code 21: gain, fast fraction; lags (fraction at tau in ns); largest difference from the record at 2 to 12 MHz (dB, degrees) | 0.958, 1.094; -0.449 at 2.0, 0.371 at 11.7, -0.017 at 206; 0.05, 0.5 | 1.092, 1.026; -0.558 at 2.0, 0.438 at 18.2, 0.095 at 320; 0.11, 1.2 | 0.938, 1.116; -0.683 at 2.0, 0.474 at 4.8, 0.093 at 11.7; 0.04, 0.7 |
+| pumps' gain at code 21 from the pump-gain run, 10 cycles an error (charge per unit of phase error over the DC current), model bench | 0.953 | 0.982 | 0.947 |
+| pumps' dump node at code 21 with the pulses off: charge per volt S (pF), mean delay d of vrep (ns), model bench | 0.979, 5.43 | 1.474, 7.15 | 0.919, 4.00 |
+| peaking (dB), bandwidth (MHz) and phase margin (deg) of the loop from the pulses-off runs (pump gain, dump node, loads on cp) instead of the record, model | 0.90, 6.40, 62.8 | 0.97, 6.67, 57.6 | 0.98, 6.16, 65.4 |
 | cp node's own capacitance (pF); loads on cp, C (pF) behind tau (ns), model bench | 0.19; 0.24, 1.9; 0.30, 651 | 0.22; 0.27, 2.7; 0.35, 833 | 0.18; 0.21, 1.3; 0.26, 475 |
-| peaking (dB) and bandwidth (MHz) of the same loop without the loads on cp, model | 0.95, 6.59 | 1.11, 6.73 | 1.02, 6.39 |
 | icp_scale of the lock bench's closed run, the rule's scale on the lock deck | 3, 3 | 5, 5 | 3, 3 |
-| fit of the lock step in CI's direction: gain, delay (ns), peaking (dB), printed only | 0.93, 4.7, 1.09 | 0.91, 8.7, 1.91 | 0.95, 1.2, 1.03 |
+| fit of the lock step in CI's direction: gain, delay (ns), peaking (dB), printed only | 0.92, 5.0, 1.00 | 0.92, 9.1, 1.51 | 0.94, 1.0, 0.97 |
 | the same in the other direction on the cells before the replica's 0.5 us average (`make reversed-step` on commit be6b640, doc/failures.rst 6.30; not rerun) | 0.99, 0.0, 0.90 | 1.00, 4.5, 1.33 | 0.93, 2.1, 1.08 |
 | the same before the dump node's fix (CI on commit 6a1a8c5) | 0.90, 3.0, 1.38 | 0.83, 9.6, 1.81 | 0.93, 2.2, 1.32 |
 | static and fast supply pushing, model bench (MHz/V) | -69.1, -108.9 | -74.6, -97.5 | -89.1, -105.3 |
-| jitter of a 10 mV supply tone at 1, 10 and 100 MHz, model (ps rms) | 12.6, 7.8, 0.61 | 10.4, 7.0, 0.55 | 12.2, 7.4, 0.59 |
-| phase margin (deg), unity gain (MHz) | 59.6, 4.01 | 54.5, 4.06 | 62.6, 4.05 |
-| jitter of oscillator and pumps, estimate (ps rms) | 0.11, 0.44 | 0.26, 0.47 | 0.31, 0.37 |
+| jitter of a 10 mV supply tone at 1, 10 and 100 MHz, model (ps rms) | 12.3, 7.7, 0.62 | 9.8, 7.0, 0.55 | 12.2, 7.2, 0.60 |
+| phase margin (deg), unity gain (MHz) | 61.8, 4.17 | 54.2, 4.23 | 64.9, 4.06 |
+| jitter of oscillator and pumps, estimate (ps rms) | 0.10, 0.45 | 0.25, 0.51 | 0.31, 0.38 |
 
-The closed deck's jitter transfer (`make jitter-transfer CORNERS="tt slow fast"`, outside CI; schematic with the pump extracted, against the linear model from each run's own block runs) is summarised below, before the replica amplifier's fix (runs on commit e653cc4, fit as on commit cd5125c) and after it (runs on the tree of commit abde6cb), with the tables in doc/failures.rst 8.8. Before, the transistor loop had more gain than the model above 4 MHz at every corner, all of it in the pump half, where a block run of that half found the replica amplifier's loop. The replica now averages cp over 0.5 us, below the band. After it tt and fast agree within 0.5 dB at every tone. At slow the pump half still lags the model by 4 to 9 degrees, which block runs of that half put in the pumps' dump node, and the transistors' highest tone reads 1.86 dB, over the 1.5 dB limit that the model meets; this is open (doc/failures.rst 8.8), and the model rows above are judged on the model as it stands. The tones start at 3.5 MHz, above the peak that the model puts at tt and fast, so those corners give no measured transistor peak.
+The closed deck's jitter transfer (`make jitter-transfer CORNERS="tt slow fast"`, outside CI; schematic with the pump extracted, against the linear model from each run's own block runs) is summarised below, before the replica amplifier's fix (runs on commit e653cc4, fit as on commit cd5125c) and after it (runs on the tree of commit abde6cb), with the tables in doc/failures.rst 8.8. Before, the transistor loop had more gain than the model above 4 MHz at every corner, all of it in the pump half, where a block run of that half found the replica amplifier's loop. The replica now averages cp over 0.5 us, below the band. After it tt and fast agreed within 0.5 dB at every tone, but at slow the pump half still lagged the model by 4 to 9 degrees, which block runs of that half put in the pumps' dump node with the pulses on, and the transistors' highest tone read 1.86 dB. The model now takes the pumps' transfer from a step record with the pulses on (`parameters::pump_step`, model/pumpstep.py); with it the model follows those runs within 0.19, 0.35 and 0.20 dB at tt, slow and fast, and it put the peaking at slow at 1.57 dB, so R3 went to half its length and C2 to 0.8 of its value. A closed run at slow on that filter (run1's tones only, tree of commit a8a014f) reads 1.48 dB at 3.5 MHz, 0.28 dB over the model, with the pump half within 0.10 dB and 1.7 degrees of the model's. The tones start at 3.5 MHz, above the peak that the model puts near 3.1 MHz at slow and lower at tt and fast, so no corner gives a measured transistor peak; tt and fast were not run on the new filter.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| peaking of the model beside these runs (dB), after | 0.97 | 1.15 | 1.03 |
+| peaking of the model beside these runs (dB), after; with the step record on the same runs' block parameters | 0.97; 0.97 | 1.15; 1.57 | 1.03; 1.07 |
+| largest transistor gain over the model with the step record, on the same runs (dB) | 0.19 | 0.35 | 0.20 |
+| closed run at slow on the filter with R3 halved and C2 at 0.8 (3.5, 5.5, 8 MHz): transistors (dB), over the model (dB) | | +1.48, -0.16, -4.89; +0.28, +0.24, +0.08 | |
 | highest tone of the transistor jitter transfer (dB at MHz), before; after | 0.29 at 3.5; 0.61 at 3.5 | 1.69 at 4.5 to 5.0; 1.86 at 3.5 | 0.08 at 3.5; 0.35 at 3.5 |
 | largest transistor gain over the model's (dB at MHz), before; after | 2.66 at 10; 0.47 at 6.5 | 2.88 at 8; 1.02 at 5 | 1.96 at 12; 0.31 at 5.5 |
 | transistor open-loop gain over the model's, 3.5 to 12 MHz, after (dB; degrees) | 0.02 to 0.11; -1.8 to -6.8 | -0.54 to 0.08; -5.5 to -11.7 | -0.10 to 0.01; -1.6 to -5.2 |
 | transistor oscillator half over the model's, every tone (dB), before | -0.01 to 0.06 | -0.14 to 0.03 | 0.03 to 0.07 |
 
-The CPU minutes of each bench in that run are listed below. CI took 55 minutes of wall time and 254 CPU minutes on 8 cores and ended green: SIGNOFF PASS for minrot (37 of 37 rows met, the four faults caught) and SIGNOFF PASS for the drawn pump. Only SIGNOFF PASS is signed off. The longest run is the lock bench at tt (31.1 CPU minutes), within the 50 a corner of architecture section 9. A 2-core machine would need about 130 minutes for the same run; no 2-core run has been made.
+The CPU minutes of each bench in that run are listed below. CI took 91 minutes of wall time and 352 CPU minutes on 8 cores and ended green: SIGNOFF PASS for minrot (37 of 37 rows met, the four faults caught) and SIGNOFF PASS for the drawn pump. Only SIGNOFF PASS is signed off. That is over the 75 minutes that architecture section 9 allows, and within the 120 at which CI stops. Two things made it: a closed jitter-transfer run at slow (one ngspice process) shared the machine with the first 40 minutes of the rows, which took 43 minutes, and the four faults took 44 minutes, because the filter fault runs the model bench at all three corners and the bench now takes 19 to 21 CPU minutes (the pump step records add about 8.5), with its fast corner started only when a core came free after the other faults' benches. A faster model bench (the step records' two runs side by side, or fewer pulses-off runs) is open. The longest run is the lock bench at fast (39.6 CPU minutes), within the 50 a corner of architecture section 9. A 2-core machine would need about 180 minutes for the same run; no 2-core run has been made.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| vco | 2.0 | 2.0 | 2.1 |
-| retime | 1.2 | 3.6 | 1.2 |
-| pfdc | 1.8 | 1.8 | 2.0 |
-| decode | 1.5 | 1.3 | 1.6 |
+| vco | 2.1 | 2.1 | 2.5 |
+| retime | 1.5 | 4.0 | 1.3 |
+| pfdc | 2.0 | 1.9 | 2.0 |
+| decode | 1.7 | 1.6 | 1.8 |
 | clkdiv4 | 0.1 | 0.1 | 0.1 |
-| model | 9.6 | 9.2 | 10.3 |
-| pump (ten samples at tt) | 4.8 (4.2 to 5.2) | 4.8 | 5.2 |
-| lock (closed run alone) | 31.1 (19.4) | 29.3 (18.6) | 30.6 (20.0) |
-| logic, reset | 0.4, under 0.1 | | |
-| flow (no corner) | 7.9 | | | | |
+| model | 20.3 | 19.4 | 20.9 |
+| pump (ten samples at tt) | 4.9 (4.3 to 5.0) | 4.9 | 5.1 |
+| lock (closed run alone) | 39.3 (22.8) | 36.9 (21.2) | 39.6 (23.9) |
+| logic, reset | 0.6, under 0.1 | | |
+| flow (no corner) | 8.0 | | | | |
 
-The closed-loop run took 18.6 to 20.0 CPU minutes alone in the CI run named above, within the 30 minutes that the specification allows for a run on transistors, but 21.3 to 38.7 in earlier CI runs of the same deck. The specification's two-run scheme would keep cml2cmos and clkbuf on transistors at 2 GHz and save little, so the whole loop stays on transistors at every corner (architecture section 9).
+The closed-loop run took 21.2 to 23.9 CPU minutes alone in the CI run named above, with a closed run outside CI on the same machine for part of it, within the 30 minutes that the specification allows for a run on transistors; it took 18.6 to 20.0 in the CI run on commit abde6cb and 21.3 to 38.7 in earlier CI runs of the same deck. The specification's two-run scheme would keep cml2cmos and clkbuf on transistors at 2 GHz and save little, so the whole loop stays on transistors at every corner (architecture section 9).
 
 ## Running it
 
