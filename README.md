@@ -20,7 +20,7 @@ minrot is a phase-rotating integer-N LC charge-pump PLL in SKY130 that clocks th
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit a8a014f with an empty HOME (8 cores), where the model took the pumps' step record with the pulses on and R3 and C2 went to half and 0.8 of their values (doc/failures.rst 8.8); the commits after it change the documents only. The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, the oscillator's tuning in its fast and slow parts and the pumps' transfer from their step record with the pulses on (which holds the dump node and the bias cell's loads on cp) included, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit a8a014f with an empty HOME (8 cores), where the model took the pumps' step record with the pulses on and R3 and C2 went to half and 0.8 of their values (doc/failures.rst 8.8); the commits after it change the documents, the plots and two labels in xschem/lpf.sch (the netlists are identical). The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, the oscillator's tuning in its fast and slow parts and the pumps' transfer from their step record with the pulses on (which holds the dump node and the bias cell's loads on cp) included, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
 
 | Row | Figure | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|---|
