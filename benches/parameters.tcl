@@ -1340,7 +1340,7 @@ namespace eval parameters {
 # Returns name, lines, windows (the last cycle of each error), firsts (the
 # first cycle after each step), every (each cycle from the last before the
 # first step), busy, arm and stop.
-proc parameters::pump_gain_deck {code scale vctrl capacitance errors first cycles {dump ""}} {
+proc parameters::pump_gain_deck {code scale vctrl capacitance errors first cycles {dump ""} {tag ""}} {
     variable gain_period
     variable gain_edge
     variable gain_phi0_first
@@ -1484,6 +1484,7 @@ proc parameters::pump_gain_deck {code scale vctrl capacitance errors first cycle
     lappend lines ".options method=trap rshunt=1e12 klu"
     set name pump_gain_c${code}_s$scale
     if {$dump ne ""} { append name [format _d%+.0fmv [expr {$dump * 1e3}]] }
+    if {$tag ne ""} { append name _$tag }
     lappend lines ".control"
     lappend lines "save v(ref_p) v(phi0) i(vmeas)"
     lappend lines [format "tran 2p %.6e 0 %s" $stop $gain_max_step]
@@ -1651,26 +1652,21 @@ proc parameters::pump_step {code scale vctrl {capacitance 1.6e-12}} {
     variable step_error
     variable step_before
     variable step_after
-    variable gain_period
     variable vdd
     set records {}
     set places {}
     foreach sign {1 -1} {
         set deck [pump_gain_deck $code $scale $vctrl $capacitance \
-                      [list 0.0 [expr {$sign * $step_error}]] $step_before $step_after]
-        set name pump_step_c${code}_s${scale}_[expr {$sign > 0 ? "up" : "down"}]
-        set lines [lmap line [dict get $deck lines] {string map [list [dict get $deck name].dat $name.dat] $line}]
-        run $name [join $lines \n]
+                      [list 0.0 [expr {$sign * $step_error}]] $step_before $step_after "" \
+                      [expr {$sign > 0 ? "step_up" : "step_down"}]]
+        set name [dict get $deck name]
+        run $name [join [dict get $deck lines] \n]
         set table [table $name {ref_p phi0 charge}]
-        set arm [dict get $deck arm]
-        set windows {}
-        for {set index 0} {$index < $step_before + $step_after} {incr index} {
-            set start [expr {$arm + $index * $gain_period}]
-            lappend windows [list $start [expr {$start + $gain_period}]]
-        }
-        lappend records [gain_points $table $code [lrange $windows $step_before end] $vdd]
+        # the deck's windows from the last cycle before the step, that one left out
+        set windows [lrange [dict get $deck every] 1 end]
+        lappend records [gain_points $table $code $windows $vdd]
         lappend places [edge_place [measure::rising_edges [dict get $table time] [dict get $table ref_p] \
-                                        [expr {$vdd / 2.0}]] [lrange $windows $step_before end]]
+                                        [expr {$vdd / 2.0}]] $windows]
     }
     set current [pump_current $scale $vctrl]
     set icp [expr {0.5 * ([dict get $current up_a] + [dict get $current dn_a])}]

@@ -102,7 +102,7 @@ def command_rows(arguments):
             say(f"pump_part{index}_tau_c{code:02d}_ns", tau * 1e9, "{:.2f}")
         if carried.fit is not None:
             deviation_db, deviation_deg = pumpstep.band_deviation(carried.fit)
-            say(f"pump_step_settled_c{code:02d}", parameters.pump_gain[code])
+            say(f"pump_gain_run_c{code:02d}", parameters.pump_gain[code])
             say(f"pump_step_fit_rms_c{code:02d}", carried.fit.rms, "{:.5f}")
             say(f"pump_step_fit_band_db_c{code:02d}", deviation_db, "{:.3f}")
             say(f"pump_step_fit_band_deg_c{code:02d}", deviation_deg, "{:.2f}")
@@ -279,20 +279,16 @@ def command_response(arguments):
     if not 0 <= arguments.code < events.CODES:
         raise ModelFailure(f"--code must be 0 to {events.CODES - 1}")
     # A response file without the pump gain models the DC current, and says so.
-    gain = 1.0
     if parameters.pump_gain:
         if arguments.code not in parameters.pump_gain:
             raise ModelFailure(f"{arguments.params} gives the pump gain at codes "
                                f"{sorted(parameters.pump_gain)}, not at code {arguments.code}")
-        gain = parameters.pump_gain[arguments.code]
-    else:
-        print(f"model: {arguments.params} holds no pump_gain, so the loop takes the DC pump current",
-              file=sys.stderr)
-    if parameters.pump_gain:
         settings = events.Settings.from_carried(parameters, parameters.icp_a, parameters.kvco_hz_per_v,
                                                 pumpstep.carried(parameters, arguments.code))
     else:
-        settings = events.Settings.from_parameters(parameters, parameters.icp_a * gain, parameters.kvco_hz_per_v)
+        print(f"model: {arguments.params} holds no pump_gain, so the loop takes the DC pump current",
+              file=sys.stderr)
+        settings = events.Settings.from_parameters(parameters, parameters.icp_a, parameters.kvco_hz_per_v)
     rows = response.phase_step(settings, arguments.code, arguments.vctrl_v, arguments.frequency_error_hz,
                                arguments.phase_error_s, arguments.step_s, arguments.step_edge, arguments.span_s)
 

@@ -55,19 +55,19 @@ class Settings:
                                   dump[0] / self.period, dump[1], loads, pump_parts)
 
     @classmethod
-    def from_parameters(cls, parameters, icp_a, kvco_hz_per_v, pump_lag=(1.0, 0.0), dump=(0.0, 0.0)):
+    def from_parameters(cls, parameters, icp_a, kvco_hz_per_v, pump_lag=(1.0, 0.0), dump=(0.0, 0.0),
+                        pump_parts=None, cp_load=None):
         return cls(parameters.reference_hz, parameters.divide, icp_a, kvco_hz_per_v, parameters.filter,
                    parameters.cvctrl_f, parameters.up_dn_mismatch, parameters.pfd_min_pulse_s,
                    parameters.pfdc_release_s, parameters.kvco_fast_fraction, parameters.kvco_slow_tau_s,
-                   *pump_lag, dump=dump, cp_load=parameters.cp_load)
+                   *pump_lag, dump=dump, cp_load=parameters.cp_load if cp_load is None else cp_load,
+                   pump_parts=pump_parts)
 
     @classmethod
     def from_carried(cls, parameters, icp_a, kvco_hz_per_v, carried):
         """Settings with the pumps as pumpstep.carried gives them."""
-        return cls(parameters.reference_hz, parameters.divide, icp_a * carried.gain, kvco_hz_per_v,
-                   parameters.filter, parameters.cvctrl_f, parameters.up_dn_mismatch, parameters.pfd_min_pulse_s,
-                   parameters.pfdc_release_s, parameters.kvco_fast_fraction, parameters.kvco_slow_tau_s,
-                   dump=carried.dump, cp_load=carried.cp_load, pump_parts=carried.parts)
+        return cls.from_parameters(parameters, icp_a * carried.gain, kvco_hz_per_v, dump=carried.dump,
+                                   pump_parts=carried.parts, cp_load=carried.cp_load)
 
 
 class Detector:
