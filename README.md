@@ -20,7 +20,7 @@ minrot is a phase-rotating integer-N LC charge-pump PLL in SKY130 that clocks th
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit a8a014f with an empty HOME (8 cores), where the model took the pumps' step record with the pulses on and R3 and C2 went to half and 0.8 of their values (doc/failures.rst 8.8); the commits after it change the documents, the plots and two labels in xschem/lpf.sch (the netlists are identical). The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, the oscillator's tuning in its fast and slow parts and the pumps' transfer from their step record with the pulses on (which holds the dump node and the bias cell's loads on cp) included, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit a8a014f with an empty HOME (8 cores), where the model took the pumps' step record with the pulses on and R3 and C2 went to half and 0.8 of their values (doc/failures.rst 8.8); the commits after it change the documents, the plots and two labels in xschem/lpf.sch (the netlists are identical), and one (f2f53a3) tidies the pump step's deck naming and the model's settings, with the same records (checked on a 20-cycle record at slow) and one printed label renamed. The pump is simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged into one device a group); every other circuit is its schematic (xschem netlists with junction areas and labelled wire-load estimates). The model rows come from the phase-domain model with every parameter measured by block runs at the same corner, the oscillator's tuning in its fast and slow parts and the pumps' transfer from their step record with the pulses on (which holds the dump node and the bias cell's loads on cp) included, and its jitter is an estimate from simulated device noise. Rows that are not met or have no bench yet are listed, with their reasons, in `signoff/pending`.
 
 | Row | Figure | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|---|
@@ -91,12 +91,12 @@ Each div4 output flop drives a two-stage buffer whose last stage is refbuf's out
 | phase margin (deg), unity gain (MHz) | 61.8, 4.17 | 54.2, 4.23 | 64.9, 4.06 |
 | jitter of oscillator and pumps, estimate (ps rms) | 0.10, 0.45 | 0.25, 0.51 | 0.31, 0.38 |
 
-The closed deck's jitter transfer (`make jitter-transfer CORNERS="tt slow fast"`, outside CI; schematic with the pump extracted, against the linear model from each run's own block runs) is summarised below, before the replica amplifier's fix (runs on commit e653cc4, fit as on commit cd5125c) and after it (runs on the tree of commit abde6cb), with the tables in doc/failures.rst 8.8. Before, the transistor loop had more gain than the model above 4 MHz at every corner, all of it in the pump half, where a block run of that half found the replica amplifier's loop. The replica now averages cp over 0.5 us, below the band. After it tt and fast agreed within 0.5 dB at every tone, but at slow the pump half still lagged the model by 4 to 9 degrees, which block runs of that half put in the pumps' dump node with the pulses on, and the transistors' highest tone read 1.86 dB. The model now takes the pumps' transfer from a step record with the pulses on (`parameters::pump_step`, model/pumpstep.py); with it the model follows those runs within 0.19, 0.35 and 0.20 dB at tt, slow and fast, and it put the peaking at slow at 1.57 dB, so R3 went to half its length and C2 to 0.8 of its value. A closed run at slow on that filter (run1's tones only, tree of commit a8a014f) reads 1.48 dB at 3.5 MHz, 0.28 dB over the model, with the pump half within 0.10 dB and 1.7 degrees of the model's. The tones start at 3.5 MHz, above the peak that the model puts near 3.1 MHz at slow and lower at tt and fast, so no corner gives a measured transistor peak; tt and fast were not run on the new filter.
+The closed deck's jitter transfer (`make jitter-transfer CORNERS="tt slow fast"`, outside CI; schematic with the pump extracted, against the linear model from each run's own block runs) is summarised below, before the replica amplifier's fix (runs on commit e653cc4, fit as on commit cd5125c) and after it (runs on the tree of commit abde6cb), with the tables in doc/failures.rst 8.8. Before, the transistor loop had more gain than the model above 4 MHz at every corner, all of it in the pump half, where a block run of that half found the replica amplifier's loop. The replica now averages cp over 0.5 us, below the band. After it tt and fast agreed within 0.5 dB at every tone, but at slow the pump half still lagged the model by 4 to 9 degrees, which block runs of that half put in the pumps' dump node with the pulses on, and the transistors' highest tone read 1.86 dB. The model now takes the pumps' transfer from a step record with the pulses on (`parameters::pump_step`, model/pumpstep.py); with records from scratch decks on the same tree added to those runs' block parameters, the model follows those runs within 0.19, 0.35 and 0.20 dB at tt, slow and fast, and it put the peaking at slow at 1.57 dB, so R3 went to half its length and C2 to 0.8 of its value. A closed run at slow on that filter (run1's tones only, tree of commit a8a014f) reads 1.48 dB at 3.5 MHz, 0.28 dB over the model, with the pump half within 0.10 dB and 1.7 degrees of the model's. The tones start at 3.5 MHz, above the peak that the model puts near 3.1 MHz at slow and lower at tt and fast, so no corner gives a measured transistor peak; tt and fast were not run on the new filter.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| peaking of the model beside these runs (dB), after; with the step record on the same runs' block parameters | 0.97; 0.97 | 1.15; 1.57 | 1.03; 1.07 |
-| largest transistor gain over the model with the step record, on the same runs (dB) | 0.19 | 0.35 | 0.20 |
+| peaking of the model beside these runs (dB), after; with a step record at code 21 from scratch decks on the same tree added to the same runs' block parameters (model) | 0.97; 0.97 | 1.15; 1.57 | 1.03; 1.07 |
+| largest transistor gain over that model with the step record, on the same runs (dB) | 0.19 | 0.35 | 0.20 |
 | closed run at slow on the filter with R3 halved and C2 at 0.8 (3.5, 5.5, 8 MHz): transistors (dB), over the model (dB) | | +1.48, -0.16, -4.89; +0.28, +0.24, +0.08 | |
 | highest tone of the transistor jitter transfer (dB at MHz), before; after | 0.29 at 3.5; 0.61 at 3.5 | 1.69 at 4.5 to 5.0; 1.86 at 3.5 | 0.08 at 3.5; 0.35 at 3.5 |
 | largest transistor gain over the model's (dB at MHz), before; after | 2.66 at 10; 0.47 at 6.5 | 2.88 at 8; 1.02 at 5 | 1.96 at 12; 0.31 at 5.5 |
