@@ -689,11 +689,15 @@ and the rest with a slow time constant, and both parts enter the linear and
 the event-driven model. The step run reads the stepped oscillator against a
 held twin in the same deck, because the held oscillator itself drifts after
 start-up (doc/failures.rst 1.7, 8.2). Bench model measures every parameter
-from block runs at the same corner. The table below gives them (model, from the schematics with the pump
-extracted from its layout, bench model at each corner in the CI run named in
-section 5). The noise figures are estimates from .noise at bias points over the
-oscillator's cycle weighted by its impulse sensitivity, and from .noise of the
-pump cells, because ngspice has no periodic noise analysis.
+from block runs at the same corner. The table below gives them for the cells
+of commit 364277c, before the bias cell's averages of cp, the dump buffer and
+the filter changed (model, from the schematics with the pump extracted from
+its layout, bench model at each corner in the CI run on commit 364277c). The
+loop figures of the present cells are those of section 5 and of the last
+table of this section. The noise figures are estimates from .noise at bias
+points over the oscillator's cycle weighted by its impulse sensitivity, and
+from .noise of the pump cells, because ngspice has no periodic noise
+analysis.
 
 =====================================================  ==============  ==============  ==============
 Parameter                                              tt              slow            fast
@@ -712,13 +716,6 @@ PFD minimum pulse (ps)                                 207.0           271.3    
 oscillator noise at 1 MHz (dBc/Hz), estimate           -117.9          -111.0          -107.6
 edge jitter of reference path and PFDs (fs), estimate  194             254             186
 icp_scale set by calibration                           3               5               3
-bandwidth (MHz)                                        7.38            7.78            7.22
-peaking (dB), phase margin (deg)                       1.18, 54.0      1.21, 52.9      1.18, 56.9
-unity gain (MHz)                                       4.18            4.38            4.19
-jitter 10 kHz to 100 MHz (ps rms), estimate            0.46            0.57            0.50
-of which oscillator, pump (ps rms)                     0.11, 0.44      0.26, 0.49      0.33, 0.37
-worst one-LSB step, error left after 0.5 us (ps)       5.64            5.45            4.96
-cycle slips over the steps                             0               0               0
 =====================================================  ==============  ==============  ==============
 
 The pumps' gain is their settled charge per second of phase error over their
@@ -727,10 +724,10 @@ drivers, pump, bias cell and filter measures it at codes 5 and 21 at the
 icp_scale that the model's calibration picks, and the model multiplies Icp by
 it in the linear loop, in the event-driven runs and for the pumps' noise at
 the output (doc/failures.rst 8.4). Each row takes the code that is worse for
-it, and the bandwidth row the lower gain. The table above comes from the CI
-run before the gain entered the model. The table below gives the gain and the
-model's figures with it (model, from the schematics with the pump extracted
-from its layout, signoff sim of bench model at each corner on commit 8e7b8ce).
+it, and the bandwidth row the lower gain. The table below gives the gain and
+the model's figures with it (model, from the schematics with the pump
+extracted from its layout, signoff sim of bench model at each corner on
+commit 8e7b8ce).
 
 =====================================================  ==============  ==============  ==============
 Figure                                                 tt              slow            fast
@@ -750,9 +747,9 @@ cycle slips over the steps                             0               0        
 =====================================================  ==============  ==============  ==============
 
 The rows marked (*) come from bench model on commit 549196b at tt and 291ce90
-at slow and fast. The model does not yet carry this lag, because with it the
-peaking reaches 1.93, 1.77 and 1.47 dB at tt, slow and fast (doc/failures.rst
-8.4).
+at slow and fast. The model of those commits did not carry this lag, because
+with it the peaking reached 1.93, 1.77 and 1.47 dB at tt, slow and fast on
+those cells (doc/failures.rst 8.4).
 
 The lag comes from the pumps' dump node (doc/failures.rst 8.6). The switches'
 common nodes carry a charge S (vrep - cp) into cp at each pulse, and vrep
@@ -1034,20 +1031,21 @@ larger steps moved the INL by up to 0.08 LSB (doc/failures.rst 6.16). The
 lock offset of a code is its net charge over one cycle divided by the charge
 per LSB, taken from code 31 with the reference one LSB early. inl_lsb is the worst end-point INL over codes and
 window ends, and spur_dbc is 20 log10(Kvco V1 / 2 fref) with V1 the 250 MHz
-component of vctrl over the measured cycle. The figures are given below
-(bench pump in the CI run named in section 5, extracted pump, other cells
-schematic). The ten mismatch samples at tt gave 0.134 to 0.255 LSB.
+component of vctrl over the measured cycle. The table below gives both
+figures from bench pump in the CI run named in section 5 (extracted pump,
+other cells schematic). The worst code and window end come from that run's
+printed lines at tt (doc/pump_inl_tt.txt). The lines of slow and fast were
+not kept, so their worst codes are not known. The ten mismatch samples at tt
+gave 0.124 to 0.243 LSB.
 
-=====================================  ==============  ==============  ==============
-Figure                                 tt              slow            fast
-=====================================  ==============  ==============  ==============
-inl_lsb (worst code, window end)       0.195 (7,       0.265 (7,       0.244 (6,
-                                       1.05 V)         1.05 V)         0.65 V)
-spur_dbc (worst code, window end)      -59.38 (8,      -62.97 (8,      -57.49 (8,
-                                       1.05 V)         1.05 V)         1.05 V)
-Kvco at 0.65 and 1.05 V (MHz/V)        111.0, 121.7    111.5, 100.4    81.6, 115.5
-CPU minutes                            9.4             9.2             10.1
-=====================================  ==============  ==============  ==============
+=================================  ===========  ===========  ===========  ============
+Figure                             tt           slow         fast         Limit
+=================================  ===========  ===========  ===========  ============
+inl_lsb                            0.202        0.258        0.257        at most 0.6
+inl_lsb worst code, window end     6, 0.65 V    not kept     not kept
+spur_dbc                           -44.66       -48.12       -43.09       at most -40
+spur_dbc worst code, window end    8, 1.05 V    not kept     not kept
+=================================  ===========  ===========  ===========  ============
 
 The first-cut pump (no cascodes, drivers inside the pump, commit f7d1371) gave
 0.328 LSB and -57.93 dBc at tt on the schematic in the bench as it was then
@@ -1089,18 +1087,16 @@ not run again at slow or fast.
 
 After its calibration the pump bench steps from code 31 to 0, and it prints
 the extra charge of the four cycles after each coarse step against the last
-of them. The table below gives it at tt (extracted pump, `signoff sim` of
-bench pump on commit 61e4928, whose INL and spur are those of the CI run).
+of them. The table below gives it at tt (extracted pump, bench pump in the
+CI run named in section 5, from its printed lines in doc/pump_inl_tt.txt).
 Steps 16 to 15 and 0 to 31 are not measured, because the deck's reference
-cannot move back across a Phi0 edge (doc/failures.rst 3.5). The added 26 ns
-took the bench from 3.6 to 3.97 CPU minutes at tt on one host, which would
-put it near 10.3 against the 9.4 of the CI run.
+cannot move back across a Phi0 edge (doc/failures.rst 3.5).
 
 =========  =====================  =====================
 Step       cp 0.65 V (fC, LSB)    cp 1.05 V (fC, LSB)
 =========  =====================  =====================
-15 to 16   -16.1, -0.139          -28.5, -0.258
-31 to 0    8.6, 0.075             -8.2, -0.074
+15 to 16   -13.1, -0.101          -27.0, -0.223
+31 to 0    10.1, 0.078            -9.4, -0.077
 =========  =====================  =====================
 
 11. Top level

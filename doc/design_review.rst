@@ -604,3 +604,9 @@ the fix is not complete.
        GB each; nine ran side by side before the fix and again after it,
        beside three signoff sims, on this 8-core machine (doc/failures.rst
        8.8)
+   * - X7
+     - The datasheet's sections 8 and 10.2 named section 5's run for older
+       figures, so the fast spur showed 17 dB of margin, not 3.
+     - low
+     - Tables hold their named run's figures.
+     - by hand until X1's generator
