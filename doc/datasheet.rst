@@ -689,20 +689,19 @@ and the rest with a slow time constant, and both parts enter the linear and
 the event-driven model. The step run reads the stepped oscillator against a
 held twin in the same deck, because the held oscillator itself drifts after
 start-up (doc/failures.rst 1.7, 8.2). Bench model measures every parameter
-from block runs at the same corner. The table below gives them for the cells
-of commit 364277c, before the bias cell's averages of cp, the dump buffer and
-the filter changed (model, from the schematics with the pump extracted from
-its layout, bench model at each corner in the CI run on commit 364277c). The
-loop figures of the present cells are those of section 5 and of the last
-table of this section. The noise figures are estimates from .noise at bias
-points over the oscillator's cycle weighted by its impulse sensitivity, and
-from .noise of the pump cells, because ngspice has no periodic noise
-analysis.
+from block runs at the same corner. The table below gives them with the
+loop's margins and the jitter by source (model, from the schematics with the
+pump extracted from its layout, bench model at each corner in the CI run on
+a clean clone of commit 2cbe7fb, whose netlists are those of the run named
+in section 5 and whose rows give that run's figures). The noise
+figures are estimates from .noise at bias points over the oscillator's cycle
+weighted by its impulse sensitivity, and from .noise of the pump cells,
+because ngspice has no periodic noise analysis.
 
 =====================================================  ==============  ==============  ==============
 Parameter                                              tt              slow            fast
 =====================================================  ==============  ==============  ==============
-lock band, lock vctrl (V)                              4, 0.802        6, 0.939        1, 0.977
+lock band, lock vctrl (V)                              4, 0.802        6, 0.958        1, 1.007
 Kvco at lock (MHz/V)                                   120.0           107.7           114.3
 Kvco at 0.65 and 1.05 V (MHz/V)                        111.0, 121.7    111.5, 100.4    81.6, 115.5
 fast fraction of Kvco, slow time constant (ns)         0.885, 237.4    0.911, 153.4    0.863, 156.6
@@ -710,12 +709,14 @@ vctrl node capacitance (pF)                            1.782           1.184    
 Icp at icp_scale 3 (mA)                                1.209           0.955           1.521
 UP to DN mismatch (percent)                            +0.0000         -0.002          -0.000
 filter R with C1's channel, kit resistor alone (Ohm)   1816, 1600      2204, 1910      1508, 1340
-C1 (pF), C2 (pF), R3 (Ohm)                             200.8, 4.45,    186.5, 5.00,    213.3, 3.93,
-                                                       4992            5943            4194
+C1 (pF), C2 (pF), R3 (Ohm)                             200.8, 3.57,    186.5, 4.01,    213.3, 3.16,
+                                                       922             1078            786
 PFD minimum pulse (ps)                                 207.0           271.3           161.5
 oscillator noise at 1 MHz (dBc/Hz), estimate           -117.9          -111.0          -107.6
 edge jitter of reference path and PFDs (fs), estimate  194             254             186
-icp_scale set by calibration                           3               5               3
+icp_scale set by calibration, Icp there (mA)           3, 1.209        5, 1.144        3, 1.521
+phase margin (deg), unity gain (MHz)                   61.8, 4.17      54.2, 4.23      64.9, 4.06
+jitter of oscillator, pump (ps rms), estimate          0.10, 0.45      0.25, 0.51      0.31, 0.38
 =====================================================  ==============  ==============  ==============
 
 The pumps' gain is their settled charge per second of phase error over their
@@ -1032,19 +1033,18 @@ lock offset of a code is its net charge over one cycle divided by the charge
 per LSB, taken from code 31 with the reference one LSB early. inl_lsb is the worst end-point INL over codes and
 window ends, and spur_dbc is 20 log10(Kvco V1 / 2 fref) with V1 the 250 MHz
 component of vctrl over the measured cycle. The table below gives both
-figures from bench pump in the CI run named in section 5 (extracted pump,
-other cells schematic). The worst code and window end come from that run's
-printed lines at tt (doc/pump_inl_tt.txt). The lines of slow and fast were
-not kept, so their worst codes are not known. The ten mismatch samples at tt
-gave 0.124 to 0.243 LSB.
+figures with their worst code and window end (extracted pump, other cells
+schematic, bench pump in the CI run on a clean clone of commit 2cbe7fb, whose
+netlists are those of the run named in section 5 and whose figures are the
+same). The ten mismatch samples at tt gave 0.124 to 0.243 LSB.
 
 =================================  ===========  ===========  ===========  ============
 Figure                             tt           slow         fast         Limit
 =================================  ===========  ===========  ===========  ============
 inl_lsb                            0.202        0.258        0.257        at most 0.6
-inl_lsb worst code, window end     6, 0.65 V    not kept     not kept
+inl_lsb worst code, window end     6, 0.65 V    7, 1.05 V    5, 0.65 V
 spur_dbc                           -44.66       -48.12       -43.09       at most -40
-spur_dbc worst code, window end    8, 1.05 V    not kept     not kept
+spur_dbc worst code, window end    8, 1.05 V    8, 1.05 V    8, 1.05 V
 =================================  ===========  ===========  ===========  ============
 
 The first-cut pump (no cascodes, drivers inside the pump, commit f7d1371) gave

@@ -853,6 +853,12 @@ its fix, block by block. A failure whose fix is still open says so.
    core is busy, so these figures do not compare with CI's. The item stays
    open until a CI run on this bench gives its figures.
 
+   In the CI run on commit 2cbe7fb, on the netlists of a8a014f with the
+   pumps' step record in the bench, it took 49.1, 44.7 and 50.6 CPU
+   minutes, against 39.3, 36.9 and 39.6 on the same netlists in the CI run
+   on commit a8a014f, so fast is again over; the cause of the rise was not
+   looked into.
+
 6.25 Lock bench at a loop gain that the product never runs
    The lock bench closed the loop at icp_scale 3 at every corner, while the
    logic's calibration ends on 5 at slow, so the lock rows and
@@ -1109,6 +1115,21 @@ its fix, block by block. A failure whose fix is still open says so.
    directions' fits differ by 1 dB, but the part of the slow corner's lag
    that the model lacks (8.7) is open. The CPU minutes are from a machine
    running three pump benches beside these runs, about a quarter above CI's.
+
+6.31 Filter fault over signoff's time-out (open)
+   CI on a clean clone of commit 2cbe7fb (8 cores, empty HOME) ended in
+   SIGNOFF FAIL with every row met: the fault lpf_resistor_width had not
+   finished after signoff's 60 minutes. The fault runs the model bench at
+   all three corners on two cores, so its third corner starts only when one
+   of the first two ends. The bench took 34.0 and 32.4 CPU minutes at tt
+   and slow side by side and 27.2 at fast, which ended 42 s after the
+   time-out. In the rows of the same run it took 25.9, 25.7 and 29.8, and
+   19.4 to 20.9 in the CI run on commit a8a014f, whose faults took 44
+   minutes; the step records' deck naming changed between the two (commit
+   f2f53a3), with the same records, and the rise was not looked into. A
+   shorter model bench would mend it, with the step record's up and down
+   runs side by side or the bench's pulses-off runs, which only print, left
+   out; neither has been made.
 
 7. Logic
 ========

@@ -118,6 +118,8 @@ The CPU minutes of each bench in that run are listed below. CI took 91 minutes o
 | logic, reset | 0.6, under 0.1 | | |
 | flow (no corner) | 8.0 | | | | |
 
+CI on a clean clone of commit 2cbe7fb, which changes only the documents and runs the same netlists, took 115 minutes of wall time and 424 CPU minutes on 8 cores with an empty HOME, and ended red. Its 37 rows passed with every figure of the table above, the drawn pump ended in SIGNOFF PASS and the unit tests passed, but minrot ended in SIGNOFF FAIL: the filter fault runs the model bench at all three corners on two cores, and it had not finished after signoff's 60 minutes (doc/failures.rst 6.31). In that run the model bench took 25.9, 25.7 and 29.8 CPU minutes at tt, slow and fast in the rows and 34.0, 32.4 and 27.2 in the fault, and the lock bench, the longest run, 49.1, 44.7 and 50.6, the last over the 50 a corner of architecture section 9 (6.24).
+
 The closed-loop run took 21.2 to 23.9 CPU minutes alone in the CI run named above, with a closed run outside CI on the same machine for part of it, within the 30 minutes that the specification allows for a run on transistors; it took 18.6 to 20.0 in the CI run on commit abde6cb and 21.3 to 38.7 in earlier CI runs of the same deck. The specification's two-run scheme would keep cml2cmos and clkbuf on transistors at 2 GHz and save little, so the whole loop stays on transistors at every corner (architecture section 9).
 
 ## Running it
@@ -129,7 +131,7 @@ make setup lock
 make setup test
 ```
 
-`make test` runs the Tcl and Python unit tests, synthesises the logic with Yosys (failing on any latch), draws and extracts the pump, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The project needs the `signoff` command, which judges every row of the specification. Only its last line `SIGNOFF PASS` is signed off. A failed row listed in `signoff/pending` turns that line into `SIGNOFF OPEN`, which is not signed off. Today the file holds no item, since every row is met and every cell and fault is built, so both configurations end in `SIGNOFF PASS` (CI on commit abde6cb).
+`make test` runs the Tcl and Python unit tests, synthesises the logic with Yosys (failing on any latch), draws and extracts the pump, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The project needs the `signoff` command, which judges every row of the specification. Only its last line `SIGNOFF PASS` is signed off. A failed row listed in `signoff/pending` turns that line into `SIGNOFF OPEN`, which is not signed off. Today the file holds no item, since every row is met and every cell and fault is built. Both configurations ended in `SIGNOFF PASS` in the CI run on commit a8a014f; in the CI run on commit 2cbe7fb minrot ended in `SIGNOFF FAIL`, because the filter fault ran past its time-out (Results).
 
 Other targets are listed below.
 
